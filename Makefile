@@ -1,0 +1,45 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/lavmul.toml
+CORNER ?= tt_1p20V_25C
+BENCH ?= tuning
+
+.PHONY: all setup test pytest logic signoff bench loop-whole plots lock clean
+
+all: setup signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# Unit tests of the measurements and the model, and the controller's Icarus benches
+test: setup pytest logic
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	@mkdir -p build/logic
+	@status=0; for bench in ctrl_reset_tb ctrl_loop_tb; do \
+	    iverilog -g2012 -Wall -o build/logic/$$bench.vvp -s $$bench rtl/*.sv tests/logic/$$bench.sv || exit 1; \
+	    vvp -n build/logic/$$bench.vvp | tee build/logic/$$bench.log; \
+	    grep -q '^failures = 0$$' build/logic/$$bench.log || status=1; \
+	done; exit $$status
+
+# Sign-off, whole, as CI runs it
+signoff:
+	signoff lock
+	signoff run $(CONFIG)
+
+# One bench at one corner while designing: make bench BENCH=duty CORNER=ss_1p14V_125C
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The whole 40-cycle loop on transistors (hours a corner); results go to runs/
+loop-whole:
+	signoff sim $(CONFIG) loop_whole --corner $(CORNER) | tee runs/loop_whole_$(CORNER).txt
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build

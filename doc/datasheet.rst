@@ -1,0 +1,126 @@
+lavmul datasheet
+================
+
+lavmul multiplies a 50 MHz reference by m = 8, 10 or 12. An SR flip-flop (srflop) and two equal delay lines
+form an oscillator. A reference edge sets the flop, the edge crosses the first line and resets the flop, then
+crosses the matching gate and the second line and sets the flop again through the reference multiplexer
+(refmux). After m output cycles the divider hands refmux back to the reference, so the next reference edge
+starts the next run and timing error never builds up past one reference period. The phase comparator (bbpd)
+times the m-th J edge against the reference edge, and the controller moves the delay code by one step each
+reference cycle.
+
+Each delay line is a coarse chain of 33 taps (pseudo-differential, so every tap exists in true polarity one
+inverter delay after the one before), an even and an odd tap selector, and a 16 + 16 unit interpolator between
+the two selected taps. The fine code is C = 16 selg + seln, and the epsilon bit adds one unit to the late side
+for the last n cycles of a run, so a run can be lengthened by one period step at a time while no cycle differs
+from another by more than two steps. The first line's code register loads the controller's code in cycle 2 of
+every run, and the second line copies the first every cycle, half a cycle later, so both lines always change
+in their quiet windows.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ckref
+     - in
+     - 50 MHz reference
+   * - ckout
+     - out
+     - 400, 500 or 600 MHz into a 100 fF clock-tree input
+   * - rst_n
+     - in
+     - asynchronous reset of the controller, which clears srflop and presets the divider
+   * - clk_ctl
+     - out
+     - controller clock, the reference delayed by about 300 ps; the register port is synchronous to it
+   * - psel, penable, pwrite, paddr[3:0], pwdata[15:0], prdata[15:0], pready
+     - in/out
+     - APB3 register port
+   * - lock, cal_error
+     - out
+     - also in STATUS
+   * - vdd, vss
+     -
+     - 1.2 V supply
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Access
+     - Fields
+   * - 0x0
+     - CTRL
+     - RW
+     - [1:0] m_sel (0: m = 8, 1: 10, 2: 12), [2] open_loop, [3] bypass, [4] restart (self-clearing)
+   * - 0x4
+     - CODE_SET
+     - RW
+     - [14:13] band, [12:8] selg, [7:4] seln, [3:0] n, used in open loop
+   * - 0x8
+     - CODE
+     - RO
+     - live band, selg, seln and n, same layout
+   * - 0xC
+     - STATUS
+     - RO
+     - [0] lock, [1] cal_error, [2] C below 0, [3] C above 511, [4] overrun at band 0 and C = 0,
+       [5] reference lost, [8:6] controller state, [9] last decision early, [10] last decision an overrun
+
+Open loop holds the code at CODE_SET and stops the updates while decisions and the lock flag keep running.
+Bypass holds the code, the lock count and cal_error, and presets the divider so that refmux passes only the
+reference (one output cycle a reference edge). The lock flag rises after eight alternating decisions and drops
+after three identical ones.
+
+Results
+-------
+
+All figures are from the schematic with estimated wire loads; nothing is drawn yet. The loop figures come from
+the ``loop`` bench in its two-run form (next section). ``signoff run`` prints every row at every corner;
+``signoff/pending`` lists what is not met and why.
+
+RESULTS_TABLE
+
+Simulation rate and the form of the loop bench
+----------------------------------------------
+
+The kit's PSP models cost about 8 to 10 us a device and a Newton iteration in ngspice, and the transistor core
+holds about 2,900 devices. A two-reference-cycle deck of the whole core on transistors (with the controller in
+d_cosim) took RATE_TWO_CYCLES. At that rate the whole 40-cycle loop run would take about RATE_WHOLE a corner, so
+the loop bench uses the specification's two-run form at every corner:
+
+1. The fit. The open-loop oscillator runs on transistors at the corner in the band that reaches 500 MHz, at
+   codes 51 and 460 (20 ps step) and at the code nearest 500 MHz (10 ps step). The period against code, and the
+   reference-to-A and J-to-A delays, parameterise a behavioural oscillator, divider and epsilon selector.
+2. The settling run. The behavioural oscillator (Verilog in d_cosim), the transistor bbpd and the controller's
+   RTL close the loop at 500 MHz (m = 10), started one fine code and its phase error away, for 36 reference
+   cycles. This run gives ``locked`` and ``lock_cycles``.
+3. The transistor run. The whole core on transistors with the controller's RTL runs ten reference cycles from
+   the lock point of the event-driven model fitted to step 1, beside the settling run. Both line registers
+   start with that code, so the first run is a whole one. This run gives ``period_pp_ps``, ``power_mw``,
+   ``count_errors`` and ``sign_errors``.
+
+The whole 40-cycle run on transistors is kept as ``make loop-whole CORNER=...``; it has not been run.
+
+Porting note
+------------
+
+The design ports the clock multiplier of Combes, Dioury and Greiner ("A Portable Clock Multiplier Generator
+Using Digital CMOS Standard Cells", IEEE JSSC, 1996). The divider became a TSPC counter in transistors, because
+the output runs at up to 600 MHz and a standard-cell counter in this kit is too slow for 1.2 times the fastest
+oscillator frequency. The controller moved off the multiplied clock to the reference rate (clk_ctl), so it is
+ordinary synthesised logic that updates once a reference cycle. Because of that, the decision of a reference
+edge selects between two precomputed codes straight from the capture flop, and the controller keeps the run
+length rather than the code as its state. The lock rule (up after eight alternating comparisons, down after
+three identical ones) and the epsilon technique are kept as in the original. The phase comparator holds the
+m-th J edge from cycle m until cycle 3 of the next run, so that a J edge that leads by most of a reference period
+still reads early.

@@ -1,0 +1,1 @@
+"""lavmul measurements, code arithmetic and loop model."""

@@ -1,0 +1,87 @@
+"""ngspice runs for the command benches, in the run folder that signoff gives."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).absolute().parent.parent
+
+# Lines that make a run worthless
+FATAL = re.compile(r"^\s*(error\b|fatal\b)|time reversal|timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"unable to open|could not find a valid modelname|singular matrix", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def setting(name):
+    """A value that signoff puts in the environment of a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff (signoff sim or signoff run)")
+    return value
+
+
+def folder():
+    path = Path(setting("SIGNOFF_DIR"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner():
+    return {
+        "name": setting("SIGNOFF_CORNER"),
+        "process": setting("SIGNOFF_PROCESS"),
+        "vdd": float(setting("SIGNOFF_VDD")),
+        "temp": float(setting("SIGNOFF_TEMP")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def deck_head(title, parents=()):
+    """Title, the corner's models and parameters, the cells, and the parent circuits."""
+    lines = [f"* {title}",
+             f'.include "{setting("SIGNOFF_HEADER")}"',
+             f'.include "{setting("SIGNOFF_NETLIST")}"']
+    lines += [f'.include "{ROOT / "circuit" / parent}.spice"' for parent in parents]
+    return "\n".join(lines) + "\n"
+
+
+def start(name, text, where=None):
+    """Write NAME.sp and start ngspice on it in batch mode; finish() waits for it."""
+    where = Path(where) if where else folder()
+    deck = where / f"{name}.sp"
+    log = where / f"{name}.log"
+    deck.write_text(text if text.rstrip().endswith(".end") else text + "\n.end\n")
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=where, stdout=stream,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return process, deck, log
+
+
+def finish(started):
+    """The log of a started run. Any error in the log raises."""
+    process, deck, log = started
+    code = process.wait()
+    output = log.read_text(errors="replace")
+    if code != 0 or (bad := FATAL.search(output)):
+        reason = bad.group(0).strip() if code == 0 else f"exit code {code}"
+        raise SimulationError(f"ngspice failed on {deck} ({reason}); see {log}")
+    return output
+
+
+def run(name, text, where=None):
+    """Write NAME.sp, run it in batch mode and return the log. Any error in the log raises."""
+    return finish(start(name, text, where))
+
+
+def measures(output):
+    """Values of .meas and print lines, 'name = number'. A failed measure raises."""
+    if failed := re.findall(r"(?im)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!", output):
+        raise SimulationError(f"measure {failed[0]} found nothing")
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)", output):
+        found[name.lower()] = float(value)
+    return found

@@ -1,0 +1,45 @@
+"""Tuning bench: the open-loop oscillator in every band at the codes of 10 % and 90 % of the range."""
+
+from .code import CODE_MAX
+from .oscdeck import Setting, guess_period_ns, measure
+
+LOW = round(0.1 * CODE_MAX)
+HIGH = round(0.9 * CODE_MAX)
+
+# 80 or more time steps a cycle at 600 MHz, more than the 50 that a frequency needs
+STEP_PS = 20
+
+
+def band_overlap_pct(frequencies):
+    """Smallest overlap of neighbouring bands' 10 % to 90 % ranges, as a share of the faster band's low end.
+
+    frequencies[band] = (f at LOW, f at HIGH). Band b+1 is the slower one, so its top (f at LOW) must lie
+    above band b's bottom (f at HIGH) for the two ranges to overlap.
+    """
+    shares = []
+    for band in range(len(frequencies) - 1):
+        bottom = frequencies[band][1]
+        top_of_next = frequencies[band + 1][0]
+        shares.append(100 * (top_of_next - bottom) / bottom)
+    return min(shares)
+
+
+def main():
+    frequencies = []
+    for band in range(4):
+        pair = []
+        for fine in (LOW, HIGH):
+            setting = Setting(band, fine)
+            step = min(max(STEP_PS, guess_period_ns(setting) * 1e3 / 80), 50)
+            edges = measure(setting, f"tuning_b{band}_c{fine}", cycles=2, step_ps=round(step))
+            pair.append(1e-6 / edges.period)
+            print(f"f_band{band}_code{fine}_mhz = {pair[-1]:.4f}")
+        frequencies.append(tuple(pair))
+
+    print(f"f_code10_mhz = {max(low for low, _ in frequencies):.4f}")
+    print(f"f_code90_mhz = {min(high for _, high in frequencies):.4f}")
+    print(f"band_overlap_pct = {band_overlap_pct(frequencies):.3f}")
+
+
+if __name__ == "__main__":
+    main()
