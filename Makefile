@@ -4,7 +4,7 @@ CONFIG := signoff/lavmul.toml
 CORNER ?= tt_1p20V_25C
 BENCH ?= tuning
 
-.PHONY: all setup test pytest logic signoff bench loop-whole plots lock clean
+.PHONY: all setup test pytest logic signoff bench lock clean
 
 all: setup signoff
 
@@ -33,10 +33,6 @@ signoff:
 # One bench at one corner while designing: make bench BENCH=duty CORNER=ss_1p14V_125C
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
-
-# The whole 40-cycle loop on transistors (hours a corner); results go to runs/
-loop-whole:
-	signoff sim $(CONFIG) loop_whole --corner $(CORNER) | tee runs/loop_whole_$(CORNER).txt
 
 lock:
 	signoff lock

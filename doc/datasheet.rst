@@ -88,15 +88,71 @@ All figures are from the schematic with estimated wire loads; nothing is drawn y
 the ``loop`` bench in its two-run form (next section). ``signoff run`` prints every row at every corner;
 ``signoff/pending`` lists what is not met and why.
 
-RESULTS_TABLE
+The table of the specification's rows is in ``README.md``. The block figures below come from each block's own
+bench, run with ``signoff sim`` at each corner while the block was designed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - srflop set and reset pulses
+     - 138 and 143 ps
+     - 165 and 175 ps
+     - 117 and 115 ps
+     - ``srflop``
+   * - refmux, reference path minus loop path
+     - 0.00 ps
+     - 0.75 ps
+     - 0.00 ps
+     - ``refmux``
+   * - matching gate against its target (2 reset - set - refmux)
+     - -0.8 ps
+     - -1.1 ps
+     - -2.4 ps
+     - ``duty_stub`` (inverter chains standing in for the lines)
+   * - clkbuf rise minus fall into 100 fF
+     - 4.3 ps
+     - 5.2 ps
+     - 2.0 ps
+     - ``clkbuf``
+   * - bbpd wrong decisions (J 5 ps, 2 ns, 10 ns, 18.4 ns and 19 ns early or late)
+     - 0
+     - 0
+     - 0
+     - ``bbpd`` (row ``bbpd_decisions``)
+   * - bbpd offset at the pins
+     - -1.13 ps
+     - -1.55 ps
+     - -0.90 ps
+     - ``bbpd``
+   * - clk_ctl delay from ckref
+     - 367 ps
+     - 526 ps
+     - 262 ps
+     - ``bbpd``
+   * - ibias started from a 100 ps supply ramp, vbn and vbp
+     - 0.95 and 0.17 V
+     - 0.93 and 0.18 V
+     - 0.97 and 0.18 V
+     - ``ibias`` (row ``ibias_start``)
+
+The loop's own figures (lock, lock time, period spread, power, cycle counts and decision signs) come from the
+``loop`` bench at each corner, as the next section describes.
 
 Simulation rate and the form of the loop bench
 ----------------------------------------------
 
 The kit's PSP models cost about 8 to 10 us a device and a Newton iteration in ngspice, and the transistor core
 holds about 2,900 devices. A two-reference-cycle deck of the whole core on transistors (with the controller in
-d_cosim) took RATE_TWO_CYCLES. At that rate the whole 40-cycle loop run would take about RATE_WHOLE a corner, so
-the loop bench uses the specification's two-run form at every corner:
+d_cosim) simulated 48 ns in about 10 minutes at tt, 13 s a simulated nanosecond with a 10 ps maximum step, on a
+machine whose eight cores were all busy. It was run at tt only; the slow and fast corners' rates come from the
+ten-cycle transistor runs of the loop bench. At that rate the whole 40-cycle loop run would take about three hours
+a corner, far over the 30 minutes that allow it in CI, so the loop bench uses the specification's two-run form at
+every corner:
 
 1. The fit. The open-loop oscillator runs on transistors at the corner in the band that reaches 500 MHz, at
    codes 51 and 460 (20 ps step) and at the code nearest 500 MHz (10 ps step). The period against code, and the
@@ -109,7 +165,7 @@ the loop bench uses the specification's two-run form at every corner:
    start with that code, so the first run is a whole one. This run gives ``period_pp_ps``, ``power_mw``,
    ``count_errors`` and ``sign_errors``.
 
-The whole 40-cycle run on transistors is kept as ``make loop-whole CORNER=...``; it has not been run.
+The whole 40-cycle run on transistors is not built as a make target yet, and has not been run.
 
 Porting note
 ------------

@@ -236,25 +236,30 @@ def run_figures(data, vdd):
     clocks = edges(time, data["clk_ctl"], half, "rise")
     counts = cycle_counts(rises_a, refs)
 
-    # the m-th J of each run, the one that came while sel_ref was high, against the next reference edge
-    sign_errors, decided = 0, 0
+    # The m-th J of each run against the next reference edge. A run with no J near that edge, or with no
+    # decision captured after it, cannot show the right sign and counts as a sign error.
+    sign_errors, decided, decisions = 0, 0, []
     for start, stop in zip(refs[:-1], refs[1:]):
         last = rises_j[(rises_j > start + 0.5 * REFERENCE_S) & (rises_j < stop + 0.5 * REFERENCE_S)]
         clock = clocks[(clocks > stop) & (clocks < stop + 0.5 * REFERENCE_S)]
+        decided += 1
         if not last.size or not clock.size:
-            raise spice.SimulationError(f"no m-th J edge or clk_ctl edge near the reference edge at {stop:.4g} s")
+            sign_errors += 1
+            continue
         j_edge = last[np.argmin(abs(last - stop))]
         sample = np.searchsorted(time, clock[0] + 0.4e-9)
         early = data["early"][sample] > half
         sign_errors += early != (j_edge < stop)
-        decided += 1
+        decisions.append(early)
 
     # the last cycle of the last run ends at the first output edge after the last reference edge
     rises_out = edges(time, data["ckout"], half, "rise")
     spread = period_pp(rises_out, refs[0], refs[-1] + 0.5 * REFERENCE_S / M)
     power = average_power(time, data["i(vdd)"], vdd, refs[0], refs[-1])
+    changes = sum(first != second for first, second in zip(decisions, decisions[1:]))
     return {"count_errors": int(np.sum(counts != M)), "runs": len(counts), "sign_errors": int(sign_errors),
-            "decisions": decided, "period_pp_ps": spread * 1e12, "power_mw": power * 1e3}
+            "decisions": decided, "decision_changes": int(changes), "period_pp_ps": spread * 1e12,
+            "power_mw": power * 1e3}
 
 
 def main():

@@ -133,6 +133,7 @@ def test_run_figures_right_signs_and_counts():
     figures = loop.run_figures(core_waves(offsets, [1, 0, 1, 0]), VDD)
     assert figures["sign_errors"] == 0
     assert figures["decisions"] == 4
+    assert figures["decision_changes"] == 3
     assert figures["count_errors"] == 0
     assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
 
@@ -141,6 +142,7 @@ def test_run_figures_swapped_sign_is_counted():
     offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
     figures = loop.run_figures(core_waves(offsets, [0, 1, 1, 0]), VDD)
     assert figures["sign_errors"] == 2
+    assert figures["decision_changes"] == 2
 
 
 def test_run_figures_wrong_count():
@@ -161,3 +163,15 @@ def test_run_figures_positive_current_fails():
     offsets = [-3e-12, 4e-12]
     with pytest.raises(ValueError):
         loop.run_figures(core_waves(offsets, [1, 0], current=5e-3), VDD)
+
+
+def test_run_figures_missing_j_is_a_sign_error():
+    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
+    data = core_waves(offsets, [1, 0, 1, 0])
+    # take away the m-th J of the second run
+    time = data["time"]
+    gone = (time > 2e-9 + 2 * loop.REFERENCE_S - 0.5e-9) & (time < 2e-9 + 2 * loop.REFERENCE_S + 1e-9)
+    data["j"][gone] = 0
+    figures = loop.run_figures(data, VDD)
+    assert figures["sign_errors"] == 1
+    assert figures["decisions"] == 4

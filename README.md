@@ -29,13 +29,28 @@ Digital CMOS Standard Cells" (IEEE JSSC, 1996), sections III and IV.
 
 ## Status and results
 
-The first cut is complete at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
+The first cut is built at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
 devices, the controller is SystemVerilog, and the closed loop runs in ngspice with the controller inside
 d_cosim. Nothing is drawn yet. The whole loop on transistors is too slow to simulate for 40 reference cycles in
-CI, so the loop bench uses the specification's two-run form (see the datasheet). Every figure below comes from
-the schematic; the run that made each one is named in `doc/datasheet.rst`, and `signoff run` prints the whole
-table at every corner (`build/signoff/lavmul/spec/table.md`). Rows that are not met yet, with their reasons,
-are in `signoff/pending`.
+CI, so the loop bench uses the specification's two-run form (see `doc/datasheet.rst`).
+
+The figures below come from `signoff run signoff/lavmul.toml` on the first commit of this cut (1eb8c3e), run in a
+clean clone, all from the schematic (transistors, with estimated wire loads). Where that run had not reached a
+bench when this was written, the table says so; `signoff run` prints every row at every corner in
+`build/signoff/lavmul/spec/table.md`, and `signoff/pending` lists what is not met.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| f at code 51, band 0 (f_code10) | at least 600 MHz | 479 MHz | 322 MHz | 690 MHz | tuning bench, transistors; missed |
+| f at code 460, slowest band (f_code90) | at most 400 MHz | below 227 MHz | below 164 MHz | below 322 MHz | tuning bench, transistors |
+| duty into 100 fF near 500 MHz | 47 to 53 % | 49.4 to 50.3 % (six samples at 486 to 495 MHz) | out of reach | not reached | duty bench, transistors with mismatch |
+| lock at 500 MHz (lock, lock_typical) | 1 | not reached | 0 (500 MHz out of reach) | not reached | loop bench, settling run (behavioural oscillator, transistor bbpd, RTL) |
+| lock time | at most 30 cycles | not reached | no lock point | not reached | loop bench, settling run |
+| period spread, power, cycle count, decision sign | 60 ps, 10 mW, 0, 0 | not reached | no lock point | not reached | loop bench, transistor run |
+
+The tuning range is the main miss of this cut: each delay line's fixed delay is about 0.7 ns at tt, so 600 MHz is
+out of reach at every corner and 500 MHz is reached only near code 30 at tt and near code 230 at ff, and not at
+all at ss. `doc/failures.rst` gives the breakdown.
 
 ## Setting up and running
 
