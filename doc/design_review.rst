@@ -22,8 +22,9 @@ First review
        the lock flag never rose.
      - Serious
      - Both candidate codes are registered and the captured decision selects one combinationally.
-     - ``loop`` bench, settling run (``locked``, ``lock_cycles``) and the transistor run (``sign_errors``);
-       ``tests/logic`` closed-loop bench; model test ``test_one_run_latency_never_locks``.
+     - ``loop`` bench, settling run: the flag rose after 24 reference cycles at tt and at ff and held, with
+       alternating decisions (run of 1eb8c3e); the transistor run's ``sign_errors``; ``tests/logic``
+       closed-loop bench; the model test of one run of latency, which never locks.
    * - R2
      - A carry into C left run lengths that no code can hold, so a share of the lock points never locked.
      - Serious

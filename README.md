@@ -43,9 +43,9 @@ bench when this was written, the table says so; `signoff run` prints every row a
 |---|---|---|---|---|---|
 | f at code 51, band 0 (f_code10) | at least 600 MHz | 479 MHz | 322 MHz | 690 MHz | tuning bench, transistors; missed |
 | f at code 460, slowest band (f_code90) | at most 400 MHz | below 227 MHz | below 164 MHz | below 322 MHz | tuning bench, transistors |
-| duty into 100 fF near 500 MHz | 47 to 53 % | 49.4 to 50.3 % (six samples at 486 to 495 MHz) | out of reach | not reached | duty bench, transistors with mismatch |
-| lock at 500 MHz (lock, lock_typical) | 1 | not reached | 0 (500 MHz out of reach) | not reached | loop bench, settling run (behavioural oscillator, transistor bbpd, RTL) |
-| lock time | at most 30 cycles | not reached | no lock point | not reached | loop bench, settling run |
+| duty into 100 fF near 500 MHz | 47 to 53 % | 49.3 to 50.5 % (ten samples, 486 to 495 MHz) | 49.1 to 50.5 % at 361 to 371 MHz, the nearest band 0 reaches; the bench now fails there | 49.4 to 49.9 % (six samples, 514 to 518 MHz) | duty bench, transistors with mismatch |
+| lock at 500 MHz (lock, lock_typical) | 1 | 1 (code 36) | 0 (500 MHz out of reach) | 1 (code 233) | loop bench, settling run (behavioural oscillator fitted to the transistor oscillator, transistor bbpd, controller RTL) |
+| lock time from one fine code away | at most 30 cycles | 24 | no lock point | 24 | loop bench, settling run |
 | period spread, power, cycle count, decision sign | 60 ps, 10 mW, 0, 0 | not reached | no lock point | not reached | loop bench, transistor run |
 
 The tuning range is the main miss of this cut: each delay line's fixed delay is about 0.7 ns at tt, so 600 MHz is
