@@ -171,9 +171,9 @@ Porting note
 ------------
 
 The design ports the clock multiplier of Combes, Dioury and Greiner ("A Portable Clock Multiplier Generator
-Using Digital CMOS Standard Cells", IEEE JSSC, 1996). The divider became a TSPC counter in transistors, because
-the output runs at up to 600 MHz and a standard-cell counter in this kit is too slow for 1.2 times the fastest
-oscillator frequency. The controller moved off the multiplied clock to the reference rate (clk_ctl), so it is
+Using Digital CMOS Standard Cells", IEEE JSSC, 1996). The divider became a TSPC counter in transistors, which counts
+right at 3.6 GHz at the fast corner (1.2 times the fastest oscillator frequency that the plan allowed for); no
+standard-cell counter was tried. The controller moved off the multiplied clock to the reference rate (clk_ctl), so it is
 ordinary synthesised logic that updates once a reference cycle. Because of that, the decision of a reference
 edge selects between two precomputed codes straight from the capture flop, and the controller keeps the run
 length rather than the code as its state. The lock rule (up after eight alternating comparisons, down after
