@@ -96,6 +96,35 @@ drives the sel_ref gate directly, and ld's input is gated by preset_n.
 compare is too long at 3.6 GHz, while the count itself is right there. This matters only if n is above 0 while
 the oscillator runs fast. Not fixed.
 
+interp and codereg
+------------------
+
+**The selector drove the 16 units directly**, giving 140 ps edges whose timing moved with the code, and steps from
+0.3 to 3.3 ps. Each selector now drives one strong inverter a side.
+
+**Unequal enable and select drivers unbalanced the sides by 8 ps**, because the merge swing coupled back through
+the gate overlap differently. Every enable line and both select lines are held by equal inverters.
+
+**Enables at the rails let disabled units share charge with the merge node** (7 ps continuity error). The
+enables stay next to the merge node.
+
+**A 3 um side drive bowed the delay by 1.4 ps at mid code.** The drive nmos is 6 um.
+
+**Steps were concave at wide tap spacing** (0.81 delta-tau at ff, 45 ps), because enabled late units pull the
+merge node against the early ones before the late edge arrives. The unit's nmos enable is 0.5 um long (0.45
+delta-tau).
+
+**The first edge after a sense change is early at ss** (1.5 to 2.6 ps), because a newly enabled unit's inner node
+starts at vdd. Not fixed; listed as ``interp_sense_change``.
+
+**Rising and falling register outputs left 22 to 60 ps apart** with the clock phases two and three stages after
+clk. Both phases now come from one node. The spread is still 12 ps at tt and ss against about 10 ps planned.
+
+**Rising data through two series 0.3 um pass gates was lost 60 ps before the clock.** The pass gates are wider.
+
+**The code settles 350 to 690 ps after the line's output rises**, longer than the quiet window for mid-range selg.
+Not fixed; listed as ``quiet_window``.
+
 bbpd
 ----
 
