@@ -1,11 +1,15 @@
 `timescale 1ns / 1ps
 
 // Loop controller of lavmul, clocked by clk_ctl once a reference cycle.
-// The loop state is the run length R in period steps. At every edge we register two candidate
-// codes for the run that this reference edge starts, one for R+1 and one for R-1, and the early
-// decision that bbpd captures on the same edge picks one of them straight through to the code
-// outputs, so a decision acts on the very next run without a cycle of latency.
-module lavmul_ctrl (
+// After a restart we search from band 0, C = 0, stepping selg while bbpd reads early and then
+// setting seln by a binary search, and from then on we track the run length R = m*C + r one
+// period step a decision, or a whole code when the decisions keep their sign.
+// Every clk_ctl edge registers the two outcomes of the decision that bbpd captures on that same
+// edge, and that decision picks one straight through to the code outputs.
+module lavmul_ctrl #(
+  parameter int C_LO = 100,
+  parameter int C_HI = 300
+) (
   input  logic        clk_ctl,
   input  logic        rst_n,
   input  logic        early,
@@ -22,6 +26,7 @@ module lavmul_ctrl (
   output logic [4:0]  selg,
   output logic [3:0]  seln,
   output logic [3:0]  n,
+  output logic        eps12,
   output logic [1:0]  msel,
   output logic        osc_rst_n,
   output logic        div_preset_n,
@@ -29,14 +34,7 @@ module lavmul_ctrl (
   output logic        cal_error
 );
 
-  // Codes 2 and 3 stay free for the coarse and fine search, so that STATUS keeps its values.
-  typedef enum logic [2:0] {
-    ST_RESET  = 3'd0,
-    ST_START  = 3'd1,
-    ST_TRACK  = 3'd4,
-    ST_OPEN   = 3'd5,
-    ST_BYPASS = 3'd6
-  } mode_t;
+  localparam logic [1:0] COARSE = 2'd0, FINE = 2'd1, TRACK = 2'd2;
 
   localparam logic [1:0] ADDR_CTRL     = 2'd0;
   localparam logic [1:0] ADDR_CODE_SET = 2'd1;
@@ -60,9 +58,10 @@ module lavmul_ctrl (
   logic [1:0] reg_index;
   logic       write_ctrl, write_code_set;
   logic [1:0] m_sel, m_sel_written;
-  logic       open_loop, bypass, restart;
+  logic       open_loop, bypass;
+  logic       open_loop_next, bypass_next;
   logic [1:0] set_band;
-  logic [8:0] set_c;
+  logic [8:0] set_code;
   logic [3:0] set_n;
 
   assign pready         = 1'b1;
@@ -70,10 +69,8 @@ module lavmul_ctrl (
   assign write_ctrl     = psel & penable & pwrite & (reg_index == ADDR_CTRL);
   assign write_code_set = psel & penable & pwrite & (reg_index == ADDR_CODE_SET);
   assign m_sel_written  = (pwdata[1:0] == 2'd3) ? 2'd2 : pwdata[1:0];
-
-  // A restart, or a new m, acts on the write edge itself, so that msel and the code that
-  // suits it change together. n is never left above m-3 for a cycle.
-  assign restart = write_ctrl & (pwdata[4] | (m_sel_written != m_sel));
+  assign open_loop_next = write_ctrl ? pwdata[2] : open_loop;
+  assign bypass_next    = write_ctrl ? pwdata[3] : bypass;
 
   always_ff @(posedge clk_ctl or negedge reset_n) begin
     if (!reset_n) begin
@@ -81,7 +78,7 @@ module lavmul_ctrl (
       open_loop <= 1'b0;
       bypass    <= 1'b0;
       set_band  <= 2'd0;
-      set_c     <= 9'd0;
+      set_code  <= 9'd0;
       set_n     <= 4'd0;
     end else begin
       if (write_ctrl) begin
@@ -91,284 +88,431 @@ module lavmul_ctrl (
       end
       if (write_code_set) begin
         set_band <= pwdata[14:13];
-        set_c    <= pwdata[12:4];
+        set_code <= pwdata[12:4];
         set_n    <= pwdata[3:0];
       end
     end
   end
 
-  // m and the span m-2 of n
-  logic [3:0]  span;
-  logic [12:0] base_run;
-  logic [8:0]  base_c;
-
-  always_comb begin
-    case (m_sel)
-      2'd0:    span = 4'd6;
-      2'd1:    span = 4'd8;
-      default: span = 4'd10;
-    endcase
-  end
-
-  function automatic logic [12:0] times_m(input logic [8:0] code, input logic [1:0] m_index);
-    logic [12:0] eight;
-    eight = {1'b0, code, 3'b000};
-    case (m_index)
-      2'd0:    return eight;
-      2'd1:    return eight + {3'b000, code, 1'b0};
-      default: return eight + {2'b00, code, 2'b00};
-    endcase
-  endfunction
-
-  // Loop state
-  mode_t       mode, mode_next;
-  logic [12:0] run_length;
-  logic [8:0]  c_prev;
-  logic [8:0]  up_c, down_c;
-  logic [3:0]  up_n, down_n;
-  logic [1:0]  up_clip, down_clip;
-  logic [1:0]  band_q;
-  logic        stepping, decision_valid;
-
-  // Candidate select
-  // early comes from bbpd's capture flop about 200 ps after this clk_ctl edge and steers the
-  // code combinationally. The code must settle before the lines load it in cycle 2.
-  logic        take_up;
-  logic [8:0]  c_live;
-  logic [3:0]  n_live;
-  logic [1:0]  clip_live;
-  logic [12:0] run_live;
-  logic [3:0]  n_safe;
-
-  assign take_up   = early & ~overrun;
-  assign c_live    = take_up ? up_c : down_c;
-  assign n_live    = take_up ? up_n : down_n;
-  assign clip_live = take_up ? up_clip : down_clip;
-
-  // n never leaves 0..m-3 at the port, even from a deposit that does not add up, because
-  // epsilon would then lengthen cycle 2 while the line register loads.
-  assign n_safe    = (n_live < span) ? n_live : span - 4'd1;
-
-  assign band = band_q;
-  assign selg = c_live[8:4];
-  assign seln = c_live[3:0];
-  assign n    = n_safe;
   assign msel = m_sel;
 
-  // Mode
-  always_comb begin
-    mode_next = mode;
-    if (restart)
-      mode_next = ST_RESET;
-    else if (bypass)
-      mode_next = ST_BYPASS;
-    else if (mode == ST_RESET || mode == ST_BYPASS)
-      mode_next = ST_START;
-    else if (open_loop)
-      mode_next = ST_OPEN;
+  // m of the next candidates, already the new one on the edge that writes it
+  logic [1:0] m_sel_next;
+  logic [3:0] m, span;
+
+  assign m_sel_next = write_ctrl ? m_sel_written : m_sel;
+  assign m          = 4'd8 + {1'b0, m_sel_next, 1'b0};
+  assign span       = m - 4'd2;
+
+  // Candidates for the decision in flight
+  logic [1:0] up_phase, up_band, up_trial, up_moved;
+  logic [8:0] up_code;
+  logic [3:0] up_remainder, up_n;
+  logic       up_eps12, up_whole;
+  logic [1:0] down_phase, down_band, down_trial, down_moved;
+  logic [8:0] down_code;
+  logic [3:0] down_remainder, down_n;
+  logic       down_eps12, down_whole;
+
+  // Candidate select
+  // early arrives from bbpd's capture flop about 200 ps after this clk_ctl edge and steers the
+  // code outputs through a 2:1 select. That path is timed from clk_ctl plus the capture delay, and
+  // the code must settle within 0.7 ns of clk_ctl at the slow corner, well before line 1 loads it
+  // in cycle 2. An overrun reads as late.
+  logic       take_up;
+  logic [1:0] live_phase, live_band, live_trial, live_moved;
+  logic [8:0] live_code;
+  logic [3:0] live_remainder, live_n;
+  logic       live_eps12, live_whole;
+
+  assign take_up        = early & ~overrun;
+  assign live_phase     = take_up ? up_phase     : down_phase;
+  assign live_band      = take_up ? up_band      : down_band;
+  assign live_code      = take_up ? up_code      : down_code;
+  assign live_remainder = take_up ? up_remainder : down_remainder;
+  assign live_n         = take_up ? up_n         : down_n;
+  assign live_eps12     = take_up ? up_eps12     : down_eps12;
+  assign live_trial     = take_up ? up_trial     : down_trial;
+  assign live_moved     = take_up ? up_moved     : down_moved;
+  assign live_whole     = take_up ? up_whole     : down_whole;
+
+  assign band  = live_band;
+  assign selg  = live_code[8:4];
+  assign seln  = live_code[3:0];
+  assign n     = live_n;
+  assign eps12 = live_eps12;
+
+  // Restarts
+  // Leaving bypass, a restart or a new m starts a search. A restart or a new m written while
+  // bypass stays set is left to the release of bypass, which restarts anyway.
+  logic decided, skip;
+  logic counted, search_start, overrun_restart, restart;
+
+  assign search_start    = write_ctrl & ~pwdata[3] & (pwdata[4] | (m_sel_written != m_sel) | bypass);
+  assign counted         = decided & ~search_start & ~bypass_next;
+  assign overrun_restart = counted & overrun;
+  assign restart         = search_start | overrun_restart;
+
+  // Lost reference
+  // refdet raises no_ref while clk_ctl is stopped, so no_ref clocks two flags itself: lost, kept
+  // for STATUS until the next search, and returned, which holds lock low until the counts have been
+  // cleared after the reference comes back. returned is synchronised before the loop reads it.
+  logic       lost, returned;
+  logic       cause_clear_n, return_clear_n;
+  logic [2:0] returned_sync;
+  logic       return_seen;
+
+  always_ff @(posedge no_ref or negedge cause_clear_n) begin
+    if (!cause_clear_n)
+      lost <= 1'b0;
     else
-      mode_next = ST_TRACK;
+      lost <= 1'b1;
   end
 
-  // Next candidates
-  // The decision of the next edge is ignored after a release, because that run did not happen
-  // in full, and after an overrun, because it judges the same run a second time.
-  logic        looping, looping_next, valid_next, step_next;
-  logic [3:0]  set_n_held;
-  logic [12:0] run_from_step, settled_run;
-  logic [3:0]  base_n;
-  logic signed [14:0] rest_live;
-  logic [8:0]  split_up_c, split_down_c;
-  logic [3:0]  split_up_n, split_down_n;
-  logic [1:0]  split_up_clip, split_down_clip;
-
-  assign looping      = mode == ST_TRACK || mode == ST_OPEN;
-  assign looping_next = mode_next == ST_TRACK || mode_next == ST_OPEN;
-  assign valid_next   = looping && looping_next && !overrun;
-  assign step_next    = valid_next && mode_next == ST_TRACK;
-  assign set_n_held   = (set_n >= span) ? span - 4'd1 : set_n;
-  assign base_c       = (mode_next == ST_OPEN) ? set_c : c_live;
-  assign base_run     = times_m(base_c, m_sel);
-
-  always_comb begin
-    if (!stepping)
-      run_from_step = run_length;
-    else if (take_up)
-      run_from_step = run_length + 13'd1;
+  always_ff @(posedge no_ref or negedge return_clear_n) begin
+    if (!return_clear_n)
+      returned <= 1'b0;
     else
-      run_from_step = run_length - 13'd1;
+      returned <= 1'b1;
   end
-
-  // every cycle at one code
-  assign base_n      = (mode_next == ST_OPEN) ? set_n_held : n_safe;
-  assign settled_run = base_run + {9'd0, base_n};
-
-  // a clipped candidate has already settled at m*C + n
-  assign run_live    = (clip_live != 2'b00) ? settled_run : run_from_step;
-  assign rest_live   = $signed({2'b00, run_live}) - $signed({2'b00, base_run});
-
-  lavmul_ctrl_split split_up (
-    .rest   (rest_live + 15'sd1),
-    .base_c (c_live),
-    .span   (span),
-    .c      (split_up_c),
-    .n      (split_up_n),
-    .clip   (split_up_clip)
-  );
-
-  lavmul_ctrl_split split_down (
-    .rest   (rest_live - 15'sd1),
-    .base_c (c_live),
-    .span   (span),
-    .c      (split_down_c),
-    .n      (split_down_n),
-    .clip   (split_down_clip)
-  );
 
   always_ff @(posedge clk_ctl or negedge reset_n) begin
     if (!reset_n) begin
-      mode           <= ST_RESET;
-      osc_rst_n      <= 1'b0;
-      div_preset_n   <= 1'b0;
-      band_q         <= 2'd0;
-      run_length     <= 13'd0;
-      c_prev         <= 9'd0;
-      up_c           <= 9'd0;
-      up_n           <= 4'd0;
-      up_clip        <= 2'b00;
-      down_c         <= 9'd0;
-      down_n         <= 4'd0;
-      down_clip      <= 2'b00;
-      stepping       <= 1'b0;
-      decision_valid <= 1'b0;
+      returned_sync  <= 3'b000;
+      cause_clear_n  <= 1'b0;
+      return_clear_n <= 1'b0;
     end else begin
-      mode           <= mode_next;
-      osc_rst_n      <= mode_next != ST_RESET;
-      div_preset_n   <= mode_next != ST_RESET && mode_next != ST_BYPASS;
-      stepping       <= step_next;
-      decision_valid <= valid_next;
-      up_clip        <= 2'b00;
-      down_clip      <= 2'b00;
-
-      case (mode_next)
-        ST_RESET: begin
-          band_q     <= 2'd0;
-          run_length <= 13'd0;
-          c_prev     <= 9'd0;
-          up_c       <= 9'd0;
-          up_n       <= 4'd0;
-          down_c     <= 9'd0;
-          down_n     <= 4'd0;
-        end
-
-        // open loop runs at CODE_SET and tracking resumes from it
-        ST_OPEN: begin
-          band_q     <= set_band;
-          run_length <= settled_run;
-          c_prev     <= set_c;
-          up_c       <= set_c;
-          up_n       <= set_n_held;
-          down_c     <= set_c;
-          down_n     <= set_n_held;
-        end
-
-        // the line register keeps one code through a release or bypass, so R starts at m*C + n
-        ST_START, ST_BYPASS: begin
-          run_length <= settled_run;
-          c_prev     <= c_live;
-          up_c       <= c_live;
-          up_n       <= n_safe;
-          down_c     <= c_live;
-          down_n     <= n_safe;
-        end
-
-        default: begin
-          run_length <= run_live;
-          if (step_next) begin
-            c_prev    <= c_live;
-            up_c      <= split_up_c;
-            up_n      <= split_up_n;
-            up_clip   <= split_up_clip;
-            down_c    <= split_down_c;
-            down_n    <= split_down_n;
-            down_clip <= split_down_clip;
-          end else begin
-            up_c      <= c_live;
-            up_n      <= n_safe;
-            down_c    <= c_live;
-            down_n    <= n_safe;
-          end
-        end
-      endcase
+      returned_sync  <= {returned_sync[1:0], returned};
+      cause_clear_n  <= ~search_start;
+      return_clear_n <= ~returned_sync[2];
     end
   end
 
-  // Lost reference
-  // clk_ctl stops with the reference, so no_ref also acts on lock and cal_error directly.
-  logic [1:0] lost_sync;
-  logic       lost_seen;
+  assign return_seen = returned_sync[1] & ~returned_sync[2];
+
+  // Decision history
+  logic       lock_flag, last_early, last_overrun;
+  logic [4:0] same;
+  logic       lock_next, last_early_next;
+  logic [4:0] same_next;
+
+  lavmul_ctrl_lock history (
+    .clk             (clk_ctl),
+    .reset_n         (reset_n),
+    .clear           (search_start | bypass_next | return_seen),
+    .count           (counted),
+    .early           (early),
+    .overrun         (overrun),
+    .lock            (lock_flag),
+    .last_early      (last_early),
+    .last_overrun    (last_overrun),
+    .same            (same),
+    .lock_next       (lock_next),
+    .last_early_next (last_early_next),
+    .same_next       (same_next)
+  );
+
+  // Base of the next candidates
+  logic [1:0] base_phase, base_band, base_trial, base_moved;
+  logic [8:0] base_code;
+  logic [3:0] base_remainder, base_n, set_n_held;
+  logic       base_eps12;
+  logic       exact, freeze;
+  logic [9:0] c12;
+
+  assign set_n_held = (set_n > span) ? span : set_n;
+
+  always_comb begin
+    base_phase     = live_phase;
+    base_band      = live_band;
+    base_code      = live_code;
+    base_remainder = live_remainder;
+    base_n         = (live_n > span) ? span : live_n;
+    base_eps12     = live_eps12;
+    base_trial     = live_trial;
+    base_moved     = live_moved;
+
+    // open loop runs every cycle at CODE_SET, so R = m*C + n there
+    if (open_loop_next) begin
+      base_phase     = TRACK;
+      base_band      = set_band;
+      base_code      = set_code;
+      base_remainder = set_n_held;
+      base_n         = set_n_held;
+      base_eps12     = 1'b0;
+      base_trial     = 2'd0;
+      base_moved     = 2'd0;
+    end else if (search_start) begin
+      base_phase     = COARSE;
+      base_band      = 2'd0;
+      base_code      = 9'd0;
+      base_remainder = 4'd0;
+      base_n         = 4'd0;
+      base_eps12     = 1'b0;
+      base_trial     = 2'd0;
+      base_moved     = 2'd0;
+    end
+  end
+
+  // The lines hold this run's code and epsilon holds its eps12 for cycles 1 and 2 of the next run.
+  assign c12 = {1'b0, live_code} + {9'd0, live_eps12};
+
+  // Open loop, bypass and a new search present their base code as it is. After a restart the two
+  // decisions that follow carry no information, so both candidates repeat the code.
+  assign exact  = open_loop_next | bypass_next | search_start;
+  assign freeze = restart | skip;
+
+  // Whole-code steps
+  // The third identical decision in a row steps R by m, except in lock. After a whole-code step
+  // the first turn turns them off until lock rises or 2m identical decisions have followed.
+  logic whole_enable, whole_enable_next, whole_last;
+  logic whole_allowed, whole_up, whole_down;
+  logic lock_rises, turned_after_whole;
+
+  assign lock_rises         = lock_next & ~lock_flag;
+  assign turned_after_whole = counted & whole_last & (take_up != last_early);
+
+  always_comb begin
+    whole_enable_next = whole_enable;
+    if (base_phase != TRACK || exact)
+      whole_enable_next = 1'b1;
+    else if (lock_rises)
+      whole_enable_next = 1'b1;
+    else if (turned_after_whole)
+      whole_enable_next = 1'b0;
+    else if (counted && live_whole)
+      whole_enable_next = 1'b1;
+  end
+
+  assign whole_allowed = base_phase == TRACK && !exact && !freeze && !lock_next && same_next >= 5'd2
+                         && (whole_enable_next || same_next >= {m, 1'b0} - 5'd1);
+  assign whole_up      = whole_allowed & last_early_next;
+  assign whole_down    = whole_allowed & ~last_early_next;
+
+  // Next candidates
+  logic [1:0] step_up_phase, step_up_band, step_up_trial, step_up_moved;
+  logic [8:0] step_up_code;
+  logic [3:0] step_up_remainder, step_up_n;
+  logic       step_up_eps12;
+  logic [1:0] step_down_phase, step_down_band, step_down_trial, step_down_moved;
+  logic [8:0] step_down_code;
+  logic [3:0] step_down_remainder, step_down_n;
+  logic       step_down_eps12;
+
+  lavmul_ctrl_step #(.C_LO(C_LO), .C_HI(C_HI)) step_up (
+    .phase          (base_phase),
+    .band           (base_band),
+    .code           (base_code),
+    .remainder      (base_remainder),
+    .trial          (base_trial),
+    .moved          (base_moved),
+    .c12            (c12),
+    .m              (m),
+    .early          (1'b1),
+    .whole          (whole_up),
+    .hold           (freeze),
+    .next_phase     (step_up_phase),
+    .next_band      (step_up_band),
+    .next_code      (step_up_code),
+    .next_remainder (step_up_remainder),
+    .next_trial     (step_up_trial),
+    .next_moved     (step_up_moved),
+    .n              (step_up_n),
+    .eps12          (step_up_eps12)
+  );
+
+  lavmul_ctrl_step #(.C_LO(C_LO), .C_HI(C_HI)) step_down (
+    .phase          (base_phase),
+    .band           (base_band),
+    .code           (base_code),
+    .remainder      (base_remainder),
+    .trial          (base_trial),
+    .moved          (base_moved),
+    .c12            (c12),
+    .m              (m),
+    .early          (1'b0),
+    .whole          (whole_down),
+    .hold           (freeze),
+    .next_phase     (step_down_phase),
+    .next_band      (step_down_band),
+    .next_code      (step_down_code),
+    .next_remainder (step_down_remainder),
+    .next_trial     (step_down_trial),
+    .next_moved     (step_down_moved),
+    .n              (step_down_n),
+    .eps12          (step_down_eps12)
+  );
+
+  // Limits reached by the run in flight
+  logic shortest, at_floor, at_ceiling, at_top_band;
+
+  assign shortest    = live_band == 2'd0 && live_code == 9'd0 && live_n == 4'd0;
+  assign at_floor    = !exact && base_phase == TRACK && base_code == 9'd0 && base_remainder == 4'd0;
+  assign at_ceiling  = !exact && base_phase == TRACK && base_code == 9'd511 && base_remainder == m - 4'd1;
+  assign at_top_band = !exact && base_phase == COARSE && base_band == 2'd3 && base_code[8:4] >= 5'd28;
+
+  // Loop state
+  logic was_shortest, was_floor, was_ceiling, was_top_band;
+  logic too_fast, too_slow, code_low, code_high;
+
+  always_ff @(posedge clk_ctl or negedge reset_n) begin
+    if (!reset_n) begin
+      up_phase       <= COARSE;
+      up_band        <= 2'd0;
+      up_code        <= 9'd0;
+      up_remainder   <= 4'd0;
+      up_n           <= 4'd0;
+      up_eps12       <= 1'b0;
+      up_trial       <= 2'd0;
+      up_moved       <= 2'd0;
+      up_whole       <= 1'b0;
+      down_phase     <= COARSE;
+      down_band      <= 2'd0;
+      down_code      <= 9'd0;
+      down_remainder <= 4'd0;
+      down_n         <= 4'd0;
+      down_eps12     <= 1'b0;
+      down_trial     <= 2'd0;
+      down_moved     <= 2'd0;
+      down_whole     <= 1'b0;
+      decided        <= 1'b0;
+      skip           <= 1'b1;
+      whole_enable   <= 1'b1;
+      whole_last     <= 1'b0;
+      was_shortest   <= 1'b0;
+      was_floor      <= 1'b0;
+      was_ceiling    <= 1'b0;
+      was_top_band   <= 1'b0;
+      too_fast       <= 1'b0;
+      too_slow       <= 1'b0;
+      code_low       <= 1'b0;
+      code_high      <= 1'b0;
+    end else begin
+      if (exact) begin
+        up_phase       <= base_phase;
+        up_band        <= base_band;
+        up_code        <= base_code;
+        up_remainder   <= base_remainder;
+        up_n           <= base_n;
+        up_eps12       <= base_eps12;
+        up_trial       <= base_trial;
+        up_moved       <= base_moved;
+        down_phase     <= base_phase;
+        down_band      <= base_band;
+        down_code      <= base_code;
+        down_remainder <= base_remainder;
+        down_n         <= base_n;
+        down_eps12     <= base_eps12;
+        down_trial     <= base_trial;
+        down_moved     <= base_moved;
+      end else begin
+        up_phase       <= step_up_phase;
+        up_band        <= step_up_band;
+        up_code        <= step_up_code;
+        up_remainder   <= step_up_remainder;
+        up_n           <= step_up_n;
+        up_eps12       <= step_up_eps12;
+        up_trial       <= step_up_trial;
+        up_moved       <= step_up_moved;
+        down_phase     <= step_down_phase;
+        down_band      <= step_down_band;
+        down_code      <= step_down_code;
+        down_remainder <= step_down_remainder;
+        down_n         <= step_down_n;
+        down_eps12     <= step_down_eps12;
+        down_trial     <= step_down_trial;
+        down_moved     <= step_down_moved;
+      end
+      up_whole     <= whole_up;
+      down_whole   <= whole_down;
+
+      decided      <= ~(freeze | bypass_next);
+      skip         <= restart;
+      whole_enable <= whole_enable_next;
+      if (search_start || bypass_next || return_seen)
+        whole_last <= 1'b0;
+      else if (counted)
+        whole_last <= live_whole;
+
+      was_shortest <= shortest;
+      was_floor    <= at_floor;
+      was_ceiling  <= at_ceiling;
+      was_top_band <= at_top_band;
+
+      // Calibration error causes, kept until the next search
+      if (search_start) begin
+        too_fast  <= 1'b0;
+        too_slow  <= 1'b0;
+        code_low  <= 1'b0;
+        code_high <= 1'b0;
+      end else if (counted) begin
+        if (!take_up && was_shortest)
+          too_fast <= 1'b1;
+        if (take_up && was_top_band)
+          too_slow <= 1'b1;
+        if (!take_up && was_floor)
+          code_low <= 1'b1;
+        if (take_up && was_ceiling)
+          code_high <= 1'b1;
+      end
+    end
+  end
+
+  // Oscillator restart
+  // osc_rst_n and div_preset_n are asserted on a rising clk_ctl edge and released on the next
+  // falling edge, while ckref is low, so that the next reference edge starts a whole run. Each is
+  // a gate of flops that switch on opposite edges or in the same direction, so neither can glitch.
+  // bypass_fall resets to 1 for the same reason, since reset sets restart_rise at the same moment.
+  logic restart_rise, restart_fall, bypass_fall, osc_hold;
 
   always_ff @(posedge clk_ctl or negedge reset_n) begin
     if (!reset_n)
-      lost_sync <= 2'b00;
+      restart_rise <= 1'b1;
     else
-      lost_sync <= {lost_sync[0], no_ref};
+      restart_rise <= restart;
   end
 
-  assign lost_seen = lost_sync[1];
-
-  // Calibration error causes
-  logic code_low, code_high, overrun_at_min, ref_lost;
-  logic lock_q, last_early, last_overrun;
-
-  always_ff @(posedge clk_ctl or negedge reset_n) begin
+  always_ff @(negedge clk_ctl or negedge reset_n) begin
     if (!reset_n) begin
-      code_low       <= 1'b0;
-      code_high      <= 1'b0;
-      overrun_at_min <= 1'b0;
-      ref_lost       <= 1'b0;
-    end else if (mode_next == ST_RESET) begin
-      code_low       <= 1'b0;
-      code_high      <= 1'b0;
-      overrun_at_min <= 1'b0;
-      ref_lost       <= 1'b0;
+      restart_fall <= 1'b0;
+      bypass_fall  <= 1'b1;
     end else begin
-      if (stepping && clip_live[0])
-        code_low <= 1'b1;
-      if (stepping && clip_live[1])
-        code_high <= 1'b1;
-      if (decision_valid && overrun && band_q == 2'd0 && c_prev == 9'd0)
-        overrun_at_min <= 1'b1;
-      if (lost_seen)
-        ref_lost <= 1'b1;
+      restart_fall <= restart_rise;
+      bypass_fall  <= bypass;
     end
   end
 
-  lavmul_ctrl_lock lock_detect (
-    .clk          (clk_ctl),
-    .reset_n      (reset_n),
-    .clear        (mode_next == ST_RESET || lost_seen),
-    .decide       (decision_valid),
-    .early        (early),
-    .overrun      (overrun),
-    .lock         (lock_q),
-    .last_early   (last_early),
-    .last_overrun (last_overrun)
-  );
+  assign osc_hold     = restart_rise & ~restart_fall;
+  assign osc_rst_n    = ~osc_hold;
+  assign div_preset_n = ~(osc_hold | bypass_fall);
 
-  assign lock      = lock_q & ~no_ref;
-  assign cal_error = code_low | code_high | overrun_at_min | ref_lost | no_ref;
+  // Flags
+  // no_ref acts on lock and cal_error without a clock, because clk_ctl stops with the reference.
+  assign lock      = lock_flag & ~no_ref & ~returned;
+  assign cal_error = too_fast | too_slow | code_low | code_high | lost | no_ref;
 
   // Read data
+  logic [2:0]  state;
   logic [15:0] read_value;
+
+  always_comb begin
+    if (bypass)
+      state = 3'd6;
+    else if (open_loop)
+      state = 3'd5;
+    else if (!decided)
+      state = 3'd1;
+    else
+      state = 3'd2 + {1'b0, live_phase};
+  end
 
   always_comb begin
     case (reg_index)
       ADDR_CTRL:     read_value = {12'd0, bypass, open_loop, m_sel};
-      ADDR_CODE_SET: read_value = {1'b0, set_band, set_c, set_n};
-      ADDR_CODE:     read_value = {1'b0, band, c_live, n_safe};
-      ADDR_STATUS:   read_value = {5'd0, last_overrun, last_early, mode,
-                                   ref_lost, overrun_at_min, code_high, code_low, cal_error, lock};
+      ADDR_CODE_SET: read_value = {1'b0, set_band, set_code, set_n};
+      ADDR_CODE:     read_value = {1'b0, live_band, live_code, live_n};
+      ADDR_STATUS:   read_value = {live_eps12, whole_enable, live_trial, too_slow, last_overrun, last_early,
+                                   state, lost, too_fast, code_high, code_low, cal_error, lock};
     endcase
   end
 

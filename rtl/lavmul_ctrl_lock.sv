@@ -1,65 +1,79 @@
 `timescale 1ns / 1ps
 
-// Lock flag: up after eight alternating decisions, down after three identical ones.
+// Decision history: lock flag, alternation count and the run of identical decisions.
 module lavmul_ctrl_lock (
-  input  logic clk,
-  input  logic reset_n,
-  input  logic clear,
-  input  logic decide,
-  input  logic early,
-  input  logic overrun,
-  output logic lock,
-  output logic last_early,
-  output logic last_overrun
+  input  logic       clk,
+  input  logic       reset_n,
+  input  logic       clear,
+  input  logic       count,
+  input  logic       early,
+  input  logic       overrun,
+  output logic       lock,
+  output logic       last_early,
+  output logic       last_overrun,
+  output logic [4:0] same,
+  output logic       lock_next,
+  output logic       last_early_next,
+  output logic [4:0] same_next
 );
 
   logic [3:0] alternating, alternating_next;
-  logic [1:0] repeats, repeats_next;
-  logic       decision;
+  logic       last_overrun_next;
+  logic       decision, turned;
 
-  // an overrun counts as late
+  // an overrun counts as late, and it clears lock
   assign decision = early & ~overrun;
+  assign turned   = decision != last_early;
 
   always_comb begin
-    if (overrun)
-      alternating_next = 4'd0;
-    else if (decision != last_early && alternating != 4'd8)
-      alternating_next = alternating + 4'd1;
-    else if (decision != last_early)
-      alternating_next = alternating;
-    else
-      alternating_next = 4'd1;
+    alternating_next  = alternating;
+    same_next         = same;
+    last_early_next   = last_early;
+    last_overrun_next = last_overrun;
+    lock_next         = lock;
 
-    if (decision != last_early)
-      repeats_next = 2'd1;
-    else if (repeats != 2'd3)
-      repeats_next = repeats + 2'd1;
-    else
-      repeats_next = repeats;
+    if (clear) begin
+      alternating_next  = 4'd0;
+      same_next         = 5'd0;
+      last_early_next   = 1'b0;
+      last_overrun_next = 1'b0;
+      lock_next         = 1'b0;
+    end else if (count) begin
+      if (overrun)
+        alternating_next = 4'd0;
+      else if (!turned)
+        alternating_next = 4'd1;
+      else if (alternating != 4'd8)
+        alternating_next = alternating + 4'd1;
+
+      if (turned)
+        same_next = 5'd1;
+      else if (same != 5'd31)
+        same_next = same + 5'd1;
+
+      last_early_next   = decision;
+      last_overrun_next = overrun;
+
+      if (overrun || same_next >= 5'd3)
+        lock_next = 1'b0;
+      else if (alternating_next == 4'd8)
+        lock_next = 1'b1;
+    end
   end
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       alternating  <= 4'd0;
-      repeats      <= 2'd0;
+      same         <= 5'd0;
       last_early   <= 1'b0;
       last_overrun <= 1'b0;
       lock         <= 1'b0;
-    end else if (clear) begin
-      alternating  <= 4'd0;
-      repeats      <= 2'd0;
-      last_early   <= 1'b0;
-      last_overrun <= 1'b0;
-      lock         <= 1'b0;
-    end else if (decide) begin
+    end else begin
       alternating  <= alternating_next;
-      repeats      <= repeats_next;
-      last_early   <= decision;
-      last_overrun <= overrun;
-      if (alternating_next == 4'd8)
-        lock <= 1'b1;
-      else if (repeats_next == 2'd3)
-        lock <= 1'b0;
+      same         <= same_next;
+      last_early   <= last_early_next;
+      last_overrun <= last_overrun_next;
+      lock         <= lock_next;
     end
   end
 
