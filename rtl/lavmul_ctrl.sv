@@ -191,15 +191,20 @@ module lavmul_ctrl #(
   assign return_seen = returned_sync[1] & ~returned_sync[2];
 
   // Decision history
+  // Whole-code steps count identical decisions from the start of tracking, not through the search.
+  logic       tracking, entering_track;
   logic       lock_flag, last_early, last_overrun;
   logic [4:0] same;
   logic       lock_next, last_early_next;
   logic [4:0] same_next;
 
+  assign entering_track = live_phase == TRACK && !tracking;
+
   lavmul_ctrl_lock history (
     .clk             (clk_ctl),
     .reset_n         (reset_n),
     .clear           (search_start | bypass_next | return_seen),
+    .fresh           (entering_track),
     .count           (counted),
     .early           (early),
     .overrun         (overrun),
@@ -376,6 +381,7 @@ module lavmul_ctrl #(
       down_moved     <= 2'd0;
       down_whole     <= 1'b0;
       decided        <= 1'b0;
+      tracking       <= 1'b0;
       skip           <= 1'b1;
       whole_enable   <= 1'b1;
       whole_last     <= 1'b0;
@@ -427,6 +433,7 @@ module lavmul_ctrl #(
       down_whole   <= whole_down;
 
       decided      <= ~(freeze | bypass_next);
+      tracking     <= live_phase == TRACK;
       skip         <= restart;
       whole_enable <= whole_enable_next;
       if (search_start || bypass_next || return_seen)
@@ -460,29 +467,37 @@ module lavmul_ctrl #(
 
   // Oscillator restart
   // osc_rst_n and div_preset_n are asserted on a rising clk_ctl edge and released on the next
-  // falling edge, while ckref is low, so that the next reference edge starts a whole run. Each is
-  // a gate of flops that switch on opposite edges or in the same direction, so neither can glitch.
-  // bypass_fall resets to 1 for the same reason, since reset sets restart_rise at the same moment.
-  logic restart_rise, restart_fall, bypass_fall, osc_hold;
-
-  always_ff @(posedge clk_ctl or negedge reset_n) begin
-    if (!reset_n)
-      restart_rise <= 1'b1;
-    else
-      restart_rise <= restart;
-  end
+  // falling edge, while ckref is low, so that the next reference edge starts a whole run. A restart
+  // toggles restart_rise and the falling edge copies it, so back-to-back restarts each get a pulse
+  // and the XOR never sees both inputs switch at once. Reset holds both outputs through
+  // reset_hold, which also clears the three flops below, so that they only move once it is high.
+  logic reset_hold, restart_rise, restart_fall, bypass_fall, osc_hold;
 
   always_ff @(negedge clk_ctl or negedge reset_n) begin
-    if (!reset_n) begin
+    if (!reset_n)
+      reset_hold <= 1'b1;
+    else
+      reset_hold <= 1'b0;
+  end
+
+  always_ff @(posedge clk_ctl or posedge reset_hold) begin
+    if (reset_hold)
+      restart_rise <= 1'b0;
+    else
+      restart_rise <= restart_rise ^ restart;
+  end
+
+  always_ff @(negedge clk_ctl or posedge reset_hold) begin
+    if (reset_hold) begin
       restart_fall <= 1'b0;
-      bypass_fall  <= 1'b1;
+      bypass_fall  <= 1'b0;
     end else begin
       restart_fall <= restart_rise;
       bypass_fall  <= bypass;
     end
   end
 
-  assign osc_hold     = restart_rise & ~restart_fall;
+  assign osc_hold     = reset_hold | (restart_rise ^ restart_fall);
   assign osc_rst_n    = ~osc_hold;
   assign div_preset_n = ~(osc_hold | bypass_fall);
 

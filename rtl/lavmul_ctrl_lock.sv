@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // Decision history: lock flag, alternation count and the run of identical decisions.
+// fresh starts the run of identical decisions again after the one being counted.
 module lavmul_ctrl_lock (
   input  logic       clk,
   input  logic       reset_n,
   input  logic       clear,
+  input  logic       fresh,
   input  logic       count,
   input  logic       early,
   input  logic       overrun,
@@ -46,7 +48,9 @@ module lavmul_ctrl_lock (
       else if (alternating != 4'd8)
         alternating_next = alternating + 4'd1;
 
-      if (turned)
+      if (fresh)
+        same_next = 5'd0;
+      else if (turned)
         same_next = 5'd1;
       else if (same != 5'd31)
         same_next = same + 5'd1;

@@ -19,13 +19,22 @@ module ctrl_loop_tb;
   logic [4:0]  selg;
   logic [3:0]  seln;
   logic [3:0]  n;
+  logic        eps12;
   logic [1:0]  msel;
   logic        osc_rst_n, div_preset_n, lock, cal_error;
 
-  lavmul_ctrl ctrl (.*);
+  localparam int C_LO = 100, C_HI = 300;
+
+  lavmul_ctrl #(.C_LO(C_LO), .C_HI(C_HI)) ctrl (.*);
 
   localparam logic [3:0] ADDR_CTRL = 4'h0, ADDR_CODE_SET = 4'h4, ADDR_CODE = 4'h8, ADDR_STATUS = 4'hc;
-  localparam int MODE_TRACK = 4, MODE_OPEN = 5, MODE_BYPASS = 6;
+  localparam int STATE_RESTART = 1, STATE_COARSE = 2, STATE_FINE = 3, STATE_TRACK = 4, STATE_OPEN = 5,
+                 STATE_BYPASS = 6;
+  localparam int COARSE = 0, FINE = 1, TRACK = 2;
+
+  // STATUS bits
+  localparam int LOCK = 0, CAL_ERROR = 1, CODE_LOW = 2, CODE_HIGH = 3, TOO_FAST = 4, LOST = 5,
+                 LAST_EARLY = 9, LAST_OVERRUN = 10, TOO_SLOW = 11, WHOLE = 14, EPS12 = 15;
 
   // Bookkeeping
   int failures = 0;
@@ -55,43 +64,110 @@ module ctrl_loop_tb;
       $display("case %s: %s %s", case_name, verdict, note);
   endtask
 
+  function automatic int m_of(input logic [1:0] m_index);
+    return 8 + 2 * m_index;
+  endfunction
+
   // Oscillator model
-  // A cycle at fine code c lasts cycle_base + c*code_step picoseconds, bands 1.4x apart. A run
-  // is 2 cycles at the line register's code, then m-2 at the code loaded in cycle 2, the last n
-  // of them one code longer. J_m is early when it leads the reference by more than offset_ps.
-  real cycle_base_ps [4] = '{1400.7, 1961.0, 2745.4, 3843.5};
-  real code_step_ps  [4] = '{3.0, 4.2, 5.88, 8.232};
+  // A cycle at fine code c in a band lasts cycle_table[band][c] picoseconds. The bands are 1.4x
+  // apart, and each code step can be drawn within a spread around its nominal size. A run is two
+  // cycles at the line register's code plus the eps12 that epsilon took in the previous run, then
+  // m-2 cycles at the code loaded in cycle 2, the last n of them one code longer.
+  real cycle_table [4][513];
   real offset_ps = 1.3;
   real ref_period_ps = 20000.0;
   real ref_time_ps;
   bit  ref_running = 1'b1;
+  logic ckref = 1'b0;
+  int  random_state = 1;
 
+  function automatic real uniform();
+    random_state = (random_state * 1103515245 + 12345) & 32'h7fffffff;
+    return random_state / 2147483648.0;
+  endfunction
+
+  task automatic build_table(input real spread, input int seed);
+    real base, step, t;
+    random_state = seed;
+    base = 1400.7;
+    step = 3.0;
+    for (int b = 0; b < 4; b++) begin
+      t = base;
+      cycle_table[b][0] = t;
+      for (int c = 1; c <= 512; c++) begin
+        t += step * (1.0 + spread * (2.0 * uniform() - 1.0));
+        cycle_table[b][c] = t;
+      end
+      base *= 1.4;
+      step *= 1.4;
+    end
+  endtask
+
+  // run time of run length R in band 0 under the eps12 rule: r cycles at C+1, m-r at C
+  function automatic real run_time_ps(input int m, input int run_length, input int band_index = 0);
+    int c, r;
+    c = run_length / m;
+    r = run_length % m;
+    return (m - r) * cycle_table[band_index][c] + r * cycle_table[band_index][c + 1];
+  endfunction
+
+  // Lock point: the longest run length that still reads early
+  function automatic int lock_point(input int m, input real period_ps, input int band_index = 0);
+    int point;
+    point = -1;
+    for (int run_length = 0; run_length < 512 * m; run_length++)
+      if (run_time_ps(m, run_length, band_index) < period_ps - offset_ps)
+        point = run_length;
+    return point;
+  endfunction
+
+  // a reference period that puts the lock point at run_length, halfway to the next run length
+  function automatic real period_for(input int m, input int run_length, input int band_index = 0);
+    return offset_ps + 0.5 * (run_time_ps(m, run_length, band_index) + run_time_ps(m, run_length + 1, band_index));
+  endfunction
+
+  // Plant state
   bit  run_active, run_loaded;
   real run_start_ps, run_end_ps, last_high_end_ps;
   int  run_m;
   int  line_band, line_c;
+  bit  line_eps12;
+  bit  line_fresh;
   int  runs_counted;
   int  run_steps, run_steps_before;
-  bit  check_steps = 1'b0;
+  int  rule_errors, step_errors, rule_checks;
   bit  decision_early, decision_overrun;
-  event run_started;
+  bit  stale_early;
+  event run_started, run_loaded_event;
+
+  // log of the codes that the runs loaded
+  int  loaded_band [$];
+  int  loaded_code [$];
 
   // scripted decisions replace the model's when set
   bit  scripted = 1'b0;
   bit  script_early, script_overrun;
 
-  function automatic real cycle_ps(input int band_index, input int code);
-    return cycle_base_ps[band_index] + code * code_step_ps[band_index];
-  endfunction
-
-  function automatic int m_of(input logic [1:0] m_index);
-    return 8 + 2 * m_index;
-  endfunction
-
   task automatic wait_until_ps(input real time_ps);
     if (time_ps / 1000.0 > $realtime)
       #(time_ps / 1000.0 - $realtime);
   endtask
+
+  // A new reference period takes effect from the edge after the next one, so that no edge is
+  // ever pulled into the past.
+  task automatic set_period(input real period_ps);
+    @(posedge clk_ctl);
+    ref_period_ps = period_ps;
+  endtask
+
+  // A restart or refdet clears srflop and presets the divider, and the run stops where it is.
+  // bbpd's J latch keeps the early reading of the last J it saw.
+  always @(negedge osc_rst_n or negedge div_preset_n or posedge no_ref) begin
+    if (run_active && run_loaded)
+      stale_early = run_end_ps < $realtime * 1000.0;
+    run_active = 1'b0;
+    line_fresh = 1'b0;
+  end
 
   task automatic reference_edge;
     bit start;
@@ -111,8 +187,8 @@ module ctrl_loop_tb;
       decision_early   = run_end_ps < ref_time_ps - offset_ps;
       decision_overrun = 1'b0;
     end else begin
-      // nothing to judge after a release
-      decision_early   = $urandom % 2;
+      // the first edge after a restart judges no run
+      decision_early   = stale_early;
       decision_overrun = 1'b0;
     end
 
@@ -131,6 +207,7 @@ module ctrl_loop_tb;
     forever begin
       wait_until_ps(ref_time_ps);
       if (ref_running) begin
+        ckref = 1'b1;
         reference_edge();
         wait_until_ps(ref_time_ps + 300.0);
         clk_ctl = 1'b1;
@@ -138,6 +215,8 @@ module ctrl_loop_tb;
         early   = scripted ? script_early : decision_early;
         overrun = scripted ? script_overrun : decision_overrun;
         wait_until_ps(ref_time_ps + ref_period_ps / 2.0);
+        ckref = 1'b0;
+        wait_until_ps(ref_time_ps + ref_period_ps / 2.0 + 300.0);
         clk_ctl = 1'b0;
       end
       ref_time_ps += ref_period_ps;
@@ -146,84 +225,125 @@ module ctrl_loop_tb;
 
   // Line register load in cycle 2, which fixes the run length
   always @(run_started) begin
-    real start_ps, length_ps, last_ps;
-    int  new_band, new_c, new_n, span;
+    real start_ps, length_ps, last_ps, first_ps;
+    int  new_band, new_c, new_n, span, c12, live_r, live_c, expected_n, rule_run;
+    bit  new_eps12, tracking;
     start_ps = run_start_ps;
-    wait_until_ps(start_ps + 1.5 * cycle_ps(line_band, line_c));
+    c12 = line_c + line_eps12;
+    first_ps = cycle_table[line_band][c12];
+    wait_until_ps(start_ps + 1.5 * first_ps);
     if (run_active && run_start_ps == start_ps) begin
-      // Icarus misreads $isunknown of a concatenation, so the reduction is used
-      if ((^{band, selg, seln, n}) === 1'bx)
+      if ((^{band, selg, seln, n, eps12}) === 1'bx)
         fail("unknown code at the load");
-      new_band = band;
-      new_c    = 16 * selg + seln;
-      new_n    = n;
-      span     = run_m - 2;
-      if (new_n > span - 1)
-        fail($sformatf("n %0d above m-3 at m %0d", new_n, run_m));
+      new_band  = band;
+      new_c     = 16 * selg + seln;
+      new_n     = n;
+      new_eps12 = eps12;
+      span      = run_m - 2;
+      if (new_n > span)
+        fail($sformatf("n %0d above m-2 at m %0d", new_n, run_m));
 
-      length_ps = 2.0 * cycle_ps(line_band, line_c);
+      length_ps = 2.0 * first_ps;
       for (int k = 3; k <= run_m; k++)
-        length_ps += cycle_ps(new_band, new_c + (k > run_m - new_n ? 1 : 0));
-      last_ps          = cycle_ps(new_band, new_c + (new_n > 0 ? 1 : 0));
+        length_ps += cycle_table[new_band][new_c + (k > run_m - new_n ? 1 : 0)];
+      last_ps          = cycle_table[new_band][new_c + (new_n > 0 ? 1 : 0)];
       run_end_ps       = start_ps + length_ps;
       last_high_end_ps = run_end_ps - last_ps / 2.0;
 
       run_steps_before = run_steps;
-      run_steps        = 2 * line_c + span * new_c + new_n;
+      run_steps        = 2 * c12 + span * new_c + new_n;
       runs_counted++;
-      if (check_steps && runs_counted > 1 && (run_steps > run_steps_before + 1 || run_steps < run_steps_before - 1))
-        fail($sformatf("run length jumped from %0d to %0d", run_steps_before, run_steps));
-      line_band        = new_band;
-      line_c           = new_c;
-      run_loaded       = 1'b1;
+
+      // The eps12 rule, wherever cycles 1 and 2 ran on the controller's previous tracking code
+      tracking = ctrl.live_phase == TRACK && !ctrl.open_loop && !ctrl.bypass;
+      if (tracking && line_fresh && new_band == line_band) begin
+        live_c = ctrl.live_code;
+        live_r = ctrl.live_remainder;
+        rule_run = run_m * live_c + live_r;
+        rule_checks++;
+        expected_n = live_r - 2 * (c12 - live_c);
+        if (expected_n < 0)
+          expected_n = 0;
+        if (expected_n > span)
+          expected_n = span;
+        if (live_c != new_c || new_n != expected_n || new_eps12 != (live_r >= run_m / 2)) begin
+          rule_errors++;
+          fail($sformatf("R %0d after c12 %0d: code %0d n %0d eps12 %0d", rule_run, c12, new_c, new_n, new_eps12));
+        end
+        if (run_steps != rule_run && !ctrl.live_whole && !ctrl.whole_last)
+          step_errors++;
+      end
+
+      line_band  = new_band;
+      line_c     = new_c;
+      line_eps12 = new_eps12;
+      line_fresh = tracking;
+      run_loaded = 1'b1;
+      loaded_band.push_back(new_band);
+      loaded_code.push_back(new_c);
+      -> run_loaded_event;
     end
   end
 
-  // Lock point of the model: the longest run length that still reads early
-  function automatic int lock_point(input int m, input real period_ps);
-    return int'($ceil((period_ps - offset_ps - m * cycle_base_ps[0]) / code_step_ps[0])) - 1;
-  endfunction
+  // Oscillator release only while the reference is low, ahead of its next edge
+  bit release_checks = 1'b1;
+  always @(posedge osc_rst_n or posedge div_preset_n) begin
+    real next_edge_ps;
+    next_edge_ps = ref_time_ps;
+    if (next_edge_ps <= $realtime * 1000.0)
+      next_edge_ps += ref_period_ps;
+    if (release_checks && rst_n && (ckref !== 1'b0 || next_edge_ps - $realtime * 1000.0 < 1000.0))
+      fail($sformatf("oscillator released while the reference is high or about to rise (ckref %b, next edge in %.1f ps)",
+                     ckref, next_edge_ps - $realtime * 1000.0));
+  end
 
-  // a reference period that puts the lock point at run_length, between two run lengths
-  function automatic real period_for(input int m, input int run_length);
-    return m * cycle_base_ps[0] + (run_length + 0.5) * code_step_ps[0] + offset_ps;
-  endfunction
-
-  // Start preset: the deposit a co-simulation bench makes to start tracking from run length
-  // run0 with c_prev = c0, without register traffic. It is made between two clk_ctl edges.
+  // Start preset: a deposit that starts tracking at run length run0 after a run on code c0
+  // (c0 is R/m or one above it), made between two clk_ctl edges. The first decision is ignored.
   task automatic preset(input int m_index, input int band_index, input int run0, input int c0);
-    int span, c1, n1;
-    span = 6 + 2 * m_index;
-    c1   = (run0 - 2 * c0) / span;
-    n1   = run0 - 2 * c0 - span * c1;
+    int m, c, r, e;
+    m = m_of(2'(m_index));
+    c = run0 / m;
+    r = run0 % m;
+    e = c0 - c;
+    if (e < 0 || e > 1)
+      $fatal(1, "preset: code %0d cannot precede run length %0d", c0, run0);
 
     rst_n = 1'b0;
     #0.1;
     rst_n = 1'b1;
-    ctrl.reset_sync   = 2'b11;
-    ctrl.mode         = ctrl.ST_START;
-    ctrl.osc_rst_n    = 1'b1;
-    ctrl.div_preset_n = 1'b1;
-    ctrl.m_sel        = 2'(m_index);
-    ctrl.band_q       = 2'(band_index);
-    ctrl.run_length   = 13'(run0);
-    ctrl.c_prev       = 9'(c0);
-    ctrl.up_c         = 9'(c1);
-    ctrl.up_n         = 4'(n1);
-    ctrl.down_c       = 9'(c1);
-    ctrl.down_n       = 4'(n1);
+    ctrl.reset_sync     = 2'b11;
+    ctrl.reset_hold     = 1'b0;
+    ctrl.restart_rise   = 1'b0;
+    ctrl.restart_fall   = 1'b0;
+    ctrl.bypass_fall    = 1'b0;
+    ctrl.m_sel          = 2'(m_index);
+    ctrl.skip           = 1'b1;
+    ctrl.decided        = 1'b0;
+    ctrl.up_phase       = 2'(TRACK);
+    ctrl.up_band        = 2'(band_index);
+    ctrl.up_code        = 9'(c);
+    ctrl.up_remainder   = 4'(r);
+    ctrl.up_eps12       = 1'(e);
+    ctrl.down_phase     = 2'(TRACK);
+    ctrl.down_band      = 2'(band_index);
+    ctrl.down_code      = 9'(c);
+    ctrl.down_remainder = 4'(r);
+    ctrl.down_eps12     = 1'(e);
 
     // the lines hold c0 and there is no run to judge yet
     line_band    = band_index;
     line_c       = c0;
+    line_eps12   = 1'b0;
+    line_fresh   = 1'b0;
     run_active   = 1'b0;
+    stale_early  = 1'b1;
     runs_counted = 0;
   endtask
 
   task automatic preset_at(input int m_index, input real period_ps, input int codes_away);
     int m, run0;
     m = m_of(2'(m_index));
-    ref_period_ps = period_ps;
+    set_period(period_ps);
     run0 = lock_point(m, period_ps) + codes_away * m;
     @(negedge clk_ctl);
     preset(m_index, 0, run0, run0 / m);
@@ -265,6 +385,10 @@ module ctrl_loop_tb;
 
   function automatic logic [15:0] code_word(input int band_index, input int c, input int count);
     return {1'b0, 2'(band_index), 9'(c), 4'(count)};
+  endfunction
+
+  function automatic int code_now();
+    return 16 * selg + seln;
   endfunction
 
   // Edges and lock
@@ -311,18 +435,21 @@ module ctrl_loop_tb;
       fail($sformatf("CODE reads %h, outputs %h", value, code_at_read));
   endtask
 
+  function automatic int status_state(input logic [15:0] value);
+    return value[8:6];
+  endfunction
+
   // Lock from a distance
   task automatic lock_case(input int m_index, input int codes_away, input int limit);
     int m, lock_run, cycles;
     string side;
     m = m_of(2'(m_index));
-    side = "long";
-    if (codes_away < 0)
-      side = "short";
+    side = codes_away < 0 ? "short" : "long";
     begin_case($sformatf("lock_m%0d_%0d_codes_%s", m, codes_away < 0 ? -codes_away : codes_away, side));
+    build_table(0.0, 1);
     preset_at(m_index, 20000.0, codes_away);
     lock_run = lock_point(m, 20000.0);
-    check_steps = 1'b1;
+    rule_errors = 0;
     wait_lock(limit, cycles);
     if (cycles < 0)
       fail($sformatf("no lock within %0d reference cycles", limit));
@@ -331,37 +458,70 @@ module ctrl_loop_tb;
     check_code_readback();
     if (cal_error !== 1'b0)
       fail("cal_error set");
-    check_steps = 1'b0;
-    end_case($sformatf("(code %0d, lock after %0d reference cycles)", 16 * selg + seln, cycles));
+    end_case($sformatf("(code %0d, lock after %0d reference cycles)", code_now(), cycles));
   endtask
 
-  // Every lock point across two carries of n, one fine code away
-  task automatic sweep_case(input int m_index);
-    int m, span, first, cycles, slowest, missed;
+  // Every lock point across two carries of C, unequal steps, one fine code away
+  task automatic sweep_case(input int m_index, input real spread);
+    int m, first, cycles, slowest, missed, points;
     m = m_of(2'(m_index));
-    span = m - 2;
     begin_case($sformatf("lock_points_m%0d", m));
-    first = lock_point(m, 20000.0) - span;
+    build_table(spread, 7 + m);
+    first = lock_point(m, 20000.0) - m - m / 2;
     slowest = 0;
     missed = 0;
-    check_steps = 1'b1;
-    for (int point = first; point < first + 2 * span + 2; point++) begin
+    points = 2 * m + 2;
+    rule_errors = 0;
+    step_errors = 0;
+    rule_checks = 0;
+    for (int point = first; point < first + points; point++) begin
       preset_at(m_index, period_for(m, point), (point % 2 == 0) ? 1 : -1);
       if (lock_point(m, ref_period_ps) != point)
         fail("bench lock point");
-      wait_lock(30, cycles);
+      wait_lock(40, cycles);
       if (cycles < 0) begin
         missed++;
-        fail($sformatf("lock point %0d: no lock within 30 reference cycles", point));
+        fail($sformatf("lock point %0d: no lock within 40 reference cycles", point));
       end else begin
         hold_lock(24, point);
         if (cycles > slowest)
           slowest = cycles;
       end
     end
-    check_steps = 1'b0;
-    end_case($sformatf("(%0d lock points, %0d missed, slowest %0d reference cycles)",
-                       2 * span + 2, missed, slowest));
+    if (step_errors > 0)
+      fail($sformatf("%0d runs off their run length", step_errors));
+    if (rule_checks < 30 * points)
+      fail($sformatf("only %0d runs checked against the eps12 rule", rule_checks));
+    end_case($sformatf("(%0d lock points, steps within %.2f of nominal, %0d missed, slowest %0d reference cycles, %0d runs held to the eps12 rule)",
+                       points, spread, missed, slowest, rule_checks));
+  endtask
+
+  // The lock point at m = 8 that the first cut never held: R = 1608 with steps of 0.88 and 1.16 of
+  // nominal on either side of code 201
+  task automatic first_cut_case;
+    int cycles, lock_run;
+    real shift;
+    begin_case("lock_point_1608_m8");
+    build_table(0.0, 1);
+    shift = 0.12 * 3.0;
+    for (int c = 201; c <= 512; c++)
+      cycle_table[0][c] -= shift;
+    for (int c = 202; c <= 512; c++)
+      cycle_table[0][c] += 0.16 * 3.0 + shift;
+    lock_run = 1608;
+    set_period(period_for(8, lock_run));
+    if (lock_point(8, ref_period_ps) != lock_run)
+      fail("bench lock point");
+    for (int away = -1; away <= 1; away += 2) begin
+      @(negedge clk_ctl);
+      preset(0, 0, lock_run + 8 * away, (lock_run + 8 * away) / 8);
+      wait_lock(40, cycles);
+      if (cycles < 0)
+        fail($sformatf("no lock from %0d", lock_run + 8 * away));
+      else
+        hold_lock(24, lock_run);
+    end
+    end_case();
   endtask
 
   // Scripted decisions
@@ -379,9 +539,28 @@ module ctrl_loop_tb;
       fail($sformatf("lock %b after %s", lock, after));
   endtask
 
+  // code of the candidate that a decision would pick, as registered on the last edge
+  function automatic int candidate_code(input bit up);
+    return up ? ctrl.up_code : ctrl.down_code;
+  endfunction
+
+  function automatic int candidate_band(input bit up);
+    return up ? ctrl.up_band : ctrl.down_band;
+  endfunction
+
+  task automatic expect_candidates(input int band_up, input int code_up, input int band_down, input int code_down,
+                                   input string where);
+    if (candidate_band(1) != band_up || candidate_code(1) != code_up ||
+        candidate_band(0) != band_down || candidate_code(0) != code_down)
+      fail($sformatf("%s: candidates band %0d code %0d / band %0d code %0d, wanted %0d %0d / %0d %0d", where,
+                     candidate_band(1), candidate_code(1), candidate_band(0), candidate_code(0),
+                     band_up, code_up, band_down, code_down));
+  endtask
+
   task automatic lock_flag_case;
     bit value;
     begin_case("lock_flag");
+    build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
     scripted = 1'b1;
     script_early = 1'b1;
@@ -402,18 +581,18 @@ module ctrl_loop_tb;
     step(1'b1);
     expect_lock(1'b0, "three identical decisions");
 
-    // an overrun clears the count, and the decision after it does not count
+    // an overrun drops lock and clears the count, and the two decisions after it do not count
     value = 1'b0;
-    for (int k = 1; k <= 6; k++) begin
+    for (int k = 1; k <= 8; k++) begin
       step(value);
-      expect_lock(1'b0, $sformatf("%0d alternating decisions before an overrun", k));
       value = !value;
     end
-    step(1'b1, 1'b1);
+    expect_lock(1'b1, "eight alternating decisions");
+    step(1'b0, 1'b1);
     expect_lock(1'b0, "an overrun");
     step(1'b1);
-    expect_lock(1'b0, "the ignored decision");
-    value = 1'b0;
+    step(1'b0);
+    value = 1'b1;
     for (int k = 1; k <= 8; k++) begin
       step(value);
       expect_lock(k == 8, $sformatf("%0d alternating decisions after an overrun", k));
@@ -423,15 +602,19 @@ module ctrl_loop_tb;
     end_case();
   endtask
 
-  // Each decision moves the run length by one, on the run that starts at the same edge
-  task automatic run_length_case;
-    int run0, expected, up_steps, down_steps;
+  // Each decision moves R by one on the run that starts at the same edge, with n and eps12 from the
+  // eps12 rule, up across two carries of C and back down across them. Two decisions in a row at
+  // most keep the whole-code steps out of this case.
+  task automatic run_length_case(input int m_index);
+    int m, run0, expected, up_steps, down_steps, c, r, want_n, c12, count;
     bit value;
-    begin_case("run_length_steps");
-    ref_period_ps = 20000.0;
-    run0 = 2011;
+    m = m_of(2'(m_index));
+    begin_case($sformatf("eps12_rule_m%0d", m));
+    build_table(0.0, 1);
+    set_period(30000.0);
+    run0 = 200 * m + 1;
     @(negedge clk_ctl);
-    preset(1, 0, run0, 200);
+    preset(m_index, 0, run0, 200);
     scripted = 1'b1;
     script_early = 1'b1;
     script_overrun = 1'b0;
@@ -441,87 +624,282 @@ module ctrl_loop_tb;
     if (run_steps != run0)
       fail($sformatf("first run %0d, wanted %0d", run_steps, run0));
 
-    // up across a carry of n, then down across two
     expected = run0;
-    for (int k = 0; k < 40; k++) begin
-      value = k < 14;
+    count = 3 * (2 * m + 2);
+    for (int k = 0; k < 2 * count; k++) begin
+      value = (k < count) ? (k % 3 != 2) : (k % 3 == 0);
       script_early = value;
       @(posedge clk_ctl);
 
       // both candidates are there, and early picks one on the spot
+      c12 = line_c + line_eps12;
       #0.3 early = 1'b1;
-      #0.1 up_steps = 2 * line_c + 8 * (16 * selg + seln) + n;
+      #0.1 up_steps = 2 * c12 + (m - 2) * code_now() + n;
       early = 1'b0;
-      #0.1 down_steps = 2 * line_c + 8 * (16 * selg + seln) + n;
+      #0.1 down_steps = 2 * c12 + (m - 2) * code_now() + n;
       early = value;
-      if (up_steps != down_steps + 2)
+      if (ctrl.up_whole && ctrl.down_whole)
+        fail("both candidates are whole-code steps");
+      else if (!ctrl.up_whole && !ctrl.down_whole && up_steps != down_steps + 2)
         fail($sformatf("candidates %0d and %0d are not two steps apart", up_steps, down_steps));
+      else if (ctrl.up_whole != (k % 3 == 2 && k < count) || ctrl.down_whole != (k % 3 == 0 && k > count))
+        fail("whole-code step not set up after two identical decisions");
 
       expected += value ? 1 : -1;
+      #0.1;
+      c = expected / m;
+      r = expected % m;
+      want_n = r - 2 * (c12 - c);
+      if (code_now() != c || n != want_n || eps12 != (r >= m / 2))
+        fail($sformatf("R %0d after c12 %0d: code %0d n %0d eps12 %0d, wanted %0d %0d %0d", expected, c12,
+                       code_now(), n, eps12, c, want_n, r >= m / 2));
       @(negedge clk_ctl);
       if (run_steps != expected)
         fail($sformatf("run %0d, wanted %0d", run_steps, expected));
     end
     scripted = 1'b0;
+    end_case($sformatf("(R from %0d to %0d and back)", run0, run0 + count / 3));
+  endtask
+
+  // Whole-code steps: the third identical decision steps R by m, a turn after them stops them,
+  // 2m identical decisions bring them back, and in lock they never act.
+  task automatic whole_code_case;
+    int m, run0, after, same_count;
+    bit value;
+    m = 8;
+    begin_case("whole_code_steps");
+    build_table(0.0, 1);
+    set_period(20000.0);
+    run0 = 200 * m + 2;
+    @(negedge clk_ctl);
+    preset(0, 0, run0, 200);
+    scripted = 1'b1;
+    script_early = 1'b1;
+    script_overrun = 1'b0;
+    cycles_of(2);
+
+    // early, early, then whole codes up
+    step(1'b1);
+    step(1'b1);
+    if (!ctrl.up_whole || ctrl.down_whole)
+      fail("third early decision is not set up as a whole-code step");
+    after = ctrl.up_code * m + ctrl.up_remainder;
+    if (after != run0 + 2 + m)
+      fail($sformatf("early candidate %0d, wanted a whole code above %0d", after, run0 + 2));
+    step(1'b1);
+    step(1'b1);
+
+    // the turn steps one, and single steps follow until 2m identical decisions
+    step(1'b0);
+    same_count = 1;
+    while (same_count < 2 * m - 1) begin
+      if (ctrl.down_whole)
+        fail($sformatf("whole-code step after a turn, %0d identical decisions", same_count));
+      step(1'b0);
+      same_count++;
+    end
+    if (!ctrl.down_whole)
+      fail("no whole-code step at the 2m-th identical decision");
+    step(1'b0);
+
+    // lock: eight alternations, then the third identical decision steps one
+    value = 1'b1;
+    for (int k = 1; k <= 8; k++) begin
+      step(value);
+      value = !value;
+    end
+    expect_lock(1'b1, "eight alternating decisions");
+    step(value);
+    step(value);
+    if (ctrl.up_whole || ctrl.down_whole)
+      fail("whole-code step set up while locked");
+    step(value);
+    expect_lock(1'b0, "three identical decisions");
+    if (!(value ? ctrl.up_whole : ctrl.down_whole))
+      fail("no whole-code step on the fourth identical decision after lock");
+    scripted = 1'b0;
     end_case();
   endtask
 
-  // A deposit that does not add up: n stays inside 0..m-3 and the code slews back to lock
-  task automatic bad_deposit_case;
-    int lock_run, cycles;
-    begin_case("bad_deposit");
-    ref_period_ps = 20000.0;
-    lock_run = lock_point(8, 20000.0);
-    @(negedge clk_ctl);
-    preset(0, 0, lock_run, lock_run / 8);
-    ctrl.up_c   = 9'(lock_run / 8 + 5);
-    ctrl.down_c = 9'(lock_run / 8 + 5);
-    ctrl.up_n   = 4'd13;
-    ctrl.down_n = 4'd13;
-    #0.1;
-    cycles = -1;
-    for (int k = 0; k < 80; k++) begin
-      if (n > 4'd5)
-        fail($sformatf("n %0d above m-3", n));
-      @(posedge clk_ctl);
-      #0.6;
-      if (n > 4'd5)
-        fail($sformatf("n %0d above m-3", n));
-      if (lock === 1'b1 && cycles < 0)
-        cycles = k + 1;
-    end
+  // Relock from four fine codes below lock, as in the relock run
+  task automatic relock_case(input int m_index, input int low, input int high);
+    int m, lock_run, cycles;
+    m = m_of(2'(m_index));
+    begin_case($sformatf("relock_m%0d_4_codes", m));
+    build_table(0.0, 1);
+    preset_at(m_index, 20000.0, -4);
+    lock_run = lock_point(m, 20000.0);
+    wait_lock(100, cycles);
     if (cycles < 0)
       fail("no lock");
     else
       hold_lock(20, lock_run);
+    if (cycles < low || cycles > high)
+      fail($sformatf("lock after %0d reference cycles, not %0d to %0d", cycles, low, high));
     end_case($sformatf("(lock after %0d reference cycles)", cycles));
   endtask
 
-  // From reset the loop tracks up from band 0, C = 0
-  task automatic reset_start_case;
-    int lock_run, cycles;
+  // Restart and scripted search
+  // After the restart write the oscillator is held from that edge to the falling edge, and the two
+  // decisions that follow are ignored, so they are scripted late here and must not end step 1.
+  task automatic scripted_restart();
+    script_early = 1'b0;
+    script_overrun = 1'b0;
+    apb_write(ADDR_CTRL, {11'd0, 1'b1, 2'b00, msel});
+    #0.5;
+    if ({band, selg, seln, n, eps12} !== 16'd0)
+      fail("search does not start at band 0, C = 0");
+    step(1'b0);
+    step(1'b0);
+  endtask
+
+  task automatic search_sequence_case;
+    int want;
     logic [15:0] value;
-    begin_case("start_from_reset_m12");
-    ref_period_ps = 20000.0;
+    begin_case("search_sequence");
+    build_table(0.0, 1);
+    preset_at(1, 20000.0, 0);
+    scripted = 1'b1;
+    cycles_of(3);
+    scripted_restart();
+
+    // coarse steps of selg while early, then selg back one and seln from 8
+    expect_candidates(0, 16, 0, 8, "coarse at selg 0");
+    for (int k = 1; k <= 5; k++) begin
+      step(1'b1);
+      expect_candidates(0, 16 * (k + 1), 0, 16 * (k - 1) + 8, $sformatf("coarse at selg %0d", k));
+    end
+    apb_read(ADDR_STATUS, value);
+    if (status_state(value) != STATE_COARSE)
+      fail($sformatf("STATUS %h in the coarse search", value));
+    // The read's three edges took three more early decisions, and the decision in flight now
+    // is early as well.
+    expect_candidates(0, 9 * 16, 0, 7 * 16 + 8, "coarse at selg 8");
+    @(posedge clk_ctl);
+    #0.1;
+    expect_candidates(0, 10 * 16, 0, 8 * 16 + 8, "coarse at selg 9");
+
+    // late at selg 9: a binary search of seln from 8*16 + 8
+    step(1'b0);
+    expect_candidates(0, 8 * 16 + 12, 0, 8 * 16 + 4, "first trial");
+    step(1'b1);
+    expect_candidates(0, 8 * 16 + 14, 0, 8 * 16 + 10, "second trial");
+    step(1'b0);
+    expect_candidates(0, 8 * 16 + 11, 0, 8 * 16 + 9, "third trial");
+    step(1'b1);
+    if (ctrl.up_phase != TRACK || ctrl.down_phase != TRACK)
+      fail("the fourth trial does not end the search");
+    expect_candidates(0, 8 * 16 + 11, 0, 8 * 16 + 10, "fourth trial");
+    step(1'b0);
+
+    // 8*16 + 10 = 138 lies inside the window, so tracking starts there at R = 138m
+    expect_candidates(0, 138, 0, 137, "first tracking step");
+    if (cal_error !== 1'b0)
+      fail("cal_error set");
+    scripted = 1'b0;
+    end_case();
+  endtask
+
+  // Past selg 28 the band steps up and selg restarts at 3. A code found under C_LO in band 1 moves the
+  // search down to band 0 once, and it then comes back up and stays.
+  task automatic band_step_case;
+    begin_case("search_band_step");
+    build_table(0.0, 1);
+    preset_at(1, 20000.0, 0);
+    scripted = 1'b1;
+    cycles_of(3);
+    scripted_restart();
+    for (int k = 1; k <= 28; k++)
+      step(1'b1);
+    expect_candidates(1, 48, 0, 27 * 16 + 8, "coarse at selg 28");
+    step(1'b1);
+    expect_candidates(1, 64, 1, 2 * 16 + 8, "coarse at band 1, selg 3");
+    step(1'b0);
+    repeat (4) step(1'b1);
+
+    // 2*16 + 15 = 47 is under C_LO in band 1
+    expect_candidates(0, 16, 0, 8, "after the move down");
+    if (ctrl.up_moved != 2'd2)
+      fail("no move down");
+    for (int k = 1; k <= 29; k++)
+      step(1'b1);
+    expect_candidates(1, 64, 1, 2 * 16 + 8, "band 1 again");
+    step(1'b0);
+    repeat (4) step(1'b1);
+    if (ctrl.up_phase != TRACK)
+      fail("the search did not settle in band 1");
+    expect_candidates(1, 47, 1, 46, "tracking in band 1");
+    if (cal_error !== 1'b0)
+      fail("cal_error set");
+    scripted = 1'b0;
+    end_case();
+  endtask
+
+  // A code found above C_HI moves the search up one band, from C = 0 there
+  task automatic window_move_case;
+    begin_case("search_window_move");
+    build_table(0.0, 1);
+    preset_at(1, 20000.0, 0);
+    scripted = 1'b1;
+    cycles_of(3);
+    scripted_restart();
+    for (int k = 1; k <= 20; k++)
+      step(1'b1);
+    step(1'b0);
+    repeat (4) step(1'b1);
+    // 19*16 + 15 = 319 is over C_HI
+    expect_candidates(1, 16, 1, 8, "after the move up");
+    if (ctrl.up_moved != 2'd1)
+      fail("no move up");
+    for (int k = 1; k <= 10; k++)
+      step(1'b1);
+    step(1'b0);
+    repeat (4) step(1'b0);
+    if (ctrl.up_phase != TRACK)
+      fail("the search did not settle in band 1");
+    expect_candidates(1, 144, 1, 143, "tracking in band 1");
+    scripted = 1'b0;
+    end_case();
+  endtask
+
+  // Closed-loop search from reset at each m. At m = 8 the code found in band 0 lies above C_HI, so
+  // the search moves to band 1, and at 24 ns it steps the band past selg 28.
+  task automatic reset_start_case(input int m_index, input real period_ps, input int want_band);
+    int m, lock_run, cycles;
+    logic [15:0] value;
+    m = m_of(2'(m_index));
+    begin_case($sformatf("search_from_reset_m%0d_%0dns", m, int'(period_ps / 1000.0)));
+    build_table(0.0, 1);
+    set_period(period_ps);
     @(negedge clk_ctl);
     rst_n = 1'b0;
     #0.1;
-    if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0 || {band, selg, seln, n} !== 15'd0)
+    if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0 || {band, selg, seln, n, eps12} !== 16'd0)
       fail("reset did not hold the oscillator at code 0");
     #5 rst_n = 1'b1;
-    apb_write(ADDR_CTRL, 16'h0002);
-    if (msel !== 2'd2)
-      fail("m not 12");
-    lock_run = lock_point(12, 20000.0);
-    wait_lock(lock_run + 40, cycles);
+    if (m_index != 0)
+      apb_write(ADDR_CTRL, 16'(m_index));
+    if (msel !== 2'(m_index))
+      fail("m not set");
+    loaded_band.delete();
+    loaded_code.delete();
+    lock_run = lock_point(m, period_ps, want_band);
+    wait_lock(200, cycles);
     if (cycles < 0)
       fail("no lock");
     else
       hold_lock(20, lock_run);
+    if (band != 2'(want_band))
+      fail($sformatf("locked in band %0d", band));
+    if (code_now() < C_LO && want_band != 0 || code_now() > C_HI)
+      fail($sformatf("lock code %0d outside the window", code_now()));
+    if (loaded_code.size() < 2 || loaded_band[0] != 0 || loaded_code[0] != 0 || loaded_code[1] != 16)
+      fail($sformatf("the search did not climb from band 0, C = 0: first codes %0d %0d", loaded_code[0],
+                     loaded_code[1]));
     apb_read(ADDR_STATUS, value);
-    if (value[8:6] !== 3'(MODE_TRACK) || value[1:0] !== 2'b01)
+    if (status_state(value) != STATE_TRACK || value[1:0] !== 2'b01)
       fail($sformatf("STATUS %h", value));
-    end_case($sformatf("(lock after %0d reference cycles from code 0)", cycles));
+    end_case($sformatf("(band %0d code %0d, lock after %0d reference cycles)", band, code_now(), cycles));
   endtask
 
   // Reference twice too fast at m = 12: overruns, no false lock, calibration error
@@ -529,14 +907,15 @@ module ctrl_loop_tb;
     int lock_run, cycles, lock_rises;
     logic [15:0] value;
     begin_case("reference_too_fast");
+    build_table(0.0, 1);
     preset_at(2, 20000.0, 0);
     lock_run = lock_point(12, 20000.0);
     wait_lock(40, cycles);
     if (cycles < 0)
       fail("no lock before the step");
-    ref_period_ps = 10000.0;
+    set_period(10000.0);
     lock_rises = 0;
-    for (int k = 0; k < 2 * lock_run + 200; k++) begin
+    for (int k = 0; k < 600; k++) begin
       @(posedge clk_ctl);
       #0.1;
       if (k > 6 && lock !== 1'b0)
@@ -545,65 +924,86 @@ module ctrl_loop_tb;
     if (lock_rises > 0)
       fail($sformatf("lock up for %0d cycles with overruns", lock_rises));
     if (cal_error !== 1'b1 || {band, selg, seln} !== 11'd0)
-      fail($sformatf("cal_error %b at code %0d", cal_error, 16 * selg + seln));
+      fail($sformatf("cal_error %b at code %0d", cal_error, code_now()));
     apb_read(ADDR_STATUS, value);
-    if (value[4] !== 1'b1)
-      fail($sformatf("STATUS %h has no overrun cause", value));
+    if (value[TOO_FAST] !== 1'b1)
+      fail($sformatf("STATUS %h has no too-fast cause", value));
+
+    // the same from reset: the search ends at C = 0 with the cause set
+    rst_n = 1'b0;
+    #5 rst_n = 1'b1;
+    apb_write(ADDR_CTRL, 16'h0002);
+    cycles_of(80);
+    apb_read(ADDR_STATUS, value);
+    if (value[TOO_FAST] !== 1'b1 || value[LOCK] !== 1'b0 || cal_error !== 1'b1)
+      fail($sformatf("STATUS %h after a search against a reference twice too fast", value));
     end_case($sformatf("(STATUS %h)", value));
   endtask
 
-  // Reference too slow at m = 8: the code climbs to 511 and stops there
+  // A reference too slow for band 3 at selg 28, and a code that runs into 511 while tracking
   task automatic too_slow_case;
     logic [15:0] value;
     int cycles;
     begin_case("reference_too_slow");
-    ref_period_ps = 40000.0;
+    build_table(0.0, 1);
+    set_period(80000.0);
+    rst_n = 1'b0;
+    #5 rst_n = 1'b1;
+    wait_lock(200, cycles);
+    if (cycles >= 0)
+      fail("lock with a reference out of reach");
+    apb_read(ADDR_STATUS, value);
+    if (value[TOO_SLOW] !== 1'b1 || cal_error !== 1'b1 || band !== 2'd3 || selg !== 5'd31)
+      fail($sformatf("STATUS %h at band %0d selg %0d", value, band, selg));
+
+    set_period(40000.0);
     @(negedge clk_ctl);
     preset(0, 0, 8 * 500 + 2, 500);
     wait_lock(200, cycles);
     if (cycles >= 0)
       fail("lock with the code at its end");
-    if (cal_error !== 1'b1 || {selg, seln} !== 9'd511 || n !== 4'd5)
-      fail($sformatf("cal_error %b at code %0d n %0d", cal_error, 16 * selg + seln, n));
+    if (cal_error !== 1'b1 || code_now() !== 511 || n !== 4'd5)
+      fail($sformatf("cal_error %b at code %0d n %0d", cal_error, code_now(), n));
     apb_read(ADDR_STATUS, value);
-    if (value[3] !== 1'b1 || value[2] !== 1'b0)
+    if (value[CODE_HIGH] !== 1'b1 || value[CODE_LOW] !== 1'b0 || value[TOO_SLOW] !== 1'b0)
       fail($sformatf("STATUS %h", value));
     end_case($sformatf("(STATUS %h)", value));
   endtask
 
   // Open loop holds CODE_SET, and a release from 10 % long relocks without a false lock.
-  // CODE_SET asks for n = 12, which the controller holds at m-3.
+  // CODE_SET asks for n = 12, which the controller holds at m-2.
   task automatic open_loop_case;
-    int lock_run, long_c, cycles, false_locks;
+    int lock_run, long_c, cycles, false_locks, m;
     logic [15:0] value;
     begin_case("open_loop");
+    build_table(0.0, 1);
+    m = 10;
     preset_at(1, 20000.0, 0);
-    lock_run = lock_point(10, 20000.0);
+    lock_run = lock_point(m, 20000.0);
     wait_lock(40, cycles);
     if (cycles < 0)
       fail("no lock before open loop");
 
-    long_c = int'((22000.0 / 10 - cycle_base_ps[0]) / code_step_ps[0]);
+    long_c = int'((22000.0 / m - cycle_table[0][0]) / 3.0);
     apb_write(ADDR_CODE_SET, code_word(0, long_c, 12));
     apb_write(ADDR_CTRL, 16'h0005);
     cycles_of(2);
-    if ({band, selg, seln, n} !== code_word(0, long_c, 7))
+    if ({band, selg, seln, n} !== code_word(0, long_c, 8) || eps12 !== 1'b0)
       fail("code is not CODE_SET");
     cycles_of(30);
-    check_steps = 1'b1;
-    if ({band, selg, seln, n} !== code_word(0, long_c, 7))
+    if ({band, selg, seln, n} !== code_word(0, long_c, 8))
       fail("code moved in open loop");
     if (lock !== 1'b0)
       fail("lock kept in open loop with overruns");
     apb_read(ADDR_STATUS, value);
-    if (value[8:6] !== 3'(MODE_OPEN) || value[10] !== 1'b1)
+    if (status_state(value) != STATE_OPEN)
       fail($sformatf("STATUS %h", value));
     check_code_readback();
 
     apb_write(ADDR_CTRL, 16'h0001);
     false_locks = 0;
     cycles = -1;
-    for (int k = 0; k < 2000 && cycles < 0; k++) begin
+    for (int k = 0; k < 600 && cycles < 0; k++) begin
       @(posedge clk_ctl);
       #0.1;
       if (lock === 1'b1) begin
@@ -617,18 +1017,19 @@ module ctrl_loop_tb;
     if (false_locks > 0)
       fail($sformatf("lock rose at run length %0d, lock point %0d", run_steps, lock_run));
     hold_lock(20, lock_run);
-    check_steps = 1'b0;
     if (cal_error !== 1'b0)
       fail("cal_error set");
     end_case($sformatf("(relock %0d reference cycles after the release from code %0d)", cycles, long_c));
   endtask
 
-  // Bypass holds the code, lock and cal_error, then tracking resumes
+  // A long bypass holds the code and cal_error with lock at 0, and its release searches again
   task automatic bypass_case;
     int lock_run, cycles;
-    logic [14:0] held;
+    logic [15:0] held;
     logic [15:0] value;
+    realtime release_time;
     begin_case("bypass");
+    build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
     lock_run = lock_point(10, 20000.0);
     wait_lock(40, cycles);
@@ -636,40 +1037,47 @@ module ctrl_loop_tb;
       fail("no lock before bypass");
 
     apb_write(ADDR_CTRL, 16'h0009);
-    cycles_of(1);
-    held = {band, selg, seln, n};
+    #0.5;
+    held = {band, selg, seln, n, eps12};
+    @(negedge clk_ctl);
+    #0.1;
     if (div_preset_n !== 1'b0 || osc_rst_n !== 1'b1)
       fail("divider not held, or oscillator cleared");
-    for (int k = 0; k < 40; k++) begin
+    for (int k = 0; k < 300; k++) begin
       @(posedge clk_ctl);
       #0.6;
-      if ({band, selg, seln, n} !== held || lock !== 1'b1 || cal_error !== 1'b0 || div_preset_n !== 1'b0)
-        fail("code, lock or cal_error moved in bypass");
+      if ({band, selg, seln, n, eps12} !== held || lock !== 1'b0 || cal_error !== 1'b0 || div_preset_n !== 1'b0)
+        fail("code or cal_error moved, or lock up, in bypass");
     end
     apb_read(ADDR_STATUS, value);
-    if (value[8:6] !== 3'(MODE_BYPASS))
+    if (status_state(value) != STATE_BYPASS)
       fail($sformatf("STATUS %h", value));
 
-    // The lines hold one code through bypass, so tracking resumes from m*C + n. When the lock
-    // point sits at a carry of n that is up to two steps off, and the flag may drop and rise again.
+    // the release restarts the oscillator and searches from band 0
+    loaded_code.delete();
     apb_write(ADDR_CTRL, 16'h0001);
-    cycles_of(1);
-    if (div_preset_n !== 1'b1)
-      fail("divider not released");
+    if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0 || {band, selg, seln} !== 11'd0)
+      fail("release of bypass did not restart at band 0, C = 0");
     @(negedge clk_ctl);
-    if (run_steps != 10 * held[12:4] + held[3:0])
-      fail($sformatf("first run %0d after bypass, held code %0d n %0d", run_steps, held[12:4], held[3:0]));
-    cycles_of(30);
-    hold_lock(30, lock_run);
-    end_case();
+    release_time = $realtime;
+    #0.1;
+    if (osc_rst_n !== 1'b1 || div_preset_n !== 1'b1)
+      fail("oscillator not released on the falling edge");
+    wait_lock(100, cycles);
+    if (cycles < 0)
+      fail("no lock after bypass");
+    else
+      hold_lock(20, lock_run);
+    if (loaded_code.size() < 1 || loaded_code[0] != 0)
+      fail("first run after bypass not at C = 0");
+    end_case($sformatf("(lock %0d reference cycles after the release)", cycles));
   endtask
 
   // Restart and a change of m
   task automatic restart_case;
-    int cycles;
-    begin_case("restart");
-
-    // a restart acts on the write edge and releases the oscillator one edge later
+    int cycles, lock_run;
+    begin_case("restart_and_m");
+    build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
     wait_lock(40, cycles);
     if (cycles < 0)
@@ -679,56 +1087,161 @@ module ctrl_loop_tb;
       fail("restart did not hold the oscillator at code 0");
     if (lock !== 1'b0)
       fail("restart did not clear lock");
-    @(posedge clk_ctl);
-    #0.1;
-    if (osc_rst_n !== 1'b1 || div_preset_n !== 1'b1)
-      fail("oscillator not released on the next edge");
+    wait_lock(100, cycles);
+    if (cycles < 0)
+      fail("no lock after the restart");
 
-    // a new m restarts and clears cal_error, the same m again does not restart
-    ref_period_ps = 40000.0;
+    // a new m while locked restarts, clears cal_error and searches again
+    set_period(40000.0);
     @(negedge clk_ctl);
-    preset(0, 0, 8 * 480 + 2, 480);
-    cycles_of(300);
+    preset(1, 0, 10 * 480 + 2, 480);
+    cycles_of(200);
     if (cal_error !== 1'b1)
       fail("no cal_error to clear");
-    ref_period_ps = 20000.0;
-    apb_write(ADDR_CTRL, 16'h0001);
-    if (osc_rst_n !== 1'b0 || msel !== 2'd1 || cal_error !== 1'b0)
-      fail("a new m did not restart");
-    cycles_of(20);
-    apb_write(ADDR_CTRL, 16'h0001);
-    if (osc_rst_n !== 1'b1)
+    set_period(20000.0);
+    apb_write(ADDR_CTRL, 16'h0002);
+    if (osc_rst_n !== 1'b0 || msel !== 2'd2 || cal_error !== 1'b0 || lock !== 1'b0)
+      fail($sformatf("a new m did not restart: osc_rst_n %b msel %0d cal_error %b lock %b", osc_rst_n, msel,
+                     cal_error, lock));
+    lock_run = lock_point(12, 20000.0);
+    wait_lock(100, cycles);
+    if (cycles < 0)
+      fail("no lock at the new m");
+    else
+      hold_lock(10, lock_run);
+    apb_write(ADDR_CTRL, 16'h0002);
+    if (osc_rst_n !== 1'b1 || lock !== 1'b1)
       fail("the same m restarted");
+    end_case($sformatf("(lock %0d reference cycles after the change of m)", cycles));
+  endtask
+
+  // A single overrun in lock: late, the oscillator restarted, two decisions ignored, lock cleared
+  task automatic overrun_case;
+    int cycles, code_before, lock_run;
+    logic [15:0] value;
+    begin_case("overrun_restart");
+    build_table(0.0, 1);
+    preset_at(1, 20000.0, 0);
+    lock_run = lock_point(10, 20000.0);
+    wait_lock(40, cycles);
+    if (cycles < 0)
+      fail("no lock before the overrun");
+    scripted = 1'b1;
+    script_overrun = 1'b0;
+    script_early = 1'b1;
+    @(posedge clk_ctl);
+    #0.1;
+    code_before = ctrl.down_code * 10 + ctrl.down_remainder;
+
+    // early and overrun together read as late
+    script_early = 1'b1;
+    script_overrun = 1'b1;
+    #0.3;
+    if (ctrl.live_code * 10 + ctrl.live_remainder != code_before)
+      fail("an overrun did not select the late candidate");
+    script_overrun = 1'b0;
+    @(posedge clk_ctl);
+    #0.1;
+    if (osc_rst_n !== 1'b0 || lock !== 1'b0)
+      fail("no restart after the overrun, or lock kept");
+    if (ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
+      fail("the decision of the overrun run is not ignored");
+    @(negedge clk_ctl);
+    #0.1;
+    if (osc_rst_n !== 1'b1)
+      fail("oscillator not released on the falling edge");
+    @(posedge clk_ctl);
+    #0.1;
+    if (ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
+      fail("the first decision after the restart is not ignored");
+    @(posedge clk_ctl);
+    #0.1;
+    if (ctrl.up_code * 10 + ctrl.up_remainder == ctrl.down_code * 10 + ctrl.down_remainder)
+      fail("decisions still ignored after the restart");
+    apb_read(ADDR_STATUS, value);
+    if (value[CAL_ERROR] !== 1'b0)
+      fail("cal_error after an overrun away from C = 0");
+    scripted = 1'b0;
+    wait_lock(40, cycles);
+    if (cycles < 0)
+      fail("no lock after the overrun");
+    else
+      hold_lock(10, lock_run);
     end_case();
   endtask
 
-  // A lost reference clears lock and raises cal_error without a clock
+  // A stopped reference: lock drops and cal_error rises without a clock, the loop carries on
+  // tracking when the reference returns, and the cause stays until the next search.
   task automatic lost_reference_case;
-    int cycles;
+    int cycles, lock_run;
     logic [15:0] value;
     begin_case("lost_reference");
+    build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
+    lock_run = lock_point(10, 20000.0);
     wait_lock(40, cycles);
     if (cycles < 0)
       fail("no lock before the reference stops");
     @(negedge clk_ctl);
     ref_running = 1'b0;
-    #100;
+    #200;
     no_ref = 1'b1;
     #1;
     if (lock !== 1'b0 || cal_error !== 1'b1)
       fail("no_ref did not act at once");
-    #200;
-    ref_running = 1'b1;
-    cycles_of(4);
+    #300;
+    // refdet lets go just ahead of the first edge, which starts a whole run
+    wait_until_ps(ref_time_ps - 100.0);
     no_ref = 1'b0;
-    cycles_of(2);
+    #0.05;
+    if (lock !== 1'b0)
+      fail("lock back up with the reference");
+    ref_running = 1'b1;
+    cycles_of(3);
+    if (lock !== 1'b0)
+      fail("lock up before eight new alternations");
+    wait_lock(40, cycles);
+    if (cycles < 0)
+      fail("no lock after the reference returned");
+    else
+      hold_lock(10, lock_run);
     if (cal_error !== 1'b1)
       fail("cal_error not kept");
     apb_read(ADDR_STATUS, value);
-    if (value[5] !== 1'b1)
+    if (value[LOST] !== 1'b1)
       fail($sformatf("STATUS %h has no lost reference", value));
-    end_case();
+    apb_write(ADDR_CTRL, 16'h0011);
+    if (cal_error !== 1'b0)
+      fail("restart did not clear the lost reference");
+    end_case($sformatf("(relock %0d reference cycles after the return)", cycles));
+  endtask
+
+  // Reset in the middle of a search
+  task automatic reset_in_search_case;
+    int cycles, lock_run;
+    begin_case("reset_in_search");
+    build_table(0.0, 1);
+    set_period(20000.0);
+    rst_n = 1'b0;
+    #5 rst_n = 1'b1;
+    apb_write(ADDR_CTRL, 16'h0001);
+    cycles_of(9);
+    if (ctrl.live_phase != COARSE || code_now() == 0)
+      fail("not in the coarse search");
+    @(negedge clk_ctl);
+    #3 rst_n = 1'b0;
+    #0.1;
+    if (osc_rst_n !== 1'b0 || {band, selg, seln} !== 11'd0 || msel !== 2'd0)
+      fail("reset did not act at once");
+    #5 rst_n = 1'b1;
+    apb_write(ADDR_CTRL, 16'h0001);
+    lock_run = lock_point(10, 20000.0);
+    wait_lock(100, cycles);
+    if (cycles < 0)
+      fail("no lock after the reset");
+    else
+      hold_lock(10, lock_run);
+    end_case($sformatf("(lock %0d reference cycles after the write of m)", cycles));
   endtask
 
   int seed = 1;
@@ -736,8 +1249,10 @@ module ctrl_loop_tb;
   initial begin
     void'($value$plusargs("seed=%d", seed));
     void'($urandom(seed));
+    build_table(0.0, 1);
     line_band = 0;
     line_c = 0;
+    line_eps12 = 0;
 
     // first reset, before any clock
     #0.2 rst_n = 1'b0;
@@ -746,22 +1261,36 @@ module ctrl_loop_tb;
     lock_case(0, 1, 30);
     lock_case(1, 1, 30);
     lock_case(2, 1, 30);
-    lock_case(0, -20, 20 * 8 + 30);
-    lock_case(1, 20, 20 * 10 + 30);
-    lock_case(2, -20, 20 * 12 + 30);
-    sweep_case(0);
-    sweep_case(1);
-    sweep_case(2);
+    lock_case(0, -20, 60);
+    lock_case(1, 20, 60);
+    lock_case(2, -20, 60);
+    sweep_case(0, 0.5);
+    sweep_case(1, 0.5);
+    sweep_case(2, 0.5);
+    first_cut_case();
+    run_length_case(0);
+    run_length_case(1);
+    run_length_case(2);
     lock_flag_case();
-    run_length_case();
-    bad_deposit_case();
-    reset_start_case();
+    whole_code_case();
+    relock_case(0, 14, 28);
+    relock_case(1, 14, 28);
+    relock_case(2, 14, 28);
+    search_sequence_case();
+    band_step_case();
+    window_move_case();
+    reset_start_case(0, 20000.0, 1);
+    reset_start_case(1, 20000.0, 0);
+    reset_start_case(2, 20000.0, 0);
+    reset_start_case(0, 24000.0, 1);
     too_fast_case();
     too_slow_case();
     open_loop_case();
     bypass_case();
     restart_case();
+    overrun_case();
     lost_reference_case();
+    reset_in_search_case();
 
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);

@@ -19,6 +19,7 @@ module ctrl_reset_tb;
   logic [4:0]  selg;
   logic [3:0]  seln;
   logic [3:0]  n;
+  logic        eps12;
   logic [1:0]  msel;
   logic        osc_rst_n, div_preset_n, lock, cal_error;
 
@@ -31,8 +32,8 @@ module ctrl_reset_tb;
   bit checking = 1'b0;
   int seed = 1;
 
-  logic [43:0] outputs;
-  assign outputs = {prdata, pready, band, selg, seln, n, msel, osc_rst_n, div_preset_n, lock, cal_error};
+  logic [44:0] outputs;
+  assign outputs = {prdata, pready, band, selg, seln, n, eps12, msel, osc_rst_n, div_preset_n, lock, cal_error};
 
   task automatic fail(input string message);
     failures++;
@@ -59,20 +60,20 @@ module ctrl_reset_tb;
   task automatic check_known(input string where);
     if ($isunknown(outputs))
       fail($sformatf("unknown output %b %s", outputs, where));
-    if (n > 4'(5 + 2 * msel))
-      fail($sformatf("n %0d beyond m-3 at msel %0d", n, msel));
+    if (n > 4'(6 + 2 * msel))
+      fail($sformatf("n %0d beyond m-2 at msel %0d", n, msel));
     if (msel == 2'd3)
       fail("msel 3");
     if (!psel && prdata !== 16'h0000)
       fail("prdata not zero while idle");
   endtask
 
-  // Oscillator release only on clk_ctl edges
-  realtime last_clk_edge;
-  always @(posedge clk_ctl) last_clk_edge = $realtime;
+  // Oscillator release only on falling clk_ctl edges, while the reference is low
+  realtime last_fall;
+  always @(negedge clk_ctl) last_fall = $realtime;
   always @(posedge osc_rst_n or posedge div_preset_n)
-    if (checking && $realtime != last_clk_edge)
-      fail("oscillator released between clk_ctl edges");
+    if (checking && $realtime != last_fall)
+      fail("oscillator released away from a falling clk_ctl edge");
 
   // Reference and decisions, 50 MHz
   // early and overrun change 200 ps after clk_ctl, as from bbpd's capture flop, and they are
@@ -141,7 +142,7 @@ module ctrl_reset_tb;
       fail("oscillator not held in reset");
     if (lock !== 1'b0 || cal_error !== 1'b0)
       fail("lock or cal_error set in reset");
-    if ({band, selg, seln, n} !== 15'd0)
+    if ({band, selg, seln, n, eps12} !== 16'd0)
       fail("code not zero in reset");
     if (msel !== 2'd0)
       fail("m not 8 in reset");
@@ -171,7 +172,7 @@ module ctrl_reset_tb;
     #0.1;
     if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0 || lock !== 1'b0 || cal_error !== 1'b0)
       fail("reset did not act at once");
-    if ({band, selg, seln, n} !== 15'd0)
+    if ({band, selg, seln, n, eps12} !== 16'd0)
       fail("code not zero after reset");
     #33.1 rst_n = 1'b1;
     random_traffic(100, 1'b0);
