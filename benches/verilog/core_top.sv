@@ -5,10 +5,12 @@ module core_top (
   input  logic       clk_ctl,
   input  logic       early,
   input  logic       overrun,
+  input  logic       no_ref,
   output logic [1:0] band,
   output logic [4:0] selg,
   output logic [3:0] seln,
   output logic [3:0] n,
+  output logic       eps12,
   output logic [1:0] msel,
   output logic       osc_rst_n,
   output logic       div_preset_n,
@@ -21,9 +23,9 @@ module core_top (
   logic        pready;
 
   lavmul_ctrl ctrl (
-    .clk_ctl, .rst_n, .early, .overrun,
-    .no_ref(1'b0), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h0), .pwdata(16'h0),
-    .prdata, .pready, .band, .selg, .seln, .n, .msel,
+    .clk_ctl, .rst_n, .early, .overrun, .no_ref,
+    .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h0), .pwdata(16'h0),
+    .prdata, .pready, .band, .selg, .seln, .n, .eps12, .msel,
     .osc_rst_n, .div_preset_n, .lock, .cal_error
   );
 

@@ -4,7 +4,8 @@
 // A reference edge that finds sel_ref high and A low starts a run of m cycles, each with a period
 // taken from a table fitted to the transistor benches at the same corner.
 // The line register runs cycles 1 and 2 on the previous code and loads the controller's code in
-// cycle 2, and eps lengthens the last n cycles by one code.
+// cycle 2. eps lengthens the last n cycles by one code, and cycles 1 and 2 as well when the eps12
+// taken with the previous run's load is set.
 // Every edge is placed at its own real time in picoseconds, to the femtosecond.
 module osc_model (
   input  logic       ckref,
@@ -15,6 +16,7 @@ module osc_model (
   input  logic [4:0] selg,
   input  logic [3:0] seln,
   input  logic [3:0] n,
+  input  logic       eps12,
   output logic       a,
   output logic       j,
   output logic       sel_ref,
@@ -31,6 +33,7 @@ module osc_model (
   // Line register and divider state
   logic [1:0] band_line;
   int         code_line;
+  bit         eps12_line;
   logic       sel_state, clr_state;
 
   int  epoch, j_count;
@@ -176,6 +179,7 @@ module osc_model (
     snap_ps       = plusarg_real("snap_ps", 10.0);
     band_line     = 2'(plusarg_int("preset_band", 0));
     code_line     = plusarg_int("preset_c_prev", 0);
+    eps12_line    = 0;
     if (code_line < 0 || code_line > LastCode - 1)
       $fatal(1, "osc_model: preset_c_prev %0d outside 0..511", code_line);
     a = 0;
@@ -205,7 +209,7 @@ module osc_model (
   always begin : run
     real t_ref, t_cycle, period, j_rise_ps, j_fall_ps;
     int  m, n_run;
-    bit  eps;
+    bit  eps, eps12_run;
 
     @(posedge ckref);
     t_ref = reference_time($realtime);
@@ -216,11 +220,12 @@ module osc_model (
         default: m = 12;
       endcase
       n_run = 0;
+      eps12_run = eps12_line;
       t_cycle = t_ref + d_ref_a_ps;
 
       // A cycle ends with its J edge, which refmux passes on only while sel_ref is low.
       for (int k = 1; k <= m; k++) begin
-        eps = k >= 3 && k > m - n_run;
+        eps = (k <= 2) ? eps12_run : k > m - n_run;
         period = cycle_period(band_line, code_line, eps);
 
         // Only the first A edge can be due before the reference is seen, and the run keeps its
@@ -241,14 +246,15 @@ module osc_model (
           if (k == 4) clr_state = 0;
         end
 
-        // B rises here, and in cycle 2 the line register takes the code and epsilon takes n,
-        // both to act from cycle 3.
+        // B rises here, and in cycle 2 the line register takes the code and epsilon takes n, both
+        // to act from cycle 3, and eps12 for cycles 1 and 2 of the next run.
         wait_until(t_cycle + period / 2.0);
         a = 0;
         if (k == 2 && div_preset_n) begin
           band_line = band;
           code_line = 16 * selg + seln;
           n_run = n;
+          eps12_line = eps12;
           -> code_loaded;
         end
 

@@ -22,17 +22,17 @@ module settle_top (
   logic [15:0] prdata;
   logic        pready;
   logic [1:0]  msel;
-  logic        osc_rst_n, div_preset_n;
+  logic        eps12, osc_rst_n, div_preset_n;
 
   lavmul_ctrl ctrl (
     .clk_ctl, .rst_n, .early, .overrun,
     .no_ref(1'b0), .psel(1'b0), .penable(1'b0), .pwrite(1'b0), .paddr(4'h0), .pwdata(16'h0),
-    .prdata, .pready, .band, .selg, .seln, .n, .msel,
+    .prdata, .pready, .band, .selg, .seln, .n, .eps12, .msel,
     .osc_rst_n, .div_preset_n, .lock, .cal_error
   );
 
   osc_model osc (
-    .ckref, .osc_rst_n, .div_preset_n, .msel, .band, .selg, .seln, .n,
+    .ckref, .osc_rst_n, .div_preset_n, .msel, .band, .selg, .seln, .n, .eps12,
     .a, .j, .sel_ref, .clr
   );
 
@@ -46,7 +46,7 @@ module settle_top (
 
   always @(osc.code_loaded)
     if ($test$plusargs("trace"))
-      $display("settle ref %0d: early %b overrun %b band %0d code %0d n %0d lock %b cal_error %b, reference %.3f ps after its grid",
-               edge_count, early, overrun, band, 16 * selg + seln, n, lock, cal_error, osc.ref_late_ps);
+      $display("settle ref %0d: early %b overrun %b band %0d code %0d n %0d lock %b cal_error %b eps12 %b, reference %.3f ps after its grid",
+               edge_count, early, overrun, band, 16 * selg + seln, n, lock, cal_error, eps12, osc.ref_late_ps);
 
 endmodule
