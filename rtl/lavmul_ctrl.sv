@@ -237,8 +237,8 @@ module lavmul_ctrl #(
     base_trial     = live_trial;
     base_moved     = live_moved;
 
-    // open loop runs every cycle at CODE_SET, so R = m*C + n there
-    if (open_loop_next) begin
+    // Bypass holds the code. Open loop runs every cycle at CODE_SET, so R = m*C + n there.
+    if (open_loop_next && !bypass_next) begin
       base_phase     = TRACK;
       base_band      = set_band;
       base_code      = set_code;

@@ -115,12 +115,14 @@ module lavmul_ctrl_step #(
 
   // Epsilon counts
   // Cycles 1 and 2 run at c12, so e = c12 - C of them are already one code up and n = r - 2e.
-  // After a whole-code step e can reach -1 or 2, and n is clamped.
-  logic signed [11:0] e, excess;
-  logic        [3:0]  excess_low;
+  // e lies within -1 to 2 wherever it is used (0 or 1 on a single step), so three bits of the
+  // difference are enough. After a whole-code step n can leave 0 to m-2 and is clamped.
+  logic signed [2:0] e;
+  logic signed [5:0] excess;
+  logic        [3:0] excess_low;
 
-  assign e          = $signed({2'b00, c12}) - $signed({3'b000, next_code});
-  assign excess     = $signed({8'd0, next_remainder}) - 12'sd2 * e;
+  assign e          = $signed(c12[2:0] - next_code[2:0]);
+  assign excess     = $signed({2'b00, next_remainder}) - $signed({e, 1'b0});
   assign excess_low = excess[3:0];
 
   always_comb begin
@@ -128,7 +130,7 @@ module lavmul_ctrl_step #(
       n = 4'd0;
     else if (excess < 0)
       n = 4'd0;
-    else if (excess > $signed({8'd0, m - 4'd2}))
+    else if (excess > $signed({2'b00, m - 4'd2}))
       n = m - 4'd2;
     else
       n = excess_low;
