@@ -470,7 +470,8 @@ module lavmul_ctrl #(
   // falling edge, while ckref is low, so that the next reference edge starts a whole run. A restart
   // toggles restart_rise and the falling edge copies it, so back-to-back restarts each get a pulse
   // and the XOR never sees both inputs switch at once. Reset holds both outputs through
-  // reset_hold, which also clears the three flops below, so that they only move once it is high.
+  // reset_hold, which also clears the three flops below, so that none of them can open a gap in
+  // the hold while reset comes on. reset_hold lets go on a falling edge, like a restart.
   logic reset_hold, restart_rise, restart_fall, bypass_fall, osc_hold;
 
   always_ff @(negedge clk_ctl or negedge reset_n) begin

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
 // Decision history: lock flag, alternation count and the run of identical decisions.
-// fresh starts the run of identical decisions again after the one being counted.
 module lavmul_ctrl_lock (
   input  logic       clk,
   input  logic       reset_n,
@@ -48,6 +47,7 @@ module lavmul_ctrl_lock (
       else if (alternating != 4'd8)
         alternating_next = alternating + 4'd1;
 
+      // the decision that ends the search opens no run of its own
       if (fresh)
         same_next = 5'd0;
       else if (turned)
