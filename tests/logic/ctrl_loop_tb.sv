@@ -138,6 +138,7 @@ module ctrl_loop_tb;
   int  rule_errors, step_errors, rule_checks;
   bit  decision_early, decision_overrun;
   bit  stale_early;
+  bit  count_lost = 1'b0;
   event run_started, run_loaded_event;
 
   // log of the codes that the runs loaded
@@ -167,6 +168,7 @@ module ctrl_loop_tb;
       stale_early = run_end_ps < $realtime * 1000.0;
     run_active = 1'b0;
     line_fresh = 1'b0;
+    count_lost = 1'b0;
   end
 
   task automatic reference_edge;
@@ -178,6 +180,12 @@ module ctrl_loop_tb;
       start            = 1'b0;
       decision_early   = $urandom % 2;
       decision_overrun = ($urandom % 4) == 0;
+    end else if (count_lost) begin
+      // the divider has lost its count and holds sel_ref low, so refmux waits for a J that never comes
+      run_active       = 1'b0;
+      start            = 1'b0;
+      decision_early   = $urandom % 2;
+      decision_overrun = 1'b1;
     end else if (run_active && (!run_loaded || ref_time_ps < last_high_end_ps)) begin
       // the run is still going: the edge is lost and flagged, and early means nothing
       start            = 1'b0;
@@ -1216,6 +1224,37 @@ module ctrl_loop_tb;
     end_case($sformatf("(relock %0d reference cycles after the return)", cycles));
   endtask
 
+  // A reference that stops for less than refdet's 200 ns while the divider's count leaks away: the
+  // first edge after it is an overrun, the restart brings the oscillator back and the loop relocks.
+  task automatic lost_count_case;
+    int cycles, lock_run;
+    logic [15:0] value;
+    begin_case("stopped_reference_count_lost");
+    build_table(0.0, 1);
+    preset_at(1, 20000.0, 0);
+    lock_run = lock_point(10, 20000.0);
+    wait_lock(40, cycles);
+    if (cycles < 0)
+      fail("no lock before the reference stops");
+    @(negedge clk_ctl);
+    ref_running = 1'b0;
+    #120;
+    count_lost = 1'b1;
+    ref_running = 1'b1;
+    cycles_of(2);
+    if (lock !== 1'b0)
+      fail("lock kept after the overrun");
+    wait_lock(40, cycles);
+    if (cycles < 0)
+      fail("no lock after the restart");
+    else
+      hold_lock(10, lock_run);
+    apb_read(ADDR_STATUS, value);
+    if (value[CAL_ERROR] !== 1'b0)
+      fail($sformatf("STATUS %h", value));
+    end_case($sformatf("(relock %0d reference cycles after the overrun)", cycles + 2));
+  endtask
+
   // Reset in the middle of a search
   task automatic reset_in_search_case;
     int cycles, lock_run;
@@ -1290,6 +1329,7 @@ module ctrl_loop_tb;
     restart_case();
     overrun_case();
     lost_reference_case();
+    lost_count_case();
     reset_in_search_case();
 
     $display("failures = %0d", failures);
