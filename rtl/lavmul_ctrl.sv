@@ -142,25 +142,14 @@ module lavmul_ctrl #(
   assign n     = live_n;
   assign eps12 = live_eps12;
 
-  // Restarts
-  // Leaving bypass, a restart or a new m starts a search. A restart or a new m written while
-  // bypass stays set is left to the release of bypass, which restarts anyway.
-  logic decided, skip;
-  logic counted, search_start, overrun_restart, restart;
-
-  assign search_start    = write_ctrl & ~pwdata[3] & (pwdata[4] | (m_sel_written != m_sel) | bypass);
-  assign counted         = decided & ~search_start & ~bypass_next;
-  assign overrun_restart = counted & overrun;
-  assign restart         = search_start | overrun_restart;
-
   // Lost reference
   // refdet raises no_ref while clk_ctl is stopped, so no_ref clocks two flags itself: lost, kept
   // for STATUS until the next search, and returned, which holds lock low until the counts have been
-  // cleared after the reference comes back. returned is synchronised before the loop reads it.
-  logic       lost, returned;
-  logic       cause_clear_n, return_clear_n;
-  logic [2:0] returned_sync;
-  logic       return_seen;
+  // cleared after the reference comes back. returned is read on the first clk_ctl edge without a
+  // synchroniser, because it can only change 200 ns after the last reference edge, while clk_ctl
+  // is stopped.
+  logic lost, returned, return_noted, return_now;
+  logic cause_clear_n, return_clear_n;
 
   always_ff @(posedge no_ref or negedge cause_clear_n) begin
     if (!cause_clear_n)
@@ -176,19 +165,32 @@ module lavmul_ctrl #(
       returned <= 1'b1;
   end
 
+  assign return_now = returned & ~return_noted;
+
+  // Restarts
+  // Leaving bypass, a restart or a new m starts a search. A restart or a new m written while
+  // bypass stays set is left to the release of bypass, which restarts anyway. An overrun and the
+  // return of the reference restart the oscillator and keep the loop where it was.
+  logic decided, skip;
+  logic counted, search_start, overrun_restart, restart;
+
+  assign search_start    = write_ctrl & ~pwdata[3] & (pwdata[4] | (m_sel_written != m_sel) | bypass);
+  assign counted         = decided & ~search_start & ~bypass_next & ~return_now;
+  assign overrun_restart = counted & overrun;
+  assign restart         = search_start | overrun_restart | return_now;
+
+  // returned is cleared one edge after the counts, so that lock cannot flash up in between
   always_ff @(posedge clk_ctl or negedge reset_n) begin
     if (!reset_n) begin
-      returned_sync  <= 3'b000;
+      return_noted   <= 1'b0;
       cause_clear_n  <= 1'b0;
       return_clear_n <= 1'b0;
     end else begin
-      returned_sync  <= {returned_sync[1:0], returned};
+      return_noted   <= returned;
       cause_clear_n  <= ~search_start;
-      return_clear_n <= ~returned_sync[2];
+      return_clear_n <= ~return_noted;
     end
   end
-
-  assign return_seen = returned_sync[1] & ~returned_sync[2];
 
   // Decision history
   // Whole-code steps count identical decisions from the start of tracking, not through the search.
@@ -203,7 +205,7 @@ module lavmul_ctrl #(
   lavmul_ctrl_lock history (
     .clk             (clk_ctl),
     .reset_n         (reset_n),
-    .clear           (search_start | bypass_next | return_seen),
+    .clear           (search_start | bypass_next | return_now),
     .fresh           (entering_track),
     .count           (counted),
     .early           (early),
@@ -436,7 +438,7 @@ module lavmul_ctrl #(
       tracking     <= live_phase == TRACK;
       skip         <= restart;
       whole_enable <= whole_enable_next;
-      if (search_start || bypass_next || return_seen)
+      if (search_start || bypass_next || return_now)
         whole_last <= 1'b0;
       else if (counted)
         whole_last <= live_whole;

@@ -174,8 +174,8 @@ module ctrl_loop_tb;
   task automatic reference_edge;
     bit start;
     start = 1'b1;
-    if (!osc_rst_n || !div_preset_n) begin
-      // held: no run, and bbpd reads whatever its latches hold
+    if (!osc_rst_n || !div_preset_n || no_ref) begin
+      // held by the controller or refdet: no run, and bbpd reads whatever its latches hold
       run_active       = 1'b0;
       start            = 1'b0;
       decision_early   = $urandom % 2;
@@ -1178,50 +1178,70 @@ module ctrl_loop_tb;
     end_case();
   endtask
 
-  // A stopped reference: lock drops and cal_error rises without a clock, the loop carries on
-  // tracking when the reference returns, and the cause stays until the next search.
+  // A stopped reference: lock drops and cal_error rises without a clock. When the reference returns
+  // the oscillator is restarted, the two decisions after it are ignored and the loop carries on
+  // tracking, and the cause stays until the next search. refdet lets go either just ahead of the
+  // first edge or 1 ns after it.
   task automatic lost_reference_case;
-    int cycles, lock_run;
+    int cycles, lock_run, code_before;
     logic [15:0] value;
     begin_case("lost_reference");
     build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
     lock_run = lock_point(10, 20000.0);
-    wait_lock(40, cycles);
-    if (cycles < 0)
-      fail("no lock before the reference stops");
-    @(negedge clk_ctl);
-    ref_running = 1'b0;
-    #200;
-    no_ref = 1'b1;
-    #1;
-    if (lock !== 1'b0 || cal_error !== 1'b1)
-      fail("no_ref did not act at once");
-    #300;
-    // refdet lets go just ahead of the first edge, which starts a whole run
-    wait_until_ps(ref_time_ps - 100.0);
-    no_ref = 1'b0;
-    #0.05;
-    if (lock !== 1'b0)
-      fail("lock back up with the reference");
-    ref_running = 1'b1;
-    cycles_of(3);
-    if (lock !== 1'b0)
-      fail("lock up before eight new alternations");
-    wait_lock(40, cycles);
-    if (cycles < 0)
-      fail("no lock after the reference returned");
-    else
-      hold_lock(10, lock_run);
-    if (cal_error !== 1'b1)
-      fail("cal_error not kept");
-    apb_read(ADDR_STATUS, value);
-    if (value[LOST] !== 1'b1)
-      fail($sformatf("STATUS %h has no lost reference", value));
+    for (int late_release = 0; late_release < 2; late_release++) begin
+      wait_lock(40, cycles);
+      if (cycles < 0)
+        fail("no lock before the reference stops");
+      @(negedge clk_ctl);
+      #0.1;
+      code_before = ctrl.live_code;
+      ref_running = 1'b0;
+      #200;
+      no_ref = 1'b1;
+      #1;
+      if (lock !== 1'b0 || cal_error !== 1'b1)
+        fail("no_ref did not act at once");
+      #300;
+      wait_until_ps(ref_time_ps - 100.0);
+      if (!late_release)
+        no_ref = 1'b0;
+      #0.05;
+      if (lock !== 1'b0)
+        fail("lock back up with the reference");
+      ref_running = 1'b1;
+      if (late_release)
+        fork
+          #1.05 no_ref = 1'b0;
+        join_none
+      @(posedge clk_ctl);
+      #0.1;
+      if (osc_rst_n !== 1'b0 || ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
+        fail("no restart on the return, or its decision counted");
+      if (ctrl.up_code != code_before && ctrl.up_code != code_before + 1)
+        fail($sformatf("code %0d after the return, %0d before", ctrl.up_code, code_before));
+      @(posedge clk_ctl);
+      #0.1;
+      if (ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
+        fail("second decision after the return counted");
+      cycles_of(1);
+      if (lock !== 1'b0)
+        fail("lock up before eight new alternations");
+      wait_lock(40, cycles);
+      if (cycles < 0)
+        fail("no lock after the reference returned");
+      else
+        hold_lock(10, lock_run);
+      if (cal_error !== 1'b1)
+        fail("cal_error not kept");
+      apb_read(ADDR_STATUS, value);
+      if (value[LOST] !== 1'b1)
+        fail($sformatf("STATUS %h has no lost reference", value));
+    end
     apb_write(ADDR_CTRL, 16'h0011);
     if (cal_error !== 1'b0)
       fail("restart did not clear the lost reference");
-    end_case($sformatf("(relock %0d reference cycles after the return)", cycles));
+    end_case($sformatf("(relock %0d reference cycles after the return)", cycles + 3));
   endtask
 
   // A reference that stops for less than refdet's 200 ns while the divider's count leaks away: the
