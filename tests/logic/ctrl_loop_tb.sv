@@ -75,6 +75,7 @@ module ctrl_loop_tb;
   // m-2 cycles at the code loaded in cycle 2, the last n of them one code longer.
   real cycle_table [4][513];
   real offset_ps = 1.3;
+  real drift = 1.0;
   real ref_period_ps = 20000.0;
   real ref_time_ps;
   bit  ref_running = 1'b1;
@@ -238,7 +239,7 @@ module ctrl_loop_tb;
     bit  new_eps12, tracking;
     start_ps = run_start_ps;
     c12 = line_c + line_eps12;
-    first_ps = cycle_table[line_band][c12];
+    first_ps = drift * cycle_table[line_band][c12];
     wait_until_ps(start_ps + 1.5 * first_ps);
     if (run_active && run_start_ps == start_ps) begin
       if ((^{band, selg, seln, n, eps12}) === 1'bx)
@@ -253,8 +254,8 @@ module ctrl_loop_tb;
 
       length_ps = 2.0 * first_ps;
       for (int k = 3; k <= run_m; k++)
-        length_ps += cycle_table[new_band][new_c + (k > run_m - new_n ? 1 : 0)];
-      last_ps          = cycle_table[new_band][new_c + (new_n > 0 ? 1 : 0)];
+        length_ps += drift * cycle_table[new_band][new_c + (k > run_m - new_n ? 1 : 0)];
+      last_ps          = drift * cycle_table[new_band][new_c + (new_n > 0 ? 1 : 0)];
       run_end_ps       = start_ps + length_ps;
       last_high_end_ps = run_end_ps - last_ps / 2.0;
 
@@ -1275,6 +1276,38 @@ module ctrl_loop_tb;
     end_case($sformatf("(relock %0d reference cycles after the overrun)", cycles + 2));
   endtask
 
+  // Slow drift of every delay, as a part that locks hot and cools or the other way round: tracking
+  // follows it inside the band that the search picked, and lock holds.
+  task automatic drift_case(input real from_scale, input real to_scale, input int cycles_total);
+    int cycles, drops, start_code;
+    begin_case($sformatf("drift_%s", from_scale > to_scale ? "hot_to_cold" : "cold_to_hot"));
+    build_table(0.0, 1);
+    drift = from_scale;
+    set_period(20000.0);
+    rst_n = 1'b0;
+    #5 rst_n = 1'b1;
+    apb_write(ADDR_CTRL, 16'h0001);
+    wait_lock(100, cycles);
+    if (cycles < 0)
+      fail("no lock before the drift");
+    start_code = code_now();
+    drops = 0;
+    for (int k = 1; k <= cycles_total; k++) begin
+      @(posedge clk_ctl);
+      drift = from_scale + (to_scale - from_scale) * k / cycles_total;
+      #0.1;
+      if (lock !== 1'b1)
+        drops++;
+    end
+    if (drops > 0)
+      fail($sformatf("lock down for %0d of %0d reference cycles", drops, cycles_total));
+    if (cal_error !== 1'b0)
+      fail("cal_error set");
+    end_case($sformatf("(delays scaled from %.3f to %.3f over %0d reference cycles, code %0d to %0d)",
+                       from_scale, to_scale, cycles_total, start_code, code_now()));
+    drift = 1.0;
+  endtask
+
   // Reset in the middle of a search
   task automatic reset_in_search_case;
     int cycles, lock_run;
@@ -1350,6 +1383,8 @@ module ctrl_loop_tb;
     overrun_case();
     lost_reference_case();
     lost_count_case();
+    drift_case(1.0, 1.0 / 1.15, 20000);
+    drift_case(1.0 / 1.15, 1.0, 20000);
     reset_in_search_case();
 
     $display("failures = %0d", failures);
