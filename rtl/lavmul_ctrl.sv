@@ -34,7 +34,7 @@ module lavmul_ctrl #(
   output logic        cal_error
 );
 
-  localparam logic [1:0] COARSE = 2'd0, FINE = 2'd1, TRACK = 2'd2;
+  localparam logic [1:0] COARSE = 2'd0, TRACK = 2'd2;
 
   localparam logic [1:0] ADDR_CTRL     = 2'd0;
   localparam logic [1:0] ADDR_CODE_SET = 2'd1;
@@ -196,7 +196,6 @@ module lavmul_ctrl #(
   // Whole-code steps count identical decisions from the start of tracking, not through the search.
   logic       tracking, entering_track;
   logic       lock_flag, last_early, last_overrun;
-  logic [4:0] same;
   logic       lock_next, last_early_next;
   logic [4:0] same_next;
 
@@ -213,7 +212,6 @@ module lavmul_ctrl #(
     .lock            (lock_flag),
     .last_early      (last_early),
     .last_overrun    (last_overrun),
-    .same            (same),
     .lock_next       (lock_next),
     .last_early_next (last_early_next),
     .same_next       (same_next)
@@ -225,7 +223,7 @@ module lavmul_ctrl #(
   logic [3:0] base_remainder, base_n, set_n_held;
   logic       base_eps12;
   logic       exact, freeze;
-  logic [9:0] c12;
+  logic [2:0] c12_low;
 
   assign set_n_held = (set_n > span) ? span : set_n;
 
@@ -262,7 +260,7 @@ module lavmul_ctrl #(
   end
 
   // The lines hold this run's code and epsilon holds its eps12 for cycles 1 and 2 of the next run.
-  assign c12 = {1'b0, live_code} + {9'd0, live_eps12};
+  assign c12_low = live_code[2:0] + {2'b00, live_eps12};
 
   // Open loop, bypass and a new search present their base code as it is. After a restart the two
   // decisions that follow carry no information, so both candidates repeat the code.
@@ -313,7 +311,7 @@ module lavmul_ctrl #(
     .remainder      (base_remainder),
     .trial          (base_trial),
     .moved          (base_moved),
-    .c12            (c12),
+    .c12_low        (c12_low),
     .m              (m),
     .early          (1'b1),
     .whole          (whole_up),
@@ -335,7 +333,7 @@ module lavmul_ctrl #(
     .remainder      (base_remainder),
     .trial          (base_trial),
     .moved          (base_moved),
-    .c12            (c12),
+    .c12_low        (c12_low),
     .m              (m),
     .early          (1'b0),
     .whole          (whole_down),

@@ -12,13 +12,13 @@ module lavmul_ctrl_lock (
   output logic       lock,
   output logic       last_early,
   output logic       last_overrun,
-  output logic [4:0] same,
   output logic       lock_next,
   output logic       last_early_next,
   output logic [4:0] same_next
 );
 
   logic [3:0] alternating, alternating_next;
+  logic [4:0] same;
   logic       last_overrun_next;
   logic       decision, turned;
 

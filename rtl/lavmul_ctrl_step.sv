@@ -11,7 +11,7 @@ module lavmul_ctrl_step #(
   input  logic [3:0] remainder,
   input  logic [1:0] trial,
   input  logic [1:0] moved,
-  input  logic [9:0] c12,
+  input  logic [2:0] c12_low,
   input  logic [3:0] m,
   input  logic       early,
   input  logic       whole,
@@ -115,14 +115,14 @@ module lavmul_ctrl_step #(
 
   // Epsilon counts
   // Cycles 1 and 2 run at c12, so e = c12 - C of them are already one code up and n = r - 2e.
-  // e lies within -1 to 2 wherever it is used (0 or 1 on a single step), so three bits of the
-  // difference are enough. After a whole-code step n can leave 0 to m-2 and is clamped.
+  // e lies within -1 to 2 wherever it is used (0 or 1 on a single step), so the low three bits of
+  // c12 and C are enough. After a whole-code step n can leave 0 to m-2 and is clamped.
   logic signed [2:0] e;
   logic signed [5:0] excess;
   logic        [3:0] excess_low;
 
-  assign e          = $signed(c12[2:0] - next_code[2:0]);
-  assign excess     = $signed({2'b00, next_remainder}) - $signed({e, 1'b0});
+  assign e          = $signed(c12_low - next_code[2:0]);
+  assign excess     = $signed({2'b00, next_remainder}) - $signed({{2{e[2]}}, e, 1'b0});
   assign excess_low = excess[3:0];
 
   always_comb begin
