@@ -143,8 +143,8 @@ module lavmul_ctrl #(
   assign eps12 = live_eps12;
 
   // Lost reference
-  // refdet raises no_ref while clk_ctl is stopped, so no_ref clocks two flags itself: lost, kept
-  // for STATUS until the next search, and returned, which holds lock low until the counts have been
+  // refdet raises no_ref while clk_ctl is stopped, so no_ref clocks two flags itself. lost is kept
+  // for STATUS until the next search, and returned holds lock low until the counts have been
   // cleared after the reference comes back. returned is read on the first clk_ctl edge without a
   // synchroniser, because it can only change 200 ns after the last reference edge, while clk_ctl
   // is stopped.

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Decision history: lock flag, alternation count and the run of identical decisions.
+// Lock flag, alternation count and the run of identical decisions
 module lavmul_ctrl_lock (
   input  logic       clk,
   input  logic       reset_n,

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// One candidate for the next run: the search step or the run-length step for one decision.
+// Search step or run-length step that one decision would take
 module lavmul_ctrl_step #(
   parameter int C_LO = 100,
   parameter int C_HI = 300

@@ -28,13 +28,11 @@ module ctrl_loop_tb;
   lavmul_ctrl #(.C_LO(C_LO), .C_HI(C_HI)) ctrl (.*);
 
   localparam logic [3:0] ADDR_CTRL = 4'h0, ADDR_CODE_SET = 4'h4, ADDR_CODE = 4'h8, ADDR_STATUS = 4'hc;
-  localparam int STATE_RESTART = 1, STATE_COARSE = 2, STATE_FINE = 3, STATE_TRACK = 4, STATE_OPEN = 5,
-                 STATE_BYPASS = 6;
+  localparam int STATE_COARSE = 2, STATE_TRACK = 4, STATE_OPEN = 5, STATE_BYPASS = 6;
   localparam int COARSE = 0, FINE = 1, TRACK = 2;
 
   // STATUS bits
-  localparam int LOCK = 0, CAL_ERROR = 1, CODE_LOW = 2, CODE_HIGH = 3, TOO_FAST = 4, LOST = 5,
-                 LAST_EARLY = 9, LAST_OVERRUN = 10, TOO_SLOW = 11, WHOLE = 14, EPS12 = 15;
+  localparam int LOCK = 0, CAL_ERROR = 1, CODE_LOW = 2, CODE_HIGH = 3, TOO_FAST = 4, LOST = 5, TOO_SLOW = 11;
 
   // Bookkeeping
   int failures = 0;
@@ -104,7 +102,7 @@ module ctrl_loop_tb;
     end
   endtask
 
-  // run time of run length R in band 0 under the eps12 rule: r cycles at C+1, m-r at C
+  // run time of run length R under the eps12 rule, with r cycles at C+1 and m-r at C
   function automatic real run_time_ps(input int m, input int run_length, input int band_index = 0);
     int c, r;
     c = run_length / m;
@@ -112,7 +110,7 @@ module ctrl_loop_tb;
     return (m - r) * cycle_table[band_index][c] + r * cycle_table[band_index][c + 1];
   endfunction
 
-  // Lock point: the longest run length that still reads early
+  // Lock point, the longest run length that still reads early
   function automatic int lock_point(input int m, input real period_ps, input int band_index = 0);
     int point;
     point = -1;
@@ -136,11 +134,11 @@ module ctrl_loop_tb;
   bit  line_fresh;
   int  runs_counted;
   int  run_steps, run_steps_before;
-  int  rule_errors, step_errors, rule_checks;
+  int  step_errors, rule_checks;
   bit  decision_early, decision_overrun;
   bit  stale_early;
   bit  count_lost = 1'b0;
-  event run_started, run_loaded_event;
+  event run_started;
 
   // log of the codes that the runs loaded
   int  loaded_band [$];
@@ -176,7 +174,7 @@ module ctrl_loop_tb;
     bit start;
     start = 1'b1;
     if (!osc_rst_n || !div_preset_n || no_ref) begin
-      // held by the controller or refdet: no run, and bbpd reads whatever its latches hold
+      // held by the controller or refdet, so no run, and bbpd reads whatever its latches hold
       run_active       = 1'b0;
       start            = 1'b0;
       decision_early   = $urandom % 2;
@@ -188,7 +186,7 @@ module ctrl_loop_tb;
       decision_early   = $urandom % 2;
       decision_overrun = 1'b1;
     end else if (run_active && (!run_loaded || ref_time_ps < last_high_end_ps)) begin
-      // the run is still going: the edge is lost and flagged, and early means nothing
+      // the run is still going, so the edge is lost and flagged and early means nothing
       start            = 1'b0;
       decision_early   = $urandom % 2;
       decision_overrun = 1'b1;
@@ -276,7 +274,6 @@ module ctrl_loop_tb;
         if (expected_n > span)
           expected_n = span;
         if (live_c != new_c || new_n != expected_n || new_eps12 != (live_r >= run_m / 2)) begin
-          rule_errors++;
           fail($sformatf("R %0d after c12 %0d: code %0d n %0d eps12 %0d", rule_run, c12, new_c, new_n, new_eps12));
         end
         if (run_steps != rule_run && !ctrl.live_whole && !ctrl.whole_last)
@@ -290,23 +287,21 @@ module ctrl_loop_tb;
       run_loaded = 1'b1;
       loaded_band.push_back(new_band);
       loaded_code.push_back(new_c);
-      -> run_loaded_event;
     end
   end
 
   // Oscillator release only while the reference is low, ahead of its next edge
-  bit release_checks = 1'b1;
   always @(posedge osc_rst_n or posedge div_preset_n) begin
     real next_edge_ps;
     next_edge_ps = ref_time_ps;
     if (next_edge_ps <= $realtime * 1000.0)
       next_edge_ps += ref_period_ps;
-    if (release_checks && rst_n && (ckref !== 1'b0 || next_edge_ps - $realtime * 1000.0 < 1000.0))
+    if (rst_n && (ckref !== 1'b0 || next_edge_ps - $realtime * 1000.0 < 1000.0))
       fail($sformatf("oscillator released while the reference is high or about to rise (ckref %b, next edge in %.1f ps)",
                      ckref, next_edge_ps - $realtime * 1000.0));
   end
 
-  // Start preset: a deposit that starts tracking at run length run0 after a run on code c0
+  // Start preset, a deposit that starts tracking at run length run0 after a run on code c0
   // (c0 is R/m or one above it), made between two clk_ctl edges. The first decision is ignored.
   task automatic preset(input int m_index, input int band_index, input int run0, input int c0);
     int m, c, r, e;
@@ -404,7 +399,7 @@ module ctrl_loop_tb;
   int edge_count = 0;
   always @(posedge clk_ctl) edge_count++;
 
-  // cycles until the lock flag is up, counted from the next clk_ctl edge; -1 if it never rose
+  // cycles until the lock flag is up, counted from the next clk_ctl edge, or -1 if it never rose
   task automatic wait_lock(input int limit, output int cycles);
     int start;
     start  = edge_count;
@@ -458,7 +453,6 @@ module ctrl_loop_tb;
     build_table(0.0, 1);
     preset_at(m_index, 20000.0, codes_away);
     lock_run = lock_point(m, 20000.0);
-    rule_errors = 0;
     wait_lock(limit, cycles);
     if (cycles < 0)
       fail($sformatf("no lock within %0d reference cycles", limit));
@@ -480,7 +474,6 @@ module ctrl_loop_tb;
     slowest = 0;
     missed = 0;
     points = 2 * m + 2;
-    rule_errors = 0;
     step_errors = 0;
     rule_checks = 0;
     for (int point = first; point < first + points; point++) begin
@@ -505,7 +498,7 @@ module ctrl_loop_tb;
                        points, spread, missed, slowest, rule_checks));
   endtask
 
-  // The lock point at m = 8 that the first cut never held: R = 1608 with steps of 0.88 and 1.16 of
+  // The lock point at m = 8 that the first cut never held, R = 1608 with steps of 0.88 and 1.16 of
   // nominal on either side of code 201
   task automatic first_cut_case;
     int cycles, lock_run;
@@ -670,7 +663,7 @@ module ctrl_loop_tb;
     end_case($sformatf("(R from %0d to %0d and back)", run0, run0 + count / 3));
   endtask
 
-  // Whole-code steps: the third identical decision steps R by m, a turn after them stops them,
+  // The third identical decision steps R by m, a turn after whole-code steps stops them,
   // 2m identical decisions bring them back, and in lock they never act.
   task automatic whole_code_case;
     int m, run0, after, same_count;
@@ -711,7 +704,7 @@ module ctrl_loop_tb;
       fail("no whole-code step at the 2m-th identical decision");
     step(1'b0);
 
-    // lock: eight alternations, then the third identical decision steps one
+    // in lock the third identical decision steps one
     value = 1'b1;
     for (int k = 1; k <= 8; k++) begin
       step(value);
@@ -788,7 +781,7 @@ module ctrl_loop_tb;
     #0.1;
     expect_candidates(0, 10 * 16, 0, 8 * 16 + 8, "coarse at selg 9");
 
-    // late at selg 9: a binary search of seln from 8*16 + 8
+    // late at selg 9, then a binary search of seln from 8*16 + 8
     step(1'b0);
     expect_candidates(0, 8 * 16 + 12, 0, 8 * 16 + 4, "first trial");
     step(1'b1);
@@ -911,7 +904,7 @@ module ctrl_loop_tb;
     end_case($sformatf("(band %0d code %0d, lock after %0d reference cycles)", band, code_now(), cycles));
   endtask
 
-  // Reference twice too fast at m = 12: overruns, no false lock, calibration error
+  // Reference twice too fast at m = 12, with overruns and no false lock
   task automatic too_fast_case;
     int lock_run, cycles, lock_rises;
     logic [15:0] value;
@@ -938,7 +931,7 @@ module ctrl_loop_tb;
     if (value[TOO_FAST] !== 1'b1)
       fail($sformatf("STATUS %h has no too-fast cause", value));
 
-    // the same from reset: the search ends at C = 0 with the cause set
+    // the same from reset, where the search ends at C = 0 with the cause set
     rst_n = 1'b0;
     #5 rst_n = 1'b1;
     apb_write(ADDR_CTRL, 16'h0002);
@@ -1036,7 +1029,6 @@ module ctrl_loop_tb;
     int lock_run, cycles;
     logic [15:0] held;
     logic [15:0] value;
-    realtime release_time;
     begin_case("bypass");
     build_table(0.0, 1);
     preset_at(1, 20000.0, 0);
@@ -1068,7 +1060,6 @@ module ctrl_loop_tb;
     if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0 || {band, selg, seln} !== 11'd0)
       fail("release of bypass did not restart at band 0, C = 0");
     @(negedge clk_ctl);
-    release_time = $realtime;
     #0.1;
     if (osc_rst_n !== 1'b1 || div_preset_n !== 1'b1)
       fail("oscillator not released on the falling edge");
@@ -1124,7 +1115,8 @@ module ctrl_loop_tb;
     end_case($sformatf("(lock %0d reference cycles after the change of m)", cycles));
   endtask
 
-  // A single overrun in lock: late, the oscillator restarted, two decisions ignored, lock cleared
+  // A single overrun in lock reads late, restarts the oscillator, clears lock and has the two
+  // decisions after it ignored
   task automatic overrun_case;
     int cycles, code_before, lock_run;
     logic [15:0] value;
@@ -1245,7 +1237,7 @@ module ctrl_loop_tb;
     end_case($sformatf("(relock %0d reference cycles after the return)", cycles + 3));
   endtask
 
-  // A reference that stops for less than refdet's 200 ns while the divider's count leaks away: the
+  // A reference that stops for less than refdet's 200 ns while the divider's count leaks away. The
   // first edge after it is an overrun, the restart brings the oscillator back and the loop relocks.
   task automatic lost_count_case;
     int cycles, lock_run;
