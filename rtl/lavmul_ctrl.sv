@@ -170,14 +170,17 @@ module lavmul_ctrl #(
   // Restarts
   // Leaving bypass, a restart or a new m starts a search. A restart or a new m written while
   // bypass stays set is left to the release of bypass, which restarts anyway. An overrun and the
-  // return of the reference restart the oscillator and keep the loop where it was.
-  logic decided, skip;
-  logic counted, search_start, overrun_restart, restart;
+  // return of the reference restart the oscillator and keep the loop where it was. An overrun is
+  // normally cleared within its own reference cycle (overrun_hold below), and only one that came
+  // while that path was not armed waits for the next edge like the others.
+  logic decided, skip, armed;
+  logic counted, search_start, overrun_seen, overrun_late, restart;
 
-  assign search_start    = write_ctrl & ~pwdata[3] & (pwdata[4] | (m_sel_written != m_sel) | bypass);
-  assign counted         = decided & ~search_start & ~bypass_next & ~return_now;
-  assign overrun_restart = counted & overrun;
-  assign restart         = search_start | overrun_restart | return_now;
+  assign search_start = write_ctrl & ~pwdata[3] & (pwdata[4] | (m_sel_written != m_sel) | bypass);
+  assign counted      = decided & ~search_start & ~bypass_next & ~return_now;
+  assign overrun_seen = counted & overrun & armed;
+  assign overrun_late = counted & overrun & ~armed;
+  assign restart      = search_start | overrun_late | return_now;
 
   // returned is cleared one edge after the counts, so that lock cannot flash up in between
   always_ff @(posedge clk_ctl or negedge reset_n) begin
@@ -265,7 +268,7 @@ module lavmul_ctrl #(
   // Open loop, bypass and a new search present their base code as it is. After a restart the two
   // decisions that follow carry no information, so both candidates repeat the code.
   assign exact  = open_loop_next | bypass_next | search_start;
-  assign freeze = restart | skip;
+  assign freeze = restart | skip | overrun_seen;
 
   // Whole-code steps
   // The third identical decision in a row steps R by m, except in lock. After a whole-code step
@@ -381,6 +384,7 @@ module lavmul_ctrl #(
       down_moved     <= 2'd0;
       down_whole     <= 1'b0;
       decided        <= 1'b0;
+      armed          <= 1'b0;
       tracking       <= 1'b0;
       skip           <= 1'b1;
       whole_enable   <= 1'b1;
@@ -433,6 +437,7 @@ module lavmul_ctrl #(
       down_whole   <= whole_down;
 
       decided      <= ~(freeze | bypass_next);
+      armed        <= ~(freeze | bypass_next) & ~overrun;
       tracking     <= live_phase == TRACK;
       skip         <= restart;
       whole_enable <= whole_enable_next;
@@ -466,12 +471,11 @@ module lavmul_ctrl #(
   end
 
   // Oscillator restart
-  // osc_rst_n and div_preset_n are asserted on a rising clk_ctl edge and released on the next
-  // falling edge, while ckref is low, so that the next reference edge starts a whole run. A restart
-  // toggles restart_rise and the falling edge copies it, so back-to-back restarts each get a pulse
-  // and the XOR never sees both inputs switch at once. Reset holds both outputs through
-  // reset_hold, which also clears the three flops below, so that none of them can open a gap in
-  // the hold while reset comes on. reset_hold lets go on a falling edge, like a restart.
+  // osc_rst_n and div_preset_n are released on a falling clk_ctl edge, while ckref is low, so that
+  // the next reference edge starts a whole run. A restart toggles restart_rise on a rising edge and
+  // the falling edge copies it, so back-to-back restarts each get a pulse and the XOR never sees
+  // both inputs switch at once. Reset holds both outputs through reset_hold, which also clears the
+  // flops below, so that none of them can open a gap in the hold while reset comes on.
   logic reset_hold, restart_rise, restart_fall, bypass_fall, osc_hold;
 
   always_ff @(negedge clk_ctl or negedge reset_n) begin
@@ -498,7 +502,29 @@ module lavmul_ctrl #(
     end
   end
 
-  assign osc_hold     = reset_hold | (restart_rise ^ restart_fall);
+  // Overrun in its own cycle
+  // overrun goes straight to osc_rst_n from about 200 ps after the rising edge to the falling edge,
+  // a combinational path from bbpd's capture flop. The window opens only when the overrun flag
+  // before that edge was low, so overrun can only rise inside it and the hold cannot glitch.
+  logic window_rise, window_fall, overrun_hold;
+
+  always_ff @(posedge clk_ctl or posedge reset_hold) begin
+    if (reset_hold)
+      window_rise <= 1'b0;
+    else
+      window_rise <= window_rise ^ (~(freeze | bypass_next) & ~overrun);
+  end
+
+  always_ff @(negedge clk_ctl or posedge reset_hold) begin
+    if (reset_hold)
+      window_fall <= 1'b0;
+    else
+      window_fall <= window_rise;
+  end
+
+  assign overrun_hold = (window_rise ^ window_fall) & overrun;
+
+  assign osc_hold     = reset_hold | (restart_rise ^ restart_fall) | overrun_hold;
   assign osc_rst_n    = ~osc_hold;
   assign div_preset_n = ~(osc_hold | bypass_fall);
 

@@ -583,7 +583,7 @@ module ctrl_loop_tb;
     step(1'b1);
     expect_lock(1'b0, "three identical decisions");
 
-    // an overrun drops lock and clears the count, and the two decisions after it do not count
+    // an overrun drops lock and clears the count, and the decision after it does not count
     value = 1'b0;
     for (int k = 1; k <= 8; k++) begin
       step(value);
@@ -593,7 +593,6 @@ module ctrl_loop_tb;
     step(1'b0, 1'b1);
     expect_lock(1'b0, "an overrun");
     step(1'b1);
-    step(1'b0);
     value = 1'b1;
     for (int k = 1; k <= 8; k++) begin
       step(value);
@@ -1115,8 +1114,8 @@ module ctrl_loop_tb;
     end_case($sformatf("(lock %0d reference cycles after the change of m)", cycles));
   endtask
 
-  // A single overrun in lock reads late, restarts the oscillator, clears lock and has the two
-  // decisions after it ignored
+  // A single overrun in lock reads late, restarts the oscillator within its own reference cycle,
+  // clears lock and has the decision after it ignored
   task automatic overrun_case;
     int cycles, code_before, lock_run;
     logic [15:0] value;
@@ -1134,27 +1133,27 @@ module ctrl_loop_tb;
     #0.1;
     code_before = ctrl.down_code * 10 + ctrl.down_remainder;
 
-    // early and overrun together read as late
+    // early and overrun together read as late, and the oscillator is held at once
     script_early = 1'b1;
     script_overrun = 1'b1;
     #0.3;
     if (ctrl.live_code * 10 + ctrl.live_remainder != code_before)
       fail("an overrun did not select the late candidate");
+    if (osc_rst_n !== 1'b0 || div_preset_n !== 1'b0)
+      fail("no restart on the overrun");
     script_overrun = 1'b0;
-    @(posedge clk_ctl);
-    #0.1;
-    if (osc_rst_n !== 1'b0 || lock !== 1'b0)
-      fail("no restart after the overrun, or lock kept");
-    if (ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
-      fail("the decision of the overrun run is not ignored");
     @(negedge clk_ctl);
     #0.1;
-    if (osc_rst_n !== 1'b1)
+    if (osc_rst_n !== 1'b1 || div_preset_n !== 1'b1)
       fail("oscillator not released on the falling edge");
+
+    // the next edge starts a whole run, and only its own decision is ignored
     @(posedge clk_ctl);
     #0.1;
+    if (lock !== 1'b0)
+      fail("lock kept after the overrun");
     if (ctrl.up_code != ctrl.down_code || ctrl.up_remainder != ctrl.down_remainder)
-      fail("the first decision after the restart is not ignored");
+      fail("the decision after the overrun is not ignored");
     @(posedge clk_ctl);
     #0.1;
     if (ctrl.up_code * 10 + ctrl.up_remainder == ctrl.down_code * 10 + ctrl.down_remainder)

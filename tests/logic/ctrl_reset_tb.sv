@@ -68,17 +68,16 @@ module ctrl_reset_tb;
       fail("prdata not zero while idle");
   endtask
 
-  // Oscillator held from rising clk_ctl edges or by rst_n, and released only on falling edges,
+  // Oscillator held only while clk_ctl is high or by rst_n, and released only on falling edges,
   // while the reference is low
-  realtime last_rise, last_fall;
-  always @(posedge clk_ctl) last_rise = $realtime;
+  realtime last_fall;
   always @(negedge clk_ctl) last_fall = $realtime;
   always @(posedge osc_rst_n or posedge div_preset_n)
     if (checking && $realtime != last_fall)
       fail("oscillator released away from a falling clk_ctl edge");
   always @(negedge osc_rst_n)
-    if (checking && rst_n && $realtime != last_rise)
-      fail("oscillator restarted away from a rising clk_ctl edge");
+    if (checking && rst_n && clk_ctl !== 1'b1)
+      fail("oscillator restarted while clk_ctl is low");
 
   // Reference and decisions, 50 MHz
   // early and overrun change 200 ps after clk_ctl, as from bbpd's capture flop, and they are
