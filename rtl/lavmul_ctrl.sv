@@ -225,7 +225,7 @@ module lavmul_ctrl #(
   logic [8:0] base_code;
   logic [3:0] base_remainder, base_n, set_n_held;
   logic       base_eps12;
-  logic       exact, freeze;
+  logic       exact, freeze, arm;
   logic [2:0] c12_low;
 
   assign set_n_held = (set_n > span) ? span : set_n;
@@ -269,6 +269,9 @@ module lavmul_ctrl #(
   // decisions that follow carry no information, so both candidates repeat the code.
   assign exact  = open_loop_next | bypass_next | search_start;
   assign freeze = restart | skip | overrun_seen;
+
+  // the overrun window opens for a counted decision that follows one without an overrun
+  assign arm = ~(freeze | bypass_next) & ~overrun;
 
   // Whole-code steps
   // The third identical decision in a row steps R by m, except in lock. After a whole-code step
@@ -437,7 +440,7 @@ module lavmul_ctrl #(
       down_whole   <= whole_down;
 
       decided      <= ~(freeze | bypass_next);
-      armed        <= ~(freeze | bypass_next) & ~overrun;
+      armed        <= arm;
       tracking     <= live_phase == TRACK;
       skip         <= restart;
       whole_enable <= whole_enable_next;
@@ -512,7 +515,7 @@ module lavmul_ctrl #(
     if (reset_hold)
       window_rise <= 1'b0;
     else
-      window_rise <= window_rise ^ (~(freeze | bypass_next) & ~overrun);
+      window_rise <= window_rise ^ arm;
   end
 
   always_ff @(negedge clk_ctl or posedge reset_hold) begin
