@@ -265,8 +265,9 @@ module lavmul_ctrl #(
   // The lines hold this run's code and epsilon holds its eps12 for cycles 1 and 2 of the next run.
   assign c12_low = live_code[2:0] + {2'b00, live_eps12};
 
-  // Open loop, bypass and a new search present their base code as it is. After a restart the two
-  // decisions that follow carry no information, so both candidates repeat the code.
+  // Open loop, bypass and a new search present their base code as it is. Both candidates repeat the
+  // code for the decisions that carry no information, two after a register restart or the return
+  // of the reference and one after an overrun.
   assign exact  = open_loop_next | bypass_next | search_start;
   assign freeze = restart | skip | overrun_seen;
 
