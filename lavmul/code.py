@@ -1,4 +1,4 @@
-"""Delay-line code arithmetic shared by the model and the benches."""
+"""Delay-line code arithmetic shared by the model, the logic bench and the transistor benches."""
 
 from dataclasses import dataclass
 
@@ -6,6 +6,10 @@ BANDS = 4
 SELG_MAX = 31
 SELN_STEPS = 16
 CODE_MAX = SELN_STEPS * (SELG_MAX + 1) - 1
+
+# coarse search limits, about 10 % and 90 % of a band
+SELG_LOW = 3
+SELG_HIGH = 28
 
 # divider setting msel against m
 MODULI = (8, 10, 12)
@@ -25,21 +29,24 @@ class Code:
     selg: int
     seln: int
     n: int = 0
+    eps12: int = 0
 
     def __post_init__(self):
         for name, (_, width) in FIELDS.items():
             value = getattr(self, name)
             if not 0 <= value < 1 << width:
                 raise ValueError(f"{name} = {value} does not fit in {width} bits")
+        if self.eps12 not in (0, 1):
+            raise ValueError(f"eps12 = {self.eps12} is not a bit")
 
     @property
     def fine(self):
         return fine_code(self.selg, self.seln)
 
     @classmethod
-    def from_fine(cls, band, fine, n=0):
+    def from_fine(cls, band, fine, n=0, eps12=0):
         selg, seln = split_fine(fine)
-        return cls(band, selg, seln, n)
+        return cls(band, selg, seln, n, eps12)
 
 
 def fine_code(selg, seln):
@@ -69,25 +76,42 @@ def msel_for(m):
     return MODULI.index(m)
 
 
-def run_length(code_prev, code, n, m):
-    """Length of a run in period steps, above m times the period at code 0.
+def length_range(m):
+    """Lowest and highest run length that the tracking state can hold: C = 0 to 511 with r = 0 to m-1."""
+    msel_for(m)
+    return 0, m * (CODE_MAX + 1) - 1
 
-    Cycles 1 and 2 run on the previous run's code and cycles 3 to m on the new one, and n of those get the
-    epsilon step, so R = 2 C_prev + (m - 2) C + n.
+
+def run_length(c12, code, n, m):
+    """R = 2 c12 + (m-2) C + n, in period steps above m times the period at code 0.
+
+    c12 is the code of cycles 1 and 2, which is the previous run's code plus its eps12.
     """
     msel_for(m)
-    if not 0 <= n <= m - 3:
-        raise ValueError(f"n = {n} outside 0 to {m - 3} for m = {m}")
-    return 2 * code_prev + (m - 2) * code + n
+    if not 0 <= n <= m - 2:
+        raise ValueError(f"n = {n} outside 0 to {m - 2} for m = {m}")
+    return 2 * c12 + (m - 2) * code + n
 
 
-def next_code(length, code_prev, m):
-    """Code C and epsilon count n that make a run of `length` steps after a run on code_prev.
+def next_code(length, c12, m):
+    """Code C, epsilon count n and eps12 that give a run of `length` steps after cycles 1 and 2 at c12.
 
-    The result is not clipped to 0..511; saturating it is the controller's job.
+    C and r are the quotient and remainder of R by m, and n = r - 2 (c12 - C) puts r cycles at C+1 in all.
+    n is clamped to 0..m-2, which only a whole-code step or a restart needs. C is not clipped to 0..511;
+    saturating it is the controller's job.
     """
     msel_for(m)
-    return divmod(length - 2 * code_prev, m - 2)
+    code, remainder = divmod(length, m)
+    n = min(max(remainder - 2 * (c12 - code), 0), m - 2)
+    return code, n, int(2 * remainder >= m)
+
+
+def cycle_codes(c12, code, n, m):
+    """Fine code of each of the m cycles of a run, cycle 1 first (C+1 written as code + 1)."""
+    msel_for(m)
+    if not 0 <= n <= m - 2:
+        raise ValueError(f"n = {n} outside 0 to {m - 2} for m = {m}")
+    return [c12, c12] + [code] * (m - 2 - n) + [code + 1] * n
 
 
 def encode(code):

@@ -40,58 +40,80 @@ def test_modulus():
         code.msel_for(9)
 
 
-# run length
+# run length and the eps12 rule
 
 def test_run_length_known_values():
-    assert code.next_code(1010, 100, 10) == (101, 2)
     assert code.run_length(100, 101, 2, 10) == 1010
-    assert code.next_code(1010, 101, 10) == (101, 0)
-    assert code.next_code(96 * 12 + 9, 96, 12) == (96, 9)
-    assert code.next_code(8 * 40 + 6, 41, 8) == (40, 4)
+    assert code.run_length(101, 101, 0, 10) == 1010
+    assert code.run_length(101, 100, 8, 10) == 1010
+    assert code.next_code(1010, 100, 10) == (101, 2, 0)
+    assert code.next_code(1010, 101, 10) == (101, 0, 0)
+    assert code.next_code(1009, 101, 10) == (100, 7, 1)
+    assert code.next_code(96 * 12 + 9, 96, 12) == (96, 9, 1)
+    assert code.next_code(96 * 12 + 5, 96, 12) == (96, 5, 0)
+    assert code.next_code(96 * 12 + 6, 96, 12) == (96, 6, 1)
+
+
+def test_carry_sets_n_from_cycles_one_and_two():
+    # after R = 10C+9 (eps12 set), cycles 1 and 2 of the next run are already at C+1
+    code_after_nine, n, eps12 = code.next_code(1009, 101, 10)
+    assert (code_after_nine, n, eps12) == (100, 7, 1)
+    assert code.next_code(1010, code_after_nine + eps12, 10) == (101, 0, 0)
+
+    # and back: after R = 10C+10 (eps12 clear), R = 10C+9 needs n = 7, with cycles 1 and 2 at C+1
+    assert code.next_code(1009, 101 + 0, 10) == (100, 7, 1)
+    assert code.run_length(101, 100, 7, 10) == 1009
 
 
 @pytest.mark.parametrize("m", [8, 10, 12])
-def test_next_code_round_trip(m):
-    for code_prev in (0, 1, 99, 255, 510, 511):
-        for length in range(m * code_prev - 3 * m, m * code_prev + 3 * m):
-            fine, n = code.next_code(length, code_prev, m)
-            assert 0 <= n <= m - 3
-            assert code.run_length(code_prev, fine, n, m) == length
-
-
-def test_lengths_after_a_carry_are_held():
-    # A steady code reaches only 10 C + 0..7 at m = 10. Lengths 10 C + 8 and 10 C + 9 are held by two codes
-    # taking turns, each run exactly as long as the last.
-    steady = {code.run_length(100, 100, n, 10) for n in range(8)}
-    assert steady == set(range(1000, 1008))
-
-    for length, turns in [(1008, [(101, 0), (100, 6)]), (1009, [(101, 1), (100, 7)])]:
-        code_prev = 100
-        for run in range(6):
-            fine, n = code.next_code(length, code_prev, 10)
-            assert (fine, n) == turns[run % 2]
-            assert code.run_length(code_prev, fine, n, 10) == length
-            code_prev = fine
+def test_single_steps_keep_r_cycles_at_c_plus_one(m):
+    for start in (m * 200, m * 200 + m // 2, m * 201 - 1):
+        c12 = start // m + int(2 * (start % m) >= m)
+        for direction in [1] * 3 * m + [-1] * 6 * m + [1, -1] * m:
+            start += direction
+            fine, n, eps12 = code.next_code(start, c12, m)
+            cycles = code.cycle_codes(c12, fine, n, m)
+            assert 0 <= n <= m - 2
+            assert set(cycles) <= {fine, fine + 1}
+            assert cycles.count(fine + 1) == start % m
+            assert code.run_length(c12, fine, n, m) == start
+            c12 = fine + eps12
 
 
 @pytest.mark.parametrize("m", [8, 10, 12])
-def test_tracking_moves_code_by_one_at_most(m):
-    code_prev = 200
-    length = code.run_length(200, 200, 0, m)
-    for direction in [1] * 3 * m + [-1] * 6 * m + [1, -1] * m:
-        length += direction
-        fine, _ = code.next_code(length, code_prev, m)
-        assert abs(fine - code_prev) <= 1
-        code_prev = fine
+def test_whole_code_steps_clamp_n(m):
+    for remainder in range(m):
+        start = m * 200 + remainder
+        c12 = 200 + int(2 * remainder >= m)
+        for size in (m, -m):
+            fine, n, _ = code.next_code(start + size, c12, m)
+            assert fine == 200 + size // m
+            assert 0 <= n <= m - 2
+            # the run may miss R by up to two steps, never more
+            assert abs(code.run_length(c12, fine, n, m) - (start + size)) <= 2
+
+
+def test_cycle_codes_known_run():
+    assert code.cycle_codes(101, 100, 3, 8) == [101, 101, 100, 100, 100, 101, 101, 101]
+    assert code.cycle_codes(100, 100, 0, 8) == [100] * 8
+
+
+def test_length_range():
+    assert code.length_range(8) == (0, 4095)
+    assert code.length_range(12) == (0, 6143)
 
 
 def test_run_length_bad_input():
     with pytest.raises(ValueError):
-        code.run_length(100, 100, 8, 10)
+        code.run_length(100, 100, 9, 10)
     with pytest.raises(ValueError):
         code.run_length(100, 100, -1, 10)
     with pytest.raises(ValueError):
         code.next_code(1000, 100, 9)
+    with pytest.raises(ValueError):
+        code.cycle_codes(100, 100, 7, 8)
+    with pytest.raises(ValueError):
+        code.length_range(11)
 
 
 # CODE_SET register
@@ -129,7 +151,14 @@ def test_register_bad_values():
 
 def test_code_from_fine():
     assert Code.from_fine(1, 100, 3) == Code(1, 6, 4, 3)
+    assert Code.from_fine(1, 100, 3, 1) == Code(1, 6, 4, 3, 1)
     assert Code(1, 6, 4, 3).fine == 100
+
+
+@pytest.mark.parametrize("eps12", [2, -1])
+def test_code_bad_eps12(eps12):
+    with pytest.raises(ValueError):
+        Code(0, 0, 0, 0, eps12)
 
 
 # selectors and interpolator

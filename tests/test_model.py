@@ -1,26 +1,42 @@
 import numpy as np
 import pytest
 
-from lavmul.code import CODE_MAX, next_code
-from lavmul.model import Controller, Decision, Oscillator, lock_run_length, simulate
+from lavmul.code import CODE_MAX, SELG_HIGH, SELG_LOW, Code, cycle_codes
+from lavmul.model import (Controller, Decision, Oscillator, Plant, Trace, cold_start, cold_start_us,
+                          drift_lock_held, lock_fraction, lock_run_length, ramp_lock_held, reference_edges,
+                          relock_cycles, simulate, steady_time)
 
 PS = 1e-12
 NS = 1e-9
 T_REF = 20 * NS
 STEP = 4 * PS
+FIXED = 0.7 * NS
 
 EARLY, LATE, OVERRUN = Decision.EARLY, Decision.LATE, Decision.OVERRUN
 
 
-def oscillator_for(m, target):
-    """Linear oscillator whose run matches the reference at run length `target` (a fraction avoids ties)."""
-    return Oscillator.linear((T_REF - target * STEP) / m, STEP)
+def nominal(seed=0, spread=0.5):
+    return Oscillator.banded(FIXED, 3.5 * PS, band_ratio=1.4, spread=spread, seed=seed)
 
 
-def start_at(length, m):
-    code_prev = length // m
-    code, n = next_code(length, code_prev, m)
-    return dict(code=code, n=n, code_prev=code_prev)
+def reference_between(oscillator, m, length, band=0):
+    """Reference period that reads run length `length` early and `length` + 1 late (no offset)."""
+    return (steady_time(oscillator, m, band, length) + steady_time(oscillator, m, band, length + 1)) / 2
+
+
+def tracking_loop(oscillator, m, length, t_ref, cycles, band=0, **options):
+    controller = Controller.tracking(m, band, length)
+    plant = Plant(oscillator, m, **options)
+    plant.loaded = controller.code
+    return simulate(plant, controller, reference_edges(cycles, t_ref))
+
+
+def feed(controller, decisions):
+    flags = []
+    for decision in decisions:
+        controller.clock(decision)
+        flags.append(controller.lock)
+    return flags
 
 
 # oscillator
@@ -28,33 +44,58 @@ def start_at(length, m):
 def test_linear_periods():
     oscillator = Oscillator.linear([1000 * PS, 1400 * PS], [4 * PS, 5.6 * PS])
     assert oscillator.period(0, 100) == pytest.approx(1400 * PS)
-    assert oscillator.period(0, 100, eps=1) == pytest.approx(1404 * PS)
-    assert oscillator.period(1, 0) == pytest.approx(1400 * PS)
-    assert oscillator.period(0, CODE_MAX, eps=1) == pytest.approx((1000 + 512 * 4) * PS)
+    assert oscillator.period(1, 100) == pytest.approx(1960 * PS)
+    assert oscillator.period(0, CODE_MAX + 1) == pytest.approx((1000 + 512 * 4) * PS)
+    assert oscillator.bands == 2
 
 
-def test_run_periods_known_run():
-    oscillator = Oscillator.linear(1000 * PS, 4 * PS)
-    periods = oscillator.run_periods(10, 0, 100, 0, 101, 2)
-    expected = np.array([1400] * 2 + [1404] * 6 + [1408] * 2) * PS
-    assert periods == pytest.approx(expected)
-    assert periods.sum() == pytest.approx((10 * 1000 + 1010 * 4) * PS)
+def test_banded_steps_stay_within_spread():
+    oscillator = Oscillator.banded(FIXED, STEP, band_ratio=1.5, spread=0.5, seed=7)
+    for band in range(4):
+        steps = np.diff(oscillator.table[band]) / (STEP * 1.5 ** band)
+        assert steps.min() >= 0.5 and steps.max() <= 1.5
+        assert steps.min() < 0.6 and steps.max() > 1.4
+        assert oscillator.table[band, 0] == pytest.approx(FIXED)
+    same = Oscillator.banded(FIXED, STEP, band_ratio=1.5, spread=0.5, seed=7)
+    assert np.array_equal(same.table, oscillator.table)
 
 
-def test_run_periods_from_table():
-    # each code one picosecond plus its own square, so a misplaced index shows
+def test_supply_parabola():
     codes = np.arange(CODE_MAX + 2)
-    oscillator = Oscillator((1000 + codes + codes ** 2 / 1000) * PS)
-    periods = oscillator.run_periods(8, 0, 300, 0, 301, 3)
-    expected = [oscillator.table[0, 300]] * 2 + [oscillator.table[0, 301]] * 3 + [oscillator.table[0, 302]] * 3
-    assert periods == pytest.approx(expected)
+    table = (1000 + 4 * codes) * PS
+    oscillator = Oscillator(table, low=table * 1.03, high=table * 0.98)
+    assert oscillator.period(0, 10, supply=0.0) == pytest.approx(1040 * PS)
+    assert oscillator.period(0, 10, supply=-0.03) == pytest.approx(1040 * 1.03 * PS)
+    assert oscillator.period(0, 10, supply=0.03) == pytest.approx(1040 * 0.98 * PS)
+    # the parabola through 1.03, 1, 0.98 at x = 0.5 is 1 - 0.0125 + 0.00125
+    assert oscillator.period(0, 10, supply=0.015) == pytest.approx(1040 * 0.98875 * PS)
+    assert oscillator.period(0, 10, ratio=1.4) == pytest.approx(1456 * PS)
 
 
-def test_cycles_one_and_two_keep_previous_band():
-    oscillator = Oscillator.linear([1000 * PS, 1400 * PS], 4 * PS)
-    periods = oscillator.run_periods(8, 1, 3, 0, 3, 0)
-    assert periods[:2] == pytest.approx([1412 * PS] * 2)
-    assert periods[2:] == pytest.approx([1012 * PS] * 6)
+def test_scaled():
+    oscillator = nominal()
+    hot = oscillator.scaled(1.4)
+    assert hot.table == pytest.approx(oscillator.table * 1.4)
+
+
+def test_from_points_extends_both_ends():
+    oscillator = Oscillator.from_points({0: [(51, 1000 * PS), (460, 2636 * PS)],
+                                         1: [(100, 2000 * PS), (51, 1700 * PS), (460, 4000 * PS)]})
+    assert oscillator.period(0, 0) == pytest.approx(796 * PS)
+    assert oscillator.period(0, 512) == pytest.approx(2844 * PS)
+    assert oscillator.period(1, 280) == pytest.approx(3000 * PS)
+    assert oscillator.period(1, 0) == pytest.approx((1700 - 51 * 300 / 49) * PS)
+
+
+@pytest.mark.parametrize("points", [
+    {0: [(51, 1 * NS)]},
+    {0: [(51, 1 * NS), (51, 2 * NS)]},
+    {1: [(51, 1 * NS), (460, 2 * NS)]},
+    {0: [(51, 1 * NS), (460, float("nan"))]},
+])
+def test_from_points_bad_input(points):
+    with pytest.raises(ValueError):
+        Oscillator.from_points(points)
 
 
 @pytest.mark.parametrize("table", [
@@ -62,16 +103,43 @@ def test_cycles_one_and_two_keep_previous_band():
     np.ones((5, CODE_MAX + 2)),
     np.full((1, CODE_MAX + 2), np.nan),
     -np.ones((1, CODE_MAX + 2)),
+    np.ones((1, 1, CODE_MAX + 2)),
 ])
 def test_bad_table(table):
     with pytest.raises(ValueError):
         Oscillator(table)
 
 
+def test_bad_supply_tables():
+    table = np.ones((2, CODE_MAX + 2))
+    with pytest.raises(ValueError):
+        Oscillator(table, low=table)
+    with pytest.raises(ValueError):
+        Oscillator(table, low=table[:1], high=table[:1])
+    with pytest.raises(ValueError):
+        Oscillator(table, high_fraction=1.0)
+
+
+# run length at lock
+
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_lock_run_length(m):
-    assert lock_run_length(oscillator_for(m, m * 250 + 3.5), m, T_REF) == m * 250 + 3
-    assert lock_run_length(oscillator_for(m, m * 250 + 3.5), m, T_REF, offset=2 * STEP) == m * 250 + 1
+    oscillator = Oscillator.linear(FIXED, STEP)
+    target = m * 250 + 3
+    t_ref = m * FIXED + (target + 0.5) * STEP
+    assert lock_run_length(oscillator, m, t_ref) == target
+    assert lock_run_length(oscillator, m, t_ref, offset=2 * STEP) == target - 2
+    assert lock_run_length(oscillator, m, t_ref, offset=-2 * STEP) == target + 2
+
+
+def test_lock_run_length_with_unequal_steps():
+    # steps of 3 and 5 ps in turn: a run at 8C + r is 8 P(C) + r times the next step
+    codes = np.arange(CODE_MAX + 2)
+    table = FIXED + (4 * codes + np.where(codes % 2, -1, 0)) * PS
+    oscillator = Oscillator(table)
+    assert steady_time(oscillator, 8, 0, 8 * 100 + 3) == pytest.approx(8 * table[100] + 3 * 3 * PS)
+    assert steady_time(oscillator, 8, 0, 8 * 101 + 3) == pytest.approx(8 * table[101] + 3 * 5 * PS)
+    assert lock_run_length(oscillator, 8, 8 * table[101] + 10 * PS) == 8 * 101 + 1
 
 
 def test_lock_run_length_out_of_range():
@@ -81,18 +149,131 @@ def test_lock_run_length_out_of_range():
         lock_run_length(Oscillator.linear(1 * NS, 0.1 * PS), 10, T_REF)
 
 
-# controller rules
+# plant
 
-def feed(controller, decisions):
-    flags = []
-    for decision in decisions:
-        controller.update(decision)
-        flags.append(controller.lock)
-    return flags
+def test_run_periods_and_decision():
+    oscillator = Oscillator.linear(1000 * PS, 4 * PS)
+    plant = Plant(oscillator, 8, ref_to_a=150 * PS, j_to_a=250 * PS)
+    plant.loaded = Code.from_fine(0, 100, eps12=1)
+    plant.edge(0.0)
+    assert plant.load_time == pytest.approx((150 + 1404 + 702) * PS)
+    plant.load(Code.from_fine(0, 100, n=3))
+    expected = np.array([1404] * 2 + [1400] * 3 + [1404] * 3) * PS
+    assert plant.run.periods == pytest.approx(expected)
+
+    # J_m is 100 ps before A would rise; a reference edge 50 ps after J reads early, 50 ps before it late
+    j_m = (150 + expected.sum() * 1e12 - 250) * PS
+    assert plant.run.j_m == pytest.approx(j_m)
+    assert plant.edge(j_m + 50 * PS) == EARLY
+    assert plant.error == pytest.approx(-50 * PS)
+
+
+def test_late_between_fall_and_j():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8)
+    plant.edge(0.0)
+    plant.load(Code(0, 0, 0))
+    run = plant.run
+    assert plant.edge(run.j_m - 100 * PS) == LATE
+
+
+def test_overrun_while_sel_ref_low_and_while_a_high():
+    for share in (0.5, 0.99):
+        plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8)
+        plant.edge(0.0)
+        plant.load(Code(0, 0, 0))
+        run = plant.run
+        moment = run.cycle_m + (share - 1) * 1000 * PS if share < 0.9 else run.fall_m - 1 * PS
+        assert plant.edge(moment) == OVERRUN
+        # the run goes on, and the next edge after J reads early and starts a run
+        assert plant.run is run
+        assert plant.edge(run.j_m + 1 * NS) == EARLY
+        assert plant.run is not run
+
+
+def test_offset_and_jitter_move_decision():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, offset=30 * PS)
+    plant.edge(0.0)
+    plant.load(Code(0, 0, 0))
+    assert plant.edge(plant.run.j_m + 20 * PS) == LATE
+
+    decisions = []
+    for seed in (1, 1, 2):
+        plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, jitter=50 * PS, seed=seed)
+        plant.edge(0.0)
+        plant.load(Code(0, 0, 0))
+        plant.edge(plant.run.j_m)
+        decisions.append(plant.error)
+    assert decisions[0] == decisions[1] != decisions[2]
+
+
+def test_count_lost_in_a_stopped_reference_is_an_overrun():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, count_hold=100 * NS, refdet=200 * NS)
+    plant.edge(0.0)
+    plant.load(Code(0, 0, 0))
+    assert plant.edge(150 * NS) == OVERRUN
+    assert plant.dead and plant.run is None
+    assert plant.edge(170 * NS) == OVERRUN
+    plant.clear(180 * NS)
+    plant.release(189 * NS)
+    assert plant.edge(190 * NS) == EARLY
+    assert not plant.dead and plant.run is not None
+
+
+def test_refdet_flags_after_200_ns_and_releases_after_an_edge():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8)
+    plant.edge(0.0)
+    plant.load(Code(0, 0, 0))
+    assert not plant.no_ref(199 * NS)
+    assert plant.no_ref(200 * NS)
+    plant.edge(500 * NS)
+    assert plant.run is None
+    assert plant.no_ref(500.3 * NS)
+    assert not plant.no_ref(501.5 * NS)
+    plant.edge(520 * NS)
+    assert plant.run is not None
+
+
+def test_clear_before_load_keeps_old_code():
+    plant = Plant(Oscillator.linear([1000 * PS, 1400 * PS], 4 * PS), 8)
+    plant.loaded = Code.from_fine(1, 50)
+    plant.edge(0.0)
+    plant.load(Code.from_fine(0, 10))
+    plant.clear(plant.run.load_time - 1 * PS)
+    assert plant.loaded == Code.from_fine(1, 50)
+
+
+def test_plant_bad_use():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8)
+    with pytest.raises(RuntimeError):
+        plant.load(Code(0, 0, 0))
+    plant.edge(0.0)
+    with pytest.raises(ValueError):
+        plant.load(Code(0, 0, 0, n=7))
+    with pytest.raises(RuntimeError):
+        plant.edge(T_REF)
+    with pytest.raises(ValueError):
+        plant.edge(0.0)
+    with pytest.raises(ValueError):
+        Plant(Oscillator.linear(1000 * PS, 4 * PS), 9)
+    with pytest.raises(ValueError):
+        Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, jitter=-1 * PS)
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8)
+    plant.loaded = Code(1, 0, 0)
+    with pytest.raises(ValueError):
+        plant.edge(0.0)
+
+
+# controller: lock rule
+
+def tracker(m=10, length=2000):
+    controller = Controller.tracking(m, 0, length)
+    controller.clock(None)
+    return controller
 
 
 def test_lock_after_eight_alternating_decisions():
-    controller = Controller(10, 0, 200)
+    controller = tracker()
+    controller.whole = False
     flags = feed(controller, [LATE] * 4 + [EARLY, LATE] * 4)
     # the last late of the run counts as the first of the eight
     assert flags.index(True) == 10
@@ -100,159 +281,523 @@ def test_lock_after_eight_alternating_decisions():
 
 
 def test_seven_alternating_decisions_are_not_enough():
-    controller = Controller(10, 0, 200)
+    controller = tracker()
     assert not any(feed(controller, [LATE, LATE] + [EARLY, LATE, EARLY, LATE, EARLY, LATE, LATE]))
 
 
 def test_lock_drops_after_three_identical_decisions():
-    controller = Controller(10, 0, 200)
+    controller = tracker()
     feed(controller, [EARLY, LATE] * 4)
     assert feed(controller, [LATE, LATE]) == [True, False]
 
 
 def test_two_identical_decisions_keep_lock():
-    controller = Controller(10, 0, 200)
+    controller = tracker()
     feed(controller, [EARLY, LATE] * 4)
     assert all(feed(controller, [LATE, EARLY, EARLY, LATE, LATE, EARLY]))
 
 
+# controller: tracking
+
 def test_decision_steps_run_length_by_one():
-    controller = Controller(10, 0, 100, 2)
-    assert controller.length == 1002
+    controller = tracker(10, 1002)
+    assert (controller.fine, controller.n, controller.eps12) == (100, 2, 0)
     feed(controller, [EARLY, EARLY])
-    assert (controller.length, controller.code, controller.n) == (1004, 100, 4)
-    feed(controller, [LATE] * 5)
-    assert (controller.length, controller.code, controller.n) == (999, 99, 7)
+    assert (controller.length, controller.fine, controller.n, controller.eps12) == (1004, 100, 4, 0)
+    feed(controller, [LATE, LATE])
+    assert (controller.length, controller.fine, controller.n) == (1002, 100, 2)
+
+
+def test_eps12_across_a_carry():
+    # P1: after R = 10C+9, R = 10C+10 has cycles 1 and 2 at the new C, so n is 0
+    controller = tracker(10, 1008)
+    assert (controller.fine, controller.n, controller.eps12) == (100, 6, 1)
+    controller.clock(EARLY)
+    assert (controller.length, controller.fine, controller.n, controller.eps12) == (1009, 100, 7, 1)
+    controller.clock(LATE)
+    controller.clock(EARLY)
+    controller.clock(EARLY)
+    assert (controller.length, controller.fine, controller.n, controller.eps12) == (1010, 101, 0, 0)
+    controller.clock(LATE)
+    # after R = 10C+10, R = 10C+9 needs n = 7 with cycles 1 and 2 at C+1
+    assert (controller.length, controller.fine, controller.n, controller.eps12) == (1009, 100, 7, 1)
+
+
+def test_whole_code_steps_after_three_identical_decisions():
+    controller = tracker(10, 2000)
+    lengths = []
+    for decision in [EARLY] * 5 + [LATE] * 3 + [EARLY]:
+        controller.clock(decision)
+        lengths.append(controller.length)
+    # the third early and the ones after it step a whole code, and after the turn they stay off
+    assert lengths == [2001, 2002, 2012, 2022, 2032, 2031, 2030, 2029, 2030]
+
+
+def test_whole_code_steps_return_after_lock_or_2m_identical():
+    controller = tracker(8, 2000)
+    feed(controller, [EARLY] * 3 + [LATE] * 3)
+    assert not controller.whole
+    start = controller.length
+    feed(controller, [EARLY] * 16)
+    # the sixteenth identical decision (2m) steps a whole code again
+    assert controller.length == start + 15 + 8
+
+    controller = tracker(8, 2000)
+    feed(controller, [EARLY] * 3 + [LATE] + [EARLY, LATE] * 4)
+    assert controller.lock and controller.whole
+    start = controller.length
+    feed(controller, [EARLY] * 3)
+    assert controller.length == start + 2 + 8
 
 
 def test_overrun_reads_late_and_drops_next_decision():
-    controller = Controller(10, 0, 200)
-    feed(controller, [EARLY, LATE] * 3 + [EARLY])
+    controller = tracker(10, 2000)
+    feed(controller, [EARLY, LATE] * 4)
+    assert controller.lock
     length = controller.length
-    assert controller.update(OVERRUN)
+    controller.clock(OVERRUN)
     assert controller.length == length - 1
-    assert not controller.update(EARLY)
-    assert controller.length == length - 1
+    assert controller.restart_oscillator
+    assert not controller.lock and controller.alternating == 0
+    controller.clock(EARLY)
+    assert not controller.used and controller.length == length - 1
 
     # alternation starts again from nothing
     assert not any(feed(controller, [EARLY, LATE] * 3 + [EARLY]))
     assert feed(controller, [LATE]) == [True]
 
 
-def test_overrun_never_completes_an_alternation():
-    controller = Controller(10, 0, 200)
-    # seven alternating decisions, then an overrun where a late would be the eighth
-    assert feed(controller, [EARLY, EARLY] + [LATE, EARLY] * 3 + [OVERRUN]) == [False] * 9
-
-
-def test_overrun_counts_as_late_for_unlock():
-    controller = Controller(10, 0, 200)
-    feed(controller, [EARLY, LATE] * 4)
-    assert feed(controller, [LATE, OVERRUN]) == [True, False]
-
-
-def test_overrun_at_minimum_is_a_calibration_error():
-    controller = Controller(12, 0, 0)
-    controller.update(OVERRUN)
-    assert controller.cal_error
-    assert controller.cause == "reference too fast"
+def test_overrun_counts_as_late_for_whole_code_steps():
+    controller = tracker(10, 2000)
+    for decision in [LATE, LATE, OVERRUN, EARLY]:
+        controller.clock(decision)
+    assert controller.length == 2000 - 2 - 10
 
 
 def test_code_saturates_at_both_ends():
-    controller = Controller(10, 0, 0)
-    feed(controller, [LATE] * 3)
-    assert (controller.code, controller.n, controller.cal_error) == (0, 0, True)
-    assert controller.cause == "code out of range"
+    controller = tracker(10, 3)
+    controller.whole = False
+    feed(controller, [LATE] * 5)
+    assert (controller.fine, controller.n, controller.length) == (0, 0, 0)
+    assert controller.causes == {"code out of range", "too fast"}
 
-    controller = Controller(10, 0, CODE_MAX, 7)
+    controller = tracker(10, 10 * 512 - 2)
     feed(controller, [EARLY] * 3)
-    assert (controller.code, controller.n, controller.cal_error) == (CODE_MAX, 7, True)
+    assert (controller.fine, controller.length, controller.eps12) == (CODE_MAX, 10 * 512 - 1, 1)
+    assert controller.causes == {"code out of range"}
 
 
 def test_bad_decision():
     with pytest.raises(ValueError):
-        Controller(10, 0, 100).update(0)
+        tracker().clock(0)
 
 
-# closed loop
+# controller: search
+
+def test_search_scans_selg_and_steps_band():
+    controller = Controller(8)
+    controller.clock(LATE)
+    assert not controller.used and controller.code == Code(0, 0, 0)
+    feed(controller, [EARLY] * SELG_HIGH)
+    assert (controller.band, controller.selg) == (0, SELG_HIGH)
+    controller.clock(EARLY)
+    assert (controller.band, controller.selg, controller.seln) == (1, SELG_LOW, 0)
+
+
+def test_search_steps_back_and_sets_seln_in_four_steps():
+    controller = Controller(10, c_lo=0, c_hi=CODE_MAX)
+    controller.clock(None)
+    feed(controller, [EARLY] * 10 + [LATE])
+    assert (controller.state, controller.selg, controller.seln) == ("seln", 9, 8)
+    seln = []
+    for decision in [EARLY, LATE, EARLY, LATE]:
+        controller.clock(decision)
+        seln.append(controller.seln)
+    assert seln == [12, 10, 11, 10]
+    assert controller.state == "track"
+    assert (controller.fine, controller.length, controller.n, controller.eps12) == (154, 1540, 0, 0)
+
+
+@pytest.mark.parametrize("late_code, band", [(16 * 25, 1), (16 * 4, 0)])
+def test_search_moves_band_once(late_code, band):
+    controller = Controller(10)
+    controller.clock(None)
+    feed(controller, [EARLY] * (SELG_HIGH + 1))
+    feed(controller, [EARLY] * (late_code // 16 - SELG_LOW) + [LATE] + [LATE] * 4)
+    # a code outside 100 to 300 moves the search one band and scans again from C = 0
+    assert (controller.state, controller.band, controller.fine) == ("scan", 1 + (1 if band else -1), 0)
+    feed(controller, [EARLY] * 2 + [LATE] + [LATE] * 4)
+    # a second code outside the window is taken
+    assert (controller.state, controller.fine) == ("track", 16)
+
+
+def test_search_causes():
+    controller = Controller(12)
+    controller.clock(None)
+    controller.clock(LATE)
+    assert controller.causes == {"too fast"} and controller.state == "scan"
+
+    controller = Controller(12)
+    controller.clock(None)
+    feed(controller, [EARLY] * (SELG_HIGH + 1 + 3 * (SELG_HIGH - SELG_LOW + 1)))
+    assert (controller.band, controller.selg, controller.causes) == (3, SELG_HIGH, {"too slow"})
+    controller.clock(EARLY)
+    assert (controller.band, controller.selg) == (3, SELG_HIGH)
+
+
+def test_search_counts_no_lock():
+    controller = Controller(10, c_lo=0, c_hi=CODE_MAX)
+    controller.clock(None)
+    feed(controller, [EARLY] * 10 + [LATE, EARLY, LATE, EARLY, LATE])
+    assert controller.state == "track" and controller.alternating == 0
+
+
+# controller: modes
+
+def test_restart_clears_lock_and_discards_one_decision():
+    for write in ({"restart": True}, {"m": 12}, {"bypass": True}):
+        controller = tracker(10, 2000)
+        feed(controller, [EARLY, LATE] * 4)
+        assert controller.lock
+        controller.write_ctrl(**write)
+        controller.clock(EARLY)
+        if write.get("bypass"):
+            assert controller.state == "bypass" and not controller.lock
+            assert controller.code.fine == 200
+            feed(controller, [EARLY] * 30)
+            assert controller.code.fine == 200
+            controller.write_ctrl(bypass=False)
+            controller.clock(EARLY)
+        assert (controller.state, controller.code, controller.lock) == ("scan", Code(0, 0, 0), False)
+        assert controller.restart_oscillator and not controller.used
+        controller.clock(EARLY)
+        assert not controller.used and controller.code == Code(0, 0, 0)
+        controller.clock(EARLY)
+        assert controller.used and controller.selg == 1
+
+
+def test_bypass_holds_cal_error():
+    controller = Controller(12)
+    controller.clock(None)
+    controller.clock(LATE)
+    assert controller.cal_error
+    controller.write_ctrl(bypass=True)
+    feed(controller, [EARLY] * 5)
+    assert controller.cal_error and not controller.lock
+
+
+def test_open_loop_holds_code_set_and_releases_into_tracking():
+    controller = tracker(10, 2000)
+    controller.write_code_set(Code.from_fine(1, 150, n=3))
+    controller.write_ctrl(open_loop=True)
+    controller.clock(EARLY)
+    assert controller.code == Code.from_fine(1, 150, n=3)
+    flags = feed(controller, [LATE, EARLY] * 4)
+    assert controller.code == Code.from_fine(1, 150, n=3)
+    assert flags[-1]
+    controller.write_ctrl(open_loop=False)
+    controller.clock(EARLY)
+    assert controller.state == "track" and controller.length == 1504
+    assert controller.code == Code.from_fine(1, 150, n=4)
+
+
+def test_open_loop_clamps_n():
+    controller = tracker(8, 2000)
+    controller.write_code_set(Code.from_fine(0, 150, n=15))
+    controller.write_ctrl(open_loop=True)
+    controller.clock(EARLY)
+    assert controller.n == 6
+
+
+def test_missing_reference():
+    controller = tracker(10, 2000)
+    feed(controller, [EARLY, LATE] * 4)
+    controller.refdet(True)
+    assert not controller.lock and controller.causes == {"missing reference"}
+    controller.clock(EARLY, no_ref=True)
+    controller.clock(EARLY)
+    assert not controller.used
+    controller.clock(EARLY)
+    assert controller.used and controller.cal_error
+
+
+def test_controller_bad_input():
+    with pytest.raises(ValueError):
+        Controller(9)
+    with pytest.raises(ValueError):
+        Controller(8, c_lo=300, c_hi=100)
+    with pytest.raises(ValueError):
+        Controller.tracking(8, 0, 8 * 512)
+    with pytest.raises(ValueError):
+        Controller().write_ctrl(m=11)
+    with pytest.raises(TypeError):
+        Controller().write_code_set(0x1234)
+
+
+# trace
+
+def trace_with(lock):
+    lock = np.array(lock, dtype=bool)
+    columns = {name: np.zeros(lock.size) for name in Trace.__dataclass_fields__}
+    columns["lock"] = lock
+    return Trace(**columns)
+
+
+@pytest.mark.parametrize("lock, first, held", [
+    ([0, 1, 0, 1, 1], 1, 3),
+    ([0, 0, 1, 1, 1], 2, 2),
+    ([1, 1, 1, 0, 0], 0, None),
+    ([0, 0, 0, 0, 0], None, None),
+    ([1, 1, 1, 1, 1], 0, 0),
+])
+def test_first_lock_and_held_lock(lock, first, held):
+    trace = trace_with(lock)
+    assert trace.lock_cycle == first
+    assert trace.held_from == held
+
+
+def test_reference_edges():
+    edges = reference_edges(4, 20 * NS, gaps={2: 100 * NS})
+    assert edges == pytest.approx(np.array([0, 20, 140, 160]) * NS)
+    with pytest.raises(ValueError):
+        reference_edges(4, 20 * NS, gaps={0: 100 * NS})
+    with pytest.raises(ValueError):
+        reference_edges(0)
+
+
+# closed loop: lock points
 
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_decision_acts_on_the_run_at_the_same_edge(m):
-    lock = m * 250 + 4
-    oscillator = oscillator_for(m, lock + 0.5)
-    trace = simulate(oscillator, m, T_REF, 40, 0, **start_at(lock + m, m))
+    oscillator = Oscillator.linear(FIXED, STEP)
+    t_ref = reference_between(oscillator, m, m * 250 + 4)
+    trace = tracking_loop(oscillator, m, m * 250 + 4 - 3, t_ref, 12)
+    trace_lengths = trace.lengths[1:-1]
     # every decision moves the very next run by one period step
-    assert np.diff(trace.errors) == pytest.approx(trace.decisions[:-1] * STEP, abs=1e-3 * PS)
+    run_times = -trace.errors[2:]
+    assert np.diff(run_times) == pytest.approx(-np.diff(trace_lengths) * STEP, abs=1e-3 * PS)
 
 
 def lock_points(m):
-    # every residue of n across two carries, each from one fine code above and below
     for residue in range(2 * m):
         for direction in (1, -1):
             yield residue, direction
 
 
 @pytest.mark.parametrize("m", [8, 10, 12])
-def test_locks_from_one_fine_code_away(m):
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_every_lock_point_locks_with_unequal_steps(m, seed):
+    # F3: every residue of n across two carries, one fine code above and below, steps within +-0.5 of a step
+    oscillator = nominal(seed)
     for residue, direction in lock_points(m):
         lock = m * 250 + residue
-        oscillator = oscillator_for(m, lock + 0.4)
-        trace = simulate(oscillator, m, T_REF, 60, 0, **start_at(lock + direction * m, m))
+        t_ref = reference_between(oscillator, m, lock)
+        trace = tracking_loop(oscillator, m, lock + direction * m, t_ref, 80)
         assert trace.lock_cycle is not None and trace.lock_cycle <= 30, (residue, direction)
-        assert trace.locked
-        assert set(trace.run_lengths[-10:]) == {lock, lock + 1}
+        assert trace.locked, (residue, direction)
+        assert set(trace.lengths[-10:]) == {lock, lock + 1}
         assert not trace.cal_error.any()
+
+
+def test_first_cut_failure_now_locks():
+    # m = 8, steps of 1.16 and 0.88 at the lock code, a reference between the first cut's two runs at R = 1608
+    codes = np.arange(CODE_MAX + 2)
+    table = FIXED + codes * STEP
+    table[201:] += 0.16 * STEP
+    table[202:] -= 0.12 * STEP
+    oscillator = Oscillator(table)
+    steps = np.diff(table[200:203]) / STEP
+    assert steps == pytest.approx([1.16, 0.88])
+
+    def first_cut_run(code_prev):
+        # R = 2 C_prev + 6 C + n with C from the remainder in radix m-2
+        code, n = divmod(1608 - 2 * code_prev, 6)
+        return table[cycle_codes(code_prev, code, n, 8)].sum()
+
+    after_200, after_201 = first_cut_run(200), first_cut_run(201)
+    assert after_201 - after_200 == pytest.approx(0.56 * STEP)
+    t_ref = (after_200 + after_201) / 2
+    assert steady_time(oscillator, 8, 0, 1608) == pytest.approx(8 * table[201])
+
+    lock = lock_run_length(oscillator, 8, t_ref)
+    for direction in (1, -1):
+        trace = tracking_loop(oscillator, 8, 1608 + 8 * direction, t_ref, 80)
+        assert trace.locked
+        assert set(trace.lengths[-10:]) == {lock, lock + 1}
 
 
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_one_run_of_latency_never_locks(m):
+    # R1
+    oscillator = nominal(4)
     for residue, direction in lock_points(m):
         lock = m * 250 + residue
-        oscillator = oscillator_for(m, lock + 0.4)
-        trace = simulate(oscillator, m, T_REF, 200, 0, **start_at(lock + direction * m, m), latency=1)
+        t_ref = reference_between(oscillator, m, lock)
+        controller = Controller.tracking(m, 0, lock + direction * m)
+        plant = Plant(oscillator, m)
+        plant.loaded = controller.code
+        trace = simulate(plant, controller, reference_edges(200, t_ref), latency=1)
         assert trace.lock_cycle is None, (residue, direction)
 
 
-def test_latency_gives_runs_of_like_decisions():
-    oscillator = oscillator_for(10, 2504.4)
-    trace = simulate(oscillator, 10, T_REF, 100, 0, **start_at(2514, 10), latency=1)
-    runs = np.split(trace.decisions[-40:], np.flatnonzero(np.diff(trace.decisions[-40:])) + 1)
-    assert {len(run) for run in runs[1:-1]} <= {2, 3}
-
-
 def test_bbpd_offset_moves_lock_point():
-    oscillator = oscillator_for(10, 2504.5)
-    trace = simulate(oscillator, 10, T_REF, 60, 0, **start_at(2504, 10), offset=2 * STEP)
+    oscillator = Oscillator.linear(FIXED, STEP)
+    t_ref = reference_between(oscillator, 10, 2504)
+    trace = tracking_loop(oscillator, 10, 2504, t_ref, 60, offset=2 * STEP)
     assert trace.locked
-    assert set(trace.run_lengths[-10:]) == {2502, 2503}
+    assert set(trace.lengths[-10:]) == {2502, 2503}
+    trace = tracking_loop(oscillator, 10, 2504, t_ref, 60, ref_to_a=250 * PS, j_to_a=150 * PS)
+    assert set(trace.lengths[-10:]) == {2479, 2480}
 
 
-def test_reference_too_fast_overruns_without_lock():
-    # m = 12, runs of about 22 ns against a 10 ns reference
-    oscillator = Oscillator.linear(1.8 * NS, STEP)
-    trace = simulate(oscillator, 12, 10 * NS, 80, 0, 4)
-    assert (trace.decisions == OVERRUN).sum() > 40
-    assert np.all(np.isnan(trace.errors[trace.decisions == OVERRUN]))
+# closed loop: relock and drift
 
-    # the decision after each burst of overruns is the one that is dropped
-    after = np.flatnonzero((trace.decisions[:-1] == OVERRUN) & (trace.decisions[1:] != OVERRUN)) + 1
-    assert np.array_equal(np.flatnonzero(trace.ignored), after)
+@pytest.mark.parametrize("m", [8, 10, 12])
+def test_relock_from_four_fine_codes(m):
+    # P3: 14 to 28 reference cycles at every lock point, from below and above
+    counts = []
+    for seed in (1, 2):
+        oscillator = nominal(seed)
+        for residue in range(2 * m):
+            t_ref = reference_between(oscillator, m, m * 250 + residue)
+            for codes in (4, -4):
+                counts.append(relock_cycles(oscillator, m, codes, t_ref=t_ref, band=0))
+    assert None not in counts
+    assert 14 <= min(counts) and max(counts) <= 28
 
+
+@pytest.mark.parametrize("m", [8, 12])
+def test_relock_without_whole_code_steps_is_slower(m):
+    # about 4m + 8 reference cycles with single steps alone
+    oscillator = nominal(1)
+    t_ref = reference_between(oscillator, m, m * 250 + 4)
+    slow = relock_cycles(oscillator, m, 4, t_ref=t_ref, band=0, whole_steps=False)
+    assert 4 * m + 4 <= slow <= 4 * m + 12
+    assert relock_cycles(oscillator, m, 4, t_ref=t_ref, band=0) <= 28
+
+
+@pytest.mark.parametrize("m", [8, 10, 12])
+def test_drift_holds_lock(m):
+    # F5: lock hot and cool to -40 C, lock cold and heat, with D = 1.4 between the two tables
+    hot = nominal(5).scaled(1.4 ** 0.5)
+    cold = hot.scaled(1 / 1.4)
+    assert drift_lock_held(hot, m, 1.0, 1 / 1.4)
+    assert drift_lock_held(cold, m, 1.0, 1.4)
+
+
+def test_drift_past_the_window_is_caught():
+    # a drift ratio of 2 takes a hot lock point past code 511
+    hot = nominal(5).scaled(1.4 ** 0.5)
+    assert not drift_lock_held(hot, 12, 1.0, 1 / 2.0, cycles=8000)
+
+
+# closed loop: start-up and errors
+
+@pytest.mark.parametrize("m, band", [(8, 2), (10, 1), (12, 0)])
+def test_cold_start_locks(m, band):
+    oscillator = nominal(6)
+    trace = cold_start(oscillator, m, cycles=300)
+    assert trace.locked and not trace.cal_error.any()
+    assert trace.bands[-1] == band and 100 <= trace.codes[-1] <= 300
+    assert set(trace.states[trace.held_from:]) == {"track"}
+    assert 0.3 < cold_start_us(oscillator, m, cycles=300) < 3
+
+
+def test_cold_start_locks_to_one_reference_period():
+    # from C = 0 upwards the first late comes at the first lock point, never at twice the period
+    trace = cold_start(nominal(6), 12, cycles=300)
+    assert np.all(np.abs(trace.errors[-20:]) < 10 * PS)
+
+
+def test_reference_twice_too_fast():
+    # R4: slow corner, m = 12, 100 MHz
+    slow = nominal(6).scaled(1.49)
+    trace = cold_start(slow, 12, t_ref=10 * NS, cycles=200)
     assert trace.lock_cycle is None
     assert trace.cal_error[-1]
-    assert trace.codes[-1] == 0
+    assert (trace.decisions == OVERRUN).sum() > 80
+    assert trace.codes[-1] == 0 and trace.bands[-1] == 0
+    assert cold_start_us(slow, 12, t_ref=10 * NS, cycles=200) is None
 
 
-def test_reference_too_slow_saturates():
-    oscillator = Oscillator.linear(1 * NS, 1 * PS)
-    trace = simulate(oscillator, 10, T_REF, 100, 0, 505)
-    assert trace.cal_error[-1] and not trace.cal_error[0]
-    assert (trace.codes[-1], trace.ns[-1]) == (CODE_MAX, 7)
-    assert trace.lock_cycle is None
+def test_reference_too_slow():
+    trace = cold_start(nominal(6), 8, t_ref=60 * NS, cycles=200)
+    assert trace.lock_cycle is None and trace.cal_error[-1]
+    assert (trace.bands[-1], trace.codes[-1]) == (3, 16 * SELG_HIGH)
 
 
-def test_trace_lengths():
-    trace = simulate(oscillator_for(8, 2003.5), 8, T_REF, 25, 0, 250)
-    for column in (trace.decisions, trace.ignored, trace.errors, trace.bands, trace.codes, trace.ns,
-                   trace.run_lengths, trace.lock, trace.cal_error):
-        assert len(column) == 25
+def test_code_set_ten_percent_long_never_locks_falsely():
+    oscillator = nominal(6)
+    m = 12
+    lock = lock_run_length(oscillator, m, T_REF)
+    long_code = int(np.searchsorted(oscillator.table[0], 1.1 * T_REF / m))
+    controller = Controller.tracking(m, 0, lock)
+    controller.write_code_set(Code.from_fine(0, long_code))
+    controller.write_ctrl(open_loop=True)
+    plant = Plant(oscillator, m)
+    plant.loaded = controller.code
+    release = {40: lambda controller, plant: controller.write_ctrl(open_loop=False)}
+    trace = simulate(plant, controller, reference_edges(400, T_REF), events=release)
+    assert (trace.decisions[:40] == OVERRUN).sum() >= 15
+    assert not trace.lock[:40].any()
+    overruns = np.flatnonzero(trace.decisions == OVERRUN)
+    assert not trace.lock[:overruns[-1] + 1].any()
+    assert trace.locked and not trace.cal_error.any()
+
+
+def test_stopped_reference_and_its_return():
+    oscillator = nominal(6)
+    edges = reference_edges(400, T_REF, gaps={100: 150 * NS, 200: 1000 * NS})
+    plant = Plant(oscillator, 12)
+    controller = Controller(12)
+    trace = simulate(plant, controller, edges)
+    # a short stop loses the count and costs an overrun, a long one raises no_ref
+    assert trace.decisions[100] == OVERRUN and not trace.cal_error[100]
+    assert trace.lock[99] and not trace.lock[100]
+    assert trace.cal_error[200] and not trace.lock[200]
+    assert not trace.used[200] and not trace.used[201] and trace.used[202]
+    assert trace.locked and trace.cal_error[-1]
+
+
+def test_bypass_and_m_change_in_the_loop():
+    oscillator = nominal(6)
+    plant = Plant(oscillator, 10)
+    controller = Controller(10)
+    events = {150: lambda c, p: c.write_ctrl(bypass=True), 200: lambda c, p: c.write_ctrl(bypass=False),
+              400: lambda c, p: c.write_ctrl(m=12)}
+    trace = simulate(plant, controller, reference_edges(600, T_REF), events=events)
+    assert trace.lock[149] and not trace.lock[150:200].any()
+    assert len(set(trace.codes[150:200])) == 1
+    assert trace.states[200] == "scan" and trace.lock[399]
+    assert not trace.lock[400] and trace.states[400] == "scan"
+    assert trace.locked and not trace.cal_error.any() and trace.bands[-1] == 0
+
+
+# model bench calls
+
+def test_supply_ramp():
+    # 0.3 %/% holds lock through a 10 mV/us ramp, 1.5 %/% does not
+    base = nominal(6)
+    for sensitivity, held in ((0.3, True), (1.5, False)):
+        share = sensitivity * 0.03 / 1.2
+        oscillator = Oscillator(base.table, low=base.table * (1 + share), high=base.table * (1 - share))
+        assert ramp_lock_held(oscillator, 10) == held
+        assert ramp_lock_held(oscillator, 10, start=0.03, stop=-0.03) == held
+
+
+def test_lock_fraction_with_jitter():
+    oscillator = nominal(6)
+    step = steady_time(oscillator, 10, 1, 2651) - steady_time(oscillator, 10, 1, 2650)
+    assert lock_fraction(oscillator, 10, jitter=0.0, cycles=500) == 1.0
+    quiet = lock_fraction(oscillator, 10, jitter=step / 3, cycles=3000)
+    noisy = lock_fraction(oscillator, 10, jitter=step, cycles=3000)
+    assert quiet > 0.5 > noisy
+
+
+def test_bench_calls_reject_unknown_arguments():
+    with pytest.raises(TypeError):
+        cold_start_us(nominal(), 12, bbpd_offset=1 * PS)
+    with pytest.raises(ValueError):
+        ramp_lock_held(nominal(), 10, rate=0)
+    with pytest.raises(ValueError):
+        drift_lock_held(nominal(), 10, stop=0)
