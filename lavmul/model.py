@@ -181,8 +181,7 @@ class Plant:
         self.m = m
         self.ref_to_a, self.j_to_a, self.offset, self.jitter = ref_to_a, j_to_a, offset, jitter
         self.rng = np.random.default_rng(seed)
-        self.supply = supply if callable(supply) else (lambda time, value=supply: value)
-        self.ratio = ratio if callable(ratio) else (lambda time, value=ratio: value)
+        self.supply, self.ratio = supply, ratio
         self.refdet, self.refdet_release, self.count_hold = refdet, refdet_release, count_hold
 
         self.loaded = Code(0, 0, 0)
@@ -195,6 +194,27 @@ class Plant:
         self.last_edge = None
         self.load_time = None
         self.error = np.nan
+
+    @property
+    def supply(self):
+        return self._supply
+
+    @supply.setter
+    def supply(self, value):
+        self._supply = value if callable(value) else (lambda time, constant=float(value): constant)
+
+    @property
+    def ratio(self):
+        return self._ratio
+
+    @ratio.setter
+    def ratio(self, value):
+        self._ratio = value if callable(value) else (lambda time, constant=float(value): constant)
+
+    @property
+    def waiting(self):
+        """True while the run that started at the last edge still waits for its code."""
+        return self.run is not None and not self.run.loaded
 
     def periods(self, band, codes, time):
         codes = np.asarray(codes)
@@ -391,16 +411,16 @@ class Controller:
         decision = Decision(decision)
 
         early = decision == Decision.EARLY
-        if not early and self.band == 0 and self.fine == 0:
+        if not early and self.band == 0 and self.fine == 0 and self.n == 0:
             self._fail("too fast")
         self.used = True
 
+        locked = self.lock
+        self._count(early)
         if self.state in ("scan", "seln"):
             self._search(early)
-        else:
-            self._count(early)
-            if self.state == "track":
-                self._step(early)
+        elif self.state == "track":
+            self._step(early, locked)
 
         # An overrun counts as late, and the run it belongs to is restarted, so its next decision is dropped.
         if decision == Decision.OVERRUN:
@@ -451,7 +471,7 @@ class Controller:
             self._open()
             return
         self.state = "scan"
-        self.moved = False
+        self.moved = None
         self.length = None
         self._output(0, 0, 0, 0)
 
@@ -493,16 +513,16 @@ class Controller:
     def _search(self, early):
         c12 = self.fine
         if self.state == "scan":
-            if early:
-                if self.selg < SELG_HIGH:
-                    self.selg += 1
-                elif self.band < BANDS - 1:
-                    self.band, self.selg = self.band + 1, SELG_LOW
-                else:
-                    self._fail("too slow")
-            elif self.band or self.selg:
+            if not early:
                 self.state, self.bit = "seln", SELN_STEPS // 2
                 self.selg, self.seln = max(self.selg - 1, 0), self.bit
+            elif self.band == BANDS - 1 and self.selg >= SELG_HIGH:
+                self._fail("too slow")
+                self.selg = min(self.selg + 1, SELG_MAX)
+            elif self.selg == SELG_HIGH:
+                self.band, self.selg = self.band + 1, SELG_LOW
+            else:
+                self.selg += 1
             return
 
         # binary search of seln, most significant bit first
@@ -513,19 +533,20 @@ class Controller:
             self.seln += self.bit
             return
 
+        # A search may move up again after moving up, but down only as its first move, so it always ends.
         fine = self.fine
-        lower = fine < self.c_lo and self.band > 0
-        higher = fine > self.c_hi and self.band < BANDS - 1
-        if not self.moved and (lower or higher):
-            # One move only, so that a band pair with no code in the window cannot keep the search going.
-            self.moved = True
-            self.state = "scan"
-            self._output(self.band + (1 if higher else -1), 0, 0, 0)
-            return
-        code, n, eps12 = next_code(self.m * fine, c12, self.m)
-        self._output(self.band, code, n, eps12)
-        self._clear_counts()
-        self._track(self.m * fine)
+        if fine > self.c_hi and self.band < BANDS - 1 and self.moved != "down":
+            self._move(self.band + 1, "up")
+        elif fine < self.c_lo and self.band > 0 and self.moved is None:
+            self._move(self.band - 1, "down")
+        else:
+            code, n, eps12 = next_code(self.m * fine, c12, self.m)
+            self._output(self.band, code, n, eps12)
+            self._track(self.m * fine)
+
+    def _move(self, band, direction):
+        self.state, self.moved = "scan", direction
+        self._output(band, 0, 0, 0)
 
     # tracking
 
@@ -544,12 +565,15 @@ class Controller:
         if self.repeats >= UNLOCK_REPEATS:
             self.lock = False
 
-    def _step(self, early):
+    def _step(self, early, locked):
         if self.repeats == 1 and self.whole_taken:
             self.whole, self.whole_taken = False, False
         if self.repeats >= 2 * self.m:
             self.whole = True
-        size = self.m if self.whole_steps and self.whole and self.repeats >= UNLOCK_REPEATS else 1
+
+        # In lock the third identical decision only drops the flag, and the fourth is the first whole step.
+        whole = self.whole_steps and self.whole and self.repeats >= UNLOCK_REPEATS and not locked
+        size = self.m if whole else 1
         if size > 1:
             self.whole_taken = True
 

@@ -346,8 +346,9 @@ def test_whole_code_steps_return_after_lock_or_2m_identical():
     feed(controller, [EARLY] * 3 + [LATE] + [EARLY, LATE] * 4)
     assert controller.lock and controller.whole
     start = controller.length
-    feed(controller, [EARLY] * 3)
-    assert controller.length == start + 2 + 8
+    # in lock the third identical decision drops the flag with a single step, and the fourth steps a code
+    assert feed(controller, [EARLY] * 4) == [True, True, False, False]
+    assert controller.length == start + 3 + 8
 
 
 def test_overrun_reads_late_and_drops_next_decision():
@@ -418,38 +419,49 @@ def test_search_steps_back_and_sets_seln_in_four_steps():
     assert (controller.fine, controller.length, controller.n, controller.eps12) == (154, 1540, 0, 0)
 
 
-@pytest.mark.parametrize("late_code, band", [(16 * 25, 1), (16 * 4, 0)])
-def test_search_moves_band_once(late_code, band):
+def test_search_moves_band_up_again_but_down_once():
     controller = Controller(10)
     controller.clock(None)
     feed(controller, [EARLY] * (SELG_HIGH + 1))
-    feed(controller, [EARLY] * (late_code // 16 - SELG_LOW) + [LATE] + [LATE] * 4)
-    # a code outside 100 to 300 moves the search one band and scans again from C = 0
-    assert (controller.state, controller.band, controller.fine) == ("scan", 1 + (1 if band else -1), 0)
-    feed(controller, [EARLY] * 2 + [LATE] + [LATE] * 4)
-    # a second code outside the window is taken
-    assert (controller.state, controller.fine) == ("track", 16)
+    feed(controller, [EARLY] * (25 - SELG_LOW) + [LATE] * 5)
+    # code 384 is above the window, so the search scans band 2 from C = 0
+    assert (controller.state, controller.band, controller.fine, controller.moved) == ("scan", 2, 0, "up")
+    feed(controller, [EARLY] * 20 + [LATE] * 5)
+    assert (controller.state, controller.band, controller.fine) == ("scan", 3, 0)
+    # below the window after moving up, the code is taken
+    feed(controller, [EARLY] * 2 + [LATE] * 5)
+    assert (controller.state, controller.band, controller.fine) == ("track", 3, 16)
+
+    controller = Controller(10)
+    controller.clock(None)
+    feed(controller, [EARLY] * (SELG_HIGH + 1) + [EARLY] + [LATE] * 5)
+    assert (controller.state, controller.band, controller.moved) == ("scan", 0, "down")
+    feed(controller, [EARLY] * 25 + [LATE] * 5)
+    assert (controller.state, controller.band, controller.fine) == ("track", 0, 384)
 
 
 def test_search_causes():
     controller = Controller(12)
     controller.clock(None)
     controller.clock(LATE)
-    assert controller.causes == {"too fast"} and controller.state == "scan"
+    assert controller.causes == {"too fast"}
+    assert (controller.state, controller.selg, controller.seln) == ("seln", 0, 8)
 
     controller = Controller(12)
     controller.clock(None)
     feed(controller, [EARLY] * (SELG_HIGH + 1 + 3 * (SELG_HIGH - SELG_LOW + 1)))
-    assert (controller.band, controller.selg, controller.causes) == (3, SELG_HIGH, {"too slow"})
-    controller.clock(EARLY)
-    assert (controller.band, controller.selg) == (3, SELG_HIGH)
+    # band 3 keeps scanning up to selg 31, and every early from selg 28 on is too slow
+    assert (controller.band, controller.selg, controller.causes) == (3, SELG_HIGH + 1, {"too slow"})
+    feed(controller, [EARLY] * 5)
+    assert (controller.band, controller.selg) == (3, 31)
 
 
-def test_search_counts_no_lock():
+def test_search_decisions_count_towards_lock():
     controller = Controller(10, c_lo=0, c_hi=CODE_MAX)
     controller.clock(None)
-    feed(controller, [EARLY] * 10 + [LATE, EARLY, LATE, EARLY, LATE])
-    assert controller.state == "track" and controller.alternating == 0
+    flags = feed(controller, [EARLY] * 10 + [LATE, EARLY, LATE, EARLY, LATE] + [EARLY, LATE, EARLY])
+    assert controller.state == "track"
+    assert flags.index(True) == 16
 
 
 # controller: modes
@@ -723,7 +735,7 @@ def test_reference_twice_too_fast():
 def test_reference_too_slow():
     trace = cold_start(nominal(6), 8, t_ref=60 * NS, cycles=200)
     assert trace.lock_cycle is None and trace.cal_error[-1]
-    assert (trace.bands[-1], trace.codes[-1]) == (3, 16 * SELG_HIGH)
+    assert (trace.bands[-1], trace.codes[-1]) == (3, 16 * 31)
 
 
 def test_code_set_ten_percent_long_never_locks_falsely():
