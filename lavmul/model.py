@@ -362,6 +362,7 @@ class Controller:
         self._restart()
         self.restart_oscillator = False
         self.used = False
+        self.cleared = False
 
     # register port
 
@@ -393,6 +394,7 @@ class Controller:
 
     def clock(self, decision, no_ref=False):
         self.used = False
+        self.cleared = False
         self.restart_oscillator = False
         if self._apply_writes():
             return
@@ -448,9 +450,10 @@ class Controller:
 
             if self.bypass:
                 self.state, self.lock = "bypass", False
+                self.cleared = True
             elif restart or changed or was_bypass:
                 self._restart()
-                restarted = True
+                restarted = self.cleared = True
             elif self.open_loop:
                 self._open()
             elif was_open:
