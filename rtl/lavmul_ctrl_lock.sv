@@ -5,6 +5,7 @@ module lavmul_ctrl_lock (
   input  logic       clk,
   input  logic       reset_n,
   input  logic       clear,
+  input  logic       fresh,
   input  logic       count,
   input  logic       early,
   input  logic       overrun,
@@ -46,7 +47,10 @@ module lavmul_ctrl_lock (
       else if (alternating != 4'd8)
         alternating_next = alternating + 4'd1;
 
-      if (turned)
+      // the decision that ends the search opens no run of its own
+      if (fresh)
+        same_next = 5'd0;
+      else if (turned)
         same_next = 5'd1;
       else if (same != 5'd31)
         same_next = same + 5'd1;
