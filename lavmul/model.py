@@ -546,6 +546,8 @@ class Controller:
             code, n, eps12 = next_code(self.m * fine, c12, self.m)
             self._output(self.band, code, n, eps12)
             self._track(self.m * fine)
+            # the decision that ends the search starts no run of identical decisions
+            self.repeats = 0
 
     def _move(self, band, direction):
         self.state, self.moved = "scan", direction
@@ -580,11 +582,14 @@ class Controller:
         if size > 1:
             self.whole_taken = True
 
+        # Only a step from the end of the range raises the error. A whole-code step that would cross an end
+        # stops there, because it only guesses that the lock point is a code away.
         low, high = length_range(self.m)
         length = self.length + (size if early else -size)
         if not low <= length <= high:
+            if self.length in (low, high):
+                self._fail("code out of range")
             length = min(max(length, low), high)
-            self._fail("code out of range")
         c12 = self.fine + self.eps12
         code, n, eps12 = next_code(length, c12, self.m)
         self._output(self.band, code, n, eps12)

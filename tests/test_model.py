@@ -388,6 +388,14 @@ def test_code_saturates_at_both_ends():
     assert controller.causes == {"code out of range"}
 
 
+def test_whole_code_step_stops_at_the_end_without_error():
+    controller = tracker(10, 11)
+    feed(controller, [LATE] * 3)
+    assert (controller.length, controller.cal_error) == (0, False)
+    controller.clock(LATE)
+    assert controller.causes == {"code out of range", "too fast"}
+
+
 def test_bad_decision():
     with pytest.raises(ValueError):
         tracker().clock(0)

@@ -253,14 +253,14 @@ class LoopBench:
             return
         if due is None:
             if fresh:
-                self.mismatch(f"osc_rst_n pulse at {fresh[0][0] / 1000:.3f} ns that the model does not give")
+                self.mismatch(f"osc_rst_n pulse at {self._ns(fresh[0][0])} ns that the model does not give")
             return
         low, high = due
         inside = [pulse for pulse in fresh if pulse[1] is not None and low <= pulse[0] and pulse[1] <= high]
         if len(fresh) != 1 or len(inside) != 1:
-            seen = ", ".join(f"{fall / 1000:.3f} to {'-' if rise is None else f'{rise / 1000:.3f}'} ns"
+            seen = ", ".join(f"{self._ns(fall)} to {'-' if rise is None else self._ns(rise)} ns"
                              for fall, rise in fresh) or "none"
-            self.mismatch(f"osc_rst_n pulse expected while ckref is low ({low / 1000:.3f} to {high / 1000:.3f} ns), "
+            self.mismatch(f"osc_rst_n pulse expected while ckref is low ({self._ns(low)} to {self._ns(high)} ns), "
                           f"seen {seen}")
 
     # shadow
@@ -317,8 +317,10 @@ class LoopBench:
         self.failed.append(self._stamp(message))
 
     def _stamp(self, message):
-        moment = (get_sim_time("ps") - (self.origin_ps or 0)) / 1000
-        return f"edge {self.edges} ({moment:.3f} ns): {message}"
+        return f"edge {self.edges} ({self._ns(get_sim_time('ps'))} ns): {message}"
+
+    def _ns(self, moment_ps):
+        return f"{(moment_ps - (self.origin_ps or 0)) / 1000:.3f}"
 
     def require(self, condition, message):
         if not condition:
