@@ -324,7 +324,7 @@ class Plant:
 # Controller
 
 class Controller:
-    """The loop controller as the architecture describes it, one call of `clock` a clk_ctl edge.
+    """The loop controller: search, tracking on the run length R, lock flag and restarts, clocked once an edge.
 
     Register writes wait for the next clock. The code outputs after a clock are the code of the run that
     starts at that reference edge, chosen with the decision taken there.

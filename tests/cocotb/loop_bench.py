@@ -10,10 +10,15 @@ from lavmul.code import Code, modulus, msel_for
 from lavmul.model import Controller, Decision, Plant
 
 PS = 1e-12
+
+# reference to clk_ctl, clk_ctl to early, clk_ctl to the APB signals (ps)
 CLOCK_PS = 300
 CAPTURE_PS = 200
 APB_PS = 1000
+
+# clk_ctl edges that the RTL's two-flop reset synchroniser takes
 RESET_EDGES = 2
+
 ADDR_CTRL = 0x0
 ADDR_CODE_SET = 0x4
 MESSAGES = 6

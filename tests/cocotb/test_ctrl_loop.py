@@ -146,8 +146,7 @@ async def stopped_reference(dut):
         bench.require(bench.held_from(len(bench.rows) - 30) is not None, "no lock after the short stop")
         bench.require(not bench.rows[-1]["cal_error"], "cal_error after the short stop")
 
-        # What the controller does with decisions around no_ref is not fixed by the architecture, so from here
-        # the bench checks outcomes only.
+        # Decisions around no_ref have no fixed treatment, so from here on we check outcomes only.
         bench.comparing = False
         await bench.gap(1000 * NS)
         await bench.run(100)
