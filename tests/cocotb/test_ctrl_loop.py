@@ -32,8 +32,8 @@ async def locked(bench, m, limit=500, hold=20):
     return False
 
 
-def lock_code(bench):
-    """Run length and code the shadow holds at lock: the lower of the two lengths it alternates between."""
+def lock_point(bench):
+    """Run length and band at lock: the lower of the two lengths the shadow alternates between."""
     lengths = [row["length"] for row in bench.rows[-8:]]
     return min(lengths), bench.shadow.band
 
@@ -270,7 +270,7 @@ async def relock_from_four_codes(dut):
     bench = LoopBench(dut, "relock_from_four_codes", nominal())
     note = ""
     if await locked(bench, 8):
-        length, band = lock_code(bench)
+        length, band = lock_point(bench)
         start = length - 4 * 8
         bench.write_code_set(Code.from_fine(band, start // 8, min(start % 8, 6)))
         bench.write_ctrl(open_loop=True)
