@@ -135,6 +135,9 @@ def main():
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+    except (RuntimeError, subprocess.CalledProcessError) as error:
+        print(f"logic bench: {error} (logs in {folder})", file=sys.stderr)
+        return 1
 
     log = (folder / "cases.log").read_text(errors="replace")
     for line in notes(log):
