@@ -309,7 +309,7 @@ def test_decision_steps_run_length_by_one():
 
 
 def test_eps12_across_a_carry():
-    # P1: after R = 10C+9, R = 10C+10 has cycles 1 and 2 at the new C, so n is 0
+    # after R = 10C+9, R = 10C+10 has cycles 1 and 2 at the new C, so n is 0
     controller = tracker(10, 1008)
     assert (controller.fine, controller.n, controller.eps12) == (100, 6, 1)
     controller.clock(EARLY)
@@ -607,7 +607,7 @@ def lock_points(m):
 @pytest.mark.parametrize("m", [8, 10, 12])
 @pytest.mark.parametrize("seed", [1, 2, 3])
 def test_every_lock_point_locks_with_unequal_steps(m, seed):
-    # F3: every residue of n across two carries, one fine code above and below, steps within +-0.5 of a step
+    # every residue of n across two carries, one fine code above and below, steps within +-0.5 of a step
     oscillator = nominal(seed)
     for residue, direction in lock_points(m):
         lock = m * 250 + residue
@@ -648,7 +648,7 @@ def test_first_cut_failure_now_locks():
 
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_one_run_of_latency_never_locks(m):
-    # R1
+    # review finding R1
     oscillator = nominal(4)
     for residue, direction in lock_points(m):
         lock = m * 250 + residue
@@ -674,7 +674,7 @@ def test_bbpd_offset_moves_lock_point():
 
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_relock_from_four_fine_codes(m):
-    # P3: 14 to 28 reference cycles at every lock point, from below and above
+    # 14 to 28 reference cycles at every lock point, from below and above
     counts = []
     for seed in (1, 2):
         oscillator = nominal(seed)
@@ -698,7 +698,7 @@ def test_relock_without_whole_code_steps_is_slower(m):
 
 @pytest.mark.parametrize("m", [8, 10, 12])
 def test_drift_holds_lock(m):
-    # F5: lock hot and cool to -40 C, lock cold and heat, with D = 1.4 between the two tables
+    # lock hot and cool to -40 C, lock cold and heat, with D = 1.4 between the two tables
     hot = nominal(5).scaled(1.4 ** 0.5)
     cold = hot.scaled(1 / 1.4)
     assert drift_lock_held(hot, m, 1.0, 1 / 1.4)
@@ -730,7 +730,7 @@ def test_cold_start_locks_to_one_reference_period():
 
 
 def test_reference_twice_too_fast():
-    # R4: slow corner, m = 12, 100 MHz
+    # review finding R4: slow corner, m = 12, 100 MHz
     slow = nominal(6).scaled(1.49)
     trace = cold_start(slow, 12, t_ref=10 * NS, cycles=200)
     assert trace.lock_cycle is None
