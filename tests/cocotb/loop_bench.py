@@ -260,12 +260,15 @@ class LoopBench:
             if fresh:
                 self.mismatch(f"osc_rst_n pulse at {self._ns(fresh[0][0])} ns that the model does not give")
             return
-        low, high = due
-        inside = [pulse for pulse in fresh if pulse[1] is not None and low <= pulse[0] and pulse[1] <= high]
+        # clk_ctl has no edge inside ckref's low half, so the pulse starts in the high half and must end in the
+        # low half, ahead of the next reference edge
+        start, low, high = due
+        inside = [pulse for pulse in fresh if pulse[1] is not None and start <= pulse[0] and low <= pulse[1] < high]
         if len(fresh) != 1 or len(inside) != 1:
             seen = ", ".join(f"{self._ns(fall)} to {'-' if rise is None else self._ns(rise)} ns"
                              for fall, rise in fresh) or "none"
-            self.mismatch(f"osc_rst_n pulse expected while ckref is low ({self._ns(low)} to {self._ns(high)} ns), "
+            self.mismatch(f"osc_rst_n pulse expected from {self._ns(start)} ns, released while ckref is low "
+                          f"({self._ns(low)} to {self._ns(high)} ns), "
                           f"seen {seen}")
 
     # shadow
@@ -288,7 +291,7 @@ class LoopBench:
         if shadow.cleared:
             flags = self.shadow_flags
         if shadow.restart_oscillator:
-            self.restart_due = (edge + self.t_ref_ps // 2, edge + self.t_ref_ps)
+            self.restart_due = (edge, edge + self.t_ref_ps // 2, edge + self.t_ref_ps)
 
         expected = shadow.code
         got = Code(rtl["band"], rtl["selg"], rtl["seln"], rtl["n"], rtl["eps12"])
