@@ -136,3 +136,128 @@ Second review
      - The controller holds the code, the lock count and cal_error in bypass. A search on release comes with the
        search.
      - ``tests/logic`` bypass case.
+
+Review of the first cut
+-----------------------
+
+The first cut was measured, and the findings below come from those runs and from a reading of the revised
+plan. They changed the delay line, the code register, the controller's search and restart rules, the loop
+bench and the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each line took 711 ps from input to output at tt, band 0, C = 0, so the period at code 0 was about 1.8 ns
+       and code 51 gave 322 MHz at ss against 600 MHz. The band switches moved a tap by 3 to 5 % a band.
+     - Serious
+     - A new line: a one-stage lead-in, a pseudo-differential tap chain of one inverter delay a tap, a
+       one-level selector a parity and a faster interpolator output stage, with band loads that move a tap
+       about 1.4 times a band.
+     - ``tuning`` bench, rows ``f_code10``, ``f_code90`` and ``band_overlap`` at every corner.
+   * - F2
+     - The line register and its decode settled 350 to 690 ps after the line's output rose, outside the window in
+       which a code change is safe at small selg.
+     - Serious
+     - The code is held in latches that are open only while the line is idle (output and input low), and line 2
+       copies line 1 in its own idle window.
+     - ``dline`` bench (row ``code_change``): the load instant swept across a whole cycle in 20 ps steps at every
+       corner.
+   * - F3
+     - With unequal steps the run length depended on the previous code, and 2 of 600 lock points never held lock
+       (m = 8, steps of 0.88 and 1.16 delta-t, decisions ++-- for ever).
+     - Serious
+     - The eps12 rule with n = r - 2e in the controller, epsilon and the model.
+     - Model tests and the ``logic`` bench: lock points at every residue of n across two carries, steps within
+       plus or minus 0.5 delta-t, m = 8, 10 and 12.
+   * - F4
+     - A reference edge at A's fall in cycle m, or a count lost while the reference stopped, could leave the
+       output dead until a host restart.
+     - Serious
+     - An overrun restarts the oscillator within its own reference cycle (osc_rst_n released while ckref is
+       low), and refdet holds srflop clear and the divider preset while the reference is missing.
+     - ``osc_overlap`` bench (row ``osc_overlap``), ``refdet`` bench, ``logic`` bench stopped-reference case.
+   * - F5
+     - The search could lock near code 460, and the code then ran out as the part cooled.
+     - Serious
+     - The search keeps the lock point inside the band window C_LO to C_HI, set from the drift ratio D that the
+       model bench measures.
+     - Model tests and ``logic`` bench cases that lock hot and cool to -40 C, and lock cold and heat to 125 C.
+   * - F6
+     - The divider and epsilon worked only to about 2 GHz with n above 0 at ff, and eps settled 120 to 230 ps
+       after A.
+     - Serious
+     - Faster divider and epsilon, checked at 1.2 times the fastest oscillator frequency at ff.
+     - ``divider`` and ``epsilon`` block benches.
+   * - F7
+     - The ten-cycle transistor run took over 70 minutes at ff on a loaded machine, and CI time was not known to
+       fit.
+     - Serious
+     - Fewer devices in the transistor deck, the CPU a simulated ns measured at every corner, and every CI
+       run's time recorded.
+     - ``loop`` and ``relock`` benches print the CPU a simulated ns; the datasheet records the CI times.
+   * - F8
+     - The fit ran the oscillator without the loads that A, B and J carry in the core, so the transistor run
+       started about 35 delta-t from its own lock point, walked, and read period_pp of 548 ps at tt and 2159 ps
+       at ff. Both misses stood under a pending row that named only ss.
+     - Serious
+     - The fit runs in the core with every load, the transistor run starts at its own lock point and warms up,
+       and every pending row names each corner where it misses.
+     - ``loop`` bench (rows ``period_pp``, ``run_count``, ``decision_sign``), ``signoff/pending``.
+   * - F9
+     - The tuning bench at ss ran close to its 40-minute time-out on a loaded machine, and a clean-clone CI run
+       timed out there.
+     - Minor
+     - Every bench's time is measured and its minutes set to at least twice that.
+     - ``signoff/lavmul.toml`` and the datasheet's table of bench times.
+
+The plan's revision
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The first eps12 rule set n = r - 2 eps12, which is wrong at every carry of C (after R = 10C+9,
+       R = 10C+10 needs n = 0, not -2).
+     - Serious
+     - n = r - 2e with e = C_prev + eps12 - C.
+     - Model tests across carries in both directions, ``logic`` bench lock points, and the planted fault
+       ``eps12_carry`` that the ``logic`` bench catches.
+   * - P2
+     - Leaving bypass or changing m could leave lock high and end the search at once.
+     - Serious
+     - Leaving bypass, a change of m, a restart and an overrun clear lock and the alternation count, restart the
+       oscillator and discard the first decision after it.
+     - ``logic`` bench cases for a long bypass and its release and for a change of m while locked.
+   * - P3
+     - Relock after four fine codes took about 40 reference cycles at m = 8, too long for CI on transistors.
+     - Serious
+     - Whole-code steps after three identical decisions, off after a turn until lock or 2m identical decisions.
+     - Model test (every lock point locks, relock 14 to 28 cycles), ``logic`` bench relock case, ``relock``
+       bench.
+   * - P4
+     - With a replica tap, code C+1 had two delays, and up to m - 2 times the replica error reached the last
+       cycle.
+     - Serious
+     - No replica: both interpolator inputs are taps of the line, so w = 16 at selg s and w = 0 at selg s+1
+       put every unit on the same tap.
+     - ``dline`` bench, carry steps through eps and through the code at every corner.
+   * - P5
+     - The first tuning budgets did not close at their own limits (P0 of 0.85 ns with 32 ps taps gives 637 MHz
+       at code 51 at ss).
+     - Minor
+     - P0 at most 0.80 ns at tt and band steps of at least 1.35.
+     - ``tuning`` bench at every corner.
