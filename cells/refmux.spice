@@ -3,15 +3,16 @@
 .subckt refmux ckref j sel_ref s vdd vss
 
 * branch enables
-* Both enables rise fast and fall slowly, so during a switch the new branch is on
-* before the old one turns off. With both inputs high, s then never dips and no
-* false rising edge reaches the flop.
+* During a switch the new branch is on before the old one turns off, so with both inputs
+* high s never dips and no false rising edge reaches the flop. The reference branch must
+* still turn off soon after a run starts, because s has to stay low for about one set
+* pulse before the first J edge, which comes P0 minus the set path after A at band 0.
 xmpsb selb sel_ref vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ fast rise
 xmnsb selb sel_ref vss vss sg13_lv_nmos w=0.3u l=0.25u $ slow fall, longer than two fast stages
-xmpsx selx sel_ref vdd vdd sg13_lv_pmos w=0.3u l=0.25u $ slow rise gives a slow fall of sel
+xmpsx selx sel_ref vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ sel falls one stage after selb rises
 xmnsx selx sel_ref vss vss sg13_lv_nmos w=0.8u l=0.13u $ fast fall gives a fast rise of sel
 xmpsl sel selx vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ fast rise
-xmnsl sel selx vss vss sg13_lv_nmos w=0.3u l=0.25u $ slow fall
+xmnsl sel selx vss vss sg13_lv_nmos w=0.6u l=0.13u $ 40 to 70 ps of overlap, no more
 
 * reference branch
 xmpr1 nr ckref vdd vdd sg13_lv_pmos w=1u l=0.13u $ falling s only
