@@ -1,265 +1,583 @@
-* Coarse taps of one delay line: crossed inverter pair chain, band loads, even and odd selectors
+* coarse: tap chain of one delay line with its band loads and the even and odd tap selectors
 
-.subckt coarse_stage xin yin xff yff x y linea lineb vddc vssc vdd vss
-xmxn x yin vssc vss sg13_lv_nmos w=0.5u l=0.13u $ sets t_tap with the feed-forward pair
-xmxp x yin vddc vdd sg13_lv_pmos w=1u l=0.13u $ twice the nmos
-xmyn y xin vssc vss sg13_lv_nmos w=0.5u l=0.13u $ same as x side
-xmyp y xin vddc vdd sg13_lv_pmos w=1u l=0.13u $ same as x side
-xfxn x yff vssc vss sg13_lv_nmos w=0.2u l=0.13u $ pulls the two chains together
-xfxp x yff vddc vdd sg13_lv_pmos w=0.4u l=0.13u $ twice the nmos
-xfyn y xff vssc vss sg13_lv_nmos w=0.2u l=0.13u $ same as x side
-xfyp y xff vddc vdd sg13_lv_pmos w=0.4u l=0.13u $ same as x side
-xcx linea x linea vss sg13_lv_nmos w=0.6u l=0.4u $ band load a
-xcy lineb y lineb vss sg13_lv_nmos w=0.6u l=0.8u $ band load b
-xcw1 x vss cparasitic c={kwire*0.4f}
-xcw2 y vss cparasitic c={kwire*1.5f}
-.ends
+.subckt coarse in out band1 band0 selg4 selg3 selg2 selg1 selg0 nselg4 nselg3 nselg2 nselg1 nselg0 win e o lb1 lb2 lb3 rec vdd vss
 
-.subckt coarse_pick in en enb out vdd vss
-xp1 p in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 out enb p vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
-xn2 out en n vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xn1 n in vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
+* splitter
+* x(-1) = xm and y(-1) = ym start the two interleaved chains. The always-on pass gate lets ym rise about
+* when xm falls, so the taps come evenly spaced from the first stage on.
+xsn xm in vss vss sg13_lv_nmos w=1.6u l=0.13u $ xm carries band loads like every x node
+xsp xm in vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ twice the nmos
+xtn in vdd ym vss sg13_lv_nmos w=1.2u l=0.13u $ least skew between xm and ym at all corners
+xtp in vss ym vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the nmos
 
-.subckt coarse_pick2 in ena enab outa enb enbb outb vdd vss
-xp1 p in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 outa enab p vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
-xp3 outb enbb p vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
-xn3 outb enb n vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xn2 outa ena n vss sg13_lv_nmos w=0.3u l=0.13u ng=2
-xn1 n in vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
+* inverted in for the recovery gate
+xibn inb in vss vss sg13_lv_nmos w=1.5u l=0.13u $ 7 um of gate on inb
+xibp inb in vdd vdd sg13_lv_pmos w=3u l=0.13u $ twice the nmos
 
-.subckt coarse_drive in en enb out vdd vss
-xp1 p in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xp2 out enb p vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
-xn2 out en n vss sg13_lv_nmos w=0.6u l=0.13u ng=2
-xn1 n in vss vss sg13_lv_nmos w=0.6u l=0.13u
-.ends
+* recovery phase, from the output rising while in is low until in rises again
+* rec is low in that phase and turns on the pull-ups of ne, no and merge. Keying it on out keeps them off
+* while a late edge is still on its way, which happens in line 2 when b falls before its taps rise.
+xrc1 rec1 out vdd vdd sg13_lv_pmos w=1u l=0.13u $ oai21: rec = !((out | hold) & inb)
+xrc2 rec hold rec1 vdd sg13_lv_pmos w=1u l=0.13u
+xrc3 rec inb vdd vdd sg13_lv_pmos w=4u l=0.13u $ ends the phase as in rises, before tap 0
+xrc4 rec out rec2 vss sg13_lv_nmos w=2u l=0.13u $ starts the phase, 14 fF of pull-up gates
+xrc5 rec hold rec2 vss sg13_lv_nmos w=2u l=0.13u
+xrc6 rec2 inb vss vss sg13_lv_nmos w=3u l=0.13u
+xrc7 hold rec vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the phase once out falls
+xrc8 hold rec vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xwrec rec vss cparasitic c={kwire*3f}
 
-.subckt coarse_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xn y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-.subckt coarse_drv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-.ends
-
-.subckt coarse_nor2 a b y vdd vss
-xp1 m a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 y b m vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xn2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-.subckt coarse_aoi22 a1 a2 b1 b2 y vdd vss
-xp1 m a1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp2 m a2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xp3 y b1 m vdd sg13_lv_pmos w=0.6u l=0.13u
-xp4 y b2 m vdd sg13_lv_pmos w=0.6u l=0.13u
-xn1 y a1 na vss sg13_lv_nmos w=0.3u l=0.13u
-xn2 na a2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xn3 y b1 nb vss sg13_lv_nmos w=0.3u l=0.13u
-xn4 nb b2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends
-
-.subckt coarse in band1 band0 selg4 selg3 selg2 selg1 selg0 vbp vbn e o vdd vss
-
-* starving header and footer
-xhp vddc vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=20
-xhn vssc vbn vss vss sg13_lv_nmos w=16u l=0.5u ng=8
-xdc vssc vddc vssc vss sg13_lv_nmos w=20u l=5u ng=4
-
-* input splitter
-xin1 in_b in vssc vss sg13_lv_nmos w=0.5u l=0.13u
-xip1 in_b in vddc vdd sg13_lv_pmos w=1u l=0.13u
-xin2 in_d in_b vssc vss sg13_lv_nmos w=0.5u l=0.13u
-xip2 in_d in_b vddc vdd sg13_lv_pmos w=1u l=0.13u
-
-* band lines
-xla band0 linea vdd vss coarse_drv
-xlb band1 lineb vdd vss coarse_drv
-xcwa linea vss cparasitic c={kwire*12f}
-xcwb lineb vss cparasitic c={kwire*12f}
+* band lines, low when their load is on
+* lb1 = band >= 1, lb2 = band >= 2, lb3 = band 3. Each line carries 33 load gates, 0.5 to 1 pF, and
+* settles within about 0.5 ns, so a band change spreads over the first cycle after the load window.
+xl1p l1m band1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
+xl1q lb1 band0 l1m vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
+xl1n lb1 band1 vss vss sg13_lv_nmos w=2u l=0.13u $ 0.5 pF of load gates
+xl1o lb1 band0 vss vss sg13_lv_nmos w=2u l=0.13u $ as xl1n
+xl2p lb2 band1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ 0.7 pF
+xl2n lb2 band1 vss vss sg13_lv_nmos w=3u l=0.13u $ 0.7 pF
+xl3p lb3 band1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ nand, 1.1 pF
+xl3q lb3 band0 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ nand
+xl3n lb3 band1 l3m vss sg13_lv_nmos w=6u l=0.13u ng=2 $ nand, two in series
+xl3o l3m band0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ nand, two in series
+xwl1 lb1 vss cparasitic c={kwire*20f}
+xwl2 lb2 vss cparasitic c={kwire*20f}
+xwl3 lb3 vss cparasitic c={kwire*20f}
 
 * chain
-xsm2 in_b in_d in_b in xm2 ym2 linea lineb vddc vssc vdd vss coarse_stage
-xsm1 xm2 ym2 in_b in_d xm1 ym1 linea lineb vddc vssc vdd vss coarse_stage
-xs0 xm1 ym1 xm2 ym2 x0 y0 linea lineb vddc vssc vdd vss coarse_stage
-xs1 x0 y0 xm1 ym1 x1 y1 linea lineb vddc vssc vdd vss coarse_stage
-xs2 x1 y1 x0 y0 x2 y2 linea lineb vddc vssc vdd vss coarse_stage
-xs3 x2 y2 x1 y1 x3 y3 linea lineb vddc vssc vdd vss coarse_stage
-xs4 x3 y3 x2 y2 x4 y4 linea lineb vddc vssc vdd vss coarse_stage
-xs5 x4 y4 x3 y3 x5 y5 linea lineb vddc vssc vdd vss coarse_stage
-xs6 x5 y5 x4 y4 x6 y6 linea lineb vddc vssc vdd vss coarse_stage
-xs7 x6 y6 x5 y5 x7 y7 linea lineb vddc vssc vdd vss coarse_stage
-xs8 x7 y7 x6 y6 x8 y8 linea lineb vddc vssc vdd vss coarse_stage
-xs9 x8 y8 x7 y7 x9 y9 linea lineb vddc vssc vdd vss coarse_stage
-xs10 x9 y9 x8 y8 x10 y10 linea lineb vddc vssc vdd vss coarse_stage
-xs11 x10 y10 x9 y9 x11 y11 linea lineb vddc vssc vdd vss coarse_stage
-xs12 x11 y11 x10 y10 x12 y12 linea lineb vddc vssc vdd vss coarse_stage
-xs13 x12 y12 x11 y11 x13 y13 linea lineb vddc vssc vdd vss coarse_stage
-xs14 x13 y13 x12 y12 x14 y14 linea lineb vddc vssc vdd vss coarse_stage
-xs15 x14 y14 x13 y13 x15 y15 linea lineb vddc vssc vdd vss coarse_stage
-xs16 x15 y15 x14 y14 x16 y16 linea lineb vddc vssc vdd vss coarse_stage
-xs17 x16 y16 x15 y15 x17 y17 linea lineb vddc vssc vdd vss coarse_stage
-xs18 x17 y17 x16 y16 x18 y18 linea lineb vddc vssc vdd vss coarse_stage
-xs19 x18 y18 x17 y17 x19 y19 linea lineb vddc vssc vdd vss coarse_stage
-xs20 x19 y19 x18 y18 x20 y20 linea lineb vddc vssc vdd vss coarse_stage
-xs21 x20 y20 x19 y19 x21 y21 linea lineb vddc vssc vdd vss coarse_stage
-xs22 x21 y21 x20 y20 x22 y22 linea lineb vddc vssc vdd vss coarse_stage
-xs23 x22 y22 x21 y21 x23 y23 linea lineb vddc vssc vdd vss coarse_stage
-xs24 x23 y23 x22 y22 x24 y24 linea lineb vddc vssc vdd vss coarse_stage
-xs25 x24 y24 x23 y23 x25 y25 linea lineb vddc vssc vdd vss coarse_stage
-xs26 x25 y25 x24 y24 x26 y26 linea lineb vddc vssc vdd vss coarse_stage
-xs27 x26 y26 x25 y25 x27 y27 linea lineb vddc vssc vdd vss coarse_stage
-xs28 x27 y27 x26 y26 x28 y28 linea lineb vddc vssc vdd vss coarse_stage
-xs29 x28 y28 x27 y27 x29 y29 linea lineb vddc vssc vdd vss coarse_stage
-xs30 x29 y29 x28 y28 x30 y30 linea lineb vddc vssc vdd vss coarse_stage
-xs31 x30 y30 x29 y29 x31 y31 linea lineb vddc vssc vdd vss coarse_stage
-xs32 x31 y31 x30 y30 x32 y32 linea lineb vddc vssc vdd vss coarse_stage
-xs33 x32 y32 x31 y31 x33 y33 linea lineb vddc vssc vdd vss coarse_stage
-xs34 x33 y33 x32 y32 x34 y34 linea lineb vddc vssc vdd vss coarse_stage
+* Stage k: x(k) falls from y(k-1) and y(k-2), y(k) rises from x(k-1) and x(k-2); the taps are the y nodes,
+* one rising edge per stage. The untimed edges are driven from two stages back only, so nothing fights
+* the timed edge and the falling edge runs a little ahead of the rising one.
+* Band loads are pmos with source and drain on the x node and the gate on a band line: off they add
+* only diffusion and overlap, on they add the whole channel while x falls from vdd to mid-rail.
+xb1xm xm lb1 xm vdd sg13_lv_pmos w=0.6u l=2u $ thermometer, steps of 1.4 on the tap delay
+xb2xm xm lb2 xm vdd sg13_lv_pmos w=0.85u l=2u $ sizes 0.6, 0.85, 1.3 give 1, 1.4, 1.96, 2.74
+xb3xm xm lb3 xm vdd sg13_lv_pmos w=1.3u l=2u
+xwxm xm vss cparasitic c={kwire*0.4f}
+xnx0 x0 ym vss vss sg13_lv_nmos w=0.8u l=0.13u
+xpx0 x0 ym vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ first stage has no k-2 input
+xb1x0 x0 lb1 x0 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x0 x0 lb2 x0 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x0 x0 lb3 x0 vdd sg13_lv_pmos w=1.3u l=2u
+xwx0 x0 vss cparasitic c={kwire*0.4f}
+xpy0 y0 xm vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ first stage, no feed-forward to help it
+xny0 y0 xm vss vss sg13_lv_nmos w=2.4u l=0.13u $ first stage has no k-2 input
+xwy0 y0 vss cparasitic c={kwire*1.5f}
+xnx1 x1 y0 vss vss sg13_lv_nmos w=0.8u l=0.13u $ timed fall of x
+xfx1 x1 ym vss vss sg13_lv_nmos w=0.3u l=0.13u $ feed-forward, aligns the two chains
+xkx1 x1 ym vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ untimed rise of x, from two stages back
+xb1x1 x1 lb1 x1 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x1 x1 lb2 x1 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x1 x1 lb3 x1 vdd sg13_lv_pmos w=1.3u l=2u
+xwx1 x1 vss cparasitic c={kwire*0.4f}
+xpy1 y1 x0 vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ timed rise of the tap
+xfy1 y1 xm vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feed-forward, twice the nmos one
+xky1 y1 xm vss vss sg13_lv_nmos w=0.575u l=0.13u $ untimed fall of y, from two stages back
+xwy1 y1 vss cparasitic c={kwire*1.5f}
+xnx2 x2 y1 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx2 x2 y0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx2 x2 y0 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x2 x2 lb1 x2 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x2 x2 lb2 x2 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x2 x2 lb3 x2 vdd sg13_lv_pmos w=1.3u l=2u
+xwx2 x2 vss cparasitic c={kwire*0.4f}
+xpy2 y2 x1 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy2 y2 x0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky2 y2 x0 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy2 y2 vss cparasitic c={kwire*1.5f}
+xnx3 x3 y2 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx3 x3 y1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx3 x3 y1 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x3 x3 lb1 x3 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x3 x3 lb2 x3 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x3 x3 lb3 x3 vdd sg13_lv_pmos w=1.3u l=2u
+xwx3 x3 vss cparasitic c={kwire*0.4f}
+xpy3 y3 x2 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy3 y3 x1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky3 y3 x1 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy3 y3 vss cparasitic c={kwire*1.5f}
+xnx4 x4 y3 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx4 x4 y2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx4 x4 y2 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x4 x4 lb1 x4 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x4 x4 lb2 x4 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x4 x4 lb3 x4 vdd sg13_lv_pmos w=1.3u l=2u
+xwx4 x4 vss cparasitic c={kwire*0.4f}
+xpy4 y4 x3 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy4 y4 x2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky4 y4 x2 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy4 y4 vss cparasitic c={kwire*1.5f}
+xnx5 x5 y4 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx5 x5 y3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx5 x5 y3 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x5 x5 lb1 x5 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x5 x5 lb2 x5 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x5 x5 lb3 x5 vdd sg13_lv_pmos w=1.3u l=2u
+xwx5 x5 vss cparasitic c={kwire*0.4f}
+xpy5 y5 x4 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy5 y5 x3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky5 y5 x3 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy5 y5 vss cparasitic c={kwire*1.5f}
+xnx6 x6 y5 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx6 x6 y4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx6 x6 y4 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x6 x6 lb1 x6 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x6 x6 lb2 x6 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x6 x6 lb3 x6 vdd sg13_lv_pmos w=1.3u l=2u
+xwx6 x6 vss cparasitic c={kwire*0.4f}
+xpy6 y6 x5 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy6 y6 x4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky6 y6 x4 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy6 y6 vss cparasitic c={kwire*1.5f}
+xnx7 x7 y6 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx7 x7 y5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx7 x7 y5 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x7 x7 lb1 x7 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x7 x7 lb2 x7 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x7 x7 lb3 x7 vdd sg13_lv_pmos w=1.3u l=2u
+xwx7 x7 vss cparasitic c={kwire*0.4f}
+xpy7 y7 x6 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy7 y7 x5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky7 y7 x5 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy7 y7 vss cparasitic c={kwire*1.5f}
+xnx8 x8 y7 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx8 x8 y6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx8 x8 y6 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x8 x8 lb1 x8 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x8 x8 lb2 x8 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x8 x8 lb3 x8 vdd sg13_lv_pmos w=1.3u l=2u
+xwx8 x8 vss cparasitic c={kwire*0.4f}
+xpy8 y8 x7 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy8 y8 x6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky8 y8 x6 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy8 y8 vss cparasitic c={kwire*1.5f}
+xnx9 x9 y8 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx9 x9 y7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx9 x9 y7 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x9 x9 lb1 x9 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x9 x9 lb2 x9 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x9 x9 lb3 x9 vdd sg13_lv_pmos w=1.3u l=2u
+xwx9 x9 vss cparasitic c={kwire*0.4f}
+xpy9 y9 x8 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy9 y9 x7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky9 y9 x7 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy9 y9 vss cparasitic c={kwire*1.5f}
+xnx10 x10 y9 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx10 x10 y8 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx10 x10 y8 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x10 x10 lb1 x10 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x10 x10 lb2 x10 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x10 x10 lb3 x10 vdd sg13_lv_pmos w=1.3u l=2u
+xwx10 x10 vss cparasitic c={kwire*0.4f}
+xpy10 y10 x9 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy10 y10 x8 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky10 y10 x8 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy10 y10 vss cparasitic c={kwire*1.5f}
+xnx11 x11 y10 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx11 x11 y9 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx11 x11 y9 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x11 x11 lb1 x11 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x11 x11 lb2 x11 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x11 x11 lb3 x11 vdd sg13_lv_pmos w=1.3u l=2u
+xwx11 x11 vss cparasitic c={kwire*0.4f}
+xpy11 y11 x10 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy11 y11 x9 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky11 y11 x9 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy11 y11 vss cparasitic c={kwire*1.5f}
+xnx12 x12 y11 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx12 x12 y10 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx12 x12 y10 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x12 x12 lb1 x12 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x12 x12 lb2 x12 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x12 x12 lb3 x12 vdd sg13_lv_pmos w=1.3u l=2u
+xwx12 x12 vss cparasitic c={kwire*0.4f}
+xpy12 y12 x11 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy12 y12 x10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky12 y12 x10 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy12 y12 vss cparasitic c={kwire*1.5f}
+xnx13 x13 y12 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx13 x13 y11 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx13 x13 y11 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x13 x13 lb1 x13 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x13 x13 lb2 x13 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x13 x13 lb3 x13 vdd sg13_lv_pmos w=1.3u l=2u
+xwx13 x13 vss cparasitic c={kwire*0.4f}
+xpy13 y13 x12 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy13 y13 x11 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky13 y13 x11 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy13 y13 vss cparasitic c={kwire*1.5f}
+xnx14 x14 y13 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx14 x14 y12 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx14 x14 y12 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x14 x14 lb1 x14 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x14 x14 lb2 x14 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x14 x14 lb3 x14 vdd sg13_lv_pmos w=1.3u l=2u
+xwx14 x14 vss cparasitic c={kwire*0.4f}
+xpy14 y14 x13 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy14 y14 x12 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky14 y14 x12 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy14 y14 vss cparasitic c={kwire*1.5f}
+xnx15 x15 y14 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx15 x15 y13 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx15 x15 y13 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x15 x15 lb1 x15 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x15 x15 lb2 x15 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x15 x15 lb3 x15 vdd sg13_lv_pmos w=1.3u l=2u
+xwx15 x15 vss cparasitic c={kwire*0.4f}
+xpy15 y15 x14 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy15 y15 x13 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky15 y15 x13 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy15 y15 vss cparasitic c={kwire*1.5f}
+xnx16 x16 y15 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx16 x16 y14 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx16 x16 y14 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x16 x16 lb1 x16 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x16 x16 lb2 x16 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x16 x16 lb3 x16 vdd sg13_lv_pmos w=1.3u l=2u
+xwx16 x16 vss cparasitic c={kwire*0.4f}
+xpy16 y16 x15 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy16 y16 x14 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky16 y16 x14 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy16 y16 vss cparasitic c={kwire*1.5f}
+xnx17 x17 y16 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx17 x17 y15 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx17 x17 y15 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x17 x17 lb1 x17 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x17 x17 lb2 x17 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x17 x17 lb3 x17 vdd sg13_lv_pmos w=1.3u l=2u
+xwx17 x17 vss cparasitic c={kwire*0.4f}
+xpy17 y17 x16 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy17 y17 x15 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky17 y17 x15 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy17 y17 vss cparasitic c={kwire*1.5f}
+xnx18 x18 y17 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx18 x18 y16 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx18 x18 y16 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x18 x18 lb1 x18 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x18 x18 lb2 x18 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x18 x18 lb3 x18 vdd sg13_lv_pmos w=1.3u l=2u
+xwx18 x18 vss cparasitic c={kwire*0.4f}
+xpy18 y18 x17 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy18 y18 x16 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky18 y18 x16 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy18 y18 vss cparasitic c={kwire*1.5f}
+xnx19 x19 y18 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx19 x19 y17 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx19 x19 y17 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x19 x19 lb1 x19 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x19 x19 lb2 x19 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x19 x19 lb3 x19 vdd sg13_lv_pmos w=1.3u l=2u
+xwx19 x19 vss cparasitic c={kwire*0.4f}
+xpy19 y19 x18 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy19 y19 x17 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky19 y19 x17 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy19 y19 vss cparasitic c={kwire*1.5f}
+xnx20 x20 y19 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx20 x20 y18 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx20 x20 y18 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x20 x20 lb1 x20 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x20 x20 lb2 x20 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x20 x20 lb3 x20 vdd sg13_lv_pmos w=1.3u l=2u
+xwx20 x20 vss cparasitic c={kwire*0.4f}
+xpy20 y20 x19 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy20 y20 x18 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky20 y20 x18 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy20 y20 vss cparasitic c={kwire*1.5f}
+xnx21 x21 y20 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx21 x21 y19 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx21 x21 y19 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x21 x21 lb1 x21 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x21 x21 lb2 x21 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x21 x21 lb3 x21 vdd sg13_lv_pmos w=1.3u l=2u
+xwx21 x21 vss cparasitic c={kwire*0.4f}
+xpy21 y21 x20 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy21 y21 x19 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky21 y21 x19 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy21 y21 vss cparasitic c={kwire*1.5f}
+xnx22 x22 y21 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx22 x22 y20 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx22 x22 y20 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x22 x22 lb1 x22 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x22 x22 lb2 x22 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x22 x22 lb3 x22 vdd sg13_lv_pmos w=1.3u l=2u
+xwx22 x22 vss cparasitic c={kwire*0.4f}
+xpy22 y22 x21 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy22 y22 x20 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky22 y22 x20 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy22 y22 vss cparasitic c={kwire*1.5f}
+xnx23 x23 y22 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx23 x23 y21 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx23 x23 y21 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x23 x23 lb1 x23 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x23 x23 lb2 x23 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x23 x23 lb3 x23 vdd sg13_lv_pmos w=1.3u l=2u
+xwx23 x23 vss cparasitic c={kwire*0.4f}
+xpy23 y23 x22 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy23 y23 x21 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky23 y23 x21 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy23 y23 vss cparasitic c={kwire*1.5f}
+xnx24 x24 y23 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx24 x24 y22 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx24 x24 y22 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x24 x24 lb1 x24 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x24 x24 lb2 x24 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x24 x24 lb3 x24 vdd sg13_lv_pmos w=1.3u l=2u
+xwx24 x24 vss cparasitic c={kwire*0.4f}
+xpy24 y24 x23 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy24 y24 x22 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky24 y24 x22 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy24 y24 vss cparasitic c={kwire*1.5f}
+xnx25 x25 y24 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx25 x25 y23 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx25 x25 y23 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x25 x25 lb1 x25 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x25 x25 lb2 x25 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x25 x25 lb3 x25 vdd sg13_lv_pmos w=1.3u l=2u
+xwx25 x25 vss cparasitic c={kwire*0.4f}
+xpy25 y25 x24 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy25 y25 x23 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky25 y25 x23 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy25 y25 vss cparasitic c={kwire*1.5f}
+xnx26 x26 y25 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx26 x26 y24 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx26 x26 y24 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x26 x26 lb1 x26 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x26 x26 lb2 x26 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x26 x26 lb3 x26 vdd sg13_lv_pmos w=1.3u l=2u
+xwx26 x26 vss cparasitic c={kwire*0.4f}
+xpy26 y26 x25 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy26 y26 x24 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky26 y26 x24 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy26 y26 vss cparasitic c={kwire*1.5f}
+xnx27 x27 y26 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx27 x27 y25 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx27 x27 y25 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x27 x27 lb1 x27 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x27 x27 lb2 x27 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x27 x27 lb3 x27 vdd sg13_lv_pmos w=1.3u l=2u
+xwx27 x27 vss cparasitic c={kwire*0.4f}
+xpy27 y27 x26 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy27 y27 x25 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky27 y27 x25 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy27 y27 vss cparasitic c={kwire*1.5f}
+xnx28 x28 y27 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx28 x28 y26 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx28 x28 y26 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x28 x28 lb1 x28 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x28 x28 lb2 x28 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x28 x28 lb3 x28 vdd sg13_lv_pmos w=1.3u l=2u
+xwx28 x28 vss cparasitic c={kwire*0.4f}
+xpy28 y28 x27 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy28 y28 x26 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky28 y28 x26 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy28 y28 vss cparasitic c={kwire*1.5f}
+xnx29 x29 y28 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx29 x29 y27 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx29 x29 y27 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x29 x29 lb1 x29 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x29 x29 lb2 x29 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x29 x29 lb3 x29 vdd sg13_lv_pmos w=1.3u l=2u
+xwx29 x29 vss cparasitic c={kwire*0.4f}
+xpy29 y29 x28 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy29 y29 x27 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky29 y29 x27 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy29 y29 vss cparasitic c={kwire*1.5f}
+xnx30 x30 y29 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx30 x30 y28 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx30 x30 y28 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x30 x30 lb1 x30 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x30 x30 lb2 x30 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x30 x30 lb3 x30 vdd sg13_lv_pmos w=1.3u l=2u
+xwx30 x30 vss cparasitic c={kwire*0.4f}
+xpy30 y30 x29 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy30 y30 x28 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky30 y30 x28 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy30 y30 vss cparasitic c={kwire*1.5f}
+xnx31 x31 y30 vss vss sg13_lv_nmos w=0.8u l=0.13u
+xfx31 x31 y29 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkx31 x31 y29 vdd vdd sg13_lv_pmos w=1.15u l=0.13u
+xb1x31 x31 lb1 x31 vdd sg13_lv_pmos w=0.6u l=2u
+xb2x31 x31 lb2 x31 vdd sg13_lv_pmos w=0.85u l=2u
+xb3x31 x31 lb3 x31 vdd sg13_lv_pmos w=1.3u l=2u
+xwx31 x31 vss cparasitic c={kwire*0.4f}
+xpy31 y31 x30 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy31 y31 x29 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky31 y31 x29 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy31 y31 vss cparasitic c={kwire*1.5f}
+xpy32 y32 x31 vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xfy32 y32 x30 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xky32 y32 x30 vss vss sg13_lv_nmos w=0.575u l=0.13u
+xwy32 y32 vss cparasitic c={kwire*1.5f}
 
-* lead-in and tail loads like a selector input
-xdnm2 vss ym2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdpm2 vdd ym2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdnm1 vss ym1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdpm1 vdd ym1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xdn33 vss y33 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xdp33 vdd y33 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* gates that the missing stages 32 to 34 would hang on y31 and y32
+xd31 vss y31 vss vss sg13_lv_nmos w=1.1u l=0.13u $ main and feed-forward nmos of x32 and x33
+xe31 vdd y31 vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ skew pmos of x33
+xd32 vss y32 vss vss sg13_lv_nmos w=1.1u l=0.13u $ as y31
+xe32 vdd y32 vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ as y31
 
-* selg decode
-xsi0 selg0 s0b vdd vss coarse_inv
-xsi1 selg1 s1b vdd vss coarse_inv
-xsi2 selg2 s2b vdd vss coarse_inv
-xsi3 selg3 s3b vdd vss coarse_inv
-xsi4 selg4 s4b vdd vss coarse_inv
-xrow0 selg4 selg3 row0 vdd vss coarse_nor2
-xrow0i row0 row0b vdd vss coarse_inv
-xrow1 selg4 s3b row1 vdd vss coarse_nor2
-xrow1i row1 row1b vdd vss coarse_inv
-xrow2 s4b selg3 row2 vdd vss coarse_nor2
-xrow2i row2 row2b vdd vss coarse_inv
-xrow3 s4b s3b row3 vdd vss coarse_nor2
-xrow3i row3 row3b vdd vss coarse_inv
-xcol0 selg2 selg1 col0 vdd vss coarse_nor2
-xcol0i col0 col0b vdd vss coarse_inv
-xcol1 selg2 s1b col1 vdd vss coarse_nor2
-xcol1i col1 col1b vdd vss coarse_inv
-xcol2 s2b selg1 col2 vdd vss coarse_nor2
-xcol2i col2 col2b vdd vss coarse_inv
-xcol3 s2b s1b col3 vdd vss coarse_nor2
-xcol3i col3 col3b vdd vss coarse_inv
-xev0 col0b selg0 ev0 vdd vss coarse_nor2
-xev0i ev0 ev0b vdd vss coarse_inv
-xev1 col1 s0b col0 selg0 ev1b vdd vss coarse_aoi22
-xev1i ev1b ev1 vdd vss coarse_inv
-xev2 col2 s0b col1 selg0 ev2b vdd vss coarse_aoi22
-xev2i ev2b ev2 vdd vss coarse_inv
-xev3 col3 s0b col2 selg0 ev3b vdd vss coarse_aoi22
-xev3i ev3b ev3 vdd vss coarse_inv
-xev4 col3b s0b ev4 vdd vss coarse_nor2
-xev4i ev4 ev4b vdd vss coarse_inv
-xcwrow0 row0 vss cparasitic c={kwire*4f}
-xcwrow0b row0b vss cparasitic c={kwire*4f}
-xcwrow1 row1 vss cparasitic c={kwire*4f}
-xcwrow1b row1b vss cparasitic c={kwire*4f}
-xcwrow2 row2 vss cparasitic c={kwire*4f}
-xcwrow2b row2b vss cparasitic c={kwire*4f}
-xcwrow3 row3 vss cparasitic c={kwire*4f}
-xcwrow3b row3b vss cparasitic c={kwire*4f}
-xcwcol0 col0 vss cparasitic c={kwire*4f}
-xcwcol0b col0b vss cparasitic c={kwire*4f}
-xcwcol1 col1 vss cparasitic c={kwire*4f}
-xcwcol1b col1b vss cparasitic c={kwire*4f}
-xcwcol2 col2 vss cparasitic c={kwire*4f}
-xcwcol2b col2b vss cparasitic c={kwire*4f}
-xcwcol3 col3 vss cparasitic c={kwire*4f}
-xcwcol3b col3b vss cparasitic c={kwire*4f}
-xcwev0 ev0 vss cparasitic c={kwire*4f}
-xcwev0b ev0b vss cparasitic c={kwire*4f}
-xcwev1 ev1 vss cparasitic c={kwire*4f}
-xcwev1b ev1b vss cparasitic c={kwire*4f}
-xcwev2 ev2 vss cparasitic c={kwire*4f}
-xcwev2b ev2b vss cparasitic c={kwire*4f}
-xcwev3 ev3 vss cparasitic c={kwire*4f}
-xcwev3b ev3b vss cparasitic c={kwire*4f}
-xcwev4 ev4 vss cparasitic c={kwire*4f}
-xcwev4b ev4b vss cparasitic c={kwire*4f}
+* column and row lines, one-hot
+xcol0p col0m selg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ nor, static, settles inside the load window
+xcol0q col0 selg1 col0m vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol0n col0 selg2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcol0o col0 selg1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwcol0 col0 vss cparasitic c={kwire*4f}
+xcol1p col1m selg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol1q col1 nselg1 col1m vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol1n col1 selg2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcol1o col1 nselg1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwcol1 col1 vss cparasitic c={kwire*4f}
+xcol2p col2m nselg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol2q col2 selg1 col2m vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol2n col2 nselg2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcol2o col2 selg1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwcol2 col2 vss cparasitic c={kwire*4f}
+xcol3p col3m nselg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol3q col3 nselg1 col3m vdd sg13_lv_pmos w=0.8u l=0.13u
+xcol3n col3 nselg2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcol3o col3 nselg1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwcol3 col3 vss cparasitic c={kwire*4f}
+xrow0p row0m selg4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow0q row0 selg3 row0m vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow0n row0 selg4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrow0o row0 selg3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwrow0 row0 vss cparasitic c={kwire*4f}
+xrow1p row1m selg4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow1q row1 nselg3 row1m vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow1n row1 selg4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrow1o row1 nselg3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwrow1 row1 vss cparasitic c={kwire*4f}
+xrow2p row2m nselg4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow2q row2 selg3 row2m vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow2n row2 nselg4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrow2o row2 selg3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwrow2 row2 vss cparasitic c={kwire*4f}
+xrow3p row3m nselg4 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow3q row3 nselg3 row3m vdd sg13_lv_pmos w=0.8u l=0.13u
+xrow3n row3 nselg4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrow3o row3 nselg3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xwrow3 row3 vss cparasitic c={kwire*4f}
 
-* odd selector
-xpo1 y1 col0 col0b go0 vdd vss coarse_pick
-xpo3 y3 col1 col1b go0 vdd vss coarse_pick
-xpo5 y5 col2 col2b go0 vdd vss coarse_pick
-xpo7 y7 col3 col3b go0 vdd vss coarse_pick
-xpo9 y9 col0 col0b go1 vdd vss coarse_pick
-xpo11 y11 col1 col1b go1 vdd vss coarse_pick
-xpo13 y13 col2 col2b go1 vdd vss coarse_pick
-xpo15 y15 col3 col3b go1 vdd vss coarse_pick
-xpo17 y17 col0 col0b go2 vdd vss coarse_pick
-xpo19 y19 col1 col1b go2 vdd vss coarse_pick
-xpo21 y21 col2 col2b go2 vdd vss coarse_pick
-xpo23 y23 col3 col3b go2 vdd vss coarse_pick
-xpo25 y25 col0 col0b go3 vdd vss coarse_pick
-xpo27 y27 col1 col1b go3 vdd vss coarse_pick
-xpo29 y29 col2 col2b go3 vdd vss coarse_pick
-xpo31 y31 col3 col3b go3 vdd vss coarse_pick
-xgdn0 go0 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xgdp0 go0 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xgdn1 go1 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xgdp1 go1 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xgdn2 go2 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xgdp2 go2 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xgdn3 go3 vss vss vss sg13_lv_nmos w=0.3u l=0.13u
-xgdp3 go3 vdd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* odd taps, row at the top
+* The select devices sit above the tap device, so a path that is not selected is cut next to ne or no
+* and never shares charge with it, whatever the other taps do. The odd stack gets an always-on device
+* and an always-off one where the even stack has its two selg0 devices, so that both parities see the
+* same stack; a mismatch here would make the tap spacing alternate between even and odd selg.
+xso no vdd noa vss sg13_lv_nmos w=4u l=0.13u $ as xsa, always on
+xsx no vss nox vss sg13_lv_nmos w=4u l=0.13u $ as xsb, always off
+xro0 noa row0 ro0 vss sg13_lv_nmos w=3u l=0.13u
+xro1 noa row1 ro1 vss sg13_lv_nmos w=3u l=0.13u
+xro2 noa row2 ro2 vss sg13_lv_nmos w=3u l=0.13u
+xro3 noa row3 ro3 vss sg13_lv_nmos w=3u l=0.13u
+xco0 ro0 col0 to0 vss sg13_lv_nmos w=3u l=0.13u $ three in series with row and tap
+xto0 to0 y1 vss vss sg13_lv_nmos w=3u l=0.13u $ larger slows the chain, smaller the selector
+xco1 ro0 col1 to1 vss sg13_lv_nmos w=3u l=0.13u
+xto1 to1 y3 vss vss sg13_lv_nmos w=3u l=0.13u
+xco2 ro0 col2 to2 vss sg13_lv_nmos w=3u l=0.13u
+xto2 to2 y5 vss vss sg13_lv_nmos w=3u l=0.13u
+xco3 ro0 col3 to3 vss sg13_lv_nmos w=3u l=0.13u
+xto3 to3 y7 vss vss sg13_lv_nmos w=3u l=0.13u
+xco4 ro1 col0 to4 vss sg13_lv_nmos w=3u l=0.13u
+xto4 to4 y9 vss vss sg13_lv_nmos w=3u l=0.13u
+xco5 ro1 col1 to5 vss sg13_lv_nmos w=3u l=0.13u
+xto5 to5 y11 vss vss sg13_lv_nmos w=3u l=0.13u
+xco6 ro1 col2 to6 vss sg13_lv_nmos w=3u l=0.13u
+xto6 to6 y13 vss vss sg13_lv_nmos w=3u l=0.13u
+xco7 ro1 col3 to7 vss sg13_lv_nmos w=3u l=0.13u
+xto7 to7 y15 vss vss sg13_lv_nmos w=3u l=0.13u
+xco8 ro2 col0 to8 vss sg13_lv_nmos w=3u l=0.13u
+xto8 to8 y17 vss vss sg13_lv_nmos w=3u l=0.13u
+xco9 ro2 col1 to9 vss sg13_lv_nmos w=3u l=0.13u
+xto9 to9 y19 vss vss sg13_lv_nmos w=3u l=0.13u
+xco10 ro2 col2 to10 vss sg13_lv_nmos w=3u l=0.13u
+xto10 to10 y21 vss vss sg13_lv_nmos w=3u l=0.13u
+xco11 ro2 col3 to11 vss sg13_lv_nmos w=3u l=0.13u
+xto11 to11 y23 vss vss sg13_lv_nmos w=3u l=0.13u
+xco12 ro3 col0 to12 vss sg13_lv_nmos w=3u l=0.13u
+xto12 to12 y25 vss vss sg13_lv_nmos w=3u l=0.13u
+xco13 ro3 col1 to13 vss sg13_lv_nmos w=3u l=0.13u
+xto13 to13 y27 vss vss sg13_lv_nmos w=3u l=0.13u
+xco14 ro3 col2 to14 vss sg13_lv_nmos w=3u l=0.13u
+xto14 to14 y29 vss vss sg13_lv_nmos w=3u l=0.13u
+xco15 ro3 col3 to15 vss sg13_lv_nmos w=3u l=0.13u
+xto15 to15 y31 vss vss sg13_lv_nmos w=3u l=0.13u
 
-* even selector
-xpe0 y0 ev0 ev0b ge0 vdd vss coarse_pick
-xpe2 y2 ev1 ev1b ge0 vdd vss coarse_pick
-xpe4 y4 ev2 ev2b ge0 vdd vss coarse_pick
-xpe6 y6 ev3 ev3b ge0 vdd vss coarse_pick
-xpe8 y8 ev4 ev4b ge0 ev0 ev0b ge1 vdd vss coarse_pick2
-xpe10 y10 ev1 ev1b ge1 vdd vss coarse_pick
-xpe12 y12 ev2 ev2b ge1 vdd vss coarse_pick
-xpe14 y14 ev3 ev3b ge1 vdd vss coarse_pick
-xpe16 y16 ev4 ev4b ge1 ev0 ev0b ge2 vdd vss coarse_pick2
-xpe18 y18 ev1 ev1b ge2 vdd vss coarse_pick
-xpe20 y20 ev2 ev2b ge2 vdd vss coarse_pick
-xpe22 y22 ev3 ev3b ge2 vdd vss coarse_pick
-xpe24 y24 ev4 ev4b ge2 ev0 ev0b ge3 vdd vss coarse_pick2
-xpe26 y26 ev1 ev1b ge3 vdd vss coarse_pick
-xpe28 y28 ev2 ev2b ge3 vdd vss coarse_pick
-xpe30 y30 ev3 ev3b ge3 vdd vss coarse_pick
-xpe32 y32 ev4 ev4b ge3 vdd vss coarse_pick
+* even taps, through na at even selg (tap 2k at selg 2k) and nb at odd selg (tap 2k at selg 2k-1)
+xsa ne nselg0 na vss sg13_lv_nmos w=4u l=0.13u $ four in series, a little wider
+xsb ne selg0 nb vss sg13_lv_nmos w=4u l=0.13u $ as xsa
+xra0 na row0 ra0 vss sg13_lv_nmos w=3u l=0.13u
+xrb0 nb row0 rb0 vss sg13_lv_nmos w=3u l=0.13u
+xra1 na row1 ra1 vss sg13_lv_nmos w=3u l=0.13u
+xrb1 nb row1 rb1 vss sg13_lv_nmos w=3u l=0.13u
+xra2 na row2 ra2 vss sg13_lv_nmos w=3u l=0.13u
+xrb2 nb row2 rb2 vss sg13_lv_nmos w=3u l=0.13u
+xra3 na row3 ra3 vss sg13_lv_nmos w=3u l=0.13u
+xrb3 nb row3 rb3 vss sg13_lv_nmos w=3u l=0.13u
+xca0 ra0 col0 te0 vss sg13_lv_nmos w=3u l=0.13u
+xte0 te0 y0 vss vss sg13_lv_nmos w=3u l=0.13u
+xca1 ra0 col1 te1 vss sg13_lv_nmos w=3u l=0.13u
+xcb1 rb0 col0 te1 vss sg13_lv_nmos w=3u l=0.13u
+xte1 te1 y2 vss vss sg13_lv_nmos w=3u l=0.13u
+xca2 ra0 col2 te2 vss sg13_lv_nmos w=3u l=0.13u
+xcb2 rb0 col1 te2 vss sg13_lv_nmos w=3u l=0.13u
+xte2 te2 y4 vss vss sg13_lv_nmos w=3u l=0.13u
+xca3 ra0 col3 te3 vss sg13_lv_nmos w=3u l=0.13u
+xcb3 rb0 col2 te3 vss sg13_lv_nmos w=3u l=0.13u
+xte3 te3 y6 vss vss sg13_lv_nmos w=3u l=0.13u
+xca4 ra1 col0 te4 vss sg13_lv_nmos w=3u l=0.13u
+xcb4 rb0 col3 te4 vss sg13_lv_nmos w=3u l=0.13u
+xte4 te4 y8 vss vss sg13_lv_nmos w=3u l=0.13u
+xca5 ra1 col1 te5 vss sg13_lv_nmos w=3u l=0.13u
+xcb5 rb1 col0 te5 vss sg13_lv_nmos w=3u l=0.13u
+xte5 te5 y10 vss vss sg13_lv_nmos w=3u l=0.13u
+xca6 ra1 col2 te6 vss sg13_lv_nmos w=3u l=0.13u
+xcb6 rb1 col1 te6 vss sg13_lv_nmos w=3u l=0.13u
+xte6 te6 y12 vss vss sg13_lv_nmos w=3u l=0.13u
+xca7 ra1 col3 te7 vss sg13_lv_nmos w=3u l=0.13u
+xcb7 rb1 col2 te7 vss sg13_lv_nmos w=3u l=0.13u
+xte7 te7 y14 vss vss sg13_lv_nmos w=3u l=0.13u
+xca8 ra2 col0 te8 vss sg13_lv_nmos w=3u l=0.13u
+xcb8 rb1 col3 te8 vss sg13_lv_nmos w=3u l=0.13u
+xte8 te8 y16 vss vss sg13_lv_nmos w=3u l=0.13u
+xca9 ra2 col1 te9 vss sg13_lv_nmos w=3u l=0.13u
+xcb9 rb2 col0 te9 vss sg13_lv_nmos w=3u l=0.13u
+xte9 te9 y18 vss vss sg13_lv_nmos w=3u l=0.13u
+xca10 ra2 col2 te10 vss sg13_lv_nmos w=3u l=0.13u
+xcb10 rb2 col1 te10 vss sg13_lv_nmos w=3u l=0.13u
+xte10 te10 y20 vss vss sg13_lv_nmos w=3u l=0.13u
+xca11 ra2 col3 te11 vss sg13_lv_nmos w=3u l=0.13u
+xcb11 rb2 col2 te11 vss sg13_lv_nmos w=3u l=0.13u
+xte11 te11 y22 vss vss sg13_lv_nmos w=3u l=0.13u
+xca12 ra3 col0 te12 vss sg13_lv_nmos w=3u l=0.13u
+xcb12 rb2 col3 te12 vss sg13_lv_nmos w=3u l=0.13u
+xte12 te12 y24 vss vss sg13_lv_nmos w=3u l=0.13u
+xca13 ra3 col1 te13 vss sg13_lv_nmos w=3u l=0.13u
+xcb13 rb3 col0 te13 vss sg13_lv_nmos w=3u l=0.13u
+xte13 te13 y26 vss vss sg13_lv_nmos w=3u l=0.13u
+xca14 ra3 col2 te14 vss sg13_lv_nmos w=3u l=0.13u
+xcb14 rb3 col1 te14 vss sg13_lv_nmos w=3u l=0.13u
+xte14 te14 y28 vss vss sg13_lv_nmos w=3u l=0.13u
+xca15 ra3 col3 te15 vss sg13_lv_nmos w=3u l=0.13u
+xcb15 rb3 col2 te15 vss sg13_lv_nmos w=3u l=0.13u
+xte15 te15 y30 vss vss sg13_lv_nmos w=3u l=0.13u
+xcb16 rb3 col3 te16 vss sg13_lv_nmos w=3u l=0.13u
+xte16 te16 y32 vss vss sg13_lv_nmos w=3u l=0.13u
 
-* level 2
-xdo0 go0 row0 row0b bo vdd vss coarse_drive
-xde0 ge0 row0 row0b be vdd vss coarse_drive
-xcwgo0 go0 vss cparasitic c={kwire*1.5f}
-xcwge0 ge0 vss cparasitic c={kwire*1.5f}
-xdo1 go1 row1 row1b bo vdd vss coarse_drive
-xde1 ge1 row1 row1b be vdd vss coarse_drive
-xcwgo1 go1 vss cparasitic c={kwire*1.5f}
-xcwge1 ge1 vss cparasitic c={kwire*1.5f}
-xdo2 go2 row2 row2b bo vdd vss coarse_drive
-xde2 ge2 row2 row2b be vdd vss coarse_drive
-xcwgo2 go2 vss cparasitic c={kwire*1.5f}
-xcwge2 ge2 vss cparasitic c={kwire*1.5f}
-xdo3 go3 row3 row3b bo vdd vss coarse_drive
-xde3 ge3 row3 row3b be vdd vss coarse_drive
-xcwgo3 go3 vss cparasitic c={kwire*1.5f}
-xcwge3 ge3 vss cparasitic c={kwire*1.5f}
-* output inverters
-xoen e be vss vss sg13_lv_nmos w=1u l=0.13u
-xoep e be vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcwbe be vss cparasitic c={kwire*2f}
-xoon o bo vss vss sg13_lv_nmos w=1u l=0.13u
-xoop o bo vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcwbo bo vss cparasitic c={kwire*2f}
-xcwe e vss cparasitic c={kwire*2f}
-xcwo o vss cparasitic c={kwire*2f}
+* precharge and drivers
+* ne and no are precharged only in the recovery phase, so nothing fights a tap on its way up. The
+* precharge wins over a tap that is still high, which ends the output pulse early; the chain carries
+* the pulse on, so line 2 does not need b to stay high. The window clamp holds e and o low while the
+* latches are open, so a code change never reaches the interpolator.
+xpune ne rec vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ wins over the 4-high stack at every corner
+xkpne ne vss vdd vdd sg13_lv_pmos w=0.15u l=1u $ keeper for a long evaluation, a few uA
+xwne ne vss cparasitic c={kwire*3f}
+xdnep e ne vdd vdd sg13_lv_pmos w=4u l=0.13u $ timed rise of e into 16 unit gates
+xdnen e ne vss vss sg13_lv_nmos w=1.5u l=0.13u $ threshold above mid-rail, fall still fast
+xcne e win vss vss sg13_lv_nmos w=1u l=0.13u $ window clamp
+xpuno no rec vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xkpno no vss vdd vdd sg13_lv_pmos w=0.15u l=1u
+xwno no vss cparasitic c={kwire*3f}
+xdnop o no vdd vdd sg13_lv_pmos w=4u l=0.13u
+xdnon o no vss vss sg13_lv_nmos w=1.5u l=0.13u
+xcno o win vss vss sg13_lv_nmos w=1u l=0.13u
+
 .ends

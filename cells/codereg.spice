@@ -1,73 +1,72 @@
-* codereg: static code register of one delay line
+* codereg: code latches of one delay line, open while the line is idle
 
-* master-slave flop, q follows d on the rising clock
-* Both latches keep their state through a clocked keeper, so the code holds however long the line stops.
-.subckt codereg_flop d q cp cn vdd vss
-xn1 d cn mn vss sg13_lv_nmos w=0.5u l=0.13u $ master pass, open while the clock is low
-xp1 d cp mn vdd sg13_lv_pmos w=1.2u l=0.13u $ master pass, wider for a rising mn
-xn2 mq mn vss vss sg13_lv_nmos w=1u l=0.13u $ drives the slave pass and the output gate
-xp2 mq mn vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ drives the slave pass and the output gate
-xp3 mk1 mq vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ master keeper, weak
-xp4 mn cn mk1 vdd sg13_lv_pmos w=0.15u l=0.13u $ master keeper, on while the clock is high
-xn4 mn cp mk2 vss sg13_lv_nmos w=0.15u l=0.13u $ master keeper, on while the clock is high
-xn3 mk2 mq vss vss sg13_lv_nmos w=0.15u l=0.13u $ master keeper, weak
-xn5 mq cp sn vss sg13_lv_nmos w=0.7u l=0.13u $ slave pass, sets a falling sn
-xp5 mq cn sn vdd sg13_lv_pmos w=1.6u l=0.13u $ slave pass, sets a rising sn
-xn6 q sn vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ output, strong so that unequal loads move it little
-xp6 q sn vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=4 $ output, strong so that unequal loads move it little
-xp7 sk1 q vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ slave keeper, weak
-xp8 sn cp sk1 vdd sg13_lv_pmos w=0.15u l=0.13u $ slave keeper, on while the clock is low
-xn8 sn cn sk2 vss sg13_lv_nmos w=0.15u l=0.13u $ slave keeper, on while the clock is low
-xn7 sk2 q vss vss sg13_lv_nmos w=0.15u l=0.13u $ slave keeper, weak
+* latch, transparent while g is high
+.subckt codereg_latch d q nq g ng vdd vss
+xtn d g q vss sg13_lv_nmos w=0.5u l=0.13u $ pass, drives the storage node and its loads
+xtp d ng q vdd sg13_lv_pmos w=1u l=0.13u $ pass, twice the nmos
+xfn nq q vss vss sg13_lv_nmos w=0.5u l=0.13u $ complement for the decoders
+xfp nq q vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ complement for the decoders
+xkp k1 nq vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback, holds q while closed
+xkq q g k1 vdd sg13_lv_pmos w=0.6u l=0.13u $ off while open, so the pass never fights it
+xkr q ng k2 vss sg13_lv_nmos w=0.3u l=0.13u $ off while open
+xks k2 nq vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback
 .ends
 
-* flop with load enable, q recirculates while ld is low
-.subckt codereg_bit d q ld ldb cp cn vdd vss
-xn1 d ld m vss sg13_lv_nmos w=0.5u l=0.13u $ new code, in series with the master pass
-xp1 d ldb m vdd sg13_lv_pmos w=1.2u l=0.13u $ new code, wider for a rising m
-xn2 q ldb m vss sg13_lv_nmos w=0.3u l=0.13u $ own output
-xp2 q ld m vdd sg13_lv_pmos w=0.3u l=0.13u $ own output
-xff m q cp cn vdd vss codereg_flop
+* z = seln xor selg0, and its complement
+.subckt codereg_xor a na s ns z nz vdd vss
+xan a ns z vss sg13_lv_nmos w=0.4u l=0.13u $ passes a while s is low
+xap a s z vdd sg13_lv_pmos w=0.8u l=0.13u
+xbn na s z vss sg13_lv_nmos w=0.4u l=0.13u $ passes na while s is high
+xbp na ns z vdd sg13_lv_pmos w=0.8u l=0.13u
+xcn nz z vss vss sg13_lv_nmos w=0.4u l=0.13u
+xcp nz z vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
 
-.subckt codereg clk ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps vdd vss
+.subckt codereg in e o ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps nselg4 nselg3 nselg2 nselg1 nselg0 win z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze vdd vss
 
-* clock phases
-* cp comes through an always-on pass gate and cn through an inverter, both from c2, so that the two
-* edges arrive together and a rising output leaves at the same time as a falling one.
-xnc1 c1 clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ about 7 fF on the line output
-xpc1 c1 clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 $ about 7 fF on the line output
-xnc2 c2 c1 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ drives both phases
-xpc2 c2 c1 vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6 $ drives both phases
-xnc3 c2 vdd cp vss sg13_lv_nmos w=6u l=0.13u ng=4 $ always on, delay of one inverter
-xpc3 c2 vss cp vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ always on, delay of one inverter
-xnc4 cn c2 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 $ 12 flops on cn
-xpc4 cn c2 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 $ 12 flops on cn
-xcw1 cp vss cparasitic c={kwire*6f}
-xcw2 cn vss cparasitic c={kwire*6f}
+* idle window, in, e and o all low
+xwp1 w1 in vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ opening is not timed
+xwp2 w2 e w1 vdd sg13_lv_pmos w=1.5u l=0.13u
+xwp3 win o w2 vdd sg13_lv_pmos w=1.5u l=0.13u
+xwn1 win in vss vss sg13_lv_nmos w=1u l=0.13u $ closes the window as in rises, before tap 0
+xwn2 win e vss vss sg13_lv_nmos w=0.6u l=0.13u
+xwn3 win o vss vss sg13_lv_nmos w=0.6u l=0.13u
+xiwn nwin win vss vss sg13_lv_nmos w=0.6u l=0.13u
+xiwp nwin win vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* load enable
-xnl1 ldb ld vss vss sg13_lv_nmos w=0.5u l=0.13u $ 11 pass gates
-xpl1 ldb ld vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ 11 pass gates
-xnl2 ldp ldb vss vss sg13_lv_nmos w=0.5u l=0.13u $ 11 pass gates
-xpl2 ldp ldb vdd vdd sg13_lv_pmos w=0.75u l=0.13u $ 11 pass gates
-xcw3 ldb vss cparasitic c={kwire*5f}
-xcw4 ldp vss cparasitic c={kwire*5f}
+* load window, idle window while ld is high
+xiln nld ld vss vss sg13_lv_nmos w=0.3u l=0.13u
+xilp nld ld vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xgp1 g1 nwin vdd vdd sg13_lv_pmos w=2u l=0.13u
+xgp2 gld nld g1 vdd sg13_lv_pmos w=2u l=0.13u
+xgn1 gld nwin vss vss sg13_lv_nmos w=0.8u l=0.13u
+xgn2 gld nld vss vss sg13_lv_nmos w=0.8u l=0.13u
+xign ngld gld vss vss sg13_lv_nmos w=0.8u l=0.13u
+xigp ngld gld vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+xwc1 gld vss cparasitic c={kwire*4f}
+xwc2 ngld vss cparasitic c={kwire*4f}
 
 * loaded once a run
-xband1 d_band1 band1 ldp ldb cp cn vdd vss codereg_bit
-xband0 d_band0 band0 ldp ldb cp cn vdd vss codereg_bit
-xselg4 d_selg4 selg4 ldp ldb cp cn vdd vss codereg_bit
-xselg3 d_selg3 selg3 ldp ldb cp cn vdd vss codereg_bit
-xselg2 d_selg2 selg2 ldp ldb cp cn vdd vss codereg_bit
-xselg1 d_selg1 selg1 ldp ldb cp cn vdd vss codereg_bit
-xselg0 d_selg0 selg0 ldp ldb cp cn vdd vss codereg_bit
-xseln3 d_seln3 seln3 ldp ldb cp cn vdd vss codereg_bit
-xseln2 d_seln2 seln2 ldp ldb cp cn vdd vss codereg_bit
-xseln1 d_seln1 seln1 ldp ldb cp cn vdd vss codereg_bit
-xseln0 d_seln0 seln0 ldp ldb cp cn vdd vss codereg_bit
+xband1 d_band1 band1 nband1 gld ngld vdd vss codereg_latch
+xband0 d_band0 band0 nband0 gld ngld vdd vss codereg_latch
+xselg4 d_selg4 selg4 nselg4 gld ngld vdd vss codereg_latch
+xselg3 d_selg3 selg3 nselg3 gld ngld vdd vss codereg_latch
+xselg2 d_selg2 selg2 nselg2 gld ngld vdd vss codereg_latch
+xselg1 d_selg1 selg1 nselg1 gld ngld vdd vss codereg_latch
+xselg0 d_selg0 selg0 nselg0 gld ngld vdd vss codereg_latch
+xseln3 d_seln3 seln3 nseln3 gld ngld vdd vss codereg_latch
+xseln2 d_seln2 seln2 nseln2 gld ngld vdd vss codereg_latch
+xseln1 d_seln1 seln1 nseln1 gld ngld vdd vss codereg_latch
+xseln0 d_seln0 seln0 nseln0 gld ngld vdd vss codereg_latch
 
 * loaded every cycle
-xeps d_eps eps cp cn vdd vss codereg_flop
+xeps d_eps eps neps win nwin vdd vss codereg_latch
+
+* interpolator enables
+xz3 seln3 nseln3 selg0 nselg0 z3 nz3 vdd vss codereg_xor
+xz2 seln2 nseln2 selg0 nselg0 z2 nz2 vdd vss codereg_xor
+xz1 seln1 nseln1 selg0 nselg0 z1 nz1 vdd vss codereg_xor
+xz0 seln0 nseln0 selg0 nselg0 z0 nz0 vdd vss codereg_xor
+xze eps neps selg0 nselg0 ze nze vdd vss codereg_xor
 
 .ends

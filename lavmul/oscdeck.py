@@ -11,11 +11,14 @@ from .measure import duty_cycle as measure_duty, edges
 CODE_PINS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0", "eps"]
 
 # start sequence, ns. The supplies ramp up from zero, because the DC operating point of the whole
-# oscillator with its latches does not converge. Reset is held while ibias settles (to 0.85 V at ss by 10 ns).
+# oscillator with its latches does not converge. The lines take no bias, so reset is released after 2 ns.
+# The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
+# 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1
-RESET_END = 10.0
-START_EDGE = 10.2
-SELECT_LOOP = 10.6
+RESET_END = 2.0
+START_EDGE = 2.2
+START_END = 2.35
+SELECT_LOOP = 2.3
 
 
 @dataclass
@@ -43,19 +46,23 @@ def driven(name, level_volts_expression, buffer="sg13g2_buf_1"):
 
 
 def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10):
-    """The deck text. Nodes a, j and ckout are written to osc.data."""
+    """The deck text for one code, or for a list of (start_ns, Setting) that switches the code input at each
+    start time. Nodes a, j and ckout are written to osc.data."""
+    schedule = setting if isinstance(setting, list) else [(0.0, setting)]
     lines = [spice.deck_head(title, ["dline", "osc"]).rstrip()]
     lines += supplies()
 
     # start sequence
     lines += driven("rst_n", f"pwl(0 0 {RESET_END}n 0 {RESET_END + 0.03}n {{vdd}})")
-    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}})", "sg13g2_buf_4")
+    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}} {START_END}n {{vdd}} "
+                             f"{START_END + 0.03}n 0)", "sg13g2_buf_4")
     lines += driven("sel_ref", f"pwl(0 {{vdd}} {SELECT_LOOP}n {{vdd}} {SELECT_LOOP + 0.03}n 0)")
     lines += driven("ld", "dc {vdd}")
 
     # code
-    for pin, bit in setting.bits.items():
-        lines += driven(f"d_{pin}", "dc {vdd}" if bit else "dc 0")
+    for pin in CODE_PINS:
+        levels = [(start, step.bits[pin]) for start, step in schedule]
+        lines += driven(f"d_{pin}", code_source(levels))
 
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
               "vss vss 0 0",
@@ -65,28 +72,67 @@ def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10):
     return "\n".join(lines) + "\n"
 
 
+def code_source(levels):
+    """A PWL bench source for one code bit: (start_ns, bit) pairs, 30 ps edges."""
+    level = "{vdd}" if levels[0][1] else "0"
+    points = [f"0 {level}"]
+    for start, bit in levels[1:]:
+        new = "{vdd}" if bit else "0"
+        if new != level:
+            points += [f"{start:.3f}n {level}", f"{start + 0.03:.3f}n {new}"]
+            level = new
+    return f"pwl({' '.join(points)})" if len(points) > 1 else f"dc {level}"
+
+
 def guess_period_ns(setting):
-    """A generous first guess, to size the transient; the run is lengthened when it holds too few cycles."""
-    return 2 * (0.35 + setting.fine / 16 * 0.05 * 1.5 ** setting.band) + 0.4
+    """A generous guess (about 1.5 times tt), to size the transient; a run that holds too few cycles is
+    lengthened."""
+    return 1.5 * (0.95 + setting.fine * 0.0037 * 1.42 ** setting.band)
 
 
-def measure(setting, name, cycles=3, settle=2, tries=3, step_ps=10):
-    """Run the oscillator until `settle` + `cycles` output periods are seen and return its edges after settling.
+def segments(settings, cycles, settle, scale=1.0):
+    """Start time of each setting and the stop time, in ns."""
+    starts, time = [], SELECT_LOOP
+    for setting in settings:
+        starts.append(time)
+        time += scale * (settle + cycles + 1.5) * guess_period_ns(setting)
+    return starts, time
 
-    The first cycles run on whatever the code registers held at power-up, so they are dropped.
+
+def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
+    """Run the oscillator once through several codes and return the edges of each after settling.
+
+    Each code holds for `settle` + `cycles` periods and a margin. The lines take a new code in their next idle
+    window, so the first `settle` output cycles after a change are dropped; for the first code they also hold
+    the power-up state of the latches.
     """
-    stop = SELECT_LOOP + (settle + cycles + 1.5) * guess_period_ns(setting)
+    scale = 1.0
     for _ in range(tries):
-        spice.run(name, oscillator(setting, stop, f"{name}: band {setting.band}, code {setting.fine}", step_ps))
+        starts, stop = segments(settings, cycles, settle, scale)
+        schedule = list(zip(starts, settings))
+        title = f"{name}: " + ", ".join(f"band {s.band} code {s.fine}" for s in settings)
+        spice.run(name, oscillator(schedule, stop, title, step_ps))
         data = waves.read_wrdata(spice.folder() / "osc.data", ["ckref", "a", "j", "ckout"])
         vdd = spice.corner()["vdd"]
         rises = measure_edges(data, "ckout", vdd, "rise")
-        if rises.size >= settle + cycles + 1:
-            falls = measure_edges(data, "ckout", vdd, "fall")
-            kept = rises[settle:settle + cycles + 1]
-            return Edges(kept, falls[(falls > kept[0]) & (falls < kept[-1])], data, vdd, settle)
-        stop *= 2
-    raise spice.SimulationError(f"{name}: the oscillator gave {rises.size} rising edges by {stop / 2:.3g} ns")
+        falls = measure_edges(data, "ckout", vdd, "fall")
+        found = []
+        for start, end in zip(starts, starts[1:] + [stop]):
+            inside = rises[(rises > start * 1e-9) & (rises < end * 1e-9)]
+            if inside.size < settle + cycles + 1:
+                break
+            kept = inside[settle:settle + cycles + 1]
+            found.append(Edges(kept, falls[(falls > kept[0]) & (falls < kept[-1])], data, vdd, settle))
+        if len(found) == len(settings):
+            return found
+        scale *= 2
+    raise spice.SimulationError(f"{name}: {len(found)} of {len(settings)} codes gave {settle + cycles + 1} "
+                                f"rising edges")
+
+
+def measure(setting, name, cycles=3, settle=2, tries=3, step_ps=10):
+    """Run the oscillator on one code and return its edges after settling."""
+    return sweep([setting], name, cycles, settle, tries, step_ps)[0]
 
 
 @dataclass

@@ -1,12 +1,13 @@
 """Tuning bench: the open-loop oscillator in every band at the codes of 10 % and 90 % of the range."""
 
 from .code import CODE_MAX
-from .oscdeck import Setting, guess_period_ns, measure
+from .oscdeck import Setting, guess_period_ns, sweep
 
 LOW = round(0.1 * CODE_MAX)
 HIGH = round(0.9 * CODE_MAX)
 
-# 80 or more time steps a cycle at 600 MHz, more than the 50 that a frequency needs
+# 80 or more time steps a cycle, more than the 50 that a frequency needs
+STEPS_PER_CYCLE = 80
 STEP_PS = 20
 
 
@@ -16,6 +17,8 @@ def band_overlap_pct(frequencies):
     frequencies[band] = (f at LOW, f at HIGH). Band b+1 is the slower one, so its top (f at LOW) must lie
     above band b's bottom (f at HIGH) for the two ranges to overlap.
     """
+    if len(frequencies) < 2:
+        raise ValueError("band overlap needs two bands or more")
     shares = []
     for band in range(len(frequencies) - 1):
         bottom = frequencies[band][1]
@@ -27,14 +30,15 @@ def band_overlap_pct(frequencies):
 def main():
     frequencies = []
     for band in range(4):
-        pair = []
-        for fine in (LOW, HIGH):
-            setting = Setting(band, fine)
-            step = min(max(STEP_PS, guess_period_ns(setting) * 1e3 / 80), 50)
-            edges = measure(setting, f"tuning_b{band}_c{fine}", cycles=2, step_ps=round(step))
-            pair.append(1e-6 / edges.period)
-            print(f"f_band{band}_code{fine}_mhz = {pair[-1]:.4f}")
-        frequencies.append(tuple(pair))
+        # The slow code goes first, so the change within the run is a step down, which never selects a tap
+        # that the previous pulse still holds high.
+        settings = [Setting(band, HIGH), Setting(band, LOW)]
+        step = min(STEP_PS, guess_period_ns(settings[1]) * 1e3 / STEPS_PER_CYCLE)
+        slow, fast = sweep(settings, f"tuning_b{band}", cycles=2, step_ps=round(step))
+        pair = (1e-6 / fast.period, 1e-6 / slow.period)
+        print(f"f_band{band}_code{LOW}_mhz = {pair[0]:.4f}")
+        print(f"f_band{band}_code{HIGH}_mhz = {pair[1]:.4f}")
+        frequencies.append(pair)
 
     print(f"f_code10_mhz = {max(low for low, _ in frequencies):.4f}")
     print(f"f_code90_mhz = {min(high for _, high in frequencies):.4f}")
