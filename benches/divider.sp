@@ -45,7 +45,7 @@ xbn0 n0 n0_src vdd 0 sg13g2_buf_1
 
 * device under test
 xdiv a preset_n msel1 msel0 sel_ref ld clr first count3 count2 count1 count0 vdd 0 divider
-xeps a sel_ref first count3 count2 count1 count0 n3 n2 n1 n0 eps vdd 0 epsilon
+xeps a first ld count3 count2 count1 count0 n3 n2 n1 n0 0 msel1 msel0 eps vdd 0 epsilon
 
 * loads: refmux and bbpd on sel_ref, codereg on ld and eps, bbpd on clr
 xls1 ls1 sel_ref vdd 0 sg13g2_inv_1

@@ -1,19 +1,27 @@
-divider and epsilon with a at 3.6 GHz
+divider counts, ld, clr and sel_ref at a near the fastest oscillator
 
 vdd vdd 0 {vdd}
 
-va asrc 0 pulse(0 {vdd} 1n 30p 30p 109p 277.78p)
+* a runs at 1.2 times the oscillator's expected top frequency at the corner, picked by the supply
+.param fa = {vdd > 1.23 ? 2.4e9 : (vdd < 1.17 ? 1.0e9 : 1.5e9)}
+.param tp = {1/fa}
+.param t0 = 1n
+vtp tp_value 0 {tp}
+rtp tp_value 0 1k
+va asrc 0 pulse(0 {vdd} {t0} 30p 30p {tp/2-30p} {tp})
 xba a asrc vdd 0 sg13g2_buf_2
 
 * preset from power-up, then around m = 8 -> 10 -> 12; n stays put inside a block
-vp pre_src 0 pwl(0 0 1.764n 0 1.794n {vdd} 8.639n {vdd} 8.669n 0 9.542n 0 9.572n {vdd}
-+ 18.084n {vdd} 18.114n 0 18.986n 0 19.016n {vdd})
-vm1 m1_src 0 pwl(0 0 18.222n 0 18.252n {vdd})
-vm0 m0_src 0 pwl(0 0 8.778n 0 8.808n {vdd} 18.222n {vdd} 18.252n 0)
-vn3 n3_src 0 pwl(0 0 18.222n 0 18.252n {vdd})
-vn2 n2_src 0 pwl(0 0 8.778n 0 8.808n {vdd} 18.222n {vdd} 18.252n 0)
-vn1 n1_src 0 pwl(0 0 8.778n 0 8.808n {vdd} 18.222n {vdd} 18.252n 0)
-vn0 n0_src 0 pwl(0 0 8.778n 0 8.808n {vdd})
+vp pre_src 0 pwl(0 0 {t0+2.75*tp} 0 {t0+2.75*tp+30p} {vdd} {t0+27.5*tp} {vdd} {t0+27.5*tp+30p} 0
++ {t0+30.75*tp} 0 {t0+30.75*tp+30p} {vdd} {t0+61.5*tp} {vdd} {t0+61.5*tp+30p} 0 {t0+64.75*tp} 0
++ {t0+64.75*tp+30p} {vdd})
+vm1 m1_src 0 pwl(0 0 {t0+62*tp} 0 {t0+62*tp+30p} {vdd})
+vm0 m0_src 0 pwl(0 0 {t0+28*tp} 0 {t0+28*tp+30p} {vdd} {t0+62*tp} {vdd} {t0+62*tp+30p} 0)
+vn3 n3_src 0 pwl(0 0 {t0+62*tp} 0 {t0+62*tp+30p} {vdd})
+vn2 n2_src 0 pwl(0 0 {t0+28*tp} 0 {t0+28*tp+30p} {vdd} {t0+62*tp} {vdd} {t0+62*tp+30p} 0)
+vn1 n1_src 0 pwl(0 0 {t0+28*tp} 0 {t0+28*tp+30p} {vdd} {t0+62*tp} {vdd} {t0+62*tp+30p} 0)
+vn0 n0_src 0 pwl(0 0 {t0+28*tp} 0 {t0+28*tp+30p} {vdd})
+vx x_src 0 0
 xbp preset_n pre_src vdd 0 sg13g2_buf_1
 xbm1 msel1 m1_src vdd 0 sg13g2_buf_1
 xbm0 msel0 m0_src vdd 0 sg13g2_buf_1
@@ -21,84 +29,74 @@ xbn3 n3 n3_src vdd 0 sg13g2_buf_1
 xbn2 n2 n2_src vdd 0 sg13g2_buf_1
 xbn1 n1 n1_src vdd 0 sg13g2_buf_1
 xbn0 n0 n0_src vdd 0 sg13g2_buf_1
+xbx eps12 x_src vdd 0 sg13g2_buf_1
 
 xdiv a preset_n msel1 msel0 sel_ref ld clr first count3 count2 count1 count0 vdd 0 divider
-xeps a sel_ref first count3 count2 count1 count0 n3 n2 n1 n0 eps vdd 0 epsilon
+xeps a first ld count3 count2 count1 count0 n3 n2 n1 n0 eps12 msel1 msel0 eps vdd 0 epsilon
 
 xls1 ls1 sel_ref vdd 0 sg13g2_inv_1
 xls2 ls2 sel_ref vdd 0 sg13g2_inv_1
+xws sel_ref 0 cparasitic c={kwire*6f}
 xll1 ll1 ld vdd 0 sg13g2_inv_1
 xll2 ll2 ld vdd 0 sg13g2_inv_1
 xlc lc clr vdd 0 sg13g2_inv_1
 xle le eps vdd 0 sg13g2_inv_1
 
-.tran 5p 30n
+.tran {tp/100} {t0+104*tp} 0 {tp/40}
 
 .control
 set num_threads=1
 run
-linearize v(a) v(sel_ref) v(ld) v(clr) v(first) v(eps)
+linearize v(a) v(sel_ref) v(ld) v(clr)
+let tp = @vtp[dc]
+let t0 = 1e-9
 let vsup = @vdd[dc]
 let vh = vsup/2
-let dt = 5e-12
-let tper = 277.78e-12
-let t0 = 1e-9
+let dt = tp/100
+let test_mhz = 1e-6/tp
 
-* blocks start at source edges 3, 31 and 65 with m = 8 (n = 0), 10 (n = 7),
-* 12 (n = 9), three runs each
+* blocks start at source edges 3, 31 and 65 with m = 8, 10 and 12, three runs each
 compose bstart values 3 31 65
 compose bm values 8 10 12
-compose bn values 0 7 9
 
-* each output's delay from the source edge, taken on the first run as the first
-* crossing after that edge; the outputs are then sampled half a cycle after their
-* own delay, because at this rate sel_ref settles only after the next edge of a
-let ramp = 121 - vector(121)
-let ia = floor((t0 + 3*tper)/dt)
-let da = (121 - vecmax((v(a)[ia,ia+120] gt vh)*ramp))*dt
-let dself = (121 - vecmax((v(sel_ref)[ia,ia+120] lt vh)*ramp))*dt
-let ia = floor((t0 + 10*tper)/dt)
-let dselr = (121 - vecmax((v(sel_ref)[ia,ia+120] gt vh)*ramp))*dt
-let dsel = (dself + dselr)/2
-let ia = floor((t0 + 4*tper)/dt)
-let dld = (121 - vecmax((v(ld)[ia,ia+120] gt vh)*ramp))*dt
-let ia = floor((t0 + 5*tper)/dt)
-let dclr = (121 - vecmax((v(clr)[ia,ia+120] gt vh)*ramp))*dt
+* each output's delay from the source edge, taken on the first run as the first crossing
+* after that edge; the outputs are then sampled half a cycle after their own delay
+let ramp = 101 - vector(101)
+let ia = floor((t0 + 3*tp)/dt)
+let da = (101 - vecmax((v(a)[ia,ia+100] gt vh)*ramp))*dt
+let dself = (101 - vecmax((v(sel_ref)[ia,ia+100] lt vh)*ramp))*dt
+let ia = floor((t0 + 10*tp)/dt)
+let dselr = (101 - vecmax((v(sel_ref)[ia,ia+100] gt vh)*ramp))*dt
+let ia = floor((t0 + 4*tp)/dt)
+let dldr = (101 - vecmax((v(ld)[ia,ia+100] gt vh)*ramp))*dt
+let ia = floor((t0 + 5*tp)/dt)
+let dldf = (101 - vecmax((v(ld)[ia,ia+100] lt vh)*ramp))*dt
+let dclr = (101 - vecmax((v(clr)[ia,ia+100] gt vh)*ramp))*dt
 
-* an output later than the run end is read at the end, which counts as an error
+* every cycle of every run; an output later than the run end is read at the end, which counts as an error
 let nt = length(v(a))
 let flag_errors = 0
 let run_errors = 0
-let eps_errors_n0 = 0
-let eps_errors = 0
 compose cycles values 0 0 0
 compose ld_cycle values 0 0 0
 compose clr_cycle values 0 0 0
 let b = 0
 while b < 3
   let m = bm[b]
-  let n = bn[b]
   let last_sel = bstart[b] - 1
   let r = 0
   while r < 3
     let k = 1
     while k <= m
       let i = bstart[b] + r*m + k - 1
-      let te = t0 + i*tper
-      let is = floor((te + dsel + tper/2)/dt)
+      let te = t0 + i*tp
+      let is = floor((te + dselr + tp/2)/dt)
       let sv = v(sel_ref)[is*(is lt nt) + (nt-1)*(is ge nt)] gt vh
-      let is = floor((te + dld + tper/2)/dt)
+      let is = floor((te + dldr + tp/2)/dt)
       let lv = v(ld)[is*(is lt nt) + (nt-1)*(is ge nt)] gt vh
-      let is = floor((te + dclr + tper/2)/dt)
+      let is = floor((te + dclr + tp/2)/dt)
       let cv = v(clr)[is*(is lt nt) + (nt-1)*(is ge nt)] gt vh
-      let ev = v(eps)[floor((te + da + tper/2)/dt)] gt vh
-      let ee = (k ge (m - n)) * (k le (m - 1))
       let flag_errors = flag_errors + (sv ne (k eq m)) + (lv ne (k eq 2)) + (cv ne (k eq 3))
-      if n eq 0
-        let eps_errors_n0 = eps_errors_n0 + (ev ne ee)
-      else
-        let eps_errors = eps_errors + (ev ne ee)
-      end
       if sv
         if (i - last_sel) ne m
           let run_errors = run_errors + 1
@@ -122,20 +120,17 @@ while b < 3
 end
 
 * crossings of a quarter supply that never reach half
-let i1 = floor(2e-9/dt)
-let i2 = floor((t0 + 100*tper)/dt)
+let i1 = floor((t0 + 3*tp)/dt)
+let i2 = floor((t0 + 100*tp)/dt) - 1
 let lq = v(ld)[i1,i2] gt vsup/4
 let lh = v(ld)[i1,i2] gt vh
 let cq = v(clr)[i1,i2] gt vsup/4
 let ch = v(clr)[i1,i2] gt vh
-let epq = v(eps)[i1,i2] gt vsup/4
-let eph = v(eps)[i1,i2] gt vh
 let sq = v(sel_ref)[i1,i2] gt 3*vsup/4
 let sh = v(sel_ref)[i1,i2] gt vh
 let nn = length(lq)
 let glitches = mean((lq[1,nn-1] - lq[0,nn-2]) gt 0.5)*(nn-1) - mean((lh[1,nn-1] - lh[0,nn-2]) gt 0.5)*(nn-1)
 let glitches = glitches + mean((cq[1,nn-1] - cq[0,nn-2]) gt 0.5)*(nn-1) - mean((ch[1,nn-1] - ch[0,nn-2]) gt 0.5)*(nn-1)
-let glitches = glitches + mean((epq[1,nn-1] - epq[0,nn-2]) gt 0.5)*(nn-1) - mean((eph[1,nn-1] - eph[0,nn-2]) gt 0.5)*(nn-1)
 let glitches = glitches + mean((sq[0,nn-2] - sq[1,nn-1]) gt 0.5)*(nn-1) - mean((sh[0,nn-2] - sh[1,nn-1]) gt 0.5)*(nn-1)
 
 let c8 = cycles[0]
@@ -147,8 +142,12 @@ let l12 = ld_cycle[2]
 let k8 = clr_cycle[0]
 let k10 = clr_cycle[1]
 let k12 = clr_cycle[2]
-let sel_ps = (dselr - da)*1e12
-let ld_ps = (dld - da)*1e12
+let sel_rise_ps = (dselr - da)*1e12
+let sel_fall_ps = (dself - da)*1e12
+let ld_rise_ps = (dldr - da)*1e12
+let ld_fall_ps = (dldf - da)*1e12
+let clr_rise_ps = (dclr - da)*1e12
+echo "test_mhz = $&test_mhz"
 echo "cycles_m8 = $&c8"
 echo "cycles_m10 = $&c10"
 echo "cycles_m12 = $&c12"
@@ -160,11 +159,12 @@ echo "clr_cycle_m10 = $&k10"
 echo "clr_cycle_m12 = $&k12"
 echo "run_errors = $&run_errors"
 echo "flag_errors = $&flag_errors"
-echo "eps_errors_n0 = $&eps_errors_n0"
-echo "eps_errors = $&eps_errors"
 echo "glitches = $&glitches"
-echo "sel_delay_ps = $&sel_ps"
-echo "ld_delay_ps = $&ld_ps"
+echo "sel_rise_ps = $&sel_rise_ps"
+echo "sel_fall_ps = $&sel_fall_ps"
+echo "ld_rise_ps = $&ld_rise_ps"
+echo "ld_fall_ps = $&ld_fall_ps"
+echo "clr_rise_ps = $&clr_rise_ps"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-reset: srflop and divider held by reset, then the first reference edge starts cycle 1
+reset: srflop and divider held by reset through refdet, then the first reference edge starts cycle 1
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -10,13 +10,16 @@ xbrst rst_n rst_src vddb 0 sg13g2_buf_1
 xbs s s_src vddb 0 sg13g2_buf_1
 xbr r r_src vddb 0 sg13g2_buf_1
 
-xflop s r rst_n a vdd 0 srflop
-xdiv a rst_n 0 vdd sel_ref ld clr first count3 count2 count1 count0 vdd 0 divider
-xeps a sel_ref first count3 count2 count1 count0 0 0 0 0 eps vdd 0 epsilon
+* The set source stands for the reference as well, as refmux passes it while sel_ref is high.
+xdet s rst_n rst_n no_ref osc_clr_n div_pre_n vdd 0 refdet
+xflop s r osc_clr_n a vdd 0 srflop
+xdiv a div_pre_n 0 vdd sel_ref ld clr first count3 count2 count1 count0 vdd 0 divider
+xeps a first ld count3 count2 count1 count0 0 0 0 0 0 0 vdd eps vdd 0 epsilon
 
 * loads: delay line input, clock buffer and phase comparator stand in as kit gates
 xla la a vddb 0 sg13g2_inv_4
 xlsel lsel sel_ref vddb 0 sg13g2_inv_2
+xlf lf no_ref vddb 0 sg13g2_inv_1
 
 .tran 5p 7n
 .control

@@ -126,9 +126,8 @@ xmn3o count3 count3_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ count gates, sel gat
 xcw6 count3 vss cparasitic c={kwire*3f}
 
 * sel: the upper count is 7 in cycles m-1 and m, and count0 = 0 picks cycle m. The
-* upper count only moves while count0 = 1, so this gate has no race. pre raises
-* sel_ref at once, before the clamps have won against flops that the clock still
-* drives.
+* upper count only moves while count0 = 1, so this gate has no race. It feeds the first
+* and ld flops only; sel_ref comes from its own flop below.
 xmnsg1 sel_b count3 nsg1 vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
 xmnsg2 nsg1 count2 nsg2 vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
 xmnsg3 nsg2 count0_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
@@ -137,13 +136,67 @@ xmpsg1 psg count3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg2 psg count2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg3 psg count0_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg4 sel_b pre psg vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
-xmpso sel_ref sel_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ refmux, bbpd, epsilon and wire
-xmnso sel_ref sel_b vss vss sg13_lv_nmos w=0.7u l=0.13u $ refmux, bbpd, epsilon and wire
+xmpso sel sel_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ first flop only
+xmnso sel sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ first flop only
+
+* sel_ref flop on a itself
+* refmux must turn within the cycle even at the fastest code, so sel_ref is taken one flop after a
+* rather than through the local clock, count0 and the gate. Its input is count0 and u = 0 from the
+* cycle before (m-2), held in a latch that shuts as count0 rises and u moves to 7. The flop is
+* static with a set, so a preset released while a is high still holds sel_ref up to the next edge.
+xmpz1 pz1 count3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmpz2 pz2 count2 pz1 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmpz3 zero count1 pz2 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmnz1 zero count3 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmnz2 zero count2 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmnz3 zero count1 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmpc0 count0_n count0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ latch clock, light
+xmnc0 count0_n count0 vss vss sg13_lv_nmos w=0.2u l=0.13u $ latch clock, light
+xmpzl1 zero count0 zl vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate, open while count0 is low
+xmnzl1 zero count0_n zl vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, open while count0 is low
+xmpzl2 zl_b zl vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ light
+xmnzl2 zl_b zl vss vss sg13_lv_nmos w=0.15u l=0.13u $ light
+xmpzl3 pzl zl_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, weak
+xmpzl4 zl count0_n pzl vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, on while count0 is high
+xmnzl4 zl count0 nzl vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, on while count0 is high
+xmnzl3 nzl zl_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, weak
+xmpd1 next_b count0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
+xmpd2 next_b zl vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
+xmnd1 next_b count0 nd vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmnd2 nd zl vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmpa a_n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ four clocked gates
+xmna a_n a vss vss sg13_lv_nmos w=0.4u l=0.13u $ four clocked gates
+
+* master, open while a is low; preset stores a one
+xmpm1 next_b a mst vdd sg13_lv_pmos w=0.4u l=0.13u $ pass gate
+xmnm1 next_b a_n mst vss sg13_lv_nmos w=0.4u l=0.13u $ pass gate
+xmpm2 mst_b mst vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives the slave
+xmpm3 mst_b preset_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ preset
+xmnm2 mst_b mst nm vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the slave
+xmnm3 nm preset_n vss vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the slave
+xmpm4 pm mst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
+xmpm5 mst a_n pm vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while a is high
+xmnm5 mst a nmk vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while a is high
+xmnm4 nmk mst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+
+* slave, open while a is high; preset holds sel_ref high
+xmps1 mst_b a_n slv vdd sg13_lv_pmos w=0.8u l=0.13u $ pass gate
+xmns1 mst_b a slv vss sg13_lv_nmos w=0.8u l=0.13u $ pass gate
+xmpsi slv_b slv vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the output gate
+xmnsi slv_b slv vss vss sg13_lv_nmos w=1u l=0.13u $ drives the output gate
+xmps2 ps slv_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
+xmps3 slv a ps vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while a is low
+xmns3 slv a_n ns vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while a is low
+xmns2 ns slv_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+xmpro1 sel_ref slv_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
+xmpro2 sel_ref preset_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ preset raises sel_ref at once
+xmnro1 sel_ref slv_b nro vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ two in series
+xmnro2 nro preset_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ two in series
 xcw7 sel_ref vss cparasitic c={kwire*4f}
 
 * first flop: next = sel; no preset, because ld is gated by sel
-xmnfx x_first sel_ref vss vss sg13_lv_nmos w=0.3u l=0.13u $ light
-xmpfx1 pfx sel_ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
+xmnfx x_first sel vss vss sg13_lv_nmos w=0.3u l=0.13u $ light
+xmpfx1 pfx sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
 xmpfx2 x_first ck pfx vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
 xtf x_first ck y_first first_b vdd vss divider_tail
 xmpfo first first_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ ld stage, epsilon and wire
