@@ -33,8 +33,8 @@ xmnms msel1_b msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ static
 xcw1 pre vss cparasitic c={kwire*3f}
 
 * local clock, keeps the load on a small
-xmpk1 ck_b a vdd vdd sg13_lv_pmos w=1u l=0.13u $ about 3 fF on a
-xmnk1 ck_b a vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 3 fF on a
+xmpk1 ck_b a vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ about 4 fF on a, drives ck and the sel_ref flop
+xmnk1 ck_b a vss vss sg13_lv_nmos w=0.8u l=0.13u $ about 4 fF on a, drives ck and the sel_ref flop
 xmpk2 ck ck_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ four flops and wire, about 15 fF
 xmnk2 ck ck_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ four flops and wire, about 15 fF
 xcw2 ck vss cparasitic c={kwire*4f}
@@ -139,11 +139,12 @@ xmpsg4 sel_b pre psg vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpso sel sel_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ first flop only
 xmnso sel sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ first flop only
 
-* sel_ref flop on a itself
-* refmux must turn within the cycle even at the fastest code, so sel_ref is taken one flop after a
-* rather than through the local clock, count0 and the gate. Its input is count0 and u = 0 from the
-* cycle before (m-2), held in a latch that shuts as count0 rises and u moves to 7. The flop is
-* static with a set, so a preset released while a is high still holds sel_ref up to the next edge.
+* sel_ref flop
+* refmux must turn within the cycle even at the fastest code, so sel_ref comes one flop after the local
+* clock rather than through count0 and the gate. Its input is count0 and u = 0 from the cycle before
+* (m-2), held in a latch that shuts as count0 rises and u moves to 7. The flop is static with a set and
+* samples the preset on the same clock as count0, so both take or both skip the edge at which a preset
+* is let go.
 xmpz1 pz1 count3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
 xmpz2 pz2 count2 pz1 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
 xmpz3 zero count1 pz2 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
@@ -164,41 +165,50 @@ xmpd1 next_b count0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
 xmpd2 next_b zl vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
 xmnd1 next_b count0 nd vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
 xmnd2 nd zl vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
-xmpa a_n a vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ four clocked gates
-xmna a_n a vss vss sg13_lv_nmos w=0.4u l=0.13u $ four clocked gates
 
-* master, open while a is low; preset stores a one
-xmpm1 next_b a mst vdd sg13_lv_pmos w=0.4u l=0.13u $ pass gate
-xmnm1 next_b a_n mst vss sg13_lv_nmos w=0.4u l=0.13u $ pass gate
-xmpm2 mst_b mst vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ drives the slave
+* master, open while ck is low; preset stores a one
+* The slave opens on a itself (nmos) and on ck_b (pmos), ahead of ck, so sel_ref leaves early. The
+* master still shuts on ck, and nothing at its input moves that soon after a.
+xmpm1 next_b ck mst vdd sg13_lv_pmos w=0.4u l=0.13u $ pass gate
+xmnm1 next_b ck_b mst vss sg13_lv_nmos w=0.4u l=0.13u $ pass gate
+xmpm2 mst_b mst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the slave
 xmpm3 mst_b preset_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ preset
-xmnm2 mst_b mst nm vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the slave
-xmnm3 nm preset_n vss vss sg13_lv_nmos w=0.8u l=0.13u $ two in series, drives the slave
+xmnm2 mst_b mst nm vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, drives the slave
+xmnm3 nm preset_n vss vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, drives the slave
 xmpm4 pm mst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
-xmpm5 mst a_n pm vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while a is high
-xmnm5 mst a nmk vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while a is high
+xmpm5 mst ck_b pm vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while ck is high
+xmnm5 mst ck nmk vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while ck is high
 xmnm4 nmk mst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+* A preset let go just after an edge (bypass) must still hold sel_ref to the next edge, so the master
+* stores it as soon as ck rises instead of waiting for its keeper.
+xmnm6 mst pre nmp vss sg13_lv_nmos w=1u l=0.13u $ two in series, fast
+xmnm7 nmp ck vss vss sg13_lv_nmos w=1u l=0.13u $ two in series, off while the master is open
 
-* slave, open while a is high; preset holds sel_ref high
-xmps1 mst_b a_n slv vdd sg13_lv_pmos w=0.8u l=0.13u $ pass gate
-xmns1 mst_b a slv vss sg13_lv_nmos w=0.8u l=0.13u $ pass gate
-xmpsi slv_b slv vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ drives the output gate
-xmnsi slv_b slv vss vss sg13_lv_nmos w=1u l=0.13u $ drives the output gate
+* slave, open while ck is high; preset stores a one through its keeper, since a is usually stopped
+* low while the divider is preset
+xmps1 mst_b ck_b slv vdd sg13_lv_pmos w=1.2u l=0.13u $ pass gate
+xmns1 mst_b a slv vss sg13_lv_nmos w=1.2u l=0.13u $ pass gate, opens with a
+xmpsi1 psi slv vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ two in series, drives the output gate
+xmpsi2 slv_b pre psi vdd sg13_lv_pmos w=3.2u l=0.13u $ two in series, drives the output gate
+xmnsi1 slv_b slv vss vss sg13_lv_nmos w=1.6u l=0.13u $ drives the output gate
+xmnsi2 slv_b pre vss vss sg13_lv_nmos w=0.3u l=0.13u $ preset
 xmps2 ps slv_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
-xmps3 slv a ps vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while a is low
-xmns3 slv a_n ns vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while a is low
+xmps3 slv ck ps vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while ck is low
+xmns3 slv ck_b ns vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while ck is low
 xmns2 ns slv_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
-xmpro1 sel_ref slv_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
-xmpro2 sel_ref preset_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ preset raises sel_ref at once
-xmnro1 sel_ref slv_b nro vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ two in series
-xmnro2 nro preset_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=2 $ two in series
+xmpro sel_ref slv_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
+xmnro sel_ref slv_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
 xcw7 sel_ref vss cparasitic c={kwire*4f}
 
-* first flop: next = sel; no preset, because ld is gated by sel
-xmnfx x_first sel vss vss sg13_lv_nmos w=0.3u l=0.13u $ light
+* first flop: next = sel, and never during preset, so that epsilon takes eps12 on the first
+* edge after a preset whatever first held before
+xmnfx1 x_first sel nfx vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmnfx2 nfx preset_n vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
 xmpfx1 pfx sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
+xmpfx3 pfx preset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ preset
 xmpfx2 x_first ck pfx vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
 xtf x_first ck y_first first_b vdd vss divider_tail
+xmpfq first_b preset_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static clamp, first = 0 with the clock stopped
 xmpfo first first_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ ld stage, epsilon and wire
 xmnfo first first_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ ld stage, epsilon and wire
 xcw8 first vss cparasitic c={kwire*3f}

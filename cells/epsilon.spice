@@ -65,6 +65,7 @@ xcw6 msel1 vss cparasitic c={kwire*2f}
 xcw7 msel0 vss cparasitic c={kwire*2f}
 
 * f0 = 2u < n, or eps12 when u = 7 (cycle m)
+* The pull-up is wide because f0 has one cycle from u moving to the flop, through three pmos in series.
 * The low carry is the mirror majority of count1_b, n1 and n0.
 xmnc1 carry0_b count1_b nc1 vss sg13_lv_nmos w=0.3u l=0.13u $ majority, two cycles to settle
 xmnc2 nc1 n1 vss vss sg13_lv_nmos w=0.3u l=0.13u $ majority, two cycles to settle
@@ -88,18 +89,18 @@ xmna8 na1 count2 na3 vss sg13_lv_nmos w=0.5u l=0.13u $ five in series
 xmna9 na3 n2_b na4 vss sg13_lv_nmos w=0.5u l=0.13u $ five in series
 xmna10 na4 count2 vss vss sg13_lv_nmos w=0.5u l=0.13u $ five in series
 xmna11 na3 carry0_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ four in series
-xmpa1 pa1 n3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
-xmpa2 f0 count3 pa1 vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
-xmpa3 pa2 n3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa4 pa2 count3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa5 pa3 n2_b pa2 vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa6 f0 count2 pa3 vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa7 pa4 n2_b pa2 vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa8 pa4 count2 pa2 vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa9 f0 carry0_b pa4 vdd sg13_lv_pmos w=0.5u l=0.13u $ three in series
-xmpa10 pa5 count3_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ override, three in series
-xmpa11 pa6 count2_b pa5 vdd sg13_lv_pmos w=0.5u l=0.13u $ override, three in series
-xmpa12 f0 e12_b pa6 vdd sg13_lv_pmos w=0.5u l=0.13u $ override, three in series
+xmpa1 pa1 n3_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series
+xmpa2 f0 count3 pa1 vdd sg13_lv_pmos w=1.5u l=0.13u $ two in series
+xmpa3 pa2 n3_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa4 pa2 count3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa5 pa3 n2_b pa2 vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa6 f0 count2 pa3 vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa7 pa4 n2_b pa2 vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa8 pa4 count2 pa2 vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa9 f0 carry0_b pa4 vdd sg13_lv_pmos w=1.5u l=0.13u $ three in series
+xmpa10 pa5 count3_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ override, three in series
+xmpa11 pa6 count2_b pa5 vdd sg13_lv_pmos w=1.5u l=0.13u $ override, three in series
+xmpa12 f0 e12_b pa6 vdd sg13_lv_pmos w=1.5u l=0.13u $ override, three in series
 
 * f1 = 2u <= n, or eps12 when u = 0 (cycle m-2, for cycle m-1)
 xmnd1 carry1_b count1_b vss vss sg13_lv_nmos w=0.2u l=0.13u $ low carry count1_b + n1, inverted
@@ -119,19 +120,19 @@ xmnb10 f1 count3_b nb5 vss sg13_lv_nmos w=0.4u l=0.13u $ override, four in serie
 xmnb11 nb5 count2_b nb6 vss sg13_lv_nmos w=0.4u l=0.13u $ override, four in series
 xmnb12 nb6 count1_b nb7 vss sg13_lv_nmos w=0.4u l=0.13u $ override, four in series
 xmnb13 nb7 e12_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ override, four in series
-xmpb0 pb0 count3_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ override, in series with the compare
-xmpb1 pb0 count2_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ override, in series with the compare
-xmpb2 pb0 count1_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ override, in series with the compare
-xmpb3 pb0 e12_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ override, in series with the compare
-xmpb4 pb1 n3_b pb0 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series
-xmpb5 f1 count3 pb1 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series
-xmpb6 pb2 n3_b pb0 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb7 pb2 count3 pb0 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb8 pb3 n2_b pb2 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb9 f1 count2 pb3 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb10 pb4 n2_b pb2 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb11 pb4 count2 pb2 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
-xmpb12 f1 carry1_b pb4 vdd sg13_lv_pmos w=0.6u l=0.13u $ four in series
+xmpb0 pb0 count3_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ override, in series with the compare
+xmpb1 pb0 count2_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ override, in series with the compare
+xmpb2 pb0 count1_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ override, in series with the compare
+xmpb3 pb0 e12_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ override, in series with the compare
+xmpb4 pb1 n3_b pb0 vdd sg13_lv_pmos w=1.2u l=0.13u $ three in series
+xmpb5 f1 count3 pb1 vdd sg13_lv_pmos w=1.2u l=0.13u $ three in series
+xmpb6 pb2 n3_b pb0 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb7 pb2 count3 pb0 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb8 pb3 n2_b pb2 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb9 f1 count2 pb3 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb10 pb4 n2_b pb2 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb11 pb4 count2 pb2 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
+xmpb12 f1 carry1_b pb4 vdd sg13_lv_pmos w=1.2u l=0.13u $ four in series
 
 * f1 latch, open while count0 is low
 * It shuts as count0 rises, one flop delay before u moves.
