@@ -33,8 +33,8 @@ xmnms msel1_b msel1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ static
 xcw1 pre vss cparasitic c={kwire*3f}
 
 * local clock, keeps the load on a small
-xmpk1 ck_b a vdd vdd sg13_lv_pmos w=1u l=0.13u $ about 3 fF on a
-xmnk1 ck_b a vss vss sg13_lv_nmos w=0.6u l=0.13u $ about 3 fF on a
+xmpk1 ck_b a vdd vdd sg13_lv_pmos w=1.4u l=0.13u $ about 4 fF on a, drives ck and the sel_ref flop
+xmnk1 ck_b a vss vss sg13_lv_nmos w=0.8u l=0.13u $ about 4 fF on a, drives ck and the sel_ref flop
 xmpk2 ck ck_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2 $ four flops and wire, about 15 fF
 xmnk2 ck ck_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 $ four flops and wire, about 15 fF
 xcw2 ck vss cparasitic c={kwire*4f}
@@ -126,9 +126,8 @@ xmn3o count3 count3_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ count gates, sel gat
 xcw6 count3 vss cparasitic c={kwire*3f}
 
 * sel: the upper count is 7 in cycles m-1 and m, and count0 = 0 picks cycle m. The
-* upper count only moves while count0 = 1, so this gate has no race. pre raises
-* sel_ref at once, before the clamps have won against flops that the clock still
-* drives.
+* upper count only moves while count0 = 1, so this gate has no race. It feeds the first
+* and ld flops only; sel_ref comes from its own flop below.
 xmnsg1 sel_b count3 nsg1 vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
 xmnsg2 nsg1 count2 nsg2 vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
 xmnsg3 nsg2 count0_b vss vss sg13_lv_nmos w=0.6u l=0.13u $ three in series
@@ -137,15 +136,79 @@ xmpsg1 psg count3 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg2 psg count2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg3 psg count0_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
 xmpsg4 sel_b pre psg vdd sg13_lv_pmos w=0.8u l=0.13u $ two in series
-xmpso sel_ref sel_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ refmux, bbpd, epsilon and wire
-xmnso sel_ref sel_b vss vss sg13_lv_nmos w=0.7u l=0.13u $ refmux, bbpd, epsilon and wire
+xmpso sel sel_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ first flop only
+xmnso sel sel_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ first flop only
+
+* sel_ref flop
+* refmux must turn within the cycle even at the fastest code, so sel_ref comes one flop after the local
+* clock rather than through count0 and the gate. Its input is count0 and u = 0 from the cycle before
+* (m-2), held in a latch that shuts as count0 rises and u moves to 7. The flop is static with a set and
+* samples the preset on the same clock as count0, so both take or both skip the edge at which a preset
+* is let go.
+xmpz1 pz1 count3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmpz2 pz2 count2 pz1 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmpz3 zero count1 pz2 vdd sg13_lv_pmos w=0.6u l=0.13u $ three in series, two cycles to settle
+xmnz1 zero count3 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmnz2 zero count2 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmnz3 zero count1 vss vss sg13_lv_nmos w=0.2u l=0.13u $ light
+xmpc0 count0_n count0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ latch clock, light
+xmnc0 count0_n count0 vss vss sg13_lv_nmos w=0.2u l=0.13u $ latch clock, light
+xmpzl1 zero count0 zl vdd sg13_lv_pmos w=0.3u l=0.13u $ pass gate, open while count0 is low
+xmnzl1 zero count0_n zl vss sg13_lv_nmos w=0.3u l=0.13u $ pass gate, open while count0 is low
+xmpzl2 zl_b zl vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ light
+xmnzl2 zl_b zl vss vss sg13_lv_nmos w=0.15u l=0.13u $ light
+xmpzl3 pzl zl_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, weak
+xmpzl4 zl count0_n pzl vdd sg13_lv_pmos w=0.15u l=0.13u $ keeper, on while count0 is high
+xmnzl4 zl count0 nzl vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, on while count0 is high
+xmnzl3 nzl zl_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ keeper, weak
+xmpd1 next_b count0 vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
+xmpd2 next_b zl vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ light
+xmnd1 next_b count0 nd vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmnd2 nd zl vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+
+* master, open while ck is low; preset stores a one
+* The slave opens on a itself (nmos) and on ck_b (pmos), ahead of ck, so sel_ref leaves early. The
+* master still shuts on ck, and nothing at its input moves that soon after a.
+xmpm1 next_b ck mst vdd sg13_lv_pmos w=0.4u l=0.13u $ pass gate
+xmnm1 next_b ck_b mst vss sg13_lv_nmos w=0.4u l=0.13u $ pass gate
+xmpm2 mst_b mst vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ drives the slave
+xmpm3 mst_b preset_n vdd vdd sg13_lv_pmos w=0.4u l=0.13u $ preset
+xmnm2 mst_b mst nm vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, drives the slave
+xmnm3 nm preset_n vss vss sg13_lv_nmos w=1.2u l=0.13u $ two in series, drives the slave
+xmpm4 pm mst_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
+xmpm5 mst ck_b pm vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while ck is high
+xmnm5 mst ck nmk vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while ck is high
+xmnm4 nmk mst_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+* A preset let go just after an edge (bypass) must still hold sel_ref to the next edge, so the master
+* stores it as soon as ck rises instead of waiting for its keeper.
+xmnm6 mst pre nmp vss sg13_lv_nmos w=1u l=0.13u $ two in series, fast
+xmnm7 nmp ck vss vss sg13_lv_nmos w=1u l=0.13u $ two in series, off while the master is open
+
+* slave, open while ck is high; preset stores a one through its keeper, since a is usually stopped
+* low while the divider is preset
+xmps1 mst_b ck_b slv vdd sg13_lv_pmos w=1.2u l=0.13u $ pass gate
+xmns1 mst_b a slv vss sg13_lv_nmos w=1.2u l=0.13u $ pass gate, opens with a
+xmpsi1 psi slv vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ two in series, drives the output gate
+xmpsi2 slv_b pre psi vdd sg13_lv_pmos w=3.2u l=0.13u $ two in series, drives the output gate
+xmnsi1 slv_b slv vss vss sg13_lv_nmos w=1.6u l=0.13u $ drives the output gate
+xmnsi2 slv_b pre vss vss sg13_lv_nmos w=0.3u l=0.13u $ preset
+xmps2 ps slv_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper
+xmps3 slv ck ps vdd sg13_lv_pmos w=0.3u l=0.13u $ keeper, on while ck is low
+xmns3 slv ck_b ns vss sg13_lv_nmos w=0.3u l=0.13u $ keeper, on while ck is low
+xmns2 ns slv_b vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeper
+xmpro sel_ref slv_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
+xmnro sel_ref slv_b vss vss sg13_lv_nmos w=3u l=0.13u ng=2 $ refmux, bbpd and about 10 fF of wire
 xcw7 sel_ref vss cparasitic c={kwire*4f}
 
-* first flop: next = sel; no preset, because ld is gated by sel
-xmnfx x_first sel_ref vss vss sg13_lv_nmos w=0.3u l=0.13u $ light
-xmpfx1 pfx sel_ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
+* first flop: next = sel, and never during preset, so that epsilon takes eps12 on the first
+* edge after a preset whatever first held before
+xmnfx1 x_first sel nfx vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmnfx2 nfx preset_n vss vss sg13_lv_nmos w=0.4u l=0.13u $ two in series
+xmpfx1 pfx sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
+xmpfx3 pfx preset_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ preset
 xmpfx2 x_first ck pfx vdd sg13_lv_pmos w=0.5u l=0.13u $ two in series
 xtf x_first ck y_first first_b vdd vss divider_tail
+xmpfq first_b preset_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ static clamp, first = 0 with the clock stopped
 xmpfo first first_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ ld stage, epsilon and wire
 xmnfo first first_b vss vss sg13_lv_nmos w=0.4u l=0.13u $ ld stage, epsilon and wire
 xcw8 first vss cparasitic c={kwire*3f}
