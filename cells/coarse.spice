@@ -3,16 +3,32 @@
 .subckt coarse in out band1 band0 selg4 selg3 selg2 selg1 selg0 nselg4 nselg3 nselg2 nselg1 nselg0 win e o lb1 lb2 lb3 rec vdd vss
 
 * splitter
-* x(-1) = xm and y(-1) = ym start the two interleaved chains. The always-on pass gate lets ym rise about
-* when xm falls, so the taps come evenly spaced from the first stage on.
-xsn xm in vss vss sg13_lv_nmos w=1.6u l=0.13u $ xm carries band loads like every x node
+* x(-1) = xm and y(-1) = ym start the two interleaved chains. The pass gate lets ym rise about when
+* xm falls, so the taps come evenly spaced from the first stage on.
+* The chain carries a pulse of its own, cut off by ind about 200 ps after in rises, not the whole high
+* phase of in. A long pulse still held a deep selected tap high when in rose again, so the line fired at
+* once, and both lines kept each other in that fast mode.
+xsn xm in xs vss sg13_lv_nmos w=1.6u l=0.13u $ nand with nind, in next to the node
+xsm xs nind vss vss sg13_lv_nmos w=3.2u l=0.13u $ on through the timed edge, wide
 xsp xm in vdd vdd sg13_lv_pmos w=3.2u l=0.13u $ twice the nmos
-xtn in vdd ym vss sg13_lv_nmos w=1.2u l=0.13u $ least skew between xm and ym at all corners
-xtp in vss ym vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the nmos
+xsq xm nind vdd vdd sg13_lv_pmos w=1.6u l=0.13u $ ends the pulse, not timed
+xtn in nind ym vss sg13_lv_nmos w=1.2u l=0.13u $ least skew between xm and ym at all corners
+xtp in ind ym vdd sg13_lv_pmos w=2.4u l=0.13u $ twice the nmos
+xtq ym ind vss vss sg13_lv_nmos w=1.2u l=0.13u $ holds ym low once the pulse ends
+
+* pulse length, four slow inverters
+xd1n d1 in vss vss sg13_lv_nmos w=0.3u l=0.13u $ small load on in
+xd1p d1 in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.3u l=0.5u $ long channel sets the length
+xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u
+xd3n nind d2 vss vss sg13_lv_nmos w=0.6u l=0.4u $ drives two gates of the splitter
+xd3p nind d2 vdd vdd sg13_lv_pmos w=1.2u l=0.4u
+xd4n ind nind vss vss sg13_lv_nmos w=0.6u l=0.13u
+xd4p ind nind vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * inverted in for the recovery gate
-xibn inb in vss vss sg13_lv_nmos w=1.5u l=0.13u $ 7 um of gate on inb
-xibp inb in vdd vdd sg13_lv_pmos w=3u l=0.13u $ twice the nmos
+xibn inb in vss vss sg13_lv_nmos w=1u l=0.13u $ 7 um of gate on inb
+xibp inb in vdd vdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos
 
 * recovery phase, from the output rising while in is low until in rises again
 * rec is low in that phase and turns on the pull-ups of ne, no and merge. Keying it on out keeps them off

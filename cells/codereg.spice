@@ -22,27 +22,26 @@ xcn nz z vss vss sg13_lv_nmos w=0.4u l=0.13u
 xcp nz z vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
 
-.subckt codereg in e o ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps nselg4 nselg3 nselg2 nselg1 nselg0 win z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze vdd vss
+.subckt codereg rec out ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps nselg4 nselg3 nselg2 nselg1 nselg0 win z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze vdd vss
 
-* idle window, in, e and o all low
-xwp1 w1 in vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ opening is not timed
-xwp2 w2 e w1 vdd sg13_lv_pmos w=1.5u l=0.13u
-xwp3 win o w2 vdd sg13_lv_pmos w=1.5u l=0.13u
-xwn1 win in vss vss sg13_lv_nmos w=1u l=0.13u $ closes the window as in rises, before tap 0
-xwn2 win e vss vss sg13_lv_nmos w=0.6u l=0.13u
-xwn3 win o vss vss sg13_lv_nmos w=0.6u l=0.13u
+* idle window, from the output falling in the recovery phase until in rises
+* rec is low only after the output has risen while in is low, so the window stays shut while an edge is
+* still in the chain (line 2 at long delays sees b fall first). e and o fall with the output, because the
+* recovery precharges both selector nodes at once.
+xwp1 w1 rec vdd vdd sg13_lv_pmos w=2u l=0.13u $ nor2, the window can be as short as 150 ps
+xwp2 win out w1 vdd sg13_lv_pmos w=2u l=0.13u
+xwn1 win rec vss vss sg13_lv_nmos w=1u l=0.13u $ closes the window 45 ps after in rises
+xwn2 win out vss vss sg13_lv_nmos w=0.5u l=0.13u
 xiwn nwin win vss vss sg13_lv_nmos w=0.6u l=0.13u
 xiwp nwin win vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* load window, idle window while ld is high
-xiln nld ld vss vss sg13_lv_nmos w=0.3u l=0.13u
-xilp nld ld vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xgp1 g1 nwin vdd vdd sg13_lv_pmos w=2u l=0.13u
-xgp2 gld nld g1 vdd sg13_lv_pmos w=2u l=0.13u
-xgn1 gld nwin vss vss sg13_lv_nmos w=0.8u l=0.13u
-xgn2 gld nld vss vss sg13_lv_nmos w=0.8u l=0.13u
-xign ngld gld vss vss sg13_lv_nmos w=0.8u l=0.13u
-xigp ngld gld vdd vdd sg13_lv_pmos w=1.6u l=0.13u
+* load window, the idle window while ld is high
+xgp1 ngld win vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand
+xgp2 ngld ld vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgn1 ngld win g1 vss sg13_lv_nmos w=1.2u l=0.13u
+xgn2 g1 ld vss vss sg13_lv_nmos w=1.2u l=0.13u
+xign gld ngld vss vss sg13_lv_nmos w=1u l=0.13u $ 11 pass gates
+xigp gld ngld vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwc1 gld vss cparasitic c={kwire*4f}
 xwc2 ngld vss cparasitic c={kwire*4f}
 

@@ -5,7 +5,7 @@
 
 xcoarse in out band1 band0 selg4 selg3 selg2 selg1 selg0 nselg4 nselg3 nselg2 nselg1 nselg0 win e o lb1 lb2 lb3 rec vdd vss coarse
 xinterp rec e o z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze lb1 lb2 lb3 out vdd vss interp
-xreg in e o ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps
+xreg rec out ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps
 + band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps
 + nselg4 nselg3 nselg2 nselg1 nselg0 win z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze vdd vss codereg
 
