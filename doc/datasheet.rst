@@ -9,13 +9,15 @@ starts the next run and timing error never builds up past one reference period. 
 times the m-th J edge against the reference edge, and the controller moves the delay code by one step each
 reference cycle.
 
-Each delay line is a coarse chain of 33 taps (pseudo-differential, so every tap exists in true polarity one
-inverter delay after the one before), an even and an odd tap selector, and a 16 + 16 unit interpolator between
-the two selected taps. The fine code is C = 16 selg + seln, and the epsilon bit adds one unit to the late side
-for the last n cycles of a run, so a run can be lengthened by one period step at a time while no cycle differs
-from another by more than two steps. The first line's code register loads the controller's code in cycle 2 of
-every run, and the second line copies the first every cycle, half a cycle later, so both lines always change
-in their quiet windows.
+Each delay line is a chain of 33 skewed pseudo-differential stages (every tap exists in true polarity one
+inverter delay after the one before), an even and an odd tap selector of one level each, and a 16 + 16 unit
+interpolator between the two selected taps. Three pmos loads on every stage, switched in as a thermometer by the
+band, lengthen the tap delay by about 1.4 times a band. The fine code is C = 16 selg + seln, and the epsilon bit
+adds one unit to the late side for some cycles of a run, so a run can be lengthened by one period step at a time
+while no cycle differs from another by more than two steps. The chain carries a pulse of its own, about 200 ps
+long, and each line precharges its selector nodes after its output has risen, so no edge is left in a line when
+the next one enters. The code latches of each line are open only in its idle window, between the fall of its
+output and the next rise of its input, so a new code never reaches a tap while an edge is near it.
 
 Ports
 -----
@@ -73,8 +75,47 @@ Registers
    * - 0xC
      - STATUS
      - RO
-     - [0] lock, [1] cal_error, [2] C below 0, [3] C above 511, [4] overrun at band 0 and C = 0,
-       [5] reference lost, [8:6] controller state, [9] last decision early, [10] last decision an overrun
+     - [0] lock, [1] cal_error, [2] code_low, [3] code_high, [4] too_fast, [5] lost, [8:6] state, [9] last
+       decision early, [10] last decision an overrun, [11] too_slow, [13:12] binary-search bit on trial,
+       [14] whole-code steps enabled, [15] eps12 of the code presented
+
+Every register resets to 0 except STATUS, which reads 0x4040 (state 1, whole-code steps enabled). In CODE_SET the
+n field is used as min(n, m - 2). STATUS state is 1 restart, 2 coarse search, 3 binary search, 4 tracking, 5
+open loop and 6 bypass. The causes [2] to [5] and [11] hold until the next search starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Raised when
+   * - too_fast
+     - a late decision or an overrun on a run at band 0, C = 0, n = 0 (the reference is too fast)
+   * - too_slow
+     - an early decision in the coarse search at band 3, selg 28 or above (the reference is too slow)
+   * - code_low, code_high
+     - tracking drives C below 0 or above 511
+   * - lost
+     - refdet flags a stopped reference (no_ref); cal_error also follows no_ref itself
+
+Controller
+----------
+
+After reset, a restart, a change of m or the release of bypass the controller searches from the shortest delay
+(band 0, C = 0). While bbpd reads early, selg steps up once a reference cycle, and past selg 28 the band steps up
+and selg restarts at 3. At the first late decision selg steps back one and a four-step binary search sets seln.
+If the code found lies outside the band window (C_LO = 100 to C_HI = 300) and a band on that side exists, the
+search moves one band and starts again from C = 0, so that tracking has room for the delay to drift with
+temperature and supply. Tracking keeps the run length R = mC + r and moves it by one step a reference cycle. The
+code of cycles 1 and 2 is c12 = C_prev + eps12, with eps12 set when r is at least m/2, and n = r - 2(c12 - C), so
+every run of a given R uses the same cycle codes whatever came before. After three identical decisions R moves
+by m (a whole code) until the decision turns.
+
+An overrun (the reference edge arriving before cycle m ended) reads as late, clears lock, and restarts the
+oscillator within its own reference cycle: osc_rst_n and div_preset_n fall about 200 ps after clk_ctl rises and
+rise on its falling edge, while the reference is low, so the next reference edge starts a whole run. The first
+decision after any restart is discarded. refdet flags a reference that stopped for about 100 ns, and while it
+flags it holds srflop clear and the divider preset. When the reference returns, the loop restarts the
+oscillator and carries on with its code.
 
 Open loop holds the code at CODE_SET and stops the updates while decisions and the lock flag keep running.
 Bypass holds the code, the lock count and cal_error, and presets the divider so that refmux passes only the
