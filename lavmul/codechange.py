@@ -23,6 +23,7 @@ CARRY_CYCLES = 4
 # the oscillator loads line 1 when ld rises, 100 ps after a rises, and eps arrives 120 to 230 ps after a rises
 LOAD_USED_PS = (100, 100)
 EPS_USED_PS = (120, 230)
+SPARE_PS = 50
 
 CALIBRATION_PERIOD_NS = 3.0
 STEP_PS = 5
@@ -99,6 +100,20 @@ def margin(phases, failing, used):
     return float(np.min(np.where(bad < low, low - bad, bad - high)))
 
 
+def bad_instants(phases, failing, used, spare=SPARE_PS):
+    """Failing phases inside the used interval widened by `spare` on each side."""
+    phases = np.asarray(phases, dtype=float)
+    failing = np.asarray(failing, dtype=bool)
+    if phases.shape != failing.shape or phases.ndim != 1 or phases.size == 0:
+        raise ValueError("phases and failing must be one-dimensional and alike")
+    low, high = used
+    if not low <= high or not spare >= 0:
+        raise ValueError(f"used interval ({low}, {high}) with spare {spare} is empty")
+    if phases.max() - phases.min() < high - low + 2 * spare:
+        raise ValueError("the phases do not cover the used interval and its spare")
+    return int(np.count_nonzero(failing & (phases >= low - spare) & (phases <= high + spare)))
+
+
 def main():
     # cycle length from the line delay at the sweep codes
     calibration = [(0.0, setting) for setting in SWEEP_CODES[:1]] + [(8.0, CARRY[0])]
@@ -162,6 +177,10 @@ def main():
 
     extra = int(np.sum(np.clip(counts - 1, 0, None)))
     missing = int(np.sum(counts == 0))
+    bad = (bad_instants(phases_in, results["code"], LOAD_USED_PS)
+           + bad_instants(phases_in, results["eps"], EPS_USED_PS))
+
+    print(f"bad_instants = {bad}")
     print(f"cycle_ps = {period_ns * 1e3:.1f}")
     print(f"extra_edges = {extra}")
     print(f"missing_edges = {missing}")

@@ -8,6 +8,8 @@ from . import spice, waves
 from .code import Code
 from .measure import duty_cycle as measure_duty, edges
 
+NODES = ["ckref", "a", "b", "j", "ckout"]
+
 CODE_PINS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0", "eps"]
 
 # start sequence, ns. The supplies ramp up from zero, because the DC operating point of the whole
@@ -47,7 +49,7 @@ def driven(name, level_volts_expression, buffer="sg13g2_buf_1"):
 
 def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10):
     """The deck text for one code, or for a list of (start_ns, Setting) that switches the code input at each
-    start time. Nodes a, j and ckout are written to osc.data."""
+    start time. Nodes ckref, a, b, j and ckout are written to osc.data."""
     schedule = setting if isinstance(setting, list) else [(0.0, setting)]
     lines = [spice.deck_head(title, ["dline", "osc"]).rstrip()]
     lines += supplies()
@@ -67,8 +69,8 @@ def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10):
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
               "vss vss 0 0",
               "xload ckout vss cap_cmim w=8.1u l=8.1u"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save ckref a j ckout",
-              f"tran {step_ps}p {stop_ns:.3f}n uic", "wrdata osc.data ckref a j ckout", ".endc", ".end"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save ckref a b j ckout",
+              f"tran {step_ps}p {stop_ns:.3f}n uic", "wrdata osc.data ckref a b j ckout", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -91,11 +93,18 @@ def guess_period_ns(setting):
 
 
 def segments(settings, cycles, settle, scale=1.0):
-    """Start time of each setting and the stop time, in ns."""
-    starts, time = [], SELECT_LOOP
+    """Start time of each setting and the stop time, in ns.
+
+    A new code acts only after the cycle in progress, so every segment after the first also holds one period
+    of the code before it. The guess is only a few percent above the period at ss.
+    """
+    starts, time, previous = [], SELECT_LOOP, None
     for setting in settings:
         starts.append(time)
         time += scale * (settle + cycles + 1.5) * guess_period_ns(setting)
+        if previous is not None:
+            time += scale * guess_period_ns(previous)
+        previous = setting
     return starts, time
 
 
@@ -112,7 +121,7 @@ def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
         schedule = list(zip(starts, settings))
         title = f"{name}: " + ", ".join(f"band {s.band} code {s.fine}" for s in settings)
         spice.run(name, oscillator(schedule, stop, title, step_ps))
-        data = waves.read_wrdata(spice.folder() / "osc.data", ["ckref", "a", "j", "ckout"])
+        data = waves.read_wrdata(spice.folder() / "osc.data", NODES)
         vdd = spice.corner()["vdd"]
         rises = measure_edges(data, "ckout", vdd, "rise")
         falls = measure_edges(data, "ckout", vdd, "fall")
@@ -158,6 +167,24 @@ class Edges:
         first = measure_edges(self.data, "a", self.vdd, "rise")
         return float(first[first > start][0] - start)
 
+    def window(self, node, edge):
+        times = measure_edges(self.data, node, self.vdd, edge)
+        return times[(times >= self.rises[0]) & (times <= self.rises[-1])]
+
+    @property
+    def pulses(self):
+        """Widths of the line outputs b (line 1) and j (line 2) after settling."""
+        return np.concatenate([pulse_widths(self.window(node, "rise"), self.window(node, "fall"))
+                               for node in ("b", "j")])
+
+    @property
+    def idle(self):
+        """Shortest time from an output pulse's end to the line's next input edge, over both lines (line 2's
+        input bg follows b by the gate delay, so b stands in for it)."""
+        first = idle_times(self.window("b", "fall"), measure_edges(self.data, "a", self.vdd, "rise"))
+        second = idle_times(self.window("j", "fall"), measure_edges(self.data, "b", self.vdd, "rise"))
+        return float(min(first.min(), second.min()))
+
     @property
     def j_to_a(self):
         """Mean delay from a rising edge of j to the rising edge of a that it sets, after settling."""
@@ -167,6 +194,38 @@ class Edges:
         if not pairs:
             raise spice.SimulationError("no j edge followed by an a edge after settling")
         return float(np.mean(pairs))
+
+
+def idle_times(output_falls, input_rises):
+    """Time from the end of each output pulse to the next rising edge into the same line.
+
+    A line whose selected tap is still high when its input rises again fires at once, so every one of these
+    must stay positive with room to spare. Falls with no later input edge are left out.
+    """
+    output_falls = np.asarray(output_falls, dtype=float)
+    input_rises = np.asarray(input_rises, dtype=float)
+    if output_falls.ndim != 1 or input_rises.ndim != 1 or input_rises.size == 0:
+        raise ValueError("idle times need output falls and input rises")
+    after = np.searchsorted(input_rises, output_falls, side="right")
+    known = after < input_rises.size
+    if not known.any():
+        raise ValueError("no input edge follows an output pulse")
+    return input_rises[after[known]] - output_falls[known]
+
+
+def pulse_widths(rises, falls):
+    """High time of each pulse that starts at one of `rises` and ends before the next."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    widths = []
+    for k, rise in enumerate(rises):
+        end = rises[k + 1] if k + 1 < rises.size else np.inf
+        inside = falls[(falls > rise) & (falls < end)]
+        if inside.size:
+            widths.append(inside[0] - rise)
+    if not widths:
+        raise ValueError("no complete pulse")
+    return np.array(widths)
 
 
 def measure_edges(data, node, vdd, edge):

@@ -1,5 +1,6 @@
 """Tuning bench: the open-loop oscillator in every band at the codes of 10 % and 90 % of the range."""
 
+from . import spice
 from .code import CODE_MAX
 from .oscdeck import Setting, guess_period_ns, sweep
 
@@ -28,7 +29,7 @@ def band_overlap_pct(frequencies):
 
 
 def main():
-    frequencies = []
+    frequencies, idle, pulses = [], [], []
     for band in range(4):
         # The slow code goes first, so the change within the run is a step down, which never selects a tap
         # that the previous pulse still holds high.
@@ -36,6 +37,13 @@ def main():
         step = min(STEP_PS, guess_period_ns(settings[1]) * 1e3 / STEPS_PER_CYCLE)
         slow, fast = sweep(settings, f"tuning_b{band}", cycles=2, step_ps=round(step))
         pair = (1e-6 / fast.period, 1e-6 / slow.period)
+        if not pair[0] > pair[1]:
+            raise spice.SimulationError(f"band {band}: code {LOW} gives {pair[0]:.1f} MHz, not above code {HIGH} "
+                                        f"at {pair[1]:.1f} MHz")
+        if frequencies and not pair[0] < frequencies[-1][0]:
+            raise spice.SimulationError(f"band {band} at code {LOW} is not slower than band {band - 1}")
+        idle += [slow.idle, fast.idle]
+        pulses += [slow.pulses.max(), fast.pulses.max()]
         print(f"f_band{band}_code{LOW}_mhz = {pair[0]:.4f}")
         print(f"f_band{band}_code{HIGH}_mhz = {pair[1]:.4f}")
         frequencies.append(pair)
@@ -43,6 +51,8 @@ def main():
     print(f"f_code10_mhz = {max(low for low, _ in frequencies):.4f}")
     print(f"f_code90_mhz = {min(high for _, high in frequencies):.4f}")
     print(f"band_overlap_pct = {band_overlap_pct(frequencies):.3f}")
+    print(f"pulse_max_ps = {1e12 * max(pulses):.1f}")
+    print(f"idle_min_ps = {1e12 * min(idle):.1f}")
 
 
 if __name__ == "__main__":

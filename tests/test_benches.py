@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lavmul import loop
-from lavmul.oscdeck import Edges
+from lavmul.oscdeck import Edges, idle_times, pulse_widths
 from lavmul.tuning import band_overlap_pct
 
 VDD = 1.2
@@ -75,6 +75,40 @@ def test_edges_without_j_fail():
     edges = Edges(rises[2:5], rises[2:4] + 0.9e-9, data, VDD, 2)
     with pytest.raises(Exception):
         edges.j_to_a
+
+
+def test_idle_times_known_answer():
+    falls = np.array([1.3, 3.4, 5.2]) * 1e-9
+    rises = np.array([0.0, 2.0, 4.0, 6.0]) * 1e-9
+    assert idle_times(falls, rises) == pytest.approx(np.array([0.7, 0.6, 0.8]) * 1e-9)
+    assert idle_times(falls[:2], rises[:3]) == pytest.approx(np.array([0.7, 0.6]) * 1e-9)
+
+
+def test_idle_times_need_a_later_input():
+    with pytest.raises(ValueError):
+        idle_times([5e-9], [1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        idle_times([1e-9], [])
+
+
+def test_pulse_widths_known_answer():
+    rises = np.array([1.0, 3.0, 5.0]) * 1e-9
+    falls = np.array([1.2, 3.25, 5.1]) * 1e-9
+    assert pulse_widths(rises, falls) == pytest.approx(np.array([0.2, 0.25, 0.1]) * 1e-9)
+    assert pulse_widths(rises, falls[1:]) == pytest.approx(np.array([0.25, 0.1]) * 1e-9)
+    with pytest.raises(ValueError):
+        pulse_widths(rises, [])
+
+
+def test_edges_pulses_and_idle():
+    data, rises = oscillator_waves()
+    data["b"] = square(data["time"], rises + 0.5e-9, rises + 0.7e-9)
+    data["j"] = square(data["time"], rises[1:] - 0.12e-9, rises[1:] - 0.02e-9)
+    edges = Edges(rises[1:5] + 30e-12, rises[1:4] + 30e-12 + 0.9e-9, data, VDD, 2)
+    assert edges.pulses.max() == pytest.approx(0.2e-9, abs=0.5e-12)
+    assert edges.pulses.min() == pytest.approx(0.1e-9, abs=0.5e-12)
+    # line 1: a rises 2 ns after b fell 0.7 ns past it; line 2: b rises 0.52 ns after j falls
+    assert edges.idle == pytest.approx(0.52e-9, abs=0.5e-12)
 
 
 # Loop

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from lavmul.codechange import delays, edges_per_cycle, margin
+from lavmul.codechange import bad_instants, delays, edges_per_cycle, margin
 from lavmul.duty import nearest
 from lavmul.oscdeck import Setting, code_source, segments
 
@@ -77,6 +77,32 @@ def test_margin_bad_inputs(phases, failing, used):
         margin(phases, failing, used)
 
 
+# Failing instants near the used ones
+
+def test_bad_instants_count_only_within_the_spare():
+    phases = np.arange(-200, 600, 20)
+    failing = np.isin(phases, [40, 60, 140, 300])
+    assert bad_instants(phases, failing, (100, 100)) == 2
+    assert bad_instants(phases, failing, (120, 230)) == 1
+    assert bad_instants(phases, failing, (100, 100), spare=0) == 0
+
+
+def test_bad_instants_in_either_order_of_the_failures():
+    phases = np.arange(0, 400, 20)
+    assert bad_instants(phases, phases == 40, (100, 100)) == 0
+    assert bad_instants(phases, phases == 60, (100, 100)) == 1
+    assert bad_instants(phases, phases == 140, (100, 100)) == 1
+    assert bad_instants(phases, phases == 160, (100, 100)) == 0
+
+
+@pytest.mark.parametrize("phases, failing, used", [([0, 20], [True], (0, 0)), ([], [], (0, 0)),
+                                                    (np.arange(0, 400, 20), np.zeros(20, bool), (50, 10)),
+                                                    ([0, 20, 40], [False] * 3, (100, 100))])
+def test_bad_instants_bad_inputs(phases, failing, used):
+    with pytest.raises(ValueError):
+        bad_instants(phases, failing, used)
+
+
 # Duty bench's choice of code
 
 def test_nearest_period_in_either_order():
@@ -100,6 +126,9 @@ def test_code_source_switches_only_where_the_bit_changes():
 def test_segments_follow_the_period_guess():
     starts, stop = segments([Setting(0, 0), Setting(3, 460)], cycles=2, settle=2)
     assert starts[0] < starts[1] < stop
-    # a band 3 code at 90 % lasts about five times longer than code 0
-    assert (stop - starts[1]) / (starts[1] - starts[0]) == pytest.approx(1.5 * (0.95 + 460 * 0.0037 * 1.42 ** 3)
-                                                                        / (1.5 * 0.95))
+    # the second segment holds 5.5 of its own periods and one of the first code's
+    slow, fast = 1.5 * (0.95 + 460 * 0.0037 * 1.42 ** 3), 1.5 * 0.95
+    assert starts[1] - starts[0] == pytest.approx(5.5 * fast)
+    assert stop - starts[1] == pytest.approx(5.5 * slow + fast)
+    starts, stop = segments([Setting(3, 460), Setting(0, 0)], cycles=2, settle=2)
+    assert stop - starts[1] == pytest.approx(5.5 * fast + slow)
