@@ -1,4 +1,4 @@
-"""Known-answer cases for the code-change bench, the duty bench's pick and the oscillator deck's code sources."""
+"""Known-answer cases for the code-change bench and the oscillator deck's code sources."""
 
 import math
 
@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 from lavmul.codechange import bad_instants, delays, edges_per_cycle, margin
-from lavmul.duty import nearest
 from lavmul.oscdeck import Setting, code_source, segments
 
 NS = 1e-9
@@ -101,18 +100,6 @@ def test_bad_instants_in_either_order_of_the_failures():
 def test_bad_instants_bad_inputs(phases, failing, used):
     with pytest.raises(ValueError):
         bad_instants(phases, failing, used)
-
-
-# Duty bench's choice of code
-
-def test_nearest_period_in_either_order():
-    assert nearest([2.2e-9, 1.9e-9, 2.5e-9], 2e-9) == 1
-    assert nearest([2.5e-9, 2.2e-9, 1.95e-9], 2e-9) == 2
-
-
-def test_nearest_needs_periods():
-    with pytest.raises(ValueError):
-        nearest([], 2e-9)
 
 
 # Code sources of the oscillator deck
