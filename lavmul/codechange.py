@@ -26,7 +26,7 @@ EPS_USED_PS = (120, 230)
 SPARE_PS = 50
 
 CALIBRATION_PERIOD_NS = 3.0
-STEP_PS = 5
+STEP_PS = 20
 
 
 def deck(schedule, set_times_ns, stop_ns, title):

@@ -18,7 +18,7 @@ def main():
     if process not in CODES:
         raise spice.SimulationError(f"no code near 500 MHz is known for process {process}")
     setting = CODES[process]
-    edges = measure(setting, "duty", cycles=3, step_ps=10)
+    edges = measure(setting, "duty", cycles=3, step_ps=20)
     if abs(edges.period * TARGET_HZ - 1) > TOLERANCE:
         raise spice.SimulationError(f"500 MHz is out of reach: band {setting.band} code {setting.fine} gives "
                                     f"{1e-6 / edges.period:.1f} MHz and duty {100 * edges.duty:.2f} %")
