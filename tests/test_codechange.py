@@ -1,12 +1,11 @@
-"""Known-answer cases for the code-change bench, the duty bench's pick and the oscillator deck's code sources."""
+"""Known-answer cases for the code-change bench and the oscillator deck's code sources."""
 
 import math
 
 import numpy as np
 import pytest
 
-from lavmul.codechange import delays, edges_per_cycle, margin
-from lavmul.duty import nearest
+from lavmul.codechange import bad_instants, delays, edges_per_cycle, margin
 from lavmul.oscdeck import Setting, code_source, segments
 
 NS = 1e-9
@@ -77,16 +76,30 @@ def test_margin_bad_inputs(phases, failing, used):
         margin(phases, failing, used)
 
 
-# Duty bench's choice of code
+# Failing instants near the used ones
 
-def test_nearest_period_in_either_order():
-    assert nearest([2.2e-9, 1.9e-9, 2.5e-9], 2e-9) == 1
-    assert nearest([2.5e-9, 2.2e-9, 1.95e-9], 2e-9) == 2
+def test_bad_instants_count_only_within_the_spare():
+    phases = np.arange(-200, 600, 20)
+    failing = np.isin(phases, [40, 60, 140, 300])
+    assert bad_instants(phases, failing, (100, 100)) == 2
+    assert bad_instants(phases, failing, (120, 230)) == 1
+    assert bad_instants(phases, failing, (100, 100), spare=0) == 0
 
 
-def test_nearest_needs_periods():
+def test_bad_instants_in_either_order_of_the_failures():
+    phases = np.arange(0, 400, 20)
+    assert bad_instants(phases, phases == 40, (100, 100)) == 0
+    assert bad_instants(phases, phases == 60, (100, 100)) == 1
+    assert bad_instants(phases, phases == 140, (100, 100)) == 1
+    assert bad_instants(phases, phases == 160, (100, 100)) == 0
+
+
+@pytest.mark.parametrize("phases, failing, used", [([0, 20], [True], (0, 0)), ([], [], (0, 0)),
+                                                    (np.arange(0, 400, 20), np.zeros(20, bool), (50, 10)),
+                                                    ([0, 20, 40], [False] * 3, (100, 100))])
+def test_bad_instants_bad_inputs(phases, failing, used):
     with pytest.raises(ValueError):
-        nearest([], 2e-9)
+        bad_instants(phases, failing, used)
 
 
 # Code sources of the oscillator deck
@@ -100,6 +113,9 @@ def test_code_source_switches_only_where_the_bit_changes():
 def test_segments_follow_the_period_guess():
     starts, stop = segments([Setting(0, 0), Setting(3, 460)], cycles=2, settle=2)
     assert starts[0] < starts[1] < stop
-    # a band 3 code at 90 % lasts about five times longer than code 0
-    assert (stop - starts[1]) / (starts[1] - starts[0]) == pytest.approx(1.5 * (0.95 + 460 * 0.0037 * 1.42 ** 3)
-                                                                        / (1.5 * 0.95))
+    # the second segment holds 5.5 of its own periods and one of the first code's
+    slow, fast = 1.5 * (0.95 + 460 * 0.0037 * 1.42 ** 3), 1.5 * 0.95
+    assert starts[1] - starts[0] == pytest.approx(5.5 * fast)
+    assert stop - starts[1] == pytest.approx(5.5 * slow + fast)
+    starts, stop = segments([Setting(3, 460), Setting(0, 0)], cycles=2, settle=2)
+    assert stop - starts[1] == pytest.approx(5.5 * fast + slow)
