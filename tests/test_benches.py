@@ -1,9 +1,8 @@
-"""Known-answer cases for the figures that the tuning, duty and loop benches compute from waveforms."""
+"""Known-answer cases for the figures that the tuning and duty benches compute from waveforms."""
 
 import numpy as np
 import pytest
 
-from lavmul import loop
 from lavmul.oscdeck import Edges
 from lavmul.tuning import band_overlap_pct
 
@@ -75,103 +74,3 @@ def test_edges_without_j_fail():
     edges = Edges(rises[2:5], rises[2:4] + 0.9e-9, data, VDD, 2)
     with pytest.raises(Exception):
         edges.j_to_a
-
-
-# Loop
-
-def test_lock_figures_known_cycle():
-    time = np.arange(0, 202e-9, 10e-12)
-    refs = 2e-9 + 20e-9 * np.arange(10)
-    data = {"time": time, "ckref": square(time, refs, refs + 10e-9), "lock": square(time, [95e-9], [])}
-    # edges at 2, 22, ..., 82 ns come before the flag: five of them
-    assert loop.lock_figures(data, VDD) == (1, 5)
-
-
-def test_lock_figures_flag_that_drops_is_not_locked():
-    time = np.arange(0, 202e-9, 10e-12)
-    refs = 2e-9 + 20e-9 * np.arange(10)
-    data = {"time": time, "ckref": square(time, refs, refs + 10e-9), "lock": square(time, [95e-9], [150e-9])}
-    assert loop.lock_figures(data, VDD)[0] == 0
-
-
-def test_lock_figures_never_up():
-    time = np.arange(0, 202e-9, 10e-12)
-    refs = 2e-9 + 20e-9 * np.arange(10)
-    data = {"time": time, "ckref": square(time, refs, refs + 10e-9), "lock": np.zeros_like(time)}
-    assert loop.lock_figures(data, VDD) == (0, 10)
-
-
-def core_waves(j_offsets, early, counts=None, period=2e-9, current=-5e-3):
-    """Runs of m cycles from reference edges 20 ns apart; the m-th J of run k lands j_offsets[k] from edge k+1."""
-    m = loop.M
-    refs = 2e-9 + loop.REFERENCE_S * np.arange(len(j_offsets) + 1)
-    time = np.arange(0, refs[-1] + 3e-9, 2e-12)
-    rises, j_rises, clocks = [], [], refs + 0.3e-9
-    for run, start in enumerate(refs[:-1]):
-        cycles = m if counts is None else counts[run]
-        last = refs[run + 1] + j_offsets[run]
-        step = (last - start) / m
-        rises += list(start + 0.1e-9 + step * np.arange(cycles))
-        j_rises += list(start + step * np.arange(1, m)) + [last]
-    rises = np.array(rises + [refs[-1] + 0.1e-9])
-    early_level = np.zeros_like(time)
-    for clock, decision in zip(clocks[1:], early):
-        early_level[time >= clock + 0.1e-9] = VDD * decision
-    return {"time": time,
-            "ckref": square(time, refs, refs + 10e-9),
-            "a": square(time, rises, rises + 0.8e-9),
-            "j": square(time, j_rises, np.array(j_rises) + 0.8e-9),
-            "sel_ref": np.zeros_like(time),
-            "early": early_level,
-            "clk_ctl": square(time, clocks, clocks + 10e-9),
-            "ckout": square(time, rises, rises + 0.8e-9),
-            "i(vdd)": np.full_like(time, current)}
-
-
-def test_run_figures_right_signs_and_counts():
-    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
-    figures = loop.run_figures(core_waves(offsets, [1, 0, 1, 0]), VDD)
-    assert figures["sign_errors"] == 0
-    assert figures["decisions"] == 4
-    assert figures["decision_changes"] == 3
-    assert figures["count_errors"] == 0
-    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
-
-
-def test_run_figures_swapped_sign_is_counted():
-    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
-    figures = loop.run_figures(core_waves(offsets, [0, 1, 1, 0]), VDD)
-    assert figures["sign_errors"] == 2
-    assert figures["decision_changes"] == 2
-
-
-def test_run_figures_wrong_count():
-    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
-    figures = loop.run_figures(core_waves(offsets, [1, 0, 1, 0], counts=[10, 9, 10, 10]), VDD)
-    assert figures["count_errors"] == 1
-
-
-def test_run_figures_period_spread():
-    # In a run whose J lands off ps late, nine cycles last 2 ns + off/10 and the last one, which the next
-    # reference edge ends, 2 ns - 9 off/10. Longest: 2 ns + 2.7 ps (off = -3 ps); shortest 2 ns - 4.5 ps.
-    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
-    figures = loop.run_figures(core_waves(offsets, [1, 0, 1, 0]), VDD)
-    assert figures["period_pp_ps"] == pytest.approx(7.2, abs=0.1)
-
-
-def test_run_figures_positive_current_fails():
-    offsets = [-3e-12, 4e-12]
-    with pytest.raises(ValueError):
-        loop.run_figures(core_waves(offsets, [1, 0], current=5e-3), VDD)
-
-
-def test_run_figures_missing_j_is_a_sign_error():
-    offsets = [-3e-12, 4e-12, -2e-12, 5e-12]
-    data = core_waves(offsets, [1, 0, 1, 0])
-    # take away the m-th J of the second run
-    time = data["time"]
-    gone = (time > 2e-9 + 2 * loop.REFERENCE_S - 0.5e-9) & (time < 2e-9 + 2 * loop.REFERENCE_S + 1e-9)
-    data["j"][gone] = 0
-    figures = loop.run_figures(data, VDD)
-    assert figures["sign_errors"] == 1
-    assert figures["decisions"] == 4

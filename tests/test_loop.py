@@ -1,0 +1,301 @@
+"""Known-answer cases for the loop bench's fit, start point and transistor-run figures."""
+
+import numpy as np
+import pytest
+
+from lavmul import cosim, loop
+
+VDD = 1.2
+PS = 1e-12
+NS = 1e-9
+
+
+def square(time, rises, falls):
+    """0/VDD levels with 20 ps linear edges at the given times."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
+    return VDD * np.clip(level, 0, 1)
+
+
+# Fit
+
+def period_of(code):
+    return 1900 * PS + 3.5 * PS * code
+
+
+def fit_waves(codes, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M, first_code=None, start=11 * NS):
+    """Runs of m cycles from reference edges 21 ns apart, cycles 1 and 2 on the previous run's code."""
+    period_s = loop.FIT_PERIOD_NS * NS
+    refs = start + period_s * np.arange(len(codes))
+    rises_a, rises_j = [], []
+    for k, (ref, code) in enumerate(zip(refs, codes)):
+        previous = codes[k - 1] if k else (code if first_code is None else first_code)
+        cycles = [period_of(previous)] * 2 + [period_of(code)] * (m - 2)
+        run = ref + ref_to_a + np.concatenate(([0], np.cumsum(cycles)))
+        rises_a += list(run[:-1])
+        rises_j += list(run[1:] - j_to_a)
+    time = np.arange(0, refs[-1] + period_s, 2 * PS)
+    rises_a, rises_j = np.array(rises_a), np.array(rises_j)
+    return {"time": time, "ckref": square(time, refs, refs + 10 * NS),
+            "a": square(time, rises_a, rises_a + 0.9 * NS), "j": square(time, rises_j, rises_j + 0.9 * NS)}
+
+
+def test_fit_runs_known_delays_and_lengths():
+    codes = [30, 30, 38]
+    runs = loop.fit_runs(fit_waves(codes), VDD, codes)
+    assert [run.length for run in runs] == [300, 300, 364]
+    assert runs[2].periods == pytest.approx([period_of(38)] * 7, abs=0.05 * PS)
+    assert runs[0].periods == pytest.approx([period_of(30)] * 7, abs=0.05 * PS)
+    for run in runs:
+        assert run.reference_to_a == pytest.approx(180 * PS, abs=0.05 * PS)
+        assert run.j_to_a == pytest.approx(150 * PS, abs=0.05 * PS)
+    # 180 ps + 8 cycles at 2033 ps + 2 at 2005 ps - 150 ps - 20 ns
+    assert runs[2].j_error == pytest.approx((30 + 8 * 2033 + 2 * 2005 - 20000) * PS, abs=0.05 * PS)
+
+
+def test_fit_runs_first_run_keeps_the_initial_code():
+    codes = [30, 30, 38]
+    runs = loop.fit_runs(fit_waves(codes), VDD, codes)
+    assert runs[0].j_error == pytest.approx(runs[1].j_error, abs=0.05 * PS)
+
+
+def test_fit_runs_wrong_cycle_count_fails():
+    codes = [30, 30, 38]
+    with pytest.raises(ValueError, match="cycles"):
+        loop.fit_runs(fit_waves(codes, m=8), VDD, codes)
+
+
+def test_fit_runs_missing_reference_edge_fails():
+    codes = [30, 30, 38]
+    with pytest.raises(ValueError, match="reference edges"):
+        loop.fit_runs(fit_waves(codes[:2]), VDD, codes)
+
+
+def test_fit_runs_missing_j_fails():
+    codes = [30, 30, 38]
+    data = fit_waves(codes)
+    data["j"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        loop.fit_runs(data, VDD, codes)
+
+
+def test_period_rows_mean_by_code():
+    runs = [loop.FitRun(300, 30, np.array([2.0, 2.2]) * NS, 0, 0, 0),
+            loop.FitRun(364, 38, np.array([2.4]) * NS, 0, 0, 0),
+            loop.FitRun(300, 30, np.array([2.1]) * NS, 0, 0, 0)]
+    assert loop.period_rows(runs) == [(30, pytest.approx(2.1 * NS)), (38, pytest.approx(2.4 * NS))]
+
+
+def test_period_rows_need_two_codes():
+    with pytest.raises(ValueError):
+        loop.period_rows([loop.FitRun(300, 30, np.array([2.0]) * NS, 0, 0, 0)])
+
+
+def test_oscillator_is_the_line_through_the_rows():
+    model = loop.oscillator(1, [(30, period_of(30)), (38, period_of(38))])
+    assert model.table.shape == (2, 513)
+    assert model.table[1, 0] == pytest.approx(1900 * PS)
+    assert model.table[1, 512] == pytest.approx(period_of(512))
+
+
+# Start point
+
+@pytest.mark.parametrize("length, state", [(340, (34, 0, 34)), (344, (34, 0, 34)), (345, (34, 1, 35)),
+                                           (349, (34, 1, 35))])
+def test_start_state_follows_the_eps12_rule(length, state):
+    assert loop.start_state(length) == state
+
+
+def test_code_levels_bits():
+    levels = loop.code_levels(2, 16 * 5 + 9, n=6)
+    word = "".join(str(levels[name]) for name in cosim.CODE_BITS)
+    assert word == "10" + "00101" + "1001" + "0110"
+
+
+# Transistor run
+
+def core_waves(j_offsets, early, counts=None, current=-5e-3, start=2 * NS):
+    """Runs of m cycles from reference edges 20 ns apart; the mth J of run k lands j_offsets[k] from edge k+1."""
+    m = loop.M
+    refs = start + loop.REFERENCE_S * np.arange(len(j_offsets) + 1)
+    time = np.arange(0, refs[-1] + 3 * NS, 2 * PS)
+    rises, j_rises, clocks = [], [], refs + 0.3 * NS
+    for run, begin in enumerate(refs[:-1]):
+        cycles = m if counts is None else counts[run]
+        last = refs[run + 1] + j_offsets[run]
+        step = (last - begin) / m
+        rises += list(begin + 0.1 * NS + step * np.arange(cycles))
+        j_rises += list(begin + step * np.arange(1, m)) + [last]
+    rises = np.array(rises + [refs[-1] + 0.1 * NS])
+    early_level = np.zeros_like(time)
+    for clock, decision in zip(clocks[1:], early):
+        early_level[time >= clock + 0.1 * NS] = VDD * decision
+    return {"time": time,
+            "ckref": square(time, refs, refs + 10 * NS),
+            "a": square(time, rises, rises + 0.8 * NS),
+            "j": square(time, j_rises, np.array(j_rises) + 0.8 * NS),
+            "sel_ref": np.zeros_like(time),
+            "early": early_level,
+            "clk_ctl": square(time, clocks, clocks + 10 * NS),
+            "ckout": square(time, rises, rises + 0.8 * NS),
+            "i(vdd)": np.full_like(time, current)}
+
+
+OFFSETS = [-8 * PS, 9 * PS, -7 * PS, 10 * PS]
+
+
+def test_run_figures_right_signs_and_counts():
+    figures = loop.run_figures(core_waves(OFFSETS, [1, 0, 1, 0]), VDD, measured=4)
+    assert figures["sign_errors"] == 0
+    assert figures["decisions"] == 4
+    assert figures["decision_changes"] == 3
+    assert figures["count_errors"] == 0
+    assert figures["power_mw"] == pytest.approx(6.0, rel=1e-6)
+
+
+def test_run_figures_swapped_sign_is_counted():
+    figures = loop.run_figures(core_waves(OFFSETS, [0, 1, 1, 0]), VDD, measured=4)
+    assert figures["sign_errors"] == 2
+    assert figures["decision_changes"] == 2
+
+
+def test_run_figures_close_decisions_are_not_judged():
+    # J 3 ps early read late, and 4 ps late read early: both inside bbpd's offset budget
+    offsets = [-3 * PS, 4 * PS, -8 * PS, 9 * PS]
+    figures = loop.run_figures(core_waves(offsets, [0, 1, 1, 0]), VDD, measured=4)
+    assert figures["sign_errors"] == 0
+    assert figures["close_decisions"] == 2
+    swapped = loop.run_figures(core_waves(offsets, [0, 1, 0, 1]), VDD, measured=4)
+    assert swapped["sign_errors"] == 2
+    assert swapped["close_decisions"] == 2
+
+
+def test_run_figures_wrong_count():
+    figures = loop.run_figures(core_waves(OFFSETS, [1, 0, 1, 0], counts=[10, 9, 10, 10]), VDD, measured=4)
+    assert figures["count_errors"] == 1
+
+
+def test_run_figures_period_spread():
+    # In a run whose J lands off ps late, nine cycles last 2 ns + off/10 and the last one, which the next
+    # reference edge ends, 2 ns - 9 off/10. Longest: 2 ns + 7.2 ps (off = -8 ps); shortest 2 ns - 9 ps.
+    figures = loop.run_figures(core_waves(OFFSETS, [1, 0, 1, 0]), VDD, measured=4)
+    assert figures["period_pp_ps"] == pytest.approx(16.2, abs=0.1)
+
+
+def test_run_figures_read_only_the_last_cycles():
+    # A first run 60 ps off and with a wrong count lies before the window, so neither shows.
+    offsets = [60 * PS, *OFFSETS]
+    figures = loop.run_figures(core_waves(offsets, [1, 1, 0, 1, 0], counts=[9, 10, 10, 10, 10]), VDD, measured=4)
+    assert figures["period_pp_ps"] == pytest.approx(16.2, abs=0.1)
+    assert figures["count_errors"] == 0
+    assert figures["decision_changes"] == 3
+    wide = loop.run_figures(core_waves(offsets, [1, 1, 0, 1, 0], counts=[9, 10, 10, 10, 10]), VDD, measured=5)
+    assert wide["count_errors"] == 1
+    assert wide["period_pp_ps"] > 50
+
+
+def test_run_figures_positive_current_fails():
+    with pytest.raises(ValueError):
+        loop.run_figures(core_waves(OFFSETS[:2], [1, 0], current=5e-3), VDD, measured=2)
+
+
+def test_run_figures_too_few_reference_edges_fail():
+    with pytest.raises(ValueError):
+        loop.run_figures(core_waves(OFFSETS, [1, 0, 1, 0]), VDD, measured=10)
+
+
+def test_run_figures_missing_j_is_a_sign_error():
+    data = core_waves(OFFSETS, [1, 0, 1, 0])
+    # take away the mth J of the second run
+    time = data["time"]
+    gone = (time > 2 * NS + 2 * loop.REFERENCE_S - 0.5 * NS) & (time < 2 * NS + 2 * loop.REFERENCE_S + 1 * NS)
+    data["j"][gone] = 0
+    figures = loop.run_figures(data, VDD, measured=4)
+    assert figures["sign_errors"] == 1
+    assert figures["decisions"] == 4
+    assert figures["decision_changes"] == 3
+
+
+def test_lock_figures_known_cycle():
+    time = np.arange(0, 202 * NS, 10 * PS)
+    refs = 2 * NS + 20 * NS * np.arange(10)
+    data = {"time": time, "ckref": square(time, refs, refs + 10 * NS), "lock": square(time, [95 * NS], [])}
+    # edges at 2, 22, ..., 82 ns come before the flag: five of them
+    assert loop.lock_figures(data, VDD) == (1, 5)
+
+
+def test_lock_figures_flag_that_drops_is_not_locked():
+    time = np.arange(0, 202 * NS, 10 * PS)
+    refs = 2 * NS + 20 * NS * np.arange(10)
+    data = {"time": time, "ckref": square(time, refs, refs + 10 * NS), "lock": square(time, [95 * NS], [150 * NS])}
+    assert loop.lock_figures(data, VDD)[0] == 0
+
+
+def test_lock_figures_never_up():
+    time = np.arange(0, 202 * NS, 10 * PS)
+    refs = 2 * NS + 20 * NS * np.arange(10)
+    data = {"time": time, "ckref": square(time, refs, refs + 10 * NS), "lock": np.zeros_like(time)}
+    assert loop.lock_figures(data, VDD) == (0, 10)
+
+
+# Deck helpers
+
+CELLS = """\
+* two cells
+.subckt inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u $ pull-up
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+.subckt buf a y vdd vss
+xi1 a m vdd vss inv
+xi2 m y vdd vss
++ inv
+xw m vss cparasitic c={kwire*2f}
+* xghost m vss missing
+.ends buf
+"""
+
+
+def test_device_count_through_subcircuits_and_includes(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    deck = tmp_path / "top.sp"
+    deck.write_text(f'* top\n.include "{tmp_path / "cells.spice"}"\nxb1 a b vdd 0 buf\nxb2 b c vdd 0 buf\n'
+                    "xi c d vdd 0 inv\nxc d 0 cap_cmim w=8u l=8u\nvdd vdd 0 1.2\n.end\n")
+    assert cosim.device_count(deck) == {"transistors": 10, "wires": 2, "capacitors": 1}
+
+
+def test_device_count_unknown_subcircuit_fails(tmp_path):
+    deck = tmp_path / "top.sp"
+    deck.write_text("* top\nxb1 a b vdd 0 nothing\n.end\n")
+    with pytest.raises(Exception, match="nothing"):
+        cosim.device_count(deck)
+
+
+def test_reference_edges_and_high_time():
+    source = cosim.reference([11.0, 31.0], 10.0)[0]
+    assert source.startswith("vref ref_src 0 pwl(0 0 10.9850n 0 11.0150n {vdd} 20.9850n {vdd} 21.0150n 0 ")
+    assert source.endswith("30.9850n 0 31.0150n {vdd} 40.9850n {vdd} 41.0150n 0)")
+
+
+
+# Settling run
+
+def test_bridge_latencies_known_delays():
+    time = np.arange(0, 20 * NS, 2 * PS)
+    ref, a, j = 11 * NS, 11 * NS + 280 * PS, 11 * NS + 280 * PS + 1850 * PS
+    data = {"time": time, "ckref": square(time, [ref], []), "a": square(time, [a], [a + NS]),
+            "j": square(time, [j], [j + NS])}
+    latency, j_latency = loop.bridge_latencies(data, VDD, 160 * PS, 1830 * PS)
+    assert latency == pytest.approx(120 * PS, abs=0.05 * PS)
+    assert j_latency == pytest.approx(20 * PS, abs=0.05 * PS)
+
+
+def test_bridge_latencies_without_j_fail():
+    time = np.arange(0, 20 * NS, 2 * PS)
+    data = {"time": time, "ckref": square(time, [11 * NS], []), "a": square(time, [11.3 * NS], [12.3 * NS]),
+            "j": square(time, [10 * NS], [10.5 * NS])}
+    with pytest.raises(ValueError):
+        loop.bridge_latencies(data, VDD, 160 * PS, 1830 * PS)
