@@ -103,7 +103,8 @@ def fit_runs(data, vdd, codes, m=M, reference_s=REFERENCE_S, period_s=FIT_PERIOD
     """One FitRun a reference edge, the codes being those set for each run.
 
     Cycles 1 and 2 of a run keep the previous run's code (the first run's comes from the initial conditions),
-    so the run length is 2 c_prev + (m-2) c. Only cycles 3 to m-1 run from J to A on this run's code alone.
+    so the run length is 2 c_prev + (m-2) c. Cycles 3 to m-1 run from J to A on this run's code alone, but
+    cycle 3 still shows a few ps of the code change, so the steady cycles are taken from cycle 4.
     """
     time = data["time"]
     half = vdd / 2
@@ -118,13 +119,13 @@ def fit_runs(data, vdd, codes, m=M, reference_s=REFERENCE_S, period_s=FIT_PERIOD
         cycle = rises_a[(rises_a >= start) & (rises_a < start + period_s)]
         if cycle.size != m:
             raise ValueError(f"run {k} from {start:.6g} s has {cycle.size} cycles, not {m}")
-        j_steady = np.array([_only(rises_j, cycle[i - 1], cycle[i], f"run {k} cycle {i}") for i in range(3, m)])
+        j_steady = np.array([_only(rises_j, cycle[i - 1], cycle[i], f"run {k} cycle {i}") for i in range(4, m)])
         last = rises_j[(rises_j > cycle[-1]) & (rises_j < cycle[-1] + 1.5 * (cycle[-1] - cycle[-2]))]
         if not last.size:
             raise ValueError(f"run {k} has no mth J edge")
         previous = codes[k - 1] if k else code
-        runs.append(FitRun(length=2 * previous + (m - 2) * code, code=code, periods=np.diff(cycle[2:]),
-                           reference_to_a=cycle[0] - start, j_to_a=float(np.mean(cycle[3:] - j_steady)),
+        runs.append(FitRun(length=2 * previous + (m - 2) * code, code=code, periods=np.diff(cycle[3:]),
+                           reference_to_a=cycle[0] - start, j_to_a=float(np.mean(cycle[4:] - j_steady)),
                            j_error=last[0] - start - reference_s))
     return runs
 
@@ -155,12 +156,13 @@ def oscillator(band, rows):
 
 
 def fit(band, guess):
+    """Runs at two codes near the guess. The first run, straight after reset, is slow to settle and is dropped."""
     low = max(guess - FIT_SPAN // 2, 0)
-    codes = [low, low + FIT_SPAN]
+    codes = [low, low, low + FIT_SPAN]
     text, _ = fit_deck(band, codes)
     spice.run("fit", text)
     data = waves.read_wrdata(spice.folder() / "fit.data", ["ckref", "a", "j"])
-    return fit_runs(data, spice.corner()["vdd"], codes)
+    return fit_runs(data, spice.corner()["vdd"], codes)[1:]
 
 
 # Settling run: behavioural oscillator, transistor bbpd, controller RTL

@@ -26,14 +26,17 @@ def period_of(code):
     return 1900 * PS + 3.5 * PS * code
 
 
-def fit_waves(codes, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M, first_code=None, start=11 * NS):
-    """Runs of m cycles from reference edges 21 ns apart, cycles 1 and 2 on the previous run's code."""
+def fit_waves(codes, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M, first_code=None, start=11 * NS, third=0.0):
+    """Runs of m cycles, one a fit reference period, cycles 1 and 2 on the previous run's code.
+
+    `third` is added to cycle 3 of every run.
+    """
     period_s = loop.FIT_PERIOD_NS * NS
     refs = start + period_s * np.arange(len(codes))
     rises_a, rises_j = [], []
     for k, (ref, code) in enumerate(zip(refs, codes)):
         previous = codes[k - 1] if k else (code if first_code is None else first_code)
-        cycles = [period_of(previous)] * 2 + [period_of(code)] * (m - 2)
+        cycles = [period_of(previous)] * 2 + [period_of(code) + third] + [period_of(code)] * (m - 3)
         run = ref + ref_to_a + np.concatenate(([0], np.cumsum(cycles)))
         rises_a += list(run[:-1])
         rises_j += list(run[1:] - j_to_a)
@@ -47,13 +50,20 @@ def test_fit_runs_known_delays_and_lengths():
     codes = [30, 30, 38]
     runs = loop.fit_runs(fit_waves(codes), VDD, codes)
     assert [run.length for run in runs] == [300, 300, 364]
-    assert runs[2].periods == pytest.approx([period_of(38)] * 7, abs=0.05 * PS)
-    assert runs[0].periods == pytest.approx([period_of(30)] * 7, abs=0.05 * PS)
+    assert runs[2].periods == pytest.approx([period_of(38)] * 6, abs=0.05 * PS)
+    assert runs[0].periods == pytest.approx([period_of(30)] * 6, abs=0.05 * PS)
     for run in runs:
         assert run.reference_to_a == pytest.approx(180 * PS, abs=0.05 * PS)
         assert run.j_to_a == pytest.approx(150 * PS, abs=0.05 * PS)
     # 180 ps + 8 cycles at 2033 ps + 2 at 2005 ps - 150 ps - 20 ns
     assert runs[2].j_error == pytest.approx((30 + 8 * 2033 + 2 * 2005 - 20000) * PS, abs=0.05 * PS)
+
+
+def test_fit_runs_skip_cycle_three():
+    codes = [30, 30, 38]
+    runs = loop.fit_runs(fit_waves(codes, third=-4 * PS), VDD, codes)
+    assert runs[2].periods == pytest.approx([period_of(38)] * 6, abs=0.05 * PS)
+    assert runs[2].j_to_a == pytest.approx(150 * PS, abs=0.05 * PS)
 
 
 def test_fit_runs_first_run_keeps_the_initial_code():

@@ -1,0 +1,113 @@
+"""Known-answer cases for the osc_overlap bench's calibration, plan, restart count and coverage."""
+
+import numpy as np
+import pytest
+
+from lavmul import overlap
+
+VDD = 1.2
+PS = 1e-12
+NS = 1e-9
+PERIOD = 800 * PS
+HIGH = 380 * PS
+REF_TO_A = 150 * PS
+
+
+def square(time, rises, falls):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
+    return VDD * np.clip(level, 0, 1)
+
+
+def sweep_waves(refs, starts, cycles=None, stop=None):
+    """A runs of m cycles from the reference edges marked in `starts`; `cycles` overrides a run's count."""
+    m = overlap.M
+    rises = []
+    for k, (ref, start) in enumerate(zip(refs, starts)):
+        if start:
+            count = m if cycles is None or cycles[k] is None else cycles[k]
+            rises += list(ref + REF_TO_A + PERIOD * np.arange(count))
+    rises = np.array(rises)
+    stop = stop if stop is not None else refs[-1] + 8 * NS
+    time = np.arange(0, stop, 2 * PS)
+    return {"time": time, "ckref": square(time, refs, np.array(refs) + 2 * NS),
+            "a": square(time, rises, rises + HIGH)}
+
+
+FALL = REF_TO_A + (overlap.M - 1) * PERIOD + HIGH
+
+
+def test_calibration_known_delays():
+    found = overlap.calibration(sweep_waves([11 * NS], [True]), VDD)
+    assert found.reference_to_a == pytest.approx(REF_TO_A, abs=0.05 * PS)
+    assert found.fall == pytest.approx(FALL, abs=0.05 * PS)
+    assert found.period == pytest.approx(PERIOD, abs=0.05 * PS)
+
+
+def test_calibration_short_run_fails():
+    with pytest.raises(ValueError):
+        overlap.calibration(sweep_waves([11 * NS], [True], cycles=[6]), VDD)
+
+
+def test_plan_spares_after_uncertain_offsets():
+    moments = overlap.plan(6.0, [-50, 30, 5])
+    steps = np.round(np.diff(moments), 4)
+    # -50 and 5 may not start a run, so a spare 200 ps after the fall follows each, and one closes the sweep
+    assert list(steps) == [5.95, 6.2, 6.03, 6.005, 6.2, 6.2]
+    assert moments[0] == overlap.FIRST_EDGE_NS
+
+
+def test_sweep_every_restart_in_time():
+    fall = FALL
+    # whole run, overrun at -100 ps, spare restarts, test at +50 ps starts, spare tests +200 ps
+    refs = np.cumsum([11 * NS, fall - 100 * PS, fall + 200 * PS, fall + 50 * PS, fall + 200 * PS])
+    figures = overlap.sweep_figures(sweep_waves(refs, [True, False, True, True, True]), VDD, REF_TO_A)
+    assert figures["failures"] == 0
+    assert figures["whole_runs"] == 4
+    assert figures["edges"] == 5
+    assert np.sort(figures["offsets"]) == pytest.approx([-100 * PS, 50 * PS, 200 * PS], abs=0.05 * PS)
+
+
+def test_sweep_two_missed_starts_fail():
+    fall = FALL
+    refs = np.cumsum([11 * NS, fall - 100 * PS, fall + 200 * PS, fall + 200 * PS])
+    figures = overlap.sweep_figures(sweep_waves(refs, [True, False, False, True]), VDD, REF_TO_A)
+    assert figures["failures"] == 1
+
+
+def test_sweep_broken_run_is_not_a_restart():
+    # the spare starts a run one cycle short, and so does the edge after it
+    fall = FALL
+    refs = np.cumsum([11 * NS, fall - 100 * PS, fall + 200 * PS, fall + 200 * PS])
+    data = sweep_waves(refs, [True, False, True, True], cycles=[None, None, 7, None])
+    figures = overlap.sweep_figures(data, VDD, REF_TO_A)
+    assert figures["failures"] == 1
+    assert figures["whole_runs"] == 2
+
+
+def test_sweep_last_edge_must_start():
+    fall = FALL
+    refs = np.cumsum([11 * NS, fall + 100 * PS])
+    figures = overlap.sweep_figures(sweep_waves(refs, [True, False]), VDD, REF_TO_A)
+    assert figures["failures"] == 1
+
+
+def test_sweep_without_reference_edges_fails():
+    data = sweep_waves([11 * NS], [True])
+    with pytest.raises(ValueError):
+        overlap.sweep_figures(data, VDD, REF_TO_A)
+
+
+def test_coverage_accepts_a_wide_sweep():
+    overlap.coverage(np.array(overlap.OFFSETS_PS + [200]) * PS)
+
+
+@pytest.mark.parametrize("offsets", [[-150, -60, -25, -10, -3, 3, 10, 25, 60],
+                                     [-60, -25, -10, -3, 3, 10, 25, 60, 150, 200],
+                                     [-150, -60, -25, -10, -3, 3, 10, 25, 60, 90, 400]])
+def test_coverage_rejects_a_short_or_one_sided_sweep(offsets):
+    with pytest.raises(ValueError):
+        overlap.coverage(np.array(offsets) * PS)
