@@ -93,36 +93,45 @@ REGISTER_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", 
 
 
 def register_start(band, code):
-    """Initial conditions that put (band, code) into both lines' code registers, with eps and eps12 clear.
+    """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
 
-    The registers have no reset and load only in cycle 2, so cycles 1 and 2 of the first run would otherwise run
-    on the power-up state. A bit's slave node holds its complement.
+    The latches have no reset and load only in cycle 2, so cycles 1 and 2 of the first run would otherwise run
+    on the power-up state. Each latch has its output and its complement set.
     """
     word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
             *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)]]
     nodes = []
-    for line in ("xline1", "xline2"):
-        nodes += [f"v(xcore.xosc.{line}.xreg.x{name}.xff.sn)={{{'0' if bit else 'vdd'}}}"
-                  for name, bit in zip(REGISTER_BITS, word)]
-        nodes.append(f"v(xcore.xosc.{line}.xreg.xeps.sn)={{vdd}}")
+    for line, prefix in (("xline1", ""), ("xline2", "copy_")):
+        for name, bit in zip(REGISTER_BITS, word):
+            nodes.append(f"v(xcore.xosc.{prefix}{name})={{{'vdd' if bit else '0'}}}")
+            complement = f"xcore.xosc.{line}.n{name}" if name.startswith("selg") else f"xcore.xosc.{line}.xreg.n{name}"
+            nodes.append(f"v({complement})={{{'0' if bit else 'vdd'}}}")
+        nodes.append(f"v(xcore.xosc.{prefix}eps)=0")
+        nodes.append(f"v(xcore.xosc.{line}.xreg.neps)={{vdd}}")
     nodes.append("v(xcore.xeps.e12)=0")
     return ".ic " + " ".join(nodes)
 
 
 # Transistor deck
 
-def core_deck(title, vvp, arguments, band, code, edges_ns, high_ns, stop_ns, saves, data, step_ps=10):
+def core_deck(title, vvp, arguments, band, code, edges_ns, high_ns, stop_ns, saves, data, step_ps=10, fixed=None):
     """The core from a preset code, its controller in d_cosim, the reference rising at the given times.
 
-    The supplies are up from the start, so that the registers' initial conditions hold.
+    The supplies are up from the start, so that the registers' initial conditions hold. Controller outputs
+    named in `fixed` (name: level) end in a resistor, and the bench holds those core pins instead.
     """
+    fixed = fixed or {}
     lines = [spice.deck_head(title, ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0", *reference(edges_ns, high_ns),
              BRIDGES.rstrip(), register_start(band, code),
              f".model control d_cosim simulation=\"ivlng\" delay=20p {sim_args(vvp, *arguments)}"]
     lines += to_logic(CONTROL_INPUTS)
     lines.append(f"actrl [{' '.join(f'{n}_d' for n in CONTROL_INPUTS)}] [{' '.join(f'{n}_d' for n in CONTROL_OUTPUTS)}] control")
-    lines += to_analog(CONTROL_OUTPUTS)
+    lines += to_analog([name for name in CONTROL_OUTPUTS if name not in fixed])
+    if fixed:
+        lines.append(f"aopen [{' '.join(f'{n}_d' for n in fixed)}] [{' '.join(f'open_{n}' for n in fixed)}] to_analog")
+    for name, level in fixed.items():
+        lines += [f"ropen_{name} open_{name} 0 1meg", *held(name, level)]
     lines += [*core_instance(), ".option klu",
               ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
               f"save {' '.join(saves)}", f"tran {step_ps}p {stop_ns:.3f}n uic", "rusage time",

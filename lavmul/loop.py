@@ -1,4 +1,4 @@
-"""Loop bench at 500 MHz (m = 10): fit on the core, settling run, then ten reference cycles on transistors."""
+"""Loop bench at 500 MHz (m = 10): fit on the core, ten reference cycles on transistors, then the settling run."""
 
 import re
 import resource
@@ -24,7 +24,7 @@ RESET_NS = 10.0
 STEP_LOOP_PS = 9.9993
 STEP_SETTLE_PS = 4.9993
 SETTLE_CYCLES = 36
-WARM_CYCLES = 3
+WARM_CYCLES = 1
 MEASURED_CYCLES = 10
 
 # bbpd's offset budget. A decision on a J edge closer than this to the reference edge can go either way.
@@ -372,16 +372,9 @@ def main():
         return
     print(f"fit_lock_length = {lock}")
 
-    # The transistor run starts from its own lock point and runs beside the settling run.
-    transistor, stop = start_transistor_run(band, lock)
-    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
-    locked, lock_cycles = lock_figures(data, vdd)
-    print(f"settle_start_length = {start_length}")
-    print(f"settle_end_code = {trace[-1][4]}")
-    print(f"locked = {locked}")
-    print(f"lock_cycles = {lock_cycles}")
-
+    # transistor run from its own lock point
     cpu = children_cpu()
+    transistor, stop = start_transistor_run(band, lock)
     spice.finish(transistor)
     cpu = children_cpu() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
@@ -389,6 +382,15 @@ def main():
     figures = run_figures(transistor_waves(), vdd)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+    # settling run
+    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
+    locked, lock_cycles = lock_figures(data, vdd)
+    print(f"settle_start_length = {start_length}")
+    print(f"settle_end_code = {trace[-1][4]}")
+    print(f"locked = {locked}")
+    print(f"lock_cycles = {lock_cycles}")
+    print(f"cpu_total_s = {children_cpu():.0f}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import numpy as np
 
 from . import cosim, spice, waves
 from .measure import edges
+from .loop import code_levels
 from .oscdeck import Setting, guess_period_ns
 
 M = 8
@@ -21,6 +22,7 @@ STEP_PS = 9.9993
 OFFSETS_PS = [-150, -60, -25, -10, -3, 3, 10, 25, 60, 150]
 SURE_PS = 20
 SPARE_PS = 200
+HIGH_NS = 2.0
 
 # the sweep must cover at least this, on both sides of the fall
 POSITIONS = 10
@@ -35,17 +37,20 @@ class Calibration:
 
 
 def deck(vvp, edges_ns, high_ns, stop_ns, title):
+    """The core at a fixed code. The controller's restart and divider outputs drive the core, but its code
+    outputs do not, because its tracking would step the code on every decision and move the fall of A
+    between the calibration and the sweep."""
     arguments = [f"+preset_r={M * CODE}", f"+preset_c_prev={CODE}", f"+preset_band={BAND}", f"+preset_m={M}",
                  f"+reset_ps={RESET_NS * 1e3:.0f}"]
     saves = ["ckref", "a", "j", "sel_ref", "early", "overrun", "clk_ctl", "osc_rst_n"]
     return cosim.core_deck(title, vvp, arguments, BAND, CODE, edges_ns, high_ns, stop_ns, saves, "overlap.data",
-                           STEP_PS)
+                           STEP_PS, {**code_levels(BAND, CODE), "eps12": 0})
 
 
 def calibration(data, vdd, m=M):
-    """Delay from the first reference edge to A, and to the fall of A in cycle m, with the mean period."""
+    """Delay from the last reference edge to A, and to the fall of A in cycle m, with the mean period."""
     time = data["time"]
-    start = edges(time, data["ckref"], vdd / 2, "rise")[0]
+    start = edges(time, data["ckref"], vdd / 2, "rise")[-1]
     rises = edges(time, data["a"], vdd / 2, "rise")
     falls = edges(time, data["a"], vdd / 2, "fall")
     rises, falls = rises[rises > start], falls[falls > start]
@@ -55,9 +60,9 @@ def calibration(data, vdd, m=M):
                        period=float(np.mean(np.diff(rises[2:m]))))
 
 
-def plan(fall_ns, offsets_ps=OFFSETS_PS):
-    """Reference edges in ns: one starting run, then each offset in turn, spares where a run may not start."""
-    moments = [FIRST_EDGE_NS]
+def plan(fall_ns, offsets_ps=OFFSETS_PS, second_ns=None):
+    """Reference edges in ns: the calibration's edges, then each offset in turn, spares where a run may not start."""
+    moments = [FIRST_EDGE_NS] + ([second_ns] if second_ns else [])
     for offset in offsets_ps:
         moments.append(moments[-1] + fall_ns + offset * 1e-3)
         if offset < SURE_PS:
@@ -123,27 +128,29 @@ def main():
     folder = spice.folder()
     vvp = cosim.compile_top("core_top", ["core_top.sv"])
 
-    # calibration: the first run alone, longer if it did not end
-    stop = FIRST_EDGE_NS + (M + 1) * guess_period_ns(Setting(BAND, CODE))
+    # Calibration on the second run. The first run after reset is several hundred ps longer than the
+    # later ones, which follow each other as in the sweep.
+    length = (M + 1) * guess_period_ns(Setting(BAND, CODE))
     for _ in range(3):
-        spice.run("calibration", deck(vvp, [FIRST_EDGE_NS], 2.0, stop, "osc_overlap calibration: the first run"))
+        second = FIRST_EDGE_NS + length + 1.0
+        text = deck(vvp, [FIRST_EDGE_NS, second], HIGH_NS, second + length, "osc_overlap calibration: two runs")
+        spice.run("calibration", text)
         try:
             found = calibration(waves.read_wrdata(folder / "overlap.data", ["ckref", "a"]), vdd)
             break
         except ValueError:
-            stop += (M + 1) * guess_period_ns(Setting(BAND, CODE))
+            length *= 1.5
     else:
-        raise spice.SimulationError(f"the first run did not end by {stop:.1f} ns")
+        raise spice.SimulationError(f"the second run did not end within {length:.1f} ns")
     print(f"reference_to_a_ps = {found.reference_to_a * 1e12:.3f}")
     print(f"fall_ns = {found.fall * 1e9:.4f}")
     print(f"period_ps = {found.period * 1e12:.3f}")
 
     # sweep
-    moments = plan(found.fall * 1e9)
-    high = 0.4 * (found.fall * 1e9 + min(OFFSETS_PS) * 1e-3)
+    moments = plan(found.fall * 1e9, second_ns=second)
     stop = moments[-1] + found.fall * 1e9 + 0.3
     cpu = children_cpu()
-    spice.run("sweep", deck(vvp, moments, high, stop, "osc_overlap: reference edge across the fall of A"))
+    spice.run("sweep", deck(vvp, moments, HIGH_NS, stop, "osc_overlap: reference edge across the fall of A"))
     cpu = children_cpu() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
     print(f"devices = {cosim.device_count(folder / 'sweep.sp')['transistors']}")
@@ -153,6 +160,7 @@ def main():
     print("offsets tested, ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in sorted(offsets)))
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_total_s = {children_cpu():.0f}")
 
     # A sweep that failed has shown what it must; one that passed must have covered the fall.
     if not figures["failures"]:

@@ -47,6 +47,19 @@ def test_calibration_known_delays():
     assert found.period == pytest.approx(PERIOD, abs=0.05 * PS)
 
 
+def test_calibration_reads_the_last_run():
+    # the first run is made 300 ps longer in every cycle, as after reset
+    refs = [11 * NS, 20 * NS]
+    time = np.arange(0, 29 * NS, 2 * PS)
+    slow = refs[0] + REF_TO_A + (PERIOD + 300 * PS) * np.arange(overlap.M)
+    fast = refs[1] + REF_TO_A + PERIOD * np.arange(overlap.M)
+    rises = np.concatenate([slow, fast])
+    data = {"time": time, "ckref": square(time, refs, np.array(refs) + 2 * NS), "a": square(time, rises, rises + HIGH)}
+    found = overlap.calibration(data, VDD)
+    assert found.fall == pytest.approx(FALL, abs=0.05 * PS)
+    assert found.period == pytest.approx(PERIOD, abs=0.05 * PS)
+
+
 def test_calibration_short_run_fails():
     with pytest.raises(ValueError):
         overlap.calibration(sweep_waves([11 * NS], [True], cycles=[6]), VDD)
@@ -58,6 +71,22 @@ def test_plan_spares_after_uncertain_offsets():
     # -50 and 5 may not start a run, so a spare 200 ps after the fall follows each, and one closes the sweep
     assert list(steps) == [5.95, 6.2, 6.03, 6.005, 6.2, 6.2]
     assert moments[0] == overlap.FIRST_EDGE_NS
+
+
+def test_plan_starts_with_the_calibration_edges():
+    moments = overlap.plan(6.0, [30], second_ns=19.5)
+    assert moments[:2] == [overlap.FIRST_EDGE_NS, 19.5]
+    assert list(np.round(np.diff(moments[1:]), 4)) == [6.03, 6.2]
+
+
+def test_deck_holds_the_code_at_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(overlap.spice, "deck_head", lambda title, parents=(): f"* {title}\n")
+    text = overlap.deck(tmp_path / "core_top.vvp", [11.0], 2.0, 20.0, "test")
+    assert "xbband0 band0 band0_src" in text
+    assert "vband0_src band0_src 0 0" in text
+    assert "band0_x" not in text
+    assert "xbout_osc_rst_n osc_rst_n osc_rst_n_x" in text
+    assert "seln0_d" in text.split("aopen [")[1].split("]")[0]
 
 
 def test_sweep_every_restart_in_time():
