@@ -24,7 +24,9 @@ RESET_NS = 10.0
 STEP_LOOP_PS = 9.9993
 STEP_SETTLE_PS = 4.9993
 SETTLE_CYCLES = 36
-WARM_CYCLES = 1
+# The first run after reset has cycles 1 to 3 up to 1.1 ns long, overruns and is restarted, so the second
+# edge starts no run. Two warm-up cycles keep that restart out of the measured runs.
+WARM_CYCLES = 2
 MEASURED_CYCLES = 10
 
 # bbpd's offset budget. A decision on a J edge closer than this to the reference edge can go either way.
