@@ -29,6 +29,9 @@ SETTLE_CYCLES = 36
 WARM_CYCLES = 2
 MEASURED_CYCLES = 10
 
+# The last decision is read 0.4 ns after clk_ctl, which follows the reference by up to 0.5 ns at ss.
+TAIL_NS = 2.0
+
 # bbpd's offset budget. A decision on a J edge closer than this to the reference edge can go either way.
 BBPD_OFFSET_S = 5e-12
 
@@ -272,7 +275,7 @@ def transistor_deck(vvp, band, length):
     code, eps12, c12 = start_state(length)
     cycles = WARM_CYCLES + MEASURED_CYCLES
     edges_ns = [FIRST_EDGE_NS + k * REFERENCE_S * 1e9 for k in range(cycles + 1)]
-    stop = edges_ns[-1] + 1.0
+    stop = edges_ns[-1] + TAIL_NS
     arguments = [f"+preset_r={length}", f"+preset_c_prev={c12}", f"+preset_band={band}", f"+preset_m={M}",
                  f"+reset_ps={RESET_NS * 1e3:.0f}"]
     saves = ["ckref", "a", "j", "sel_ref", "early", "overrun", "clk_ctl", "ckout", "lock", "i(vdd)"]

@@ -309,3 +309,10 @@ def test_bridge_latencies_without_j_fail():
             "j": square(time, [10 * NS], [10.5 * NS])}
     with pytest.raises(ValueError):
         loop.bridge_latencies(data, VDD, 160 * PS, 1830 * PS)
+
+
+def test_transistor_deck_outlasts_the_last_decision(monkeypatch):
+    monkeypatch.setattr(loop.cosim, "core_deck", lambda *arguments: "")
+    _, stop = loop.transistor_deck("core_top.vvp", 1, 2129)
+    last_edge = loop.FIRST_EDGE_NS + (loop.WARM_CYCLES + loop.MEASURED_CYCLES) * loop.REFERENCE_S * 1e9
+    assert stop - last_edge >= 0.15 + 0.5 + 0.4
