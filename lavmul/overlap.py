@@ -17,11 +17,11 @@ FIRST_EDGE_NS = 11.0
 RESET_NS = 10.0
 STEP_PS = 9.9993
 
-# Offsets of the reference edge from the fall of A in cycle m. An edge that may not start a run is
-# followed by a spare edge 200 ps after the fall, which starts one either way.
+# Offsets of the reference edge from the fall of A in cycle m. Every tested edge is followed by a spare
+# edge 600 ps after the fall, past J_m, which starts a run whether or not the tested edge did. Edges up to
+# at least 150 ps after the fall can start no run, so a spare closer than J_m is not safe.
 OFFSETS_PS = [-150, -60, -25, -10, -3, 3, 10, 25, 60, 150]
-SURE_PS = 20
-SPARE_PS = 200
+SPARE_PS = 600
 HIGH_NS = 2.0
 
 # the sweep must cover at least this, on both sides of the fall
@@ -61,13 +61,11 @@ def calibration(data, vdd, m=M):
 
 
 def plan(fall_ns, offsets_ps=OFFSETS_PS, second_ns=None):
-    """Reference edges in ns: the calibration's edges, then each offset in turn, spares where a run may not start."""
+    """Reference edges in ns: the calibration's edges, then each offset in turn, each followed by a spare."""
     moments = [FIRST_EDGE_NS] + ([second_ns] if second_ns else [])
     for offset in offsets_ps:
         moments.append(moments[-1] + fall_ns + offset * 1e-3)
-        if offset < SURE_PS:
-            moments.append(moments[-1] + fall_ns + SPARE_PS * 1e-3)
-    moments.append(moments[-1] + fall_ns + SPARE_PS * 1e-3)
+        moments.append(moments[-1] + fall_ns + SPARE_PS * 1e-3)
     return moments
 
 

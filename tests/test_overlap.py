@@ -65,18 +65,17 @@ def test_calibration_short_run_fails():
         overlap.calibration(sweep_waves([11 * NS], [True], cycles=[6]), VDD)
 
 
-def test_plan_spares_after_uncertain_offsets():
+def test_plan_spare_after_every_offset():
     moments = overlap.plan(6.0, [-50, 30, 5])
     steps = np.round(np.diff(moments), 4)
-    # -50 and 5 may not start a run, so a spare 200 ps after the fall follows each, and one closes the sweep
-    assert list(steps) == [5.95, 6.2, 6.03, 6.005, 6.2, 6.2]
+    assert list(steps) == [5.95, 6.6, 6.03, 6.6, 6.005, 6.6]
     assert moments[0] == overlap.FIRST_EDGE_NS
 
 
 def test_plan_starts_with_the_calibration_edges():
     moments = overlap.plan(6.0, [30], second_ns=19.5)
     assert moments[:2] == [overlap.FIRST_EDGE_NS, 19.5]
-    assert list(np.round(np.diff(moments[1:]), 4)) == [6.03, 6.2]
+    assert list(np.round(np.diff(moments[1:]), 4)) == [6.03, 6.6]
 
 
 def test_deck_holds_the_code_at_the_bench(tmp_path, monkeypatch):
