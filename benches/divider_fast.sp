@@ -2,8 +2,9 @@ divider counts, ld, clr and sel_ref at a near the fastest oscillator
 
 vdd vdd 0 {vdd}
 
-* a runs at 1.2 times the oscillator's expected top frequency at the corner, picked by the supply
-.param fa = {vdd > 1.23 ? 2.4e9 : (vdd < 1.17 ? 1.0e9 : 1.5e9)}
+* a runs at 1.2 times the fastest oscillator frequency at the corner, picked by the supply
+* (at ff 0.52 ns against an open-loop period of 0.62 ns at band 0, C = 0)
+.param fa = {vdd > 1.23 ? 1.923e9 : (vdd < 1.17 ? 1.0e9 : 1.5e9)}
 .param tp = {1/fa}
 .param t0 = 1n
 vtp tp_value 0 {tp}

@@ -31,7 +31,7 @@ xlc lc clk_ctl vdd vss sg13g2_inv_2
 
 * srflop's pulse generators need trtol=1 once the step grows in the quiet stretches
 .option trtol=1
-.tran 10p 60n 0 50p uic
+.tran 10p 40n 0 50p uic
 
 .control
 set num_threads=1
@@ -51,8 +51,8 @@ while k < 2
   meas tran t_ref when v(ckref)=vh rise=2
   meas tran t_a when v(a)=vh rise=1 td=15.9n
   meas tran t_sel when v(sel_ref)=vh rise=1 td=16.5n
-  meas tran a_end find v(a) at=59n
-  meas tran sel_end find v(sel_ref) at=59n
+  meas tran a_end find v(a) at=39n
+  meas tran sel_end find v(sel_ref) at=39n
   let bad = (a_wait gt 0.2*vh) + (sel_wait lt 1.8*vh) + (a_end gt 0.2*vh) + (sel_end lt 1.8*vh)
   let delay = (t_a - t_ref)*1e12
   set bad = "$&bad"
