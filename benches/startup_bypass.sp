@@ -46,6 +46,8 @@ let rises = (high[1,nt-1] - high[0,nt-2]) gt 0.5
 
 * Rises of a in each reference period from 20 ns: one in bypass (period 0) and in the period of each
 * release (1, 3 and 5), whose edge bypass still passes, then a whole run of eight (2, 4 and 6).
+* The release 150 ps after the edge (period 1) races that edge to the divider at tt and ss, so there the
+* edge may start a whole run itself. Either one rise or eight is right, and any other count is a lost run.
 let bypass_errors = 0
 let release_errors = 0
 let p = 0
@@ -54,10 +56,10 @@ while p < 7
   let i2 = floor((35e-9 + p*15e-9)/dt) - 1
   let count = mean(rises[i1,i2])*(i2 - i1 + 1)
   let odd = p - 2*floor(p/2)
-  if odd
-    let bypass_errors = bypass_errors + (abs(count - 1) gt 0.5)
+  if p eq 1
+    let release_errors = release_errors + (abs(count - 1) gt 0.5)*(abs(count - 8) gt 0.5)
   else
-    if p eq 0
+    if odd + (p eq 0)
       let bypass_errors = bypass_errors + (abs(count - 1) gt 0.5)
     else
       let release_errors = release_errors + (abs(count - 8) gt 0.5)
