@@ -4,7 +4,7 @@ CONFIG := signoff/lavmul.toml
 CORNER ?= tt_1p20V_25C
 BENCH ?= tuning
 
-.PHONY: all setup test pytest logic signoff bench lock clean
+.PHONY: all setup test pytest logic signoff bench crossings lock clean FORCE
 
 all: setup signoff
 
@@ -33,6 +33,25 @@ signoff:
 # One bench at one corner while designing: make bench BENCH=duty CORNER=ss_1p14V_125C
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI: make -j2 crossings
+CROSSINGS := benches/crossings.toml
+CROSSING_BENCHES := $(shell $(PYTHON) -c "import tomllib; print(*(b['name'] for b in tomllib.load(open('$(CROSSINGS)', 'rb'))['bench']))")
+CROSSING_CORNERS := $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	@grep -h -E '^row |exited' $^ | tee build/crossings/rows.txt
+	@! grep -q -v -E '^row [a-z_0-9]+, met' build/crossings/rows.txt
+
+build/crossings/%.log: FORCE
+	@mkdir -p $(@D)
+	@bench=$(word 3,$(subst /, ,$@)); corner=$(basename $(notdir $@)); start=$$(date +%s); \
+	signoff sim $(CROSSINGS) $$bench --corner $$corner --out build/crossings/$$bench/$$corner > $@ 2>&1 \
+	    || echo "$$bench $$corner: signoff sim exited $$?" >> $@; \
+	echo "$$bench $$corner: $$(( $$(date +%s) - start )) s wall" >> $@
+
+FORCE:
 
 lock:
 	signoff lock
