@@ -53,7 +53,9 @@ xck1 ck1 ckout vdd 0 sg13g2_inv_16
 xck2 ck2 ckout vdd 0 sg13g2_inv_16
 xck3 ck3 ckout vdd 0 sg13g2_inv_4
 
-.tran 5p 60n
+* Start from zero node voltages, because the operating point does not converge at ss and -40 C. Every
+* measure starts at 0.6 ns to skip the start-up glitches, and reset holds srflop until then.
+.tran 5p 60n uic
 
 .control
 set num_threads=1
@@ -61,27 +63,27 @@ run
 let half = 0.5*v(vdd)[0]
 
 * ten cycles after the start has settled
-meas tran t_first when v(a)=$&half rise=6
-meas tran t_last when v(a)=$&half rise=16
-meas tran a_high trig v(a) val=$&half rise=6 targ v(a) val=$&half fall=6
-meas tran a_high2 trig v(a) val=$&half rise=15 targ v(a) val=$&half fall=15
-meas tran ck_high trig v(ckout) val=$&half rise=6 targ v(ckout) val=$&half fall=6
-meas tran ck_first when v(ckout)=$&half rise=6
-meas tran ck_last when v(ckout)=$&half rise=16
+meas tran t_first when v(a)=$&half rise=6 td=0.6n
+meas tran t_last when v(a)=$&half rise=16 td=0.6n
+meas tran a_high trig v(a) val=$&half rise=6 td=0.6n targ v(a) val=$&half fall=6 td=0.6n
+meas tran a_high2 trig v(a) val=$&half rise=15 td=0.6n targ v(a) val=$&half fall=15 td=0.6n
+meas tran ck_high trig v(ckout) val=$&half rise=6 td=0.6n targ v(ckout) val=$&half fall=6 td=0.6n
+meas tran ck_first when v(ckout)=$&half rise=6 td=0.6n
+meas tran ck_last when v(ckout)=$&half rise=16 td=0.6n
 
 * loop pieces in place, cycle 10
-meas tran gate_delay trig v(b) val=$&half rise=10 targ v(bg) val=$&half rise=10
-meas tran reset_delay trig v(b) val=$&half rise=10 targ v(a) val=$&half fall=10
-meas tran set_delay trig v(s) val=$&half rise=11 targ v(a) val=$&half rise=11
-meas tran mux_delay trig v(j) val=$&half rise=10 targ v(s) val=$&half rise=11
-meas tran line1 trig v(a) val=$&half rise=10 targ v(b) val=$&half rise=10
-meas tran line2 trig v(bg) val=$&half rise=10 targ v(j) val=$&half rise=10
+meas tran gate_delay trig v(b) val=$&half rise=10 td=0.6n targ v(bg) val=$&half rise=10 td=0.6n
+meas tran reset_delay trig v(b) val=$&half rise=10 td=0.6n targ v(a) val=$&half fall=10 td=0.6n
+meas tran set_delay trig v(s) val=$&half rise=11 td=0.6n targ v(a) val=$&half rise=11 td=0.6n
+meas tran mux_delay trig v(j) val=$&half rise=10 td=0.6n targ v(s) val=$&half rise=11 td=0.6n
+meas tran line1 trig v(a) val=$&half rise=10 td=0.6n targ v(b) val=$&half rise=10 td=0.6n
+meas tran line2 trig v(bg) val=$&half rise=10 td=0.6n targ v(j) val=$&half rise=10 td=0.6n
 
 * edges into the two lines
 let low = 0.2*v(vdd)[0]
 let high = 0.8*v(vdd)[0]
-meas tran a_edge trig v(a) val=$&low rise=10 targ v(a) val=$&high rise=10
-meas tran bg_edge trig v(bg) val=$&low rise=10 targ v(bg) val=$&high rise=10
+meas tran a_edge trig v(a) val=$&low rise=10 td=0.6n targ v(a) val=$&high rise=10 td=0.6n
+meas tran bg_edge trig v(bg) val=$&low rise=10 td=0.6n targ v(bg) val=$&high rise=10 td=0.6n
 
 let period = (t_last - t_first)/10
 let freq_mhz = 1e-6/period
