@@ -1,8 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from the
-block benches on the schematic unless the entry says otherwise.
+Each entry is a failure met while the design was built, with its cause and the fix. The first cut's entries come
+first. The second cut rebuilt the delay line and added refdet, eps12, the complete controller, the event-driven
+model and the logic, loop fit, model, relock and jitter benches, and its entries follow from "Delay line, second
+cut" on. Figures are from the block benches on the schematic (with estimated wire loads in the second cut) unless
+the entry says otherwise.
 
 Oscillator
 ----------
@@ -25,8 +28,9 @@ its output: 161 ps to tap 0 (input splitter and two lead-in stages), 314 ps thro
 its output inverter, and about 220 ps through the interpolator and its output stage. With the flop's set and reset
 paths, the oscillator period at code 0 is about 1.8 ns at tt, so 600 MHz is out of reach at every corner, 500 MHz
 is reached only near code 0 at tt, and not at all at ss. Not fixed in this cut. The selector should become one
-level, the lead-in shorter and the interpolator's output stage faster; the tuning and loop rows that miss stand
-in ``signoff/pending``.
+level, the lead-in shorter and the interpolator's output stage faster; the tuning and loop rows that miss stand in
+``signoff/pending``. The second cut's line has a one-level tap selector and an nmos-only interpolator and takes
+about 296 ps from input to output at C = 0 at tt, still above its 0.23 ns target (Attempt 18 below).
 
 **The first transistor run overran the next reference edge.** The code registers have no reset and come up with
 every bit at one, so cycles 1 and 2 of the first run ran at band 3 and code 511, and the run lasted more than a
@@ -93,8 +97,10 @@ drives the sel_ref gate directly, and ld's input is gated by preset_n.
 53 to 100 ps). b rises at least 0.3 ns after a, so about 70 ps of setup margin remains at ss. Not fixed.
 
 **eps with n above 0 is right only up to about 2 GHz at ff.** The path through the local clock, the count and the
-compare is too long at 3.6 GHz, while the count itself is right there. This matters only if n is above 0 while
-the oscillator runs fast. Not fixed.
+compare is too long at 3.6 GHz, while the count itself is right there. This matters only if n is above 0 while the
+oscillator runs fast. Not fixed. The second cut's epsilon splits the count into 2u + count0, which gives its
+compares more than a cycle, and its bench gives no errors for every m and n at ff and 2.4 GHz, 1.2 times the
+expected fastest frequency.
 
 interp and codereg
 ------------------
@@ -123,7 +129,8 @@ clk. Both phases now come from one node. The spread is still 12 ps at tt and ss 
 **Rising data through two series 0.3 um pass gates was lost 60 ps before the clock.** The pass gates are wider.
 
 **The code settles 350 to 690 ps after the line's output rises**, longer than the quiet window for mid-range selg.
-Not fixed; listed as ``quiet_window``.
+Not fixed; listed as ``quiet_window``. The second cut replaces the register with latches that are open only in the
+line's idle window, and the load latches only while ld is high as well.
 
 bbpd
 ----
@@ -179,3 +186,441 @@ The restart acts on the write edge itself now, and n is clamped at the port.
 **An overrun could raise the lock flag.** In the model, an overrun counted as a plain late decision became the
 eighth alternation when it followed seven. An overrun now counts only towards the three identical decisions and
 leaves the alternation count at zero.
+
+Delay line, second cut
+----------------------
+
+The second cut rebuilt the line around a skewed feed-forward chain with band loads, a one-level tap selector, an
+nmos-only interpolator and latched code. The tuning targets were a period P0 of at most 0.80 ns at band 0, C = 0
+and tt, at most 0.23 ns through one line at C = 0, t_tap of 25 to 32 ps and band steps of 1.35 to 1.5. The
+attempts ran as plain ngspice decks with the sign-off header (same corners, kwire and OSDI list) on four probes: a
+chain of 12 to 14 stages driven like the flop output (chain probe), the coarse line and interpolator at a static
+code (line probe), the interpolator alone (interpolator probe) and the whole oscillator (oscillator probe).
+Figures are at tt unless the entry says otherwise. Note that a pmos here gives about 75 uA/um at a gate drive of
+0.9 V against 390 uA/um for an nmos, so every timed node that a pmos pulls up (e and out rising) needs wide
+devices.
+
+**Attempt 1. A plain pseudo-differential chain kept the splitter's skew.** Stages of 0.8/1.6 um without
+feed-forward gave 32 ps a tap on average on the chain probe, but the taps alternated between 42 and 22 ps because
+the skew from the splitter never decayed.
+
+**Attempt 2. Half feed-forward made the falling edge much slower than the rising one.** With an nmos on x driven
+from y(k-2) and a pmos on y driven from x(k-2), the chain probe gave 21.9 ps a tap rising and 37 ps falling. A
+pulse then widens by 15 ps a tap, 480 ps at selg 31. Line 1's idle window is about the reset path minus the
+difference between the fall and rise delays, so it would have vanished.
+
+**Attempt 3. Full feed-forward was symmetric but took 8 devices a stage.** It gave 26.5 ps a tap rising and 27 ps
+falling. The skewed stage replaced it with 6 devices: half feed-forward plus an untimed pull-up and pull-down
+driven from two stages back, at 24.3 ps rising and 22 ps falling. It takes the fight off the timed edge and lets
+the falling edge run slightly ahead, so the window grows with selg. The splitter is an inverter for x(-1) and an
+always-on transmission gate for y(-1), and a 0.6/1.2 um gate gave the least skew (first tap spacings 22.6, 28.3,
+23.1 and 25.3 ps, then just over 24 ps).
+
+**Attempt 4. The first cut's band loads switched too little.** A 1.0 x 0.4 um pmos with its gate on the node and
+source and drain on the band line cost 1.5 ps a tap when off and added 2.65 ps when on, a ratio of only 2.8.
+
+**Attempt 5. A switched capacitor on x needed about 30 fF.** A switch with 2 to 4 fF on x cost 0.4 ps a tap when
+off and added 0.65 ps per fF when on, so it would have needed about 30 fF and a wide switch.
+
+**Attempt 6. Inverted varactors on x alone ring at the start of the chain in band 3.** A pmos with source and
+drain on the node and its gate on the band line (0.5 x 1 um on x) costs 0.8 ps when off and adds 4.5 ps when on, a
+ratio of 5.3. Three of them on every x node (W 0.6, 0.85 and 1.2 um, L 2 um, thermometer code) gave band steps of
+1.418, 1.414 and 1.429 at tt, 1.399, 1.403 and 1.422 at ss and 1.465, 1.453 and 1.437 at ff, with t_tap in band 0
+of 24.3, 36.0 and 16.9 ps. In band 3, however, the first tap spacings were 13.7, 55, 97, 62, 62, 79, 67, 68 and
+72.5 ps. The committed line keeps these loads on x.
+
+**Attempt 7. Loads on x and y together stopped the ringing but doubled the devices.** Half-size loads on both
+nodes of every stage did not ring.
+
+**Attempt 8. Loads alternating between stages reordered the taps.** Some tap spacings came out negative, and the
+arrangement was dropped.
+
+**Attempt 9. One pseudo-nmos node per parity took 335 ps from tap 0 to e.** With an always-on 0.3 um pull-up and a
+five-high stack, the node carried 30 fF and fell at only 1.2 V/ns (line probe).
+
+**Attempt 10. Bottom selection left partial paths next to the node.** Two sub-nodes and a NAND2, with the pull-up
+gated by in, reached e in 110 to 150 ps. With the tap device next to the node, a tap that is high with its column
+on and its row off connects the node to a floating row node. At odd selg the even tap just before the selected one
+is such a tap, and its floating node shared charge with ne, so at selg 1 e rose 38 ps earlier than at selg 2 for
+the same tap 2 (line probe runs lc_1_0 and lc_2_0). Every tap of an earlier row also added 4 to 8 fF to the node.
+Top selection (s0, row and column, then the tap from the node down) with an inverter driver cuts every unselected
+path next to the node and takes 125 to 150 ps.
+
+**Attempt 11. A 4 um pull-up on ne and no lost the line at selg 28.** The pull-up is gated by a copy of in, so it
+is off on the timed edge but fights a tap that is still high while in is low, and it must lose to the stack at
+every code. At 4 um, out fell with the taps still high at code 460 on the oscillator probe. B was a 500 ps pulse
+against 1230 ps on A, and line 2 never fired. 2 um held there.
+
+**Attempt 12. Tristate interpolator units took 82 to 86 ps from e to out.** The 0.3/0.6 um units had their enables
+at the merge node. nmos-only units with one merge pull-up gated by in take 64 ps, need 24 devices instead of 42
+and gave a DNL of 0.27 LSB at 25 ps spacing (interpolator probe, a buf_4 per instance). The shared pull-up is off
+on the timed edge, so w = 16 at selg s and w = 0 at selg s+1 see the same load.
+
+**Attempt 13. The first usable line missed the P0 and line-delay targets.** At band 0, C = 0 the oscillator probe
+gave P0 of 859, 1268 and 614 ps and a line delay of 287, 421 and 208 ps at tt, ss and ff, with idle windows of
+229/121, 345/210 and 176/104 ps on lines 1 and 2. t_tap in bands 0 to 3 on the line probe was 29.2, 41.1, 56.8 and
+77.6 ps at tt, 42.6, 59.3, 81.3 and 110.0 ps at ss and 20.4, 29.7, 41.6 and 57.4 ps at ff (steps 1.35 to 1.45),
+after which lw3 went from 1.2 to 1.3 um. The line had 617 devices (coarse 451, interp 24, codereg 142).
+
+**Attempt 14. A 2 um pull-up gated by a copy of in failed at band 2, code 460.** It worked at C = 0 (P0 859 ps,
+windows 229/121 ps). At band 2, code 460, b stays high for 1.5 ns and line 2's taps rise 1.75 ns after bg rises,
+so line 2 evaluates with bg already low and its pull-up on. ne2 settled at 0.53 V against the stack, e2 stayed at
+0.1 V and j never rose (oscillator probe). A DC deck of the fight (tap high, pull-up on, even stack 4/3/3/3 um)
+put ne at 0.19, 0.31, 0.49 and 0.85 V for pull-ups of 1, 1.5, 2 and 3 um at tt, 0.18, 0.29, 0.47 and 0.81 V at ss
+and 0.25, 0.42, 0.67 and 0.95 V at ff, against driver thresholds of 0.62, 0.59 and 0.66 V, so 2 um already loses
+at ff.
+
+**Attempt 15. A 1 um pull-up, which loses at every corner, lifted ne too slowly.** At C = 0 line 2 then had no
+idle window at all. The fix lets the chain carry the pulse, so line 2 no longer needs b high while its edge
+travels. The untimed skew devices went from 1.6/0.8 to 1.15/0.575 um so that the falling edge runs a little behind
+the rising one in every band (on the chain probe the fall lagged by 7.8 ps a tap in band 0 and 3.9 ps in band 3 at
+1.1 um, against -2.5 and -19.4 ps at 1.6 um and 10.8 and 11.3 ps at 1.0 um). The pull-ups became a 4.5 um
+precharge that wins over the stack, starts only after the output has risen while in is low (recovery latch rec in
+coarse) and ends when in rises. b and j are now pulses of 100 to 250 ps, and band 2 and band 3 at code 460 run (P
+of 4107 and 5435 ps), as does C = 0.
+
+**Attempt 16. A window that closed on a delayed copy of in held the clamp too long at ff.** The delayed copy kept
+the e and o clamp on for 130 ps after in rose at ff, longer than the delay to tap 0. The window now closes on in
+itself, so the clamp lets go before tap 0 can fire.
+
+**Attempt 17. The precharge size traded P0 against line 2's window.** At band 0, C = 0 on the oscillator probe,
+3 um gave P0 of 877 ps at tt and 625 ps at ff but no window on line 2, and 6 um gave 923 and 660 ps with windows
+of 205/178 ps at tt and 152/128 ps at ff. 4.5 um with a 1.5 um driver nmos gave 906 and 646 ps with windows of
+178/126 and 133/92 ps, and was kept.
+
+**Attempt 18. The committed line (c768bae) still misses the P0 and line-delay targets.** At band 0, C = 0 the
+oscillator probe gives P0 of 906 ps at tt, about 1.34 ns at ss and 646 ps at ff, and one line takes about 296 ps
+at tt. The line has 625 devices (coarse 459, interp 24, codereg 142). Not fixed.
+
+**Even and odd taps reached the interpolator only 6 ps apart at selg 4.** Taps 4 and 5 are 26 ps apart, but the
+even stack had one more device than the odd one (selg0 at the top) and 17 ps more delay, so the effective spacing
+alternated between 9 and 43 ps and the interpolator barely moved (interp bench, tt). The odd stack now has an
+always-on device at its top and an always-off one beside it, like the idle selg0 device. e and o are then 26 ps
+apart, and w = 0, 8 and 16 give 400, 410 and 420 ps (interpolator probe).
+
+**The oscillator bench did not start the first usable line at ff.** The bench held the start reference high and
+turned refmux to j 0.4 ns later. At ff the first j edge came 0.55 ns after the start edge, while refmux still
+passed the high reference, so s never fell and no set edge reached the flop. ``lavmul/oscdeck.py`` now gives a
+150 ps start pulse and selects j 100 ps after the start edge.
+
+refmux, second cut
+------------------
+
+**s could be low too briefly in cycle 1 at the fastest codes.** The reference branch turned off 450, 636 and
+329 ps after sel_ref fell at tt, ss and ff (refmux bench, switch_fall_ps, bench buffer included), through two slow
+stages of 0.3 and 0.25 um devices made for make-before-break. With P0 = 0.8 ns that left s low for only about
+120 ps before J of cycle 1 at tt, and srflop needs about 150 ps. It first showed in the refdet bench, where a
+stand-in oscillator of kit delay cells at about 1 GHz died in cycle 1 with s low for about 136 ps, so that bench
+runs its stand-in at 1.4 ns. The selx pull-up is now 0.8/0.13 um and the sel pull-down 0.6/0.13 um, so sel falls
+one stage after selb rises. The refmux bench then gave switch_fall_ps of 301, 428 and 221 ps, overlaps of 18, 33
+and 12 ps (52, 73 and 38 ps when switching down), path mismatches of 0.004, 0.006 and 0.58 ps and high dips of 41,
+36 and 42 mV at tt, ss and ff.
+
+refdet
+------
+
+**The first reference edge after a stop was lost.** In the first version of the refdet bench at tt, a did not rise
+at the edge at 400 ns. srflop needs 67 ps from rst_n to rst and 134 ps to rpb before it lets a set through, and
+its set window is only about 116 ps at tt, so any release started by the edge itself comes too late. The divider
+preset was also released 175 ps after ckref, while a reached the divider clock about 200 ps after it. srflop is
+now held only while timeout and late are both high (late is ckref delayed 2 ns by the pulse RC), so it is free
+before the next rising edge, and the divider hold's AOI pmos went from 2 um to 4 um (ng = 2), releasing it about
+110 ps after ckref at tt. The refdet bench then gave no errors at tt, ss and ff, with the divider free 106, 148
+and 79 ps ahead of its clock and srflop free 7.36, 6.52 and 8.01 ns before the edge.
+
+**A 100 ps maximum step mangled srflop's reset pulse.** In the refdet bench without ``trtol=1``, the RC reset
+pulse came out as a runt on rpb and a stuck high. With ``.option trtol=1`` and a 100 ps maximum step the runs
+match a 5 ps step and take 3 minutes, against 10 minutes at a fixed 10 ps step.
+
+divider and epsilon, second cut
+-------------------------------
+
+**Upsizing the sel gate did not bring sel_ref early enough for cycle 1.** A larger sel gate and sel_ref inverter
+moved sel_ref from 390/377 to 359/325 ps after a (rise and fall, tt, 1.5 GHz). At P0 = 0.8 ns, j reaches refmux
+about 656 ps after a. With the first-cut divider the reference branch let go only at 746 ps, so s never fell, j of
+cycle 1 was lost and the oscillator stopped (refmux probe at tt). With sel_ref from its own flop s falls at 516 ps
+and stays low for 210 ps before j passes, and at 1.2 times the fastest frequency (P = 667 ps) it would stay low
+for only about 77 ps. That case led to the refmux change above.
+
+**A TSPC sel_ref flop came out of a preset in a random state.** The TSPC flop on a, fed by count0 and a latched
+u = 0, gave 134/169 ps at tt, but after a preset sel_ref fell at the release, before the first edge. Forcing x low
+during the preset failed the other way, because x could not recover when the preset is released just ahead of the
+first edge (refdet releases it about 23 ps before a at tt). A static master-slave flop with a set replaced it, at
+180/147 ps at tt (1.5 GHz) and 133/113 ps at ff (2.4 GHz), and the divider grew from 154 to 198 devices.
+
+**first held 1 through a preset with a running.** In the divider bench at tt (600 MHz, n and eps12 moving in cycle
+1), eps_errors and eps_early were both 3. first registers sel, which is 1 during the preset, so the first edge
+after a preset with a running (bypass, or the bench's preset) took nmax instead of eps12 for cycle 2. first's
+input is now gated by preset_n and first_b is clamped high during the preset (201 devices). The divider bench at
+tt then gave eps_errors 0 and eps_early 0.
+
+**The preset reached only the master of the sel_ref flop.** In the startup bench at ff (whole core with the
+first-cut line, band 0, C = 0, m = 8, both power-up states of srflop), sel_ref was low while the oscillator
+waited, so the counted edge was blocked. a is stopped low during the preset, so the slave never saw it and kept
+its power-up value. The slave's inverter became a NOR with pre, so the slave keeper stores a one during the
+preset, and the output NAND became an inverter (sel_ref 133/138 ps at ff). The startup bench at ff then gave
+startup_errors 0 and a first edge 119.6 ps after the reference in both states.
+
+**A restart inside a run left sel_ref low and the oscillator dead.** In the osc_overlap bench at tt (cells core of
+7aa5171 with the first-cut line, m = 8, code 0), a reference edge 56 ps before A's fall in cycle 8 was taken as a
+set after the flop's reset pulse. A rose again, the divider counted a new cycle 1 and the sel_ref slave stored 0.
+The controller's preset then forced only the output stage, so sel_ref fell again 167 ps after every release and
+every later edge read as an overrun (16 failures in 19 edges). A preview of the second-cut line on the same core
+failed the same way (14 of 19 edges), with the edge at -17.5 ps setting A again and the one at -52.5 ps not. The
+slave now stores the preset (previous entry), which is the change this case needs.
+
+**At ss, sel_ref and count0 disagreed on the edge that released the preset.** In the startup bench at ss, both
+states gave one cycle on the counted edge and then sel_ref stayed high, so j of cycle 1 was blocked until the next
+reference edge. The 4 ns reference edge came only 2 ns after the supply ramp, before refdet's pulse RC (late_rc)
+and vt were charged, so refdet held the divider to the 16 ns edge and let it go about 40 ps before a. count0, on
+the local clock ck 80 to 110 ps after a, took that edge, while the sel_ref flop on a had already stored the
+preset. The flop's master now shuts on ck and its preset force uses ck, so both take or both skip the edge on
+which a preset is let go (a window of about 10 ps, against refdet's lead of 106, 148 and 79 ps before ck at tt, ss
+and ff). The slave opens on a (nmos) and ck_b (pmos) to keep the speed (sel_ref 180/167 ps after a at tt,
+1.5 GHz), and the startup bench at ss then gave startup_errors 0 in both states, with the first edge 235.4 ps
+after the reference.
+
+**The first bypass-release bench did not finish at ff within sign-off's 30 minutes.** It had four releases at
+50 MHz over 360 ns, and the whole first-cut core runs at about 8.5 s a simulated ns at ff. It now has three
+releases at a 15 ns reference period, 125 ns in all, and gave bypass_errors 0 and release_errors 0 at ff in 26m40.
+
+**eps settled 195.8 ps after a at ff, against a half period of 208 ps.** The epsilon bench at 2.4 GHz still gave
+no errors, but a debug copy showed that the slow transitions were always cycle m-1 rising with n = 1. f0 for u = 0
+rose through three 0.5 um pmos in series 275 ps after its carry input, so d reached the flop 19 ps before the edge
+and the TSPC resolved slowly. f0's pull-up is now 1.5 um and f1's 1.2 um, so f0 rises 150 ps after edge m-2
+instead of 313 ps, and the epsilon bench settles in 116.7 ps at ff.
+
+**Benches printed zero errors from expressions that had failed.** ngspice's ``linearize`` starts a new plot, and
+vectors made with ``let`` before it vanish. The first epsilon bench printed eps_errors = 0 this way, and so did
+the first startup_bypass bench, and only the log showed it. The benches now compute after ``linearize``. Note also
+that ``eq`` is an ngspice operator and cannot name a vector.
+
+**The epsilon bench took 16m52 at ff.** Its maximum step was a hundredth of the period. A fortieth, with the print
+step kept at a hundredth for the sampling, gives the same figures in 9m45.
+
+Controller, second cut
+----------------------
+
+**n rose above m - 2 for one cycle after a write that lowered m.** ctrl_reset_tb caught it with random writes in
+open loop and bypass, where the candidates were still clamped to the old m. The candidates now use the m being
+written (m_sel_next), and held codes are clamped to the new m - 2.
+
+**div_preset_n glitched high when rst_n fell during bypass.** Reset cleared bypass_fall and set restart_rise at
+the same moment, a race in the OR of the hold terms (ctrl_reset_tb). Reset now holds through reset_hold, which
+clears the other flops, so the hold always comes on first.
+
+**The second of two restarts one edge apart gave no pulse.** A write of m on the first edge after reset, or an
+overrun restart just before a write of m, found the rise-and-not-fall form unable to fire again. The restart flop
+now toggles on the rising edge, a copy follows on the falling edge, and the pulse is their XOR.
+
+**The first tracking decision made a whole-code step.** In the search_band_step case, identical decisions of the
+binary search counted towards the three. The identical count now starts again when tracking begins.
+
+**The overrun restart came one reference cycle late.** The restart waited for rising edge k+1, so the first whole
+run came at edge k+2 and two decisions were lost, while the architecture and the model have the whole run at k+1.
+The logic bench showed it in reference_too_fast (C 8 against the model's 4 at edge 6), stopped_reference (codes
+apart from edge 91) and release_from_long_code_set (7 overruns in 20 open-loop edges, one in three against one in
+two). osc_rst_n and div_preset_n now go low straight from overrun, through a window from rising edge k to falling
+edge k that opens only when the previous overrun flag was low, and the old path stays as the fallback.
+
+**The first cut's controller did not parse in Yosys.** ``read_verilog -sv`` stopped at a return inside a case in a
+function (line 117). The rewritten controller synthesises with no latches and a clean ``check -assert`` (946 cells
+and 13,490 um2 mapped to the IHP typ library). The mapping needs ``read_liberty -lib`` first, because without it
+``abc -liberty`` left the outputs undriven.
+
+Event-driven model
+------------------
+
+**Drift over 8000 cycles dropped the lock flag.** In the F5 model test, a drift of 0.2 dt a reference cycle (a
+ratio of 1.4 over 8000 cycles) with steps drawn within +-0.5 dt gave three identical decisions. The drift tests
+now run over 20000 cycles (0.08 dt a cycle), where the flag holds at m = 8, 10 and 12, and the 0.2 dt limit is
+kept as a finding of the model.
+
+**A 10 mV/us supply ramp drops the flag at m = 12 when the steps are unequal.** With the lines at 0.3 %/%, the
+ramp moves a 20 ns run by about 1 ps a reference cycle. With equal steps the flag holds at m = 8, 10 and 12 in
+both directions over +-30 mV. With steps drawn within +-0.25 or +-0.5 dt (seeds 0 to 3) it drops at m = 12, where
+the loop locks in band 0 with dt = 3.5 ps (0.29 dt a cycle), and at m = 10 for one seed at +-0.5 dt, because the
+small steps near the lock point need three identical decisions to keep up. Not fixed. ramp_lock_held depends on
+the measured steps as much as on the supply sensitivity.
+
+**A relock without whole-code steps could not be forced from outside.** Clearing the flag from the test let the 2m
+rule enable the steps again. The model's controller now takes ``whole_steps=False``.
+
+**The model's identical count ran through the search.** In the first logic-bench run, cold_start_m8 parted at edge
+80, where the RTL gave n = 5 and the model a whole-code step. The model now starts the count afresh at the first
+tracking decision, as the RTL does.
+
+**Known answers for next_code were wrong.** They were worked out by hand with c12 taken as C_prev, without eps12.
+The test was corrected.
+
+Logic bench
+-----------
+
+**Restart pulses fell in ckref's high half.** The controller asserts osc_rst_n on the rising clk_ctl edge of a
+restart (reference + 0.3 ns) and releases it on the falling edge (reference + 10.3 ns), while the bench expected
+the pulse in ckref's low half ("osc_rst_n pulse expected while ckref is low (50 to 60 ns), seen 40.3 to 50.3 ns").
+Together with the late overrun restart above, this failed 11 of the 17 cases, although the codes of register
+restarts agreed with the model. No clk_ctl edge lies inside ckref's low half, so such a pulse cannot be made from
+clk_ctl. The bench now checks that the pulse starts after its edge and is released while ckref is low. It still
+clears srflop about 0.1 ns after A rises in cycle 1 of the run that edge started, a run whose decision a restart
+discards.
+
+**Lock compared on a bypass write edge read 0 against the model's 1.** In the first run of long_bypass the
+difference came at edge 91. The controller registers lock and cal_error from the decision before, and clears them
+on a restart or bypass write edge. The bench now compares them one edge after the code, except on those write
+edges.
+
+**cocotb dropped the bench's PYTHONPATH.** The runner sets PYTHONPATH from its own sys.path and drops extra_env's.
+The command puts the repository and tests/cocotb on sys.path before calling it.
+
+**Cases scheduled their edges in the past.** Simulation time carries over between cocotb tests, so every case now
+starts its reference 5 ns after its reset. reset_now had also held rst_n across the next edge time and broken the
+schedule, and a reset now spans whole reference edges.
+
+**A failed build raised an error that the command did not catch.** The cocotb runner raises RuntimeError, not
+CalledProcessError, when a build fails. The command catches it and exits 1 with a message and no failures line.
+The reset test committed with cac4220 did not compile against that RTL (no eps12, and ``.*`` fails), so the
+command exited 1 until the test was fixed in 549a61b.
+
+**ctrl_loop_tb made faults of its own.** A period change in mid-cycle put two edges at one instant and fired the
+release check, so periods now change just after an edge. The scripted pattern made three identical decisions at
+its turn. m = 12 runs at code 200 overran a 20 ns reference in a scripted case, which now uses 30 ns. Icarus does
+not support ``$sformatf`` with ``%p`` of a queue, a runtime error that the failures count caught.
+
+Loop fit and transistor run
+---------------------------
+
+**The core oscillated from power-up.** In the first open-loop measurement of the core at tt, A ran from 4.9 ns,
+before the first reference edge. The fit deck now holds osc_rst_n and div_preset_n low until 10 ns, as the
+controller does in the transistor run.
+
+**Cycle 1 after an idle stretch was far shorter than a steady cycle.** In fit_tt (core open loop, band 0, codes
+32, 32 and 40, reference every 21 ns, tt), cycle 1 was 1880 ps after the reset and 1907 ps after about 1.2 ns of
+idle time, against 1996 ps steady, and cycle 2 was 9 ps short. Both lines run faster when no earlier falling edge
+is still inside them, and a fit from runs that end 1 ns before the reference puts the lock point about 18 delta-t
+too high. In fit2_tt the shortfall was 3.2 ps after 171 ps of idle time, 0.8 ps after 52 ps, and cycle 1 was
+1.0 ps long after a reference 35 ps before J_m, so it vanishes in lock. The lock point now comes from the steady
+cycles and the reference-to-A and J-to-A delays, which do not depend on the idle time, so the fit needs two runs
+at two codes (reference 22 ns) and none near lock.
+
+**The first settling run locked 4 to 5 delta-t below the model's lock point.** settle_tt at tt dithered between
+R = 324 and 325. The behavioural j reached bbpd 13 ps later than the model placed it, because its kit buffer
+drives bbpd's heavier j input, and bbpd read about -10 ps as its threshold with j from a buf_1 against ckref from
+a buf_4. j now gets a buf_4 like ckref, and the short bridge run measures the j latency on the first j edge and
+adds it to d_j_a (18.6 ps at tt). settle3_tt then locked in 15 cycles, dithering between R = 329 and 330, the
+model's lock point.
+
+**A settling run stopped on "Timestep too small" at 238.989 ns.** settle2_tt at tt failed with a time step of
+6.25e-24 s on vss#branch, and again at 245.99 ns with a 20 ps d_cosim delay and at 238.99 ns with j on a buf_1.
+The accepted time points of a quiet stretch sit on a 5 ps grid of whole femtoseconds, and the J edge that Icarus
+places on whole femtoseconds left d_cosim on the same lattice, so an event met a time point within rounding. About
+one event in 5000 does so, and a settling run has several thousand. Every maximum step is now a little short of a
+whole number of femtoseconds (4.9993 ps in the settling run, 9.9993 ps in the core runs).
+
+**The loop walked away from lock on the first-cut epsilon.** In core_tt (transistor run at tt, core before refdet
+and eps12, R = 329), runs 1 to 4 sat at J_m of -25, +9, +6 and -4 ps, then three late decisions made a whole-code
+step and the loop walked back a step a cycle (period_pp 69.2 ps). That epsilon has no eps12, so with eps12 set the
+lines ran cycles 1 and 2 a code short of what the controller counts, the run sat 2 delta-t off R and the dither
+stalled near r = 4 and 5. On the core with eps12 (core2_tt) the loop sat at R = 320 and 321 from its second run,
+with sign_errors 0 and period_pp 8.8 ps.
+
+**A decision 4.4 ps from the reference counted as a sign error.** In core_tt the run at J_m = -4.4 ps read late.
+bbpd compares j from line 2's output stage with ckref from a buf_4, and a J edge within its 5 ps offset budget can
+go either way. sign_errors now judges only decisions whose J_m is more than 5 ps from the reference edge, and the
+others are printed as close_decisions.
+
+**The first run after reset and the cycle after a code change had not settled.** In fit3_tt (cells core, codes 30,
+30 and 38, tt), the first run's steady cycles went 1996.6, 1991.2 and 1989.9 ps before holding at 1989.7 ps, and
+cycle 3 after a change of 8 codes was 3.5 ps off the later cycles (2026.4 against 2030.0 ps). The fit now makes
+three runs (codes c, c and c+8), drops the first and reads cycles 4 to m-1. It gave 5.03 ps a code and a lock
+point of 320.
+
+Model and relock benches
+------------------------
+
+**A 40 ps maximum step gave periods of 2122 to 2132 ps that did not repeat.** At tt, band 0, code 51 on the
+first-cut oscillator, 10 ps gave 2078.9 ps, 5 ps 2075.8 ps and 2 ps 2075.0 ps. ngspice with the PSP OSDI models
+takes exactly one point per maximum step, so the cost is the simulated time over the step. The benches use 10 ps
+like the transistor loop runs, so that model and transistors share its bias of about +4 ps.
+
+**The sequencer's stop signal ended a run at 1.2 ps.** A kit buffer's output jumps above 0.6 V at t = 0 with DC
+supplies, and done went through one. mark and done now come straight from a dac bridge.
+
+**Two periods kept after a code change disagreed by 2 ps.** The starved tap supplies (vddc, vssc) and the bias
+settle over several cycles, and a change from code 51 to 100 gave 2331.9, 2323.1, 2319.4 and 2318.0 ps. Each code
+now runs four cycles (two dropped, two kept, agreeing within 1 ps), and the codes of a deck are sorted by expected
+period so that the jumps are small.
+
+**DC supplies and a 2 ns reset started 8 ps slow.** With ibias started at its operating point, the periods went
+2106, 2092 and 2087 ps against 2078.7 ps settled. The bench is back to the oscillator bench's ramp and 10 ns
+reset, during which ibias and the starved supplies settle.
+
+**The first model-bench run at tt failed its agreement check.** Band 0, code 0 kept 1829.58 and 1830.81 ps, still
+settling after the reset, and band 3, code 0 after band 0 rang at 3326.5, 3465.0, 3447.0 and 3448.9 ps. The decks
+now start with 6 warm-up cycles, the kept pair must agree within 2.5 ps (half a delta-t) and is averaged. done
+also came 4 cycles late because the sequencer counted one code too many, which is fixed.
+
+**At a 20 ps step a steady period wandered by 1 to 3 ps.** The first relock run at tt kept 3463.4 and 3466.7 ps at
+band 3, code 256, against a wander of 0.3 ps at 10 ps. The 20 ps step also put periods 0.5 to 0.65 % long (2089.4,
+2329.1 and 2770.8 ps against 2078.5, 2316.3 and 2753.3 ps at codes 51, 100 and 200 of band 0). The agreement is
+now a quarter of the step, the coarse stage runs at 10 ps on codes 100 and 300 of each band, and the dense codes
+go from 7 below to 5 above the estimate.
+
+**A 36 % jump in frequency rang for several cycles.** The second relock run at tt kept 3665.66 and 3662.98 ps at
+band 3, code 300. Jumps from band 0, code 100 to code 300 gave 3295.7 (mixed), 3147.0, 3158.6 and 3156.2 ps, and
+3865.3, 3646.7, 3665.7 and 3663.0 ps, the error falling to about -0.15 of itself each cycle. The coarse and table
+decks now run five cycles a code and drop three, and the dense decks step one code at a time and keep three.
+
+**The lock code fell outside the dense range.** In the third relock run at tt the lock code (138) came 5 codes
+below the coarse line's estimate (143), because the first-cut line is strongly curved below code 128 (4.9 ps a
+code there, 4.1 above). Missing codes between the start code - 2 and the lock code + 3 are now measured in one
+more deck, at most twice. The fourth run needed one such deck (codes 132 to 135) and gave a lock at R = 1104 (code
+138) from R = 1072.
+
+Jitter estimate
+---------------
+
+**An oscillator transient was too slow for the kick runs.** The open-loop oscillator at code 36 and tt took about
+44 s of CPU a simulated ns with a 2 ps maximum step (2,300 devices). The kicks now go into a bench of one line
+beside the set path, with every edge from a kit buffer, so every edge is independent and takes one kick, at 10 to
+13 s a simulated ns.
+
+**The kick bench's operating point failed in gmin stepping.** It gave up after 78 s on the latches. With
+``gminsteps=0`` ngspice goes to source stepping at once and converges in 16 s.
+
+**The code register is bistable at DC.** It is held by sources in the operating-point and ``.noise`` decks and by
+``.nodeset`` in the transient.
+
+**The ``.noise`` summary does not add up as printed.** Per-device totals are rms values, each device's flicker
+term is printed twice (one of them zero), and per-device sum lines without a source suffix are garbage (3.55e+03,
+for example). The totals are squared and added by name from the source terms only, which matches total^2 on one
+inverter, and ``tests/cases/noise_inverter.txt`` holds a real print.
+
+**Rail noise from a static operating point was wrong.** The starving header and footer carry no current in a
+static line (vddc = 1.19999 V), so their flicker was zero, and with a tap held mid (vddc 1.152 V) the noise was
+mostly the tap's own driver. The rail levels now come from an operating point with y1 and x1 at half supply, and
+the rails are held there with the taps released.
+
+**The kick window started too late.** In the first pass at tt, h at -0.9 ramps was still 42 to 76 % of its peak
+(m1 76 %, gate 54 %, pick 43 %), because weakly held nodes keep a kick's charge until the edge arrives. The window
+now runs from -2.1 ramps (line) and -1.5 ramps (set path) to +0.9 ramps, 50 kicks in all, and the tt figure rose
+from 1.39 to 1.46 ps.
+
+**A numerical floor of 35 to 56 fs made the small probes disagree.** Unkicked edges moved by that much between
+runs with different breakpoints, identically in the 0.5 and 1 fC runs, and on the interp drive probe (shifts of
+0.11 to 0.2 ps) the two kick sizes disagreed by 15 to 130 %. A pilot run now places the kicks, and the reference
+carries the same kick sources at zero amplitude. The floor is 0.03 to 0.5 fs and the sizes agree within 2.7 to
+4.2 % in Gamma1.
+
+**A figure named with a dot never reached sign-off's table.** phase_noise_0.1mhz_dbc was dropped at ss, because
+the dot breaks the name. It is phase_noise_100khz_dbc now.
+
+**At selg 0 and 1 the chain probe is itself a selected tap.** At ss (code 0) the chain figure from y1 is therefore
+low, and the chain's tail at +0.9 ramps (27 % of its peak) is cut as well. A side run at ss with the probe at ym1,
+ahead of every tap, gave 0.313 ps for the chain against 0.186 ps and 3.545 ps in all against 3.536 ps, so the
+table stands. Not fixed. The chain probe of the new line belongs ahead of every tap.
+
+**J_m jitter is above its budget on the first-cut line.** J_m against the reference is 2.91 ps rms at tt and
+7.19 ps at ss, against the delta-t/3 budget of 1.3 and 2.2 ps. The largest source is the first cut's pick node
+(five tristate drains on one wire), 0.96 ps at tt and 3.07 ps at ss. In the model the flag is up 96 % of the time
+at delta-t/3 rms, 70 % at delta-t/2 and 20 % at delta-t. Not fixed.
