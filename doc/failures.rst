@@ -465,10 +465,10 @@ clk_ctl. The bench now checks that the pulse starts after its edge and is releas
 clears srflop about 0.1 ns after A rises in cycle 1 of the run that edge started, a run whose decision a restart
 discards.
 
-**Lock compared on a bypass write edge read 0 against the model's 1.** In the first run of long_bypass the
-difference came at edge 91. The controller registers lock and cal_error from the decision before, and clears them
-on a restart or bypass write edge. The bench now compares them one edge after the code, except on those write
-edges.
+**The bench expected lock to stay up for one edge after a bypass write.** In the first run of long_bypass, edge
+91 read lock 0 against the model's 1. The controller registers lock and cal_error from the decision before, so
+they lag the code by one edge, but a restart or bypass write edge clears them at once. The bench now compares them
+one edge after the code and expects them cleared on those write edges.
 
 **cocotb dropped the bench's PYTHONPATH.** The runner sets PYTHONPATH from its own sys.path and drops extra_env's.
 The command puts the repository and tests/cocotb on sys.path before calling it.
