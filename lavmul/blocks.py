@@ -1,0 +1,499 @@
+"""Block measurements at the corner in hand, for the event-driven model."""
+
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import spice, waves
+from .code import BANDS, CODE_MAX, split_fine
+from .measure import edges
+from .oscdeck import CODE_PINS
+
+# The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
+# the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
+STEP_PS = 10
+
+# start sequence, ns, as in the open-loop oscillator bench. The reset lasts while ibias starts (10 ns at ss),
+# and the starved supplies of the taps settle with it, so that the first code settles in two cycles.
+SUPPLY_RAMP = 0.1
+RESET_END = 10.0
+START_EDGE = 10.2
+SELECT_LOOP = 10.6
+
+# code stepping: cycles a code, periods kept at its end, and cycles before the first change
+CYCLES_A_CODE = 4
+KEPT = 2
+WARM_UP = 4
+AGREEMENT = 1.0e-12
+
+# at most two ngspice runs at once
+RUNS_AT_ONCE = 2
+
+EXTREMES = {"slow": (1.14, 125.0), "fast": (1.26, -40.0)}
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# Decks
+
+def deck_head(title, parents=(), supply=None, temp=None):
+    """Title, corner and cells, with the supply parameter and temperature overridden where given."""
+    lines = [spice.deck_head(title, parents).rstrip()]
+    if supply is not None:
+        lines.append(f".param vdd={supply:.4f}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+def control(saved, stop_ns, data, stop_when=None):
+    lines = [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved)]
+    if stop_when:
+        lines.append(f"stop when {stop_when}")
+    lines += [f"tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p uic", f"wrdata {data} " + " ".join(saved),
+              ".endc", ".end"]
+    return lines
+
+
+def driven(name, source, buffer="sg13g2_buf_1", supply="vddb"):
+    return [f"v{name}_src {name}_src 0 {source}", f"x{name}_buf {name} {name}_src {supply} 0 {buffer}"]
+
+
+def supplies():
+    ramp = f"pwl(0 0 {SUPPLY_RAMP}n {{vdd}})"
+    return [f"vdd vdd 0 {ramp}", f"vddb vddb 0 {ramp}", "vss vss 0 0"]
+
+
+def code_bits(band, fine, eps=0):
+    selg, seln = split_fine(fine)
+    if not (0 <= band < BANDS and eps in (0, 1)):
+        raise ValueError(f"band {band}, eps {eps} out of range")
+    word = [band >> 1 & 1, band & 1, *[selg >> bit & 1 for bit in range(4, -1, -1)],
+            *[seln >> bit & 1 for bit in range(3, -1, -1)], eps]
+    return dict(zip(CODE_PINS, word))
+
+
+# Open-loop oscillator with its code stepped
+
+@dataclass(frozen=True)
+class Setting:
+    band: int
+    fine: int
+    eps: int = 0
+
+    def guess_ns(self):
+        """A generous period, to size the transient; the run stops once the last code is done."""
+        return 2 * (0.4 + (self.fine + self.eps) / 16 * 0.05 * 1.5 ** self.band) + 0.5
+
+
+def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
+    """Verilog that steps the code on rising ckout edges and toggles `mark` at every change.
+
+    The first setting holds from the start. The next one is put out at rising edge warm_up, and every
+    `cycles` edges after that. `done` rises one edge after the last setting has run as long as the others.
+    """
+    last = warm_up + len(settings) * cycles + 1
+    lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,",
+             *[f"  output logic {pin}," for pin in CODE_PINS], "  output logic mark,", "  output logic done", ");",
+             "", "  int rises = 0;", "  int index = 0;", ""]
+    lines += ["  task automatic put(input int which);", "    case (which)"]
+    for index, setting in enumerate(settings):
+        bits = code_bits(setting.band, setting.fine, setting.eps)
+        lines.append(f"      {index}: begin " + " ".join(f"{pin} = 1'b{bit};" for pin, bit in bits.items()) + " end")
+    lines += ["      default: ;", "    endcase", "  endtask", "",
+              "  initial begin", "    put(0);", "    mark = 1'b0;", "    done = 1'b0;", "  end", "",
+              "  always @(posedge clk) begin", "    rises = rises + 1;",
+              f"    if (rises >= {warm_up} && (rises - {warm_up}) % {cycles} == 0) begin",
+              f"      if (index < {len(settings) - 1}) begin",
+              "        index = index + 1;", "        put(index);", "        mark = ~mark;", "      end", "    end",
+              f"    if (rises >= {last})", "      done = 1'b1;", "  end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def stepped_deck(settings, vvp, title, supply=None, temp=None):
+    from .loop import BRIDGES, buffered, sim_args
+
+    stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * CYCLES_A_CODE * sum(s.guess_ns() for s in settings)
+    lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
+
+    # start sequence
+    lines += driven("rst_n", f"pwl(0 0 {RESET_END}n 0 {RESET_END + 0.03}n {{vdd}})")
+    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}})", "sg13g2_buf_4")
+    lines += driven("sel_ref", f"pwl(0 {{vdd}} {SELECT_LOOP}n {{vdd}} {SELECT_LOOP + 0.03}n 0)")
+    lines += driven("ld", "dc {vdd}")
+
+    # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load.
+    # mark and done feed no block, so they skip the kit buffers, whose outputs jump at the start.
+    pins = [f"d_{pin}" for pin in CODE_PINS]
+    lines += [BRIDGES.rstrip(), f".model stepper d_cosim simulation=\"ivlng\" delay=10p {sim_args(vvp)}"]
+    lines += buffered(["ckout"], [], "to_logic")
+    lines.append(f"astep [ckout_d] [{' '.join(f'{name}_d' for name in pins)} mark_d done_d] stepper")
+    lines += buffered([], pins, "to_analog")
+    lines.append("aflags [mark_d done_d] [mark done] to_analog")
+
+    lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
+              "xload ckout vss cap_cmim w=8.1u l=8.1u"]
+    saved = ["ckref", "a", "b", "j", "ckout", "xosc.s", "xosc.bg", "mark", "done"]
+    lines += control(saved, stop, "osc.data", "v(done) > 0.6")
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Cycle:
+    """One code's kept cycles: mean period and the delays that make it up, in seconds."""
+
+    setting: Setting
+    period: float
+    spread: float
+    line1: float
+    line2: float
+    gate: float
+    reset: float
+    set_path: float
+    high_fraction: float
+
+
+def segment_rises(rises, changes, kept=KEPT):
+    """The last kept + 1 rising edges of each code, a list with one array a code.
+
+    A code put out at changes[k] runs from the first rise after that instant. The cycle in which the next
+    change lands still runs this code, so the rise that ends it belongs here too. Every code must have run at
+    least kept + 1 whole cycles, the first of which is dropped, because the line registers may load the new
+    code one cycle late.
+    """
+    rises = np.asarray(rises, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if rises.ndim != 1 or rises.size < 2 or np.any(np.diff(rises) <= 0):
+        raise MeasurementError("rising edges missing or out of order")
+    if changes.size and np.any(np.diff(changes) <= 0):
+        raise MeasurementError("code changes out of order")
+    starts = np.concatenate(([rises[0] - 1.0], changes))
+    found = []
+    for index, start in enumerate(starts):
+        first = np.searchsorted(rises, start, side="right")
+        if index + 1 < starts.size:
+            last = np.searchsorted(rises, starts[index + 1], side="right")
+        else:
+            last = rises.size - 1
+        segment = rises[first:last + 1]
+        if segment.size < kept + 2:
+            raise MeasurementError(f"code {index} ran {max(segment.size - 1, 0)} cycles, not {kept + 1}")
+        found.append(segment[-(kept + 1):])
+    return found
+
+
+def stepped_cycles(data, settings, vdd, agreement=AGREEMENT):
+    """Period and delays of every setting of a stepped oscillator run."""
+    half, time = vdd / 2, data["time"]
+
+    def at(node, edge="rise"):
+        try:
+            return edges(time, data[node], half, edge, hysteresis=0.1 * vdd)
+        except ValueError:
+            raise MeasurementError(f"no {edge} on {node}") from None
+
+    rises_a, falls_a = at("a"), at("a", "fall")
+    rises_b, rises_j, rises_bg = at("b"), at("j"), at("xosc.bg")
+    changes = []
+    for kind in ("rise", "fall"):
+        try:
+            changes += list(edges(time, data["mark"], half, kind, hysteresis=0.1 * vdd))
+        except ValueError:
+            pass
+    changes = np.sort(changes)
+    if changes.size != len(settings) - 1:
+        raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
+
+    found = []
+    for setting, kept in zip(settings, segment_rises(rises_a, changes)):
+        periods = np.diff(kept)
+        if periods.max() - periods.min() > agreement:
+            raise MeasurementError(f"band {setting.band} code {setting.fine}: kept periods "
+                                   f"{', '.join(f'{p * 1e12:.2f}' for p in periods)} ps disagree")
+        line1, line2, gate, reset, set_path, high = [], [], [], [], [], []
+        for start, stop in zip(kept[:-1], kept[1:]):
+            b = _after(rises_b, start, stop, "b")
+            bg = _after(rises_bg, b, stop, "bg")
+            j = _after(rises_j, bg, stop, "j")
+            fall = _after(falls_a, b, stop, "a falling")
+            line1.append(b - start)
+            gate.append(bg - b)
+            line2.append(j - bg)
+            reset.append(fall - b)
+            set_path.append(stop - j)
+            high.append((fall - start) / (stop - start))
+        found.append(Cycle(setting, float(periods.mean()), float(np.ptp(periods)), *map(_mean, (
+            line1, line2, gate, reset, set_path, high))))
+    return found
+
+
+def reference_path(data, vdd):
+    """Delays from the starting reference edge to s and to a, and from the next j edge to s and to a."""
+    half, time = vdd / 2, data["time"]
+    try:
+        ref = edges(time, data["ckref"], half, "rise", hysteresis=0.1 * vdd)[0]
+        rises_s = edges(time, data["xosc.s"], half, "rise", hysteresis=0.1 * vdd)
+        rises_a = edges(time, data["a"], half, "rise", hysteresis=0.1 * vdd)
+        rises_j = edges(time, data["j"], half, "rise", hysteresis=0.1 * vdd)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+    s_ref = _after(rises_s, ref, ref + 2e-9, "s")
+    a_ref = _after(rises_a, ref, ref + 2e-9, "a")
+    j = _after(rises_j, a_ref, a_ref + 20e-9, "j")
+    s_j = _after(rises_s, j, j + 2e-9, "s")
+    a_j = _after(rises_a, j, j + 2e-9, "a")
+    return {"ref_to_s": s_ref - ref, "ref_to_a": a_ref - ref, "j_to_s": s_j - j, "j_to_a": a_j - j}
+
+
+def _after(times, start, stop, what):
+    inside = times[(times > start) & (times < stop)]
+    if not inside.size:
+        raise MeasurementError(f"no {what} edge between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    return float(inside[0])
+
+
+def _mean(values):
+    return float(np.mean(values))
+
+
+# Running
+
+_compile_lock = threading.Lock()
+
+
+def compile_stepper(name, settings):
+    from .loop import compile_top
+
+    source = spice.folder() / f"{name}_stepper.sv"
+    source.write_text(sequencer(settings))
+    with _compile_lock:
+        vvp = compile_top("stepper", [str(source)])
+        target = vvp.with_name(f"{name.lower()}_stepper.vvp")
+        vvp.replace(target)
+    return target
+
+
+def run_stepped(name, settings, supply=None, temp=None):
+    """Run one stepped oscillator deck and return its cycles and the reference path delays."""
+    where = spice.folder() / name
+    where.mkdir(exist_ok=True)
+    vvp = compile_stepper(name, settings)
+    local = where / vvp.name
+    vvp.replace(local)
+    title = f"{name}: open-loop oscillator, code stepped every {CYCLES_A_CODE} cycles"
+    spice.run(name, stepped_deck(settings, local, title, supply, temp), where)
+    data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
+    vdd = spice.corner()["vdd"] if supply is None else supply
+    if data["done"][-1] < vdd / 2:
+        raise MeasurementError(f"{name}: the run ended before the last code was done")
+    return stepped_cycles(data, settings, vdd), reference_path(data, vdd)
+
+
+def in_parallel(jobs):
+    """Call every job (a function of no arguments), at most RUNS_AT_ONCE at a time, and return their results."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# Interpolator alone, at the tap spacing of each band
+
+WEIGHTS = 17
+PULSE_NS = 1.6
+
+
+def weight_bits(weight):
+    """seln and eps for a weight w = seln + eps on the late input, w = 0 to 16."""
+    if not 0 <= weight < WEIGHTS:
+        raise ValueError(f"weight {weight} outside 0 to {WEIGHTS - 1}")
+    seln, eps = (15, 1) if weight == 16 else (weight, 0)
+    return {"seln3": seln >> 3 & 1, "seln2": seln >> 2 & 1, "seln1": seln >> 1 & 1, "seln0": seln & 1, "eps": eps}
+
+
+def interp_deck(spacings, title="interpolator steps at the tap spacing of each band", supply=None):
+    """Falling edges on e and o, the late one `spacing` after the early one, once for every weight in both
+    senses. selg0 = 0 makes o the late input and selg0 = 1 makes e the late input."""
+    lines = [deck_head(title, supply=supply).rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0"]
+    order = [(sense, weight) for sense in (0, 1) for weight in range(WEIGHTS)]
+    stop = (len(order) + 1) * PULSE_NS
+
+    for index, spacing in enumerate(spacings):
+        for pin in ("e", "o"):
+            points = ["0 {vdd}"]
+            for slot, (sense, _) in enumerate(order):
+                start = (slot + 1) * PULSE_NS * 1e-9 + (spacing if (pin == "o") == (sense == 0) else 0.0)
+                low_end = start + 0.6e-9
+                points += [f"{start * 1e12:.3f}p {{vdd}}", f"{start * 1e12 + 30:.3f}p 0",
+                           f"{low_end * 1e12:.3f}p 0", f"{low_end * 1e12 + 30:.3f}p {{vdd}}"]
+            lines += [f"v{pin}{index} {pin}{index}_src 0 pwl(" + " ".join(points) + ")",
+                      f"xb{pin}{index} {pin}{index} {pin}{index}_src vdd 0 sg13g2_buf_4"]
+
+    # code, changed while the inputs are quiet
+    pins = ["selg0", "seln3", "seln2", "seln1", "seln0", "eps"]
+    levels = {pin: [] for pin in pins}
+    for slot, (sense, weight) in enumerate(order):
+        bits = {"selg0": sense, **weight_bits(weight)}
+        for pin in pins:
+            levels[pin].append(bits[pin])
+    for pin in pins:
+        points = [f"0 {'{vdd}' if levels[pin][0] else '0'}"]
+        for slot in range(1, len(order)):
+            if levels[pin][slot] != levels[pin][slot - 1]:
+                moment = (slot + 0.25) * PULSE_NS * 1e3
+                old, new = ("{vdd}", "0") if levels[pin][slot - 1] else ("0", "{vdd}")
+                points += [f"{moment:.3f}p {old}", f"{moment + 30:.3f}p {new}"]
+        lines += [f"v{pin} {pin}_src 0 pwl(" + " ".join(points) + ")",
+                  f"xb{pin} {pin} {pin}_src vdd 0 sg13g2_buf_2"]
+
+    # interpolators, each loaded as line 1's output is: flop reset, matching gate, register clock and wire
+    saved = []
+    for index in range(len(spacings)):
+        lines += [f"xdut{index} e{index} o{index} selg0 seln3 seln2 seln1 seln0 eps out{index} vdd 0 interp",
+                  f"xlr{index} sn{index} out{index} vdd 0 sg13g2_inv_4",
+                  f"xlg{index} gn{index} out{index} vdd 0 sg13g2_inv_2",
+                  f"xlw{index} out{index} 0 cparasitic c={{kwire*6f}}"]
+        saved += [f"e{index}", f"o{index}", f"out{index}"]
+    lines += control(saved, stop, "interp.data")
+    return "\n".join(lines) + "\n", order
+
+
+def interp_delays(data, order, count, vdd):
+    """Delay from the late input's falling edge to the output's rising edge, per instance, sense and weight.
+
+    Returns an array (instances, 2 senses, 17 weights) in seconds.
+    """
+    half, time = vdd / 2, data["time"]
+    delays = np.full((count, 2, WEIGHTS), np.nan)
+    for index in range(count):
+        try:
+            falls_e = edges(time, data[f"e{index}"], half, "fall", hysteresis=0.1 * vdd)
+            falls_o = edges(time, data[f"o{index}"], half, "fall", hysteresis=0.1 * vdd)
+            rises = edges(time, data[f"out{index}"], half, "rise", hysteresis=0.1 * vdd)
+        except ValueError as error:
+            raise MeasurementError(f"interpolator {index}: {error}") from None
+        if not falls_e.size == falls_o.size == len(order):
+            raise MeasurementError(f"interpolator {index}: {falls_e.size} and {falls_o.size} input edges, "
+                                   f"not {len(order)}")
+        for slot, (sense, weight) in enumerate(order):
+            late = max(falls_e[slot], falls_o[slot])
+            stop = late + PULSE_NS * 0.5e-9
+            delays[index, sense, weight] = _after(rises, late, stop, f"out{index}") - late
+    return delays
+
+
+def interp_profile(delays, spacing):
+    """Delay from the early input's edge against weight, in units of one sixteenth of the tap spacing.
+
+    `delays` holds the delay from the late input against weight w = 0 to 16, so the delay from the early
+    input is that plus the spacing. The profile runs from 0 at w = 0 to 16 at w = 16.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (WEIGHTS,) or not np.all(np.isfinite(delays)) or not spacing > 0:
+        raise MeasurementError("interpolator delays must be 17 finite numbers and the spacing positive")
+    early = delays + spacing
+    span = early[-1] - early[0]
+    if not span > 0:
+        raise MeasurementError(f"the delay at w = 16 is not later than at w = 0 ({span * 1e12:.2f} ps)")
+    return 16 * (early - early[0]) / span
+
+
+def run_interp(spacings, name="interp"):
+    where = spice.folder() / name
+    where.mkdir(exist_ok=True)
+    text, order = interp_deck(spacings)
+    spice.run(name, text, where)
+    names = [f"{kind}{index}" for index in range(len(spacings)) for kind in ("e", "o", "out")]
+    data = waves.read_wrdata(where / "interp.data", names)
+    return interp_delays(data, order, len(spacings), spice.corner()["vdd"])
+
+
+# bbpd offset: the mth J edge moved across the reference edge at 10 ns
+
+BBPD_SOURCES = """\
+vref ckref_src 0 pulse(0 {{vdd}} 10n 40p 40p 9.96n 20n)
+vrst rst_src 0 pwl(0 0 2n 0 2.04n {{vdd}})
+vj j_src 0 pwl(0 0 5995p 0 6035p {{vdd}} 6995p {{vdd}} 7035p 0 7995p 0 8035p {{vdd}} 8995p {{vdd}} 9035p 0
++ {j_rise:.4f}p 0 {j_top:.4f}p {{vdd}})
+va a_src 0 pwl(0 0 6055p 0 6095p {{vdd}} 7055p {{vdd}} 7095p 0 8055p 0 8095p {{vdd}} 9055p {{vdd}} 9095p 0
++ 10060p 0 10100p {{vdd}})
+vsel sel_ref_src 0 pwl(0 0 8095p 0 8135p {{vdd}} 10200p {{vdd}} 10240p 0)
+vclr clr_src 0 0
+"""
+BBPD_EDGE_PS = 10000.0
+BBPD_SAMPLE_NS = 11.1
+
+
+def bbpd_deck(skew, title="bbpd: the mth J edge against the reference edge"):
+    """skew moves the third J edge from the reference edge at 10 ns (positive: J later)."""
+    j_rise = BBPD_EDGE_PS + skew * 1e12
+    lines = [deck_head(title).rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0",
+             BBPD_SOURCES.format(j_rise=j_rise, j_top=j_rise + 40).rstrip(),
+             "xbref ckref ckref_src vdd 0 sg13g2_buf_2", "xbj j j_src vdd 0 sg13g2_buf_2",
+             "xba a a_src vdd 0 sg13g2_buf_1", "xbsel sel_ref sel_ref_src vdd 0 sg13g2_buf_1",
+             "xbclr clr clr_src vdd 0 sg13g2_buf_1", "xbrst rst_n rst_src vdd 0 sg13g2_buf_1",
+             "xwref ckref 0 cparasitic c={kwire*8f}", "xwj j 0 cparasitic c={kwire*8f}",
+             "xwa a 0 cparasitic c={kwire*8f}",
+             "xdut ckref j a sel_ref clr rst_n early overrun clk_ctl vdd 0 bbpd",
+             "xlearly early_in early vdd 0 sg13g2_buf_1", "xloverrun overrun_in overrun vdd 0 sg13g2_buf_1",
+             "xlclk clk_ctl_in clk_ctl vdd 0 sg13g2_buf_1"]
+    lines += control(["ckref", "j", "early"], BBPD_SAMPLE_NS + 0.1, "bbpd.data")
+    return "\n".join(lines) + "\n"
+
+
+def bbpd_reading(data, vdd):
+    """The decision captured for the third J edge (True: early) and the pin skew J minus reference (s)."""
+    half, time = vdd / 2, data["time"]
+    try:
+        ref = edges(time, data["ckref"], half, "rise", hysteresis=0.1 * vdd)
+        rises_j = edges(time, data["j"], half, "rise", hysteresis=0.1 * vdd)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+    if ref.size != 1 or rises_j.size != 3:
+        raise MeasurementError(f"{ref.size} reference and {rises_j.size} J edges, not 1 and 3")
+    sample = BBPD_SAMPLE_NS * 1e-9
+    if time[-1] < sample:
+        raise MeasurementError("the run ended before the decision was sampled")
+    early = float(np.interp(sample, time, data["early"])) > half
+    return early, float(rises_j[2] - ref[0])
+
+
+def bisect_offset(read, low=-40e-12, high=40e-12, steps=12):
+    """Offset of a decision: the J-minus-reference skew at which the decision turns from early to late.
+
+    read(skew) runs the comparator with the J edge moved by skew and returns (early, pin skew). J well before
+    the reference must read early and well after it late. The returned offset follows the model's sign:
+    positive when J is seen later than it arrives, so that it reads late while still leading.
+    """
+    early_low, skew_low = read(low)
+    early_high, skew_high = read(high)
+    if not early_low or early_high:
+        raise MeasurementError(f"the decision does not turn between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        early, skew = read(middle)
+        if early:
+            low, skew_low = middle, skew
+        else:
+            high, skew_high = middle, skew
+    return -(skew_low + skew_high) / 2
+
+
+def run_bbpd_offset(name="bbpd"):
+    where = spice.folder() / name
+    where.mkdir(exist_ok=True)
+    vdd = spice.corner()["vdd"]
+    count = iter(range(100))
+
+    def read(skew):
+        run = f"{name}_{next(count)}"
+        spice.run(run, bbpd_deck(skew), where)
+        data = waves.read_wrdata(where / "bbpd.data", ["ckref", "j", "early"])
+        return bbpd_reading(data, vdd)
+
+    return bisect_offset(read)

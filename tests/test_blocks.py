@@ -1,0 +1,252 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from lavmul import blocks
+from lavmul.blocks import MeasurementError, Setting
+
+VDD = 1.2
+PS = 1e-12
+NS = 1e-9
+
+
+def square(time, rises, falls, vdd=VDD):
+    """0/vdd levels with 20 ps linear edges at the given times."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / (20 * PS) + 0.5, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall) / (20 * PS) + 0.5, 0, 1)
+    return vdd * np.clip(level, 0, 1)
+
+
+def toggles(time, moments, vdd=VDD):
+    """A level that changes at every moment, starting low."""
+    level = np.zeros_like(time)
+    for index, moment in enumerate(moments):
+        step = np.clip((time - moment) / (20 * PS) + 0.5, 0, 1)
+        level = level + step if index % 2 == 0 else level - step
+    return vdd * level
+
+
+def oscillator_waves(periods, changes, line1=300 * PS, gate=40 * PS, line2=310 * PS, reset=150 * PS,
+                     start=2 * NS):
+    """Waveforms of an oscillator whose cycles have the given periods, built from the given delays."""
+    rises_a = start + np.concatenate(([0.0], np.cumsum(periods)))
+    rises_b = rises_a[:-1] + line1
+    rises_bg = rises_b + gate
+    rises_j = rises_bg + line2
+    falls_a = rises_b + reset
+    time = np.arange(0, rises_a[-1] + 1 * NS, 1 * PS)
+    half = 0.45 * np.min(periods)
+    return {"time": time, "a": square(time, rises_a, falls_a), "b": square(time, rises_b, rises_b + half),
+            "xosc.bg": square(time, rises_bg, rises_bg + half), "j": square(time, rises_j, rises_j + half),
+            "mark": toggles(time, changes)}, rises_a
+
+
+# Code words
+
+def test_code_bits_known_word():
+    bits = blocks.code_bits(2, 16 * 5 + 9, eps=1)
+    assert [bits[pin] for pin in blocks.CODE_PINS] == [1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1]
+
+
+def test_code_bits_out_of_range():
+    with pytest.raises(ValueError):
+        blocks.code_bits(4, 0)
+    with pytest.raises(ValueError):
+        blocks.code_bits(0, 512)
+
+
+def test_weight_bits_ends():
+    assert blocks.weight_bits(0) == {"seln3": 0, "seln2": 0, "seln1": 0, "seln0": 0, "eps": 0}
+    assert blocks.weight_bits(6) == {"seln3": 0, "seln2": 1, "seln1": 1, "seln0": 0, "eps": 0}
+    assert blocks.weight_bits(16) == {"seln3": 1, "seln2": 1, "seln1": 1, "seln0": 1, "eps": 1}
+    with pytest.raises(ValueError):
+        blocks.weight_bits(17)
+
+
+# Code stepping
+
+def test_segment_rises_known_split():
+    rises = np.arange(20) * 1.0
+    # changes just after rises 6 and 10
+    found = blocks.segment_rises(rises, [6.1, 10.1], kept=2)
+    assert [list(part) for part in found] == [[5, 6, 7], [9, 10, 11], [17, 18, 19]]
+
+
+def test_segment_rises_too_short_fails():
+    rises = np.arange(12) * 1.0
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises, [6.1, 8.1], kept=2)
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises[::-1], [6.1], kept=2)
+
+
+def test_stepped_cycles_known_delays():
+    # code 0 runs 1000 ps cycles, code 1 runs 1200 ps after one 1100 ps cycle that is dropped
+    periods = [1000 * PS] * 6 + [1100 * PS] + [1200 * PS] * 4
+    data, rises = oscillator_waves(periods, changes=[])
+    data["mark"] = toggles(data["time"], [rises[5] + 100 * PS])
+    settings = [Setting(0, 10), Setting(1, 20)]
+    first, second = blocks.stepped_cycles(data, settings, VDD)
+    assert first.period == pytest.approx(1000 * PS, abs=0.05 * PS)
+    assert second.period == pytest.approx(1200 * PS, abs=0.05 * PS)
+    assert second.setting == Setting(1, 20)
+    assert second.line1 == pytest.approx(300 * PS, abs=0.05 * PS)
+    assert second.gate == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert second.line2 == pytest.approx(310 * PS, abs=0.05 * PS)
+    assert second.reset == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert second.set_path == pytest.approx((1200 - 650) * PS, abs=0.05 * PS)
+    assert second.high_fraction == pytest.approx(450 / 1200, abs=1e-4)
+
+
+def test_stepped_cycles_unsettled_fails():
+    periods = [1000 * PS] * 6 + [1100 * PS, 1200 * PS, 1203 * PS, 1200 * PS]
+    data, rises = oscillator_waves(periods, changes=[])
+    data["mark"] = toggles(data["time"], [rises[5] + 100 * PS])
+    with pytest.raises(MeasurementError, match="disagree"):
+        blocks.stepped_cycles(data, [Setting(0, 10), Setting(1, 20)], VDD)
+
+
+def test_stepped_cycles_missing_change_fails():
+    data, _ = oscillator_waves([1000 * PS] * 8, changes=[])
+    with pytest.raises(MeasurementError, match="code changes"):
+        blocks.stepped_cycles(data, [Setting(0, 10), Setting(1, 20)], VDD)
+
+
+def test_reference_path_known_delays():
+    time = np.arange(0, 6 * NS, 1 * PS)
+    ref, j = 1 * NS, 2.5 * NS
+    data = {"time": time, "ckref": square(time, [ref], []),
+            "xosc.s": square(time, [ref + 60 * PS, j + 70 * PS], [ref + 500 * PS, j + 500 * PS]),
+            "a": square(time, [ref + 150 * PS, j + 170 * PS], [ref + 900 * PS, j + 900 * PS]),
+            "j": square(time, [j], [j + 400 * PS])}
+    found = blocks.reference_path(data, VDD)
+    assert found["ref_to_s"] == pytest.approx(60 * PS, abs=0.05 * PS)
+    assert found["ref_to_a"] == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert found["j_to_s"] == pytest.approx(70 * PS, abs=0.05 * PS)
+    assert found["j_to_a"] == pytest.approx(170 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
+def test_sequencer_steps_on_rising_edges(tmp_path):
+    settings = [Setting(0, 3), Setting(1, 17), Setting(3, 511, 1)]
+    (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=3, warm_up=4))
+    (tmp_path / "bench.sv").write_text("""
+`timescale 1ps/1fs
+module bench;
+  logic clk = 0;
+  logic band1, band0, selg4, selg3, selg2, selg1, selg0, seln3, seln2, seln1, seln0, eps, mark, done;
+  stepper dut (.*);
+  initial begin
+    repeat (14) begin
+      #500 clk = 1;
+      #1 $display("%0d %b%b %b%b%b%b%b %b%b%b%b %b %b %b", $time / 1000, band1, band0, selg4, selg3, selg2,
+                  selg1, selg0, seln3, seln2, seln1, seln0, eps, mark, done);
+      #499 clk = 0;
+    end
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "stepper.sv"),
+                    str(tmp_path / "bench.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    words = [line.split()[1:] for line in lines if line.strip()]
+    first = ["00", "00000", "0011", "0", "0", "0"]
+    second = ["01", "00001", "0001", "0", "1", "0"]
+    third = ["11", "11111", "1111", "1", "0", "0"]
+    # changes at rises 4 and 7, done at rise 4 + 3 * 3 + 1
+    assert words[:3] == [first] * 3
+    assert words[3:6] == [second] * 3
+    assert words[6:9] == [third] * 3
+    assert [word[-1] for word in words] == ["0"] * 13 + ["1"]
+
+
+# Interpolator
+
+def test_interp_profile_linear_and_bent():
+    spacing = 32 * PS
+    linear = np.arange(17) * 2 * PS - spacing + 100 * PS
+    assert blocks.interp_profile(linear, spacing) == pytest.approx(np.arange(17))
+    bent = linear.copy()
+    bent[8] += 1 * PS
+    profile = blocks.interp_profile(bent, spacing)
+    assert profile[8] == pytest.approx(8.5)
+    assert profile[16] == pytest.approx(16)
+
+
+def test_interp_profile_garbled_fails():
+    with pytest.raises(MeasurementError):
+        blocks.interp_profile(np.arange(16) * PS, 30 * PS)
+    with pytest.raises(MeasurementError):
+        blocks.interp_profile(np.full(17, 10 * PS) - np.arange(17) * 4 * PS, 30 * PS)
+    with pytest.raises(MeasurementError):
+        blocks.interp_profile(np.arange(17) * PS, 0.0)
+
+
+def test_interp_delays_known_answer():
+    order = [(0, 0), (0, 16), (1, 0), (1, 16)]
+    spacing = 30 * PS
+    starts = (np.arange(len(order)) + 1) * blocks.PULSE_NS * NS
+    # sense 0: o is late, sense 1: e is late; delay from the late edge 100 + 2 w ps
+    falls_e = starts + np.array([0, 0, spacing, spacing])
+    falls_o = starts + np.array([spacing, spacing, 0, 0])
+    late = np.maximum(falls_e, falls_o)
+    rises_out = late + np.array([100, 132, 101, 133]) * PS
+    time = np.arange(0, (len(order) + 1.5) * blocks.PULSE_NS * NS, 1 * PS)
+    data = {"time": time, "e0": VDD - square(time, falls_e, falls_e + 0.6 * NS),
+            "o0": VDD - square(time, falls_o, falls_o + 0.6 * NS),
+            "out0": square(time, rises_out, rises_out + 0.5 * NS)}
+    delays = blocks.interp_delays(data, order, 1, VDD)
+    assert delays[0, 0, 0] == pytest.approx(100 * PS, abs=0.05 * PS)
+    assert delays[0, 0, 16] == pytest.approx(132 * PS, abs=0.05 * PS)
+    assert delays[0, 1, 0] == pytest.approx(101 * PS, abs=0.05 * PS)
+    assert delays[0, 1, 16] == pytest.approx(133 * PS, abs=0.05 * PS)
+    del data["out0"]
+    with pytest.raises(KeyError):
+        blocks.interp_delays(data, order, 1, VDD)
+
+
+# bbpd offset
+
+def comparator(turn, pin_offset):
+    """A comparator that reads early while skew < turn; the pins see the skew plus pin_offset."""
+    def read(skew):
+        return skew < turn, skew + pin_offset
+    return read
+
+
+@pytest.mark.parametrize("turn, pin_offset, expected", [
+    (3 * PS, 2 * PS, -5 * PS),
+    (-4 * PS, 1 * PS, 3 * PS),
+    (0.0, 0.0, 0.0),
+])
+def test_bisect_offset_sign_and_size(turn, pin_offset, expected):
+    assert blocks.bisect_offset(comparator(turn, pin_offset), steps=16) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_bisect_offset_without_a_turn_fails():
+    with pytest.raises(MeasurementError):
+        blocks.bisect_offset(comparator(100 * PS, 0.0))
+    with pytest.raises(MeasurementError):
+        blocks.bisect_offset(lambda skew: (skew > 0, skew))
+
+
+def test_bbpd_reading_known_answer():
+    time = np.arange(0, 11.2 * NS, 1 * PS)
+    ref = 10 * NS
+    rises_j = np.array([6, 8, 10.007]) * NS
+    data = {"time": time, "ckref": square(time, [ref], []), "j": square(time, rises_j, rises_j + 0.9 * NS),
+            "early": square(time, [10.6 * NS], [])}
+    early, skew = blocks.bbpd_reading(data, VDD)
+    assert early
+    assert skew == pytest.approx(7 * PS, abs=0.05 * PS)
+    data["early"] = np.zeros_like(time)
+    assert not blocks.bbpd_reading(data, VDD)[0]
+    data["j"] = square(time, rises_j[:2], rises_j[:2] + 0.9 * NS)
+    with pytest.raises(MeasurementError):
+        blocks.bbpd_reading(data, VDD)
