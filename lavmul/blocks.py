@@ -116,10 +116,10 @@ def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
     return "\n".join(lines)
 
 
-def stepped_deck(settings, vvp, title, supply=None, temp=None):
+def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE):
     from .loop import BRIDGES, buffered, sim_args
 
-    stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * CYCLES_A_CODE * sum(s.guess_ns() for s in settings)
+    stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * cycles * sum(s.guess_ns() for s in settings)
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
 
     # start sequence
@@ -267,11 +267,11 @@ def _mean(values):
 _compile_lock = threading.Lock()
 
 
-def compile_stepper(name, settings):
+def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
     from .loop import compile_top
 
     source = spice.folder() / f"{name}_stepper.sv"
-    source.write_text(sequencer(settings))
+    source.write_text(sequencer(settings, cycles))
     with _compile_lock:
         vvp = compile_top("stepper", [str(source)])
         target = vvp.with_name(f"{name.lower()}_stepper.vvp")
@@ -279,15 +279,15 @@ def compile_stepper(name, settings):
     return target
 
 
-def run_stepped(name, settings, supply=None, temp=None):
+def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE):
     """Run one stepped oscillator deck and return its cycles and the reference path delays."""
     where = spice.folder() / name
     where.mkdir(exist_ok=True)
-    vvp = compile_stepper(name, settings)
+    vvp = compile_stepper(name, settings, cycles)
     local = where / vvp.name
     vvp.replace(local)
-    title = f"{name}: open-loop oscillator, code stepped every {CYCLES_A_CODE} cycles"
-    spice.run(name, stepped_deck(settings, local, title, supply, temp), where)
+    title = f"{name}: open-loop oscillator, code stepped every {cycles} cycles"
+    spice.run(name, stepped_deck(settings, local, title, supply, temp, cycles), where)
     data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
     vdd = spice.corner()["vdd"] if supply is None else supply
     if data["done"][-1] < vdd / 2:

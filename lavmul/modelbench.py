@@ -1,0 +1,255 @@
+"""Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
+
+import resource
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import blocks, model, spice
+from .blocks import EXTREMES, MeasurementError, Setting
+from .code import BANDS, CODE_MAX, SELN_STEPS
+
+NOMINAL_CODES = (0, 128, 256, 384, 511)
+SUPPLY_CODES = (0, 511)
+SUPPLY_STEP = 0.03
+DRIFT_SETTINGS = (Setting(0, 0), Setting(0, 256), Setting(0, 511), Setting(3, 256))
+
+COLD_START_M = 12
+RAMP_M = 10
+SHARE_M = 10
+
+
+@dataclass
+class Blocks:
+    """Everything the model takes from the block benches at one corner, in seconds and volts."""
+
+    nominal: list
+    low: list
+    high: list
+    slow: list
+    fast: list
+    interp: np.ndarray
+    spacings: list
+    reference: dict
+    offset: float
+
+
+# Fit
+
+def band_points(cycles, band):
+    points = sorted((cycle.setting.fine, cycle.period) for cycle in cycles
+                    if cycle.setting.band == band and not cycle.setting.eps)
+    if len(points) < 2 or len({code for code, _ in points}) != len(points):
+        raise MeasurementError(f"band {band} has {len(points)} distinct measured codes, not two or more")
+    return points
+
+
+def tap_spacing(points):
+    """Delay of one coarse tap in one line: a code moves the period by two sixteenths of a tap."""
+    codes, periods = np.array(points).T
+    slope = np.polyfit(codes, periods, 1)[0]
+    if not slope > 0:
+        raise MeasurementError(f"the period does not grow with the code ({slope * 1e12:.3f} ps a code)")
+    return slope * SELN_STEPS / 2
+
+
+def period_row(points, profiles):
+    """Period at every code 0 to 512 of one band.
+
+    The measured codes set the period at each selg (seln = 0) by straight lines between them, and the
+    interpolator's measured profile for the selg's parity fills in the sixteen codes of each tap.
+    """
+    codes, periods = np.array(points).T
+    grid = np.arange(0, CODE_MAX + 2, SELN_STEPS)
+    coarse = np.interp(grid, codes, periods)
+    top = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
+    coarse = np.where(grid > codes[-1], periods[-1] + (grid - codes[-1]) * top, coarse)
+
+    row = np.empty(CODE_MAX + 2)
+    for selg in range(grid.size - 1):
+        profile = np.asarray(profiles[selg % 2], dtype=float)
+        if profile.shape != (SELN_STEPS + 1,) or abs(profile[0]) > 1e-9 or abs(profile[-1] - SELN_STEPS) > 1e-9:
+            raise MeasurementError("an interpolator profile must run from 0 to 16 over 17 weights")
+        step = coarse[selg + 1] - coarse[selg]
+        row[selg * SELN_STEPS:(selg + 1) * SELN_STEPS] = coarse[selg] + step * profile[:-1] / SELN_STEPS
+    row[-1] = coarse[-1]
+    return row
+
+
+def supply_ratio(nominal, other, band):
+    """Period at the other supply over the nominal period, at every code of a band, straight between codes."""
+    mine = dict(band_points(nominal, band))
+    theirs = band_points(other, band)
+    missing = [code for code, _ in theirs if code not in mine]
+    if missing:
+        raise MeasurementError(f"band {band}: codes {missing} were measured off nominal supply only")
+    codes = np.array([code for code, _ in theirs], dtype=float)
+    ratios = np.array([period / mine[code] for code, period in theirs])
+    return np.interp(np.arange(CODE_MAX + 2), codes, ratios)
+
+
+def drift_ratio(slow, fast):
+    """Delay ratio of the lines between the slow and the fast extreme, the largest over the codes measured.
+
+    Returns D and the ratio at each setting.
+    """
+    fast_by_setting = {cycle.setting: cycle for cycle in fast}
+    ratios = {}
+    for cycle in slow:
+        other = fast_by_setting.get(cycle.setting)
+        if other is None:
+            raise MeasurementError(f"band {cycle.setting.band} code {cycle.setting.fine} lacks its fast run")
+        ratio = (cycle.line1 + cycle.line2) / (other.line1 + other.line2)
+        if not ratio > 1:
+            raise MeasurementError(f"band {cycle.setting.band} code {cycle.setting.fine}: the slow extreme is "
+                                   f"not slower ({ratio:.4f})")
+        ratios[cycle.setting] = ratio
+    if not ratios or len(ratios) != len(fast_by_setting):
+        raise MeasurementError("the slow and fast runs hold different settings")
+    return max(ratios.values()), ratios
+
+
+def fit(measured):
+    """The model's oscillator and plant timing from the block benches."""
+    rows, low_rows, high_rows = [], [], []
+    for band in range(BANDS):
+        points = band_points(measured.nominal, band)
+        profiles = [blocks_profile(measured, band, sense) for sense in (0, 1)]
+        row = period_row(points, profiles)
+        rows.append(row)
+        low_rows.append(row * supply_ratio(measured.nominal, measured.low, band))
+        high_rows.append(row * supply_ratio(measured.nominal, measured.high, band))
+
+    high_fraction = float(np.mean([cycle.high_fraction for cycle in measured.nominal]))
+    oscillator = model.Oscillator(np.array(rows), np.array(low_rows), np.array(high_rows), SUPPLY_STEP, high_fraction)
+    timing = {"ref_to_a": measured.reference["ref_to_a"],
+              "j_to_a": float(np.mean([cycle.set_path for cycle in measured.nominal])),
+              "offset": measured.offset}
+    return oscillator, timing
+
+
+def blocks_profile(measured, band, sense):
+    return blocks.interp_profile(measured.interp[band, sense], measured.spacings[band])
+
+
+# Measurement
+
+def nominal_settings(bands):
+    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES), key=Setting.guess_ns)
+
+
+def measure():
+    vdd = spice.corner()["vdd"]
+    supply_settings = sorted((Setting(band, code) for band in range(BANDS) for code in SUPPLY_CODES),
+                             key=Setting.guess_ns)
+    drift_settings = sorted(DRIFT_SETTINGS, key=Setting.guess_ns)
+
+    # the nominal table first, since the interpolator bench takes its tap spacing from it
+    first, second = blocks.in_parallel([lambda: blocks.run_stepped("nominal_a", nominal_settings((0, 3))),
+                                        lambda: blocks.run_stepped("nominal_b", nominal_settings((1, 2)))])
+    nominal = first[0] + second[0]
+    reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
+    spacings = [tap_spacing(band_points(nominal, band)) for band in range(BANDS)]
+
+    low, high, slow, fast, interp, offset = blocks.in_parallel([
+        lambda: blocks.run_stepped("supply_low", supply_settings, supply=vdd - SUPPLY_STEP)[0],
+        lambda: blocks.run_stepped("supply_high", supply_settings, supply=vdd + SUPPLY_STEP)[0],
+        lambda: blocks.run_stepped("drift_slow", drift_settings, *EXTREMES["slow"])[0],
+        lambda: blocks.run_stepped("drift_fast", drift_settings, *EXTREMES["fast"])[0],
+        lambda: blocks.run_interp(spacings),
+        blocks.run_bbpd_offset])
+    return Blocks(nominal, low, high, slow, fast, interp, spacings, reference, offset)
+
+
+def report_blocks(measured):
+    for cycle in sorted(measured.nominal, key=lambda cycle: (cycle.setting.band, cycle.setting.fine)):
+        name = f"band{cycle.setting.band}_code{cycle.setting.fine}"
+        print(f"period_{name}_ps = {cycle.period * 1e12:.3f}")
+        print(f"line_{name}_ps = {(cycle.line1 + cycle.line2) * 1e12 / 2:.3f}")
+    for label, cycles in (("low", measured.low), ("high", measured.high)):
+        for cycle in cycles:
+            print(f"period_{label}_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
+    for band, spacing in enumerate(measured.spacings):
+        print(f"tap_band{band}_ps = {spacing * 1e12:.3f}")
+        for sense in (0, 1):
+            steps = np.diff(blocks_profile(measured, band, sense))
+            print(f"interp_band{band}_sense{sense}_step_min_lsb = {steps.min():.4f}")
+            print(f"interp_band{band}_sense{sense}_step_max_lsb = {steps.max():.4f}")
+    cycles = measured.nominal
+    for name in ("gate", "reset", "set_path", "high_fraction"):
+        scale = 1 if name == "high_fraction" else 1e12
+        unit = "" if name == "high_fraction" else "_ps"
+        print(f"{name}{unit} = {np.mean([getattr(cycle, name) for cycle in cycles]) * scale:.4f}")
+    for name, value in measured.reference.items():
+        print(f"{name}_ps = {value * 1e12:.3f}")
+    print(f"refmux_mismatch_ps = {(measured.reference['ref_to_s'] - measured.reference['j_to_s']) * 1e12:.3f}")
+    print(f"bbpd_offset_ps = {measured.offset * 1e12:.3f}")
+
+
+# Figures
+
+def decision_jitter(oscillator, band):
+    """Random jitter of J_m against the reference, for the lock share, and where it comes from.
+
+    The jitter estimate (lavmul.jitter) gives it when present. Without it the budget of a third of a period
+    step is used, and the figure says so.
+    """
+    try:
+        from . import jitter
+    except ImportError:
+        jitter = None
+    if jitter is not None:
+        estimate = jitter.estimate()
+        return estimate.rms_ps * 1e-12, "jitter estimate"
+    step = float(np.median(np.diff(oscillator.table[band])))
+    return step / 3, "budget (a third of a period step)"
+
+
+def main():
+    started, cpu_before = time.time(), _cpu()
+    corner = spice.corner()
+    measured = measure()
+    report_blocks(measured)
+    oscillator, timing = fit(measured)
+    print(f"note: model fitted to the schematic block benches at {corner['name']}")
+    print(f"fit_ref_to_a_ps = {timing['ref_to_a'] * 1e12:.3f}")
+    print(f"fit_j_to_a_ps = {timing['j_to_a'] * 1e12:.3f}")
+    print(f"fit_offset_ps = {timing['offset'] * 1e12:.3f}")
+    print(f"fit_high_fraction = {oscillator.high_fraction:.4f}")
+
+    drift, ratios = drift_ratio(measured.slow, measured.fast)
+    for setting, ratio in sorted(ratios.items(), key=lambda item: (item[0].band, item[0].fine)):
+        print(f"drift_band{setting.band}_code{setting.fine} = {ratio:.4f}")
+    print(f"drift_ratio = {drift:.4f}")
+
+    cold = model.cold_start(oscillator, COLD_START_M, **timing)
+    cold_us = model.cold_start_us(oscillator, COLD_START_M, **timing)
+    if cold_us is None:
+        print(f"no coldstart_us: the model never holds lock from a cold start at m = {COLD_START_M}",
+              file=sys.stderr)
+    else:
+        print(f"coldstart_band = {int(cold.bands[-1])}")
+        print(f"coldstart_us = {cold_us:.4f}")
+
+    print(f"ramp_lock_held = {int(model.ramp_lock_held(oscillator, RAMP_M, **timing))}")
+
+    share_band = int(model.cold_start(oscillator, SHARE_M, **timing).bands[-1])
+    jitter, source = decision_jitter(oscillator, share_band)
+    print(f"note: lock share with {jitter * 1e12:.3f} ps rms on J_m, from the {source}")
+    print(f"lock_share_jitter_ps = {jitter * 1e12:.4f}")
+    print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=jitter, **timing):.4f}")
+
+    print(f"model_wall_s = {time.time() - started:.1f}")
+    print(f"model_cpu_s = {_cpu() - cpu_before:.1f}")
+
+
+def _cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+if __name__ == "__main__":
+    main()

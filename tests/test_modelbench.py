@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from lavmul import modelbench
+from lavmul.blocks import Cycle, MeasurementError, Setting
+from lavmul.code import CODE_MAX
+
+PS = 1e-12
+
+
+def cycle(band, fine, period, line=None):
+    line = period * 0.4 if line is None else line
+    return Cycle(Setting(band, fine), period, 0.0, line, line, 40 * PS, 150 * PS, 200 * PS, 0.5)
+
+
+LINEAR = np.arange(17, dtype=float)
+
+
+# Table
+
+def test_period_row_linear_through_points():
+    points = [(0, 800 * PS), (256, 1824 * PS), (511, 2844 * PS)]
+    row = modelbench.period_row(points, [LINEAR, LINEAR])
+    assert row.shape == (CODE_MAX + 2,)
+    assert row[0] == pytest.approx(800 * PS)
+    assert row[100] == pytest.approx(1200 * PS)
+    assert row[511] == pytest.approx(2844 * PS)
+    assert row[512] == pytest.approx(2848 * PS)
+
+
+def test_period_row_takes_the_profile_of_each_parity():
+    points = [(0, 1000 * PS), (512, 1000 * PS + 512 * 4 * PS)]
+    even = LINEAR.copy()
+    even[8] = 10.0
+    row = modelbench.period_row(points, [even, LINEAR])
+    # selg 0 (even) bends at seln 8 by two sixteenths of a 64 ps tap step; selg 1 (odd) stays straight
+    assert row[8] == pytest.approx(1000 * PS + 10 * 4 * PS)
+    assert row[16 + 8] == pytest.approx(1000 * PS + 24 * 4 * PS)
+    assert row[32 + 8] == pytest.approx(1000 * PS + (32 + 10) * 4 * PS)
+
+
+def test_period_row_rejects_a_garbled_profile():
+    points = [(0, 1000 * PS), (511, 3000 * PS)]
+    with pytest.raises(MeasurementError):
+        modelbench.period_row(points, [LINEAR[:-1], LINEAR])
+    with pytest.raises(MeasurementError):
+        modelbench.period_row(points, [LINEAR, LINEAR * 2])
+
+
+def test_tap_spacing_known_slope():
+    points = [(0, 800 * PS), (128, 800 * PS + 128 * 3.5 * PS), (511, 800 * PS + 511 * 3.5 * PS)]
+    assert modelbench.tap_spacing(points) == pytest.approx(28 * PS)
+    with pytest.raises(MeasurementError):
+        modelbench.tap_spacing([(0, 900 * PS), (511, 800 * PS)])
+
+
+def test_band_points_needs_two_codes():
+    cycles = [cycle(0, 0, 800 * PS), cycle(0, 511, 2800 * PS), cycle(1, 0, 900 * PS)]
+    assert modelbench.band_points(cycles, 0) == [(0, 800 * PS), (511, 2800 * PS)]
+    with pytest.raises(MeasurementError):
+        modelbench.band_points(cycles, 1)
+    with pytest.raises(MeasurementError):
+        modelbench.band_points(cycles, 2)
+
+
+def test_supply_ratio_between_codes():
+    nominal = [cycle(0, 0, 1000 * PS), cycle(0, 256, 2000 * PS), cycle(0, 511, 3000 * PS)]
+    low = [cycle(0, 0, 1010 * PS), cycle(0, 511, 3060 * PS)]
+    ratio = modelbench.supply_ratio(nominal, low, 0)
+    assert ratio[0] == pytest.approx(1.01)
+    assert ratio[511] == pytest.approx(1.02)
+    assert ratio[255] == pytest.approx(1.01 + 0.01 * 255 / 511)
+    with pytest.raises(MeasurementError):
+        modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS), cycle(0, 100, 1500 * PS)], 0)
+
+
+# Drift ratio
+
+def test_drift_ratio_picks_the_largest_in_either_order():
+    fast = [cycle(0, 0, 1000 * PS, 300 * PS), cycle(0, 256, 2000 * PS, 800 * PS)]
+    slow = [cycle(0, 0, 1500 * PS, 450 * PS), cycle(0, 256, 2900 * PS, 1280 * PS)]
+    ratio, each = modelbench.drift_ratio(slow, fast)
+    assert ratio == pytest.approx(1.6)
+    assert each[Setting(0, 0)] == pytest.approx(1.5)
+    ratio, _ = modelbench.drift_ratio(slow[::-1], fast[::-1])
+    assert ratio == pytest.approx(1.6)
+
+
+def test_drift_ratio_rejects_swapped_or_missing_runs():
+    fast = [cycle(0, 0, 1000 * PS, 300 * PS)]
+    slow = [cycle(0, 0, 1500 * PS, 450 * PS)]
+    with pytest.raises(MeasurementError):
+        modelbench.drift_ratio(fast, slow)
+    with pytest.raises(MeasurementError):
+        modelbench.drift_ratio(slow + [cycle(3, 256, 4000 * PS)], fast)
+    with pytest.raises(MeasurementError):
+        modelbench.drift_ratio(slow, fast + [cycle(3, 256, 4000 * PS)])
