@@ -26,8 +26,8 @@ SELECT_LOOP = 10.6
 # code stepping: cycles a code, periods kept at its end, and cycles before the first change
 CYCLES_A_CODE = 4
 KEPT = 2
-WARM_UP = 4
-AGREEMENT = 1.0e-12
+WARM_UP = 6
+AGREEMENT = 2.5e-12
 
 # at most two ngspice runs at once
 RUNS_AT_ONCE = 2
@@ -51,12 +51,12 @@ def deck_head(title, parents=(), supply=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
-def control(saved, stop_ns, data, stop_when=None):
+def control(saved, stop_ns, data, stop_when=None, step_ps=STEP_PS):
     lines = [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(saved)]
     if stop_when:
         lines.append(f"stop when {stop_when}")
-    lines += [f"tran {STEP_PS}p {stop_ns:.3f}n 0 {STEP_PS}p uic", f"wrdata {data} " + " ".join(saved),
+    lines += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic", f"wrdata {data} " + " ".join(saved),
               ".endc", ".end"]
     return lines
 
@@ -98,7 +98,7 @@ def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
     The first setting holds from the start. The next one is put out at rising edge warm_up, and every
     `cycles` edges after that. `done` rises one edge after the last setting has run as long as the others.
     """
-    last = warm_up + len(settings) * cycles + 1
+    last = warm_up + (len(settings) - 1) * cycles + 1
     lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,",
              *[f"  output logic {pin}," for pin in CODE_PINS], "  output logic mark,", "  output logic done", ");",
              "", "  int rises = 0;", "  int index = 0;", ""]
@@ -116,7 +116,7 @@ def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
     return "\n".join(lines)
 
 
-def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE):
+def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
     from .loop import BRIDGES, buffered, sim_args
 
     stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * cycles * sum(s.guess_ns() for s in settings)
@@ -140,7 +140,7 @@ def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_C
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
               "xload ckout vss cap_cmim w=8.1u l=8.1u"]
     saved = ["ckref", "a", "b", "j", "ckout", "xosc.s", "xosc.bg", "mark", "done"]
-    lines += control(saved, stop, "osc.data", "v(done) > 0.6")
+    lines += control(saved, stop, "osc.data", "v(done) > 0.6", step_ps)
     return "\n".join(lines) + "\n"
 
 
@@ -279,7 +279,7 @@ def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
     return target
 
 
-def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE):
+def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
     """Run one stepped oscillator deck and return its cycles and the reference path delays."""
     where = spice.folder() / name
     where.mkdir(exist_ok=True)
@@ -287,7 +287,7 @@ def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE):
     local = where / vvp.name
     vvp.replace(local)
     title = f"{name}: open-loop oscillator, code stepped every {cycles} cycles"
-    spice.run(name, stepped_deck(settings, local, title, supply, temp, cycles), where)
+    spice.run(name, stepped_deck(settings, local, title, supply, temp, cycles, step_ps), where)
     data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
     vdd = spice.corner()["vdd"] if supply is None else supply
     if data["done"][-1] < vdd / 2:

@@ -21,9 +21,13 @@ FIRST_EDGE_NS = 11.0
 MAX_CYCLES = 40
 RESET_PS = 10000
 
-COARSE_CODES = (0, 256, 511)
-DENSE_BELOW = 6
-DENSE_ABOVE = 4
+# The coarse table only picks the band and a first lock code, so it takes a 20 ps step. Its periods come out
+# about 0.6 % long against the 10 ps of the transistor deck, which puts that first lock code 3 or 4 codes low,
+# so the codes measured at 10 ps reach further above it than below.
+COARSE_CODES = (0, 128, 256, 384, 511)
+COARSE_STEP_PS = 20
+DENSE_BELOW = 5
+DENSE_ABOVE = 9
 DENSE_CYCLES = 3
 
 # controller ports in the order of the d_cosim top
@@ -75,22 +79,15 @@ def dense_settings(band, code):
     return [Setting(band, fine) for fine in range(low, high + 1)]
 
 
-def points(cycles):
-    found = {band: [] for band in range(BANDS)}
-    for cycle in cycles:
-        found[cycle.setting.band].append((cycle.setting.fine, cycle.period))
-    return found
-
-
 def oscillator(cycles):
-    """The model's oscillator through every measured code, straight between them."""
-    merged = {}
+    """The model's oscillator through every measured code, straight between them. Where a code was measured
+    twice the later cycle counts, and a band measured anew replaces its earlier codes."""
+    by_band = {}
     for cycle in cycles:
-        merged[(cycle.setting.band, cycle.setting.fine)] = cycle.period
-    by_band = {band: sorted((code, period) for (row, code), period in merged.items() if row == band)
-               for band in range(BANDS)}
+        by_band.setdefault(cycle.setting.band, {})[cycle.setting.fine] = cycle.period
+    rows = {band: sorted(codes.items()) for band, codes in by_band.items()}
     high_fraction = float(np.mean([cycle.high_fraction for cycle in cycles]))
-    return model.Oscillator.from_points(by_band, high_fraction=high_fraction)
+    return model.Oscillator.from_points(rows, high_fraction=high_fraction)
 
 
 def lock_point(osc, timing, band):
@@ -101,29 +98,33 @@ def lock_point(osc, timing, band):
 def measure():
     """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
     first, second, offset = blocks.in_parallel([
-        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3))),
-        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2))),
+        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=COARSE_STEP_PS),
+        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=COARSE_STEP_PS),
         blocks.run_bbpd_offset])
-    cycles = first[0] + second[0]
-    timing = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
-              "j_to_a": float(np.mean([cycle.set_path for cycle in cycles])), "offset": offset}
-    coarse = oscillator(cycles)
-    band = int(model.cold_start(coarse, M, REFERENCE_S, **timing).bands[-1])
-    guess = lock_point(coarse, timing, band) // M
+    coarse = first[0] + second[0]
+    rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
+             "j_to_a": float(np.mean([cycle.set_path for cycle in coarse])), "offset": offset}
+    osc = oscillator(coarse)
+    band = int(model.cold_start(osc, M, REFERENCE_S, **rough).bands[-1])
+    guess = lock_point(osc, rough, band) // M
 
+    # the dense codes replace the coarse ones of their band, and give the delays at the deck's own step
     settings = dense_settings(band, guess)
     half = len(settings) // 2
     parts = blocks.in_parallel([
         lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES),
         lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES)])
     dense = parts[0][0] + parts[1][0]
-    osc = oscillator(cycles + dense)
+    timing = {"ref_to_a": (parts[0][1]["ref_to_a"] + parts[1][1]["ref_to_a"]) / 2,
+              "j_to_a": float(np.mean([cycle.set_path for cycle in dense])), "offset": offset}
+    others = [cycle for cycle in coarse if cycle.setting.band != band]
+    osc = oscillator(others + dense)
     length = lock_point(osc, timing, band)
     codes = [cycle.setting.fine for cycle in dense]
-    if not min(codes) <= length // M - CODES_BELOW and length // M + 1 <= max(codes):
+    if not min(codes) <= length // M - CODES_BELOW and length // M + 2 <= max(codes):
         raise MeasurementError(f"the lock code {length // M} lies too near the edge of the codes measured near it "
                                f"({min(codes)} to {max(codes)})")
-    return osc, timing, band, length, cycles, dense
+    return osc, timing, band, length, coarse, dense
 
 
 # Transistor deck

@@ -159,11 +159,11 @@ endmodule
     first = ["00", "00000", "0011", "0", "0", "0"]
     second = ["01", "00001", "0001", "0", "1", "0"]
     third = ["11", "11111", "1111", "1", "0", "0"]
-    # changes at rises 4 and 7, done at rise 4 + 3 * 3 + 1
+    # changes at rises 4 and 7, done once the last code has run as long as the others
     assert words[:3] == [first] * 3
     assert words[3:6] == [second] * 3
     assert words[6:9] == [third] * 3
-    assert [word[-1] for word in words] == ["0"] * 13 + ["1"]
+    assert [word[-1] for word in words] == ["0"] * 10 + ["1"] * 4
 
 
 # Interpolator
