@@ -1,14 +1,13 @@
 """Block measurements at the corner in hand, for the event-driven model."""
 
-import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
-from . import spice, waves
-from .code import BANDS, CODE_MAX, split_fine
+from . import cosim, spice, waves
+from .code import BANDS, split_fine
 from .measure import edges
 from .oscdeck import CODE_PINS
 
@@ -24,10 +23,13 @@ START_EDGE = 10.2
 SELECT_LOOP = 10.6
 
 # code stepping: cycles a code, periods kept at its end, and cycles before the first change
-CYCLES_A_CODE = 4
+CYCLES_A_CODE = 5
 KEPT = 2
 WARM_UP = 6
-AGREEMENT = 2.5e-12
+
+# Kept periods must agree within a quarter of the time step: the step's own noise on a period is about a tenth
+# of it, and a lost load or a glitch moves a period by tens of picoseconds.
+AGREEMENT = 0.25
 
 # at most two ngspice runs at once
 RUNS_AT_ONCE = 2
@@ -117,8 +119,6 @@ def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
 
 
 def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
-    from .loop import BRIDGES, buffered, sim_args
-
     stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * cycles * sum(s.guess_ns() for s in settings)
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
 
@@ -129,12 +129,14 @@ def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_C
     lines += driven("ld", "dc {vdd}")
 
     # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load.
-    # mark and done feed no block, so they skip the kit buffers, whose outputs jump at the start.
+    # mark and done feed no block, so they skip the kit buffers, whose outputs jump at the start. The
+    # sequencer's delay is kept above the time step, as in the loop runs.
     pins = [f"d_{pin}" for pin in CODE_PINS]
-    lines += [BRIDGES.rstrip(), f".model stepper d_cosim simulation=\"ivlng\" delay=10p {sim_args(vvp)}"]
-    lines += buffered(["ckout"], [], "to_logic")
+    lines += [cosim.BRIDGES.rstrip(),
+              f".model stepper d_cosim simulation=\"ivlng\" delay={2 * step_ps}p {cosim.sim_args(vvp)}"]
+    lines += cosim.to_logic(["ckout"])
     lines.append(f"astep [ckout_d] [{' '.join(f'{name}_d' for name in pins)} mark_d done_d] stepper")
-    lines += buffered([], pins, "to_analog")
+    lines += cosim.to_analog(pins)
     lines.append("aflags [mark_d done_d] [mark done] to_analog")
 
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
@@ -188,7 +190,7 @@ def segment_rises(rises, changes, kept=KEPT):
     return found
 
 
-def stepped_cycles(data, settings, vdd, agreement=AGREEMENT):
+def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12):
     """Period and delays of every setting of a stepped oscillator run."""
     half, time = vdd / 2, data["time"]
 
@@ -268,12 +270,10 @@ _compile_lock = threading.Lock()
 
 
 def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
-    from .loop import compile_top
-
     source = spice.folder() / f"{name}_stepper.sv"
     source.write_text(sequencer(settings, cycles))
     with _compile_lock:
-        vvp = compile_top("stepper", [str(source)])
+        vvp = cosim.compile_top("stepper", [str(source)])
         target = vvp.with_name(f"{name.lower()}_stepper.vvp")
         vvp.replace(target)
     return target
@@ -292,7 +292,7 @@ def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, st
     vdd = spice.corner()["vdd"] if supply is None else supply
     if data["done"][-1] < vdd / 2:
         raise MeasurementError(f"{name}: the run ended before the last code was done")
-    return stepped_cycles(data, settings, vdd), reference_path(data, vdd)
+    return stepped_cycles(data, settings, vdd, AGREEMENT * step_ps * 1e-12), reference_path(data, vdd)
 
 
 def in_parallel(jobs):

@@ -95,3 +95,33 @@ def test_drift_ratio_rejects_swapped_or_missing_runs():
         modelbench.drift_ratio(slow + [cycle(3, 256, 4000 * PS)], fast)
     with pytest.raises(MeasurementError):
         modelbench.drift_ratio(slow, fast + [cycle(3, 256, 4000 * PS)])
+
+
+# Fit, end to end on made-up block results
+
+def made_up_blocks():
+    nominal, low, high = [], [], []
+    for band in range(4):
+        step = 4 * PS * 1.4 ** band
+        for code in modelbench.NOMINAL_CODES:
+            nominal.append(cycle(band, code, 800 * PS + code * step))
+        for code in modelbench.SUPPLY_CODES:
+            low.append(cycle(band, code, (800 * PS + code * step) * 1.008))
+            high.append(cycle(band, code, (800 * PS + code * step) * 0.992))
+    slow = [cycle(0, 256, 1800 * PS, 600 * PS), cycle(3, 256, 3000 * PS, 1100 * PS)]
+    fast = [cycle(0, 256, 1300 * PS, 450 * PS), cycle(3, 256, 2100 * PS, 800 * PS)]
+    spacings = [8 * 4 * PS * 1.4 ** band for band in range(4)]
+    late = np.arange(17) * 2 * PS + 100 * PS
+    interp = np.array([[late, late]] * 4)
+    reference = {"ref_to_s": 60 * PS, "ref_to_a": 150 * PS, "j_to_s": 62 * PS, "j_to_a": 152 * PS}
+    return modelbench.Blocks(nominal, low, high, slow, fast, interp, spacings, reference, -1.5 * PS)
+
+
+def test_fit_made_up_blocks():
+    oscillator, timing = modelbench.fit(made_up_blocks())
+    assert oscillator.table.shape == (4, CODE_MAX + 2)
+    assert oscillator.period(1, 200) == pytest.approx(800 * PS + 200 * 5.6 * PS)
+    assert oscillator.period(2, 100, supply=-0.03) == pytest.approx((800 * PS + 100 * 7.84 * PS) * 1.008)
+    assert oscillator.period(2, 100, supply=0.03) == pytest.approx((800 * PS + 100 * 7.84 * PS) * 0.992)
+    assert timing == {"ref_to_a": 150 * PS, "j_to_a": 200 * PS, "offset": -1.5 * PS}
+    assert oscillator.high_fraction == pytest.approx(0.5)

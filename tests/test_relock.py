@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lavmul import model, relock
+from lavmul import cosim, model, relock
 from lavmul.blocks import Cycle, MeasurementError, Setting
 
 PS = 1e-12
@@ -54,22 +54,18 @@ def test_dense_settings_stay_in_range():
     assert [setting.fine for setting in settings] == list(range(509 - relock.DENSE_BELOW, 512))
 
 
-def test_core_pins_of_the_core():
-    pins = relock.core_pins()
-    assert pins[0] == "ckref"
-    assert pins[-2:] == ["vdd", "vss"]
-    assert {"clk_ctl", "early", "overrun", "osc_rst_n", "div_preset_n", "msel0", "n0"} <= set(pins)
-
-
 def test_transistor_deck_starts_at_the_preset(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
-    pins = relock.core_pins()
-    text = relock.transistor_deck(Path("/run/core_top.vvp"), 2, 8 * 216 + 5, pins)
+    text = relock.transistor_deck(Path("/run/core_top.vvp"), 2, 8 * 216 + 5)
     assert '"+preset_r=1733" "+preset_c_prev=217" "+preset_band=2" "+preset_m=8"' in text
     assert "stop when v(lock_flag) > 0.6" in text
-    assert "xcore " + " ".join(pins) + " core" in text
+    assert "xcore " + " ".join(cosim.core_pins()) + " core" in text
     assert text.count("d_cosim") == 1
+    # the registers start on code 217 (selg 13, seln 9) in band 2
+    assert "v(xcore.xosc.xline1.xreg.xband1.xff.sn)={0}" in text
+    assert "v(xcore.xosc.xline1.xreg.xselg3.xff.sn)={0}" in text
+    assert "v(xcore.xosc.xline1.xreg.xselg1.xff.sn)={vdd}" in text
 
 
 def cycle(band, fine, period):
@@ -95,3 +91,11 @@ def test_model_cycles_from_four_codes_below():
     assert lock // 8 == 216
     cycles = relock.model_cycles(osc, timing, 0, lock - 4 * 8)
     assert 10 <= cycles <= 30
+
+
+def test_missing_codes_around_the_lock_code():
+    # lock code 138: the relock visits 132 to 141
+    assert relock.missing_codes(8 * 138 + 5, range(136, 149)) == [132, 133, 134, 135]
+    assert relock.missing_codes(8 * 138 + 5, range(130, 140)) == [140, 141]
+    assert relock.missing_codes(8 * 138, range(120, 150)) == []
+    assert relock.missing_codes(8 * 3, range(0, 4)) == [4, 5, 6]
