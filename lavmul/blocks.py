@@ -7,20 +7,16 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cosim, spice, waves
-from .code import BANDS, split_fine
+from .code import BANDS, SELG_MAX, SELN_STEPS, split_fine
 from .measure import edges
-from .oscdeck import CODE_PINS
+from .oscdeck import CODE_PINS, RESET_END, SELECT_LOOP, START_EDGE, SUPPLY_RAMP
 
 # The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
 # the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
 STEP_PS = 10
 
-# start sequence, ns, as in the open-loop oscillator bench. The reset lasts while ibias starts (10 ns at ss),
-# and the starved supplies of the taps settle with it, so that the first code settles in two cycles.
-SUPPLY_RAMP = 0.1
-RESET_END = 10.0
-START_EDGE = 10.2
-SELECT_LOOP = 10.6
+# The start edge is a short pulse, so that refmux never holds a high reference when the first j edge comes.
+START_PULSE = 0.15
 
 # code stepping: cycles a code, periods kept at its end, and cycles before the first change
 CYCLES_A_CODE = 5
@@ -124,7 +120,8 @@ def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_C
 
     # start sequence
     lines += driven("rst_n", f"pwl(0 0 {RESET_END}n 0 {RESET_END + 0.03}n {{vdd}})")
-    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}})", "sg13g2_buf_4")
+    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}} {START_EDGE + START_PULSE}n "
+                             f"{{vdd}} {START_EDGE + START_PULSE + 0.03}n 0)", "sg13g2_buf_4")
     lines += driven("sel_ref", f"pwl(0 {{vdd}} {SELECT_LOOP}n {{vdd}} {SELECT_LOOP + 0.03}n 0)")
     lines += driven("ld", "dc {vdd}")
 
@@ -302,115 +299,31 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-# Interpolator alone, at the tap spacing of each band
+# Interpolator steps, in the oscillator: every seln of one tap, then the next tap through eps
 
-WEIGHTS = 17
-PULSE_NS = 1.6
-
-
-def weight_bits(weight):
-    """seln and eps for a weight w = seln + eps on the late input, w = 0 to 16."""
-    if not 0 <= weight < WEIGHTS:
-        raise ValueError(f"weight {weight} outside 0 to {WEIGHTS - 1}")
-    seln, eps = (15, 1) if weight == 16 else (weight, 0)
-    return {"seln3": seln >> 3 & 1, "seln2": seln >> 2 & 1, "seln1": seln >> 1 & 1, "seln0": seln & 1, "eps": eps}
+def tap_settings(band, selg):
+    """Codes 16 selg to 16 selg + 15 and the last with eps, which puts every unit on the next tap."""
+    if not 0 <= selg <= SELG_MAX:
+        raise ValueError(f"selg {selg} out of range")
+    return [Setting(band, SELN_STEPS * selg + seln) for seln in range(SELN_STEPS)] + \
+        [Setting(band, SELN_STEPS * selg + SELN_STEPS - 1, 1)]
 
 
-def interp_deck(spacings, title="interpolator steps at the tap spacing of each band", supply=None):
-    """Falling edges on e and o, the late one `spacing` after the early one, once for every weight in both
-    senses. selg0 = 0 makes o the late input and selg0 = 1 makes e the late input."""
-    lines = [deck_head(title, supply=supply).rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0"]
-    order = [(sense, weight) for sense in (0, 1) for weight in range(WEIGHTS)]
-    stop = (len(order) + 1) * PULSE_NS
+def step_profile(cycles):
+    """Period against the interpolator weight w = 0 to 16 over one tap, scaled to run from 0 to 16.
 
-    for index, spacing in enumerate(spacings):
-        for pin in ("e", "o"):
-            points = ["0 {vdd}"]
-            for slot, (sense, _) in enumerate(order):
-                start = (slot + 1) * PULSE_NS * 1e-9 + (spacing if (pin == "o") == (sense == 0) else 0.0)
-                low_end = start + 0.6e-9
-                points += [f"{start * 1e12:.3f}p {{vdd}}", f"{start * 1e12 + 30:.3f}p 0",
-                           f"{low_end * 1e12:.3f}p 0", f"{low_end * 1e12 + 30:.3f}p {{vdd}}"]
-            lines += [f"v{pin}{index} {pin}{index}_src 0 pwl(" + " ".join(points) + ")",
-                      f"xb{pin}{index} {pin}{index} {pin}{index}_src vdd 0 sg13g2_buf_4"]
-
-    # code, changed while the inputs are quiet
-    pins = ["selg0", "seln3", "seln2", "seln1", "seln0", "eps"]
-    levels = {pin: [] for pin in pins}
-    for slot, (sense, weight) in enumerate(order):
-        bits = {"selg0": sense, **weight_bits(weight)}
-        for pin in pins:
-            levels[pin].append(bits[pin])
-    for pin in pins:
-        points = [f"0 {'{vdd}' if levels[pin][0] else '0'}"]
-        for slot in range(1, len(order)):
-            if levels[pin][slot] != levels[pin][slot - 1]:
-                moment = (slot + 0.25) * PULSE_NS * 1e3
-                old, new = ("{vdd}", "0") if levels[pin][slot - 1] else ("0", "{vdd}")
-                points += [f"{moment:.3f}p {old}", f"{moment + 30:.3f}p {new}"]
-        lines += [f"v{pin} {pin}_src 0 pwl(" + " ".join(points) + ")",
-                  f"xb{pin} {pin} {pin}_src vdd 0 sg13g2_buf_2"]
-
-    # interpolators, each loaded as line 1's output is: flop reset, matching gate, register clock and wire
-    saved = []
-    for index in range(len(spacings)):
-        lines += [f"xdut{index} e{index} o{index} selg0 seln3 seln2 seln1 seln0 eps out{index} vdd 0 interp",
-                  f"xlr{index} sn{index} out{index} vdd 0 sg13g2_inv_4",
-                  f"xlg{index} gn{index} out{index} vdd 0 sg13g2_inv_2",
-                  f"xlw{index} out{index} 0 cparasitic c={{kwire*6f}}"]
-        saved += [f"e{index}", f"o{index}", f"out{index}"]
-    lines += control(saved, stop, "interp.data")
-    return "\n".join(lines) + "\n", order
-
-
-def interp_delays(data, order, count, vdd):
-    """Delay from the late input's falling edge to the output's rising edge, per instance, sense and weight.
-
-    Returns an array (instances, 2 senses, 17 weights) in seconds.
+    `cycles` are the tap's 17 settings in the order of tap_settings.
     """
-    half, time = vdd / 2, data["time"]
-    delays = np.full((count, 2, WEIGHTS), np.nan)
-    for index in range(count):
-        try:
-            falls_e = edges(time, data[f"e{index}"], half, "fall", hysteresis=0.1 * vdd)
-            falls_o = edges(time, data[f"o{index}"], half, "fall", hysteresis=0.1 * vdd)
-            rises = edges(time, data[f"out{index}"], half, "rise", hysteresis=0.1 * vdd)
-        except ValueError as error:
-            raise MeasurementError(f"interpolator {index}: {error}") from None
-        if not falls_e.size == falls_o.size == len(order):
-            raise MeasurementError(f"interpolator {index}: {falls_e.size} and {falls_o.size} input edges, "
-                                   f"not {len(order)}")
-        for slot, (sense, weight) in enumerate(order):
-            late = max(falls_e[slot], falls_o[slot])
-            stop = late + PULSE_NS * 0.5e-9
-            delays[index, sense, weight] = _after(rises, late, stop, f"out{index}") - late
-    return delays
-
-
-def interp_profile(delays, spacing):
-    """Delay from the early input's edge against weight, in units of one sixteenth of the tap spacing.
-
-    `delays` holds the delay from the late input against weight w = 0 to 16, so the delay from the early
-    input is that plus the spacing. The profile runs from 0 at w = 0 to 16 at w = 16.
-    """
-    delays = np.asarray(delays, dtype=float)
-    if delays.shape != (WEIGHTS,) or not np.all(np.isfinite(delays)) or not spacing > 0:
-        raise MeasurementError("interpolator delays must be 17 finite numbers and the spacing positive")
-    early = delays + spacing
-    span = early[-1] - early[0]
+    if len(cycles) != SELN_STEPS + 1:
+        raise MeasurementError(f"{len(cycles)} settings where a tap has {SELN_STEPS + 1}")
+    expected = tap_settings(cycles[0].setting.band, cycles[0].setting.fine // SELN_STEPS)
+    if [cycle.setting for cycle in cycles] != expected:
+        raise MeasurementError("the settings are not the 17 weights of one tap in order")
+    periods = np.array([cycle.period for cycle in cycles])
+    span = periods[-1] - periods[0]
     if not span > 0:
-        raise MeasurementError(f"the delay at w = 16 is not later than at w = 0 ({span * 1e12:.2f} ps)")
-    return 16 * (early - early[0]) / span
-
-
-def run_interp(spacings, name="interp"):
-    where = spice.folder() / name
-    where.mkdir(exist_ok=True)
-    text, order = interp_deck(spacings)
-    spice.run(name, text, where)
-    names = [f"{kind}{index}" for index in range(len(spacings)) for kind in ("e", "o", "out")]
-    data = waves.read_wrdata(where / "interp.data", names)
-    return interp_delays(data, order, len(spacings), spice.corner()["vdd"])
+        raise MeasurementError(f"the period across the tap does not grow ({span * 1e12:.2f} ps)")
+    return SELN_STEPS * (periods - periods[0]) / span
 
 
 # bbpd offset: the mth J edge moved across the reference edge at 10 ns

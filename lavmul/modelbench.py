@@ -9,7 +9,7 @@ import numpy as np
 
 from . import blocks, model, spice
 from .blocks import EXTREMES, MeasurementError, Setting
-from .code import BANDS, CODE_MAX, SELN_STEPS
+from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
 
 NOMINAL_CODES = (0, 128, 256, 384, 511)
 SUPPLY_CODES = (0, 511)
@@ -19,6 +19,9 @@ DRIFT_SETTINGS = (Setting(0, 256), Setting(3, 256))
 # The tables here take a 20 ps step, as the tuning bench does: periods come out about 0.6 % longer than at the
 # loop runs' 10 ps, which moves none of the model's figures, since they depend on ratios and steps.
 TABLE_STEP_PS = 20
+
+# the interpolator's steps go one code at a time, so their decks keep three cycles a code
+TAP_CYCLES = 3
 
 COLD_START_M = 12
 RAMP_M = 10
@@ -34,8 +37,7 @@ class Blocks:
     high: list
     slow: list
     fast: list
-    interp: np.ndarray
-    spacings: list
+    tap: list
     reference: dict
     offset: float
 
@@ -50,35 +52,25 @@ def band_points(cycles, band):
     return points
 
 
-def tap_spacing(points):
-    """Delay of one coarse tap in one line: a code moves the period by two sixteenths of a tap."""
-    codes, periods = np.array(points).T
-    slope = np.polyfit(codes, periods, 1)[0]
-    if not slope > 0:
-        raise MeasurementError(f"the period does not grow with the code ({slope * 1e12:.3f} ps a code)")
-    return slope * SELN_STEPS / 2
+def period_row(points, profile=None, selg=None):
+    """Period at every code 0 to 512 of one band, straight between the measured codes.
 
-
-def period_row(points, profiles):
-    """Period at every code 0 to 512 of one band.
-
-    The measured codes set the period at each selg (seln = 0) by straight lines between them, and the
-    interpolator's measured profile for the selg's parity fills in the sixteen codes of each tap.
+    With a measured interpolator profile, the sixteen codes of tap `selg` follow it instead.
     """
     codes, periods = np.array(points).T
-    grid = np.arange(0, CODE_MAX + 2, SELN_STEPS)
-    coarse = np.interp(grid, codes, periods)
-    top = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
-    coarse = np.where(grid > codes[-1], periods[-1] + (grid - codes[-1]) * top, coarse)
-
-    row = np.empty(CODE_MAX + 2)
-    for selg in range(grid.size - 1):
-        profile = np.asarray(profiles[selg % 2], dtype=float)
+    every = np.arange(CODE_MAX + 2)
+    row = np.interp(every, codes, periods)
+    low = (periods[1] - periods[0]) / (codes[1] - codes[0])
+    high = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
+    row = np.where(every < codes[0], periods[0] + (every - codes[0]) * low, row)
+    row = np.where(every > codes[-1], periods[-1] + (every - codes[-1]) * high, row)
+    if profile is not None:
+        profile = np.asarray(profile, dtype=float)
         if profile.shape != (SELN_STEPS + 1,) or abs(profile[0]) > 1e-9 or abs(profile[-1] - SELN_STEPS) > 1e-9:
             raise MeasurementError("an interpolator profile must run from 0 to 16 over 17 weights")
-        step = coarse[selg + 1] - coarse[selg]
-        row[selg * SELN_STEPS:(selg + 1) * SELN_STEPS] = coarse[selg] + step * profile[:-1] / SELN_STEPS
-    row[-1] = coarse[-1]
+        first = SELN_STEPS * selg
+        start, stop = row[first], row[first + SELN_STEPS]
+        row[first:first + SELN_STEPS] = start + (stop - start) * profile[:-1] / SELN_STEPS
     return row
 
 
@@ -117,11 +109,12 @@ def drift_ratio(slow, fast):
 
 def fit(measured):
     """The model's oscillator and plant timing from the block benches."""
+    profile = blocks.step_profile(measured.tap)
+    tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
     rows, low_rows, high_rows = [], [], []
     for band in range(BANDS):
         points = band_points(measured.nominal, band)
-        profiles = [blocks_profile(measured, band, sense) for sense in (0, 1)]
-        row = period_row(points, profiles)
+        row = period_row(points, profile, tap_selg) if band == tap_band else period_row(points)
         rows.append(row)
         low_rows.append(row * supply_ratio(measured.nominal, measured.low, band))
         high_rows.append(row * supply_ratio(measured.nominal, measured.high, band))
@@ -132,10 +125,6 @@ def fit(measured):
               "j_to_a": float(np.mean([cycle.set_path for cycle in measured.nominal])),
               "offset": measured.offset}
     return oscillator, timing
-
-
-def blocks_profile(measured, band, sense):
-    return blocks.interp_profile(measured.interp[band, sense], measured.spacings[band])
 
 
 # Measurement
@@ -150,22 +139,34 @@ def measure():
                              key=Setting.guess_ns)
     drift_settings = sorted(DRIFT_SETTINGS, key=Setting.guess_ns)
 
-    # the nominal table first, since the interpolator bench takes its tap spacing from it
+    # The nominal table first: the interpolator's steps are taken at the tap of the m = 10 lock point.
     first, second = blocks.in_parallel([
         lambda: blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS),
         lambda: blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS)])
     nominal = first[0] + second[0]
     reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
-    spacings = [tap_spacing(band_points(nominal, band)) for band in range(BANDS)]
+    band, code = lock_code(nominal, reference, RAMP_M)
+    tap = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
+    half = len(tap) // 2
 
-    low, high, slow, fast, interp, offset = blocks.in_parallel([
+    low, high, slow, fast, tap_low, tap_high, offset = blocks.in_parallel([
         lambda: blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("drift_slow", drift_settings, *EXTREMES["slow"], step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("drift_fast", drift_settings, *EXTREMES["fast"], step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_interp(spacings),
+        lambda: blocks.run_stepped("tap_a", tap[:half], cycles=TAP_CYCLES)[0],
+        lambda: blocks.run_stepped("tap_b", tap[half:], cycles=TAP_CYCLES)[0],
         blocks.run_bbpd_offset])
-    return Blocks(nominal, low, high, slow, fast, interp, spacings, reference, offset)
+    return Blocks(nominal, low, high, slow, fast, tap_low + tap_high, reference, offset)
+
+
+def lock_code(nominal, reference, m):
+    """Band and code where a cold start at m settles, on the straight-line table of the nominal codes."""
+    rows = {band: band_points(nominal, band) for band in range(BANDS)}
+    oscillator = model.Oscillator.from_points(rows)
+    timing = {"ref_to_a": reference["ref_to_a"], "j_to_a": float(np.mean([cycle.set_path for cycle in nominal]))}
+    trace = model.cold_start(oscillator, m, **timing)
+    return int(trace.bands[-1]), int(trace.codes[-1])
 
 
 def report_blocks(measured):
@@ -176,12 +177,11 @@ def report_blocks(measured):
     for label, cycles in (("low", measured.low), ("high", measured.high)):
         for cycle in cycles:
             print(f"period_{label}_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
-    for band, spacing in enumerate(measured.spacings):
-        print(f"tap_band{band}_ps = {spacing * 1e12:.3f}")
-        for sense in (0, 1):
-            steps = np.diff(blocks_profile(measured, band, sense))
-            print(f"interp_band{band}_sense{sense}_step_min_lsb = {steps.min():.4f}")
-            print(f"interp_band{band}_sense{sense}_step_max_lsb = {steps.max():.4f}")
+    for cycle in measured.tap:
+        print(f"period_tap_code{cycle.setting.fine}_eps{cycle.setting.eps}_ps = {cycle.period * 1e12:.3f}")
+    steps = np.diff(blocks.step_profile(measured.tap))
+    print(f"interp_step_min_lsb = {steps.min():.4f}")
+    print(f"interp_step_max_lsb = {steps.max():.4f}")
     cycles = measured.nominal
     for name in ("gate", "reset", "set_path", "high_fraction"):
         scale = 1 if name == "high_fraction" else 1e12

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from lavmul import blocks
-from lavmul.blocks import MeasurementError, Setting
+from lavmul.blocks import Cycle, MeasurementError, Setting
 
 VDD = 1.2
 PS = 1e-12
@@ -58,14 +58,6 @@ def test_code_bits_out_of_range():
         blocks.code_bits(4, 0)
     with pytest.raises(ValueError):
         blocks.code_bits(0, 512)
-
-
-def test_weight_bits_ends():
-    assert blocks.weight_bits(0) == {"seln3": 0, "seln2": 0, "seln1": 0, "seln0": 0, "eps": 0}
-    assert blocks.weight_bits(6) == {"seln3": 0, "seln2": 1, "seln1": 1, "seln0": 0, "eps": 0}
-    assert blocks.weight_bits(16) == {"seln3": 1, "seln2": 1, "seln1": 1, "seln0": 1, "eps": 1}
-    with pytest.raises(ValueError):
-        blocks.weight_bits(17)
 
 
 # Code stepping
@@ -166,49 +158,41 @@ endmodule
     assert [word[-1] for word in words] == ["0"] * 10 + ["1"] * 4
 
 
-# Interpolator
+# Interpolator steps
 
-def test_interp_profile_linear_and_bent():
-    spacing = 32 * PS
-    linear = np.arange(17) * 2 * PS - spacing + 100 * PS
-    assert blocks.interp_profile(linear, spacing) == pytest.approx(np.arange(17))
-    bent = linear.copy()
-    bent[8] += 1 * PS
-    profile = blocks.interp_profile(bent, spacing)
-    assert profile[8] == pytest.approx(8.5)
+def test_tap_settings_cover_one_tap():
+    settings = blocks.tap_settings(2, 7)
+    assert len(settings) == 17
+    assert settings[0] == Setting(2, 112)
+    assert settings[15] == Setting(2, 127)
+    assert settings[16] == Setting(2, 127, 1)
+    with pytest.raises(ValueError):
+        blocks.tap_settings(0, 32)
+
+
+def tap_cycles(periods, band=1, selg=4):
+    return [Cycle(setting, period, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5)
+            for setting, period in zip(blocks.tap_settings(band, selg), periods)]
+
+
+def test_step_profile_known_answer():
+    even = 2000 * PS + np.arange(17) * 4 * PS
+    assert blocks.step_profile(tap_cycles(even)) == pytest.approx(np.arange(17))
+    bent = even.copy()
+    bent[1] += 2 * PS
+    profile = blocks.step_profile(tap_cycles(bent))
+    assert profile[1] == pytest.approx(1.5)
     assert profile[16] == pytest.approx(16)
 
 
-def test_interp_profile_garbled_fails():
+def test_step_profile_garbled_fails():
+    even = 2000 * PS + np.arange(17) * 4 * PS
     with pytest.raises(MeasurementError):
-        blocks.interp_profile(np.arange(16) * PS, 30 * PS)
+        blocks.step_profile(tap_cycles(even)[:16])
     with pytest.raises(MeasurementError):
-        blocks.interp_profile(np.full(17, 10 * PS) - np.arange(17) * 4 * PS, 30 * PS)
+        blocks.step_profile(tap_cycles(even)[::-1])
     with pytest.raises(MeasurementError):
-        blocks.interp_profile(np.arange(17) * PS, 0.0)
-
-
-def test_interp_delays_known_answer():
-    order = [(0, 0), (0, 16), (1, 0), (1, 16)]
-    spacing = 30 * PS
-    starts = (np.arange(len(order)) + 1) * blocks.PULSE_NS * NS
-    # sense 0: o is late, sense 1: e is late; delay from the late edge 100 + 2 w ps
-    falls_e = starts + np.array([0, 0, spacing, spacing])
-    falls_o = starts + np.array([spacing, spacing, 0, 0])
-    late = np.maximum(falls_e, falls_o)
-    rises_out = late + np.array([100, 132, 101, 133]) * PS
-    time = np.arange(0, (len(order) + 1.5) * blocks.PULSE_NS * NS, 1 * PS)
-    data = {"time": time, "e0": VDD - square(time, falls_e, falls_e + 0.6 * NS),
-            "o0": VDD - square(time, falls_o, falls_o + 0.6 * NS),
-            "out0": square(time, rises_out, rises_out + 0.5 * NS)}
-    delays = blocks.interp_delays(data, order, 1, VDD)
-    assert delays[0, 0, 0] == pytest.approx(100 * PS, abs=0.05 * PS)
-    assert delays[0, 0, 16] == pytest.approx(132 * PS, abs=0.05 * PS)
-    assert delays[0, 1, 0] == pytest.approx(101 * PS, abs=0.05 * PS)
-    assert delays[0, 1, 16] == pytest.approx(133 * PS, abs=0.05 * PS)
-    del data["out0"]
-    with pytest.raises(KeyError):
-        blocks.interp_delays(data, order, 1, VDD)
+        blocks.step_profile(tap_cycles(even[::-1]))
 
 
 # bbpd offset

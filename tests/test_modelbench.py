@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lavmul import modelbench
-from lavmul.blocks import Cycle, MeasurementError, Setting
+from lavmul.blocks import Cycle, MeasurementError, Setting, tap_settings
 from lavmul.code import CODE_MAX
 
 PS = 1e-12
@@ -18,9 +18,9 @@ LINEAR = np.arange(17, dtype=float)
 
 # Table
 
-def test_period_row_linear_through_points():
+def test_period_row_straight_through_points():
     points = [(0, 800 * PS), (256, 1824 * PS), (511, 2844 * PS)]
-    row = modelbench.period_row(points, [LINEAR, LINEAR])
+    row = modelbench.period_row(points)
     assert row.shape == (CODE_MAX + 2,)
     assert row[0] == pytest.approx(800 * PS)
     assert row[100] == pytest.approx(1200 * PS)
@@ -28,30 +28,24 @@ def test_period_row_linear_through_points():
     assert row[512] == pytest.approx(2848 * PS)
 
 
-def test_period_row_takes_the_profile_of_each_parity():
+def test_period_row_follows_the_profile_on_its_tap():
     points = [(0, 1000 * PS), (512, 1000 * PS + 512 * 4 * PS)]
-    even = LINEAR.copy()
-    even[8] = 10.0
-    row = modelbench.period_row(points, [even, LINEAR])
-    # selg 0 (even) bends at seln 8 by two sixteenths of a 64 ps tap step; selg 1 (odd) stays straight
-    assert row[8] == pytest.approx(1000 * PS + 10 * 4 * PS)
-    assert row[16 + 8] == pytest.approx(1000 * PS + 24 * 4 * PS)
+    bent = LINEAR.copy()
+    bent[8] = 10.0
+    row = modelbench.period_row(points, bent, selg=2)
+    # tap 2 bends at seln 8 by two sixteenths of its 64 ps; the taps beside it stay straight
     assert row[32 + 8] == pytest.approx(1000 * PS + (32 + 10) * 4 * PS)
+    assert row[32 + 7] == pytest.approx(1000 * PS + (32 + 7) * 4 * PS)
+    assert row[16 + 8] == pytest.approx(1000 * PS + 24 * 4 * PS)
+    assert row[48 + 8] == pytest.approx(1000 * PS + 56 * 4 * PS)
 
 
 def test_period_row_rejects_a_garbled_profile():
     points = [(0, 1000 * PS), (511, 3000 * PS)]
     with pytest.raises(MeasurementError):
-        modelbench.period_row(points, [LINEAR[:-1], LINEAR])
+        modelbench.period_row(points, LINEAR[:-1], 3)
     with pytest.raises(MeasurementError):
-        modelbench.period_row(points, [LINEAR, LINEAR * 2])
-
-
-def test_tap_spacing_known_slope():
-    points = [(0, 800 * PS), (128, 800 * PS + 128 * 3.5 * PS), (511, 800 * PS + 511 * 3.5 * PS)]
-    assert modelbench.tap_spacing(points) == pytest.approx(28 * PS)
-    with pytest.raises(MeasurementError):
-        modelbench.tap_spacing([(0, 900 * PS), (511, 800 * PS)])
+        modelbench.period_row(points, LINEAR * 2, 3)
 
 
 def test_band_points_needs_two_codes():
@@ -110,18 +104,21 @@ def made_up_blocks():
             high.append(cycle(band, code, (800 * PS + code * step) * 0.992))
     slow = [cycle(0, 256, 1800 * PS, 600 * PS), cycle(3, 256, 3000 * PS, 1100 * PS)]
     fast = [cycle(0, 256, 1300 * PS, 450 * PS), cycle(3, 256, 2100 * PS, 800 * PS)]
-    spacings = [8 * 4 * PS * 1.4 ** band for band in range(4)]
-    late = np.arange(17) * 2 * PS + 100 * PS
-    interp = np.array([[late, late]] * 4)
+    # tap 6 of band 2, with its first step twice the others
+    rises = np.concatenate([[0], np.cumsum([2] + [1] * 15)]) * 16 / 17
+    tap = [Cycle(setting, (800 + (96 + rise) * 7.84) * PS, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5)
+           for setting, rise in zip(tap_settings(2, 6), rises)]
     reference = {"ref_to_s": 60 * PS, "ref_to_a": 150 * PS, "j_to_s": 62 * PS, "j_to_a": 152 * PS}
-    return modelbench.Blocks(nominal, low, high, slow, fast, interp, spacings, reference, -1.5 * PS)
+    return modelbench.Blocks(nominal, low, high, slow, fast, tap, reference, -1.5 * PS)
 
 
 def test_fit_made_up_blocks():
     oscillator, timing = modelbench.fit(made_up_blocks())
     assert oscillator.table.shape == (4, CODE_MAX + 2)
     assert oscillator.period(1, 200) == pytest.approx(800 * PS + 200 * 5.6 * PS)
-    assert oscillator.period(2, 100, supply=-0.03) == pytest.approx((800 * PS + 100 * 7.84 * PS) * 1.008)
-    assert oscillator.period(2, 100, supply=0.03) == pytest.approx((800 * PS + 100 * 7.84 * PS) * 0.992)
+    assert oscillator.period(2, 150, supply=-0.03) == pytest.approx((800 * PS + 150 * 7.84 * PS) * 1.008)
+    assert oscillator.period(2, 150, supply=0.03) == pytest.approx((800 * PS + 150 * 7.84 * PS) * 0.992)
+    assert oscillator.period(2, 96 + 1) == pytest.approx(800 * PS + (96 + 2 * 16 / 17) * 7.84 * PS)
+    assert oscillator.period(2, 96 + 3) == pytest.approx(800 * PS + (96 + 4 * 16 / 17) * 7.84 * PS)
     assert timing == {"ref_to_a": 150 * PS, "j_to_a": 200 * PS, "offset": -1.5 * PS}
     assert oscillator.high_fraction == pytest.approx(0.5)
