@@ -30,6 +30,7 @@ The sources are independent, so their variances add, and the split by source is 
 
 import re
 import resource
+import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -60,9 +61,11 @@ RESET_DELAY = 0.8
 EDGE_NS = 0.03
 
 # Kick times against the probe's crossing, in units of its ramp time (vdd over the slope at the crossing). h is
-# taken as zero half a spacing beyond the outer kicks.
-OFFSETS = (-0.9, -0.3, 0.3, 0.9, 1.5)
-KICK_FC = (0.5, 1.0)
+# taken as zero half a spacing beyond the outer kicks. A weakly held node keeps a kick's charge until its edge
+# arrives, so the window reaches back about two ramps before the crossing and hardly one after it.
+LINE_OFFSETS = (-2.1, -1.5, -0.9, -0.3, 0.3, 0.9)
+SET_OFFSETS = (-1.5, -0.9, -0.3, 0.3, 0.9)
+KICK_FC = 0.5
 KICK_HALF_WIDTH_PS = 1.0
 STEP_UA = 4.0
 
@@ -120,12 +123,17 @@ class Probe:
     def nodes_per_cycle(self, selg, seln):
         return self.lines * self.count(selg, seln)
 
+    @property
+    def offsets(self):
+        return LINE_OFFSETS if self.observe == "lout" else SET_OFFSETS
+
 
 RAILS = (("xline.xcoarse.vddc", "op"), ("xline.xcoarse.vssc", "op"))
 
-# The starving devices carry no current in a static line, so their noise is taken with a rising and a falling tap
-# node held at half supply, which draws a stage's switching current through each.
-SWITCHING = RAILS + (("xline.xcoarse.y1", "mid"), ("xline.xcoarse.x1", "mid"))
+# The starving devices carry no current in a static line. The rails are therefore set from an operating point
+# with a rising and a falling tap node held at half supply, which draws a stage's switching current through
+# each, and then held at those levels with the taps released, so that no tap device adds its noise to them.
+SWITCHING = ("xline.xcoarse.y1", "xline.xcoarse.x1")
 
 PROBES = (
     Probe("chain", "chain", "xline.xcoarse.y1", "lout", "loop", chain_nodes, RAILS),
@@ -137,10 +145,9 @@ PROBES = (
     Probe("srflop", "flop and mux", "xflop.q", "ae", "edge", lambda selg, seln: 2, (("xflop.sdb", "vdd"),), lines=1),
     Probe("gate", "flop and mux", "xgate.g1", "bge", "loop", lambda selg, seln: 2, (("re", "vdd"),), lines=1),
     Probe("clkbuf", "clkbuf", "xout.c2", "cke", "output", lambda selg, seln: 4, (("ae", "vdd"),), lines=1),
-    Probe("vddc", "bias", "xline.xcoarse.vddc", "lout", "loop", lambda selg, seln: 1, SWITCHING, kind="step"),
-    Probe("vssc", "bias", "xline.xcoarse.vssc", "lout", "loop", lambda selg, seln: 1, SWITCHING, kind="step"),
+    Probe("vddc", "bias", "xline.xcoarse.vddc", "lout", "loop", lambda selg, seln: 1, RAILS, kind="step"),
+    Probe("vssc", "bias", "xline.xcoarse.vssc", "lout", "loop", lambda selg, seln: 1, RAILS, kind="step"),
 )
-LINE_INPUTS = {"lout": "lin", "ae": "je", "cke": "je", "bge": "re"}
 
 
 # Accumulation over a run
@@ -172,6 +179,24 @@ def run_spectrum(frequency, cycle_spectrum, pattern, m, f_out):
         shifted = (frequency - q * f_out / m + f_out / 2) % f_out - f_out / 2
         gain = np.exp(-2j * np.pi * np.outer(shifted / f_out, lags)) @ coefficients
         total += np.abs(gain) ** 2 * cycle_spectrum(shifted)
+    return total
+
+
+def run_end_spectrum(frequency, cycle_spectrum, pattern, m, f_out):
+    """Two-sided spectrum (s²/Hz) of the error of the blocked mth J edge against the reference, once a run.
+
+    Every source but clkbuf lies m times on its path, so the per-cycle error is summed over a run and sampled
+    at f_ref = f_out / m, which folds the bands at multiples of f_ref onto each other.
+    """
+    if pattern == "output":
+        return np.zeros_like(np.asarray(frequency, dtype=float))
+    frequency = np.asarray(frequency, dtype=float)
+    f_ref = f_out / m
+    total = np.zeros_like(frequency)
+    for k in range(m):
+        shifted = (frequency + k * f_ref + f_out / 2) % f_out - f_out / 2
+        gain = np.abs(np.exp(-2j * np.pi * np.outer(shifted / f_out, np.arange(m))).sum(axis=1)) ** 2
+        total += gain * cycle_spectrum(shifted)
     return total
 
 
@@ -348,7 +373,7 @@ class Kick:
     baseline: int = -1
 
 
-def schedule(setting):
+def schedule():
     """Edges of each probe: line probes one after another, then the steps; set-path probes in parallel."""
     kicks_line = [probe for probe in PROBES if probe.kind == "kick" and probe.observe == "lout"]
     kicks_set = [probe for probe in PROBES if probe.kind == "kick" and probe.observe != "lout"]
@@ -356,16 +381,16 @@ def schedule(setting):
     plan = {}
     edge = SETTLE_EDGES
     for probe in kicks_line:
-        plan[probe.name] = list(range(edge, edge + len(OFFSETS)))
-        edge += len(OFFSETS)
+        plan[probe.name] = list(range(edge, edge + len(probe.offsets)))
+        edge += len(probe.offsets)
     for probe in steps:
         plan[probe.name] = [edge, edge + 1]
         edge += 2
     line_edges = edge
     edge = SETTLE_EDGES
     for probe in kicks_set:
-        plan[probe.name] = list(range(edge, edge + len(OFFSETS)))
-        edge += len(OFFSETS)
+        plan[probe.name] = list(range(edge, edge + len(probe.offsets)))
+        edge += len(probe.offsets)
     return plan, max(line_edges, edge)
 
 
@@ -379,7 +404,7 @@ def input_time(probe, edge):
     return 1e-9 * (FIRST_EDGE + edge * PERIOD + (RESET_DELAY if probe.observe == "bge" else 0.0))
 
 
-def kick_deck(setting, kicks, scale, edge_count, saved, vdd):
+def kick_deck(setting, kicks, scale, edge_count, saved, vdd, stop_edges=None):
     lines = bench_circuit(setting, stimulus(edge_count))
     for index, kick in enumerate(kicks):
         if kick.kind == "kick":
@@ -389,7 +414,7 @@ def kick_deck(setting, kicks, scale, edge_count, saved, vdd):
         else:
             level = STEP_UA * 1e-6 * scale
             lines.append(f"istep{index} 0 {kick.node} pwl(0 0 {kick.time:.6e} 0 {kick.time + 50e-12:.6e} {level:.6e})")
-    stop = FIRST_EDGE + edge_count * PERIOD + 1.0
+    stop = FIRST_EDGE + (edge_count if stop_edges is None else stop_edges) * PERIOD + 1.0
     lines.append(".nodeset " + " ".join(f"v({pin})={level:.4f}" for pin, level in code_levels(setting, vdd).items()))
     lines += [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved),
@@ -445,15 +470,15 @@ class ProbeResult:
     noise: NodeNoise | None = None
 
 
-def kick_plan(setting, reference, vdd):
-    """Kicks placed on each probe's crossings in the reference run."""
+def kick_plan(setting, pilot, vdd):
+    """Kicks placed from the probes' crossings of the first edge after settling in a short pilot run. The edges
+    repeat every PERIOD, so the later crossings follow from that one."""
     selg, seln = split_fine(setting.fine)
-    plan, _ = schedule(setting)
+    plan, _ = schedule()
     kicks, results, baseline = [], {}, -1
     for probe in PROBES:
         node = probe.path(selg, seln)
         result = results[probe.name] = ProbeResult(probe, node, probe.nodes_per_cycle(selg, seln))
-        rises = observed_rises(reference, probe.observe, vdd)
         if probe.kind == "step":
             # The step stays on, so a later step is measured against the edge before it.
             first, measured = plan[probe.name]
@@ -461,26 +486,44 @@ def kick_plan(setting, reference, vdd):
                               kind="step", baseline=baseline))
             baseline = measured
             continue
-        ramps = []
-        for position, edge in enumerate(plan[probe.name]):
-            start = input_time(probe, edge)
-            moment, ramp = crossing(reference["time"], reference[node.lower()], vdd, start, after(rises, start))
-            offset = OFFSETS[position]
-            kicks.append(Kick(probe.name, node, edge, moment + offset * ramp, offset, KICK_FC[0] * 1e-15))
-            ramps.append(ramp)
-        result.ramp = float(np.mean(ramps))
+        start = input_time(probe, SETTLE_EDGES)
+        rises = observed_rises(pilot, probe.observe, vdd)
+        moment, ramp = crossing(pilot["time"], pilot[node.lower()], vdd, start, after(rises, start))
+        for edge, offset in zip(plan[probe.name], probe.offsets):
+            time = moment + (edge - SETTLE_EDGES) * PERIOD * 1e-9 + offset * ramp
+            kicks.append(Kick(probe.name, node, edge, time, offset, KICK_FC * 1e-15))
     return kicks, results
 
 
+def place_kicks(kicks, reference, vdd, results):
+    """Offsets of the kicks against the probes' own crossings in the reference run, in units of the mean ramp."""
+    for probe in PROBES:
+        if probe.kind != "kick":
+            continue
+        result = results[probe.name]
+        rises = observed_rises(reference, probe.observe, vdd)
+        moments, ramps = [], []
+        mine = [kick for kick in kicks if kick.probe == probe.name]
+        for kick in mine:
+            start = input_time(probe, kick.edge)
+            moment, ramp = crossing(reference["time"], reference[result.node.lower()], vdd, start, after(rises, start))
+            moments.append(moment)
+            ramps.append(ramp)
+        result.ramp = float(np.mean(ramps))
+        result.offsets = [(kick.time - moment) / result.ramp for kick, moment in zip(mine, moments)]
+
+
 def kick_shifts(kicks, reference, runs, vdd, results):
-    """Sensitivity of each kick (s/C) or step (s/A), in every run, against the reference run."""
-    floors = []
+    """Sensitivity of each kick (s/C) or step (s/A) in every run against the reference run, and the largest
+    shift of an observed edge that no kick of its own bench touched (the numerical floor)."""
+    plan, edge_count = schedule()
     for probe in PROBES:
         rises_reference = observed_rises(reference, probe.observe, vdd)
         result = results[probe.name]
         mine = [kick for kick in kicks if kick.probe == probe.name]
         for scale, data in runs.items():
             rises = observed_rises(data, probe.observe, vdd)
+
             def shift(edge):
                 start = input_time(probe, edge)
                 return after(rises, start) - after(rises_reference, start)
@@ -493,15 +536,15 @@ def kick_shifts(kicks, reference, runs, vdd, results):
                 else:
                     values.append(shift(kick.edge) / (kick.charge * scale))
             result.shifts[scale] = values
-        if probe.kind == "kick":
-            result.offsets = [kick.offset for kick in mine]
+
+    # edges of the set path after its own kicks
+    floors = []
+    last = max(edge for probe in PROBES if probe.observe != "lout" for edge in plan[probe.name])
+    observed = {probe.observe: probe for probe in PROBES if probe.observe != "lout"}
     for data in runs.values():
-        for probe in PROBES:
-            if probe.observe not in ("ae", "lout"):
-                continue
-            rises = observed_rises(data, probe.observe, vdd)
-            rises_reference = observed_rises(reference, probe.observe, vdd)
-            for edge in range(SETTLE_EDGES):
+        for node, probe in observed.items():
+            rises, rises_reference = observed_rises(data, node, vdd), observed_rises(reference, node, vdd)
+            for edge in range(last + 1, edge_count):
                 start = input_time(probe, edge)
                 floors.append(abs(after(rises, start) - after(rises_reference, start)))
     return max(floors) if floors else 0.0
@@ -517,7 +560,7 @@ def integrate_probes(results, scale):
 
 
 def linearity(results):
-    """Largest relative change of Γ1 between the two kick sizes, over the probes that carry weight."""
+    """Largest relative change of Γ1 between the two kick sizes, over the kicked probes."""
     worst = 0.0
     for result in results.values():
         first, second = (np.asarray(result.shifts[scale]) for scale in (1, 2))
@@ -544,7 +587,7 @@ def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd)
     for index, (held, level) in enumerate(holds.items()):
         if held in (line_node, set_node):
             continue
-        value = {"vdd": vdd, "vss": 0.0, "mid": vdd / 2}.get(level, levels.get(held) if level == "op" else level)
+        value = {"vdd": vdd, "vss": 0.0}.get(level, levels.get(held) if level == "op" else level)
         lines.append(f"vhold{index} {held} 0 dc {value:.6f}")
     for label, probe, node in (("line", line_probe, line_node), ("set", set_probe, set_node)):
         if probe is None:
@@ -568,8 +611,7 @@ def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd)
 def op_deck(setting, nodes, vdd):
     """Operating point of the rails with one tap node at half supply."""
     lines = bench_circuit(setting, {"lin": "dc {vdd}", "je": "dc {vdd}", "re": "dc 0"}) + code_holds(setting, vdd)
-    lines += [f"vhold{index} {node} 0 dc {vdd / 2:.6f}"
-              for index, (node, level) in enumerate(SWITCHING) if level == "mid"]
+    lines += [f"vhold{index} {node} 0 dc {vdd / 2:.6f}" for index, node in enumerate(SWITCHING)]
     lines += [OPTIONS, ".control", "set num_threads=1", "op"]
     lines += [f"let level{index} = v({node})" for index, node in enumerate(nodes)]
     lines += [f"print level{index}" for index in range(len(nodes))] + [".endc", ".end"]
@@ -599,6 +641,7 @@ class Estimate:
     split_ps: dict
     white_ps: float
     flicker_ps: float
+    run_end_ps: float
     frequency: np.ndarray
     ssb_dbc: np.ndarray
     probes: dict
@@ -624,19 +667,21 @@ def accumulate(results, m=M, f_out=F_OUT, frequency=None):
     """Phase noise L(f) by source and part, and the rms jitter of each, from the probes' results."""
     frequency = grid() if frequency is None else frequency
     scale = (2 * np.pi * f_out) ** 2
-    parts = {}
+    parts, run_end = {}, 0
     for result in results.values():
         white, slow = cycle_spectra(result, f_out)
         for part, spectrum in (("white", white), ("flicker", slow)):
             ssb = scale * run_spectrum(frequency, spectrum, result.probe.pattern, m, f_out)
             key = (result.probe.source, part)
             parts[key] = parts.get(key, 0) + ssb
+            run_end = run_end + run_end_spectrum(frequency, spectrum, result.probe.pattern, m, f_out)
     total = sum(parts.values())
     split = {source: 1e12 * rms_jitter(frequency, sum(parts.get((source, part), 0 * frequency)
                                                       for part in ("white", "flicker")), f_out)
              for source in SOURCES}
     by_part = {part: 1e12 * rms_jitter(frequency, sum(value for (_, p), value in parts.items() if p == part), f_out)
                for part in ("white", "flicker")}
+    by_part["run_end"] = 1e12 * rms_jitter(frequency, scale * run_end, f_out)
     return frequency, total, split, by_part
 
 
@@ -645,42 +690,44 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def estimate(setting=None, m=M, f_out=F_OUT):
+def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1, 2)):
     """Random-jitter estimate at the corner that signoff set, for a band and fine code near 500 MHz.
 
     The model bench calls this with its lock code; without one, the code comes from START. Runs ngspice in
-    spice.folder(): one reference kick run, the two kick sizes side by side, an operating point and one .noise
-    run a probe pair.
+    spice.folder(): one reference kick run, the kick sizes side by side, an operating point and one .noise run a
+    probe pair. sizes=(1,) leaves out the second kick size and with it the linearity check. No more than two
+    ngspice runs go at once.
     """
     corner = spice.corner()
-    setting = setting or START.get(corner["process"], START["tt"])
+    setting = START.get(corner["process"], START["tt"]) if fine is None else Setting(band or 0, fine)
     vdd = corner["vdd"]
     where = spice.folder()
     cpu = children_cpu()
     selg, seln = split_fine(setting.fine)
-    _, edge_count = schedule(setting)
+    _, edge_count = schedule()
 
-    # reference run
+    # pilot, then the reference beside the first kick size
     saved = sorted({"lin", "je", "re", "lout", "ae", "cke", "bge"} | {probe.path(selg, seln) for probe in PROBES})
-    spice.run("kick_reference", kick_deck(setting, [], 0, edge_count, saved, vdd))
-    reference = waves.read_wrdata(where / "kicks.data", [name.lower() for name in saved])
-    (where / "kicks.data").rename(where / "kick_reference.data")
+    names = [name.lower() for name in saved]
+    folders = {}
+    for label in ("pilot", "reference", *[f"kick_{scale}" for scale in sizes]):
+        folders[label] = where / label
+        folders[label].mkdir(exist_ok=True)
+    spice.run("pilot", kick_deck(setting, [], 0, edge_count, saved, vdd, SETTLE_EDGES + 1), folders["pilot"])
+    pilot = waves.read_wrdata(folders["pilot"] / "kicks.data", names)
+    kicks, results = kick_plan(setting, pilot, vdd)
 
-    # kicked runs, two sizes side by side
-    kicks, results = kick_plan(setting, reference, vdd)
-    runs = {}
-    for scale in (1, 2):
-        folder = where / f"kick_{scale}"
-        folder.mkdir(exist_ok=True)
-        runs[scale] = spice.start(f"kick_{scale}", kick_deck(setting, kicks, scale, edge_count, saved, vdd), folder)
-    for scale, started in list(runs.items()):
-        spice.finish(started)
-        runs[scale] = waves.read_wrdata(where / f"kick_{scale}" / "kicks.data", [name.lower() for name in saved])
-    floor = kick_shifts(kicks, reference, runs, vdd, results)
-    integrate_probes(results, 1)
-    spread = linearity(results)
 
-    # operating point, then .noise a probe pair
+    def start(label, scale):
+        return spice.start(label, kick_deck(setting, kicks, scale, edge_count, saved, vdd), folders[label])
+
+    reference = start("reference", 0)
+    first = start(f"kick_{sizes[0]}", sizes[0])
+    spice.finish(reference)
+    later = [start(f"kick_{scale}", scale) for scale in sizes[1:2]]
+    spice.finish(first)
+
+    # operating point, then .noise a probe pair, beside the last kick size
     rails = [node for node, _ in RAILS]
     printed = spice.measures(spice.run("noise_op", op_deck(setting, rails, vdd)))
     levels = {node: printed[f"level{index}"] for index, node in enumerate(rails)}
@@ -697,32 +744,46 @@ def estimate(setting=None, m=M, f_out=F_OUT):
         if set_probe:
             results[set_probe.name].noise = read_noise(log, "set", folder)
 
+    for run in later:
+        spice.finish(run)
+    reference = waves.read_wrdata(folders["reference"] / "kicks.data", names)
+    runs = {scale: waves.read_wrdata(folders[f"kick_{scale}"] / "kicks.data", names) for scale in sizes}
+    place_kicks(kicks, reference, vdd, results)
+    floor = kick_shifts(kicks, reference, runs, vdd, results)
+    integrate_probes(results, 1)
+    spread = linearity(results) if 2 in runs else None
+
     frequency, ssb, split, by_part = accumulate(results, m, f_out)
     return Estimate(corner["name"], setting.band, setting.fine, 1e12 * rms_jitter(frequency, ssb, f_out), split,
-                    by_part["white"], by_part["flicker"], frequency, 10 * np.log10(ssb), results,
-                    100 * spread, 1e15 * floor, children_cpu() - cpu)
+                    by_part["white"], by_part["flicker"], by_part["run_end"], frequency, 10 * np.log10(ssb), results,
+                    None if spread is None else 100 * spread, 1e15 * floor, children_cpu() - cpu)
 
 
 def report(result):
     """Figures of an estimate, one 'name = number' a line, with the words that say what they are."""
     lines = [f"note: random jitter is an {result.note}",
-             f"note: band {result.band}, code {result.fine}, {F_OUT / 1e6:g} MHz, m = {M}, "
+             f"note: band {result.band}, code {result.fine}, {F_OUT / 1e6:g} MHz with m of {M}, "
              f"{F_LOW / 1e3:g} kHz to {F_HIGH / 1e6:g} MHz",
              f"jitter_rms_ps = {result.rms_ps:.4f}",
              f"jitter_white_ps = {result.white_ps:.4f}",
-             f"jitter_flicker_ps = {result.flicker_ps:.4f}"]
+             f"jitter_flicker_ps = {result.flicker_ps:.4f}",
+             f"jitter_run_end_ps = {result.run_end_ps:.4f}"]
     lines += [f"jitter_{source.replace(' ', '_')}_ps = {value:.4f}" for source, value in result.split_ps.items()]
     for offset in (1e5, 1e6, 1e7):
         lines.append(f"phase_noise_{offset / 1e6:g}mhz_dbc = "
                      f"{np.interp(np.log(offset), np.log(result.frequency), result.ssb_dbc):.2f}")
-    lines += [f"kick_linearity_pct = {result.linearity_pct:.3f}",
-              f"kick_floor_fs = {result.floor_fs:.3f}",
+    if result.linearity_pct is None:
+        lines.append("note: one kick size only, linearity not checked in this run")
+    else:
+        lines.append(f"kick_linearity_pct = {result.linearity_pct:.3f}")
+    lines += [f"kick_floor_fs = {result.floor_fs:.3f}",
               f"jitter_cpu_s = {result.cpu_s:.1f}"]
     return "\n".join(lines)
 
 
 def main():
-    result = estimate()
+    sizes = (1,) if "--one-size" in sys.argv[1:] else (1, 2)
+    result = estimate(sizes=sizes)
     for name, probe in result.probes.items():
         print(f"note: {name} {probe.node} x{probe.per_cycle:.2f} a cycle, gamma1 {probe.gamma1:.4g}, "
               f"gamma2 {probe.gamma2:.4g}, white {probe.noise.white:.4g} A2/Hz, "

@@ -38,27 +38,28 @@ def test_crossing_without_an_edge_fails():
 def clock_runs(shifts, probe_names=("chain",)):
     """Reference and kicked waveforms of every observed node, rising edges 300 ps after each input edge, with
     `shifts` (edge: seconds) added to lout in the kicked run."""
-    time = np.arange(0, (jitter.FIRST_EDGE + 32 * jitter.PERIOD) * 1e-9, 0.5 * PS)
+    _, count = jitter.schedule()
+    time = np.arange(0, (jitter.FIRST_EDGE + (count + 1) * jitter.PERIOD) * 1e-9, 0.5 * PS)
     reference, kicked = {"time": time}, {"time": time}
     for node in ("lout", "ae", "cke", "bge"):
         probe = next(p for p in jitter.PROBES if p.observe == node)
         wave, moved = np.zeros_like(time), np.zeros_like(time)
-        for edge in range(31):
+        for edge in range(count):
             rise = jitter.input_time(probe, edge) + 300 * PS
             fall = rise + 0.5e-9
             delta = shifts.get(edge, 0.0) if node == "lout" else 0.0
-            wave += ramp_wave(time, rise, 30 * PS) - ramp_wave(time, fall, 30 * PS) + 0 * time
+            wave += ramp_wave(time, rise, 30 * PS) - ramp_wave(time, fall, 30 * PS)
             moved += ramp_wave(time, rise + delta, 30 * PS) - ramp_wave(time, fall, 30 * PS)
         reference[node], kicked[node] = wave, moved
     return reference, kicked
 
 
 def test_kick_shift_gives_seconds_a_coulomb():
-    plan, _ = jitter.schedule(jitter.START["tt"])
+    plan, _ = jitter.schedule()
     edge = plan["chain"][2]
     reference, kicked = clock_runs({edge: -1.5 * PS})
     kicks = [jitter.Kick("chain", "xline.xcoarse.y1", e, 0.0, offset, 0.5 * FC)
-             for e, offset in zip(plan["chain"], jitter.OFFSETS)]
+             for e, offset in zip(plan["chain"], jitter.LINE_OFFSETS)]
     results = {probe.name: jitter.ProbeResult(probe, probe.node, 1.0) for probe in jitter.PROBES}
     floor = jitter.kick_shifts(kicks, reference, {1: kicked}, 1.2, results)
     shifts = results["chain"].shifts[1]
@@ -68,15 +69,15 @@ def test_kick_shift_gives_seconds_a_coulomb():
 
 
 def test_sensitivity_integrals_of_a_flat_response():
-    # flat h between the kicks, falling to zero half a spacing outside: 2.7 ramps wide
-    offsets, height, ramp = jitter.OFFSETS, 4e3, 20 * PS
+    # flat h from -1.5 to 0.9 ramps, falling to zero 0.3 ramps outside: 2.7 ramps wide
+    offsets, height, ramp = jitter.SET_OFFSETS, 4e3, 20 * PS
     gamma1, gamma2 = jitter.sensitivity_integrals(offsets, [height] * len(offsets), ramp)
     assert gamma1 == pytest.approx(2.7 * height * ramp)
     assert gamma2 == pytest.approx(2.7 * height ** 2 * ramp)
 
 
 def test_sensitivity_integrals_of_a_triangle_are_exact_for_gamma1():
-    offsets = np.array(jitter.OFFSETS)
+    offsets = np.array(jitter.LINE_OFFSETS)
     ends = offsets[0] - 0.3, offsets[-1] + 0.3
     peak = 0.3
     shape = np.interp(offsets, [ends[0], peak, ends[1]], [0, 1, 0])
@@ -223,7 +224,7 @@ def spread_results(first, second):
     results = {}
     for name, (g1, g2) in (("a", first), ("b", second)):
         probe = jitter.Probe(name, "chain", "n", "lout", "loop", lambda selg, seln: 1)
-        result = jitter.ProbeResult(probe, "n", 1.0, offsets=list(jitter.OFFSETS), ramp=1e-11)
+        result = jitter.ProbeResult(probe, "n", 1.0, offsets=list(jitter.SET_OFFSETS), ramp=1e-11)
         result.shifts = {1: [g1] * 5, 2: [g2] * 5}
         results[name] = result
     return results
@@ -235,3 +236,12 @@ def test_linearity_picks_the_worst_probe_in_either_order(order):
     if order:
         pairs.reverse()
     assert jitter.linearity(spread_results(*pairs)) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("m", [8, 10, 12])
+def test_run_end_of_white_noise_holds_m_crossings(m):
+    s2 = (0.1 * PS) ** 2
+    frequency = np.geomspace(1e4, F_OUT / m / 2, 30)
+    result = jitter.run_end_spectrum(frequency, white(s2 / F_OUT), "loop", m, F_OUT)
+    assert result == pytest.approx(np.full_like(frequency, m * s2 / (F_OUT / m)), rel=1e-9)
+    assert not jitter.run_end_spectrum(frequency, white(s2 / F_OUT), "output", m, F_OUT).any()
