@@ -682,7 +682,9 @@ def accumulate(results, m=M, f_out=F_OUT, frequency=None):
     by_part = {part: 1e12 * rms_jitter(frequency, sum(value for (_, p), value in parts.items() if p == part), f_out)
                for part in ("white", "flicker")}
     by_part["run_end"] = 1e12 * rms_jitter(frequency, scale * run_end, f_out)
-    return frequency, total, split, by_part
+    by_source = {source: sum(parts.get((source, part), 0 * frequency) for part in ("white", "flicker"))
+                 for source in SOURCES}
+    return frequency, total, split, by_part, by_source
 
 
 def children_cpu():
@@ -753,10 +755,19 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1, 2)):
     integrate_probes(results, 1)
     spread = linearity(results) if 2 in runs else None
 
-    frequency, ssb, split, by_part = accumulate(results, m, f_out)
+    frequency, ssb, split, by_part, by_source = accumulate(results, m, f_out)
+    write_phase_noise(where / "jitter_phase_noise.csv", frequency, ssb, by_source)
     return Estimate(corner["name"], setting.band, setting.fine, 1e12 * rms_jitter(frequency, ssb, f_out), split,
                     by_part["white"], by_part["flicker"], by_part["run_end"], frequency, 10 * np.log10(ssb), results,
                     None if spread is None else 100 * spread, 1e15 * floor, children_cpu() - cpu)
+
+
+def write_phase_noise(path, frequency, ssb, by_source):
+    """L(f) in dBc/Hz, in total and by source, for plots."""
+    columns = [frequency, ssb, *by_source.values()]
+    header = ",".join(["frequency_hz", "total_dbc"] + [f"{source.replace(' ', '_')}_dbc" for source in by_source])
+    table = np.column_stack([columns[0]] + [10 * np.log10(np.maximum(column, 1e-300)) for column in columns[1:]])
+    np.savetxt(path, table, delimiter=",", header=header, comments="", fmt="%.6g")
 
 
 def report(result):

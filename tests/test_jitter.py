@@ -245,3 +245,19 @@ def test_run_end_of_white_noise_holds_m_crossings(m):
     result = jitter.run_end_spectrum(frequency, white(s2 / F_OUT), "loop", m, F_OUT)
     assert result == pytest.approx(np.full_like(frequency, m * s2 / (F_OUT / m)), rel=1e-9)
     assert not jitter.run_end_spectrum(frequency, white(s2 / F_OUT), "output", m, F_OUT).any()
+
+
+def test_accumulate_white_clkbuf_noise_gives_known_rms():
+    probe = next(p for p in jitter.PROBES if p.name == "clkbuf")
+    frequency = np.geomspace(1e3, 1e9, 61)
+    result = jitter.ProbeResult(probe, probe.node, 4.0, gamma1=2e-7, gamma2=2e-4)
+    result.noise = jitter.NodeNoise(frequency, np.full_like(frequency, 5e-23), 5e-23)
+    _, ssb, split, by_part, by_source = jitter.accumulate({"clkbuf": result})
+    per_edge = 4.0 * 5e-23 * 2e-4 / 2
+    expected = np.sqrt(2 * per_edge / F_OUT * (25e6 - 10e3))
+    assert split["clkbuf"] == pytest.approx(1e12 * expected, rel=1e-4)
+    assert by_part["white"] == pytest.approx(1e12 * expected, rel=1e-4)
+    assert by_part["flicker"] == 0
+    assert set(split) == set(jitter.SOURCES) and split["chain"] == 0
+    assert 10 * np.log10(by_source["clkbuf"][0]) == pytest.approx(
+        10 * np.log10((2 * np.pi * F_OUT) ** 2 * per_edge / F_OUT), abs=1e-6)
