@@ -780,8 +780,8 @@ def report(result):
              f"jitter_flicker_ps = {result.flicker_ps:.4f}",
              f"jitter_run_end_ps = {result.run_end_ps:.4f}"]
     lines += [f"jitter_{source.replace(' ', '_')}_ps = {value:.4f}" for source, value in result.split_ps.items()]
-    for offset in (1e5, 1e6, 1e7):
-        lines.append(f"phase_noise_{offset / 1e6:g}mhz_dbc = "
+    for offset, label in ((1e5, "100khz"), (1e6, "1mhz"), (1e7, "10mhz")):
+        lines.append(f"phase_noise_{label}_dbc = "
                      f"{np.interp(np.log(offset), np.log(result.frequency), result.ssb_dbc):.2f}")
     if result.linearity_pct is None:
         lines.append("note: one kick size only, linearity not checked in this run")
