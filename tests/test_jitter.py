@@ -261,3 +261,18 @@ def test_accumulate_white_clkbuf_noise_gives_known_rms():
     assert set(split) == set(jitter.SOURCES) and split["chain"] == 0
     assert 10 * np.log10(by_source["clkbuf"][0]) == pytest.approx(
         10 * np.log10((2 * np.pi * F_OUT) ** 2 * per_edge / F_OUT), abs=1e-6)
+
+
+@pytest.mark.parametrize("linearity", [None, 3.2])
+def test_report_prints_figures_and_notes_without_equals(linearity):
+    frequency = jitter.grid()
+    result = jitter.Estimate("tt_1p20V_25C", 0, 36, 1.5, dict.fromkeys(jitter.SOURCES, 0.1), 1.1, 0.9, 2.9,
+                             frequency, np.full_like(frequency, -120.0), {}, linearity, 0.5, 10.0)
+    lines = jitter.report(result).splitlines()
+    notes = [line for line in lines if line.startswith("note:")]
+    figures = dict(line.split(" = ") for line in lines if not line.startswith("note:"))
+    assert all("=" not in line for line in notes) and "estimate" in notes[0]
+    assert float(figures["jitter_rms_ps"]) == 1.5
+    assert float(figures["phase_noise_1mhz_dbc"]) == -120.0
+    assert ("kick_linearity_pct" in figures) == (linearity is not None)
+    assert all("." not in name for name in figures)
