@@ -49,8 +49,8 @@ SOURCES = ("chain", "selector", "interpolator", "flop and mux", "clkbuf", "bias"
 ESTIMATE_NOTE = ("estimate: kick sensitivities and .noise at the edges' bias points; ngspice devices are silent "
                  "in transient, so no run here holds random noise")
 
-# codes near 500 MHz in band 0 on the present line, as the duty bench found them; the slow corner does not reach
-# 500 MHz, so it is taken at code 0, its fastest
+# Codes near 500 MHz in band 0 on the present line, as the duty bench found them. The slow corner does not reach
+# 500 MHz, so it is taken at code 0, its fastest.
 START = {"tt": Setting(0, 36), "ss": Setting(0, 0), "ff": Setting(0, 233)}
 
 # kick bench timing, ns
@@ -609,7 +609,7 @@ def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd)
 
 
 def op_deck(setting, nodes, vdd):
-    """Operating point of the rails with one tap node at half supply."""
+    """Operating point of the rails with a rising and a falling tap node at half supply."""
     lines = bench_circuit(setting, {"lin": "dc {vdd}", "je": "dc {vdd}", "re": "dc 0"}) + code_holds(setting, vdd)
     lines += [f"vhold{index} {node} 0 dc {vdd / 2:.6f}" for index, node in enumerate(SWITCHING)]
     lines += [OPTIONS, ".control", "set num_threads=1", "op"]
