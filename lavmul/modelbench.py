@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import blocks, model, spice
+from . import blocks, jitter, model, spice
 from .blocks import EXTREMES, MeasurementError, Setting
 from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
 
@@ -195,23 +195,6 @@ def report_blocks(measured):
 
 # Figures
 
-def decision_jitter(oscillator, band):
-    """Random jitter of J_m against the reference, for the lock share, and where it comes from.
-
-    The jitter estimate (lavmul.jitter) gives it when present. Without it the budget of a third of a period
-    step is used, and the figure says so.
-    """
-    try:
-        from . import jitter
-    except ImportError:
-        jitter = None
-    if jitter is not None:
-        estimate = jitter.estimate()
-        return estimate.rms_ps * 1e-12, "jitter estimate"
-    step = float(np.median(np.diff(oscillator.table[band])))
-    return step / 3, "budget (a third of a period step)"
-
-
 def main():
     started, cpu_before = time.time(), _cpu()
     corner = spice.corner()
@@ -240,11 +223,13 @@ def main():
 
     print(f"ramp_lock_held = {int(model.ramp_lock_held(oscillator, RAMP_M, **timing))}")
 
-    share_band = int(model.cold_start(oscillator, SHARE_M, **timing).bands[-1])
-    jitter, source = decision_jitter(oscillator, share_band)
-    print(f"note: lock share with {jitter * 1e12:.3f} ps rms on J_m, from the {source}")
-    print(f"lock_share_jitter_ps = {jitter * 1e12:.4f}")
-    print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=jitter, **timing):.4f}")
+    # random jitter, an estimate from the delay cells' impulse sensitivity and .noise, at the m = 10 lock code
+    share = model.cold_start(oscillator, SHARE_M, **timing)
+    estimate = jitter.estimate(int(share.bands[-1]), int(share.codes[-1]), SHARE_M)
+    print(jitter.report(estimate))
+    print(f"note: lock share with the estimated random jitter of J_m, {estimate.run_end_ps:.3f} ps rms")
+    share_jitter = estimate.run_end_ps * 1e-12
+    print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=share_jitter, **timing):.4f}")
 
     print(f"model_wall_s = {time.time() - started:.1f}")
     print(f"model_cpu_s = {_cpu() - cpu_before:.1f}")
