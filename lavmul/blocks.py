@@ -9,19 +9,27 @@ import numpy as np
 from . import cosim, spice, waves
 from .code import BANDS, SELG_MAX, SELN_STEPS, split_fine
 from .measure import edges
-from .oscdeck import CODE_PINS, RESET_END, SELECT_LOOP, START_EDGE, SUPPLY_RAMP
+from .oscdeck import CODE_PINS, SUPPLY_RAMP
 
 # The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
 # the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
 STEP_PS = 10
 
-# The start edge is a short pulse, so that refmux never holds a high reference when the first j edge comes.
-START_PULSE = 0.15
+# Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high
+# reference when the first j edge comes. sel_ref turns to j as the pulse ends.
+TICK = 0.5
+TICK_FIRST = 0.2
+TICK_HIGH = 0.12
+FIRST_HOLD = 4
 
-# code stepping: cycles a code, periods kept at its end, and cycles before the first change
-CYCLES_A_CODE = 5
+# code stepping: cycles a code and periods kept at its end
+CYCLES_A_CODE = 6
 KEPT = 2
-WARM_UP = 6
+
+# A jump of many codes in a free-running oscillator can leave both lines in a fast mode (a deep tap still high
+# when the line's input rises again), which holds until the ring stops. Such a step therefore stops the ring,
+# loads the code while the lines are idle and starts it again with a new start edge.
+RESTART_CODES = 16
 
 # Kept periods must agree within a quarter of the time step: the step's own noise on a period is about a tenth
 # of it, and a lost load or a glitch moves a period by tens of picoseconds.
@@ -90,50 +98,81 @@ class Setting:
         return 2 * (0.4 + (self.fine + self.eps) / 16 * 0.05 * 1.5 ** self.band) + 0.5
 
 
-def sequencer(settings, cycles=CYCLES_A_CODE, warm_up=WARM_UP):
-    """Verilog that steps the code on rising ckout edges and toggles `mark` at every change.
+def restarts(settings):
+    return [False] + [new.band != old.band or abs(new.fine - old.fine) > RESTART_CODES
+                      for old, new in zip(settings, settings[1:])]
 
-    The first setting holds from the start. The next one is put out at rising edge warm_up, and every
-    `cycles` edges after that. `done` rises one edge after the last setting has run as long as the others.
+
+def hold_ticks(settings):
+    """Start ticks to wait before a restart: long enough for an edge still in a line to leave it."""
+    holds = [FIRST_HOLD]
+    for old in settings[:-1]:
+        holds.append(max(2, int(np.ceil(old.guess_ns() / 2 / TICK)) + 1))
+    return holds
+
+
+def sequencer(settings, cycles=CYCLES_A_CODE):
+    """Verilog that runs each setting for `cycles` rising ckout edges and toggles `mark` at every change.
+
+    The ring starts from reset on the first setting. A change that restarts it holds rst_n low and sel_ref high,
+    loads the code, lets rst_n go after hold_ticks ticks and gives one tick's high phase as the start edge. The
+    other changes take effect on the running ring. A setting that starts the ring runs at least CYCLES_A_CODE
+    cycles, since the first periods after a start run long. `done` rises once the last setting has run.
     """
-    last = warm_up + (len(settings) - 1) * cycles + 1
-    lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,",
-             *[f"  output logic {pin}," for pin in CODE_PINS], "  output logic mark,", "  output logic done", ");",
-             "", "  int rises = 0;", "  int index = 0;", ""]
+    restart, holds = restarts(settings), hold_ticks(settings)
+    counts = [max(cycles, CYCLES_A_CODE) if index == 0 or flag else cycles for index, flag in enumerate(restart)]
+    lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,", "  input logic tick,",
+             *[f"  output logic {pin}," for pin in CODE_PINS],
+             "  output logic rst_n,", "  output logic sel_ref,", "  output logic ckref,", "  output logic mark,",
+             "  output logic done", ");", "",
+             "  int rises = 0;", "  int ticks = 0;", "  int index = 0;", "  logic hold = 1'b1;", "  logic arm = 1'b0;",
+             "", "  assign ckref = tick & arm;", ""]
     lines += ["  task automatic put(input int which);", "    case (which)"]
     for index, setting in enumerate(settings):
         bits = code_bits(setting.band, setting.fine, setting.eps)
         lines.append(f"      {index}: begin " + " ".join(f"{pin} = 1'b{bit};" for pin, bit in bits.items()) + " end")
-    lines += ["      default: ;", "    endcase", "  endtask", "",
-              "  initial begin", "    put(0);", "    mark = 1'b0;", "    done = 1'b0;", "  end", "",
-              "  always @(posedge clk) begin", "    rises = rises + 1;",
-              f"    if (rises >= {warm_up} && (rises - {warm_up}) % {cycles} == 0) begin",
-              f"      if (index < {len(settings) - 1}) begin",
-              "        index = index + 1;", "        put(index);", "        mark = ~mark;", "      end", "    end",
-              f"    if (rises >= {last})", "      done = 1'b1;", "  end", "", "endmodule", ""]
+    lines += ["      default: ;", "    endcase", "  endtask", ""]
+    lines += ["  function automatic int hold_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return {hold};" for index, hold in enumerate(holds)]
+    lines += ["      default: return 2;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic int cycles_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return {count};" for index, count in enumerate(counts)]
+    lines += ["      default: return 1;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic bit restart_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return 1'b1;" for index, flag in enumerate(restart) if flag]
+    lines += ["      default: return 1'b0;", "    endcase", "  endfunction", ""]
+    lines += ["  initial begin", "    put(0);", "    mark = 1'b0;", "    done = 1'b0;", "    rst_n = 1'b0;",
+              "    sel_ref = 1'b1;", "  end", "",
+              "  always @(posedge tick) begin", "    if (hold) begin", "      ticks = ticks + 1;",
+              "      if (ticks == hold_of(index))", "        rst_n = 1'b1;",
+              "      else if (ticks == hold_of(index) + 1)", "        arm = 1'b1;", "    end", "  end", "",
+              "  always @(negedge tick) begin", "    if (arm) begin", "      arm = 1'b0;", "      sel_ref = 1'b0;",
+              "      hold = 1'b0;", "      ticks = 0;", "      rises = 0;", "    end", "  end", "",
+              "  always @(posedge clk) begin", "    if (!hold && !done) begin", "      rises = rises + 1;",
+              "      if (rises == cycles_of(index)) begin", f"        if (index == {len(settings) - 1})",
+              "          done = 1'b1;", "        else begin", "          index = index + 1;", "          put(index);",
+              "          mark = ~mark;", "          rises = 0;", "          if (restart_of(index)) begin",
+              "            hold = 1'b1;", "            rst_n = 1'b0;", "            sel_ref = 1'b1;", "          end",
+              "        end", "      end", "    end", "  end", "", "endmodule", ""]
     return "\n".join(lines)
 
 
 def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
-    stop = SELECT_LOOP + WARM_UP * settings[0].guess_ns() + 3 * cycles * sum(s.guess_ns() for s in settings)
+    holds = sum(hold for hold, flag in zip(hold_ticks(settings), restarts(settings)) if flag) + FIRST_HOLD
+    stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(setting.guess_ns() for setting in settings))
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
-
-    # start sequence
-    lines += driven("rst_n", f"pwl(0 0 {RESET_END}n 0 {RESET_END + 0.03}n {{vdd}})")
-    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}} {START_EDGE + START_PULSE}n "
-                             f"{{vdd}} {START_EDGE + START_PULSE + 0.03}n 0)", "sg13g2_buf_4")
-    lines += driven("sel_ref", f"pwl(0 {{vdd}} {SELECT_LOOP}n {{vdd}} {SELECT_LOOP + 0.03}n 0)")
     lines += driven("ld", "dc {vdd}")
 
-    # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load.
-    # mark and done feed no block, so they skip the kit buffers, whose outputs jump at the start. The
-    # sequencer's delay is kept above the time step, as in the loop runs.
-    pins = [f"d_{pin}" for pin in CODE_PINS]
-    lines += [cosim.BRIDGES.rstrip(),
+    # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load, and
+    # by a bench tick while the ring is stopped. mark and done feed no block, so they skip the kit buffers,
+    # whose outputs jump at the start. The sequencer's delay is kept above the time step, as in the loop runs.
+    tick = f"pulse(0 {{vdd}} {TICK_FIRST}n 30p 30p {TICK_HIGH}n {TICK}n)"
+    pins = [f"d_{pin}" for pin in CODE_PINS] + ["rst_n", "sel_ref", "ckref"]
+    lines += [f"vtick tick 0 {tick}", cosim.BRIDGES.rstrip(),
               f".model stepper d_cosim simulation=\"ivlng\" delay={2 * step_ps}p {cosim.sim_args(vvp)}"]
-    lines += cosim.to_logic(["ckout"])
-    lines.append(f"astep [ckout_d] [{' '.join(f'{name}_d' for name in pins)} mark_d done_d] stepper")
-    lines += cosim.to_analog(pins)
+    lines += cosim.to_logic(["ckout", "tick"])
+    lines.append(f"astep [ckout_d tick_d] [{' '.join(f'{name}_d' for name in pins)} mark_d done_d] stepper")
+    lines += cosim.to_analog(pins, strong=("ckref",))
     lines.append("aflags [mark_d done_d] [mark done] to_analog")
 
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
@@ -158,26 +197,29 @@ class Cycle:
     high_fraction: float
 
 
-def segment_rises(rises, changes, kept=KEPT):
+def segment_rises(rises, changes, kept=KEPT, restart=None):
     """The last kept + 1 rising edges of each code, a list with one array a code.
 
     A code put out at changes[k] runs from the first rise after that instant. The cycle in which the next
-    change lands still runs this code, so the rise that ends it belongs here too. Every code must have run at
-    least kept + 1 whole cycles, the first of which is dropped, because the line registers may load the new
-    code one cycle late.
+    change lands still runs this code, so the rise that ends it belongs here too, unless that change restarts
+    the ring. Every code must have run at least kept + 1 whole cycles, the first of which is dropped, because
+    the line registers may load the new code one cycle late.
     """
     rises = np.asarray(rises, dtype=float)
     changes = np.asarray(changes, dtype=float)
+    restart = [False] * (changes.size + 1) if restart is None else list(restart)
     if rises.ndim != 1 or rises.size < 2 or np.any(np.diff(rises) <= 0):
         raise MeasurementError("rising edges missing or out of order")
     if changes.size and np.any(np.diff(changes) <= 0):
         raise MeasurementError("code changes out of order")
+    if len(restart) != changes.size + 1:
+        raise MeasurementError(f"{changes.size} code changes for {len(restart)} settings")
     starts = np.concatenate(([rises[0] - 1.0], changes))
     found = []
     for index, start in enumerate(starts):
         first = np.searchsorted(rises, start, side="right")
         if index + 1 < starts.size:
-            last = np.searchsorted(rises, starts[index + 1], side="right")
+            last = np.searchsorted(rises, starts[index + 1], side="right") - int(restart[index + 1])
         else:
             last = rises.size - 1
         segment = rises[first:last + 1]
@@ -210,7 +252,7 @@ def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12):
         raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
 
     found = []
-    for setting, kept in zip(settings, segment_rises(rises_a, changes)):
+    for setting, kept in zip(settings, segment_rises(rises_a, changes, restart=restarts(settings))):
         periods = np.diff(kept)
         if periods.max() - periods.min() > agreement:
             raise MeasurementError(f"band {setting.band} code {setting.fine}: kept periods "
@@ -299,31 +341,39 @@ def in_parallel(jobs):
         return [future.result() for future in futures]
 
 
-# Interpolator steps, in the oscillator: every seln of one tap, then the next tap through eps
+# Interpolator steps, in the oscillator: weights of one tap, the last through eps onto the next tap
 
-def tap_settings(band, selg):
-    """Codes 16 selg to 16 selg + 15 and the last with eps, which puts every unit on the next tap."""
+TAP_WEIGHTS = (0, 4, 8, 12, 16)
+
+
+def tap_settings(band, selg, weights=TAP_WEIGHTS):
+    """Codes 16 selg + w for every weight w below 16, and w = 16 as code 16 selg + 15 with eps, which puts every
+    unit on the next tap."""
     if not 0 <= selg <= SELG_MAX:
         raise ValueError(f"selg {selg} out of range")
-    return [Setting(band, SELN_STEPS * selg + seln) for seln in range(SELN_STEPS)] + \
+    if list(weights) != sorted(set(weights)) or weights[0] != 0 or weights[-1] != SELN_STEPS:
+        raise ValueError(f"weights {weights} must rise from 0 to {SELN_STEPS}")
+    return [Setting(band, SELN_STEPS * selg + weight) for weight in weights[:-1]] + \
         [Setting(band, SELN_STEPS * selg + SELN_STEPS - 1, 1)]
 
 
-def step_profile(cycles):
-    """Period against the interpolator weight w = 0 to 16 over one tap, scaled to run from 0 to 16.
+def step_profile(cycles, weights=TAP_WEIGHTS):
+    """Period against the interpolator weight w = 0 to 16 over one tap, scaled to run from 0 to 16, at every
+    weight, straight between the measured ones.
 
-    `cycles` are the tap's 17 settings in the order of tap_settings.
+    `cycles` are the tap's settings in the order of tap_settings.
     """
-    if len(cycles) != SELN_STEPS + 1:
-        raise MeasurementError(f"{len(cycles)} settings where a tap has {SELN_STEPS + 1}")
-    expected = tap_settings(cycles[0].setting.band, cycles[0].setting.fine // SELN_STEPS)
+    if len(cycles) != len(weights):
+        raise MeasurementError(f"{len(cycles)} settings where the tap was measured at {len(weights)} weights")
+    expected = tap_settings(cycles[0].setting.band, cycles[0].setting.fine // SELN_STEPS, weights)
     if [cycle.setting for cycle in cycles] != expected:
-        raise MeasurementError("the settings are not the 17 weights of one tap in order")
+        raise MeasurementError("the settings are not the measured weights of one tap in order")
     periods = np.array([cycle.period for cycle in cycles])
     span = periods[-1] - periods[0]
     if not span > 0:
         raise MeasurementError(f"the period across the tap does not grow ({span * 1e12:.2f} ps)")
-    return SELN_STEPS * (periods - periods[0]) / span
+    measured = SELN_STEPS * (periods - periods[0]) / span
+    return np.interp(np.arange(SELN_STEPS + 1), weights, measured)
 
 
 # bbpd offset: the mth J edge moved across the reference edge at 10 ns
@@ -376,7 +426,7 @@ def bbpd_reading(data, vdd):
     return early, float(rises_j[2] - ref[0])
 
 
-def bisect_offset(read, low=-40e-12, high=40e-12, steps=12):
+def bisect_offset(read, low=-40e-12, high=40e-12, steps=8):
     """Offset of a decision: the J-minus-reference skew at which the decision turns from early to late.
 
     read(skew) runs the comparator with the J edge moved by skew and returns (early, pin skew). J well before

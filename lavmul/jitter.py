@@ -8,8 +8,7 @@ supply with its driver on). One probe node stands for every node of its kind.
 
 For each kind, Γ1 = ∫ h dτ and Γ2 = ∫ h² dτ. .noise splits the node's noise current (one-sided, A²/Hz) into a
 white part S_w and flicker S_f(f). One crossing then gets a white delay error of variance S_w Γ2 / 2, new at every
-crossing, and a slow error of one-sided spectrum Γ1² S_f(f). The starving rails of the taps are slow by nature:
-their whole spectrum S(f) enters with Γ1 = the delay change per ampere of a DC step, and both lines move together.
+crossing, and a slow error of one-sided spectrum Γ1² S_f(f).
 
 A run of m cycles starts at the reference edge, so errors never build up past a run. Rising edge n = 0 ... m-1 of a
 run carries x_n = Σ_l h_n(l) u_(k-l), where u is the per-cycle error of one source at the output rate f_o and
@@ -45,7 +44,7 @@ F_LOW = 10e3
 F_HIGH = 25e6
 F_OUT = 500e6
 M = 10
-SOURCES = ("chain", "selector", "interpolator", "flop and mux", "clkbuf", "bias")
+SOURCES = ("chain", "selector", "interpolator", "flop and mux", "clkbuf")
 ESTIMATE_NOTE = ("estimate: kick sensitivities and .noise at the edges' bias points; ngspice devices are silent "
                  "in transient, so no run here holds random noise")
 
@@ -62,12 +61,15 @@ EDGE_NS = 0.03
 
 # Kick times against the probe's crossing, in units of its ramp time (vdd over the slope at the crossing). h is
 # taken as zero half a spacing beyond the outer kicks. A weakly held node keeps a kick's charge until its edge
-# arrives, so the window reaches back about two ramps before the crossing and hardly one after it.
-LINE_OFFSETS = (-2.1, -1.5, -0.9, -0.3, 0.3, 0.9)
-SET_OFFSETS = (-1.5, -0.9, -0.3, 0.3, 0.9)
+# arrives, so the window reaches back about two ramps before the crossing and hardly one after it. Four kicks a
+# probe keep the transient at 20 kicked edges; the set path is kicked on the same edges as the line.
+LINE_OFFSETS = (-1.95, -1.05, -0.15, 0.75)
+SET_OFFSETS = (-1.5, -0.7, 0.1, 0.9)
 KICK_FC = 0.5
 KICK_HALF_WIDTH_PS = 1.0
-STEP_UA = 4.0
+
+# 200 steps a cycle; every run carries the same kick sources and so the same breakpoints
+MAX_STEP_PS = 10
 
 # .noise sweep, wide enough for the flicker folded from f_ref multiples up to f_o / 2
 NOISE_START = 1e3
@@ -82,12 +84,12 @@ OPTIONS = ".option method=trap gminsteps=0"
 # Probe table
 # Every node kind on the path of the rising edge, with the node that stands for it in the kick bench. The line
 # is instance xline, so a new delay line needs only new rows here. {side} is the selector side with more
-# interpolator units ('e' or 'o'), {group} its pick group, and {input} the interpolator input it feeds.
+# interpolator units ('e' or 'o').
 
 def chain_nodes(selg, seln):
-    """Tap-chain nodes that an edge crosses in one line: the splitter and both nodes of every stage up to the
-    later of the two selected taps."""
-    return 2 + 2 * (selg + 4)
+    """Tap-chain nodes that an edge crosses in one line: the splitter and both interleaved chains up to the
+    later of the two selected taps, y(selg + 1)."""
+    return 2 + 2 * (selg + 2)
 
 
 def weight_ratio(selg, seln):
@@ -111,14 +113,11 @@ class Probe:
     pattern: str
     count: object
     hold: tuple = ()
-    kind: str = "kick"
     lines: int = 2
 
     def path(self, selg, seln):
         even, odd = selector_weights(selg, seln, 0)
-        side = "e" if even >= odd else "o"
-        strong_early = SELN_STEPS - seln >= seln
-        return self.node.format(side=side, group=selg // 8, input="early" if strong_early else "late")
+        return self.node.format(side="e" if even >= odd else "o")
 
     def nodes_per_cycle(self, selg, seln):
         return self.lines * self.count(selg, seln)
@@ -128,25 +127,21 @@ class Probe:
         return LINE_OFFSETS if self.observe == "lout" else SET_OFFSETS
 
 
-RAILS = (("xline.xcoarse.vddc", "op"), ("xline.xcoarse.vssc", "op"))
-
-# The starving devices carry no current in a static line. The rails are therefore set from an operating point
-# with a rising and a falling tap node held at half supply, which draws a stage's switching current through
-# each, and then held at those levels with the taps released, so that no tap device adds its noise to them.
-SWITCHING = ("xline.xcoarse.y1", "xline.xcoarse.x1")
+# With the line's input held high at DC the chain's own pulse has ended and every tap is back low. The noise
+# bench therefore holds the splitter in its firing state, so that the chain, the selector and the interpolator
+# sit where they are during the edge and the probe's timed driver is the one that is on.
+FIRING = (("xline.xcoarse.xm", "vss"), ("xline.xcoarse.ym", "vdd"))
 
 PROBES = (
-    Probe("chain", "chain", "xline.xcoarse.y1", "lout", "loop", chain_nodes, RAILS),
-    Probe("pick", "selector", "xline.xcoarse.g{side}{group}", "lout", "loop", per_side(3), RAILS),
-    Probe("drive", "interpolator", "xline.xinterp.{input}", "lout", "loop", per_side(2), RAILS),
-    Probe("merge", "interpolator", "xline.xinterp.merge", "lout", "loop", lambda selg, seln: 1, RAILS),
-    Probe("output", "interpolator", "xline.xinterp.m1", "lout", "loop", lambda selg, seln: 2, RAILS),
+    Probe("chain", "chain", "xline.xcoarse.x0", "lout", "loop", chain_nodes, FIRING),
+    Probe("pick", "selector", "xline.xcoarse.n{side}", "lout", "loop", per_side(1), FIRING),
+    Probe("drive", "selector", "xline.{side}", "lout", "loop", per_side(1), FIRING),
+    Probe("merge", "interpolator", "xline.xinterp.merge", "lout", "loop", lambda selg, seln: 1, FIRING),
+    Probe("output", "interpolator", "lout", "lout", "loop", lambda selg, seln: 1, FIRING),
     Probe("refmux", "flop and mux", "se", "ae", "edge", lambda selg, seln: 2, lines=1),
     Probe("srflop", "flop and mux", "xflop.q", "ae", "edge", lambda selg, seln: 2, (("xflop.sdb", "vdd"),), lines=1),
     Probe("gate", "flop and mux", "xgate.g1", "bge", "loop", lambda selg, seln: 2, (("re", "vdd"),), lines=1),
     Probe("clkbuf", "clkbuf", "xout.c2", "cke", "output", lambda selg, seln: 4, (("ae", "vdd"),), lines=1),
-    Probe("vddc", "bias", "xline.xcoarse.vddc", "lout", "loop", lambda selg, seln: 1, RAILS, kind="step"),
-    Probe("vssc", "bias", "xline.xcoarse.vssc", "lout", "loop", lambda selg, seln: 1, RAILS, kind="step"),
 )
 
 
@@ -369,23 +364,17 @@ class Kick:
     time: float
     offset: float = 0.0
     charge: float = 0.0
-    kind: str = "kick"
-    baseline: int = -1
 
 
 def schedule():
-    """Edges of each probe: line probes one after another, then the steps; set-path probes in parallel."""
-    kicks_line = [probe for probe in PROBES if probe.kind == "kick" and probe.observe == "lout"]
-    kicks_set = [probe for probe in PROBES if probe.kind == "kick" and probe.observe != "lout"]
-    steps = [probe for probe in PROBES if probe.kind == "step"]
+    """Edges of each probe: line probes one after another, set-path probes beside them."""
+    kicks_line = [probe for probe in PROBES if probe.observe == "lout"]
+    kicks_set = [probe for probe in PROBES if probe.observe != "lout"]
     plan = {}
     edge = SETTLE_EDGES
     for probe in kicks_line:
         plan[probe.name] = list(range(edge, edge + len(probe.offsets)))
         edge += len(probe.offsets)
-    for probe in steps:
-        plan[probe.name] = [edge, edge + 1]
-        edge += 2
     line_edges = edge
     edge = SETTLE_EDGES
     for probe in kicks_set:
@@ -407,18 +396,14 @@ def input_time(probe, edge):
 def kick_deck(setting, kicks, scale, edge_count, saved, vdd, stop_edges=None):
     lines = bench_circuit(setting, stimulus(edge_count))
     for index, kick in enumerate(kicks):
-        if kick.kind == "kick":
-            peak = scale * kick.charge / (KICK_HALF_WIDTH_PS * 1e-12)
-            start, end = kick.time - KICK_HALF_WIDTH_PS * 1e-12, kick.time + KICK_HALF_WIDTH_PS * 1e-12
-            lines.append(f"ikick{index} 0 {kick.node} pwl(0 0 {start:.6e} 0 {kick.time:.6e} {peak:.6e} {end:.6e} 0)")
-        else:
-            level = STEP_UA * 1e-6 * scale
-            lines.append(f"istep{index} 0 {kick.node} pwl(0 0 {kick.time:.6e} 0 {kick.time + 50e-12:.6e} {level:.6e})")
+        peak = scale * kick.charge / (KICK_HALF_WIDTH_PS * 1e-12)
+        start, end = kick.time - KICK_HALF_WIDTH_PS * 1e-12, kick.time + KICK_HALF_WIDTH_PS * 1e-12
+        lines.append(f"ikick{index} 0 {kick.node} pwl(0 0 {start:.6e} 0 {kick.time:.6e} {peak:.6e} {end:.6e} 0)")
     stop = FIRST_EDGE + (edge_count if stop_edges is None else stop_edges) * PERIOD + 1.0
     lines.append(".nodeset " + " ".join(f"v({pin})={level:.4f}" for pin, level in code_levels(setting, vdd).items()))
     lines += [OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved),
-              f"tran 2p {stop:.3f}n 0 5p",
+              f"tran 2p {stop:.3f}n 0 {MAX_STEP_PS}p",
               "wrdata kicks.data " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -475,17 +460,10 @@ def kick_plan(setting, pilot, vdd):
     repeat every PERIOD, so the later crossings follow from that one."""
     selg, seln = split_fine(setting.fine)
     plan, _ = schedule()
-    kicks, results, baseline = [], {}, -1
+    kicks, results = [], {}
     for probe in PROBES:
         node = probe.path(selg, seln)
-        result = results[probe.name] = ProbeResult(probe, node, probe.nodes_per_cycle(selg, seln))
-        if probe.kind == "step":
-            # The step stays on, so a later step is measured against the edge before it.
-            first, measured = plan[probe.name]
-            kicks.append(Kick(probe.name, node, measured, input_time(probe, first) - PERIOD * 1e-9 / 2,
-                              kind="step", baseline=baseline))
-            baseline = measured
-            continue
+        results[probe.name] = ProbeResult(probe, node, probe.nodes_per_cycle(selg, seln))
         start = input_time(probe, SETTLE_EDGES)
         rises = observed_rises(pilot, probe.observe, vdd)
         moment, ramp = crossing(pilot["time"], pilot[node.lower()], vdd, start, after(rises, start))
@@ -498,8 +476,6 @@ def kick_plan(setting, pilot, vdd):
 def place_kicks(kicks, reference, vdd, results):
     """Offsets of the kicks against the probes' own crossings in the reference run, in units of the mean ramp."""
     for probe in PROBES:
-        if probe.kind != "kick":
-            continue
         result = results[probe.name]
         rises = observed_rises(reference, probe.observe, vdd)
         moments, ramps = [], []
@@ -514,7 +490,7 @@ def place_kicks(kicks, reference, vdd, results):
 
 
 def kick_shifts(kicks, reference, runs, vdd, results):
-    """Sensitivity of each kick (s/C) or step (s/A) in every run against the reference run, and the largest
+    """Sensitivity of each kick (s/C) in every run against the reference run, and the largest
     shift of an observed edge that no kick of its own bench touched (the numerical floor)."""
     plan, edge_count = schedule()
     for probe in PROBES:
@@ -528,14 +504,7 @@ def kick_shifts(kicks, reference, runs, vdd, results):
                 start = input_time(probe, edge)
                 return after(rises, start) - after(rises_reference, start)
 
-            values = []
-            for kick in mine:
-                if kick.kind == "step":
-                    base = shift(kick.baseline) if kick.baseline >= 0 else 0.0
-                    values.append((shift(kick.edge) - base) / (STEP_UA * 1e-6 * scale))
-                else:
-                    values.append(shift(kick.edge) / (kick.charge * scale))
-            result.shifts[scale] = values
+            result.shifts[scale] = [shift(kick.edge) / (kick.charge * scale) for kick in mine]
 
     # edges of the set path after its own kicks
     floors = []
@@ -552,11 +521,7 @@ def kick_shifts(kicks, reference, runs, vdd, results):
 
 def integrate_probes(results, scale):
     for result in results.values():
-        values = result.shifts[scale]
-        if result.probe.kind == "step":
-            result.gamma1, result.gamma2 = values[0], 0.0
-        else:
-            result.gamma1, result.gamma2 = sensitivity_integrals(result.offsets, values, result.ramp)
+        result.gamma1, result.gamma2 = sensitivity_integrals(result.offsets, result.shifts[scale], result.ramp)
 
 
 def linearity(results):
@@ -564,8 +529,6 @@ def linearity(results):
     worst = 0.0
     for result in results.values():
         first, second = (np.asarray(result.shifts[scale]) for scale in (1, 2))
-        if result.probe.kind == "step":
-            continue
         g1 = sensitivity_integrals(result.offsets, first, result.ramp)[0]
         g2 = sensitivity_integrals(result.offsets, second, result.ramp)[0]
         worst = max(worst, abs(g2 - g1) / max(abs(g1), 1e-30))
@@ -574,7 +537,7 @@ def linearity(results):
 
 # Noise bench
 
-def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd):
+def noise_deck(setting, line_probe, line_node, set_probe, set_node, vdd):
     """Both benches held in the state just after the edge, each probe at half supply through an ammeter."""
     lines = bench_circuit(setting, {"lin": "dc {vdd}", "je": "dc {vdd}", "re": "dc 0"}) + code_holds(setting, vdd)
     holds = {}
@@ -587,13 +550,11 @@ def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd)
     for index, (held, level) in enumerate(holds.items()):
         if held in (line_node, set_node):
             continue
-        value = {"vdd": vdd, "vss": 0.0}.get(level, levels.get(held) if level == "op" else level)
-        lines.append(f"vhold{index} {held} 0 dc {value:.6f}")
+        lines.append(f"vhold{index} {held} 0 dc {vdd if level == 'vdd' else 0.0:.6f}")
     for label, probe, node in (("line", line_probe, line_node), ("set", set_probe, set_node)):
         if probe is None:
             continue
-        level = levels[node] if probe.kind == "step" else vdd / 2
-        lines += [f"vsense_{label} {node} 0 dc {level:.6f}", f"hsense_{label} isense_{label} 0 vsense_{label} 1"]
+        lines += [f"vsense_{label} {node} 0 dc {vdd / 2:.6f}", f"hsense_{label} isense_{label} 0 vsense_{label} 1"]
         names.append(label)
     lines += ["vac acin 0 dc 0 ac 1", "racin acin 0 1k"]
 
@@ -605,16 +566,6 @@ def noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd)
                   f"setplot {totals}", f"echo @@totals {label}", "print all", f"echo @@end {label}",
                   f"setplot {spectra}", f"wrdata noise_{label}.data onoise_spectrum"]
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def op_deck(setting, nodes, vdd):
-    """Operating point of the rails with a rising and a falling tap node at half supply."""
-    lines = bench_circuit(setting, {"lin": "dc {vdd}", "je": "dc {vdd}", "re": "dc 0"}) + code_holds(setting, vdd)
-    lines += [f"vhold{index} {node} 0 dc {vdd / 2:.6f}" for index, node in enumerate(SWITCHING)]
-    lines += [OPTIONS, ".control", "set num_threads=1", "op"]
-    lines += [f"let level{index} = v({node})" for index, node in enumerate(nodes)]
-    lines += [f"print level{index}" for index in range(len(nodes))] + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -655,9 +606,6 @@ def cycle_spectra(result, f_out):
     """Two-sided per-cycle spectra (white, slow) of one probe's nodes, as functions of f."""
     count = result.per_cycle
     noise = result.noise
-    if result.probe.kind == "step":
-        coherent = (count * result.gamma1) ** 2
-        return (lambda f: np.zeros_like(f)), (lambda f: coherent * noise.spectrum(f) / 2)
     white = count * noise.white * result.gamma2 / (2 * f_out)
     slow = count * result.gamma1 ** 2
     return (lambda f: np.full_like(f, white)), (lambda f: slow * noise.flicker(f) / 2)
@@ -692,13 +640,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1, 2)):
+def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1,)):
     """Random-jitter estimate at the corner that signoff set, for a band and fine code near 500 MHz.
 
     The model bench calls this with its lock code; without one, the code comes from START. Runs ngspice in
-    spice.folder(): one reference kick run, the kick sizes side by side, an operating point and one .noise run a
-    probe pair. sizes=(1,) leaves out the second kick size and with it the linearity check. No more than two
-    ngspice runs go at once.
+    spice.folder(): one reference kick run, the kick sizes side by side, and one .noise run a probe pair.
+    sizes=(1, 2) adds a second kick size and with it the linearity check. No more than two ngspice runs go at
+    once.
     """
     corner = spice.corner()
     setting = START.get(corner["process"], START["tt"]) if fine is None else Setting(band or 0, fine)
@@ -729,10 +677,7 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1, 2)):
     later = [start(f"kick_{scale}", scale) for scale in sizes[1:2]]
     spice.finish(first)
 
-    # operating point, then .noise a probe pair, beside the last kick size
-    rails = [node for node, _ in RAILS]
-    printed = spice.measures(spice.run("noise_op", op_deck(setting, rails, vdd)))
-    levels = {node: printed[f"level{index}"] for index, node in enumerate(rails)}
+    # .noise a probe pair, beside the last kick size
     line_probes = [probe for probe in PROBES if probe.observe == "lout"]
     set_probes = [probe for probe in PROBES if probe.observe != "lout"]
     for index, line_probe in enumerate(line_probes):
@@ -741,7 +686,7 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1, 2)):
         set_node = set_probe.path(selg, seln) if set_probe else None
         folder = where / f"noise_{index}"
         folder.mkdir(exist_ok=True)
-        log = spice.run("noise", noise_deck(setting, line_probe, line_node, set_probe, set_node, levels, vdd), folder)
+        log = spice.run("noise", noise_deck(setting, line_probe, line_node, set_probe, set_node, vdd), folder)
         results[line_probe.name].noise = read_noise(log, "line", folder)
         if set_probe:
             results[set_probe.name].noise = read_noise(log, "set", folder)
@@ -793,7 +738,7 @@ def report(result):
 
 
 def main():
-    sizes = (1,) if "--one-size" in sys.argv[1:] else (1, 2)
+    sizes = (1, 2) if "--two-sizes" in sys.argv[1:] else (1,)
     result = estimate(sizes=sizes)
     for name, probe in result.probes.items():
         print(f"note: {name} {probe.node} x{probe.per_cycle:.2f} a cycle, gamma1 {probe.gamma1:.4g}, "

@@ -11,16 +11,22 @@ from . import blocks, jitter, model, spice
 from .blocks import EXTREMES, MeasurementError, Setting
 from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
 
-NOMINAL_CODES = (0, 128, 256, 384, 511)
-SUPPLY_CODES = (0, 511)
+# The line's period is close to straight in the code, so two codes a band carry the table, and band 0, where
+# the cold start at m = 12 settles, gets a third. The upper bands stop at code 256 because a search moves up a
+# band above C_HI (300) and their longest periods cost the most to simulate.
+NOMINAL_CODES = {0: (0, 256, 511), 1: (0, 256), 2: (0, 256), 3: (0, 256)}
+
+# The supply moves the period by nearly the same share at every code, so it is taken at the shortest and the
+# longest period of band 0 and applied against the nominal period everywhere.
+SUPPLY_SETTINGS = (Setting(0, 0), Setting(0, 511))
 SUPPLY_STEP = 0.03
-DRIFT_SETTINGS = (Setting(0, 256), Setting(3, 256))
+DRIFT_SETTINGS = (Setting(0, 256),)
 
 # The tables here take a 20 ps step, as the tuning bench does: periods come out about 0.6 % longer than at the
 # loop runs' 10 ps, which moves none of the model's figures, since they depend on ratios and steps.
 TABLE_STEP_PS = 20
 
-# the interpolator's steps go one code at a time, so their decks keep three cycles a code
+# the interpolator's weights are four codes apart, so the ring keeps running and three cycles a code do
 TAP_CYCLES = 3
 
 COLD_START_M = 12
@@ -74,16 +80,18 @@ def period_row(points, profile=None, selg=None):
     return row
 
 
-def supply_ratio(nominal, other, band):
-    """Period at the other supply over the nominal period, at every code of a band, straight between codes."""
-    mine = dict(band_points(nominal, band))
-    theirs = band_points(other, band)
-    missing = [code for code, _ in theirs if code not in mine]
-    if missing:
-        raise MeasurementError(f"band {band}: codes {missing} were measured off nominal supply only")
-    codes = np.array([code for code, _ in theirs], dtype=float)
-    ratios = np.array([period / mine[code] for code, period in theirs])
-    return np.interp(np.arange(CODE_MAX + 2), codes, ratios)
+def supply_ratio(nominal, other):
+    """Period at the other supply over the nominal period, as (nominal periods, ratios) in rising period."""
+    mine = {cycle.setting: cycle.period for cycle in nominal}
+    missing = [cycle.setting for cycle in other if cycle.setting not in mine]
+    if missing or len(other) < 2:
+        raise MeasurementError(f"settings {missing} were measured off nominal supply only" if missing else
+                               "the supply needs two settings or more")
+    pairs = sorted((mine[cycle.setting], cycle.period / mine[cycle.setting]) for cycle in other)
+    periods, ratios = map(np.array, zip(*pairs))
+    if np.any(np.diff(periods) <= 0):
+        raise MeasurementError("two supply settings share a nominal period")
+    return periods, ratios
 
 
 def drift_ratio(slow, fast):
@@ -111,13 +119,14 @@ def fit(measured):
     """The model's oscillator and plant timing from the block benches."""
     profile = blocks.step_profile(measured.tap)
     tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
+    low_ratio, high_ratio = supply_ratio(measured.nominal, measured.low), supply_ratio(measured.nominal, measured.high)
     rows, low_rows, high_rows = [], [], []
     for band in range(BANDS):
         points = band_points(measured.nominal, band)
         row = period_row(points, profile, tap_selg) if band == tap_band else period_row(points)
         rows.append(row)
-        low_rows.append(row * supply_ratio(measured.nominal, measured.low, band))
-        high_rows.append(row * supply_ratio(measured.nominal, measured.high, band))
+        low_rows.append(row * np.interp(row, *low_ratio))
+        high_rows.append(row * np.interp(row, *high_ratio))
 
     high_fraction = float(np.mean([cycle.high_fraction for cycle in measured.nominal]))
     oscillator = model.Oscillator(np.array(rows), np.array(low_rows), np.array(high_rows), SUPPLY_STEP, high_fraction)
@@ -130,13 +139,12 @@ def fit(measured):
 # Measurement
 
 def nominal_settings(bands):
-    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES), key=Setting.guess_ns)
+    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES[band]), key=Setting.guess_ns)
 
 
 def measure():
     vdd = spice.corner()["vdd"]
-    supply_settings = sorted((Setting(band, code) for band in range(BANDS) for code in SUPPLY_CODES),
-                             key=Setting.guess_ns)
+    supply_settings = sorted(SUPPLY_SETTINGS, key=Setting.guess_ns)
     drift_settings = sorted(DRIFT_SETTINGS, key=Setting.guess_ns)
 
     # The nominal table first: the interpolator's steps are taken at the tap of the m = 10 lock point.
@@ -147,17 +155,15 @@ def measure():
     reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
     band, code = lock_code(nominal, reference, RAMP_M)
     tap = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
-    half = len(tap) // 2
 
-    low, high, slow, fast, tap_low, tap_high, offset = blocks.in_parallel([
+    low, high, slow, fast, tap, offset = blocks.in_parallel([
         lambda: blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("drift_slow", drift_settings, *EXTREMES["slow"], step_ps=TABLE_STEP_PS)[0],
         lambda: blocks.run_stepped("drift_fast", drift_settings, *EXTREMES["fast"], step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_stepped("tap_a", tap[:half], cycles=TAP_CYCLES)[0],
-        lambda: blocks.run_stepped("tap_b", tap[half:], cycles=TAP_CYCLES)[0],
+        lambda: blocks.run_stepped("tap", tap, cycles=TAP_CYCLES)[0],
         blocks.run_bbpd_offset])
-    return Blocks(nominal, low, high, slow, fast, tap_low + tap_high, reference, offset)
+    return Blocks(nominal, low, high, slow, fast, tap, reference, offset)
 
 
 def lock_code(nominal, reference, m):
@@ -179,7 +185,7 @@ def report_blocks(measured):
             print(f"period_{label}_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
     for cycle in measured.tap:
         print(f"period_tap_code{cycle.setting.fine}_eps{cycle.setting.eps}_ps = {cycle.period * 1e12:.3f}")
-    steps = np.diff(blocks.step_profile(measured.tap))
+    steps = np.diff(blocks.step_profile(measured.tap)[list(blocks.TAP_WEIGHTS)]) / np.diff(blocks.TAP_WEIGHTS)
     print(f"interp_step_min_lsb = {steps.min():.4f}")
     print(f"interp_step_max_lsb = {steps.max():.4f}")
     cycles = measured.nominal

@@ -69,6 +69,20 @@ def test_segment_rises_known_split():
     assert [list(part) for part in found] == [[5, 6, 7], [9, 10, 11], [17, 18, 19]]
 
 
+def test_segment_rises_restart_leaves_the_new_start_out():
+    rises = np.array([0, 1, 2, 3, 4, 5, 10, 11, 12, 13, 14], dtype=float)
+    # the change at 5.1 stops the ring, which starts again at 10
+    found = blocks.segment_rises(rises, [5.1], kept=2, restart=[False, True])
+    assert [list(part) for part in found] == [[3, 4, 5], [12, 13, 14]]
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises, [5.1], kept=2, restart=[False])
+
+
+def test_restart_follows_big_jumps_and_band_changes():
+    settings = [Setting(0, 3), Setting(0, 4), Setting(0, 100), Setting(1, 100)]
+    assert blocks.restarts(settings) == [False, False, True, True]
+
+
 def test_segment_rises_too_short_fails():
     rises = np.arange(12) * 1.0
     with pytest.raises(MeasurementError):
@@ -124,71 +138,89 @@ def test_reference_path_known_delays():
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
-def test_sequencer_steps_on_rising_edges(tmp_path):
-    settings = [Setting(0, 3), Setting(1, 17), Setting(3, 511, 1)]
-    (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=3, warm_up=4))
+def test_sequencer_restarts_the_ring_on_a_jump(tmp_path):
+    settings = [Setting(0, 3), Setting(0, 4), Setting(3, 511, 1)]
+    (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=6))
     (tmp_path / "bench.sv").write_text("""
 `timescale 1ps/1fs
 module bench;
-  logic clk = 0;
-  logic band1, band0, selg4, selg3, selg2, selg1, selg0, seln3, seln2, seln1, seln0, eps, mark, done;
+  logic clk = 0, tick = 0;
+  logic band1, band0, selg4, selg3, selg2, selg1, selg0, seln3, seln2, seln1, seln0, eps;
+  logic rst_n, sel_ref, ckref, mark, done;
   stepper dut (.*);
   initial begin
-    repeat (14) begin
-      #500 clk = 1;
-      #1 $display("%0d %b%b %b%b%b%b%b %b%b%b%b %b %b %b", $time / 1000, band1, band0, selg4, selg3, selg2,
-                  selg1, selg0, seln3, seln2, seln1, seln0, eps, mark, done);
-      #499 clk = 0;
+    #200;
+    repeat (50) begin
+      tick = 1;
+      #120 tick = 0;
+      #380;
     end
   end
+  initial begin
+    #600;
+    repeat (25) begin
+      clk = 1;
+      #500 clk = 0;
+      #500;
+    end
+  end
+  always @(rst_n, sel_ref, ckref, mark, done, band1, selg4)
+    $display("%0d %b %b %b %b %b %b%b", $time, rst_n, sel_ref, ckref, mark, done, band1, selg4);
 endmodule
 """)
     subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "stepper.sv"),
                     str(tmp_path / "bench.sv")], check=True)
     lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
                            check=True).stdout.split("\n")
-    words = [line.split()[1:] for line in lines if line.strip()]
-    first = ["00", "00000", "0011", "0", "0", "0"]
-    second = ["01", "00001", "0001", "0", "1", "0"]
-    third = ["11", "11111", "1111", "1", "0", "0"]
-    # changes at rises 4 and 7, done once the last code has run as long as the others
-    assert words[:3] == [first] * 3
-    assert words[3:6] == [second] * 3
-    assert words[6:9] == [third] * 3
-    assert [word[-1] for word in words] == ["0"] * 10 + ["1"] * 4
+    events = [(int(line.split()[0]), line.split()[1:]) for line in lines if line.strip()]
+    changes = {time: word for time, word in events}
+
+    # reset released at tick 4, start edge on tick 5, sel_ref to j as it ends
+    assert changes[1700][0] == "1" and changes[2200][2] == "1" and changes[2320][1:3] == ["0", "0"]
+    # six rises later a code step without a restart, six more and a restart into band 3
+    assert changes[7600][3] == "1" and changes[7600][:2] == ["1", "0"]
+    assert changes[13600][:2] == ["0", "1"] and changes[13600][3] == "0" and changes[13600][5] == "11"
+    # hold of three ticks after a code with a 1.3 ns guess, then the start edge and six rises to done
+    assert changes[14700][0] == "1" and changes[15200][2] == "1" and changes[15320][1:3] == ["0", "0"]
+    assert [time for time, word in events if word[4] == "1"][0] == 20600
 
 
 # Interpolator steps
 
 def test_tap_settings_cover_one_tap():
     settings = blocks.tap_settings(2, 7)
-    assert len(settings) == 17
-    assert settings[0] == Setting(2, 112)
-    assert settings[15] == Setting(2, 127)
-    assert settings[16] == Setting(2, 127, 1)
+    assert settings == [Setting(2, 112), Setting(2, 116), Setting(2, 120), Setting(2, 124), Setting(2, 127, 1)]
+    every = blocks.tap_settings(2, 7, range(17))
+    assert len(every) == 17 and every[15] == Setting(2, 127) and every[16] == Setting(2, 127, 1)
     with pytest.raises(ValueError):
         blocks.tap_settings(0, 32)
+    with pytest.raises(ValueError):
+        blocks.tap_settings(0, 3, (0, 8, 4, 16))
 
 
-def tap_cycles(periods, band=1, selg=4):
+def tap_cycles(periods, band=1, selg=4, weights=blocks.TAP_WEIGHTS):
     return [Cycle(setting, period, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5)
-            for setting, period in zip(blocks.tap_settings(band, selg), periods)]
+            for setting, period in zip(blocks.tap_settings(band, selg, weights), periods)]
 
 
 def test_step_profile_known_answer():
-    even = 2000 * PS + np.arange(17) * 4 * PS
+    even = 2000 * PS + np.array(blocks.TAP_WEIGHTS) * 4 * PS
     assert blocks.step_profile(tap_cycles(even)) == pytest.approx(np.arange(17))
     bent = even.copy()
     bent[1] += 2 * PS
     profile = blocks.step_profile(tap_cycles(bent))
-    assert profile[1] == pytest.approx(1.5)
+    # w = 4 reads 4.5 of 16 LSB; w = 2 lies halfway to it
+    assert profile[4] == pytest.approx(4.5)
+    assert profile[2] == pytest.approx(2.25)
     assert profile[16] == pytest.approx(16)
+    dense = blocks.step_profile(tap_cycles(2000 * PS + np.arange(17) * 4 * PS, weights=range(17)), range(17))
+    assert dense == pytest.approx(np.arange(17))
 
 
 def test_step_profile_garbled_fails():
-    even = 2000 * PS + np.arange(17) * 4 * PS
+    even = 2000 * PS + np.array(blocks.TAP_WEIGHTS) * 4 * PS
     with pytest.raises(MeasurementError):
-        blocks.step_profile(tap_cycles(even)[:16])
+        blocks.step_profile(tap_cycles(even)[:4])
     with pytest.raises(MeasurementError):
         blocks.step_profile(tap_cycles(even)[::-1])
     with pytest.raises(MeasurementError):

@@ -69,15 +69,15 @@ def test_kick_shift_gives_seconds_a_coulomb():
 
 
 def test_sensitivity_integrals_of_a_flat_response():
-    # flat h from -1.5 to 0.9 ramps, falling to zero 0.3 ramps outside: 2.7 ramps wide
-    offsets, height, ramp = jitter.SET_OFFSETS, 4e3, 20 * PS
+    # flat h from -1.5 to 0.9 ramps, falling to zero 0.4 ramps outside: 2.8 ramps wide
+    offsets, height, ramp = (-1.5, -0.7, 0.1, 0.9), 4e3, 20 * PS
     gamma1, gamma2 = jitter.sensitivity_integrals(offsets, [height] * len(offsets), ramp)
-    assert gamma1 == pytest.approx(2.7 * height * ramp)
-    assert gamma2 == pytest.approx(2.7 * height ** 2 * ramp)
+    assert gamma1 == pytest.approx(2.8 * height * ramp)
+    assert gamma2 == pytest.approx(2.8 * height ** 2 * ramp)
 
 
 def test_sensitivity_integrals_of_a_triangle_are_exact_for_gamma1():
-    offsets = np.array(jitter.LINE_OFFSETS)
+    offsets = np.array([-2.1, -1.5, -0.9, -0.3, 0.3, 0.9])
     ends = offsets[0] - 0.3, offsets[-1] + 0.3
     peak = 0.3
     shape = np.interp(offsets, [ends[0], peak, ends[1]], [0, 1, 0])
@@ -209,15 +209,21 @@ def test_missing_noise_spectrum_fails(tmp_path):
 def test_probe_follows_the_stronger_side(seln, stronger):
     pick = next(probe for probe in jitter.PROBES if probe.name == "pick")
     drive = next(probe for probe in jitter.PROBES if probe.name == "drive")
-    assert pick.path(2, seln) == f"xline.xcoarse.g{stronger}0"
-    assert drive.path(2, seln) == ("xline.xinterp.early" if seln < 8 else "xline.xinterp.late")
+    assert pick.path(2, seln) == f"xline.xcoarse.n{stronger}"
+    assert drive.path(2, seln) == f"xline.{stronger}"
     assert jitter.weight_ratio(2, seln) == pytest.approx(4 / 12)
     assert jitter.weight_ratio(3, seln) == pytest.approx(4 / 12)
 
 
+@pytest.mark.parametrize("selg, seln, stronger", [(3, 4, "o"), (3, 12, "e")])
+def test_odd_selg_puts_the_late_tap_on_the_even_side(selg, seln, stronger):
+    pick = next(probe for probe in jitter.PROBES if probe.name == "pick")
+    assert pick.path(selg, seln) == f"xline.xcoarse.n{stronger}"
+
+
 def test_chain_count_follows_selg():
-    assert jitter.chain_nodes(2, 4) == 14
-    assert jitter.chain_nodes(14, 9) == 38
+    assert jitter.chain_nodes(0, 4) == 6
+    assert jitter.chain_nodes(14, 9) == 34
 
 
 def spread_results(first, second):
@@ -225,7 +231,7 @@ def spread_results(first, second):
     for name, (g1, g2) in (("a", first), ("b", second)):
         probe = jitter.Probe(name, "chain", "n", "lout", "loop", lambda selg, seln: 1)
         result = jitter.ProbeResult(probe, "n", 1.0, offsets=list(jitter.SET_OFFSETS), ramp=1e-11)
-        result.shifts = {1: [g1] * 5, 2: [g2] * 5}
+        result.shifts = {1: [g1] * len(jitter.SET_OFFSETS), 2: [g2] * len(jitter.SET_OFFSETS)}
         results[name] = result
     return results
 

@@ -57,15 +57,16 @@ def test_band_points_needs_two_codes():
         modelbench.band_points(cycles, 2)
 
 
-def test_supply_ratio_between_codes():
+def test_supply_ratio_against_the_nominal_period():
     nominal = [cycle(0, 0, 1000 * PS), cycle(0, 256, 2000 * PS), cycle(0, 511, 3000 * PS)]
-    low = [cycle(0, 0, 1010 * PS), cycle(0, 511, 3060 * PS)]
-    ratio = modelbench.supply_ratio(nominal, low, 0)
-    assert ratio[0] == pytest.approx(1.01)
-    assert ratio[511] == pytest.approx(1.02)
-    assert ratio[255] == pytest.approx(1.01 + 0.01 * 255 / 511)
+    low = [cycle(0, 511, 3060 * PS), cycle(0, 0, 1010 * PS)]
+    periods, ratios = modelbench.supply_ratio(nominal, low)
+    assert periods == pytest.approx([1000 * PS, 3000 * PS])
+    assert ratios == pytest.approx([1.01, 1.02])
     with pytest.raises(MeasurementError):
-        modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS), cycle(0, 100, 1500 * PS)], 0)
+        modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS), cycle(0, 100, 1500 * PS)])
+    with pytest.raises(MeasurementError):
+        modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS)])
 
 
 # Drift ratio
@@ -97,15 +98,16 @@ def made_up_blocks():
     nominal, low, high = [], [], []
     for band in range(4):
         step = 4 * PS * 1.4 ** band
-        for code in modelbench.NOMINAL_CODES:
+        for code in modelbench.NOMINAL_CODES[band]:
             nominal.append(cycle(band, code, 800 * PS + code * step))
-        for code in modelbench.SUPPLY_CODES:
-            low.append(cycle(band, code, (800 * PS + code * step) * 1.008))
-            high.append(cycle(band, code, (800 * PS + code * step) * 0.992))
+    for setting in modelbench.SUPPLY_SETTINGS:
+        period = 800 * PS + setting.fine * 4 * PS * 1.4 ** setting.band
+        low.append(cycle(setting.band, setting.fine, period * 1.008))
+        high.append(cycle(setting.band, setting.fine, period * 0.992))
     slow = [cycle(0, 256, 1800 * PS, 600 * PS), cycle(3, 256, 3000 * PS, 1100 * PS)]
     fast = [cycle(0, 256, 1300 * PS, 450 * PS), cycle(3, 256, 2100 * PS, 800 * PS)]
-    # tap 6 of band 2, with its first step twice the others
-    rises = np.concatenate([[0], np.cumsum([2] + [1] * 15)]) * 16 / 17
+    # tap 6 of band 2, with its first measured step (four codes) twice the others
+    rises = np.array([0, 8, 12, 16, 20]) * 16 / 20
     tap = [Cycle(setting, (800 + (96 + rise) * 7.84) * PS, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5)
            for setting, rise in zip(tap_settings(2, 6), rises)]
     reference = {"ref_to_s": 60 * PS, "ref_to_a": 150 * PS, "j_to_s": 62 * PS, "j_to_a": 152 * PS}
@@ -118,7 +120,8 @@ def test_fit_made_up_blocks():
     assert oscillator.period(1, 200) == pytest.approx(800 * PS + 200 * 5.6 * PS)
     assert oscillator.period(2, 150, supply=-0.03) == pytest.approx((800 * PS + 150 * 7.84 * PS) * 1.008)
     assert oscillator.period(2, 150, supply=0.03) == pytest.approx((800 * PS + 150 * 7.84 * PS) * 0.992)
-    assert oscillator.period(2, 96 + 1) == pytest.approx(800 * PS + (96 + 2 * 16 / 17) * 7.84 * PS)
-    assert oscillator.period(2, 96 + 3) == pytest.approx(800 * PS + (96 + 4 * 16 / 17) * 7.84 * PS)
+    assert oscillator.period(2, 96 + 2) == pytest.approx(800 * PS + (96 + 4 * 16 / 20) * 7.84 * PS)
+    assert oscillator.period(2, 96 + 4) == pytest.approx(800 * PS + (96 + 8 * 16 / 20) * 7.84 * PS)
+    assert oscillator.period(2, 96 + 12) == pytest.approx(800 * PS + (96 + 16 * 16 / 20) * 7.84 * PS)
     assert timing == {"ref_to_a": 150 * PS, "j_to_a": 200 * PS, "offset": -1.5 * PS}
     assert oscillator.high_fraction == pytest.approx(0.5)
