@@ -18,6 +18,10 @@ FIRST_EDGE_NS = 11.0
 MAX_CYCLES = 40
 RESET_PS = 10000
 
+# The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
+# the measured codes included, so that the model and the deck share the step's bias on the period.
+STEP_PS = 20
+
 # The coarse codes are the ends of the search's lock window, which is all the band choice needs, and a straight
 # line between them places the lock code within a few codes.
 COARSE_CODES = (model.C_LO, model.C_HI)
@@ -94,8 +98,8 @@ def missing_codes(length, codes):
 def measure():
     """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
     first, second, offset = blocks.in_parallel([
-        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3))),
-        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2))),
+        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=STEP_PS),
+        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=STEP_PS),
         blocks.run_bbpd_offset])
     coarse = first[0] + second[0]
     rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
@@ -109,8 +113,8 @@ def measure():
     settings = dense_settings(band, guess)
     half = len(settings) // 2
     parts = blocks.in_parallel([
-        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES),
-        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES)])
+        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES, step_ps=STEP_PS),
+        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES, step_ps=STEP_PS)])
     dense = parts[0][0] + parts[1][0]
     references = [part[1] for part in parts]
     others = [cycle for cycle in coarse if cycle.setting.band != band]
@@ -125,13 +129,35 @@ def measure():
         if attempt == 2:
             break
         extra = [Setting(band, code) for code in missing]
-        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES)
+        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES, step_ps=STEP_PS)
         dense += found
         references.append(reference)
     raise MeasurementError(f"codes {missing} near the lock code {length // M} are still unmeasured")
 
 
 # Transistor deck
+
+LATCH_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0"]
+
+
+def latch_start(band, code):
+    """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
+
+    The latches load in the lines' idle window only, so the first run would otherwise start on their
+    power-up state. Each latch gets its output and its complement.
+    """
+    word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
+            *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)]]
+    nodes = []
+    for line, prefix in (("xline1", ""), ("xline2", "copy_")):
+        for name, bit in zip(LATCH_BITS, word):
+            complement = f"xcore.xosc.{line}.n{name}" if name.startswith("selg") else f"xcore.xosc.{line}.xreg.n{name}"
+            nodes += [f"v(xcore.xosc.{prefix}{name})={{{'vdd' if bit else '0'}}}",
+                      f"v({complement})={{{'0' if bit else 'vdd'}}}"]
+        nodes += [f"v(xcore.xosc.{prefix}eps)=0", f"v(xcore.xosc.{line}.xreg.neps)={{vdd}}"]
+    nodes.append("v(xcore.xeps.e12)=0")
+    return ".ic " + " ".join(nodes)
+
 
 def transistor_deck(vvp, band, length):
     """The whole core from the start point, its controller in d_cosim; the run stops when the flag rises."""
@@ -145,9 +171,8 @@ def transistor_deck(vvp, band, length):
     lines = [spice.deck_head(f"relock: whole transistor deck at m = {M}, {CODES_BELOW} fine codes below lock",
                              ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0",
-             *cosim.reference(edges_ns, REFERENCE_S * 0.5e9), cosim.BRIDGES.rstrip(),
-             cosim.register_start(band, c12),
-             f".model control d_cosim simulation=\"ivlng\" delay=20p {cosim.sim_args(vvp, *arguments)}"]
+             *cosim.reference(edges_ns, REFERENCE_S * 0.5e9), cosim.BRIDGES.rstrip(), latch_start(band, c12),
+             f".model control d_cosim simulation=\"ivlng\" delay={2 * STEP_PS}p {cosim.sim_args(vvp, *arguments)}"]
     lines += cosim.to_logic(cosim.CONTROL_INPUTS)
     lines.append(f"actrl [{' '.join(f'{name}_d' for name in cosim.CONTROL_INPUTS)}] "
                  f"[{' '.join(f'{name}_d' for name in cosim.CONTROL_OUTPUTS)}] control")
@@ -158,7 +183,7 @@ def transistor_deck(vvp, band, length):
     saved = ["ckref", "a", "j", "early", "clk_ctl", "lock_flag"]
     lines += [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale",
               "set wr_vecnames", "save " + " ".join(saved), "stop when v(lock_flag) > 0.6",
-              f"tran {blocks.STEP_PS}p {stop:.3f}n 0 {blocks.STEP_PS}p uic", "wrdata core.data " + " ".join(saved),
+              f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic", "wrdata core.data " + " ".join(saved),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
