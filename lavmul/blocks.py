@@ -31,9 +31,9 @@ KEPT = 2
 # loads the code while the lines are idle and starts it again with a new start edge.
 RESTART_CODES = 16
 
-# Kept periods must agree within a quarter of the time step: the step's own noise on a period is about a tenth
-# of it, and a lost load or a glitch moves a period by tens of picoseconds.
-AGREEMENT = 0.25
+# Kept periods must agree within half the time step. At 20 ps a settled period still wanders by up to 7 ps from
+# cycle to cycle (tt, band 1, code 0: 971.4 and 978.6 ps), while a lost load or a glitch moves it by tens.
+AGREEMENT = 0.5
 
 # at most two ngspice runs at once
 RUNS_AT_ONCE = 2

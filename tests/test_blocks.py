@@ -110,7 +110,7 @@ def test_stepped_cycles_known_delays():
 
 
 def test_stepped_cycles_unsettled_fails():
-    periods = [1000 * PS] * 6 + [1100 * PS, 1200 * PS, 1203 * PS, 1200 * PS]
+    periods = [1000 * PS] * 6 + [1100 * PS, 1200 * PS, 1207 * PS, 1200 * PS]
     data, rises = oscillator_waves(periods, changes=[])
     data["mark"] = toggles(data["time"], [rises[5] + 100 * PS])
     with pytest.raises(MeasurementError, match="disagree"):
