@@ -121,6 +121,11 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
     """
     restart, holds = restarts(settings), hold_ticks(settings)
     counts = [max(cycles, CYCLES_A_CODE) if index == 0 or flag else cycles for index, flag in enumerate(restart)]
+
+    # A code on the running ring gets its last rise from the cycle in which the next change lands, so the last
+    # such code runs one cycle more instead.
+    if len(settings) > 1 and not restart[-1]:
+        counts[-1] += 1
     lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,", "  input logic tick,",
              *[f"  output logic {pin}," for pin in CODE_PINS],
              "  output logic rst_n,", "  output logic sel_ref,", "  output logic ckref,", "  output logic mark,",

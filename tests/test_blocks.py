@@ -137,6 +137,13 @@ def test_reference_path_known_delays():
     assert found["j_to_a"] == pytest.approx(170 * PS, abs=0.05 * PS)
 
 
+def test_sequencer_gives_a_last_step_on_the_running_ring_one_more_cycle():
+    text = blocks.sequencer([Setting(0, 3), Setting(0, 4), Setting(0, 5)], cycles=3)
+    assert "0: return 6;" in text and "1: return 3;" in text and "2: return 4;" in text
+    text = blocks.sequencer([Setting(0, 3), Setting(0, 300)], cycles=3)
+    assert "1: return 6;" in text
+
+
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
 def test_sequencer_restarts_the_ring_on_a_jump(tmp_path):
     settings = [Setting(0, 3), Setting(0, 4), Setting(3, 511, 1)]
