@@ -114,6 +114,7 @@ class Probe:
     count: object
     hold: tuple = ()
     lines: int = 2
+    timed: str = "last"
 
     def path(self, selg, seln):
         even, odd = selector_weights(selg, seln, 0)
@@ -127,13 +128,18 @@ class Probe:
         return LINE_OFFSETS if self.observe == "lout" else SET_OFFSETS
 
 
+# The chain carries a pulse of its own, so a tap-chain node crosses twice before the line's output rises and
+# its timed edge is the first crossing. The output probe is the observed node itself, so every window runs a
+# little past the observed edge.
+WINDOW_PAST = 20e-12
+
 # With the line's input held high at DC the chain's own pulse has ended and every tap is back low. The noise
 # bench therefore holds the splitter in its firing state, so that the chain, the selector and the interpolator
 # sit where they are during the edge and the probe's timed driver is the one that is on.
 FIRING = (("xline.xcoarse.xm", "vss"), ("xline.xcoarse.ym", "vdd"))
 
 PROBES = (
-    Probe("chain", "chain", "xline.xcoarse.x0", "lout", "loop", chain_nodes, FIRING),
+    Probe("chain", "chain", "xline.xcoarse.x0", "lout", "loop", chain_nodes, FIRING, timed="first"),
     Probe("pick", "selector", "xline.xcoarse.n{side}", "lout", "loop", per_side(1), FIRING),
     Probe("drive", "selector", "xline.{side}", "lout", "loop", per_side(1), FIRING),
     Probe("merge", "interpolator", "xline.xinterp.merge", "lout", "loop", lambda selg, seln: 1, FIRING),
@@ -408,8 +414,9 @@ def kick_deck(setting, kicks, scale, edge_count, saved, vdd, stop_edges=None):
     return "\n".join(lines) + "\n"
 
 
-def crossing(time, value, vdd, start, stop):
-    """Last crossing of half supply inside (start, stop), either way, with the ramp time vdd / |slope| there."""
+def crossing(time, value, vdd, start, stop, which="last"):
+    """First or last crossing of half supply inside (start, stop), either way, with the ramp time vdd / |slope|
+    there."""
     inside = np.flatnonzero((time > start) & (time < stop))
     if inside.size < 2:
         raise spice.SimulationError(f"no samples between {start:.4g} and {stop:.4g} s")
@@ -417,14 +424,18 @@ def crossing(time, value, vdd, start, stop):
     changes = np.flatnonzero(np.sign(segment[:-1]) != np.sign(segment[1:]))
     if not changes.size:
         raise spice.SimulationError(f"node never crosses half supply between {start:.4g} and {stop:.4g} s")
-    k = inside[changes[-1]]
+    k = inside[changes[0 if which == "first" else -1]]
     fraction = (vdd / 2 - value[k]) / (value[k + 1] - value[k])
     moment = time[k] + fraction * (time[k + 1] - time[k])
 
-    # slope over the central 40 % of the swing
-    window = inside[np.abs(value[inside] - vdd / 2) < 0.2 * vdd]
-    near = window[np.abs(time[window] - moment) < 200e-12]
-    if near.size < 2:
+    # slope over the central 40 % of this swing only
+    low, high = k, k + 1
+    while low > inside[0] and abs(value[low - 1] - vdd / 2) < 0.2 * vdd:
+        low -= 1
+    while high < inside[-1] and abs(value[high + 1] - vdd / 2) < 0.2 * vdd:
+        high += 1
+    near = [index for index in range(low, high + 1) if abs(value[index] - vdd / 2) < 0.2 * vdd]
+    if len(near) < 2:
         slope = (value[k + 1] - value[k]) / (time[k + 1] - time[k])
     else:
         slope = np.polyfit(time[near], value[near], 1)[0]
@@ -466,7 +477,8 @@ def kick_plan(setting, pilot, vdd):
         results[probe.name] = ProbeResult(probe, node, probe.nodes_per_cycle(selg, seln))
         start = input_time(probe, SETTLE_EDGES)
         rises = observed_rises(pilot, probe.observe, vdd)
-        moment, ramp = crossing(pilot["time"], pilot[node.lower()], vdd, start, after(rises, start))
+        moment, ramp = crossing(pilot["time"], pilot[node.lower()], vdd, start, after(rises, start) + WINDOW_PAST,
+                                probe.timed)
         for edge, offset in zip(plan[probe.name], probe.offsets):
             time = moment + (edge - SETTLE_EDGES) * PERIOD * 1e-9 + offset * ramp
             kicks.append(Kick(probe.name, node, edge, time, offset, KICK_FC * 1e-15))
@@ -482,7 +494,8 @@ def place_kicks(kicks, reference, vdd, results):
         mine = [kick for kick in kicks if kick.probe == probe.name]
         for kick in mine:
             start = input_time(probe, kick.edge)
-            moment, ramp = crossing(reference["time"], reference[result.node.lower()], vdd, start, after(rises, start))
+            moment, ramp = crossing(reference["time"], reference[result.node.lower()], vdd, start,
+                                    after(rises, start) + WINDOW_PAST, probe.timed)
             moments.append(moment)
             ramps.append(ramp)
         result.ramp = float(np.mean(ramps))

@@ -29,6 +29,15 @@ def test_crossing_finds_time_and_ramp():
     assert ramp == pytest.approx(40 * PS, rel=1e-3)
 
 
+def test_crossing_picks_the_first_or_last_of_a_pulse():
+    time = np.arange(0, 2e-9, 1 * PS)
+    pulse = ramp_wave(time, 0.8e-9, 30 * PS, rising=False) + ramp_wave(time, 1.0e-9, 60 * PS)
+    first, first_ramp = jitter.crossing(time, pulse, 1.2, 0.5e-9, 1.5e-9, "first")
+    last, last_ramp = jitter.crossing(time, pulse, 1.2, 0.5e-9, 1.5e-9)
+    assert first == pytest.approx(0.8e-9, abs=0.01 * PS) and first_ramp == pytest.approx(30 * PS, rel=1e-3)
+    assert last == pytest.approx(1.0e-9, abs=0.01 * PS) and last_ramp == pytest.approx(60 * PS, rel=1e-3)
+
+
 def test_crossing_without_an_edge_fails():
     time = np.arange(0, 2e-9, 1 * PS)
     with pytest.raises(spice.SimulationError):
