@@ -77,6 +77,9 @@ NOISE_STOP = 1e9
 NOISE_POINTS = 10
 FLICKER = re.compile(r"_(flicker|1overf)$")
 
+# ngspice runs at once; the kicked run goes beside the reference when two are allowed
+RUNS_AT_ONCE = 2
+
 # Gmin stepping fails on the latches of the bench and costs a minute before source stepping succeeds.
 OPTIONS = ".option method=trap gminsteps=0"
 
@@ -682,7 +685,10 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1,)):
 
 
     def start(label, scale):
-        return spice.start(label, kick_deck(setting, kicks, scale, edge_count, saved, vdd), folders[label])
+        run = spice.start(label, kick_deck(setting, kicks, scale, edge_count, saved, vdd), folders[label])
+        if RUNS_AT_ONCE < 2:
+            spice.finish(run)
+        return run
 
     reference = start("reference", 0)
     first = start(f"kick_{sizes[0]}", sizes[0])
