@@ -48,9 +48,8 @@ SOURCES = ("chain", "selector", "interpolator", "flop and mux", "clkbuf")
 ESTIMATE_NOTE = ("estimate: kick sensitivities and .noise at the edges' bias points; ngspice devices are silent "
                  "in transient, so no run here holds random noise")
 
-# Codes near 500 MHz in band 0 on the present line, as the duty bench found them. The slow corner does not reach
-# 500 MHz, so it is taken at code 0, its fastest.
-START = {"tt": Setting(0, 36), "ss": Setting(0, 0), "ff": Setting(0, 233)}
+# Lock codes at m = 10 of the model bench's fit, used when the estimate runs on its own.
+START = {"tt": Setting(1, 210), "ss": Setting(0, 126)}
 
 # kick bench timing, ns
 PERIOD = 2.0
