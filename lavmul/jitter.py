@@ -49,7 +49,7 @@ ESTIMATE_NOTE = ("estimate: kick sensitivities and .noise at the edges' bias poi
                  "in transient, so no run here holds random noise")
 
 # Lock codes at m = 10 of the model bench's fit, used when the estimate runs on its own.
-START = {"tt": Setting(1, 210), "ss": Setting(0, 126)}
+START = {"tt": Setting(1, 210), "ss": Setting(0, 126), "ff": Setting(2, 252)}
 
 # kick bench timing, ns
 PERIOD = 2.0
