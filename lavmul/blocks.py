@@ -1,0 +1,467 @@
+"""Block measurements at the corner in hand, for the event-driven model."""
+
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import cosim, spice, waves
+from .code import BANDS, SELG_MAX, SELN_STEPS, split_fine
+from .measure import edges
+from .oscdeck import CODE_PINS, SUPPLY_RAMP
+
+# The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
+# the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
+STEP_PS = 10
+
+# Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high
+# reference when the first j edge comes. sel_ref turns to j as the pulse ends.
+TICK = 0.5
+TICK_FIRST = 0.2
+TICK_HIGH = 0.12
+FIRST_HOLD = 4
+
+# code stepping: cycles a code and periods kept at its end
+CYCLES_A_CODE = 6
+KEPT = 2
+
+# A jump of many codes in a free-running oscillator can leave both lines in a fast mode (a deep tap still high
+# when the line's input rises again), which holds until the ring stops. Such a step therefore stops the ring,
+# loads the code while the lines are idle and starts it again with a new start edge.
+RESTART_CODES = 16
+
+# Kept periods must agree within half the time step. At 20 ps a settled period still wanders by up to 7 ps from
+# cycle to cycle (tt, band 1, code 0: 971.4 and 978.6 ps), while a lost load or a glitch moves it by tens.
+AGREEMENT = 0.5
+
+# at most two ngspice runs at once
+RUNS_AT_ONCE = 2
+
+EXTREMES = {"slow": (1.14, 125.0), "fast": (1.26, -40.0)}
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# Decks
+
+def deck_head(title, parents=(), supply=None, temp=None):
+    """Title, corner and cells, with the supply parameter and temperature overridden where given."""
+    lines = [spice.deck_head(title, parents).rstrip()]
+    if supply is not None:
+        lines.append(f".param vdd={supply:.4f}")
+    if temp is not None:
+        lines.append(f".temp {temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+def control(saved, stop_ns, data, stop_when=None, step_ps=STEP_PS):
+    lines = [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
+             "save " + " ".join(saved)]
+    if stop_when:
+        lines.append(f"stop when {stop_when}")
+    lines += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic", f"wrdata {data} " + " ".join(saved),
+              ".endc", ".end"]
+    return lines
+
+
+def driven(name, source, buffer="sg13g2_buf_1", supply="vddb"):
+    return [f"v{name}_src {name}_src 0 {source}", f"x{name}_buf {name} {name}_src {supply} 0 {buffer}"]
+
+
+def supplies():
+    ramp = f"pwl(0 0 {SUPPLY_RAMP}n {{vdd}})"
+    return [f"vdd vdd 0 {ramp}", f"vddb vddb 0 {ramp}", "vss vss 0 0"]
+
+
+def code_bits(band, fine, eps=0):
+    selg, seln = split_fine(fine)
+    if not (0 <= band < BANDS and eps in (0, 1)):
+        raise ValueError(f"band {band}, eps {eps} out of range")
+    word = [band >> 1 & 1, band & 1, *[selg >> bit & 1 for bit in range(4, -1, -1)],
+            *[seln >> bit & 1 for bit in range(3, -1, -1)], eps]
+    return dict(zip(CODE_PINS, word))
+
+
+# Open-loop oscillator with its code stepped
+
+@dataclass(frozen=True)
+class Setting:
+    band: int
+    fine: int
+    eps: int = 0
+
+    def guess_ns(self):
+        """A generous period, to size the transient; the run stops once the last code is done."""
+        return 2 * (0.4 + (self.fine + self.eps) / 16 * 0.05 * 1.5 ** self.band) + 0.5
+
+
+def restarts(settings):
+    return [False] + [new.band != old.band or abs(new.fine - old.fine) > RESTART_CODES
+                      for old, new in zip(settings, settings[1:])]
+
+
+def hold_ticks(settings):
+    """Start ticks to wait before a restart: long enough for an edge still in a line to leave it."""
+    holds = [FIRST_HOLD]
+    for old in settings[:-1]:
+        holds.append(max(2, int(np.ceil(old.guess_ns() / 2 / TICK)) + 1))
+    return holds
+
+
+def sequencer(settings, cycles=CYCLES_A_CODE):
+    """Verilog that runs each setting for `cycles` rising ckout edges and toggles `mark` at every change.
+
+    The ring starts from reset on the first setting. A change that restarts it holds rst_n low and sel_ref high,
+    loads the code, lets rst_n go after hold_ticks ticks and gives one tick's high phase as the start edge. The
+    other changes take effect on the running ring. A setting that starts the ring runs at least CYCLES_A_CODE
+    cycles, since the first periods after a start run long. `done` rises once the last setting has run.
+    """
+    restart, holds = restarts(settings), hold_ticks(settings)
+    counts = [max(cycles, CYCLES_A_CODE) if index == 0 or flag else cycles for index, flag in enumerate(restart)]
+
+    # A code on the running ring gets its last rise from the cycle in which the next change lands, so the last
+    # such code runs one cycle more instead.
+    if len(settings) > 1 and not restart[-1]:
+        counts[-1] += 1
+    lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,", "  input logic tick,",
+             *[f"  output logic {pin}," for pin in CODE_PINS],
+             "  output logic rst_n,", "  output logic sel_ref,", "  output logic ckref,", "  output logic mark,",
+             "  output logic done", ");", "",
+             "  int rises = 0;", "  int ticks = 0;", "  int index = 0;", "  logic hold = 1'b1;", "  logic arm = 1'b0;",
+             "", "  assign ckref = tick & arm;", ""]
+    lines += ["  task automatic put(input int which);", "    case (which)"]
+    for index, setting in enumerate(settings):
+        bits = code_bits(setting.band, setting.fine, setting.eps)
+        lines.append(f"      {index}: begin " + " ".join(f"{pin} = 1'b{bit};" for pin, bit in bits.items()) + " end")
+    lines += ["      default: ;", "    endcase", "  endtask", ""]
+    lines += ["  function automatic int hold_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return {hold};" for index, hold in enumerate(holds)]
+    lines += ["      default: return 2;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic int cycles_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return {count};" for index, count in enumerate(counts)]
+    lines += ["      default: return 1;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic bit restart_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return 1'b1;" for index, flag in enumerate(restart) if flag]
+    lines += ["      default: return 1'b0;", "    endcase", "  endfunction", ""]
+    lines += ["  initial begin", "    put(0);", "    mark = 1'b0;", "    done = 1'b0;", "    rst_n = 1'b0;",
+              "    sel_ref = 1'b1;", "  end", "",
+              "  always @(posedge tick) begin", "    if (hold) begin", "      ticks = ticks + 1;",
+              "      if (ticks == hold_of(index))", "        rst_n = 1'b1;",
+              "      else if (ticks == hold_of(index) + 1)", "        arm = 1'b1;", "    end", "  end", "",
+              "  always @(negedge tick) begin", "    if (arm) begin", "      arm = 1'b0;", "      sel_ref = 1'b0;",
+              "      hold = 1'b0;", "      ticks = 0;", "      rises = 0;", "    end", "  end", "",
+              "  always @(posedge clk) begin", "    if (!hold && !done) begin", "      rises = rises + 1;",
+              "      if (rises == cycles_of(index)) begin", f"        if (index == {len(settings) - 1})",
+              "          done = 1'b1;", "        else begin", "          index = index + 1;", "          put(index);",
+              "          mark = ~mark;", "          rises = 0;", "          if (restart_of(index)) begin",
+              "            hold = 1'b1;", "            rst_n = 1'b0;", "            sel_ref = 1'b1;", "          end",
+              "        end", "      end", "    end", "  end", "", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
+    holds = sum(hold for hold, flag in zip(hold_ticks(settings), restarts(settings)) if flag) + FIRST_HOLD
+    stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(setting.guess_ns() for setting in settings))
+    lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
+    lines += driven("ld", "dc {vdd}")
+
+    # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load, and
+    # by a bench tick while the ring is stopped. mark and done feed no block, so they skip the kit buffers,
+    # whose outputs jump at the start. The sequencer's delay is kept above the time step, as in the loop runs.
+    tick = f"pulse(0 {{vdd}} {TICK_FIRST}n 30p 30p {TICK_HIGH}n {TICK}n)"
+    pins = [f"d_{pin}" for pin in CODE_PINS] + ["rst_n", "sel_ref", "ckref"]
+    lines += [f"vtick tick 0 {tick}", cosim.BRIDGES.rstrip(),
+              f".model stepper d_cosim simulation=\"ivlng\" delay={2 * step_ps}p {cosim.sim_args(vvp)}"]
+    lines += cosim.to_logic(["ckout", "tick"])
+    lines.append(f"astep [ckout_d tick_d] [{' '.join(f'{name}_d' for name in pins)} mark_d done_d] stepper")
+    lines += cosim.to_analog(pins, strong=("ckref",))
+    lines.append("aflags [mark_d done_d] [mark done] to_analog")
+
+    lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
+              "xload ckout vss cap_cmim w=8.1u l=8.1u"]
+    saved = ["ckref", "a", "b", "j", "ckout", "xosc.s", "xosc.bg", "mark", "done"]
+    lines += control(saved, stop, "osc.data", "v(done) > 0.6", step_ps)
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Cycle:
+    """One code's kept cycles: mean period and the delays that make it up, in seconds."""
+
+    setting: Setting
+    period: float
+    spread: float
+    line1: float
+    line2: float
+    gate: float
+    reset: float
+    set_path: float
+    high_fraction: float
+
+
+def segment_rises(rises, changes, kept=KEPT, restart=None):
+    """The last kept + 1 rising edges of each code, a list with one array a code.
+
+    A code put out at changes[k] runs from the first rise after that instant. The cycle in which the next
+    change lands still runs this code, so the rise that ends it belongs here too, unless that change restarts
+    the ring. Every code must have run at least kept + 1 whole cycles, the first of which is dropped, because
+    the line registers may load the new code one cycle late.
+    """
+    rises = np.asarray(rises, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    restart = [False] * (changes.size + 1) if restart is None else list(restart)
+    if rises.ndim != 1 or rises.size < 2 or np.any(np.diff(rises) <= 0):
+        raise MeasurementError("rising edges missing or out of order")
+    if changes.size and np.any(np.diff(changes) <= 0):
+        raise MeasurementError("code changes out of order")
+    if len(restart) != changes.size + 1:
+        raise MeasurementError(f"{changes.size} code changes for {len(restart)} settings")
+    starts = np.concatenate(([rises[0] - 1.0], changes))
+    found = []
+    for index, start in enumerate(starts):
+        first = np.searchsorted(rises, start, side="right")
+        if index + 1 < starts.size:
+            last = np.searchsorted(rises, starts[index + 1], side="right") - int(restart[index + 1])
+        else:
+            last = rises.size - 1
+        segment = rises[first:last + 1]
+        if segment.size < kept + 2:
+            raise MeasurementError(f"code {index} ran {max(segment.size - 1, 0)} cycles, not {kept + 1}")
+        found.append(segment[-(kept + 1):])
+    return found
+
+
+def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12):
+    """Period and delays of every setting of a stepped oscillator run."""
+    half, time = vdd / 2, data["time"]
+
+    def at(node, edge="rise"):
+        try:
+            return edges(time, data[node], half, edge, hysteresis=0.1 * vdd)
+        except ValueError:
+            raise MeasurementError(f"no {edge} on {node}") from None
+
+    rises_a, falls_a = at("a"), at("a", "fall")
+    rises_b, rises_j, rises_bg = at("b"), at("j"), at("xosc.bg")
+    changes = []
+    for kind in ("rise", "fall"):
+        try:
+            changes += list(edges(time, data["mark"], half, kind, hysteresis=0.1 * vdd))
+        except ValueError:
+            pass
+    changes = np.sort(changes)
+    if changes.size != len(settings) - 1:
+        raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
+
+    found = []
+    for setting, kept in zip(settings, segment_rises(rises_a, changes, restart=restarts(settings))):
+        periods = np.diff(kept)
+        if periods.max() - periods.min() > agreement:
+            raise MeasurementError(f"band {setting.band} code {setting.fine}: kept periods "
+                                   f"{', '.join(f'{p * 1e12:.2f}' for p in periods)} ps disagree")
+        line1, line2, gate, reset, set_path, high = [], [], [], [], [], []
+        for start, stop in zip(kept[:-1], kept[1:]):
+            b = _after(rises_b, start, stop, "b")
+            bg = _after(rises_bg, b, stop, "bg")
+            j = _after(rises_j, bg, stop, "j")
+            fall = _after(falls_a, b, stop, "a falling")
+            line1.append(b - start)
+            gate.append(bg - b)
+            line2.append(j - bg)
+            reset.append(fall - b)
+            set_path.append(stop - j)
+            high.append((fall - start) / (stop - start))
+        found.append(Cycle(setting, float(periods.mean()), float(np.ptp(periods)), *map(_mean, (
+            line1, line2, gate, reset, set_path, high))))
+    return found
+
+
+def reference_path(data, vdd):
+    """Delays from the starting reference edge to s and to a, and from the next j edge to s and to a."""
+    half, time = vdd / 2, data["time"]
+    try:
+        ref = edges(time, data["ckref"], half, "rise", hysteresis=0.1 * vdd)[0]
+        rises_s = edges(time, data["xosc.s"], half, "rise", hysteresis=0.1 * vdd)
+        rises_a = edges(time, data["a"], half, "rise", hysteresis=0.1 * vdd)
+        rises_j = edges(time, data["j"], half, "rise", hysteresis=0.1 * vdd)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+    s_ref = _after(rises_s, ref, ref + 2e-9, "s")
+    a_ref = _after(rises_a, ref, ref + 2e-9, "a")
+    j = _after(rises_j, a_ref, a_ref + 20e-9, "j")
+    s_j = _after(rises_s, j, j + 2e-9, "s")
+    a_j = _after(rises_a, j, j + 2e-9, "a")
+    return {"ref_to_s": s_ref - ref, "ref_to_a": a_ref - ref, "j_to_s": s_j - j, "j_to_a": a_j - j}
+
+
+def _after(times, start, stop, what):
+    inside = times[(times > start) & (times < stop)]
+    if not inside.size:
+        raise MeasurementError(f"no {what} edge between {start * 1e9:.4f} and {stop * 1e9:.4f} ns")
+    return float(inside[0])
+
+
+def _mean(values):
+    return float(np.mean(values))
+
+
+# Running
+
+_compile_lock = threading.Lock()
+
+
+def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
+    source = spice.folder() / f"{name}_stepper.sv"
+    source.write_text(sequencer(settings, cycles))
+    with _compile_lock:
+        vvp = cosim.compile_top("stepper", [str(source)])
+        target = vvp.with_name(f"{name.lower()}_stepper.vvp")
+        vvp.replace(target)
+    return target
+
+
+def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
+    """Run one stepped oscillator deck and return its cycles and the reference path delays."""
+    where = spice.folder() / name
+    where.mkdir(exist_ok=True)
+    vvp = compile_stepper(name, settings, cycles)
+    local = where / vvp.name
+    vvp.replace(local)
+    title = f"{name}: open-loop oscillator, code stepped every {cycles} cycles"
+    spice.run(name, stepped_deck(settings, local, title, supply, temp, cycles, step_ps), where)
+    data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
+    vdd = spice.corner()["vdd"] if supply is None else supply
+    if data["done"][-1] < vdd / 2:
+        raise MeasurementError(f"{name}: the run ended before the last code was done")
+    return stepped_cycles(data, settings, vdd, AGREEMENT * step_ps * 1e-12), reference_path(data, vdd)
+
+
+def in_parallel(jobs):
+    """Call every job (a function of no arguments), at most RUNS_AT_ONCE at a time, and return their results."""
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        return [future.result() for future in futures]
+
+
+# Interpolator steps, in the oscillator: weights of one tap, the last through eps onto the next tap
+
+TAP_WEIGHTS = (0, 4, 8, 12, 16)
+
+
+def tap_settings(band, selg, weights=TAP_WEIGHTS):
+    """Codes 16 selg + w for every weight w below 16, and w = 16 as code 16 selg + 15 with eps, which puts every
+    unit on the next tap."""
+    if not 0 <= selg <= SELG_MAX:
+        raise ValueError(f"selg {selg} out of range")
+    if list(weights) != sorted(set(weights)) or weights[0] != 0 or weights[-1] != SELN_STEPS:
+        raise ValueError(f"weights {weights} must rise from 0 to {SELN_STEPS}")
+    return [Setting(band, SELN_STEPS * selg + weight) for weight in weights[:-1]] + \
+        [Setting(band, SELN_STEPS * selg + SELN_STEPS - 1, 1)]
+
+
+def step_profile(cycles, weights=TAP_WEIGHTS):
+    """Period against the interpolator weight w = 0 to 16 over one tap, scaled to run from 0 to 16, at every
+    weight, straight between the measured ones.
+
+    `cycles` are the tap's settings in the order of tap_settings.
+    """
+    if len(cycles) != len(weights):
+        raise MeasurementError(f"{len(cycles)} settings where the tap was measured at {len(weights)} weights")
+    expected = tap_settings(cycles[0].setting.band, cycles[0].setting.fine // SELN_STEPS, weights)
+    if [cycle.setting for cycle in cycles] != expected:
+        raise MeasurementError("the settings are not the measured weights of one tap in order")
+    periods = np.array([cycle.period for cycle in cycles])
+    span = periods[-1] - periods[0]
+    if not span > 0:
+        raise MeasurementError(f"the period across the tap does not grow ({span * 1e12:.2f} ps)")
+    measured = SELN_STEPS * (periods - periods[0]) / span
+    return np.interp(np.arange(SELN_STEPS + 1), weights, measured)
+
+
+# bbpd offset: the mth J edge moved across the reference edge at 10 ns
+
+BBPD_SOURCES = """\
+vref ckref_src 0 pulse(0 {{vdd}} 10n 40p 40p 9.96n 20n)
+vrst rst_src 0 pwl(0 0 2n 0 2.04n {{vdd}})
+vj j_src 0 pwl(0 0 5995p 0 6035p {{vdd}} 6995p {{vdd}} 7035p 0 7995p 0 8035p {{vdd}} 8995p {{vdd}} 9035p 0
++ {j_rise:.4f}p 0 {j_top:.4f}p {{vdd}})
+va a_src 0 pwl(0 0 6055p 0 6095p {{vdd}} 7055p {{vdd}} 7095p 0 8055p 0 8095p {{vdd}} 9055p {{vdd}} 9095p 0
++ 10060p 0 10100p {{vdd}})
+vsel sel_ref_src 0 pwl(0 0 8095p 0 8135p {{vdd}} 10200p {{vdd}} 10240p 0)
+vclr clr_src 0 0
+"""
+BBPD_EDGE_PS = 10000.0
+BBPD_SAMPLE_NS = 11.1
+
+
+def bbpd_deck(skew, title="bbpd: the mth J edge against the reference edge"):
+    """skew moves the third J edge from the reference edge at 10 ns (positive: J later)."""
+    j_rise = BBPD_EDGE_PS + skew * 1e12
+    lines = [deck_head(title).rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0",
+             BBPD_SOURCES.format(j_rise=j_rise, j_top=j_rise + 40).rstrip(),
+             "xbref ckref ckref_src vdd 0 sg13g2_buf_2", "xbj j j_src vdd 0 sg13g2_buf_2",
+             "xba a a_src vdd 0 sg13g2_buf_1", "xbsel sel_ref sel_ref_src vdd 0 sg13g2_buf_1",
+             "xbclr clr clr_src vdd 0 sg13g2_buf_1", "xbrst rst_n rst_src vdd 0 sg13g2_buf_1",
+             "xwref ckref 0 cparasitic c={kwire*8f}", "xwj j 0 cparasitic c={kwire*8f}",
+             "xwa a 0 cparasitic c={kwire*8f}",
+             "xdut ckref j a sel_ref clr rst_n early overrun clk_ctl vdd 0 bbpd",
+             "xlearly early_in early vdd 0 sg13g2_buf_1", "xloverrun overrun_in overrun vdd 0 sg13g2_buf_1",
+             "xlclk clk_ctl_in clk_ctl vdd 0 sg13g2_buf_1"]
+    lines += control(["ckref", "j", "early"], BBPD_SAMPLE_NS + 0.1, "bbpd.data")
+    return "\n".join(lines) + "\n"
+
+
+def bbpd_reading(data, vdd):
+    """The decision captured for the third J edge (True: early) and the pin skew J minus reference (s)."""
+    half, time = vdd / 2, data["time"]
+    try:
+        ref = edges(time, data["ckref"], half, "rise", hysteresis=0.1 * vdd)
+        rises_j = edges(time, data["j"], half, "rise", hysteresis=0.1 * vdd)
+    except ValueError as error:
+        raise MeasurementError(str(error)) from None
+    if ref.size != 1 or rises_j.size != 3:
+        raise MeasurementError(f"{ref.size} reference and {rises_j.size} J edges, not 1 and 3")
+    sample = BBPD_SAMPLE_NS * 1e-9
+    if time[-1] < sample:
+        raise MeasurementError("the run ended before the decision was sampled")
+    early = float(np.interp(sample, time, data["early"])) > half
+    return early, float(rises_j[2] - ref[0])
+
+
+def bisect_offset(read, low=-40e-12, high=40e-12, steps=8):
+    """Offset of a decision: the J-minus-reference skew at which the decision turns from early to late.
+
+    read(skew) runs the comparator with the J edge moved by skew and returns (early, pin skew). J well before
+    the reference must read early and well after it late. The returned offset follows the model's sign:
+    positive when J is seen later than it arrives, so that it reads late while still leading.
+    """
+    early_low, skew_low = read(low)
+    early_high, skew_high = read(high)
+    if not early_low or early_high:
+        raise MeasurementError(f"the decision does not turn between {low * 1e12:.1f} and {high * 1e12:.1f} ps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        early, skew = read(middle)
+        if early:
+            low, skew_low = middle, skew
+        else:
+            high, skew_high = middle, skew
+    return -(skew_low + skew_high) / 2
+
+
+def run_bbpd_offset(name="bbpd"):
+    where = spice.folder() / name
+    where.mkdir(exist_ok=True)
+    vdd = spice.corner()["vdd"]
+    count = iter(range(100))
+
+    def read(skew):
+        run = f"{name}_{next(count)}"
+        spice.run(run, bbpd_deck(skew), where)
+        data = waves.read_wrdata(where / "bbpd.data", ["ckref", "j", "early"])
+        return bbpd_reading(data, vdd)
+
+    return bisect_offset(read)

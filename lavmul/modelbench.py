@@ -1,0 +1,251 @@
+"""Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
+
+import resource
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import blocks, jitter, model, spice
+from .blocks import EXTREMES, MeasurementError, Setting
+from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
+
+# The line's period is close to straight in the code, so two codes a band carry the table, and band 0, where
+# the cold start at m = 12 settles, gets a third. The upper bands stop at code 256 because a search moves up a
+# band above C_HI (300) and their longest periods cost the most to simulate.
+NOMINAL_CODES = {0: (0, 256, 511), 1: (0, 256), 2: (0, 256), 3: (0, 256)}
+
+# The supply moves the period by nearly the same share at every code, so it is taken at the shortest and the
+# longest period of band 0 and applied against the nominal period everywhere.
+SUPPLY_SETTINGS = (Setting(0, 0), Setting(0, 511))
+SUPPLY_STEP = 0.03
+DRIFT_SETTINGS = (Setting(0, 256),)
+
+# The tables here take a 20 ps step, as the tuning bench does: periods come out about 0.6 % longer than at the
+# loop runs' 10 ps, which moves none of the model's figures, since they depend on ratios and steps.
+TABLE_STEP_PS = 20
+
+# the interpolator's weights are four codes apart, so the ring keeps running and three cycles a code do
+TAP_CYCLES = 3
+
+COLD_START_M = 12
+RAMP_M = 10
+SHARE_M = 10
+
+
+@dataclass
+class Blocks:
+    """Everything the model takes from the block benches at one corner, in seconds and volts."""
+
+    nominal: list
+    low: list
+    high: list
+    slow: list
+    fast: list
+    tap: list
+    reference: dict
+    offset: float
+
+
+# Fit
+
+def band_points(cycles, band):
+    points = sorted((cycle.setting.fine, cycle.period) for cycle in cycles
+                    if cycle.setting.band == band and not cycle.setting.eps)
+    if len(points) < 2 or len({code for code, _ in points}) != len(points):
+        raise MeasurementError(f"band {band} has {len(points)} distinct measured codes, not two or more")
+    return points
+
+
+def period_row(points, profile=None, selg=None):
+    """Period at every code 0 to 512 of one band, straight between the measured codes.
+
+    With a measured interpolator profile, the sixteen codes of tap `selg` follow it instead.
+    """
+    codes, periods = np.array(points).T
+    every = np.arange(CODE_MAX + 2)
+    row = np.interp(every, codes, periods)
+    low = (periods[1] - periods[0]) / (codes[1] - codes[0])
+    high = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
+    row = np.where(every < codes[0], periods[0] + (every - codes[0]) * low, row)
+    row = np.where(every > codes[-1], periods[-1] + (every - codes[-1]) * high, row)
+    if profile is not None:
+        profile = np.asarray(profile, dtype=float)
+        if profile.shape != (SELN_STEPS + 1,) or abs(profile[0]) > 1e-9 or abs(profile[-1] - SELN_STEPS) > 1e-9:
+            raise MeasurementError("an interpolator profile must run from 0 to 16 over 17 weights")
+        first = SELN_STEPS * selg
+        start, stop = row[first], row[first + SELN_STEPS]
+        row[first:first + SELN_STEPS] = start + (stop - start) * profile[:-1] / SELN_STEPS
+    return row
+
+
+def supply_ratio(nominal, other):
+    """Period at the other supply over the nominal period, as (nominal periods, ratios) in rising period."""
+    mine = {cycle.setting: cycle.period for cycle in nominal}
+    missing = [cycle.setting for cycle in other if cycle.setting not in mine]
+    if missing or len(other) < 2:
+        raise MeasurementError(f"settings {missing} were measured off nominal supply only" if missing else
+                               "the supply needs two settings or more")
+    pairs = sorted((mine[cycle.setting], cycle.period / mine[cycle.setting]) for cycle in other)
+    periods, ratios = map(np.array, zip(*pairs))
+    if np.any(np.diff(periods) <= 0):
+        raise MeasurementError("two supply settings share a nominal period")
+    return periods, ratios
+
+
+def drift_ratio(slow, fast):
+    """Delay ratio of the lines between the slow and the fast extreme, the largest over the codes measured.
+
+    Returns D and the ratio at each setting.
+    """
+    fast_by_setting = {cycle.setting: cycle for cycle in fast}
+    ratios = {}
+    for cycle in slow:
+        other = fast_by_setting.get(cycle.setting)
+        if other is None:
+            raise MeasurementError(f"band {cycle.setting.band} code {cycle.setting.fine} lacks its fast run")
+        ratio = (cycle.line1 + cycle.line2) / (other.line1 + other.line2)
+        if not ratio > 1:
+            raise MeasurementError(f"band {cycle.setting.band} code {cycle.setting.fine}: the slow extreme is "
+                                   f"not slower ({ratio:.4f})")
+        ratios[cycle.setting] = ratio
+    if not ratios or len(ratios) != len(fast_by_setting):
+        raise MeasurementError("the slow and fast runs hold different settings")
+    return max(ratios.values()), ratios
+
+
+def fit(measured):
+    """The model's oscillator and plant timing from the block benches."""
+    profile = blocks.step_profile(measured.tap)
+    tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
+    low_ratio, high_ratio = supply_ratio(measured.nominal, measured.low), supply_ratio(measured.nominal, measured.high)
+    rows, low_rows, high_rows = [], [], []
+    for band in range(BANDS):
+        points = band_points(measured.nominal, band)
+        row = period_row(points, profile, tap_selg) if band == tap_band else period_row(points)
+        rows.append(row)
+        low_rows.append(row * np.interp(row, *low_ratio))
+        high_rows.append(row * np.interp(row, *high_ratio))
+
+    high_fraction = float(np.mean([cycle.high_fraction for cycle in measured.nominal]))
+    oscillator = model.Oscillator(np.array(rows), np.array(low_rows), np.array(high_rows), SUPPLY_STEP, high_fraction)
+    timing = {"ref_to_a": measured.reference["ref_to_a"],
+              "j_to_a": float(np.mean([cycle.set_path for cycle in measured.nominal])),
+              "offset": measured.offset}
+    return oscillator, timing
+
+
+# Measurement
+
+def nominal_settings(bands):
+    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES[band]), key=Setting.guess_ns)
+
+
+def measure():
+    vdd = spice.corner()["vdd"]
+    supply_settings = sorted(SUPPLY_SETTINGS, key=Setting.guess_ns)
+    drift_settings = sorted(DRIFT_SETTINGS, key=Setting.guess_ns)
+
+    # The nominal table first: the interpolator's steps are taken at the tap of the m = 10 lock point.
+    first, second = blocks.in_parallel([
+        lambda: blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS),
+        lambda: blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS)])
+    nominal = first[0] + second[0]
+    reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
+    band, code = lock_code(nominal, reference, RAMP_M)
+    tap = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
+
+    low, high, slow, fast, tap, offset = blocks.in_parallel([
+        lambda: blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
+        lambda: blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
+        lambda: blocks.run_stepped("drift_slow", drift_settings, *EXTREMES["slow"], step_ps=TABLE_STEP_PS)[0],
+        lambda: blocks.run_stepped("drift_fast", drift_settings, *EXTREMES["fast"], step_ps=TABLE_STEP_PS)[0],
+        lambda: blocks.run_stepped("tap", tap, cycles=TAP_CYCLES)[0],
+        blocks.run_bbpd_offset])
+    return Blocks(nominal, low, high, slow, fast, tap, reference, offset)
+
+
+def lock_code(nominal, reference, m):
+    """Band and code where a cold start at m settles, on the straight-line table of the nominal codes."""
+    rows = {band: band_points(nominal, band) for band in range(BANDS)}
+    oscillator = model.Oscillator.from_points(rows)
+    timing = {"ref_to_a": reference["ref_to_a"], "j_to_a": float(np.mean([cycle.set_path for cycle in nominal]))}
+    trace = model.cold_start(oscillator, m, **timing)
+    return int(trace.bands[-1]), int(trace.codes[-1])
+
+
+def report_blocks(measured):
+    for cycle in sorted(measured.nominal, key=lambda cycle: (cycle.setting.band, cycle.setting.fine)):
+        name = f"band{cycle.setting.band}_code{cycle.setting.fine}"
+        print(f"period_{name}_ps = {cycle.period * 1e12:.3f}")
+        print(f"line_{name}_ps = {(cycle.line1 + cycle.line2) * 1e12 / 2:.3f}")
+    for label, cycles in (("low", measured.low), ("high", measured.high)):
+        for cycle in cycles:
+            print(f"period_{label}_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
+    for cycle in measured.tap:
+        print(f"period_tap_code{cycle.setting.fine}_eps{cycle.setting.eps}_ps = {cycle.period * 1e12:.3f}")
+    steps = np.diff(blocks.step_profile(measured.tap)[list(blocks.TAP_WEIGHTS)]) / np.diff(blocks.TAP_WEIGHTS)
+    print(f"interp_step_min_lsb = {steps.min():.4f}")
+    print(f"interp_step_max_lsb = {steps.max():.4f}")
+    cycles = measured.nominal
+    for name in ("gate", "reset", "set_path", "high_fraction"):
+        scale = 1 if name == "high_fraction" else 1e12
+        unit = "" if name == "high_fraction" else "_ps"
+        print(f"{name}{unit} = {np.mean([getattr(cycle, name) for cycle in cycles]) * scale:.4f}")
+    for name, value in measured.reference.items():
+        print(f"{name}_ps = {value * 1e12:.3f}")
+    print(f"refmux_mismatch_ps = {(measured.reference['ref_to_s'] - measured.reference['j_to_s']) * 1e12:.3f}")
+    print(f"bbpd_offset_ps = {measured.offset * 1e12:.3f}")
+
+
+# Figures
+
+def main():
+    started, cpu_before = time.time(), _cpu()
+    corner = spice.corner()
+    measured = measure()
+    report_blocks(measured)
+    oscillator, timing = fit(measured)
+    print(f"note: model fitted to the schematic block benches at {corner['name']}")
+    print(f"fit_ref_to_a_ps = {timing['ref_to_a'] * 1e12:.3f}")
+    print(f"fit_j_to_a_ps = {timing['j_to_a'] * 1e12:.3f}")
+    print(f"fit_offset_ps = {timing['offset'] * 1e12:.3f}")
+    print(f"fit_high_fraction = {oscillator.high_fraction:.4f}")
+
+    drift, ratios = drift_ratio(measured.slow, measured.fast)
+    for setting, ratio in sorted(ratios.items(), key=lambda item: (item[0].band, item[0].fine)):
+        print(f"drift_band{setting.band}_code{setting.fine} = {ratio:.4f}")
+    print(f"drift_ratio = {drift:.4f}")
+
+    cold = model.cold_start(oscillator, COLD_START_M, **timing)
+    cold_us = model.cold_start_us(oscillator, COLD_START_M, **timing)
+    if cold_us is None:
+        print(f"no coldstart_us: the model never holds lock from a cold start at m = {COLD_START_M}",
+              file=sys.stderr)
+    else:
+        print(f"coldstart_band = {int(cold.bands[-1])}")
+        print(f"coldstart_us = {cold_us:.4f}")
+
+    print(f"ramp_lock_held = {int(model.ramp_lock_held(oscillator, RAMP_M, **timing))}")
+
+    # random jitter, an estimate from the delay cells' impulse sensitivity and .noise, at the m = 10 lock code
+    share = model.cold_start(oscillator, SHARE_M, **timing)
+    estimate = jitter.estimate(int(share.bands[-1]), int(share.codes[-1]), SHARE_M)
+    print(jitter.report(estimate))
+    print(f"note: lock share with the estimated random jitter of J_m, {estimate.run_end_ps:.3f} ps rms")
+    share_jitter = estimate.run_end_ps * 1e-12
+    print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=share_jitter, **timing):.4f}")
+
+    print(f"model_wall_s = {time.time() - started:.1f}")
+    print(f"model_cpu_s = {_cpu() - cpu_before:.1f}")
+
+
+def _cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,271 @@
+"""Relock bench: the whole transistor deck at m = 8 started four fine codes below lock, against the model."""
+
+import os
+import resource
+import time
+
+import numpy as np
+
+from . import blocks, cosim, model, spice, waves
+from .blocks import MeasurementError, Setting
+from .code import CODE_MAX
+from .measure import edges
+
+M = 8
+CODES_BELOW = 4
+REFERENCE_S = 20e-9
+FIRST_EDGE_NS = 11.0
+MAX_CYCLES = 40
+RESET_PS = 10000
+
+# The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
+# the measured codes included, so that the model and the deck share the step's bias on the period.
+STEP_PS = 20
+
+# The coarse codes are the ends of the search's lock window, which is all the band choice needs, and a straight
+# line between them places the lock code within a few codes.
+COARSE_CODES = (model.C_LO, model.C_HI)
+DENSE_BELOW = 7
+DENSE_ABOVE = 5
+DENSE_CYCLES = 3
+
+# Start point
+
+def start_point(length, m=M):
+    """Preset of a run at R = length held by the eps12 rule: (C, r, c12), c12 being the code of cycles 1 and 2."""
+    code, remainder = divmod(length, m)
+    if not 0 <= code <= CODE_MAX:
+        raise ValueError(f"run length {length} has code {code} outside 0 to {CODE_MAX}")
+    return code, remainder, code + int(2 * remainder >= m)
+
+
+def lock_cycles(refs, lock_time):
+    """Reference cycles from the starting edge to the lock flag: the edges after the first, up to and including
+    the one whose decision raised the flag."""
+    refs = np.asarray(refs, dtype=float)
+    if refs.ndim != 1 or refs.size < 2 or np.any(np.diff(refs) <= 0):
+        raise MeasurementError("reference edges missing or out of order")
+    if lock_time is None or not np.isfinite(lock_time):
+        raise MeasurementError("the lock flag never rose")
+    if lock_time <= refs[0]:
+        raise MeasurementError("the lock flag was up before the first reference edge")
+    return int(np.searchsorted(refs, lock_time, side="left")) - 1
+
+
+def agreement_pct(transistor, modelled):
+    if not transistor > 0:
+        raise MeasurementError(f"{transistor} transistor cycles cannot be compared")
+    if modelled is None:
+        raise MeasurementError("the model never raised the lock flag")
+    return 100 * abs(modelled - transistor) / transistor
+
+
+# Block measurements for the model of this run
+
+def coarse_settings(bands):
+    return sorted((Setting(band, code) for band in bands for code in COARSE_CODES), key=Setting.guess_ns)
+
+
+def dense_settings(band, code):
+    low, high = max(code - DENSE_BELOW, 0), min(code + DENSE_ABOVE, CODE_MAX)
+    return [Setting(band, fine) for fine in range(low, high + 1)]
+
+
+def oscillator(cycles):
+    """The model's oscillator through every measured code, straight between them. Where a code was measured
+    twice the later cycle counts, and a band measured anew replaces its earlier codes."""
+    by_band = {}
+    for cycle in cycles:
+        by_band.setdefault(cycle.setting.band, {})[cycle.setting.fine] = cycle.period
+    rows = {band: sorted(codes.items()) for band, codes in by_band.items()}
+    high_fraction = float(np.mean([cycle.high_fraction for cycle in cycles]))
+    return model.Oscillator.from_points(rows, high_fraction=high_fraction)
+
+
+def lock_point(osc, timing, band):
+    offset = timing["ref_to_a"] - timing["j_to_a"] + timing["offset"]
+    return model.lock_run_length(osc, M, REFERENCE_S, band, offset)
+
+
+def missing_codes(length, codes):
+    """Codes that the relock may visit and that were not measured: from the start code less two to the lock
+    code plus three (whole-code steps can overshoot by a code, and a run at C+1 uses C+2 in its eps cycles)."""
+    lock = length // M
+    wanted = range(max(lock - CODES_BELOW - 2, 0), min(lock + 3, CODE_MAX) + 1)
+    return [code for code in wanted if code not in set(codes)]
+
+
+def measure():
+    """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
+    first, second, offset = blocks.in_parallel([
+        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=STEP_PS),
+        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=STEP_PS),
+        blocks.run_bbpd_offset])
+    coarse = first[0] + second[0]
+    rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
+             "j_to_a": float(np.mean([cycle.set_path for cycle in coarse])), "offset": offset}
+    osc = oscillator(coarse)
+    band = int(model.cold_start(osc, M, REFERENCE_S, **rough).bands[-1])
+    guess = lock_point(osc, rough, band) // M
+
+    # The dense codes replace the coarse ones of their band. Where the lock code they give lies near their
+    # edge, the missing codes are measured too, at most twice.
+    settings = dense_settings(band, guess)
+    half = len(settings) // 2
+    parts = blocks.in_parallel([
+        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES, step_ps=STEP_PS),
+        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES, step_ps=STEP_PS)])
+    dense = parts[0][0] + parts[1][0]
+    references = [part[1] for part in parts]
+    others = [cycle for cycle in coarse if cycle.setting.band != band]
+    for attempt in range(3):
+        timing = {"ref_to_a": float(np.mean([found["ref_to_a"] for found in references])),
+                  "j_to_a": float(np.mean([cycle.set_path for cycle in dense])), "offset": offset}
+        osc = oscillator(others + dense)
+        length = lock_point(osc, timing, band)
+        missing = missing_codes(length, [cycle.setting.fine for cycle in dense])
+        if not missing:
+            return osc, timing, band, length, coarse, dense
+        if attempt == 2:
+            break
+        extra = [Setting(band, code) for code in missing]
+        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES, step_ps=STEP_PS)
+        dense += found
+        references.append(reference)
+    raise MeasurementError(f"codes {missing} near the lock code {length // M} are still unmeasured")
+
+
+# Transistor deck
+
+LATCH_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0"]
+
+
+def latch_start(band, code):
+    """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
+
+    The latches load in the lines' idle window only, so the first run would otherwise start on their
+    power-up state. Each latch gets its output and its complement.
+    """
+    word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
+            *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)]]
+    nodes = []
+    for line, prefix in (("xline1", ""), ("xline2", "copy_")):
+        for name, bit in zip(LATCH_BITS, word):
+            complement = f"xcore.xosc.{line}.n{name}" if name.startswith("selg") else f"xcore.xosc.{line}.xreg.n{name}"
+            nodes += [f"v(xcore.xosc.{prefix}{name})={{{'vdd' if bit else '0'}}}",
+                      f"v({complement})={{{'0' if bit else 'vdd'}}}"]
+        nodes += [f"v(xcore.xosc.{prefix}eps)=0", f"v(xcore.xosc.{line}.xreg.neps)={{vdd}}"]
+    nodes.append("v(xcore.xeps.e12)=0")
+    return ".ic " + " ".join(nodes)
+
+
+def transistor_deck(vvp, band, length):
+    """The whole core from the start point, its controller in d_cosim; the run stops when the flag rises."""
+    code, _, c12 = start_point(length)
+    edges_ns = FIRST_EDGE_NS + REFERENCE_S * 1e9 * np.arange(MAX_CYCLES + 1)
+    stop = edges_ns[-1] + REFERENCE_S * 1e9
+    arguments = [f"+preset_r={length}", f"+preset_c_prev={c12}", f"+preset_band={band}", f"+preset_m={M}",
+                 f"+reset_ps={RESET_PS}"]
+
+    # The supplies are up from the start, so that the registers' initial conditions hold.
+    lines = [spice.deck_head(f"relock: whole transistor deck at m = {M}, {CODES_BELOW} fine codes below lock",
+                             ["dline", "osc", "core"]).rstrip(),
+             "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0",
+             *cosim.reference(edges_ns, REFERENCE_S * 0.5e9), cosim.BRIDGES.rstrip(), latch_start(band, c12),
+             f".model control d_cosim simulation=\"ivlng\" delay={2 * STEP_PS}p {cosim.sim_args(vvp, *arguments)}"]
+    lines += cosim.to_logic(cosim.CONTROL_INPUTS)
+    lines.append(f"actrl [{' '.join(f'{name}_d' for name in cosim.CONTROL_INPUTS)}] "
+                 f"[{' '.join(f'{name}_d' for name in cosim.CONTROL_OUTPUTS)}] control")
+    lines += cosim.to_analog(cosim.CONTROL_OUTPUTS)
+
+    # The flag for the stop and the count skips the kit buffer, whose output jumps at the start.
+    lines += ["aflag [lock_d] [lock_flag] to_analog", *cosim.core_instance()]
+    saved = ["ckref", "a", "j", "early", "clk_ctl", "lock_flag"]
+    lines += [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale",
+              "set wr_vecnames", "save " + " ".join(saved), "stop when v(lock_flag) > 0.6",
+              f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic", "wrdata core.data " + " ".join(saved),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_transistors(band, length):
+    """Start the deck; returns what finish_transistors needs and the deck's kit devices by kind."""
+    vvp = cosim.compile_top("core_top", ["core_top.sv"])
+    where = spice.folder() / "relock"
+    where.mkdir(exist_ok=True)
+    local = where / vvp.name
+    vvp.replace(local)
+    started = spice.start("relock", transistor_deck(local, band, length), where)
+    return (started, time.time()), cosim.device_count(started[1])
+
+
+def finish_transistors(started):
+    """Wait for the deck; returns the reference edges, the lock flag's rise (None if it never rose), the
+    simulated ns, the CPU seconds and the wall seconds."""
+    (process, deck, log), wall_start = started
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.time() - wall_start
+    spice.finish((process, deck, log))
+    data = waves.read_wrdata(deck.parent / "core.data", ["ckref", "lock_flag"])
+    vdd = spice.corner()["vdd"]
+    refs = edges(data["time"], data["ckref"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    up = np.flatnonzero(data["lock_flag"] > vdd / 2)
+    lock_time = float(data["time"][up[0]]) if up.size else None
+    return refs, lock_time, float(data["time"][-1]) * 1e9, usage.ru_utime + usage.ru_stime, wall
+
+
+# Model run on the same case
+
+def model_cycles(osc, timing, band, length, cycles=MAX_CYCLES + 1):
+    controller = model.Controller.tracking(M, band, length)
+    plant = model.Plant(osc, M, **timing)
+    plant.loaded = controller.code
+    trace = model.simulate(plant, controller, model.reference_edges(cycles, REFERENCE_S))
+    return trace.lock_cycle
+
+
+def main():
+    started = time.time()
+    osc, timing, band, lock_length, cycles, dense = measure()
+    for cycle in sorted(cycles + dense, key=lambda cycle: (cycle.setting.band, cycle.setting.fine)):
+        print(f"period_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
+    print(f"fit_ref_to_a_ps = {timing['ref_to_a'] * 1e12:.3f}")
+    print(f"fit_j_to_a_ps = {timing['j_to_a'] * 1e12:.3f}")
+    print(f"fit_offset_ps = {timing['offset'] * 1e12:.3f}")
+    print(f"band = {band}")
+    print(f"lock_length = {lock_length}")
+    length = lock_length - CODES_BELOW * M
+    code, remainder, c12 = start_point(length)
+    print(f"start_length = {length}")
+    print(f"start_code = {code}")
+
+    deck, devices = run_transistors(band, length)
+    for kind, count in sorted(devices.items()):
+        print(f"deck_{kind} = {count}")
+    modelled = model_cycles(osc, timing, band, length)
+    if modelled is not None:
+        print(f"cycles_model = {modelled}")
+    refs, lock_time, simulated_ns, cpu, wall = finish_transistors(deck)
+    print(f"simulated_ns = {simulated_ns:.3f}")
+    print(f"deck_cpu_s = {cpu:.1f}")
+    print(f"deck_wall_s = {wall:.1f}")
+    print(f"cpu_s_per_ns = {cpu / simulated_ns:.3f}")
+    print(f"relock_wall_s = {time.time() - started:.1f}")
+    print(f"relock_cpu_s = {_cpu():.1f}")
+
+    transistor = lock_cycles(refs, lock_time)
+    print("note: cycles_transistor from the whole schematic deck, cycles_model from the model fitted to this "
+          "corner's block benches")
+    print(f"cycles_transistor = {transistor}")
+    print(f"agreement_pct = {agreement_pct(transistor, modelled):.3f}")
+
+
+def _cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+
+
+if __name__ == "__main__":
+    main()

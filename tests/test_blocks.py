@@ -1,0 +1,275 @@
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from lavmul import blocks
+from lavmul.blocks import Cycle, MeasurementError, Setting
+
+VDD = 1.2
+PS = 1e-12
+NS = 1e-9
+
+
+def square(time, rises, falls, vdd=VDD):
+    """0/vdd levels with 20 ps linear edges at the given times."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / (20 * PS) + 0.5, 0, 1)
+    for fall in falls:
+        level -= np.clip((time - fall) / (20 * PS) + 0.5, 0, 1)
+    return vdd * np.clip(level, 0, 1)
+
+
+def toggles(time, moments, vdd=VDD):
+    """A level that changes at every moment, starting low."""
+    level = np.zeros_like(time)
+    for index, moment in enumerate(moments):
+        step = np.clip((time - moment) / (20 * PS) + 0.5, 0, 1)
+        level = level + step if index % 2 == 0 else level - step
+    return vdd * level
+
+
+def oscillator_waves(periods, changes, line1=300 * PS, gate=40 * PS, line2=310 * PS, reset=150 * PS,
+                     start=2 * NS):
+    """Waveforms of an oscillator whose cycles have the given periods, built from the given delays."""
+    rises_a = start + np.concatenate(([0.0], np.cumsum(periods)))
+    rises_b = rises_a[:-1] + line1
+    rises_bg = rises_b + gate
+    rises_j = rises_bg + line2
+    falls_a = rises_b + reset
+    time = np.arange(0, rises_a[-1] + 1 * NS, 1 * PS)
+    half = 0.45 * np.min(periods)
+    return {"time": time, "a": square(time, rises_a, falls_a), "b": square(time, rises_b, rises_b + half),
+            "xosc.bg": square(time, rises_bg, rises_bg + half), "j": square(time, rises_j, rises_j + half),
+            "mark": toggles(time, changes)}, rises_a
+
+
+# Code words
+
+def test_code_bits_known_word():
+    bits = blocks.code_bits(2, 16 * 5 + 9, eps=1)
+    assert [bits[pin] for pin in blocks.CODE_PINS] == [1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1]
+
+
+def test_code_bits_out_of_range():
+    with pytest.raises(ValueError):
+        blocks.code_bits(4, 0)
+    with pytest.raises(ValueError):
+        blocks.code_bits(0, 512)
+
+
+# Code stepping
+
+def test_segment_rises_known_split():
+    rises = np.arange(20) * 1.0
+    # changes just after rises 6 and 10
+    found = blocks.segment_rises(rises, [6.1, 10.1], kept=2)
+    assert [list(part) for part in found] == [[5, 6, 7], [9, 10, 11], [17, 18, 19]]
+
+
+def test_segment_rises_restart_leaves_the_new_start_out():
+    rises = np.array([0, 1, 2, 3, 4, 5, 10, 11, 12, 13, 14], dtype=float)
+    # the change at 5.1 stops the ring, which starts again at 10
+    found = blocks.segment_rises(rises, [5.1], kept=2, restart=[False, True])
+    assert [list(part) for part in found] == [[3, 4, 5], [12, 13, 14]]
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises, [5.1], kept=2, restart=[False])
+
+
+def test_restart_follows_big_jumps_and_band_changes():
+    settings = [Setting(0, 3), Setting(0, 4), Setting(0, 100), Setting(1, 100)]
+    assert blocks.restarts(settings) == [False, False, True, True]
+
+
+def test_segment_rises_too_short_fails():
+    rises = np.arange(12) * 1.0
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises, [6.1, 8.1], kept=2)
+    with pytest.raises(MeasurementError):
+        blocks.segment_rises(rises[::-1], [6.1], kept=2)
+
+
+def test_stepped_cycles_known_delays():
+    # code 0 runs 1000 ps cycles, code 1 runs 1200 ps after one 1100 ps cycle that is dropped
+    periods = [1000 * PS] * 6 + [1100 * PS] + [1200 * PS] * 4
+    data, rises = oscillator_waves(periods, changes=[])
+    data["mark"] = toggles(data["time"], [rises[5] + 100 * PS])
+    settings = [Setting(0, 10), Setting(1, 20)]
+    first, second = blocks.stepped_cycles(data, settings, VDD)
+    assert first.period == pytest.approx(1000 * PS, abs=0.05 * PS)
+    assert second.period == pytest.approx(1200 * PS, abs=0.05 * PS)
+    assert second.setting == Setting(1, 20)
+    assert second.line1 == pytest.approx(300 * PS, abs=0.05 * PS)
+    assert second.gate == pytest.approx(40 * PS, abs=0.05 * PS)
+    assert second.line2 == pytest.approx(310 * PS, abs=0.05 * PS)
+    assert second.reset == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert second.set_path == pytest.approx((1200 - 650) * PS, abs=0.05 * PS)
+    assert second.high_fraction == pytest.approx(450 / 1200, abs=1e-4)
+
+
+def test_stepped_cycles_unsettled_fails():
+    periods = [1000 * PS] * 6 + [1100 * PS, 1200 * PS, 1207 * PS, 1200 * PS]
+    data, rises = oscillator_waves(periods, changes=[])
+    data["mark"] = toggles(data["time"], [rises[5] + 100 * PS])
+    with pytest.raises(MeasurementError, match="disagree"):
+        blocks.stepped_cycles(data, [Setting(0, 10), Setting(1, 20)], VDD)
+
+
+def test_stepped_cycles_missing_change_fails():
+    data, _ = oscillator_waves([1000 * PS] * 8, changes=[])
+    with pytest.raises(MeasurementError, match="code changes"):
+        blocks.stepped_cycles(data, [Setting(0, 10), Setting(1, 20)], VDD)
+
+
+def test_reference_path_known_delays():
+    time = np.arange(0, 6 * NS, 1 * PS)
+    ref, j = 1 * NS, 2.5 * NS
+    data = {"time": time, "ckref": square(time, [ref], []),
+            "xosc.s": square(time, [ref + 60 * PS, j + 70 * PS], [ref + 500 * PS, j + 500 * PS]),
+            "a": square(time, [ref + 150 * PS, j + 170 * PS], [ref + 900 * PS, j + 900 * PS]),
+            "j": square(time, [j], [j + 400 * PS])}
+    found = blocks.reference_path(data, VDD)
+    assert found["ref_to_s"] == pytest.approx(60 * PS, abs=0.05 * PS)
+    assert found["ref_to_a"] == pytest.approx(150 * PS, abs=0.05 * PS)
+    assert found["j_to_s"] == pytest.approx(70 * PS, abs=0.05 * PS)
+    assert found["j_to_a"] == pytest.approx(170 * PS, abs=0.05 * PS)
+
+
+def test_sequencer_gives_a_last_step_on_the_running_ring_one_more_cycle():
+    text = blocks.sequencer([Setting(0, 3), Setting(0, 4), Setting(0, 5)], cycles=3)
+    assert "0: return 6;" in text and "1: return 3;" in text and "2: return 4;" in text
+    text = blocks.sequencer([Setting(0, 3), Setting(0, 300)], cycles=3)
+    assert "1: return 6;" in text
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
+def test_sequencer_restarts_the_ring_on_a_jump(tmp_path):
+    settings = [Setting(0, 3), Setting(0, 4), Setting(3, 511, 1)]
+    (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=6))
+    (tmp_path / "bench.sv").write_text("""
+`timescale 1ps/1fs
+module bench;
+  logic clk = 0, tick = 0;
+  logic band1, band0, selg4, selg3, selg2, selg1, selg0, seln3, seln2, seln1, seln0, eps;
+  logic rst_n, sel_ref, ckref, mark, done;
+  stepper dut (.*);
+  initial begin
+    #200;
+    repeat (50) begin
+      tick = 1;
+      #120 tick = 0;
+      #380;
+    end
+  end
+  initial begin
+    #600;
+    repeat (25) begin
+      clk = 1;
+      #500 clk = 0;
+      #500;
+    end
+  end
+  always @(rst_n, sel_ref, ckref, mark, done, band1, selg4)
+    $display("%0d %b %b %b %b %b %b%b", $time, rst_n, sel_ref, ckref, mark, done, band1, selg4);
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "stepper.sv"),
+                    str(tmp_path / "bench.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    events = [(int(line.split()[0]), line.split()[1:]) for line in lines if line.strip()]
+    changes = {time: word for time, word in events}
+
+    # reset released at tick 4, start edge on tick 5, sel_ref to j as it ends
+    assert changes[1700][0] == "1" and changes[2200][2] == "1" and changes[2320][1:3] == ["0", "0"]
+    # six rises later a code step without a restart, six more and a restart into band 3
+    assert changes[7600][3] == "1" and changes[7600][:2] == ["1", "0"]
+    assert changes[13600][:2] == ["0", "1"] and changes[13600][3] == "0" and changes[13600][5] == "11"
+    # hold of three ticks after a code with a 1.3 ns guess, then the start edge and six rises to done
+    assert changes[14700][0] == "1" and changes[15200][2] == "1" and changes[15320][1:3] == ["0", "0"]
+    assert [time for time, word in events if word[4] == "1"][0] == 20600
+
+
+# Interpolator steps
+
+def test_tap_settings_cover_one_tap():
+    settings = blocks.tap_settings(2, 7)
+    assert settings == [Setting(2, 112), Setting(2, 116), Setting(2, 120), Setting(2, 124), Setting(2, 127, 1)]
+    every = blocks.tap_settings(2, 7, range(17))
+    assert len(every) == 17 and every[15] == Setting(2, 127) and every[16] == Setting(2, 127, 1)
+    with pytest.raises(ValueError):
+        blocks.tap_settings(0, 32)
+    with pytest.raises(ValueError):
+        blocks.tap_settings(0, 3, (0, 8, 4, 16))
+
+
+def tap_cycles(periods, band=1, selg=4, weights=blocks.TAP_WEIGHTS):
+    return [Cycle(setting, period, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.5)
+            for setting, period in zip(blocks.tap_settings(band, selg, weights), periods)]
+
+
+def test_step_profile_known_answer():
+    even = 2000 * PS + np.array(blocks.TAP_WEIGHTS) * 4 * PS
+    assert blocks.step_profile(tap_cycles(even)) == pytest.approx(np.arange(17))
+    bent = even.copy()
+    bent[1] += 2 * PS
+    profile = blocks.step_profile(tap_cycles(bent))
+    # w = 4 reads 4.5 of 16 LSB; w = 2 lies halfway to it
+    assert profile[4] == pytest.approx(4.5)
+    assert profile[2] == pytest.approx(2.25)
+    assert profile[16] == pytest.approx(16)
+    dense = blocks.step_profile(tap_cycles(2000 * PS + np.arange(17) * 4 * PS, weights=range(17)), range(17))
+    assert dense == pytest.approx(np.arange(17))
+
+
+def test_step_profile_garbled_fails():
+    even = 2000 * PS + np.array(blocks.TAP_WEIGHTS) * 4 * PS
+    with pytest.raises(MeasurementError):
+        blocks.step_profile(tap_cycles(even)[:4])
+    with pytest.raises(MeasurementError):
+        blocks.step_profile(tap_cycles(even)[::-1])
+    with pytest.raises(MeasurementError):
+        blocks.step_profile(tap_cycles(even[::-1]))
+
+
+# bbpd offset
+
+def comparator(turn, pin_offset):
+    """A comparator that reads early while skew < turn; the pins see the skew plus pin_offset."""
+    def read(skew):
+        return skew < turn, skew + pin_offset
+    return read
+
+
+@pytest.mark.parametrize("turn, pin_offset, expected", [
+    (3 * PS, 2 * PS, -5 * PS),
+    (-4 * PS, 1 * PS, 3 * PS),
+    (0.0, 0.0, 0.0),
+])
+def test_bisect_offset_sign_and_size(turn, pin_offset, expected):
+    assert blocks.bisect_offset(comparator(turn, pin_offset), steps=16) == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_bisect_offset_without_a_turn_fails():
+    with pytest.raises(MeasurementError):
+        blocks.bisect_offset(comparator(100 * PS, 0.0))
+    with pytest.raises(MeasurementError):
+        blocks.bisect_offset(lambda skew: (skew > 0, skew))
+
+
+def test_bbpd_reading_known_answer():
+    time = np.arange(0, 11.2 * NS, 1 * PS)
+    ref = 10 * NS
+    rises_j = np.array([6, 8, 10.007]) * NS
+    data = {"time": time, "ckref": square(time, [ref], []), "j": square(time, rises_j, rises_j + 0.9 * NS),
+            "early": square(time, [10.6 * NS], [])}
+    early, skew = blocks.bbpd_reading(data, VDD)
+    assert early
+    assert skew == pytest.approx(7 * PS, abs=0.05 * PS)
+    data["early"] = np.zeros_like(time)
+    assert not blocks.bbpd_reading(data, VDD)[0]
+    data["j"] = square(time, rises_j[:2], rises_j[:2] + 0.9 * NS)
+    with pytest.raises(MeasurementError):
+        blocks.bbpd_reading(data, VDD)
