@@ -60,27 +60,31 @@ First review
      - The model had no supply term, and the lines were too sensitive to supply for the flag to hold.
      - Minor
      - Delay is to be measured at vdd and vdd plus and minus 30 mV, and the sensitivity budgeted.
-     - Not covered yet (model bench not built).
+     - ``model`` bench (supply term from vdd plus and minus 30 mV; stretch row ``supply_ramp``, which the model
+       misses above 1 mV/us, see the datasheet).
    * - R9
      - Noise on the decision breaks the alternation.
      - Minor
      - Budget of J jitter at one third of the period step, and a noisy lock run in the model.
-     - Not covered yet (model bench not built).
+     - ``model`` bench (jitter estimate and the lock share of a noisy lock run). The share is 0.43 to 0.46 at tt
+       and ss, so the finding still stands; see the datasheet.
    * - R10
      - A stopped reference froze the controller with lock high.
      - Minor
      - refdet with its own time base clears lock and raises cal_error.
-     - Not covered yet (refdet not built).
+     - ``refdet`` bench (rows ``refdet_flag``, ``refdet_quiet``, ``refdet_restart``, ``refdet_hold``) and the
+       ``logic`` bench's stopped-reference case.
    * - R11
      - The tap budget and the divider's fixed speed target contradicted each other.
      - Minor
      - t_tap is 25 to 32 ps at tt, and the divider is held to 1.2 times the measured fastest frequency.
-     - ``divider`` block bench at 3.6 GHz, run outside CI.
+     - ``divider`` and ``epsilon`` benches at 1.2 times the fastest frequency at ff (rows ``divider_counts``,
+       ``epsilon_errors``).
    * - R12
      - The relock run had no CPU budget.
      - Minor
      - Folded into R7.
-     - Not covered yet (relock bench not built).
+     - ``relock`` bench, which prints its CPU; bench times in the datasheet.
 
 Second review
 -------------
@@ -106,30 +110,30 @@ Second review
        so B and J stay high and the oscillator stops until a restart.
      - Serious
      - srflop is reset-dominant, so an overlapping set acts only after the reset pulse and every low gap on A
-       lasts at least one reset pulse (115 ps or more). A watchdog that clears srflop when a reference period
-       passes without an edge of A is not built.
-     - srflop bench (overlap sweep, every corner). The sweep of the reference across A's falling edge on the
-       whole oscillator is not built; listed as ``reference_at_a_fall`` in ``signoff/pending``.
+       lasts at least one reset pulse (115 ps or more). A reference edge that still finds A high in cycle m is
+       an overrun, and the controller restarts the oscillator within that reference cycle (F4).
+     - srflop bench (overlap sweep, every corner) and the ``osc_overlap`` bench on the whole core (row
+       ``osc_overlap``).
    * - S3
      - With unequal period steps, the run length of one R depends on the previous code, and at some lock points
        the decisions run late, late, early, early and the flag never rises.
      - Serious
-     - None yet. The proposed fix (eps in cycles 1 and 2 after a run whose remainder is m/2 or more, so that each
-       R always uses the same cycle codes) changes the controller, epsilon and the model together.
-     - Not covered; listed as ``lock_point_sweep`` in ``signoff/pending``.
+     - eps in cycles 1 and 2 after a run whose remainder is m/2 or more (eps12), so that each R always uses the
+       same cycle codes, in the controller, epsilon and the model together (F3, P1).
+     - Model tests and the ``logic`` bench's lock-point sweep (F3).
    * - S4
      - A part that locks hot near code 460 runs out of codes when it cools, because tracking never changes band.
      - Serious
-     - The search must leave codes for the measured drift (step to the next band at a lower selg). It comes with
-       the coarse search.
-     - Not covered; ``coarse_search`` and ``temperature_drift`` in ``signoff/pending``.
+     - The search keeps the lock point inside the band window C_LO to C_HI (F5).
+     - Model tests and the ``logic`` bench's drift cases (F5).
    * - S5
      - While the reference is stopped the TSPC divider can lose its count, and when the reference returns refmux
        waits for a J edge that never comes.
      - Serious
      - The divider's preset is static, and refdet is to hold srflop clear and the divider preset while no_ref is
        asserted, releasing them on a falling reference edge.
-     - Not covered; ``refdet`` in ``signoff/pending``.
+     - ``refdet`` bench (rows ``refdet_restart``, ``refdet_hold``) and the ``logic`` bench's stopped-reference
+       case.
    * - S6
      - Tracking kept running in bypass, where every decision reads late, and walked the code to zero.
      - Serious
