@@ -299,11 +299,21 @@ run of the tuning bench failed in band 2 with "1 of 2 codes gave 5 rising edges"
 whole high phase of in, so a deep selected tap was still high when in rose again, the line fired at once, and the
 two lines kept each other in that fast mode. The chain now carries a pulse of its own, cut about 200 ps after in
 rises, and the idle window and the load gate are keyed on the recovery phase (7cbbc30). The tuning bench then
-passes at tt, ss and ff with every band and code in order, the longest output pulse 456.4, 657.8 and 323.6 ps and
-the shortest idle time before the next input edge 105.9, 158.3 and 124.1 ps (tt and ss with the gate of 52393e5,
-ff with the older gate). P0 is 867.6 ps at tt (928 ps with the older gate), and line 1 takes 310.3 ps at C = 0:
-54.7 ps to xm, 93.8 ps to tap 0, 137.5 ps from tap 0 to e through the selector and 79.0 ps from e to b, while line
-2 takes 340.2 ps (P0 probe, tt). Not fixed.
+passes at tt, ss and ff with every band and code in order, the longest output pulse 456.4, 657.8 and 328.2 ps and
+the shortest idle time before the next input edge 105.9, 158.3 and 77.9 ps (gate of 52393e5). The faster gate cut
+that idle time at ff from 124.1 ps, so it is the figure to watch if the gate or the pulse length changes again. P0
+is 867.6 ps at tt (928 ps with the older gate), and line 1 takes 310.3 ps at C = 0: 54.7 ps to xm, 93.8 ps to tap
+0, 137.5 ps from tap 0 to e through the selector and 79.0 ps from e to b, while line 2 takes 340.2 ps (P0 probe,
+tt). Not fixed.
+
+**Attempt 20. Ending the precharge earlier made P0 longer.** In the P0 probe rec, which turns the ne and no
+precharge off, rose 106 ps after a, while tap 0 rose at 94 ps, so the precharge seemed to fight the stack at
+C = 0. A 2.5 um xibn and an 8 um xrc3 (ng = 2) made rec rise 65 ps after a, but a to e stayed at 232 ps, line 1
+took 311.3 ps, line 2 352.3 ps (340.2 ps before) and P0 rose to 878 to 884 ps. The precharge pmos is already off
+by the time rec crosses mid-rail, and the larger gates load in, which slows line 2 more than line 1 because bg is
+weaker than a. The change was not kept. P0 stays at 867.6 ps at tt, 68 ps above the target, and would have to come
+from the 137 ps between tap 0 and e (four-high stack and the e driver into 16 unit gates) and the 30 ps by which
+line 2 trails line 1. Not fixed.
 
 **Even and odd taps reached the interpolator only 6 ps apart at selg 4.** Taps 4 and 5 are 26 ps apart, but the
 even stack had one more device than the odd one (selg0 at the top) and 17 ps more delay, so the effective spacing
@@ -325,12 +335,13 @@ gives every segment after the first one extra period of the code before it. At t
 period, so that run was not affected.
 
 **At a selg carry the next code is faster.** In the code-change bench the step from fine code 143 to 144 (w = 15
-to the next selg's w = 0) is -1.417 ps at tt, -1.177 ps at ss and -1.89 ps at ff, and w = 16 through eps is 3.562,
-4.444 and 2.234 ps slower than the next selg's w = 0. This is a DNL point for the loop rather than an edge fault.
-Not fixed.
+to the next selg's w = 0) is -0.857 ps at tt, -1.177 ps at ss and -1.89 ps at ff, and w = 16 through eps is 3.531,
+4.444 and 2.234 ps slower than the next selg's w = 0 (20 ps step, good to about half a picosecond). This is a DNL
+point for the loop rather than an edge fault. Not fixed.
 
 **The code-change bench took 15 minutes of CPU against 10.** Its ``tran 5p`` set a 5 ps maximum step over 129 ns.
-At a 20 ps step the bench took 9 min of CPU at ss and 4 min 23 s at ff and found no failing phase at either.
+At a 20 ps step the bench took 5 min 5 s of CPU at tt, 9 min at ss and 4 min 23 s at ff and found no failing
+phase.
 
 refmux, second cut
 ------------------
@@ -354,13 +365,25 @@ reset path minus refmux and the set path, about 60 ps at tt. It was 119 ps, and 
 a slower input edge than the flop gives line 1, which made D2 30 ps longer than D1 (duty probe at tt, band 0, code
 310: 47.76 % at a and 47.57 % at ckout). Both gate stages are now skewed for the rising bg and the output pmos is
 8 um (52393e5). The probe then gave 50.04 %, 50.20 % and 50.00 % at ckout at tt, ss and ff, and the duty bench
-gave 49.708 to 50.414 % at tt and 49.628 to 50.356 % at ss over ten samples each, against 46.05 to 47.40 % in the
-last CI run. Weaker untimed devices in the gate stretched bg to 614 ps, which would eat into line 2's idle window
-at small codes, so they were made stronger (bg 549 ps).
+gave 49.708 to 50.414 % at tt, 49.628 to 50.356 % at ss and 49.821 to 50.277 % at ff over ten samples each,
+against 46.05 to 47.40 % in the last CI run. Weaker untimed devices in the gate stretched bg to 614 ps, which
+would eat into line 2's idle window at small codes, so they were made stronger (bg 549 ps).
 
 **The duty bench ran its samples side by side.** sign-off runs the ten samples side by side on all cores, and the
 first start put eight runs on the machine and was stopped after 16 s. The duty bench now runs with
 ``signoff sim -j 1``.
+
+**The gate misses its 5 ps budget at three crossings.** The crossing runs of the gate bench gave a gate error of
+-24.5 ps at ss_1p14V_m40C, +19.8 ps at ff_1p14V_125C and -10.1 ps at ss_1p14V_125C_bcs, while the duty of A stays
+at 49.6 to 50.5 %. The gate's target (twice the reset path minus the set path and refmux) follows srflop's reset
+delay, which moves with temperature and with the passives of its pulse RC, while the gate is a plain transistor
+delay. The gate should track srflop's reset path (the same RC), or the budget should hold at the locked corners
+only. Not fixed.
+
+**The gate bench did not start at ss_1p14V_m40C.** Its operating point failed in gmin and source stepping at the
+kit buffer xbck. The bench now starts with ``uic``, since the reset holds srflop until 0.5 ns anyway. The start
+from zero then made an extra ckout edge and a duty of -49.5 %, so every measure now starts at 0.6 ns. At tt the
+mended deck gives a gate error of -0.82 ps, as before.
 
 refdet
 ------
@@ -438,7 +461,7 @@ ss, because period 1 held a whole run of eight instead of the one bypass cycle. 
 reference edge came before that edge had reached the divider (the first edge comes 249 ps after the reference at
 ss), so the edge started a run of its own, which ran whole. The circuit is right and the deck's judgement had been
 written for ff. Period 1 now accepts one rise or eight and counts them under release_errors, periods 0, 3 and 5
-stay strict, and the mended deck gives 0 and 0 at ss.
+stay strict, and the mended deck gives 0 and 0 at tt and ss.
 
 **eps settled 195.8 ps after a at ff, against a half period of 208 ps.** The epsilon bench at 2.4 GHz still gave
 no errors, but a debug copy showed that the slow transitions were always cycle m-1 rising with n = 1. f0 for u = 0
@@ -602,7 +625,8 @@ ovl3_tt every later run then repeated the calibration period (942.0 ps) to 0.1 p
 **The overlap sweep still stopped in its coverage check.** ovl3_tt tested nine offsets within 200 ps of A's fall
 without a failure, but the +60 ps edge followed a +25 ps edge that had started no run, and offsets of 20 ps or
 more had no spare edge after them. Every tested offset is now followed by a spare edge 600 ps after the fall, past
-J_m, since a spare 200 ps after the fall lies inside the window itself (3fec714).
+J_m, since a spare 200 ps after the fall lies inside the window itself (3fec714). ovl3_ss, started before that
+change, stopped the same way, and ovl3_ff met its coverage with it.
 
 **A reference edge just after A's fall in cycle m starts no run.** In ovl3_tt, edges from +1 to +23 ps after the
 fall gave no rise of A, and the edge at +148 ps gave one rise 168 ps later and was then cut. The likely cause is
@@ -610,7 +634,8 @@ srflop's reset dominance while B is still high after A's fall, since the line's 
 after its input rises. In every case the controller restarted the oscillator (osc_rst_n falls about 0.6 ns after
 the edge) and the next edge started a whole run, so the output never stays dead. In lock J_m comes about 300 ps
 after A's fall, so only a reference far ahead of J_m meets this, and each such edge costs one reference cycle and
-one decision. Not fixed.
+one decision. At ss the edge at +8 ps still started no run and the one at +134 ps gave one rise, and at ff the
+window ends between +61 and +151 ps, with no failures at any of the three corners. Not fixed.
 
 **The first run after reset overran the next reference edge.** In loop_tt (transistor run at tt, band 1, R = 2129,
 one warm-up cycle) that run had cycles of 3154, 3104, 2386 and 2015 ps against 1999 ps steady, so J_m was 657 ps
@@ -695,9 +720,14 @@ and 978.6 ps at a 20 ps step against the 5 ps allowed. The kept pair must now ag
 later change to end its last cycle, so it now runs one cycle more.
 
 **The supply ramp is out of reach on the new line.** On the figures of the model bench at tt, the model holds lock
-at 1 mV/us but not at 3 or 10 mV/us (ramp_lock_held 0 at tt and ss). The period moves by about 10 % over the
+at 1 mV/us but not at 3 or 10 mV/us (ramp_lock_held 0 at tt, ss and ff). The period moves by about 10 % over the
 60 mV, which at 2 ns and 10 mV/us asks for some 1.3 run-length steps every reference cycle, more than one step a
 decision can follow. The line's supply sensitivity or the controller's step size must change. Not fixed.
+
+**The relock bench takes 50 minutes of CPU against 40.** At tt it used 2978 s, 30 minutes for the transistor deck
+(371.6 ns at a 20 ps step) and 20 for the coarse and dense tables, and met its row with 18 transistor cycles
+against 15 in the model (16.7 %). The model bench takes 25 to 33 minutes of CPU a corner against the 25 aimed for.
+Not fixed.
 
 Jitter estimate
 ---------------
@@ -750,4 +780,4 @@ at delta-t/3 rms, 70 % at delta-t/2 and 20 % at delta-t. Not fixed.
 **J_m jitter is above its budget on the second-cut line too.** The model bench's estimate at tt (band 1, code 210,
 m = 10) is 1.31 ps rms at the output and 2.56 ps for J_m against a run-length step of about 4.9 ps, and at ss
 (band 0, code 126) 2.00 ps and 3.82 ps. With that J_m jitter the model has the flag up 43 % of the reference
-cycles at tt and 46 % at ss. Not fixed.
+cycles at tt and 46 % at ss, against 99 % at ff (0.81 ps and 1.61 ps). Not fixed.
