@@ -187,24 +187,51 @@ The loop's own figures (lock, lock time, period spread, power, cycle counts and 
 Simulation rate and the form of the loop bench
 ----------------------------------------------
 
-The kit's PSP models cost about 8 to 10 us a device and a Newton iteration in ngspice, and the transistor core
-holds about 2,900 devices. A two-reference-cycle deck of the whole core on transistors (with the controller in
-d_cosim) simulated 48 ns in about 10 minutes at tt, 13 s a simulated nanosecond with a 10 ps maximum step, on a
-machine whose eight cores were all busy. It was run at tt only; the slow and fast corners' rates come from the
-ten-cycle transistor runs of the loop bench. At that rate the whole 40-cycle loop run would take about three hours
-a corner, far over the 30 minutes that allow it in CI, so the loop bench uses the specification's two-run form at
-every corner:
+Simulation cost on the kit's PSP models is device evaluation, so the second cut cut the whole transistor deck
+(both lines, refmux, srflop, gate, divider, epsilon, bbpd, refdet, clkbuf, ibias and the bench's kit buffers) from
+about 2,900 to 1,942 transistors. Each line has 625 (coarse chain and selectors, interpolator, code latches). The
+CPU a simulated nanosecond was measured on that deck in the design runs below, all on a machine whose eight cores
+were busy.
 
-1. The fit. The open-loop oscillator runs on transistors at the corner in the band that reaches 500 MHz, at
-   codes 51 and 460 (20 ps step) and at the code nearest 500 MHz (10 ps step). The period against code, and the
-   reference-to-A and J-to-A delays, parameterise a behavioural oscillator, divider and epsilon selector.
-2. The settling run. The behavioural oscillator (Verilog in d_cosim), the transistor bbpd and the controller's
-   RTL close the loop at 500 MHz (m = 10), started one fine code and its phase error away, for 36 reference
-   cycles. This run gives ``locked`` and ``lock_cycles``.
-3. The transistor run. The whole core on transistors with the controller's RTL runs ten reference cycles from
-   the lock point of the event-driven model fitted to step 1, beside the settling run. Both line registers
-   start with that code, so the first run is a whole one. This run gives ``period_pp_ps``, ``power_mw``,
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Step
+     - tt
+     - ss
+     - ff
+   * - ``osc_overlap`` sweep, whole core
+     - 10 ps
+     - 7.47 s
+     - 6.59 s
+     - 7.08 s
+   * - ``loop`` transistor run, whole core with the controller in d_cosim
+     - 10 ps
+     - 9.23 s
+     - 8.28 s
+     - not run in design
+   * - ``relock`` deck, whole core with the controller in d_cosim
+     - 20 ps
+     - 4.80 s
+     - not run in design
+     - not run in design
+
+At that rate the whole 40-cycle loop would take about two hours a corner, so the loop bench uses the
+specification's two-run form at every corner:
+
+1. The fit. The whole core runs on transistors with the code held at its pins, at two codes eight apart around
+   the code that two short runs of the bare oscillator (codes 51 and C_HI of the band that reaches 500 MHz)
+   give for 500 MHz, so the oscillator carries every load that it has in the
+   loop. Its steady cycles give the period against code and the reference-to-A and J-to-A delays, and the
+   event-driven model's lock point follows from them.
+2. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at that lock
+   point with both lines' code latches set, runs two warm-up reference cycles (the first run after reset
+   overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``, ``power_mw``,
    ``count_errors`` and ``sign_errors``.
+3. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
+   controller's RTL close the loop at 500 MHz, started one fine code and its phase error away, for 36 reference
+   cycles. This run gives ``locked`` and ``lock_cycles``.
 
 The whole 40-cycle run on transistors is not built as a make target yet, and has not been run.
 

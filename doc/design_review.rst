@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and reviewed again by reading alone once the first issue of
+The plan was reviewed before any circuit was drawn, and reviewed again by reading alone once the first version of
 the plan was out. Each finding below names the case that failed, what was changed and what now shows it. Where no
 bench covers a finding yet, the last column says so, and the item also stands in ``signoff/pending``.
 
