@@ -184,6 +184,94 @@ bench, run with ``signoff sim`` at each corner while the block was designed.
 The loop's own figures (lock, lock time, period spread, power, cycle counts and decision signs) come from the
 ``loop`` bench at each corner, as the next section describes.
 
+Band window
+-----------
+
+Tracking never changes band, so the search puts the lock point where the delay can drift by the ratio D either way
+before C reaches 0 or 511. D is the delay ratio between -40 and 125 C together with the supply's 5 %, at one
+process corner. The model bench measured it at band 0, code 256 in the clean-clone CI run of commit 115f72e
+(schematic): 1.291 at tt, 1.342 at ss and 1.268 at ff. On band 0's end points from the same runs (872 and
+2606 ps at tt, 1269 and 3781 ps at ss), a lock point must lie between about code 88 and code 315 at both
+corners, taking the period as straight between the end points. The controller's window of C_LO = 100 to
+C_HI = 300 lies inside that, with about 12 codes to spare at the low end and 15 at the high end. The logic bench's
+drift cases lock hot and cool, and lock cold and heat, by D = 1.4 (above every measured D) on the model, and
+hold lock.
+
+Crossings of the ranges
+-----------------------
+
+Each block's shortest bench was run once outside CI at the crossings of the ranges (``make crossings``, corners in
+``benches/crossings.toml``), against the block budgets of the plan. The runs are from the schematic with
+estimated wire loads, on the cells before the gate's last change (commit 52393e5, which the duty bench's rows
+cover), and the target was stopped before it ended, so codechange and epsilon at ss_1p14V_125C_bcs have no
+figures yet (``crossings`` in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and budget
+     - ss, 1.14 V, -40 C (wcs passives)
+     - ff, 1.14 V, 125 C (bcs)
+     - ss, 1.14 V, 125 C (bcs passives)
+     - ff, 1.26 V, -40 C (wcs passives)
+   * - refmux path mismatch, at most 5 ps
+     - 0.006 ps
+     - 0.79 ps
+     - 0.006 ps
+     - 0.59 ps
+   * - srflop set and reset pulses, 100 to 200 ps
+     - 176 and 182 ps
+     - 125 and 123 ps
+     - 150 and 160 ps
+     - 133 and 126 ps
+   * - gate against its target, at most 5 ps
+     - -24.5 ps (missed)
+     - +19.8 ps (missed)
+     - -10.1 ps (missed)
+     - -2.7 ps
+   * - clkbuf rise minus fall, at most 10 ps
+     - 4.5 ps
+     - 0.3 ps
+     - 5.1 ps
+     - 1.5 ps
+   * - bbpd wrong decisions and offset, 0 and at most 5 ps
+     - 0, 2.77 ps
+     - 0, -1.19 ps
+     - 0, -1.48 ps
+     - 0, -0.92 ps
+   * - divider wrong runs and flags
+     - 0 (1.0 GHz)
+     - 0 (1.0 GHz)
+     - 0 (1.0 GHz)
+     - 0 (1.923 GHz)
+   * - epsilon wrong and early eps
+     - 0 (1.0 GHz)
+     - 0 (1.0 GHz)
+     - not run
+     - 0 (1.923 GHz)
+   * - refdet flag, at most 200 ns, and false flags
+     - 139.9 ns, 0
+     - 76.5 ns, 0
+     - 84.1 ns, 0
+     - 114.6 ns, 0
+   * - interpolator DNL, at most 0.5 LSB
+     - 0.43
+     - 0.45
+     - 0.29
+     - 0.50 (0.496)
+   * - ibias started
+     - 1
+     - 1
+     - 1
+     - 1
+
+The gate misses its budget at three crossings because its target (twice the reset delay, less the set and
+refmux delays) follows srflop's reset pulse, whose RC moves with temperature and with the passives, while the gate
+is a plain transistor delay. The duty of A stays at 49.6 to 50.5 % there, so the duty row is not at risk, but
+the budget is. The divider and epsilon benches pick their frequency from the supply, so the crossings at 1.14 V
+ran them at 1.0 GHz, which is light for ff at 125 C. The interpolator meets its DNL at ff, 1.26 V, -40 C with
+almost no margin.
+
 Simulation rate and the form of the loop bench
 ----------------------------------------------
 
