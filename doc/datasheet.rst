@@ -125,64 +125,231 @@ after three identical ones.
 Results
 -------
 
-All figures are from the schematic with estimated wire loads; nothing is drawn yet. The loop figures come from
-the ``loop`` bench in its two-run form (next section). ``signoff run`` prints every row at every corner;
-``signoff/pending`` lists what is not met and why.
-
-The table of the specification's rows is in ``README.md``. The block figures below come from each block's own
-bench, run with ``signoff sim`` at each corner while the block was designed.
+The specification's rows are tabulated in ``README.md``. The figures below come from the same run, ``.ci/run`` in a
+clean clone of commit 115f72e on an eight-core machine, all from the schematic with estimated wire loads; the
+model bench's figures come from the model fitted to that corner's schematic runs, and the jitter figures are
+estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pending`` lists what is not met.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block and figure
+   * - Figure
      - tt
      - ss
      - ff
      - Bench
-   * - srflop set and reset pulses
-     - 138 and 143 ps
-     - 165 and 175 ps
-     - 117 and 115 ps
-     - ``srflop``
-   * - refmux, reference path minus loop path
-     - 0.00 ps
-     - 0.75 ps
-     - 0.00 ps
-     - ``refmux``
-   * - matching gate against its target (2 reset - set - refmux)
-     - -0.8 ps
-     - -1.1 ps
-     - -2.4 ps
-     - ``duty_stub`` (inverter chains standing in for the lines)
-   * - clkbuf rise minus fall into 100 fF
-     - 4.3 ps
-     - 5.2 ps
-     - 2.0 ps
-     - ``clkbuf``
-   * - bbpd wrong decisions (J 5 ps, 2 ns, 10 ns, 18.4 ns and 19 ns early or late)
+   * - Oscillator period at band 0, C = 0 (P0)
+     - 872 ps
+     - 1269 ps
+     - 629 ps
+     - ``model``
+   * - Interpolator step, smallest and largest at the m = 10 lock tap
+     - 0.77 and 1.24 LSB
+     - 0.85 and 1.19 LSB
+     - 0.69 and 1.27 LSB
+     - ``model``
+   * - Step at a selg carry through the code, and through eps
+     - -0.86 and +2.67 ps
+     - -1.18 and +3.27 ps
+     - -1.89 and +0.34 ps
+     - ``codechange``
+   * - Code and eps changes giving a missing or extra edge, any instant of the cycle
      - 0
      - 0
      - 0
+     - ``codechange`` (row ``code_change``)
+   * - Matching gate, reset pulse, set path (in the oscillator)
+     - 57.8, 117.2, 164.5 ps
+     - 82.2, 170.9, 236.5 ps
+     - 41.4, 84.8, 119.9 ps
+     - ``model``
+   * - refmux, reference path minus loop path (in the oscillator)
+     - -0.75 ps
+     - -0.73 ps
+     - 0.44 ps
+     - ``model``
+   * - bbpd wrong decisions, and offset at the pins
+     - 0, -1.13 ps
+     - 0, -1.55 ps
+     - 0, -0.90 ps
      - ``bbpd`` (row ``bbpd_decisions``)
-   * - bbpd offset at the pins
-     - -1.13 ps
-     - -1.55 ps
-     - -0.90 ps
-     - ``bbpd``
    * - clk_ctl delay from ckref
      - 367 ps
      - 526 ps
      - 262 ps
      - ``bbpd``
+   * - Drift ratio D (band 0, code 256)
+     - 1.291
+     - 1.342
+     - 1.268
+     - ``model``
+   * - Jitter estimate by source: chain, selector, interpolator, flop and mux, clkbuf
+     - 0.70, 0.52, 0.33, 0.86, 0.13 ps
+     - 0.81, 0.58, 0.61, 1.46, 0.22 ps
+     - 0.47, 0.18, 0.25, 0.46, 0.08 ps
+     - ``model`` (estimate)
+   * - Phase noise estimate at 100 kHz, 1 MHz, 10 MHz
+     - -113.2, -121.7, -126.3 dBc/Hz
+     - -109.9, -118.4, -122.9 dBc/Hz
+     - -117.6, -126.4, -131.3 dBc/Hz
+     - ``model`` (estimate)
+   * - J_m jitter estimate, and the share of reference cycles with the lock flag up
+     - 2.48 ps, 0.52
+     - 3.56 ps, 0.46
+     - 1.44 ps, 1.00
+     - ``model`` (estimate)
+   * - Reference edges across A's fall that start no run within one reference cycle
+     - 0 of 22 edges
+     - 0 of 22
+     - 0 of 22
+     - ``osc_overlap`` (row ``osc_overlap``)
+   * - refdet flag after the last reference edge, false flags
+     - 99.3 ns, 0
+     - 122.1 ns, 0
+     - 78.2 ns, 0
+     - ``refdet`` (rows ``refdet_flag``, ``refdet_quiet``)
+   * - divider wrong runs and flags (A at 1500, 1000, 1923 MHz)
+     - 0
+     - 0
+     - 0
+     - ``divider`` (rows ``divider_counts``, ``divider_flags``)
+   * - epsilon wrong and early eps, and eps settled after A (same A)
+     - 0, 166.7 ps
+     - 0, 230 ps
+     - 0, 124.8 ps
+     - ``epsilon`` (rows ``epsilon_errors``, ``epsilon_early``)
+   * - Start-up errors from zero supply, both srflop states, and first A edge
+     - 0, 173.6 ps
+     - 0, 248.7 ps
+     - 0, 126.8 ps
+     - ``startup`` (row ``startup_state``)
+   * - Bypass and release errors
+     - not run
+     - 0
+     - 0
+     - ``startup_bypass`` (rows ``bypass_hold``, ``bypass_release``)
+   * - srflop and divider outputs wrong after reset
+     - 0
+     - 0
+     - 0
+     - ``reset`` (row ``reset_state``)
    * - ibias started from a 100 ps supply ramp, vbn and vbp
      - 0.95 and 0.17 V
      - 0.93 and 0.18 V
      - 0.97 and 0.18 V
      - ``ibias`` (row ``ibias_start``)
+   * - Power at 500 MHz into 100 fF
+     - 3.28 mW
+     - 2.49 mW
+     - 4.51 mW
+     - ``loop``, transistor run
+   * - CPU a simulated ns, whole core (1,942 transistors)
+     - 7.11 s (10 ps), 4.31 s (20 ps)
+     - 6.92 s, 3.86 s
+     - 7.52 s, 4.53 s
+     - ``loop`` and ``relock``
 
-The loop's own figures (lock, lock time, period spread, power, cycle counts and decision signs) come from the
-``loop`` bench at each corner, as the next section describes.
+The step at a selg carry through the code is slightly negative at every corner (the first edge after the carry
+comes up to 1.9 ps early). No edge is lost, and the model takes the steps as measured. The lock flag is up on only
+about half of the reference cycles at tt and ss, because the J_m jitter estimate is about half a run-length step
+there (model figure). Three identical decisions that the jitter causes drop the flag, and eight alternating
+ones raise it again.
+
+P0 at tt is 872 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at every
+corner all the same (680 MHz at code 51 at ss), so the line was not pushed further; doc/failures.rst records the
+attempts.
+
+Bench times
+^^^^^^^^^^^
+
+Every CI run's time is recorded here. The clean-clone run of commit 115f72e took 1 h 22 min 18 s of wall time
+from set-up to the pending list (4,716 s for the spec check, 175 s for the two faults) and 36,257 s of user
+CPU. The minutes are wall time from each run folder's creation
+to its last file, with all eight cores busy. That is about ten hours of CPU, so a two-core machine would need about
+five hours; the loop, relock, overlap and model benches hold two thirds of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt (min)
+     - ss (min)
+     - ff (min)
+     - CPU that the bench printed (tt, ss, ff)
+   * - ``loop``
+     - 57.2
+     - 54.9
+     - 60.8
+     - 3010, 2865, 3235 s
+   * - ``relock``
+     - 38.3
+     - 35.4
+     - 37.0
+     - 2391, 2298, 2617 s
+   * - ``osc_overlap``
+     - 23.9
+     - 27.2
+     - 19.7
+     - 1429, 1624, 1178 s
+   * - ``model``
+     - 21.1
+     - 22.3
+     - 20.6
+     - 1491, 1610, 1407 s
+   * - ``tuning``
+     - 12.1
+     - 10.7
+     - 13.4
+     - 
+   * - ``duty``, ten samples in all
+     - 15.0
+     - 9.3
+     - 20.7
+     - 
+   * - ``codechange``
+     - 5.3
+     - 8.4
+     - 3.5
+     - 
+   * - ``epsilon``
+     - 6.8
+     - 6.7
+     - 6.8
+     - 
+   * - ``startup_bypass``
+     - not run
+     - 8.5
+     - 7.9
+     - 
+   * - ``startup``
+     - 5.6
+     - 4.7
+     - 5.6
+     - 
+   * - ``bbpd``
+     - 4.4
+     - 4.4
+     - 4.7
+     - 
+   * - ``refdet``
+     - 3.4
+     - 3.3
+     - 3.2
+     - 
+   * - ``divider``
+     - 1.2
+     - 1.2
+     - 1.2
+     - 
+   * - ``reset``, ibias, logic
+     - under 1
+     - under 1
+     - under 1
+     - 
+
+An earlier clean-clone CI run (of the first merge of this cut) failed after 3,624 s, because the tuning bench
+stopped at band 2 on a line that kept a long pulse, and the loop and reset benches lacked refdet (which the core
+now holds) in their cell lists.
 
 Band window
 -----------

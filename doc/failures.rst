@@ -653,6 +653,15 @@ codes 212 and 213 in lock, against the 4.51 ps a code of the fit through codes 2
 2 ps too slow, 16 ps over a run or 3.5 R. A second fit deck at the two codes around the first estimate would fix
 it for about 10 minutes of CPU. Not fixed.
 
+**period_pp still misses at every corner with two warm-up cycles.** This is the third recorded attempt at the row
+(the first cut's fit without the core loads gave 548 ps at tt and 2159 ps at ff, one warm-up cycle let the
+restart into the measured runs). In the clean-clone CI run of commit 115f72e the transistor run gave period_pp of
+79.1 ps at tt, 76.8 ps at ss and 62.7 ps at ff (limit 60), with count_errors and sign_errors 0 everywhere and only
+one or two decision changes in the ten measured cycles, so the loop was still walking towards its lock point. The
+fit through two codes eight apart again placed the start a few steps from the transistors' own lock point. The
+second fit at the two codes next to the first estimate is the fix still to be made; the row stands in
+``signoff/pending``.
+
 **The loop bench takes about twice its 30 minutes at tt.** loop_tt took 3,869 s of CPU and 1 h 05 min of wall time
 at a machine load of about 8, even with one warm-up cycle. Not fixed.
 

@@ -29,28 +29,43 @@ Digital CMOS Standard Cells" (IEEE JSSC, 1996), sections III and IV.
 
 ## Status and results
 
-The first cut is built at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
+The second cut is built at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
 devices, the controller is SystemVerilog, and the closed loop runs in ngspice with the controller inside
 d_cosim. Nothing is drawn yet. The whole loop on transistors is too slow to simulate for 40 reference cycles in
 CI, so the loop bench uses the specification's two-run form (see `doc/datasheet.rst`).
 
-The figures below come from `signoff run signoff/lavmul.toml` on the first commit of this cut (1eb8c3e), run in a
-clean clone, all from the schematic (transistors, with estimated wire loads). Where that run had not reached a
-bench when this was written, the table says so; `signoff run` prints every row at every corner in
-`build/signoff/lavmul/spec/table.md`, and `signoff/pending` lists what is not met.
+The figures below come from `.ci/run` in a clean clone of commit 115f72e on the eight-core machine, all from the
+schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. That
+run ended with SIGNOFF OPEN: every row is met except period_pp and the three rows of the controller's flow, which
+stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| f at code 51, band 0 (f_code10) | at least 600 MHz | 479 MHz | 322 MHz | 690 MHz | tuning bench, transistors; missed |
-| f at code 460, slowest band (f_code90) | at most 400 MHz | below 227 MHz | below 164 MHz | below 322 MHz | tuning bench, transistors |
-| duty into 100 fF near 500 MHz | 47 to 53 % | 49.3 to 50.5 % (ten samples, 486 to 495 MHz) | 49.1 to 50.5 % at 361 to 371 MHz, the nearest band 0 reaches; the bench now fails there | 49.4 to 49.9 % (six samples, 514 to 518 MHz) | duty bench, transistors with mismatch |
-| lock at 500 MHz (lock, lock_typical) | 1 | 1 (code 36) | 0 (500 MHz out of reach) | 1 (code 233) | loop bench, settling run (behavioural oscillator fitted to the transistor oscillator, transistor bbpd, controller RTL) |
-| lock time from one fine code away | at most 30 cycles | 24 | no lock point | 24 | loop bench, settling run |
-| period spread, power, cycle count, decision sign | 60 ps, 10 mW, 0, 0 | not reached | no lock point | not reached | loop bench, transistor run |
+| f at code 51, fastest band (f_code10) | at least 600 MHz | 985.6 MHz | 680.2 MHz | 1363.8 MHz | tuning bench, schematic |
+| f at code 460, slowest band (f_code90) | at most 400 MHz | 186.2 MHz | 130.2 MHz | 251.1 MHz | tuning bench, schematic |
+| band overlap | at least 0 % | 117.6 % | 118.1 % | 115.1 % | tuning bench, schematic |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.75 to 50.43 % | 49.63 to 50.36 % | 49.82 to 50.27 % | duty bench, schematic with mismatch |
+| lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
+| lock time from one fine code away | at most 30 cycles | 15 | 16 | 15 | loop bench, settling run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 79.1 ps (missed) | 76.8 ps (missed) | 62.7 ps (missed) | loop bench, transistor run |
+| cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
+| power at 500 MHz into 100 fF | at most 10 mW | 3.28 mW | | | loop bench, transistor run |
+| cold start at m = 12 | at most 20 us | 0.68 us | 0.62 us | 1.56 us | model bench (model fitted to the schematic) |
+| random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.28 ps | 1.88 ps | 0.73 ps | model bench, estimate from .noise and impulse sensitivity |
+| relock agreement, model against transistors | at most 20 % | 0 % (15 and 15 cycles) | 7.1 % (14 and 15) | 11.8 % (17 and 15) | relock bench, schematic against the model |
+| lock through a 10 mV/us supply ramp (stretch) | 1 | 0 (missed) | | | model bench |
+| controller bench failures and cases | 0 and at least 7 | 0 and 17 | | | logic bench (cocotb on Icarus, controller around the model) |
+| routing and slack of the controller | 0 and no negative slack | not built | | | pending |
 
-The tuning range is the main miss of this cut: each delay line's fixed delay is about 0.7 ns at tt, so 600 MHz is
-out of reach at every corner and 500 MHz is reached only near code 30 at tt and near code 230 at ff, and not at
-all at ss. `doc/failures.rst` gives the breakdown.
+The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
+fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
+bbpd decisions, reset state, bias start) are met at every corner where they run; the datasheet gives their
+figures. The run took 1 h 22 min on eight cores (4,716 s of it the spec check); the datasheet lists every
+bench's time.
+
+The period spread misses because the loop bench's fit starts the transistor run a few steps from its own lock
+point, so the ten measured cycles still walk towards it. The supply-ramp stretch row misses because the period
+moves about 10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
 
 ## Setting up and running
 
@@ -82,5 +97,4 @@ While designing, `make bench BENCH=duty CORNER=ss_1p14V_125C` runs one bench at 
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
 
-The Python packages are numpy, scipy and pytest. cocotb will join them with the controller's bench around the
-model, which is not written yet.
+The Python packages are numpy, scipy, pytest and cocotb (the controller's bench around the model).
