@@ -351,6 +351,25 @@ An earlier clean-clone CI run (of the first merge of this cut) failed after 3,62
 stopped at band 2 on a line that kept a long pulse, and the loop and reset benches lacked refdet (which the core
 now holds) in their cell lists.
 
+Plots
+^^^^^
+
+The plots are made by ``doc/plots/plots.py`` from the spec folder of the same CI run (schematic, and the model
+bench's estimate for the phase noise).
+
+.. image:: plots/tuning.png
+
+Tuning curves at each corner: codes 51 and 460 of every band from the tuning bench, codes 0, 256 and 511 (band 0)
+and 0 and 256 (bands 1 to 3) from the model bench, joined by straight lines. The dashed lines are 600 and 400 MHz.
+
+.. image:: plots/phase_noise.png
+
+Phase noise by source at tt, at the m = 10 lock code (estimate).
+
+.. image:: plots/lock.png
+
+Decisions and lock flag of the loop bench's settling run at tt, started one fine code and its phase error away.
+
 Band window
 -----------
 
