@@ -7,9 +7,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cosim, spice, waves
-from .code import BANDS, SELG_MAX, SELN_STEPS, split_fine
+from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
-from .oscdeck import CODE_PINS, SUPPLY_RAMP
+from .oscdeck import CODE_PINS, SUPPLY_RAMP, Setting
 
 # The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
 # the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
@@ -76,26 +76,11 @@ def supplies():
     return [f"vdd vdd 0 {ramp}", f"vddb vddb 0 {ramp}", "vss vss 0 0"]
 
 
-def code_bits(band, fine, eps=0):
-    selg, seln = split_fine(fine)
-    if not (0 <= band < BANDS and eps in (0, 1)):
-        raise ValueError(f"band {band}, eps {eps} out of range")
-    word = [band >> 1 & 1, band & 1, *[selg >> bit & 1 for bit in range(4, -1, -1)],
-            *[seln >> bit & 1 for bit in range(3, -1, -1)], eps]
-    return dict(zip(CODE_PINS, word))
-
-
 # Open-loop oscillator with its code stepped
 
-@dataclass(frozen=True)
-class Setting:
-    band: int
-    fine: int
-    eps: int = 0
-
-    def guess_ns(self):
-        """A generous period, to size the transient; the run stops once the last code is done."""
-        return 2 * (0.4 + (self.fine + self.eps) / 16 * 0.05 * 1.5 ** self.band) + 0.5
+def guess_ns(setting):
+    """A generous period, to size the transient; the run stops once the last code is done."""
+    return 2 * (0.4 + (setting.fine + setting.eps) / 16 * 0.05 * 1.5 ** setting.band) + 0.5
 
 
 def restarts(settings):
@@ -107,7 +92,7 @@ def hold_ticks(settings):
     """Start ticks to wait before a restart: long enough for an edge still in a line to leave it."""
     holds = [FIRST_HOLD]
     for old in settings[:-1]:
-        holds.append(max(2, int(np.ceil(old.guess_ns() / 2 / TICK)) + 1))
+        holds.append(max(2, int(np.ceil(guess_ns(old) / 2 / TICK)) + 1))
     return holds
 
 
@@ -134,8 +119,7 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
              "", "  assign ckref = tick & arm;", ""]
     lines += ["  task automatic put(input int which);", "    case (which)"]
     for index, setting in enumerate(settings):
-        bits = code_bits(setting.band, setting.fine, setting.eps)
-        lines.append(f"      {index}: begin " + " ".join(f"{pin} = 1'b{bit};" for pin, bit in bits.items()) + " end")
+        lines.append(f"      {index}: begin " + " ".join(f"{pin} = 1'b{bit};" for pin, bit in setting.bits.items()) + " end")
     lines += ["      default: ;", "    endcase", "  endtask", ""]
     lines += ["  function automatic int hold_of(input int which);", "    case (which)"]
     lines += [f"      {index}: return {hold};" for index, hold in enumerate(holds)]
@@ -164,7 +148,7 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
 
 def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
     holds = sum(hold for hold, flag in zip(hold_ticks(settings), restarts(settings)) if flag) + FIRST_HOLD
-    stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(setting.guess_ns() for setting in settings))
+    stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(guess_ns(setting) for setting in settings))
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
     lines += driven("ld", "dc {vdd}")
 

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
+from .oscdeck import Setting
 
 CODE_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0",
              "n3", "n2", "n1", "n0"]
@@ -95,11 +96,11 @@ REGISTER_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", 
 def register_start(band, code):
     """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
 
-    The latches have no reset and load only in cycle 2, so cycles 1 and 2 of the first run would otherwise run
-    on the power-up state. Each latch has its output and its complement set.
+    The latches have no reset and load in the lines' idle window only, so the first run would otherwise start on
+    their power-up state. Each latch has its output and its complement set.
     """
-    word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
-            *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)]]
+    bits = Setting(band, code).bits
+    word = [bits[name] for name in REGISTER_BITS]
     nodes = []
     for line, prefix in (("xline1", ""), ("xline2", "copy_")):
         for name, bit in zip(REGISTER_BITS, word):

@@ -28,7 +28,6 @@ The sources are independent, so their variances add, and the split by source is 
 """
 
 import re
-import resource
 import sys
 from dataclasses import dataclass, field
 
@@ -650,11 +649,6 @@ def accumulate(results, m=M, f_out=F_OUT, frequency=None):
     return frequency, total, split, by_part, by_source
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1,)):
     """Random-jitter estimate at the corner that signoff set, for a band and fine code near 500 MHz.
 
@@ -667,7 +661,7 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1,)):
     setting = START.get(corner["process"], START["tt"]) if fine is None else Setting(band or 0, fine)
     vdd = corner["vdd"]
     where = spice.folder()
-    cpu = children_cpu()
+    cpu = spice.cpu_seconds()
     selg, seln = split_fine(setting.fine)
     _, edge_count = schedule()
 
@@ -722,7 +716,7 @@ def estimate(band=None, fine=None, m=M, f_out=F_OUT, sizes=(1,)):
     write_phase_noise(where / "jitter_phase_noise.csv", frequency, ssb, by_source)
     return Estimate(corner["name"], setting.band, setting.fine, 1e12 * rms_jitter(frequency, ssb, f_out), split,
                     by_part["white"], by_part["flicker"], by_part["run_end"], frequency, 10 * np.log10(ssb), results,
-                    None if spread is None else 100 * spread, 1e15 * floor, children_cpu() - cpu)
+                    None if spread is None else 100 * spread, 1e15 * floor, spice.cpu_seconds() - cpu)
 
 
 def write_phase_noise(path, frequency, ssb, by_source):

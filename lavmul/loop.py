@@ -1,7 +1,6 @@
 """Loop bench at 500 MHz (m = 10): fit on the core, ten reference cycles on transistors, then the settling run."""
 
 import re
-import resource
 import sys
 from dataclasses import dataclass
 
@@ -67,9 +66,8 @@ class FitRun:
 
 
 def code_levels(band, code, n=0):
-    word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
-            *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)], *[n >> bit & 1 for bit in range(3, -1, -1)]]
-    return dict(zip(cosim.CODE_BITS, word))
+    bits = Setting(band, code).bits
+    return {name: bits[name] if name in bits else n >> int(name[1:]) & 1 for name in cosim.CODE_BITS}
 
 
 def fit_deck(band, codes):
@@ -344,11 +342,6 @@ def run_figures(data, vdd, measured=MEASURED_CYCLES, m=M, reference_s=REFERENCE_
             "power_mw": power * 1e3}
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     vdd = spice.corner()["vdd"]
 
@@ -378,10 +371,10 @@ def main():
     print(f"fit_lock_length = {lock}")
 
     # transistor run from its own lock point
-    cpu = children_cpu()
+    cpu = spice.cpu_seconds()
     transistor, stop = start_transistor_run(band, lock)
     spice.finish(transistor)
-    cpu = children_cpu() - cpu
+    cpu = spice.cpu_seconds() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
     print(f"devices = {cosim.device_count(spice.folder() / 'core.sp')['transistors']}")
     figures = run_figures(transistor_waves(), vdd)
@@ -395,7 +388,7 @@ def main():
     print(f"settle_end_code = {trace[-1][4]}")
     print(f"locked = {locked}")
     print(f"lock_cycles = {lock_cycles}")
-    print(f"cpu_total_s = {children_cpu():.0f}")
+    print(f"cpu_total_s = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
 
-import resource
 import sys
 import time
 from dataclasses import dataclass
@@ -139,13 +138,13 @@ def fit(measured):
 # Measurement
 
 def nominal_settings(bands):
-    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES[band]), key=Setting.guess_ns)
+    return sorted((Setting(band, code) for band in bands for code in NOMINAL_CODES[band]), key=blocks.guess_ns)
 
 
 def measure():
     vdd = spice.corner()["vdd"]
-    supply_settings = sorted(SUPPLY_SETTINGS, key=Setting.guess_ns)
-    drift_settings = sorted(DRIFT_SETTINGS, key=Setting.guess_ns)
+    supply_settings = sorted(SUPPLY_SETTINGS, key=blocks.guess_ns)
+    drift_settings = sorted(DRIFT_SETTINGS, key=blocks.guess_ns)
 
     # The nominal table first: the interpolator's steps are taken at the tap of the m = 10 lock point.
     first, second = blocks.in_parallel([
@@ -202,7 +201,7 @@ def report_blocks(measured):
 # Figures
 
 def main():
-    started, cpu_before = time.time(), _cpu()
+    started, cpu_before = time.time(), spice.cpu_seconds(own=True)
     corner = spice.corner()
     measured = measure()
     report_blocks(measured)
@@ -238,13 +237,7 @@ def main():
     print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=share_jitter, **timing):.4f}")
 
     print(f"model_wall_s = {time.time() - started:.1f}")
-    print(f"model_cpu_s = {_cpu() - cpu_before:.1f}")
-
-
-def _cpu():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"model_cpu_s = {spice.cpu_seconds(own=True) - cpu_before:.1f}")
 
 
 if __name__ == "__main__":

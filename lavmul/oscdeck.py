@@ -23,7 +23,7 @@ START_END = 2.35
 SELECT_LOOP = 2.3
 
 
-@dataclass
+@dataclass(frozen=True)
 class Setting:
     band: int
     fine: int
@@ -31,6 +31,8 @@ class Setting:
 
     @property
     def bits(self):
+        if self.eps not in (0, 1):
+            raise ValueError(f"eps = {self.eps} is not a bit")
         code = Code(band=self.band, selg=self.fine // 16, seln=self.fine % 16, n=0)
         word = [(code.band >> 1) & 1, code.band & 1, *[(code.selg >> bit) & 1 for bit in range(4, -1, -1)],
                 *[(code.seln >> bit) & 1 for bit in range(3, -1, -1)], self.eps]

@@ -1,6 +1,5 @@
 """osc_overlap bench: the reference edge swept across the fall of A in cycle m, on the whole core."""
 
-import resource
 from dataclasses import dataclass
 
 import numpy as np
@@ -116,11 +115,6 @@ def coverage(offsets, positions=POSITIONS, margin=MARGIN_PS * 1e-12):
                          f"-{margin * 1e12:.0f} to {margin * 1e12:.0f} ps are needed")
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     vdd = spice.corner()["vdd"]
     folder = spice.folder()
@@ -147,9 +141,9 @@ def main():
     # sweep
     moments = plan(found.fall * 1e9, second_ns=second)
     stop = moments[-1] + found.fall * 1e9 + 0.3
-    cpu = children_cpu()
+    cpu = spice.cpu_seconds()
     spice.run("sweep", deck(vvp, moments, HIGH_NS, stop, "osc_overlap: reference edge across the fall of A"))
-    cpu = children_cpu() - cpu
+    cpu = spice.cpu_seconds() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
     print(f"devices = {cosim.device_count(folder / 'sweep.sp')['transistors']}")
 
@@ -158,7 +152,7 @@ def main():
     print("offsets tested, ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in sorted(offsets)))
     for name, value in figures.items():
         print(f"{name} = {value}")
-    print(f"cpu_total_s = {children_cpu():.0f}")
+    print(f"cpu_total_s = {spice.cpu_seconds():.0f}")
 
     # A sweep that failed has shown what it must; one that passed must have covered the fall.
     if not figures["failures"]:

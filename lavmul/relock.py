@@ -1,7 +1,6 @@
 """Relock bench: the whole transistor deck at m = 8 started four fine codes below lock, against the model."""
 
 import os
-import resource
 import time
 
 import numpy as np
@@ -63,7 +62,7 @@ def agreement_pct(transistor, modelled):
 # Block measurements for the model of this run
 
 def coarse_settings(bands):
-    return sorted((Setting(band, code) for band in bands for code in COARSE_CODES), key=Setting.guess_ns)
+    return sorted((Setting(band, code) for band in bands for code in COARSE_CODES), key=blocks.guess_ns)
 
 
 def dense_settings(band, code):
@@ -137,28 +136,6 @@ def measure():
 
 # Transistor deck
 
-LATCH_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0"]
-
-
-def latch_start(band, code):
-    """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
-
-    The latches load in the lines' idle window only, so the first run would otherwise start on their
-    power-up state. Each latch gets its output and its complement.
-    """
-    word = [band >> 1 & 1, band & 1, *[(code >> 4) >> bit & 1 for bit in range(4, -1, -1)],
-            *[(code & 15) >> bit & 1 for bit in range(3, -1, -1)]]
-    nodes = []
-    for line, prefix in (("xline1", ""), ("xline2", "copy_")):
-        for name, bit in zip(LATCH_BITS, word):
-            complement = f"xcore.xosc.{line}.n{name}" if name.startswith("selg") else f"xcore.xosc.{line}.xreg.n{name}"
-            nodes += [f"v(xcore.xosc.{prefix}{name})={{{'vdd' if bit else '0'}}}",
-                      f"v({complement})={{{'0' if bit else 'vdd'}}}"]
-        nodes += [f"v(xcore.xosc.{prefix}eps)=0", f"v(xcore.xosc.{line}.xreg.neps)={{vdd}}"]
-    nodes.append("v(xcore.xeps.e12)=0")
-    return ".ic " + " ".join(nodes)
-
-
 def transistor_deck(vvp, band, length):
     """The whole core from the start point, its controller in d_cosim; the run stops when the flag rises."""
     code, _, c12 = start_point(length)
@@ -171,7 +148,7 @@ def transistor_deck(vvp, band, length):
     lines = [spice.deck_head(f"relock: whole transistor deck at m = {M}, {CODES_BELOW} fine codes below lock",
                              ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0",
-             *cosim.reference(edges_ns, REFERENCE_S * 0.5e9), cosim.BRIDGES.rstrip(), latch_start(band, c12),
+             *cosim.reference(edges_ns, REFERENCE_S * 0.5e9), cosim.BRIDGES.rstrip(), cosim.register_start(band, c12),
              f".model control d_cosim simulation=\"ivlng\" delay={2 * STEP_PS}p {cosim.sim_args(vvp, *arguments)}"]
     lines += cosim.to_logic(cosim.CONTROL_INPUTS)
     lines.append(f"actrl [{' '.join(f'{name}_d' for name in cosim.CONTROL_INPUTS)}] "
@@ -252,19 +229,13 @@ def main():
     print(f"deck_wall_s = {wall:.1f}")
     print(f"cpu_s_per_ns = {cpu / simulated_ns:.3f}")
     print(f"relock_wall_s = {time.time() - started:.1f}")
-    print(f"relock_cpu_s = {_cpu():.1f}")
+    print(f"relock_cpu_s = {spice.cpu_seconds(own=True):.1f}")
 
     transistor = lock_cycles(refs, lock_time)
     print("note: cycles_transistor from the whole schematic deck, cycles_model from the model fitted to this "
           "corner's block benches")
     print(f"cycles_transistor = {transistor}")
     print(f"agreement_pct = {agreement_pct(transistor, modelled):.3f}")
-
-
-def _cpu():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -70,6 +71,14 @@ def finish(started):
         reason = bad.group(0).strip() if code == 0 else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {deck} ({reason}); see {log}")
     return output
+
+
+def cpu_seconds(own=False):
+    """CPU time of the finished simulator runs of this process, and of the process itself when own is set."""
+    usage = [resource.getrusage(resource.RUSAGE_CHILDREN)]
+    if own:
+        usage.append(resource.getrusage(resource.RUSAGE_SELF))
+    return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
 def run(name, text, where=None):

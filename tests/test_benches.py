@@ -5,19 +5,11 @@ import pytest
 
 from lavmul.oscdeck import Edges, idle_times, pulse_widths
 from lavmul.tuning import band_overlap_pct
+from waveforms import square
 
 VDD = 1.2
 STEP = 1e-12
 
-
-def square(time, rises, falls):
-    """0/VDD levels with 20 ps linear edges at the given times."""
-    level = np.zeros_like(time)
-    for rise in rises:
-        level += np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
-    for fall in falls:
-        level -= np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
-    return VDD * np.clip(level, 0, 1)
 
 
 # Tuning

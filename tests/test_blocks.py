@@ -6,20 +6,12 @@ import pytest
 
 from lavmul import blocks
 from lavmul.blocks import Cycle, MeasurementError, Setting
+from waveforms import square
 
 VDD = 1.2
 PS = 1e-12
 NS = 1e-9
 
-
-def square(time, rises, falls, vdd=VDD):
-    """0/vdd levels with 20 ps linear edges at the given times."""
-    level = np.zeros_like(time)
-    for rise in rises:
-        level += np.clip((time - rise) / (20 * PS) + 0.5, 0, 1)
-    for fall in falls:
-        level -= np.clip((time - fall) / (20 * PS) + 0.5, 0, 1)
-    return vdd * np.clip(level, 0, 1)
 
 
 def toggles(time, moments, vdd=VDD):
@@ -49,15 +41,17 @@ def oscillator_waves(periods, changes, line1=300 * PS, gate=40 * PS, line2=310 *
 # Code words
 
 def test_code_bits_known_word():
-    bits = blocks.code_bits(2, 16 * 5 + 9, eps=1)
+    bits = Setting(2, 16 * 5 + 9, eps=1).bits
     assert [bits[pin] for pin in blocks.CODE_PINS] == [1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1]
 
 
 def test_code_bits_out_of_range():
     with pytest.raises(ValueError):
-        blocks.code_bits(4, 0)
+        Setting(4, 0).bits
     with pytest.raises(ValueError):
-        blocks.code_bits(0, 512)
+        Setting(0, 512).bits
+    with pytest.raises(ValueError):
+        Setting(0, 0, eps=2).bits
 
 
 # Code stepping

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from lavmul import overlap
+from waveforms import square
 
 VDD = 1.2
 PS = 1e-12
@@ -12,14 +13,6 @@ PERIOD = 800 * PS
 HIGH = 380 * PS
 REF_TO_A = 150 * PS
 
-
-def square(time, rises, falls):
-    level = np.zeros_like(time)
-    for rise in rises:
-        level += np.clip((time - rise) / 20e-12 + 0.5, 0, 1)
-    for fall in falls:
-        level -= np.clip((time - fall) / 20e-12 + 0.5, 0, 1)
-    return VDD * np.clip(level, 0, 1)
 
 
 def sweep_waves(refs, starts, cycles=None, stop=None):
