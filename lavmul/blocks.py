@@ -9,7 +9,7 @@ import numpy as np
 from . import cosim, spice, waves
 from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
-from .oscdeck import CODE_PINS, SUPPLY_RAMP, Setting
+from .oscdeck import CODE_PINS, Setting, driven, supplies
 
 # The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
 # the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
@@ -65,15 +65,6 @@ def control(saved, stop_ns, data, stop_when=None, step_ps=STEP_PS):
     lines += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic", f"wrdata {data} " + " ".join(saved),
               ".endc", ".end"]
     return lines
-
-
-def driven(name, source, buffer="sg13g2_buf_1", supply="vddb"):
-    return [f"v{name}_src {name}_src 0 {source}", f"x{name}_buf {name} {name}_src {supply} 0 {buffer}"]
-
-
-def supplies():
-    ramp = f"pwl(0 0 {SUPPLY_RAMP}n {{vdd}})"
-    return [f"vdd vdd 0 {ramp}", f"vddb vddb 0 {ramp}", "vss vss 0 0"]
 
 
 # Open-loop oscillator with its code stepped
@@ -149,7 +140,7 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
 def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
     holds = sum(hold for hold, flag in zip(hold_ticks(settings), restarts(settings)) if flag) + FIRST_HOLD
     stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(guess_ns(setting) for setting in settings))
-    lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies()]
+    lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies(), "vss vss 0 0"]
     lines += driven("ld", "dc {vdd}")
 
     # Code sequencer, clocked by the output clock so that the oscillator's own nodes carry no bridge load, and
