@@ -38,6 +38,13 @@ AGREEMENT = 0.5
 # at most two ngspice runs at once
 RUNS_AT_ONCE = 2
 
+# A ring that stops (two edges colliding in a line) would otherwise idle to the end of the transient. The
+# sequencer ends the run once no ckout edge has come for this many guessed periods of the running code.
+STALL_GUESSES = 4
+
+# Reruns of the codes that a stepped run left unmeasured, each sized from the periods it did measure
+RERUNS = 2
+
 EXTREMES = {"slow": (1.14, 125.0), "fast": (1.26, -40.0)}
 
 
@@ -74,39 +81,55 @@ def guess_ns(setting):
     return 2 * (0.4 + (setting.fine + setting.eps) / 16 * 0.05 * 1.5 ** setting.band) + 0.5
 
 
+def guesses_for(settings, guesses=None):
+    return [guess_ns(setting) for setting in settings] if guesses is None else list(guesses)
+
+
 def restarts(settings):
     return [False] + [new.band != old.band or abs(new.fine - old.fine) > RESTART_CODES
                       for old, new in zip(settings, settings[1:])]
 
 
-def hold_ticks(settings):
+def hold_ticks(settings, guesses=None):
     """Start ticks to wait before a restart: long enough for an edge still in a line to leave it."""
     holds = [FIRST_HOLD]
-    for old in settings[:-1]:
-        holds.append(max(2, int(np.ceil(guess_ns(old) / 2 / TICK)) + 1))
+    for guess in guesses_for(settings, guesses)[:-1]:
+        holds.append(max(2, int(np.ceil(guess / 2 / TICK)) + 1))
     return holds
 
 
-def sequencer(settings, cycles=CYCLES_A_CODE):
-    """Verilog that runs each setting for `cycles` rising ckout edges and toggles `mark` at every change.
+def stall_ticks(settings, guesses=None):
+    return [max(8, int(np.ceil(STALL_GUESSES * guess / TICK))) for guess in guesses_for(settings, guesses)]
 
-    The ring starts from reset on the first setting. A change that restarts it holds rst_n low and sel_ref high,
-    loads the code, lets rst_n go after hold_ticks ticks and gives one tick's high phase as the start edge. The
-    other changes take effect on the running ring. A setting that starts the ring runs at least CYCLES_A_CODE
-    cycles, since the first periods after a start run long. `done` rises once the last setting has run.
-    """
-    restart, holds = restarts(settings), hold_ticks(settings)
-    counts = [max(cycles, CYCLES_A_CODE) if index == 0 or flag else cycles for index, flag in enumerate(restart)]
+
+def code_cycles(settings, cycles=CYCLES_A_CODE, start_cycles=CYCLES_A_CODE):
+    """Rising ckout edges that the sequencer counts for each setting."""
+    restart = restarts(settings)
+    counts = [max(cycles, start_cycles) if index == 0 or flag else cycles for index, flag in enumerate(restart)]
 
     # A code on the running ring gets its last rise from the cycle in which the next change lands, so the last
     # such code runs one cycle more instead.
     if len(settings) > 1 and not restart[-1]:
         counts[-1] += 1
+    return counts
+
+
+def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE):
+    """Verilog that runs each setting for `cycles` rising ckout edges and toggles `mark` at every change.
+
+    The ring starts from reset on the first setting. A change that restarts it holds rst_n low and sel_ref high,
+    loads the code, lets rst_n go after hold_ticks ticks and gives one tick's high phase as the start edge. The
+    other changes take effect on the running ring. A setting that starts the ring runs at least start_cycles
+    cycles, since the first periods after a start run long. `done` rises once the last setting has run, or
+    once the ring has stopped for stall_ticks ticks.
+    """
+    restart, holds, stalls = restarts(settings), hold_ticks(settings, guesses), stall_ticks(settings, guesses)
+    counts = code_cycles(settings, cycles, start_cycles)
     lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,", "  input logic tick,",
              *[f"  output logic {pin}," for pin in CODE_PINS],
              "  output logic rst_n,", "  output logic sel_ref,", "  output logic ckref,", "  output logic mark,",
              "  output logic done", ");", "",
-             "  int rises = 0;", "  int ticks = 0;", "  int index = 0;", "  logic hold = 1'b1;", "  logic arm = 1'b0;",
+             "  int rises = 0;", "  int ticks = 0;", "  int quiet = 0;", "  int index = 0;", "  logic hold = 1'b1;", "  logic arm = 1'b0;",
              "", "  assign ckref = tick & arm;", ""]
     lines += ["  task automatic put(input int which);", "    case (which)"]
     for index, setting in enumerate(settings):
@@ -118,6 +141,9 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
     lines += ["  function automatic int cycles_of(input int which);", "    case (which)"]
     lines += [f"      {index}: return {count};" for index, count in enumerate(counts)]
     lines += ["      default: return 1;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic int stall_of(input int which);", "    case (which)"]
+    lines += [f"      {index}: return {stall};" for index, stall in enumerate(stalls)]
+    lines += ["      default: return 8;", "    endcase", "  endfunction", ""]
     lines += ["  function automatic bit restart_of(input int which);", "    case (which)"]
     lines += [f"      {index}: return 1'b1;" for index, flag in enumerate(restart) if flag]
     lines += ["      default: return 1'b0;", "    endcase", "  endfunction", ""]
@@ -125,10 +151,13 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
               "    sel_ref = 1'b1;", "  end", "",
               "  always @(posedge tick) begin", "    if (hold) begin", "      ticks = ticks + 1;",
               "      if (ticks == hold_of(index))", "        rst_n = 1'b1;",
-              "      else if (ticks == hold_of(index) + 1)", "        arm = 1'b1;", "    end", "  end", "",
+              "      else if (ticks == hold_of(index) + 1)", "        arm = 1'b1;", "    end",
+              "    else if (!done) begin", "      quiet = quiet + 1;", "      if (quiet >= stall_of(index))",
+              "        done = 1'b1;", "    end", "  end", "",
               "  always @(negedge tick) begin", "    if (arm) begin", "      arm = 1'b0;", "      sel_ref = 1'b0;",
-              "      hold = 1'b0;", "      ticks = 0;", "      rises = 0;", "    end", "  end", "",
+              "      hold = 1'b0;", "      ticks = 0;", "      rises = 0;", "      quiet = 0;", "    end", "  end", "",
               "  always @(posedge clk) begin", "    if (!hold && !done) begin", "      rises = rises + 1;",
+              "      quiet = 0;",
               "      if (rises == cycles_of(index)) begin", f"        if (index == {len(settings) - 1})",
               "          done = 1'b1;", "        else begin", "          index = index + 1;", "          put(index);",
               "          mark = ~mark;", "          rises = 0;", "          if (restart_of(index)) begin",
@@ -137,9 +166,10 @@ def sequencer(settings, cycles=CYCLES_A_CODE):
     return "\n".join(lines)
 
 
-def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
-    holds = sum(hold for hold, flag in zip(hold_ticks(settings), restarts(settings)) if flag) + FIRST_HOLD
-    stop = 2 * (holds * TICK + (max(cycles, CYCLES_A_CODE) + 1) * sum(guess_ns(setting) for setting in settings))
+def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS,
+                 guesses=None, start_cycles=CYCLES_A_CODE):
+    holds = sum(hold for hold, flag in zip(hold_ticks(settings, guesses), restarts(settings)) if flag) + FIRST_HOLD
+    stop = 2 * (holds * TICK + (max(cycles, start_cycles) + 1) * sum(guesses_for(settings, guesses)))
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies(), "vss vss 0 0"]
     lines += driven("ld", "dc {vdd}")
 
@@ -177,8 +207,9 @@ class Cycle:
     high_fraction: float
 
 
-def segment_rises(rises, changes, kept=KEPT, restart=None):
-    """The last kept + 1 rising edges of each code, a list with one array a code.
+def segment_rises(rises, changes, kept=KEPT, restart=None, count=None):
+    """The last kept + 1 rising edges of each code, a list with one array a code, for the first `count` codes
+    (all of them by default).
 
     A code put out at changes[k] runs from the first rise after that instant. The cycle in which the next
     change lands still runs this code, so the rise that ends it belongs here too, unless that change restarts
@@ -195,8 +226,11 @@ def segment_rises(rises, changes, kept=KEPT, restart=None):
     if len(restart) != changes.size + 1:
         raise MeasurementError(f"{changes.size} code changes for {len(restart)} settings")
     starts = np.concatenate(([rises[0] - 1.0], changes))
+    count = starts.size if count is None else count
+    if not 0 < count <= starts.size:
+        raise MeasurementError(f"{count} codes asked of a run with {starts.size}")
     found = []
-    for index, start in enumerate(starts):
+    for index, start in enumerate(starts[:count]):
         first = np.searchsorted(rises, start, side="right")
         if index + 1 < starts.size:
             last = np.searchsorted(rises, starts[index + 1], side="right") - int(restart[index + 1])
@@ -209,8 +243,19 @@ def segment_rises(rises, changes, kept=KEPT, restart=None):
     return found
 
 
-def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12):
-    """Period and delays of every setting of a stepped oscillator run."""
+def code_changes(data, vdd):
+    changes = []
+    for kind in ("rise", "fall"):
+        try:
+            changes += list(edges(data["time"], data["mark"], vdd / 2, kind, hysteresis=0.1 * vdd))
+        except ValueError:
+            pass
+    return np.sort(changes)
+
+
+def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12, kept=KEPT, count=None):
+    """Period and delays of every setting of a stepped oscillator run, or of its first `count` settings when
+    the run stopped early."""
     half, time = vdd / 2, data["time"]
 
     def at(node, edge="rise"):
@@ -221,18 +266,15 @@ def stepped_cycles(data, settings, vdd, agreement=AGREEMENT * STEP_PS * 1e-12):
 
     rises_a, falls_a = at("a"), at("a", "fall")
     rises_b, rises_j, rises_bg = at("b"), at("j"), at("xosc.bg")
-    changes = []
-    for kind in ("rise", "fall"):
-        try:
-            changes += list(edges(time, data["mark"], half, kind, hysteresis=0.1 * vdd))
-        except ValueError:
-            pass
-    changes = np.sort(changes)
-    if changes.size != len(settings) - 1:
+    changes = code_changes(data, vdd)
+    if count is None and changes.size != len(settings) - 1:
         raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
+    if count is not None and not count - 1 <= changes.size <= len(settings) - 1:
+        raise MeasurementError(f"{changes.size} code changes seen for {count} finished codes")
+    restart = restarts(settings)[:changes.size + 1]
 
     found = []
-    for setting, kept in zip(settings, segment_rises(rises_a, changes, restart=restarts(settings))):
+    for setting, kept in zip(settings, segment_rises(rises_a, changes, kept, restart, count)):
         periods = np.diff(kept)
         if periods.max() - periods.min() > agreement:
             raise MeasurementError(f"band {setting.band} code {setting.fine}: kept periods "
@@ -288,9 +330,9 @@ def _mean(values):
 _compile_lock = threading.Lock()
 
 
-def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
+def compile_stepper(name, settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE):
     source = spice.folder() / f"{name}_stepper.sv"
-    source.write_text(sequencer(settings, cycles))
+    source.write_text(sequencer(settings, cycles, guesses, start_cycles))
     with _compile_lock:
         vvp = cosim.compile_top("stepper", [str(source)])
         target = vvp.with_name(f"{name.lower()}_stepper.vvp")
@@ -298,20 +340,80 @@ def compile_stepper(name, settings, cycles=CYCLES_A_CODE):
     return target
 
 
-def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS):
-    """Run one stepped oscillator deck and return its cycles and the reference path delays."""
-    where = spice.folder() / name
-    where.mkdir(exist_ok=True)
-    vvp = compile_stepper(name, settings, cycles)
-    local = where / vvp.name
-    vvp.replace(local)
-    title = f"{name}: open-loop oscillator, code stepped every {cycles} cycles"
-    spice.run(name, stepped_deck(settings, local, title, supply, temp, cycles, step_ps), where)
-    data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
+def finished_codes(data, settings, vdd, cycles=CYCLES_A_CODE, start_cycles=CYCLES_A_CODE):
+    """How many settings of a stepped run, from the first, ran to the end.
+
+    Every change of `mark` closes a code. The last code is closed by `done`, unless done came from the stall
+    timer, which leaves that code with fewer rises of a than the sequencer counts.
+    """
+    try:
+        rises = edges(data["time"], data["a"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    except ValueError:
+        rises = np.array([])
+    changes = code_changes(data, vdd)
+    if changes.size > len(settings) - 1:
+        raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
+    closed = changes.size
+    start = changes[-1] if changes.size else -1.0
+    if closed == len(settings) - 1 and data["done"][-1] > vdd / 2:
+        finish = data["time"][np.argmax(data["done"] > vdd / 2)]
+        if np.count_nonzero((rises > start) & (rises <= finish)) >= code_cycles(settings, cycles, start_cycles)[-1]:
+            return len(settings)
+    return closed
+
+
+def rerun_guesses(data, settings, vdd, later):
+    """Guessed periods (ns) for the settings `later`, scaled up by the most that a period of this run exceeded
+    its own guess. The guess is about 2 T + 0.5 ns at tt."""
+    try:
+        rises = edges(data["time"], data["a"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    except ValueError:
+        rises = np.array([])
+    bounds = np.concatenate(([-1.0], code_changes(data, vdd), [np.inf]))
+    scale = 1.0
+    for setting, start, stop in zip(settings, bounds[:-1], bounds[1:]):
+        periods = np.diff(rises[(rises > start) & (rises <= stop)]) * 1e9
+        if periods.size:
+            scale = max(scale, (2 * periods.max() + 0.5) / guess_ns(setting))
+    return [scale * guess_ns(setting) for setting in later]
+
+
+def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS, kept=KEPT,
+                start_cycles=CYCLES_A_CODE):
+    """Run one stepped oscillator deck and return its cycles and the reference path delays.
+
+    Codes that a run leaves unmeasured, because it reached its stop time or the ring stopped, are run again in
+    a deck of their own, at most RERUNS times, with guesses sized from the periods measured so far.
+    """
     vdd = spice.corner()["vdd"] if supply is None else supply
-    if data["done"][-1] < vdd / 2:
-        raise MeasurementError(f"{name}: the run ended before the last code was done")
-    return stepped_cycles(data, settings, vdd, AGREEMENT * step_ps * 1e-12), reference_path(data, vdd)
+    agreement = AGREEMENT * step_ps * 1e-12
+    found, reference, remaining, guesses = [], None, list(settings), None
+    for attempt in range(RERUNS + 1):
+        label = name if attempt == 0 else f"{name}_rerun{attempt}"
+        where = spice.folder() / label
+        where.mkdir(exist_ok=True)
+        vvp = compile_stepper(label, remaining, cycles, guesses, start_cycles)
+        local = where / vvp.name
+        vvp.replace(local)
+        title = f"{label}: open-loop oscillator, code stepped every {cycles} cycles"
+        deck = stepped_deck(remaining, local, title, supply, temp, cycles, step_ps, guesses, start_cycles)
+        spice.run(label, deck, where)
+        data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
+
+        count = finished_codes(data, remaining, vdd, cycles, start_cycles)
+        if count:
+            found += stepped_cycles(data, remaining, vdd, agreement, kept, count)
+            if reference is None:
+                reference = reference_path(data, vdd)
+        if count == len(remaining):
+            return found, reference
+        if attempt == RERUNS:
+            break
+        guesses = rerun_guesses(data, remaining, vdd, remaining[count:])
+        remaining = remaining[count:]
+        print(f"note: {label} ended before band {remaining[0].band} code {remaining[0].fine} was done; "
+              f"{len(remaining)} codes go to a rerun with guesses up to {max(guesses):.2f} ns")
+    raise MeasurementError(f"{name}: {len(remaining) - count} codes still unmeasured after {RERUNS} reruns")
 
 
 def in_parallel(jobs):

@@ -715,10 +715,17 @@ def _timing(options):
 def cold_start(oscillator, m=12, t_ref=20e-9, cycles=1000, supply=0.0, ratio=1.0, jitter=0.0, seed=None,
                **timing):
     """Trace from reset (band 0, C = 0) over `cycles` reference edges."""
+    return cold_start_causes(oscillator, m, t_ref, cycles, supply, ratio, jitter, seed, **timing)[0]
+
+
+def cold_start_causes(oscillator, m=12, t_ref=20e-9, cycles=1000, supply=0.0, ratio=1.0, jitter=0.0, seed=None,
+                      **timing):
+    """The cold start's trace and the causes of cal_error standing after its last edge (an empty set when none)."""
     plant_options, controller_options = _timing(timing)
     plant = Plant(oscillator, m, jitter=jitter, seed=seed, supply=supply, ratio=ratio, **plant_options)
     controller = Controller(m, **controller_options)
-    return simulate(plant, controller, reference_edges(cycles, t_ref))
+    trace = simulate(plant, controller, reference_edges(cycles, t_ref))
+    return trace, set(controller.causes)
 
 
 def cold_start_us(oscillator, m=12, t_ref=20e-9, cycles=1000, **timing):

@@ -1,7 +1,7 @@
 """Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
 
-import sys
 import time
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,20 +15,30 @@ from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
 # band above C_HI (300) and their longest periods cost the most to simulate.
 NOMINAL_CODES = {0: (0, 256, 511), 1: (0, 256), 2: (0, 256), 3: (0, 256)}
 
-# The supply moves the period by nearly the same share at every code, so it is taken at the shortest and the
-# longest period of band 0 and applied against the nominal period everywhere.
-SUPPLY_SETTINGS = (Setting(0, 0), Setting(0, 511))
+# The supply moves the period by nearly the same share at every code (5.26 and 5.47 % at codes 0 and 511 of
+# band 0 at tt), so one code in the middle of the range gives the ratio for the whole table.
+SUPPLY_SETTINGS = (Setting(0, 256),)
 SUPPLY_STEP = 0.03
 DRIFT_SETTINGS = (Setting(0, 256),)
+
+# Drift decks hold one code, so four cycles after the start do: D moves by less than 0.1 % against six.
+DRIFT_CYCLES = 4
 
 # The tables here take a 20 ps step, as the tuning bench does: periods come out about 0.6 % longer than at the
 # loop runs' 10 ps, which moves none of the model's figures, since they depend on ratios and steps.
 TABLE_STEP_PS = 20
 
-# the interpolator's weights are four codes apart, so the ring keeps running and three cycles a code do
-TAP_CYCLES = 3
+# The interpolator's weights are four codes apart and the ring keeps running, so the period has settled one
+# cycle after each step and one kept period a weight does. The first weight follows the start and needs five.
+TAP_CYCLES = 2
+TAP_KEPT = 1
+TAP_START_CYCLES = 5
 
 COLD_START_M = 12
+REFERENCE_PERIOD = 20e-9
+
+# The cold start runs for twice the row's 20 us, so that a start that never locks reads as a failing bound.
+COLD_START_CYCLES = 2000
 RAMP_M = 10
 SHARE_M = 10
 
@@ -60,7 +70,9 @@ def band_points(cycles, band):
 def period_row(points, profile=None, selg=None):
     """Period at every code 0 to 512 of one band, straight between the measured codes.
 
-    With a measured interpolator profile, the sixteen codes of tap `selg` follow it instead.
+    With a measured interpolator profile, the sixteen codes of tap `selg` follow it instead. A band whose period
+    falls with the code (a broken selector) would run below zero when extended, so no code is given a period
+    shorter than the shortest measured in its band.
     """
     codes, periods = np.array(points).T
     every = np.arange(CODE_MAX + 2)
@@ -69,6 +81,7 @@ def period_row(points, profile=None, selg=None):
     high = (periods[-1] - periods[-2]) / (codes[-1] - codes[-2])
     row = np.where(every < codes[0], periods[0] + (every - codes[0]) * low, row)
     row = np.where(every > codes[-1], periods[-1] + (every - codes[-1]) * high, row)
+    row = np.maximum(row, periods.min())
     if profile is not None:
         profile = np.asarray(profile, dtype=float)
         if profile.shape != (SELN_STEPS + 1,) or abs(profile[0]) > 1e-9 or abs(profile[-1] - SELN_STEPS) > 1e-9:
@@ -83,9 +96,9 @@ def supply_ratio(nominal, other):
     """Period at the other supply over the nominal period, as (nominal periods, ratios) in rising period."""
     mine = {cycle.setting: cycle.period for cycle in nominal}
     missing = [cycle.setting for cycle in other if cycle.setting not in mine]
-    if missing or len(other) < 2:
+    if missing or not other:
         raise MeasurementError(f"settings {missing} were measured off nominal supply only" if missing else
-                               "the supply needs two settings or more")
+                               "no setting was measured off nominal supply")
     pairs = sorted((mine[cycle.setting], cycle.period / mine[cycle.setting]) for cycle in other)
     periods, ratios = map(np.array, zip(*pairs))
     if np.any(np.diff(periods) <= 0):
@@ -142,36 +155,72 @@ def nominal_settings(bands):
 
 
 def measure():
+    """Two lanes of runs. The interpolator's steps are taken at the tap of the m = 10 lock point, so the tap
+    run waits for both nominal decks, and the other lane fills the time with the runs that need no table."""
     vdd = spice.corner()["vdd"]
     supply_settings = sorted(SUPPLY_SETTINGS, key=blocks.guess_ns)
     drift_settings = sorted(DRIFT_SETTINGS, key=blocks.guess_ns)
+    second_nominal = Future()
 
-    # The nominal table first: the interpolator's steps are taken at the tap of the m = 10 lock point.
-    first, second = blocks.in_parallel([
-        lambda: blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS),
-        lambda: blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS)])
-    nominal = first[0] + second[0]
-    reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
-    band, code = lock_code(nominal, reference, RAMP_M)
-    tap = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
+    def table_lane():
+        first = blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS)
+        second = second_nominal.result()
+        nominal = first[0] + second[0]
+        reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
+        band, code = lock_code(nominal, reference, RAMP_M)
+        settings = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
+        tap = blocks.run_stepped("tap", settings, cycles=TAP_CYCLES, kept=TAP_KEPT, start_cycles=TAP_START_CYCLES)[0]
+        return nominal, reference, tap
 
-    low, high, slow, fast, tap, offset = blocks.in_parallel([
-        lambda: blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_stepped("drift_slow", drift_settings, *EXTREMES["slow"], step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_stepped("drift_fast", drift_settings, *EXTREMES["fast"], step_ps=TABLE_STEP_PS)[0],
-        lambda: blocks.run_stepped("tap", tap, cycles=TAP_CYCLES)[0],
-        blocks.run_bbpd_offset])
+    def other_lane():
+        try:
+            second_nominal.set_result(blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS))
+        except BaseException as error:
+            second_nominal.set_exception(error)
+            raise
+        low = blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
+        high = blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
+        slow, fast = [blocks.run_stepped(f"drift_{name}", drift_settings, *EXTREMES[name], step_ps=TABLE_STEP_PS,
+                                         cycles=DRIFT_CYCLES, start_cycles=DRIFT_CYCLES)[0]
+                      for name in ("slow", "fast")]
+        return low, high, slow, fast, blocks.run_bbpd_offset()
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tables, others = pool.submit(table_lane), pool.submit(other_lane)
+        nominal, reference, tap = tables.result()
+        low, high, slow, fast, offset = others.result()
     return Blocks(nominal, low, high, slow, fast, tap, reference, offset)
 
 
 def lock_code(nominal, reference, m):
     """Band and code where a cold start at m settles, on the straight-line table of the nominal codes."""
-    rows = {band: band_points(nominal, band) for band in range(BANDS)}
-    oscillator = model.Oscillator.from_points(rows)
+    oscillator = model.Oscillator(np.array([period_row(band_points(nominal, band)) for band in range(BANDS)]))
     timing = {"ref_to_a": reference["ref_to_a"], "j_to_a": float(np.mean([cycle.set_path for cycle in nominal]))}
     trace = model.cold_start(oscillator, m, **timing)
     return int(trace.bands[-1]), int(trace.codes[-1])
+
+
+def cold_start_figure(trace, causes, t_ref=REFERENCE_PERIOD, m=COLD_START_M):
+    """coldstart_us from a cold-start trace, and a note when the flag never held.
+
+    Without a held flag the figure is the horizon of the trace, a lower bound on the time to lock, with a note
+    that gives the reason (cal_error and its causes, or a flag that rose and fell again).
+    """
+    if trace.times.size == 0:
+        raise MeasurementError("the cold-start trace holds no reference edge")
+    if trace.held_from is not None and not trace.cal_error[-1]:
+        return float(trace.times[trace.held_from] * 1e6), None
+    horizon = float((trace.times[-1] + t_ref) * 1e6)
+    if trace.cal_error[-1]:
+        raised = int(np.flatnonzero(trace.cal_error)[0])
+        why = (f"cal_error is up from reference cycle {raised} "
+               f"({', '.join(sorted(causes)) if causes else 'no cause recorded'})")
+    elif trace.lock.any():
+        why = "the flag rose but did not stay up to the end"
+    else:
+        why = f"the search ended in band {int(trace.bands[-1])} code {int(trace.codes[-1])} without a lock"
+    return horizon, (f"the lock flag never held in {horizon:g} us of the model's cold start at m = {m}: {why}; "
+                     f"coldstart_us is that horizon, a lower bound")
 
 
 def report_blocks(measured):
@@ -217,14 +266,13 @@ def main():
         print(f"drift_band{setting.band}_code{setting.fine} = {ratio:.4f}")
     print(f"drift_ratio = {drift:.4f}")
 
-    cold = model.cold_start(oscillator, COLD_START_M, **timing)
-    cold_us = model.cold_start_us(oscillator, COLD_START_M, **timing)
-    if cold_us is None:
-        print(f"no coldstart_us: the model never holds lock from a cold start at m = {COLD_START_M}",
-              file=sys.stderr)
+    cold, causes = model.cold_start_causes(oscillator, COLD_START_M, REFERENCE_PERIOD, COLD_START_CYCLES, **timing)
+    cold_us, note = cold_start_figure(cold, causes)
+    if note:
+        print(f"note: {note}")
     else:
         print(f"coldstart_band = {int(cold.bands[-1])}")
-        print(f"coldstart_us = {cold_us:.4f}")
+    print(f"coldstart_us = {cold_us:.4f}")
 
     print(f"ramp_lock_held = {int(model.ramp_lock_held(oscillator, RAMP_M, **timing))}")
 

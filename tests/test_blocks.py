@@ -267,3 +267,151 @@ def test_bbpd_reading_known_answer():
     data["j"] = square(time, rises_j[:2], rises_j[:2] + 0.9 * NS)
     with pytest.raises(MeasurementError):
         blocks.bbpd_reading(data, VDD)
+
+
+# Runs that stop early
+
+def stepped_run(periods, changes_after=(), done_after=None, done_delay=100 * PS, start=2 * NS):
+    """A stepped run from a start edge at `start`: a changes at the given rise numbers, done `done_delay` after
+    rise number `done_after` (never when None), s 90 ps ahead of every a rise."""
+    data, rises = oscillator_waves(periods, changes=[], start=start)
+    time = data["time"]
+    data["mark"] = toggles(time, [rises[number] + 100 * PS for number in changes_after])
+    data["ckref"] = square(time, [start - 150 * PS], [start - 30 * PS])
+    data["xosc.s"] = square(time, rises - 90 * PS, rises + 200 * PS)
+    data["done"] = (np.zeros_like(time) if done_after is None
+                    else square(time, [rises[done_after] + done_delay], []))
+    return data, rises
+
+
+RING = [Setting(0, 10), Setting(0, 11), Setting(0, 12)]
+
+
+def test_finished_codes_of_a_whole_run():
+    # counts 6, 3 and 4: changes after rises 5 and 8, done at the fourth rise of the last code (rise 12)
+    assert blocks.code_cycles(RING, cycles=3) == [6, 3, 4]
+    data, _ = stepped_run([1000 * PS] * 14, changes_after=(5, 8), done_after=12)
+    assert blocks.finished_codes(data, RING, VDD, cycles=3) == 3
+
+
+def test_finished_codes_when_the_ring_stops_in_the_last_code():
+    # the stall timer raises done 5 ns after the last code's second rise
+    data, _ = stepped_run([1000 * PS] * 10, changes_after=(5, 8), done_after=10, done_delay=5 * NS)
+    assert blocks.finished_codes(data, RING, VDD, cycles=3) == 2
+
+
+def test_finished_codes_when_the_run_ends_early():
+    data, _ = stepped_run([1000 * PS] * 8, changes_after=(5,))
+    assert blocks.finished_codes(data, RING, VDD, cycles=3) == 1
+    data, _ = stepped_run([1000 * PS] * 4)
+    assert blocks.finished_codes(data, RING, VDD, cycles=3) == 0
+
+
+def test_finished_codes_with_too_many_changes_fails():
+    data, _ = stepped_run([1000 * PS] * 14, changes_after=(3, 5, 8, 10), done_after=12)
+    with pytest.raises(MeasurementError, match="code changes"):
+        blocks.finished_codes(data, RING, VDD, cycles=3)
+
+
+def test_stepped_cycles_of_the_finished_codes_only():
+    periods = [1000 * PS] * 6 + [1100 * PS] * 3 + [1300 * PS] * 2
+    data, _ = stepped_run(periods, changes_after=(5, 8))
+    first, second = blocks.stepped_cycles(data, RING, VDD, count=2)
+    assert first.period == pytest.approx(1000 * PS, abs=0.05 * PS)
+    assert second.period == pytest.approx(1100 * PS, abs=0.05 * PS)
+    with pytest.raises(MeasurementError):
+        blocks.stepped_cycles(data, RING, VDD, count=3)
+
+
+def test_rerun_guesses_follow_the_longest_period_over_its_guess():
+    # code 12 ran 1.2 ns against a 1.375 ns guess, the most of the three: 2.9 / 1.375 = 2.109
+    periods = [1000 * PS] * 6 + [1100 * PS] * 3 + [1200 * PS] * 2
+    data, _ = stepped_run(periods, changes_after=(5, 8))
+    assert blocks.guess_ns(RING[2]) == pytest.approx(1.375)
+    guesses = blocks.rerun_guesses(data, RING, VDD, RING[2:])
+    assert guesses == pytest.approx([2.9])
+    # 400 ps periods fit every guess as it is
+    data, _ = stepped_run([400 * PS] * 8, changes_after=(5,))
+    assert blocks.rerun_guesses(data, RING, VDD, RING) == pytest.approx([blocks.guess_ns(s) for s in RING])
+
+
+def fake_runs(monkeypatch, tmp_path, decks):
+    """run_stepped on canned waveforms, one a deck in order; returns the guesses each deck was built with."""
+    built = []
+    monkeypatch.setattr(blocks.spice, "folder", lambda: tmp_path)
+    monkeypatch.setattr(blocks.spice, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(blocks, "deck_head", lambda title, *rest: f"* {title}\n")
+
+    def compile_stepper(name, settings, cycles, guesses, start_cycles):
+        built.append((list(settings), guesses))
+        target = tmp_path / f"{name}.vvp"
+        target.write_text("")
+        return target
+
+    queue = list(decks)
+    monkeypatch.setattr(blocks, "compile_stepper", compile_stepper)
+    monkeypatch.setattr(blocks.spice, "run", lambda name, text, where: "")
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda path, names: queue.pop(0))
+    return built
+
+
+def test_run_stepped_reruns_the_codes_a_stopped_ring_left(monkeypatch, tmp_path):
+    first, _ = stepped_run([1000 * PS] * 6 + [1100 * PS] * 3 + [1200 * PS] * 2, changes_after=(5, 8),
+                           done_after=10, done_delay=5 * NS)
+    again, _ = stepped_run([1200 * PS] * 6, done_after=5)
+    built = fake_runs(monkeypatch, tmp_path, [first, again])
+    found, reference = blocks.run_stepped("steps", RING, cycles=3)
+    assert [cycle.setting for cycle in found] == RING
+    assert [cycle.period for cycle in found] == pytest.approx([1000 * PS, 1100 * PS, 1200 * PS], abs=0.05 * PS)
+    assert built[0] == (RING, None)
+    assert built[1][0] == RING[2:] and built[1][1] == pytest.approx([2.9])
+    assert reference["ref_to_a"] == pytest.approx(150 * PS, abs=0.05 * PS)
+
+
+def test_run_stepped_gives_up_after_its_reruns(monkeypatch, tmp_path):
+    stopped, _ = stepped_run([1000 * PS] * 4, done_after=3, done_delay=5 * NS)
+    fake_runs(monkeypatch, tmp_path, [stopped] * (blocks.RERUNS + 1))
+    with pytest.raises(MeasurementError, match="still unmeasured"):
+        blocks.run_stepped("steps", RING, cycles=3)
+
+
+@pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
+def test_sequencer_ends_a_run_whose_ring_stopped(tmp_path):
+    # a 1.3125 ns guess gives a stall limit of 11 ticks; ckout stops after its rise at 4600 ps
+    settings = [Setting(0, 3), Setting(0, 4)]
+    assert blocks.stall_ticks(settings) == [11, 11]
+    (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=6))
+    (tmp_path / "bench.sv").write_text("""
+`timescale 1ps/1fs
+module bench;
+  logic clk = 0, tick = 0;
+  logic band1, band0, selg4, selg3, selg2, selg1, selg0, seln3, seln2, seln1, seln0, eps;
+  logic rst_n, sel_ref, ckref, mark, done;
+  stepper dut (.*);
+  initial begin
+    #200;
+    repeat (60) begin
+      tick = 1;
+      #120 tick = 0;
+      #380;
+    end
+  end
+  initial begin
+    #2600;
+    repeat (3) begin
+      clk = 1;
+      #500 clk = 0;
+      #500;
+    end
+  end
+  always @(mark, done)
+    $display("%0d %b %b", $time, mark, done);
+endmodule
+""")
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "bench.vvp"), str(tmp_path / "stepper.sv"),
+                    str(tmp_path / "bench.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    events = [line.split() for line in lines if line.strip()]
+    assert [int(time) for time, mark, done in events if done == "1"][0] == 9700
+    assert all(mark == "0" for _, mark, _ in events)

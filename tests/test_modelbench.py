@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lavmul import modelbench
+from lavmul import model, modelbench
 from lavmul.blocks import Cycle, MeasurementError, Setting, tap_settings
 from lavmul.code import CODE_MAX
 
@@ -40,6 +40,13 @@ def test_period_row_follows_the_profile_on_its_tap():
     assert row[48 + 8] == pytest.approx(1000 * PS + 56 * 4 * PS)
 
 
+def test_period_row_of_a_falling_band_stops_at_its_shortest_period():
+    # extended straight, code 512 would reach 0 ps
+    row = modelbench.period_row([(0, 2000 * PS), (256, 1000 * PS)])
+    assert row[128] == pytest.approx(1500 * PS)
+    assert row[300] == pytest.approx(1000 * PS) and row[512] == pytest.approx(1000 * PS)
+
+
 def test_period_row_rejects_a_garbled_profile():
     points = [(0, 1000 * PS), (511, 3000 * PS)]
     with pytest.raises(MeasurementError):
@@ -66,7 +73,14 @@ def test_supply_ratio_against_the_nominal_period():
     with pytest.raises(MeasurementError):
         modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS), cycle(0, 100, 1500 * PS)])
     with pytest.raises(MeasurementError):
-        modelbench.supply_ratio(nominal, [cycle(0, 0, 1010 * PS)])
+        modelbench.supply_ratio(nominal, [])
+
+
+def test_supply_ratio_from_one_setting_holds_at_every_period():
+    nominal = [cycle(0, 0, 1000 * PS), cycle(0, 256, 2000 * PS), cycle(0, 511, 3000 * PS)]
+    periods, ratios = modelbench.supply_ratio(nominal, [cycle(0, 256, 2100 * PS)])
+    assert periods == pytest.approx([2000 * PS])
+    assert np.interp([900 * PS, 3100 * PS], periods, ratios) == pytest.approx([1.05, 1.05])
 
 
 # Drift ratio
@@ -125,3 +139,69 @@ def test_fit_made_up_blocks():
     assert oscillator.period(2, 96 + 12) == pytest.approx(800 * PS + (96 + 16 * 16 / 20) * 7.84 * PS)
     assert timing == {"ref_to_a": 150 * PS, "j_to_a": 200 * PS, "offset": -1.5 * PS}
     assert oscillator.high_fraction == pytest.approx(0.5)
+
+
+# Cold-start figure
+
+def trace(cycles, lock=(), cal_error=(), band=0, code=0):
+    """A cold-start trace of `cycles` edges 20 ns apart, with the flag and cal_error up on the given edges."""
+    flag, error = np.zeros(cycles, dtype=bool), np.zeros(cycles, dtype=bool)
+    flag[list(lock)] = True
+    error[list(cal_error)] = True
+    zeros = np.zeros(cycles)
+    return model.Trace(np.arange(cycles) * 20e-9, zeros.astype(int), zeros.astype(bool), zeros, zeros.astype(int) + band,
+                       zeros.astype(int) + code, zeros.astype(int), zeros.astype(int), zeros, flag, error,
+                       np.array(["track"] * cycles, dtype=object))
+
+
+def test_cold_start_figure_is_the_edge_from_which_the_flag_stays_up():
+    held = trace(2000, lock=range(34, 2000))
+    assert modelbench.cold_start_figure(held, set()) == (pytest.approx(0.68), None)
+    # a flag that rose early and dropped again counts from its last rise
+    again = trace(2000, lock=[*range(10, 20), *range(60, 2000)])
+    assert modelbench.cold_start_figure(again, set())[0] == pytest.approx(1.2)
+
+
+def test_cold_start_figure_without_lock_is_a_failing_bound():
+    failed = trace(2000, cal_error=range(3, 2000))
+    figure, note = modelbench.cold_start_figure(failed, {"too fast"})
+    assert figure == pytest.approx(40.0)
+    assert figure > 20
+    assert "too fast" in note and "cycle 3" in note and "lower bound" in note
+
+
+@pytest.mark.parametrize("lock, cal_error, words", [
+    (range(50, 2000), [1999], "cal_error"),
+    (range(50, 900), [], "did not stay up"),
+    ([], [], "band 2 code 77"),
+])
+def test_cold_start_figure_bound_gives_its_reason(lock, cal_error, words):
+    figure, note = modelbench.cold_start_figure(trace(2000, lock, cal_error, band=2, code=77), set())
+    assert figure == pytest.approx(40.0)
+    assert words in note
+
+
+def test_cold_start_figure_of_an_empty_trace_fails():
+    with pytest.raises(MeasurementError):
+        modelbench.cold_start_figure(trace(0), set())
+
+
+def test_cold_start_of_a_line_too_slow_at_code_zero_ends_in_cal_error():
+    # m = 12 needs a period of at most 1667 ps; 2271 ps at band 0 code 0 reads late there
+    slow = model.Oscillator.linear([2271e-12] * 4, [4e-12] * 4)
+    cold, causes = model.cold_start_causes(slow, 12, modelbench.REFERENCE_PERIOD, modelbench.COLD_START_CYCLES,
+                                           ref_to_a=165e-12, j_to_a=165e-12)
+    figure, note = modelbench.cold_start_figure(cold, causes)
+    assert "too fast" in causes
+    assert figure == pytest.approx(40.0) and "too fast" in note
+
+
+def test_cold_start_of_a_good_line_matches_the_model():
+    good = model.Oscillator.linear([900e-12, 1000e-12, 1100e-12, 1200e-12], [3.4e-12, 4.5e-12, 6e-12, 8e-12])
+    timing = {"ref_to_a": 165e-12, "j_to_a": 165e-12}
+    cold, causes = model.cold_start_causes(good, 12, modelbench.REFERENCE_PERIOD, modelbench.COLD_START_CYCLES,
+                                           **timing)
+    figure, note = modelbench.cold_start_figure(cold, causes)
+    assert note is None and not causes
+    assert figure == pytest.approx(model.cold_start_us(good, 12, **timing))
+    assert 0 < figure < 20
