@@ -21,7 +21,7 @@ SUPPLY_SETTINGS = (Setting(0, 256),)
 SUPPLY_STEP = 0.03
 DRIFT_SETTINGS = (Setting(0, 256),)
 
-# Drift decks hold one code, so four cycles after the start do: D moves by less than 0.1 % against six.
+# Drift decks hold one code, and four cycles after the start move D by less than 0.1 % against six.
 DRIFT_CYCLES = 4
 
 # The tables here take a 20 ps step, as the tuning bench does: periods come out about 0.6 % longer than at the
@@ -127,15 +127,26 @@ def drift_ratio(slow, fast):
     return max(ratios.values()), ratios
 
 
+def tap_profile(tap):
+    """The interpolator's step profile over the measured tap, or None when the period does not grow across it.
+
+    A broken tap selector can put the next tap below this one. The model then keeps that tap straight, because
+    the interpolator has its own bench and rows, and the model's rows still need a table.
+    """
+    if tap and tap[-1].period <= tap[0].period:
+        return None
+    return blocks.step_profile(tap)
+
+
 def fit(measured):
     """The model's oscillator and plant timing from the block benches."""
-    profile = blocks.step_profile(measured.tap)
+    profile = tap_profile(measured.tap)
     tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
     low_ratio, high_ratio = supply_ratio(measured.nominal, measured.low), supply_ratio(measured.nominal, measured.high)
     rows, low_rows, high_rows = [], [], []
     for band in range(BANDS):
         points = band_points(measured.nominal, band)
-        row = period_row(points, profile, tap_selg) if band == tap_band else period_row(points)
+        row = period_row(points, profile, tap_selg) if band == tap_band and profile is not None else period_row(points)
         rows.append(row)
         low_rows.append(row * np.interp(row, *low_ratio))
         high_rows.append(row * np.interp(row, *high_ratio))
@@ -219,8 +230,8 @@ def cold_start_figure(trace, causes, t_ref=REFERENCE_PERIOD, m=COLD_START_M):
         why = "the flag rose but did not stay up to the end"
     else:
         why = f"the search ended in band {int(trace.bands[-1])} code {int(trace.codes[-1])} without a lock"
-    return horizon, (f"the lock flag never held in {horizon:g} us of the model's cold start at m = {m}: {why}; "
-                     f"coldstart_us is that horizon, a lower bound")
+    return horizon, (f"the lock flag never held in {horizon:g} us of the model's cold start at m = {m}, because "
+                     f"{why}. coldstart_us gives that horizon as a lower bound")
 
 
 def report_blocks(measured):
@@ -233,9 +244,15 @@ def report_blocks(measured):
             print(f"period_{label}_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
     for cycle in measured.tap:
         print(f"period_tap_code{cycle.setting.fine}_eps{cycle.setting.eps}_ps = {cycle.period * 1e12:.3f}")
-    steps = np.diff(blocks.step_profile(measured.tap)[list(blocks.TAP_WEIGHTS)]) / np.diff(blocks.TAP_WEIGHTS)
-    print(f"interp_step_min_lsb = {steps.min():.4f}")
-    print(f"interp_step_max_lsb = {steps.max():.4f}")
+    profile = tap_profile(measured.tap)
+    if profile is None:
+        first, last = measured.tap[0].setting, measured.tap[-1].setting
+        print(f"note: the period falls from band {first.band} code {first.fine} to code {last.fine} with eps, so "
+              f"the model keeps that tap straight and no interpolator step is given")
+    else:
+        steps = np.diff(profile[list(blocks.TAP_WEIGHTS)]) / np.diff(blocks.TAP_WEIGHTS)
+        print(f"interp_step_min_lsb = {steps.min():.4f}")
+        print(f"interp_step_max_lsb = {steps.max():.4f}")
     cycles = measured.nominal
     for name in ("gate", "reset", "set_path", "high_fraction"):
         scale = 1 if name == "high_fraction" else 1e12

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -139,6 +141,16 @@ def test_fit_made_up_blocks():
     assert oscillator.period(2, 96 + 12) == pytest.approx(800 * PS + (96 + 16 * 16 / 20) * 7.84 * PS)
     assert timing == {"ref_to_a": 150 * PS, "j_to_a": 200 * PS, "offset": -1.5 * PS}
     assert oscillator.high_fraction == pytest.approx(0.5)
+
+
+def test_fit_keeps_a_falling_tap_straight():
+    blocks = made_up_blocks()
+    falling = [dataclasses.replace(cycle, period=2000 * PS - index * 10 * PS) for index, cycle in enumerate(blocks.tap)]
+    assert modelbench.tap_profile(falling) is None
+    oscillator, _ = modelbench.fit(dataclasses.replace(blocks, tap=falling))
+    assert oscillator.period(2, 96 + 2) == pytest.approx(800 * PS + (96 + 2) * 7.84 * PS)
+    with pytest.raises(MeasurementError):
+        modelbench.tap_profile(blocks.tap[::-1][1:] + blocks.tap[-1:])
 
 
 # Cold-start figure
