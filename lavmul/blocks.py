@@ -129,7 +129,8 @@ def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_
              *[f"  output logic {pin}," for pin in CODE_PINS],
              "  output logic rst_n,", "  output logic sel_ref,", "  output logic ckref,", "  output logic mark,",
              "  output logic done", ");", "",
-             "  int rises = 0;", "  int ticks = 0;", "  int quiet = 0;", "  int index = 0;", "  logic hold = 1'b1;", "  logic arm = 1'b0;",
+             "  int rises = 0;", "  int ticks = 0;", "  int quiet = 0;", "  int index = 0;", "  logic hold = 1'b1;",
+             "  logic arm = 1'b0;",
              "", "  assign ckref = tick & arm;", ""]
     lines += ["  task automatic put(input int which);", "    case (which)"]
     for index, setting in enumerate(settings):
@@ -411,7 +412,7 @@ def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, st
             break
         guesses = rerun_guesses(data, remaining, vdd, remaining[count:])
         remaining = remaining[count:]
-        print(f"note: {label} ended before band {remaining[0].band} code {remaining[0].fine} was done; "
+        print(f"note: {label} ended before band {remaining[0].band} code {remaining[0].fine} was done, so "
               f"{len(remaining)} codes go to a rerun with guesses up to {max(guesses):.2f} ns")
     raise MeasurementError(f"{name}: {len(remaining) - count} codes still unmeasured after {RERUNS} reruns")
 

@@ -160,10 +160,9 @@ def trace(cycles, lock=(), cal_error=(), band=0, code=0):
     flag, error = np.zeros(cycles, dtype=bool), np.zeros(cycles, dtype=bool)
     flag[list(lock)] = True
     error[list(cal_error)] = True
-    zeros = np.zeros(cycles)
-    return model.Trace(np.arange(cycles) * 20e-9, zeros.astype(int), zeros.astype(bool), zeros, zeros.astype(int) + band,
-                       zeros.astype(int) + code, zeros.astype(int), zeros.astype(int), zeros, flag, error,
-                       np.array(["track"] * cycles, dtype=object))
+    zeros, whole = np.zeros(cycles), np.zeros(cycles, dtype=int)
+    return model.Trace(np.arange(cycles) * 20e-9, whole, zeros.astype(bool), zeros, whole + band, whole + code, whole,
+                       whole, zeros, flag, error, np.array(["track"] * cycles, dtype=object))
 
 
 def test_cold_start_figure_is_the_edge_from_which_the_flag_stays_up():
