@@ -364,8 +364,13 @@ def finished_codes(data, settings, vdd, cycles=CYCLES_A_CODE, start_cycles=CYCLE
 
 
 def rerun_guesses(data, settings, vdd, later):
-    """Guessed periods (ns) for the settings `later`, scaled up by the most that a period of this run exceeded
-    its own guess. The guess is about 2 T + 0.5 ns at tt."""
+    """Guessed periods (ns) for the settings `later`, scaled up by twice the most that a period of this run
+    exceeded its own guess. The guess is about 2 T + 0.5 ns at tt.
+
+    The factor of two is for the holds. The last period seen before a ring stops is often a short, mixed one
+    (3.76 ns where the code runs 6.67 ns, ss, broken row decode), and a hold sized from it let the old pulse
+    disturb the next start.
+    """
     try:
         rises = edges(data["time"], data["a"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     except ValueError:
@@ -376,7 +381,7 @@ def rerun_guesses(data, settings, vdd, later):
         periods = np.diff(rises[(rises > start) & (rises <= stop)]) * 1e9
         if periods.size:
             scale = max(scale, (2 * periods.max() + 0.5) / guess_ns(setting))
-    return [scale * guess_ns(setting) for setting in later]
+    return [2 * scale * guess_ns(setting) for setting in later]
 
 
 def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS, kept=KEPT,

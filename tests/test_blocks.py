@@ -324,15 +324,15 @@ def test_stepped_cycles_of_the_finished_codes_only():
 
 
 def test_rerun_guesses_follow_the_longest_period_over_its_guess():
-    # code 12 ran 1.2 ns against a 1.375 ns guess, the most of the three: 2.9 / 1.375 = 2.109
+    # code 12 ran 1.2 ns against a 1.375 ns guess, the most of the three: twice 2.9 / 1.375
     periods = [1000 * PS] * 6 + [1100 * PS] * 3 + [1200 * PS] * 2
     data, _ = stepped_run(periods, changes_after=(5, 8))
     assert blocks.guess_ns(RING[2]) == pytest.approx(1.375)
     guesses = blocks.rerun_guesses(data, RING, VDD, RING[2:])
-    assert guesses == pytest.approx([2.9])
+    assert guesses == pytest.approx([5.8])
     # 400 ps periods fit every guess as it is
     data, _ = stepped_run([400 * PS] * 8, changes_after=(5,))
-    assert blocks.rerun_guesses(data, RING, VDD, RING) == pytest.approx([blocks.guess_ns(s) for s in RING])
+    assert blocks.rerun_guesses(data, RING, VDD, RING) == pytest.approx([2 * blocks.guess_ns(s) for s in RING])
 
 
 def fake_runs(monkeypatch, tmp_path, decks):
@@ -364,7 +364,7 @@ def test_run_stepped_reruns_the_codes_a_stopped_ring_left(monkeypatch, tmp_path)
     assert [cycle.setting for cycle in found] == RING
     assert [cycle.period for cycle in found] == pytest.approx([1000 * PS, 1100 * PS, 1200 * PS], abs=0.05 * PS)
     assert built[0] == (RING, None)
-    assert built[1][0] == RING[2:] and built[1][1] == pytest.approx([2.9])
+    assert built[1][0] == RING[2:] and built[1][1] == pytest.approx([5.8])
     assert reference["ref_to_a"] == pytest.approx(150 * PS, abs=0.05 * PS)
 
 
