@@ -131,9 +131,10 @@ def tap_profile(tap):
     """The interpolator's step profile over the measured tap, or None when the period does not grow across it.
 
     A broken tap selector can put the next tap below this one. The model then keeps that tap straight, because
-    the interpolator has its own bench and rows, and the model's rows still need a table.
+    the interpolator has its own bench and rows, and the model's rows still need a table. No tap is measured
+    when the loop finds no lock point.
     """
-    if tap and tap[-1].period <= tap[0].period:
+    if not tap or tap[-1].period <= tap[0].period:
         return None
     return blocks.step_profile(tap)
 
@@ -141,7 +142,9 @@ def tap_profile(tap):
 def fit(measured):
     """The model's oscillator and plant timing from the block benches."""
     profile = tap_profile(measured.tap)
-    tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
+    tap_band = tap_selg = None
+    if profile is not None:
+        tap_band, tap_selg = measured.tap[0].setting.band, measured.tap[0].setting.fine // SELN_STEPS
     low_ratio, high_ratio = supply_ratio(measured.nominal, measured.low), supply_ratio(measured.nominal, measured.high)
     rows, low_rows, high_rows = [], [], []
     for band in range(BANDS):
@@ -178,7 +181,11 @@ def measure():
         second = second_nominal.result()
         nominal = first[0] + second[0]
         reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
-        band, code = lock_code(nominal, reference, RAMP_M)
+        settled = lock_code(nominal, reference, RAMP_M)
+        if settled is None:
+            print(f"note: no lock at m = {RAMP_M} on the straight table, so the interpolator tap is not measured")
+            return nominal, reference, []
+        band, code = settled
         settings = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
         tap = blocks.run_stepped("tap", settings, cycles=TAP_CYCLES, kept=TAP_KEPT, start_cycles=TAP_START_CYCLES)[0]
         return nominal, reference, tap
@@ -204,10 +211,17 @@ def measure():
 
 
 def lock_code(nominal, reference, m):
-    """Band and code where a cold start at m settles, on the straight-line table of the nominal codes."""
+    """Band and code where a cold start at m settles, on the straight-line table of the nominal codes, or None
+    when it never holds lock there."""
     oscillator = model.Oscillator(np.array([period_row(band_points(nominal, band)) for band in range(BANDS)]))
     timing = {"ref_to_a": reference["ref_to_a"], "j_to_a": float(np.mean([cycle.set_path for cycle in nominal]))}
-    trace = model.cold_start(oscillator, m, **timing)
+    return settled_code(model.cold_start(oscillator, m, **timing))
+
+
+def settled_code(trace):
+    """Band and code at the end of a cold start that holds lock to its end without cal_error, else None."""
+    if not trace.locked or trace.cal_error[-1]:
+        return None
     return int(trace.bands[-1]), int(trace.codes[-1])
 
 
@@ -245,11 +259,11 @@ def report_blocks(measured):
     for cycle in measured.tap:
         print(f"period_tap_code{cycle.setting.fine}_eps{cycle.setting.eps}_ps = {cycle.period * 1e12:.3f}")
     profile = tap_profile(measured.tap)
-    if profile is None:
+    if profile is None and measured.tap:
         first, last = measured.tap[0].setting, measured.tap[-1].setting
         print(f"note: the period falls from band {first.band} code {first.fine} to code {last.fine} with eps, so "
               f"the model keeps that tap straight and no interpolator step is given")
-    else:
+    elif profile is not None:
         steps = np.diff(profile[list(blocks.TAP_WEIGHTS)]) / np.diff(blocks.TAP_WEIGHTS)
         print(f"interp_step_min_lsb = {steps.min():.4f}")
         print(f"interp_step_max_lsb = {steps.max():.4f}")
@@ -293,13 +307,17 @@ def main():
 
     print(f"ramp_lock_held = {int(model.ramp_lock_held(oscillator, RAMP_M, **timing))}")
 
-    # random jitter, an estimate from the delay cells' impulse sensitivity and .noise, at the m = 10 lock code
-    share = model.cold_start(oscillator, SHARE_M, **timing)
-    estimate = jitter.estimate(int(share.bands[-1]), int(share.codes[-1]), SHARE_M)
-    print(jitter.report(estimate))
-    print(f"note: lock share with the estimated random jitter of J_m, {estimate.run_end_ps:.3f} ps rms")
-    share_jitter = estimate.run_end_ps * 1e-12
-    print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=share_jitter, **timing):.4f}")
+    # Random jitter, an estimate from the delay cells' impulse sensitivity and .noise, at the m = 10 lock code.
+    # Without a lock point there is no operating point for it, and the jitter rows are left without a figure.
+    settled = settled_code(model.cold_start(oscillator, SHARE_M, **timing))
+    if settled is None:
+        print(f"note: the model never holds lock at m = {SHARE_M}, so no jitter estimate and no lock share")
+    else:
+        estimate = jitter.estimate(*settled, SHARE_M)
+        print(jitter.report(estimate))
+        print(f"note: lock share with the estimated random jitter of J_m, {estimate.run_end_ps:.3f} ps rms")
+        share_jitter = estimate.run_end_ps * 1e-12
+        print(f"lock_share = {model.lock_fraction(oscillator, SHARE_M, jitter=share_jitter, **timing):.4f}")
 
     print(f"model_wall_s = {time.time() - started:.1f}")
     print(f"model_cpu_s = {spice.cpu_seconds(own=True) - cpu_before:.1f}")

@@ -197,6 +197,18 @@ def test_cold_start_figure_of_an_empty_trace_fails():
         modelbench.cold_start_figure(trace(0), set())
 
 
+def test_settled_code_needs_a_held_flag_without_cal_error():
+    assert modelbench.settled_code(trace(2000, lock=range(40, 2000), band=1, code=230)) == (1, 230)
+    assert modelbench.settled_code(trace(2000, lock=range(40, 1990), band=1, code=230)) is None
+    assert modelbench.settled_code(trace(2000, lock=range(40, 2000), cal_error=[1999], band=1, code=230)) is None
+
+
+def test_fit_without_a_measured_tap_keeps_every_band_straight():
+    blocks = dataclasses.replace(made_up_blocks(), tap=[])
+    oscillator, _ = modelbench.fit(blocks)
+    assert oscillator.period(2, 96 + 2) == pytest.approx(800 * PS + (96 + 2) * 7.84 * PS)
+
+
 def test_cold_start_of_a_line_too_slow_at_code_zero_ends_in_cal_error():
     # m = 12 needs a period of at most 1667 ps; 2271 ps at band 0 code 0 reads late there
     slow = model.Oscillator.linear([2271e-12] * 4, [4e-12] * 4)
