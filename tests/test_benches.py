@@ -100,3 +100,28 @@ def test_edges_pulses_and_idle():
     assert edges.pulses.min() == pytest.approx(0.1e-9, abs=0.5e-12)
     # line 1: a rises 2 ns after b fell 0.7 ns past it; line 2: b rises 0.52 ns after j falls
     assert edges.idle == pytest.approx(0.52e-9, abs=0.5e-12)
+
+
+# duty bench: code for 500 MHz from two runs
+
+def test_duty_code_for_target_known_line():
+    from lavmul.duty import code_for_target
+    # 2590 ps at 386 and 1976 ps at 258: 4.797 ps a code, so 2000 ps at code 263
+    assert code_for_target((386, 2590e-12), (258, 1976e-12)) == 263
+    assert code_for_target((258, 1976e-12), (386, 2590e-12)) == 263
+
+
+def test_duty_code_for_target_rejects_bad_lines():
+    from lavmul.duty import code_for_target
+    with pytest.raises(ValueError):
+        code_for_target((100, 2e-9), (100, 2.1e-9))
+    with pytest.raises(ValueError):
+        code_for_target((100, 2.1e-9), (200, 1.9e-9))
+    with pytest.raises(ValueError):
+        code_for_target((0, 5e-9), (100, 6e-9))
+
+
+def test_duty_near_target():
+    from lavmul.duty import near_target
+    assert near_target(2.0e-9) and near_target(2.09e-9)
+    assert not near_target(2.6e-9) and not near_target(1.0e-9)
