@@ -386,11 +386,10 @@ hold lock.
 Crossings of the ranges
 -----------------------
 
-Each block's shortest bench was run once outside CI at the crossings of the ranges (``make crossings``, corners in
-``benches/crossings.toml``), against the block budgets of the plan. The runs are from the schematic with
-estimated wire loads, on the cells before the gate's last change (commit 52393e5, which the duty bench's rows
-cover), and the target was stopped before it ended, so codechange and epsilon at ss_1p14V_125C_bcs have no
-figures yet (``crossings`` in ``signoff/pending``).
+Each block's shortest bench was run once outside CI at the crossings of the ranges (``make -j2 crossings``,
+corners in ``benches/crossings.toml``), against the block budgets of the plan. The runs are from the schematic
+with estimated wire loads, on the cells of commit 611a55c, and every bench ran at every crossing. The whole
+oscillator's duty is judged there as well, because the gate is no longer sized to the plan's budget (see below).
 
 .. list-table::
    :header-rows: 1
@@ -410,11 +409,16 @@ figures yet (``crossings`` in ``signoff/pending``).
      - 125 and 123 ps
      - 150 and 160 ps
      - 133 and 126 ps
-   * - gate against its target, at most 5 ps
-     - -24.5 ps (missed)
-     - +19.8 ps (missed)
-     - -10.1 ps (missed)
-     - -2.7 ps
+   * - gate against the plan's target, at most 5 ps
+     - -63.9 ps (missed)
+     - not measured (missed)
+     - -84.5 ps (missed)
+     - -31.0 ps (missed)
+   * - duty of the whole oscillator near 500 MHz, 47 to 53 %
+     - 49.86 %
+     - 49.99 %
+     - 50.33 %
+     - 49.98 %
    * - clkbuf rise minus fall, at most 10 ps
      - 4.5 ps
      - 0.3 ps
@@ -433,8 +437,13 @@ figures yet (``crossings`` in ``signoff/pending``).
    * - epsilon wrong and early eps
      - 0 (1.0 GHz)
      - 0 (1.0 GHz)
-     - not run
+     - 0 (1.0 GHz)
      - 0 (1.923 GHz)
+   * - code changes, extra and missing line edges
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - refdet flag, at most 200 ns, and false flags
      - 139.9 ns, 0
      - 76.5 ns, 0
@@ -451,12 +460,17 @@ figures yet (``crossings`` in ``signoff/pending``).
      - 1
      - 1
 
-The gate misses its budget at three crossings because its target (twice the reset delay, less the set and
-refmux delays) follows srflop's reset pulse, whose RC moves with temperature and with the passives, while the gate
-is a plain transistor delay. The duty of A stays at 49.6 to 50.5 % there, so the duty row is not at risk, but
-the budget is. The divider and epsilon benches pick their frequency from the supply, so the crossings at 1.14 V
-ran them at 1.0 GHz, which is light for ff at 125 C. The interpolator meets its DNL at ff, 1.26 V, -40 C with
-almost no margin.
+The plan sizes the gate to twice srflop's reset path less the set path and refmux. The gate was later skewed
+towards the rising edge (commit 52393e5), because the real lines take a slower input edge from the gate than from
+the flop and the duty came out near 47.5 %. The gate is therefore shorter than the plan's target by design, and
+the stub bench (inverter chains in place of the lines) reads -31 to -85 ps against it at the crossings. At
+ff, 1.14 V, 125 C the stub counted one set edge too many and its gate figure is not a measurement. What the gate
+is for holds at every crossing, where the whole oscillator's duty is 49.86 to 50.33 % (duty bench, one run a
+crossing without mismatch, band 0 code 160 at ss and band 1 code 386 at ff, -40 C). At ff, 1.14 V, 125 C band 1
+code 386 runs at only 386 MHz, so the duty bench took its code from a second run and measured at band 1 code 262
+(500.2 MHz). The divider and epsilon benches pick their frequency from the supply, so the crossings at 1.14 V ran
+them at 1.0 GHz, which is light for ff at 125 C. The interpolator meets its DNL at ff, 1.26 V, -40 C with almost
+no margin.
 
 Simulation rate and the form of the loop bench
 ----------------------------------------------

@@ -373,12 +373,20 @@ would eat into line 2's idle window at small codes, so they were made stronger (
 first start put eight runs on the machine and was stopped after 16 s. The duty bench now runs with
 ``signoff sim -j 1``.
 
-**The gate misses its 5 ps budget at three crossings.** The crossing runs of the gate bench gave a gate error of
--24.5 ps at ss_1p14V_m40C, +19.8 ps at ff_1p14V_125C and -10.1 ps at ss_1p14V_125C_bcs, while the duty of A stays
-at 49.6 to 50.5 %. The gate's target (twice the reset path minus the set path and refmux) follows srflop's reset
+**The gate misses its 5 ps budget at the crossings.** Before the gate was skewed (52393e5), the crossing runs of
+the gate bench gave a gate error of -24.5 ps at ss_1p14V_m40C, +19.8 ps at ff_1p14V_125C and -10.1 ps at
+ss_1p14V_125C_bcs. The gate's target (twice the reset path minus the set path and refmux) follows srflop's reset
 delay, which moves with temperature and with the passives of its pulse RC, while the gate is a plain transistor
-delay. The gate should track srflop's reset path (the same RC), or the budget should hold at the locked corners
-only. Not fixed.
+delay. After the skew the stub reads -63.9, -84.5 and -31.0 ps at three crossings, and at ff_1p14V_125C it counts
+one set edge too many, so its figure there is not a measurement. The gate is now sized for the duty that the real
+lines give, and the duty bench on the whole oscillator gives 49.86 to 50.33 % at all four crossings. The budget
+row stays missed in the crossings and in ``signoff/pending``.
+
+**The duty bench had no code for 500 MHz at ff, 1.14 V, 125 C.** Its fixed code for the ff process (band 1,
+code 386) gave 386.1 MHz there, so the bench stopped. Where the corner's code misses 500 MHz by more than 5 %,
+the bench now runs a second code 128 away, takes the code for 500 MHz from the line through the two and measures
+there (band 1 code 262, 500.2 MHz, 49.99 %). At the three locked corners the first code is within 5 %, so those
+runs are unchanged.
 
 **The gate bench did not start at ss_1p14V_m40C.** Its operating point failed in gmin and source stepping at the
 kit buffer xbck. The bench now starts with ``uic``, since the reset holds srflop until 0.5 ns anyway. The start
