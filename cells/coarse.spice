@@ -45,7 +45,7 @@ xwrec rec vss cparasitic c={kwire*3f}
 
 * band lines, low when their load is on
 * lb1 = band >= 1, lb2 = band >= 2, lb3 = band 3. Each line carries 33 load gates, 0.5 to 1 pF, and
-* settles within about 0.5 ns, so a band change spreads over the first cycle after the load window.
+* settles within about 0.5 ns, so a band change spreads over the first cycle after the load.
 xl1p l1m band1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
 xl1q lb1 band0 l1m vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
 xl1n lb1 band1 vss vss sg13_lv_nmos w=2u l=0.13u $ 0.5 pF of load gates
@@ -626,8 +626,8 @@ xte16 te16 y32 vss vss sg13_lv_nmos w=3u l=0.13u
 * precharge and drivers
 * ne and no are precharged only in the recovery phase, so nothing fights a tap on its way up. The
 * precharge wins over a tap that is still high, which ends the output pulse early; the chain carries
-* the pulse on, so line 2 does not need b to stay high. The window clamp holds e and o low while the
-* latches are open, so a code change never reaches the interpolator.
+* the pulse on, so line 2 does not need b to stay high. The window clamp holds e and o low in the idle
+* window, where the eps latch is open.
 xpune ne rec vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ wins over the 4-high stack at every corner
 xkpne ne vss vdd vdd sg13_lv_pmos w=0.15u l=1u $ keeper for a long evaluation, a few uA
 xwne ne vss cparasitic c={kwire*3f}

@@ -28,8 +28,8 @@ EPS_USED_PS = (120, 230)
 SPARE_PS = 50
 
 # A step from selg 15 to 16 turns over every selg bit, so every row and column line moves. The code is
-# changed while the line is busy, so the latches take it as soon as the idle window opens, and the cycle is
-# two line delays and the gate, refmux and flop that the oscillator adds, so the window is as short as there.
+# changed while the line is busy, so the latches take it as soon as the recovery starts, and the cycle is
+# two line delays and the gate, refmux and flop that the oscillator adds, so the recovery is as short as there.
 CROSSING = (Setting(0, 255), Setting(0, 256))
 CROSSING_CYCLES = 3
 CROSSING_EXTRA_NS = 0.3
