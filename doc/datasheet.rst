@@ -16,8 +16,10 @@ band, lengthen the tap delay by about 1.4 times a band. The fine code is C = 16 
 adds one unit to the late side for some cycles of a run, so a run can be lengthened by one period step at a time
 while no cycle differs from another by more than two steps. The chain carries a pulse of its own, about 200 ps
 long, and each line precharges its selector nodes after its output has risen, so no edge is left in a line when
-the next one enters. The code latches of each line are open only in its idle window, between the fall of its
-output and the next rise of its input, so a new code never reaches a tap while an edge is near it.
+the next one enters. The code latches of each line open in its recovery phase, from a little after its output
+has risen until the precharge ends, while ld is high. A tap chosen then cannot make a second edge, since the
+output pulse is still high and the precharge holds the selector nodes, and the select lines have some 850 ps at ss
+to settle before the next edge enters. The eps latch stays open only in the idle window.
 
 Ports
 -----

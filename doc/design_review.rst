@@ -169,8 +169,9 @@ bench and the CI budget.
      - The line register and its decode settled 350 to 690 ps after the line's output rose, outside the window in
        which a code change is safe at small selg.
      - Serious
-     - The code is held in latches that are open only while the line is idle (output and input low), and line 2
-       copies line 1 in its own idle window.
+     - The code is held in latches that open in the line's recovery phase (after its output has risen, until the
+       precharge ends), and line 2 copies line 1's driven latch output in its own recovery phase. The eps latch
+       opens only while the line is idle.
      - ``dline`` bench (row ``code_change``): the load instant swept across a whole cycle in 20 ps steps at every
        corner.
    * - F3
@@ -265,3 +266,31 @@ The plan's revision
      - Minor
      - P0 at most 0.80 ns at tt and band steps of at least 1.35.
      - ``tuning`` bench at every corner.
+
+Review of the second cut
+------------------------
+
+The clean-clone CI run of the second cut (commit 115f72e) was read run by run. One finding came from the loop
+bench's fit deck at ss, where a code step of eight crossed a coarse tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A one-code step across a coarse tap made the cycle in which it took effect 246 ps short (159 to 160) or
+       286 ps long (160 to 159) at ss, and 168 and 214 ps at tt. The latches opened at the very end of the idle
+       window and the column lines took about 0.8 ns to switch, so the edge met the old column. A lock point
+       next to a tap boundary would cross it every other reference cycle.
+     - Serious
+     - The code latches open in the recovery phase, their outputs are driven, and the row and column lines have
+       drivers of their own. What is left is 9 to 13 ps a cycle at a column crossing and up to 48 ps (ss) at a
+       row crossing (128 to 127).
+     - ``codechange`` bench figures ``crossing_up_ps``, ``crossing_down_ps`` and ``crossing_error_ps`` (step
+       255 to 256 and back). No row yet, because the bench does not step a row crossing, which is the worst
+       case (``code_crossing`` in ``signoff/pending``).

@@ -339,6 +339,27 @@ to the next selg's w = 0) is -0.857 ps at tt, -1.177 ps at ss and -1.89 ps at ff
 4.444 and 2.234 ps slower than the next selg's w = 0 (20 ps step, good to about half a picosecond). This is a DNL
 point for the loop rather than an edge fault. Not fixed.
 
+**A one-code step across a coarse tap made a cycle 250 ps short or long.** The CI run of commit 115f72e showed a
+third cycle of 1832 ps (against 2002 and 2032 ps) in the loop fit at ss, where the code went from 152 to 160.
+Fit decks with single-code steps gave -246 ps (159 to 160) and +286 ps (160 to 159) at ss, and -168 and +214 ps at
+tt, in both lines. The latches took the new code at the very end of the idle window (gld rose 305 ps after win at
+ss, 61 ps before a), the column NORs drive twelve 3 um stack gates and switched about 0.8 ns after a, so the chain
+met the old column and the line fired two taps early or late. Line 2's copy latch also opened onto line 1's latch
+node, kicked it to 0.3 V and took 500 ps to settle. The code-change bench counted edges only, so it passed.
+
+The first fix drove each latch output from an inverter (the latch writes nq) and gave the row and column NORs
+two-inverter drivers onto new select lines. It left -61 ps (159 to 160) and -147 ps (160 to 159) at ss, and
+-252 ps at the row crossing 128 to 127. The second fix opens the code latches in the recovery phase (rec low and
+ld high), some 850 ps before the precharge ends at ss, and keeps the eps latch on the idle window. That left
+-11 ps at 159/160 and -35 ps at 128 to 127. The third (committed) makes gld a NOR of rec and !ld, one stage from
+rec, and widens the line drivers. At ss it gives -12.6 and -13.2 ps at 159/160, -48 ps at 128 to 127 and -16 ps
+at 127 to 128; at tt -9.5, -8.6, -29.7 and -11.3 ps; at ff (band 1, 255/256 and 287/288) -0.9 to -2.1 ps. What
+is left comes from the parity node of the new tap, which gets too little precharge time because selg0 and the row
+lines switch late. A pmos precharge on the parity nodes with faster selg0 gates (tried at ss, not kept) brought
+128 to 127 to -30 ps but made every line about 30 ps slower. The fix costs 58 devices a line, and at ss it cut
+the tuning bench's shortest idle time from 158 to 103 ps. The code-change bench now steps 255 to 256 and back
+with the line busy (crossing_error_ps -8.0 ps at ss), which is not yet the worst case.
+
 **The code-change bench took 15 minutes of CPU against 10.** Its ``tran 5p`` set a 5 ps maximum step over 129 ns.
 At a 20 ps step the bench took 5 min 5 s of CPU at tt, 9 min at ss and 4 min 23 s at ff and found no failing
 phase.
@@ -740,6 +761,20 @@ later change to end its last cycle, so it now runs one cycle more.
 at 1 mV/us but not at 3 or 10 mV/us (ramp_lock_held 0 at tt, ss and ff). The period moves by about 10 % over the
 60 mV, which at 2 ns and 10 mV/us asks for some 1.3 run-length steps every reference cycle, more than one step a
 decision can follow. The line's supply sensitivity or the controller's step size must change. Not fixed.
+
+**The model bench could not measure a circuit whose periods are far from its guesses.** Run on a copy with the
+tap selector rows on the wrong polarity, the bench stopped with "nominal_b: the run ended before the last code was
+done" and printed no coldstart_us, so the planted fault was not caught. The restart hold between two codes is
+sized from the guessed period, and after a code that ran far longer than its guess the old pulse was still in
+line 1 and met the new start pulse in line 2, which stopped the ring. The deck then idled to its stop time. The
+stepped run now ends once no output edge has come for four guessed periods, and the codes left are run again
+in a deck of their own (at most twice) with every guess scaled from what was measured. The first rerun scaled its
+holds from one short, mixed period and was still too short (5 ns hold after a 6.67 ns period at ss), so reruns
+take twice the measured scale. A band whose period falls with the code was extended straight to zero near code
+512, so every band is now floored at its shortest measured period. When the model's cold start never holds the
+flag, the bench prints the 40 us horizon of the cold start as a lower bound with the cal_error cause, and when
+no lock point exists at m = 10 it measures no interpolator tap and gives no jitter estimate, with a note. The
+fault's run then fails cold_start at every corner (40 us against 20) for about 9.5 minutes of wall time.
 
 **The relock bench takes 50 minutes of CPU against 40.** At tt it used 2978 s, 30 minutes for the transistor deck
 (371.6 ns at a 20 ps step) and 20 for the coarse and dense tables, and met its row with 18 transistor cycles
