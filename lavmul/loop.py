@@ -38,6 +38,12 @@ BBPD_OFFSET_S = 5e-12
 FIT_PERIOD_NS = 22.0
 FIT_SPAN = 8
 
+# The lock fit runs at the loop's own reference, so that J_m lands near the next edge as in lock. After the
+# reset run it makes one more warm-up run, because a run that follows an idle gap has a long first cycle.
+LOCK_FIT_WARM = 2
+LOCK_FIT_DECKS = 2
+SELG_SPAN = 16
+
 
 # Band and first guess
 
@@ -70,10 +76,14 @@ def code_levels(band, code, n=0):
     return {name: bits[name] if name in bits else n >> int(name[1:]) & 1 for name in cosim.CODE_BITS}
 
 
-def fit_deck(band, codes):
-    """The core in open loop, one run a reference edge, the code of run k set before its cycle 2."""
-    starts = [FIRST_EDGE_NS + k * FIT_PERIOD_NS for k in range(len(codes))]
-    stop = starts[-1] + FIT_PERIOD_NS
+def fit_deck(band, codes, intervals_ns=None, data="fit.data"):
+    """The core in open loop, one run a reference edge, the code of run k set before its cycle 2.
+
+    Run k lasts intervals_ns[k] up to the next edge (or the end, for the last run).
+    """
+    intervals_ns = intervals_ns or [FIT_PERIOD_NS] * len(codes)
+    starts = list(FIRST_EDGE_NS + np.concatenate(([0.0], np.cumsum(intervals_ns[:-1]))))
+    stop = starts[-1] + intervals_ns[-1]
     lines = [spice.deck_head("loop fit: the core in open loop at fixed codes", ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0", *cosim.reference(starts, 10.0)]
 
@@ -98,7 +108,7 @@ def fit_deck(band, codes):
     lines += [*cosim.core_instance(), cosim.register_start(band, codes[0]),
               ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save ckref a j sel_ref ckout", f"tran {STEP_LOOP_PS}p {stop:.3f}n uic", "rusage time",
-              "wrdata fit.data ckref a j sel_ref ckout", ".endc", ".end"]
+              f"wrdata {data} ckref a j sel_ref ckout", ".endc", ".end"]
     return "\n".join(lines) + "\n", np.array(starts) * 1e-9
 
 
@@ -118,8 +128,9 @@ def fit_runs(data, vdd, codes, m=M, reference_s=REFERENCE_S, period_s=FIT_PERIOD
         raise ValueError(f"{refs.size} reference edges for {len(codes)} codes")
 
     runs = []
-    for k, (start, code) in enumerate(zip(refs, codes)):
-        cycle = rises_a[(rises_a >= start) & (rises_a < start + period_s)]
+    ends = np.append(refs[1:], refs[-1] + period_s)
+    for k, (start, end, code) in enumerate(zip(refs, ends, codes)):
+        cycle = rises_a[(rises_a >= start) & (rises_a < min(end, start + period_s))]
         if cycle.size != m:
             raise ValueError(f"run {k} from {start:.6g} s has {cycle.size} cycles, not {m}")
         j_steady = np.array([_only(rises_j, cycle[i - 1], cycle[i], f"run {k} cycle {i}") for i in range(4, m)])
@@ -166,6 +177,83 @@ def fit(band, guess):
     spice.run("fit", text)
     data = waves.read_wrdata(spice.folder() / "fit.data", ["ckref", "a", "j"])
     return fit_runs(data, spice.corner()["vdd"], codes)[1:]
+
+
+# Lock fit: adjacent codes at the loop's reference
+
+def lock_fit_codes(base):
+    """Two warm-up runs, then every pair of base and base + 1 once: run lengths m*base, +(m-2), +m and +2."""
+    return [base, base, base, base + 1, base + 1, base]
+
+
+def zero_crossing(points):
+    """Run length at which j_error crosses zero, and whether two of the runs bracket it.
+
+    Runs of the same length are averaged. Between the bracketing pair the crossing is interpolated, and
+    without one it is extrapolated from the two runs nearest the zero.
+    """
+    merged = {}
+    for length, error in points:
+        merged.setdefault(int(length), []).append(float(error))
+    if len(merged) < 2:
+        raise ValueError(f"{len(merged)} run lengths where two are needed")
+    lengths = np.array(sorted(merged), dtype=float)
+    errors = np.array([np.mean(merged[length]) for length in sorted(merged)])
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a run has no j_error")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("j_error does not grow with the run length")
+
+    late = np.flatnonzero(errors >= 0)
+    bracketed = 0 < late.size < errors.size
+    if bracketed:
+        pair = [late[0] - 1, late[0]]
+    elif late.size:
+        pair = [0, 1]
+    else:
+        pair = [-2, -1]
+    (x0, x1), (e0, e1) = lengths[pair], errors[pair]
+    return float(x0 - e0 * (x1 - x0) / (e1 - e0)), bool(bracketed)
+
+
+def last_early_length(crossing):
+    """Longest whole run length whose J still comes before the reference edge."""
+    return int(np.ceil(crossing)) - 1
+
+
+def lock_fit(band, estimate, m=M, reference_ns=REFERENCE_S * 1e9):
+    """Lock length from runs at codes c and c+1 around the first estimate, at the loop's reference."""
+    vdd = spice.corner()["vdd"]
+    base = estimate // m
+    points = []
+    for deck in range(LOCK_FIT_DECKS):
+        codes = lock_fit_codes(base)
+        boundary = (base + 1) % SELG_SPAN == 0
+        intervals = [FIT_PERIOD_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
+        text, _ = fit_deck(band, codes, intervals, data=f"lockfit{deck}.data")
+        spice.run(f"lockfit{deck}", text)
+        data = waves.read_wrdata(spice.folder() / f"lockfit{deck}.data", ["ckref", "a", "j"])
+        runs = fit_runs(data, vdd, codes, m, period_s=(reference_ns + TAIL_NS) * 1e-9)[LOCK_FIT_WARM:]
+        for k, run in enumerate(runs):
+            print(f"fit2_deck{deck}_run{k}_code = {run.code}")
+            print(f"fit2_deck{deck}_run{k}_length = {run.length}")
+            print(f"fit2_deck{deck}_run{k}_j_error_ps = {run.j_error * 1e12:.3f}")
+
+        # A code change across a selg boundary can cut cycle 3 short, so only the runs that hold one code count.
+        if boundary:
+            print(f"note: codes {base} and {base + 1} lie on both sides of a selg boundary, so only the runs "
+                  "without a code change are used")
+            runs = [run for run in runs if run.length == m * run.code]
+        points += [(run.length, run.j_error) for run in runs]
+
+        crossing, bracketed = zero_crossing(points)
+        if bracketed:
+            break
+        side = "early" if max(error for _, error in points) < 0 else "late"
+        print(f"note: every lock-fit run is {side}, so the crossing at {crossing:.2f} is extrapolated")
+        base += 1 if side == "early" else -1
+    print(f"fit2_crossing_length = {crossing:.3f}")
+    return last_early_length(crossing)
 
 
 # Settling run: behavioural oscillator, transistor bbpd, controller RTL
@@ -369,6 +457,10 @@ def main():
         print("locked = 0")
         return
     print(f"fit_lock_length = {lock}")
+    cpu = spice.cpu_seconds()
+    lock = lock_fit(band, lock)
+    print(f"fit2_lock_length = {lock}")
+    print(f"fit2_cpu_s = {spice.cpu_seconds() - cpu:.0f}")
 
     # transistor run from its own lock point
     cpu = spice.cpu_seconds()

@@ -103,6 +103,172 @@ def test_oscillator_is_the_line_through_the_rows():
     assert model.table[1, 512] == pytest.approx(period_of(512))
 
 
+# Lock fit
+
+def lock_fit_waves(codes, base_ps, intervals_ns=None, changed_third_ps=0.0, ref_to_a=180 * PS, j_to_a=150 * PS,
+                   m=loop.M):
+    """Runs as in fit_waves, the period being base_ps + 3.5 ps a code, the reference edges intervals_ns apart.
+
+    `changed_third_ps` is added to cycle 3 of every run whose code differs from the previous run's.
+    """
+    intervals_ns = intervals_ns or [loop.FIT_PERIOD_NS] + [20.0] * (len(codes) - 1)
+    refs = 11 * NS + NS * np.concatenate(([0.0], np.cumsum(intervals_ns[:-1])))
+    rises_a, rises_j = [], []
+    for k, (ref, code) in enumerate(zip(refs, codes)):
+        previous = codes[k - 1] if k else code
+        cycles = [(base_ps + 3.5 * previous) * PS] * 2 + [(base_ps + 3.5 * code) * PS] * (m - 2)
+        if previous != code:
+            cycles[2] += changed_third_ps * PS
+        run = ref + ref_to_a + np.concatenate(([0], np.cumsum(cycles)))
+        rises_a += list(run[:-1])
+        rises_j += list(run[1:] - j_to_a)
+    time = np.arange(0, refs[-1] + intervals_ns[-1] * NS, 2 * PS)
+    rises_a, rises_j = np.array(rises_a), np.array(rises_j)
+    return {"time": time, "ckref": square(time, refs, refs + 10 * NS),
+            "a": square(time, rises_a, rises_a + 0.9 * NS), "j": square(time, rises_j, rises_j + 0.9 * NS)}
+
+
+def j_error_ps(length, base_ps):
+    # 180 ps to A, m periods, 150 ps back from the last A to J, against 20 ns
+    return 180 + loop.M * base_ps + 3.5 * length - 150 - 20000
+
+
+def test_lock_fit_codes_give_four_lengths_around_the_code():
+    codes = loop.lock_fit_codes(232)
+    lengths = [2 * previous + 8 * code for previous, code in zip(codes[1:], codes[2:])]
+    assert lengths == [2320, 2328, 2330, 2322]
+
+
+def test_fit_runs_at_the_loop_reference():
+    # 1890.11 ps at code 0 puts the zero at 305.4
+    codes = loop.lock_fit_codes(30)
+    runs = loop.fit_runs(lock_fit_waves(codes, 1890.11), VDD, codes, period_s=22 * NS)
+    assert [run.length for run in runs[2:]] == [300, 308, 310, 302]
+    for run in runs[2:]:
+        assert run.j_error == pytest.approx(j_error_ps(run.length, 1890.11) * PS, abs=0.05 * PS)
+    crossing, bracketed = loop.zero_crossing([(run.length, run.j_error) for run in runs[2:]])
+    assert bracketed
+    assert crossing == pytest.approx(305.4, abs=0.02)
+    assert loop.last_early_length(crossing) == 305
+
+
+def test_zero_crossing_between_two_runs_in_both_orders():
+    pair = [(2322, -12 * PS), (2328, 18 * PS)]
+    for points in (pair, pair[::-1]):
+        crossing, bracketed = loop.zero_crossing(points)
+        assert bracketed
+        assert crossing == pytest.approx(2324.4, abs=1e-6)
+        assert loop.last_early_length(crossing) == 2324
+
+
+def test_zero_crossing_takes_the_bracketing_pair():
+    points = [(2320, -30 * PS), (2322, -20 * PS), (2328, 10 * PS), (2330, 20 * PS)]
+    for order in (points, points[::-1], [points[2], points[0], points[3], points[1]]):
+        crossing, bracketed = loop.zero_crossing(order)
+        assert bracketed
+        assert crossing == pytest.approx(2326.0, abs=1e-6)
+    # J exactly on the reference edge at 2326 is not early
+    assert loop.last_early_length(2326.0) == 2325
+    assert loop.last_early_length(2326.2) == 2326
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(2320, -30 * PS), (2322, -20 * PS), (2328, -5 * PS)], 2330.0),
+    ([(2330, 20 * PS), (2328, 10 * PS), (2340, 80 * PS)], 2326.0),
+])
+def test_zero_crossing_without_a_bracket_is_flagged(points, expected):
+    crossing, bracketed = loop.zero_crossing(points)
+    assert not bracketed
+    assert crossing == pytest.approx(expected, abs=1e-6)
+
+
+def test_zero_crossing_averages_runs_of_one_length():
+    crossing, _ = loop.zero_crossing([(2320, -14 * PS), (2320, -6 * PS), (2330, 10 * PS)])
+    assert crossing == pytest.approx(2325.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("points", [
+    [],
+    [(2322, -12 * PS)],
+    [(2322, -12 * PS), (2322, 18 * PS)],
+    [(2322, float("nan")), (2328, 18 * PS)],
+    [(2322, 12 * PS), (2328, -18 * PS)],
+    [(2322, -12 * PS), (2328, -12 * PS)],
+])
+def test_zero_crossing_garbled_runs_fail(points):
+    with pytest.raises(ValueError):
+        loop.zero_crossing(points)
+
+
+def fake_lock_fit(monkeypatch, tmp_path, base_ps, changed_third_ps=0.0):
+    """lock_fit with its decks replaced by known waveforms. Returns the codes and intervals of every deck."""
+    decks = []
+
+    def deck(band, codes, intervals_ns, data):
+        decks.append((list(codes), list(intervals_ns)))
+        return "", None
+
+    def read(path, names):
+        codes, intervals_ns = decks[-1]
+        return lock_fit_waves(codes, base_ps, intervals_ns, changed_third_ps)
+
+    monkeypatch.setattr(loop, "fit_deck", deck)
+    monkeypatch.setattr(loop.spice, "run", lambda name, text: "")
+    monkeypatch.setattr(loop.spice, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(loop.spice, "folder", lambda: tmp_path)
+    monkeypatch.setattr(loop.waves, "read_wrdata", read)
+    return decks
+
+
+def test_lock_fit_brackets_in_one_deck(monkeypatch, tmp_path, capsys):
+    decks = fake_lock_fit(monkeypatch, tmp_path, 1890.11)
+    assert loop.lock_fit(1, 301) == 305
+    assert [codes for codes, _ in decks] == [[30, 30, 30, 31, 31, 30]]
+    assert decks[0][1] == [22.0, 20.0, 20.0, 20.0, 20.0, 22.0]
+    assert "fit2_crossing_length = 305.400" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("estimate, second", [(285, 29), (325, 31)])
+def test_lock_fit_takes_one_more_deck_on_the_side_of_the_zero(monkeypatch, tmp_path, capsys, estimate, second):
+    decks = fake_lock_fit(monkeypatch, tmp_path, 1890.11)
+    assert loop.lock_fit(1, estimate) == 305
+    assert [codes[0] for codes, _ in decks] == [estimate // 10, second]
+    assert "so the crossing at" in capsys.readouterr().out
+
+
+def test_lock_fit_stops_after_its_last_deck(monkeypatch, tmp_path, capsys):
+    decks = fake_lock_fit(monkeypatch, tmp_path, 1890.11)
+    # 20 R low: both decks are early, and the crossing comes from the two longest runs
+    loop.lock_fit(1, 180)
+    assert len(decks) == loop.LOCK_FIT_DECKS
+    assert capsys.readouterr().out.count("note: every lock-fit run is early") == loop.LOCK_FIT_DECKS
+
+
+def test_lock_fit_drops_runs_across_a_selg_boundary(monkeypatch, tmp_path, capsys):
+    # 3.5 ps less at every code moves the zero 10 R up, to 315.4, where codes 31 and 32 straddle selg 1 and 2
+    fake_lock_fit(monkeypatch, tmp_path, 1890.11 - 3.5, changed_third_ps=-150)
+    assert loop.lock_fit(1, 315) == 315
+    out = capsys.readouterr().out
+    assert "selg boundary" in out
+    assert "fit2_deck0_run1_length = 318" in out
+    assert "fit2_crossing_length = 315.400" in out
+
+
+def test_lock_fit_short_cycle_three_without_a_boundary_fails(monkeypatch, tmp_path):
+    fake_lock_fit(monkeypatch, tmp_path, 1890.11, changed_third_ps=-150)
+    with pytest.raises(ValueError, match="grow"):
+        loop.lock_fit(1, 301)
+
+
+def test_fit_deck_reference_at_given_intervals(monkeypatch):
+    monkeypatch.setattr(loop.spice, "deck_head", lambda title, parents=(): f"* {title}\n")
+    monkeypatch.setattr(loop.cosim, "core_instance", lambda: [])
+    text, starts = loop.fit_deck(1, [30, 30, 30, 31], [22.0, 20.0, 20.0, 22.0], data="lockfit0.data")
+    assert starts / NS == pytest.approx([11.0, 33.0, 53.0, 73.0])
+    assert "tran 9.9993p 95.000n uic" in text
+    assert "wrdata lockfit0.data " in text
+
+
 # Start point
 
 @pytest.mark.parametrize("length, state", [(340, (34, 0, 34)), (344, (34, 0, 34)), (345, (34, 1, 35)),
