@@ -40,7 +40,9 @@ FIT_SPAN = 8
 
 # The lock fit runs at the loop's own reference, so that J_m lands near the next edge as in lock. After the
 # reset run it makes one more warm-up run, because a run that follows an idle gap has a long first cycle.
+# The reset run took 22.8 ns at tt near code 232, and an edge inside it leaves A stuck high, so it gets 26 ns.
 LOCK_FIT_WARM = 2
+LOCK_FIT_FIRST_NS = 26.0
 LOCK_FIT_DECKS = 2
 SELG_SPAN = 16
 
@@ -229,7 +231,7 @@ def lock_fit(band, estimate, m=M, reference_ns=REFERENCE_S * 1e9):
     for deck in range(LOCK_FIT_DECKS):
         codes = lock_fit_codes(base)
         boundary = (base + 1) % SELG_SPAN == 0
-        intervals = [FIT_PERIOD_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
+        intervals = [LOCK_FIT_FIRST_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
         text, _ = fit_deck(band, codes, intervals, data=f"lockfit{deck}.data")
         spice.run(f"lockfit{deck}", text)
         data = waves.read_wrdata(spice.folder() / f"lockfit{deck}.data", ["ckref", "a", "j"])

@@ -224,7 +224,7 @@ def test_lock_fit_brackets_in_one_deck(monkeypatch, tmp_path, capsys):
     decks = fake_lock_fit(monkeypatch, tmp_path, 1890.11)
     assert loop.lock_fit(1, 301) == 305
     assert [codes for codes, _ in decks] == [[30, 30, 30, 31, 31, 30]]
-    assert decks[0][1] == [22.0, 20.0, 20.0, 20.0, 20.0, 22.0]
+    assert decks[0][1] == [loop.LOCK_FIT_FIRST_NS, 20.0, 20.0, 20.0, 20.0, 22.0]
     assert "fit2_crossing_length = 305.400" in capsys.readouterr().out
 
 
