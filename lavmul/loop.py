@@ -38,11 +38,13 @@ BBPD_OFFSET_S = 5e-12
 FIT_PERIOD_NS = 22.0
 FIT_SPAN = 8
 
+# The first run after reset took 22.8 ns at tt near code 232, and an edge inside it leaves A stuck high in
+# open loop or costs a restart in closed loop, so the second reference edge comes 26 ns after the first.
+RESET_RUN_NS = 26.0
+
 # The lock fit runs at the loop's own reference, so that J_m lands near the next edge as in lock. After the
 # reset run it makes one more warm-up run, because a run that follows an idle gap has a long first cycle.
-# The reset run took 22.8 ns at tt near code 232, and an edge inside it leaves A stuck high, so it gets 26 ns.
 LOCK_FIT_WARM = 2
-LOCK_FIT_FIRST_NS = 26.0
 LOCK_FIT_DECKS = 2
 SELG_SPAN = 16
 
@@ -231,7 +233,7 @@ def lock_fit(band, estimate, m=M, reference_ns=REFERENCE_S * 1e9):
     for deck in range(LOCK_FIT_DECKS):
         codes = lock_fit_codes(base)
         boundary = (base + 1) % SELG_SPAN == 0
-        intervals = [LOCK_FIT_FIRST_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
+        intervals = [RESET_RUN_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
         text, _ = fit_deck(band, codes, intervals, data=f"lockfit{deck}.data")
         spice.run(f"lockfit{deck}", text)
         data = waves.read_wrdata(spice.folder() / f"lockfit{deck}.data", ["ckref", "a", "j"])
@@ -362,7 +364,7 @@ def start_state(length, m=M):
 def transistor_deck(vvp, band, length):
     code, eps12, c12 = start_state(length)
     cycles = WARM_CYCLES + MEASURED_CYCLES
-    edges_ns = [FIRST_EDGE_NS + k * REFERENCE_S * 1e9 for k in range(cycles + 1)]
+    edges_ns = [FIRST_EDGE_NS] + [FIRST_EDGE_NS + RESET_RUN_NS + k * REFERENCE_S * 1e9 for k in range(cycles)]
     stop = edges_ns[-1] + TAIL_NS
     arguments = [f"+preset_r={length}", f"+preset_c_prev={c12}", f"+preset_band={band}", f"+preset_m={M}",
                  f"+reset_ps={RESET_NS * 1e3:.0f}"]
@@ -466,7 +468,10 @@ def main():
 
     # transistor run from its own lock point
     cpu = spice.cpu_seconds()
-    transistor, stop = start_transistor_run(band, lock)
+    # The first decision that moves R is on the run after the reset run's idle gap, which is always late,
+    # so we start one above the lock length and that decision brings R down onto it.
+    print(f"transistor_start_length = {lock + 1}")
+    transistor, stop = start_transistor_run(band, lock + 1)
     spice.finish(transistor)
     cpu = spice.cpu_seconds() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")

@@ -224,7 +224,7 @@ def test_lock_fit_brackets_in_one_deck(monkeypatch, tmp_path, capsys):
     decks = fake_lock_fit(monkeypatch, tmp_path, 1890.11)
     assert loop.lock_fit(1, 301) == 305
     assert [codes for codes, _ in decks] == [[30, 30, 30, 31, 31, 30]]
-    assert decks[0][1] == [loop.LOCK_FIT_FIRST_NS, 20.0, 20.0, 20.0, 20.0, 22.0]
+    assert decks[0][1] == [loop.RESET_RUN_NS, 20.0, 20.0, 20.0, 20.0, 22.0]
     assert "fit2_crossing_length = 305.400" in capsys.readouterr().out
 
 
@@ -472,5 +472,21 @@ def test_bridge_latencies_without_j_fail():
 def test_transistor_deck_outlasts_the_last_decision(monkeypatch):
     monkeypatch.setattr(loop.cosim, "core_deck", lambda *arguments: "")
     _, stop = loop.transistor_deck("core_top.vvp", 1, 2129)
-    last_edge = loop.FIRST_EDGE_NS + (loop.WARM_CYCLES + loop.MEASURED_CYCLES) * loop.REFERENCE_S * 1e9
+    last_edge = (loop.FIRST_EDGE_NS + loop.RESET_RUN_NS
+                 + (loop.WARM_CYCLES + loop.MEASURED_CYCLES - 1) * loop.REFERENCE_S * 1e9)
     assert stop - last_edge >= 0.15 + 0.5 + 0.4
+
+
+def test_transistor_deck_gives_the_reset_run_its_time(monkeypatch):
+    captured = {}
+
+    def deck(title, vvp, arguments, band, code, edges_ns, *rest):
+        captured["edges"] = edges_ns
+        return ""
+
+    monkeypatch.setattr(loop.cosim, "core_deck", deck)
+    loop.transistor_deck("core_top.vvp", 1, 2129)
+    edges_ns = captured["edges"]
+    assert len(edges_ns) == loop.WARM_CYCLES + loop.MEASURED_CYCLES + 1
+    assert edges_ns[1] - edges_ns[0] == pytest.approx(loop.RESET_RUN_NS)
+    assert np.diff(edges_ns[1:]) == pytest.approx(loop.REFERENCE_S * 1e9)
