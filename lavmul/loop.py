@@ -2,6 +2,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -177,7 +178,7 @@ def fit(band, guess):
     """Runs at two codes near the guess. The first run, straight after reset, is slow to settle and is dropped."""
     low = max(guess - FIT_SPAN // 2, 0)
     codes = [low, low, low + FIT_SPAN]
-    text, _ = fit_deck(band, codes)
+    text, _ = fit_deck(band, codes, [RESET_RUN_NS, FIT_PERIOD_NS, FIT_PERIOD_NS])
     spice.run("fit", text)
     data = waves.read_wrdata(spice.folder() / "fit.data", ["ckref", "a", "j"])
     return fit_runs(data, spice.corner()["vdd"], codes)[1:]
@@ -461,10 +462,15 @@ def main():
         print("locked = 0")
         return
     print(f"fit_lock_length = {lock}")
+
+    # The settling run needs only the first fit, so it runs beside the lock fit.
     cpu = spice.cpu_seconds()
-    lock = lock_fit(band, lock)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settle, band, rows, d_ref_a, d_j_a, lock)
+        lock = lock_fit(band, lock)
+        data, trace, start_length = settling.result()
     print(f"fit2_lock_length = {lock}")
-    print(f"fit2_cpu_s = {spice.cpu_seconds() - cpu:.0f}")
+    print(f"fit2_and_settle_cpu_s = {spice.cpu_seconds() - cpu:.0f}")
 
     # transistor run from its own lock point
     cpu = spice.cpu_seconds()
@@ -481,7 +487,6 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # settling run
-    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
     locked, lock_cycles = lock_figures(data, vdd)
     print(f"settle_start_length = {start_length}")
     print(f"settle_end_code = {trace[-1][4]}")
