@@ -691,6 +691,21 @@ fit through two codes eight apart again placed the start a few steps from the tr
 second fit at the two codes next to the first estimate is the fix still to be made; the row stands in
 ``signoff/pending``.
 
+**The reset run overran, and that, not the start, made the whole-code step at tt.** Decoding the CI run's tt
+core.data run by run showed that the fit's start (2326) was within 1.5 R of the loop's own lock point (about
+2327.6). The run after reset has cycles of 3.2, 3.2 and 2.4 ns at tt in band 1 and lasted 22.8 ns, so the second
+reference edge came inside it, overran and restarted the oscillator. The lost run and the run after the
+restart's idle gap gave two late decisions (2326 to 2324), and three early ones followed, which is a whole-code
+step. At ss the start (1547) was 3 R above the loop's lock point (about 1544), and the late decision of the run
+after the idle gap made the third in a row. In the fourth attempt the second reference edge comes 26 ns after the
+first, a lock fit at the loop's own reference brackets the crossing of J with the reference edge between codes b
+and b+1, and the run starts one R above that length, because the first decision that moves R always follows the
+idle gap and is late. A first try of this bench died in the lock fit when an edge 1 ps after A's fall left A high
+in open loop, which the 26 ns reset run also cures. At tt (schematic, cells of 611a55c) the lock fit crossed at
+2326.76, the loop settled on 2328 and 2329 from its second run, never made more than two identical decisions, and
+gave period_pp 14.23 ps, count_errors 0, sign_errors 0 (9 close decisions) and 3.29 mW. The lock fit costs 900 to
+1,140 s of CPU a corner, so the settling run now runs beside it.
+
 **The loop bench takes about twice its 30 minutes at tt.** loop_tt took 3,869 s of CPU and 1 h 05 min of wall time
 at a machine load of about 8, even with one warm-up cycle. Not fixed.
 
