@@ -45,7 +45,7 @@ xwrec rec vss cparasitic c={kwire*3f}
 
 * band lines, low when their load is on
 * lb1 = band >= 1, lb2 = band >= 2, lb3 = band 3. Each line carries 33 load gates, 0.5 to 1 pF, and
-* settles within about 0.5 ns, so a band change spreads over the first cycle after the load.
+* settles within about 0.5 ns, so a band change spreads over the first cycle after the load window.
 xl1p l1m band1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
 xl1q lb1 band0 l1m vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ nor, two in series
 xl1n lb1 band1 vss vss sg13_lv_nmos w=2u l=0.13u $ 0.5 pF of load gates
@@ -431,53 +431,8 @@ xe31 vdd y31 vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ skew pmos of x33
 xd32 vss y32 vss vss sg13_lv_nmos w=1.1u l=0.13u $ as y31
 xe32 vdd y32 vdd vdd sg13_lv_pmos w=1.15u l=0.13u $ as y31
 
-* select line drivers
-* The decoders below drive only these inverters, which drive the select lines. Straight from the
-* decoders, a column line took 0.8 ns to swing at ss, so a selg carry loaded at the end of the idle
-* window still had the old column on when the chain reached it, and the line fired two taps early.
-xcan0 ncol0 col0 vss vss sg13_lv_nmos w=0.5u l=0.13u $ small load on the decoder
-xcap0 ncol0 col0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcbn0 colline0 ncol0 vss vss sg13_lv_nmos w=2.5u l=0.13u $ 12 stack gates of 3u
-xcbp0 colline0 ncol0 vdd vdd sg13_lv_pmos w=5u l=0.13u $ 70 fF with the stack gates
-xwcolline0 colline0 vss cparasitic c={kwire*4f}
-xcan1 ncol1 col1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap1 ncol1 col1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcbn1 colline1 ncol1 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xcbp1 colline1 ncol1 vdd vdd sg13_lv_pmos w=5u l=0.13u
-xwcolline1 colline1 vss cparasitic c={kwire*4f}
-xcan2 ncol2 col2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap2 ncol2 col2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcbn2 colline2 ncol2 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xcbp2 colline2 ncol2 vdd vdd sg13_lv_pmos w=5u l=0.13u
-xwcolline2 colline2 vss cparasitic c={kwire*4f}
-xcan3 ncol3 col3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcap3 ncol3 col3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcbn3 colline3 ncol3 vss vss sg13_lv_nmos w=2.5u l=0.13u
-xcbp3 colline3 ncol3 vdd vdd sg13_lv_pmos w=5u l=0.13u
-xwcolline3 colline3 vss cparasitic c={kwire*4f}
-xran0 nrow0 row0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrap0 nrow0 row0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrbn0 rowline0 nrow0 vss vss sg13_lv_nmos w=1u l=0.13u $ 3 stack gates of 3u
-xrbp0 rowline0 nrow0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwrowline0 rowline0 vss cparasitic c={kwire*2f}
-xran1 nrow1 row1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrap1 nrow1 row1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrbn1 rowline1 nrow1 vss vss sg13_lv_nmos w=1u l=0.13u
-xrbp1 rowline1 nrow1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwrowline1 rowline1 vss cparasitic c={kwire*2f}
-xran2 nrow2 row2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrap2 nrow2 row2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrbn2 rowline2 nrow2 vss vss sg13_lv_nmos w=1u l=0.13u
-xrbp2 rowline2 nrow2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwrowline2 rowline2 vss cparasitic c={kwire*2f}
-xran3 nrow3 row3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrap3 nrow3 row3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xrbn3 rowline3 nrow3 vss vss sg13_lv_nmos w=1u l=0.13u
-xrbp3 rowline3 nrow3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xwrowline3 rowline3 vss cparasitic c={kwire*2f}
-
 * column and row lines, one-hot
-xcol0p col0m selg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ nor, static
+xcol0p col0m selg2 vdd vdd sg13_lv_pmos w=0.8u l=0.13u $ nor, static, settles inside the load window
 xcol0q col0 selg1 col0m vdd sg13_lv_pmos w=0.8u l=0.13u
 xcol0n col0 selg2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xcol0o col0 selg1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -525,109 +480,109 @@ xwrow3 row3 vss cparasitic c={kwire*4f}
 * same stack; a mismatch here would make the tap spacing alternate between even and odd selg.
 xso no vdd noa vss sg13_lv_nmos w=4u l=0.13u $ as xsa, always on
 xsx no vss nox vss sg13_lv_nmos w=4u l=0.13u $ as xsb, always off
-xro0 noa rowline0 ro0 vss sg13_lv_nmos w=3u l=0.13u
-xro1 noa rowline1 ro1 vss sg13_lv_nmos w=3u l=0.13u
-xro2 noa rowline2 ro2 vss sg13_lv_nmos w=3u l=0.13u
-xro3 noa rowline3 ro3 vss sg13_lv_nmos w=3u l=0.13u
-xco0 ro0 colline0 to0 vss sg13_lv_nmos w=3u l=0.13u $ three in series with row and tap
+xro0 noa row0 ro0 vss sg13_lv_nmos w=3u l=0.13u
+xro1 noa row1 ro1 vss sg13_lv_nmos w=3u l=0.13u
+xro2 noa row2 ro2 vss sg13_lv_nmos w=3u l=0.13u
+xro3 noa row3 ro3 vss sg13_lv_nmos w=3u l=0.13u
+xco0 ro0 col0 to0 vss sg13_lv_nmos w=3u l=0.13u $ three in series with row and tap
 xto0 to0 y1 vss vss sg13_lv_nmos w=3u l=0.13u $ larger slows the chain, smaller the selector
-xco1 ro0 colline1 to1 vss sg13_lv_nmos w=3u l=0.13u
+xco1 ro0 col1 to1 vss sg13_lv_nmos w=3u l=0.13u
 xto1 to1 y3 vss vss sg13_lv_nmos w=3u l=0.13u
-xco2 ro0 colline2 to2 vss sg13_lv_nmos w=3u l=0.13u
+xco2 ro0 col2 to2 vss sg13_lv_nmos w=3u l=0.13u
 xto2 to2 y5 vss vss sg13_lv_nmos w=3u l=0.13u
-xco3 ro0 colline3 to3 vss sg13_lv_nmos w=3u l=0.13u
+xco3 ro0 col3 to3 vss sg13_lv_nmos w=3u l=0.13u
 xto3 to3 y7 vss vss sg13_lv_nmos w=3u l=0.13u
-xco4 ro1 colline0 to4 vss sg13_lv_nmos w=3u l=0.13u
+xco4 ro1 col0 to4 vss sg13_lv_nmos w=3u l=0.13u
 xto4 to4 y9 vss vss sg13_lv_nmos w=3u l=0.13u
-xco5 ro1 colline1 to5 vss sg13_lv_nmos w=3u l=0.13u
+xco5 ro1 col1 to5 vss sg13_lv_nmos w=3u l=0.13u
 xto5 to5 y11 vss vss sg13_lv_nmos w=3u l=0.13u
-xco6 ro1 colline2 to6 vss sg13_lv_nmos w=3u l=0.13u
+xco6 ro1 col2 to6 vss sg13_lv_nmos w=3u l=0.13u
 xto6 to6 y13 vss vss sg13_lv_nmos w=3u l=0.13u
-xco7 ro1 colline3 to7 vss sg13_lv_nmos w=3u l=0.13u
+xco7 ro1 col3 to7 vss sg13_lv_nmos w=3u l=0.13u
 xto7 to7 y15 vss vss sg13_lv_nmos w=3u l=0.13u
-xco8 ro2 colline0 to8 vss sg13_lv_nmos w=3u l=0.13u
+xco8 ro2 col0 to8 vss sg13_lv_nmos w=3u l=0.13u
 xto8 to8 y17 vss vss sg13_lv_nmos w=3u l=0.13u
-xco9 ro2 colline1 to9 vss sg13_lv_nmos w=3u l=0.13u
+xco9 ro2 col1 to9 vss sg13_lv_nmos w=3u l=0.13u
 xto9 to9 y19 vss vss sg13_lv_nmos w=3u l=0.13u
-xco10 ro2 colline2 to10 vss sg13_lv_nmos w=3u l=0.13u
+xco10 ro2 col2 to10 vss sg13_lv_nmos w=3u l=0.13u
 xto10 to10 y21 vss vss sg13_lv_nmos w=3u l=0.13u
-xco11 ro2 colline3 to11 vss sg13_lv_nmos w=3u l=0.13u
+xco11 ro2 col3 to11 vss sg13_lv_nmos w=3u l=0.13u
 xto11 to11 y23 vss vss sg13_lv_nmos w=3u l=0.13u
-xco12 ro3 colline0 to12 vss sg13_lv_nmos w=3u l=0.13u
+xco12 ro3 col0 to12 vss sg13_lv_nmos w=3u l=0.13u
 xto12 to12 y25 vss vss sg13_lv_nmos w=3u l=0.13u
-xco13 ro3 colline1 to13 vss sg13_lv_nmos w=3u l=0.13u
+xco13 ro3 col1 to13 vss sg13_lv_nmos w=3u l=0.13u
 xto13 to13 y27 vss vss sg13_lv_nmos w=3u l=0.13u
-xco14 ro3 colline2 to14 vss sg13_lv_nmos w=3u l=0.13u
+xco14 ro3 col2 to14 vss sg13_lv_nmos w=3u l=0.13u
 xto14 to14 y29 vss vss sg13_lv_nmos w=3u l=0.13u
-xco15 ro3 colline3 to15 vss sg13_lv_nmos w=3u l=0.13u
+xco15 ro3 col3 to15 vss sg13_lv_nmos w=3u l=0.13u
 xto15 to15 y31 vss vss sg13_lv_nmos w=3u l=0.13u
 
 * even taps, through na at even selg (tap 2k at selg 2k) and nb at odd selg (tap 2k at selg 2k-1)
 xsa ne nselg0 na vss sg13_lv_nmos w=4u l=0.13u $ four in series, a little wider
 xsb ne selg0 nb vss sg13_lv_nmos w=4u l=0.13u $ as xsa
-xra0 na rowline0 ra0 vss sg13_lv_nmos w=3u l=0.13u
-xrb0 nb rowline0 rb0 vss sg13_lv_nmos w=3u l=0.13u
-xra1 na rowline1 ra1 vss sg13_lv_nmos w=3u l=0.13u
-xrb1 nb rowline1 rb1 vss sg13_lv_nmos w=3u l=0.13u
-xra2 na rowline2 ra2 vss sg13_lv_nmos w=3u l=0.13u
-xrb2 nb rowline2 rb2 vss sg13_lv_nmos w=3u l=0.13u
-xra3 na rowline3 ra3 vss sg13_lv_nmos w=3u l=0.13u
-xrb3 nb rowline3 rb3 vss sg13_lv_nmos w=3u l=0.13u
-xca0 ra0 colline0 te0 vss sg13_lv_nmos w=3u l=0.13u
+xra0 na row0 ra0 vss sg13_lv_nmos w=3u l=0.13u
+xrb0 nb row0 rb0 vss sg13_lv_nmos w=3u l=0.13u
+xra1 na row1 ra1 vss sg13_lv_nmos w=3u l=0.13u
+xrb1 nb row1 rb1 vss sg13_lv_nmos w=3u l=0.13u
+xra2 na row2 ra2 vss sg13_lv_nmos w=3u l=0.13u
+xrb2 nb row2 rb2 vss sg13_lv_nmos w=3u l=0.13u
+xra3 na row3 ra3 vss sg13_lv_nmos w=3u l=0.13u
+xrb3 nb row3 rb3 vss sg13_lv_nmos w=3u l=0.13u
+xca0 ra0 col0 te0 vss sg13_lv_nmos w=3u l=0.13u
 xte0 te0 y0 vss vss sg13_lv_nmos w=3u l=0.13u
-xca1 ra0 colline1 te1 vss sg13_lv_nmos w=3u l=0.13u
-xcb1 rb0 colline0 te1 vss sg13_lv_nmos w=3u l=0.13u
+xca1 ra0 col1 te1 vss sg13_lv_nmos w=3u l=0.13u
+xcb1 rb0 col0 te1 vss sg13_lv_nmos w=3u l=0.13u
 xte1 te1 y2 vss vss sg13_lv_nmos w=3u l=0.13u
-xca2 ra0 colline2 te2 vss sg13_lv_nmos w=3u l=0.13u
-xcb2 rb0 colline1 te2 vss sg13_lv_nmos w=3u l=0.13u
+xca2 ra0 col2 te2 vss sg13_lv_nmos w=3u l=0.13u
+xcb2 rb0 col1 te2 vss sg13_lv_nmos w=3u l=0.13u
 xte2 te2 y4 vss vss sg13_lv_nmos w=3u l=0.13u
-xca3 ra0 colline3 te3 vss sg13_lv_nmos w=3u l=0.13u
-xcb3 rb0 colline2 te3 vss sg13_lv_nmos w=3u l=0.13u
+xca3 ra0 col3 te3 vss sg13_lv_nmos w=3u l=0.13u
+xcb3 rb0 col2 te3 vss sg13_lv_nmos w=3u l=0.13u
 xte3 te3 y6 vss vss sg13_lv_nmos w=3u l=0.13u
-xca4 ra1 colline0 te4 vss sg13_lv_nmos w=3u l=0.13u
-xcb4 rb0 colline3 te4 vss sg13_lv_nmos w=3u l=0.13u
+xca4 ra1 col0 te4 vss sg13_lv_nmos w=3u l=0.13u
+xcb4 rb0 col3 te4 vss sg13_lv_nmos w=3u l=0.13u
 xte4 te4 y8 vss vss sg13_lv_nmos w=3u l=0.13u
-xca5 ra1 colline1 te5 vss sg13_lv_nmos w=3u l=0.13u
-xcb5 rb1 colline0 te5 vss sg13_lv_nmos w=3u l=0.13u
+xca5 ra1 col1 te5 vss sg13_lv_nmos w=3u l=0.13u
+xcb5 rb1 col0 te5 vss sg13_lv_nmos w=3u l=0.13u
 xte5 te5 y10 vss vss sg13_lv_nmos w=3u l=0.13u
-xca6 ra1 colline2 te6 vss sg13_lv_nmos w=3u l=0.13u
-xcb6 rb1 colline1 te6 vss sg13_lv_nmos w=3u l=0.13u
+xca6 ra1 col2 te6 vss sg13_lv_nmos w=3u l=0.13u
+xcb6 rb1 col1 te6 vss sg13_lv_nmos w=3u l=0.13u
 xte6 te6 y12 vss vss sg13_lv_nmos w=3u l=0.13u
-xca7 ra1 colline3 te7 vss sg13_lv_nmos w=3u l=0.13u
-xcb7 rb1 colline2 te7 vss sg13_lv_nmos w=3u l=0.13u
+xca7 ra1 col3 te7 vss sg13_lv_nmos w=3u l=0.13u
+xcb7 rb1 col2 te7 vss sg13_lv_nmos w=3u l=0.13u
 xte7 te7 y14 vss vss sg13_lv_nmos w=3u l=0.13u
-xca8 ra2 colline0 te8 vss sg13_lv_nmos w=3u l=0.13u
-xcb8 rb1 colline3 te8 vss sg13_lv_nmos w=3u l=0.13u
+xca8 ra2 col0 te8 vss sg13_lv_nmos w=3u l=0.13u
+xcb8 rb1 col3 te8 vss sg13_lv_nmos w=3u l=0.13u
 xte8 te8 y16 vss vss sg13_lv_nmos w=3u l=0.13u
-xca9 ra2 colline1 te9 vss sg13_lv_nmos w=3u l=0.13u
-xcb9 rb2 colline0 te9 vss sg13_lv_nmos w=3u l=0.13u
+xca9 ra2 col1 te9 vss sg13_lv_nmos w=3u l=0.13u
+xcb9 rb2 col0 te9 vss sg13_lv_nmos w=3u l=0.13u
 xte9 te9 y18 vss vss sg13_lv_nmos w=3u l=0.13u
-xca10 ra2 colline2 te10 vss sg13_lv_nmos w=3u l=0.13u
-xcb10 rb2 colline1 te10 vss sg13_lv_nmos w=3u l=0.13u
+xca10 ra2 col2 te10 vss sg13_lv_nmos w=3u l=0.13u
+xcb10 rb2 col1 te10 vss sg13_lv_nmos w=3u l=0.13u
 xte10 te10 y20 vss vss sg13_lv_nmos w=3u l=0.13u
-xca11 ra2 colline3 te11 vss sg13_lv_nmos w=3u l=0.13u
-xcb11 rb2 colline2 te11 vss sg13_lv_nmos w=3u l=0.13u
+xca11 ra2 col3 te11 vss sg13_lv_nmos w=3u l=0.13u
+xcb11 rb2 col2 te11 vss sg13_lv_nmos w=3u l=0.13u
 xte11 te11 y22 vss vss sg13_lv_nmos w=3u l=0.13u
-xca12 ra3 colline0 te12 vss sg13_lv_nmos w=3u l=0.13u
-xcb12 rb2 colline3 te12 vss sg13_lv_nmos w=3u l=0.13u
+xca12 ra3 col0 te12 vss sg13_lv_nmos w=3u l=0.13u
+xcb12 rb2 col3 te12 vss sg13_lv_nmos w=3u l=0.13u
 xte12 te12 y24 vss vss sg13_lv_nmos w=3u l=0.13u
-xca13 ra3 colline1 te13 vss sg13_lv_nmos w=3u l=0.13u
-xcb13 rb3 colline0 te13 vss sg13_lv_nmos w=3u l=0.13u
+xca13 ra3 col1 te13 vss sg13_lv_nmos w=3u l=0.13u
+xcb13 rb3 col0 te13 vss sg13_lv_nmos w=3u l=0.13u
 xte13 te13 y26 vss vss sg13_lv_nmos w=3u l=0.13u
-xca14 ra3 colline2 te14 vss sg13_lv_nmos w=3u l=0.13u
-xcb14 rb3 colline1 te14 vss sg13_lv_nmos w=3u l=0.13u
+xca14 ra3 col2 te14 vss sg13_lv_nmos w=3u l=0.13u
+xcb14 rb3 col1 te14 vss sg13_lv_nmos w=3u l=0.13u
 xte14 te14 y28 vss vss sg13_lv_nmos w=3u l=0.13u
-xca15 ra3 colline3 te15 vss sg13_lv_nmos w=3u l=0.13u
-xcb15 rb3 colline2 te15 vss sg13_lv_nmos w=3u l=0.13u
+xca15 ra3 col3 te15 vss sg13_lv_nmos w=3u l=0.13u
+xcb15 rb3 col2 te15 vss sg13_lv_nmos w=3u l=0.13u
 xte15 te15 y30 vss vss sg13_lv_nmos w=3u l=0.13u
-xcb16 rb3 colline3 te16 vss sg13_lv_nmos w=3u l=0.13u
+xcb16 rb3 col3 te16 vss sg13_lv_nmos w=3u l=0.13u
 xte16 te16 y32 vss vss sg13_lv_nmos w=3u l=0.13u
 
 * precharge and drivers
 * ne and no are precharged only in the recovery phase, so nothing fights a tap on its way up. The
 * precharge wins over a tap that is still high, which ends the output pulse early; the chain carries
-* the pulse on, so line 2 does not need b to stay high. The window clamp holds e and o low in the idle
-* window, where the eps latch is open.
+* the pulse on, so line 2 does not need b to stay high. The window clamp holds e and o low while the
+* latches are open, so a code change never reaches the interpolator.
 xpune ne rec vdd vdd sg13_lv_pmos w=4.5u l=0.13u $ wins over the 4-high stack at every corner
 xkpne ne vss vdd vdd sg13_lv_pmos w=0.15u l=1u $ keeper for a long evaluation, a few uA
 xwne ne vss cparasitic c={kwire*3f}

@@ -1,19 +1,15 @@
-* codereg: code latches of one delay line, open in its recovery phase
+* codereg: code latches of one delay line, open while the line is idle
 
 * latch, transparent while g is high
-* nq is the storage node and q is driven from it, so a latch that copies q from another one loads a static
-* output and never a held node. Both outputs are in the loop, so initial conditions on q and nq agree.
 .subckt codereg_latch d q nq g ng vdd vss
-xin dn d vss vss sg13_lv_nmos w=0.5u l=0.13u $ input inverter, the pass gate writes !d
-xip dn d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xtn dn g nq vss sg13_lv_nmos w=0.6u l=0.13u $ pass, drives nq with its decoder loads
-xtp dn ng nq vdd sg13_lv_pmos w=1.2u l=0.13u $ pass, twice the nmos
-xqn q nq vss vss sg13_lv_nmos w=1u l=0.13u $ output, 10 to 15 fF of decoders, wire and a copy latch
-xqp q nq vdd vdd sg13_lv_pmos w=2u l=0.13u
-xkp k1 q vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback, holds nq while closed
-xkq nq g k1 vdd sg13_lv_pmos w=0.6u l=0.13u $ off while open, so the pass never fights it
-xkr nq ng k2 vss sg13_lv_nmos w=0.3u l=0.13u $ off while open
-xks k2 q vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback
+xtn d g q vss sg13_lv_nmos w=0.5u l=0.13u $ pass, drives the storage node and its loads
+xtp d ng q vdd sg13_lv_pmos w=1u l=0.13u $ pass, twice the nmos
+xfn nq q vss vss sg13_lv_nmos w=0.5u l=0.13u $ complement for the decoders
+xfp nq q vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ complement for the decoders
+xkp k1 nq vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ feedback, holds q while closed
+xkq q g k1 vdd sg13_lv_pmos w=0.6u l=0.13u $ off while open, so the pass never fights it
+xkr q ng k2 vss sg13_lv_nmos w=0.3u l=0.13u $ off while open
+xks k2 nq vss vss sg13_lv_nmos w=0.3u l=0.13u $ feedback
 .ends
 
 * z = seln xor selg0, and its complement
@@ -39,21 +35,13 @@ xwn2 win out vss vss sg13_lv_nmos w=0.5u l=0.13u
 xiwn nwin win vss vss sg13_lv_nmos w=0.6u l=0.13u
 xiwp nwin win vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
-* load phase, the recovery phase while ld is high
-* The code latches open as soon as the recovery starts, while the output pulse is still high, so the new
-* code reaches the select lines before the precharge ends and the precharge restores every stack node it
-* connects. Opened with the idle window, at ss a selg carry still moved the select lines after in rose, and
-* the nodes they connected shared charge with ne, so the line fired up to 250 ps early. A change during the
-* pulse is harmless: e and o are both high, so merge stays low whatever z is, and the precharge wins over
-* any tap that the new code selects.
-xlin nld ld vss vss sg13_lv_nmos w=0.5u l=0.13u
-xlip nld ld vdd vdd sg13_lv_pmos w=1u l=0.13u
-xgp1 g1 rec vdd vdd sg13_lv_pmos w=3u l=0.13u $ nor, one stage from rec to the pass gates
-xgp2 gld nld g1 vdd sg13_lv_pmos w=3u l=0.13u
-xgn1 gld rec vss vss sg13_lv_nmos w=1u l=0.13u $ closes the latches as in rises
-xgn2 gld nld vss vss sg13_lv_nmos w=0.5u l=0.13u
-xign ngld gld vss vss sg13_lv_nmos w=2u l=0.13u $ 13 um of pmos pass gates
-xigp ngld gld vdd vdd sg13_lv_pmos w=2u l=0.13u
+* load window, the idle window while ld is high
+xgp1 ngld win vdd vdd sg13_lv_pmos w=1u l=0.13u $ nand
+xgp2 ngld ld vdd vdd sg13_lv_pmos w=1u l=0.13u
+xgn1 ngld win g1 vss sg13_lv_nmos w=1.2u l=0.13u
+xgn2 g1 ld vss vss sg13_lv_nmos w=1.2u l=0.13u
+xign gld ngld vss vss sg13_lv_nmos w=1u l=0.13u $ 11 pass gates
+xigp gld ngld vdd vdd sg13_lv_pmos w=2u l=0.13u
 xwc1 gld vss cparasitic c={kwire*4f}
 xwc2 ngld vss cparasitic c={kwire*4f}
 

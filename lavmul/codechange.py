@@ -2,9 +2,7 @@
 
 A first run sets the cycle (three times the line delay, as in the oscillator at small codes) and measures the
 carry at a mid-range selg. The second run changes the code, then eps, once a cycle at a phase that steps by
-20 ps across the whole cycle, and counts the cycles that give no output edge or more than one. It ends with
-one-code steps across a selg boundary loaded as the oscillator loads them, and compares the delay of the first
-edge on the new code with that code's steady delay.
+20 ps across the whole cycle, and counts the cycles that give no output edge or more than one.
 """
 
 import numpy as np
@@ -26,14 +24,6 @@ CARRY_CYCLES = 4
 LOAD_USED_PS = (100, 100)
 EPS_USED_PS = (120, 230)
 SPARE_PS = 50
-
-# A step from selg 15 to 16 turns over every selg bit, so every row and column line moves. The code is
-# changed while the line is busy, so the latches take it as soon as the recovery starts, and the cycle is
-# two line delays and the gate, refmux and flop that the oscillator adds, so the recovery is as short as there.
-CROSSING = (Setting(0, 255), Setting(0, 256))
-CROSSING_CYCLES = 3
-CROSSING_EXTRA_NS = 0.3
-CROSSING_CHANGE_NS = 0.5
 
 CALIBRATION_PERIOD_NS = 3.0
 STEP_PS = 20
@@ -124,47 +114,17 @@ def bad_instants(phases, failing, used, spare=SPARE_PS):
     return int(np.count_nonzero(failing & (phases >= low - spare) & (phases <= high + spare)))
 
 
-def change_errors(delays, changes):
-    """Delay of the first cycle on a new code minus the steady delay of that code.
-
-    changes holds (first, steady) index pairs into delays, the steady cycle coming later on the same code.
-    """
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1:
-        raise ValueError("delays must be one-dimensional")
-    if not len(changes):
-        raise ValueError("no code change to measure")
-    errors = []
-    for first, steady in changes:
-        if not 0 <= first < steady < delays.size:
-            raise ValueError(f"cycles ({first}, {steady}) are not a first and a later cycle of {delays.size}")
-        pair = delays[[first, steady]]
-        if not np.all(np.isfinite(pair)):
-            raise ValueError(f"cycle {first} or {steady} has no output edge")
-        errors.append(pair[0] - pair[1])
-    return np.array(errors)
-
-
-def worst(errors):
-    """The error of largest magnitude, with its sign."""
-    errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
-        raise ValueError(f"errors must be one or more finite values, not {errors}")
-    return float(errors[np.argmax(np.abs(errors))])
-
-
 def main():
     # cycle length from the line delay at the sweep codes
-    calibration = [(0.0, SWEEP_CODES[0]), (8.0, CARRY[0]), (16.0, CROSSING[0])]
-    sets = [start + 1.0 + CALIBRATION_PERIOD_NS * k for start in (0.0, 8.0, 16.0) for k in range(2)]
-    rises_in, rises_out = run("calibrate", calibration, sets, 23.0)
+    calibration = [(0.0, setting) for setting in SWEEP_CODES[:1]] + [(8.0, CARRY[0])]
+    sets = [1.0 + CALIBRATION_PERIOD_NS * k for k in range(2)] + [9.0 + CALIBRATION_PERIOD_NS * k for k in range(2)]
+    rises_in, rises_out = run("calibrate", calibration, sets, 15.0)
     delay = delays(rises_in, rises_out)
-    short, long, crossing = delay[1], delay[3], delay[5]
-    if not np.all(np.isfinite([short, long, crossing])):
+    short, long = delay[1], delay[3]
+    if not (np.isfinite(short) and np.isfinite(long)):
         raise spice.SimulationError(f"calibration gave no output edge: delays {delay}")
     period_ns = round(3 * short * 1e9, 3)
     carry_period_ns = round(3 * long * 1e9, 3)
-    crossing_period_ns = round(2 * crossing * 1e9 + CROSSING_EXTRA_NS, 3)
 
     # schedule: carry codes, then the code sweep, then the eps sweep
     phases_ps = np.arange(0, period_ns * 1e3, PHASE_STEP_PS)
@@ -193,17 +153,7 @@ def main():
         schedule.append((time + 0.5 * period_ns, SWEEP_CODES[0]))
         sets.append(time)
         time += period_ns
-
-    # one-code steps up and down across selg 15 to 16
-    changes = []
-    for k, setting in enumerate((CROSSING[0], CROSSING[1], CROSSING[0])):
-        schedule.append((sets[-1] + CROSSING_CHANGE_NS, setting))
-        if k:
-            changes.append((len(sets), len(sets) + CROSSING_CYCLES - 1))
-        for _ in range(CROSSING_CYCLES):
-            sets.append(time)
-            time += crossing_period_ns
-    stop = time + crossing_period_ns
+    stop = time + period_ns
 
     rises_in, rises_out = run("codechange", schedule, sets, stop)
     counts = edges_per_cycle(rises_in, rises_out)
@@ -241,10 +191,6 @@ def main():
     print(f"carry_eps_ps = {w16 - w15:.3f}")
     print(f"carry_code_ps = {next0 - w15:.3f}")
     print(f"carry_continuity_ps = {next0 - w16:.3f}")
-    up, down = change_errors(delay, changes)
-    print(f"crossing_up_ps = {up:.3f}")
-    print(f"crossing_down_ps = {down:.3f}")
-    print(f"crossing_error_ps = {worst([up, down]):.3f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -39,16 +38,6 @@ BBPD_OFFSET_S = 5e-12
 FIT_PERIOD_NS = 22.0
 FIT_SPAN = 8
 
-# The first run after reset took 22.8 ns at tt near code 232, and an edge inside it leaves A stuck high in
-# open loop or costs a restart in closed loop, so the second reference edge comes 26 ns after the first.
-RESET_RUN_NS = 26.0
-
-# The lock fit runs at the loop's own reference, so that J_m lands near the next edge as in lock. After the
-# reset run it makes one more warm-up run, because a run that follows an idle gap has a long first cycle.
-LOCK_FIT_WARM = 2
-LOCK_FIT_DECKS = 2
-SELG_SPAN = 16
-
 
 # Band and first guess
 
@@ -81,14 +70,10 @@ def code_levels(band, code, n=0):
     return {name: bits[name] if name in bits else n >> int(name[1:]) & 1 for name in cosim.CODE_BITS}
 
 
-def fit_deck(band, codes, intervals_ns=None, data="fit.data"):
-    """The core in open loop, one run a reference edge, the code of run k set before its cycle 2.
-
-    Run k lasts intervals_ns[k] up to the next edge (or the end, for the last run).
-    """
-    intervals_ns = intervals_ns or [FIT_PERIOD_NS] * len(codes)
-    starts = list(FIRST_EDGE_NS + np.concatenate(([0.0], np.cumsum(intervals_ns[:-1]))))
-    stop = starts[-1] + intervals_ns[-1]
+def fit_deck(band, codes):
+    """The core in open loop, one run a reference edge, the code of run k set before its cycle 2."""
+    starts = [FIRST_EDGE_NS + k * FIT_PERIOD_NS for k in range(len(codes))]
+    stop = starts[-1] + FIT_PERIOD_NS
     lines = [spice.deck_head("loop fit: the core in open loop at fixed codes", ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0", *cosim.reference(starts, 10.0)]
 
@@ -113,7 +98,7 @@ def fit_deck(band, codes, intervals_ns=None, data="fit.data"):
     lines += [*cosim.core_instance(), cosim.register_start(band, codes[0]),
               ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save ckref a j sel_ref ckout", f"tran {STEP_LOOP_PS}p {stop:.3f}n uic", "rusage time",
-              f"wrdata {data} ckref a j sel_ref ckout", ".endc", ".end"]
+              "wrdata fit.data ckref a j sel_ref ckout", ".endc", ".end"]
     return "\n".join(lines) + "\n", np.array(starts) * 1e-9
 
 
@@ -133,9 +118,8 @@ def fit_runs(data, vdd, codes, m=M, reference_s=REFERENCE_S, period_s=FIT_PERIOD
         raise ValueError(f"{refs.size} reference edges for {len(codes)} codes")
 
     runs = []
-    ends = np.append(refs[1:], refs[-1] + period_s)
-    for k, (start, end, code) in enumerate(zip(refs, ends, codes)):
-        cycle = rises_a[(rises_a >= start) & (rises_a < min(end, start + period_s))]
+    for k, (start, code) in enumerate(zip(refs, codes)):
+        cycle = rises_a[(rises_a >= start) & (rises_a < start + period_s)]
         if cycle.size != m:
             raise ValueError(f"run {k} from {start:.6g} s has {cycle.size} cycles, not {m}")
         j_steady = np.array([_only(rises_j, cycle[i - 1], cycle[i], f"run {k} cycle {i}") for i in range(4, m)])
@@ -178,87 +162,10 @@ def fit(band, guess):
     """Runs at two codes near the guess. The first run, straight after reset, is slow to settle and is dropped."""
     low = max(guess - FIT_SPAN // 2, 0)
     codes = [low, low, low + FIT_SPAN]
-    text, _ = fit_deck(band, codes, [RESET_RUN_NS, FIT_PERIOD_NS, FIT_PERIOD_NS])
+    text, _ = fit_deck(band, codes)
     spice.run("fit", text)
     data = waves.read_wrdata(spice.folder() / "fit.data", ["ckref", "a", "j"])
     return fit_runs(data, spice.corner()["vdd"], codes)[1:]
-
-
-# Lock fit: adjacent codes at the loop's reference
-
-def lock_fit_codes(base):
-    """Two warm-up runs, then every pair of base and base + 1 once: run lengths m*base, +(m-2), +m and +2."""
-    return [base, base, base, base + 1, base + 1, base]
-
-
-def zero_crossing(points):
-    """Run length at which j_error crosses zero, and whether two of the runs bracket it.
-
-    Runs of the same length are averaged. Between the bracketing pair the crossing is interpolated, and
-    without one it is extrapolated from the two runs nearest the zero.
-    """
-    merged = {}
-    for length, error in points:
-        merged.setdefault(int(length), []).append(float(error))
-    if len(merged) < 2:
-        raise ValueError(f"{len(merged)} run lengths where two are needed")
-    lengths = np.array(sorted(merged), dtype=float)
-    errors = np.array([np.mean(merged[length]) for length in sorted(merged)])
-    if not np.all(np.isfinite(errors)):
-        raise ValueError("a run has no j_error")
-    if np.any(np.diff(errors) <= 0):
-        raise ValueError("j_error does not grow with the run length")
-
-    late = np.flatnonzero(errors >= 0)
-    bracketed = 0 < late.size < errors.size
-    if bracketed:
-        pair = [late[0] - 1, late[0]]
-    elif late.size:
-        pair = [0, 1]
-    else:
-        pair = [-2, -1]
-    (x0, x1), (e0, e1) = lengths[pair], errors[pair]
-    return float(x0 - e0 * (x1 - x0) / (e1 - e0)), bool(bracketed)
-
-
-def last_early_length(crossing):
-    """Longest whole run length whose J still comes before the reference edge."""
-    return int(np.ceil(crossing)) - 1
-
-
-def lock_fit(band, estimate, m=M, reference_ns=REFERENCE_S * 1e9):
-    """Lock length from runs at codes c and c+1 around the first estimate, at the loop's reference."""
-    vdd = spice.corner()["vdd"]
-    base = estimate // m
-    points = []
-    for deck in range(LOCK_FIT_DECKS):
-        codes = lock_fit_codes(base)
-        boundary = (base + 1) % SELG_SPAN == 0
-        intervals = [RESET_RUN_NS] + [reference_ns] * (len(codes) - 2) + [reference_ns + TAIL_NS]
-        text, _ = fit_deck(band, codes, intervals, data=f"lockfit{deck}.data")
-        spice.run(f"lockfit{deck}", text)
-        data = waves.read_wrdata(spice.folder() / f"lockfit{deck}.data", ["ckref", "a", "j"])
-        runs = fit_runs(data, vdd, codes, m, period_s=(reference_ns + TAIL_NS) * 1e-9)[LOCK_FIT_WARM:]
-        for k, run in enumerate(runs):
-            print(f"fit2_deck{deck}_run{k}_code = {run.code}")
-            print(f"fit2_deck{deck}_run{k}_length = {run.length}")
-            print(f"fit2_deck{deck}_run{k}_j_error_ps = {run.j_error * 1e12:.3f}")
-
-        # A code change across a selg boundary can cut cycle 3 short, so only the runs that hold one code count.
-        if boundary:
-            print(f"note: codes {base} and {base + 1} lie on both sides of a selg boundary, so only the runs "
-                  "without a code change are used")
-            runs = [run for run in runs if run.length == m * run.code]
-        points += [(run.length, run.j_error) for run in runs]
-
-        crossing, bracketed = zero_crossing(points)
-        if bracketed:
-            break
-        side = "early" if max(error for _, error in points) < 0 else "late"
-        print(f"note: every lock-fit run is {side}, so the crossing at {crossing:.2f} is extrapolated")
-        base += 1 if side == "early" else -1
-    print(f"fit2_crossing_length = {crossing:.3f}")
-    return last_early_length(crossing)
 
 
 # Settling run: behavioural oscillator, transistor bbpd, controller RTL
@@ -365,7 +272,7 @@ def start_state(length, m=M):
 def transistor_deck(vvp, band, length):
     code, eps12, c12 = start_state(length)
     cycles = WARM_CYCLES + MEASURED_CYCLES
-    edges_ns = [FIRST_EDGE_NS] + [FIRST_EDGE_NS + RESET_RUN_NS + k * REFERENCE_S * 1e9 for k in range(cycles)]
+    edges_ns = [FIRST_EDGE_NS + k * REFERENCE_S * 1e9 for k in range(cycles + 1)]
     stop = edges_ns[-1] + TAIL_NS
     arguments = [f"+preset_r={length}", f"+preset_c_prev={c12}", f"+preset_band={band}", f"+preset_m={M}",
                  f"+reset_ps={RESET_NS * 1e3:.0f}"]
@@ -463,21 +370,9 @@ def main():
         return
     print(f"fit_lock_length = {lock}")
 
-    # The settling run needs only the first fit, so it runs beside the lock fit.
-    cpu = spice.cpu_seconds()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(settle, band, rows, d_ref_a, d_j_a, lock)
-        lock = lock_fit(band, lock)
-        data, trace, start_length = settling.result()
-    print(f"fit2_lock_length = {lock}")
-    print(f"fit2_and_settle_cpu_s = {spice.cpu_seconds() - cpu:.0f}")
-
     # transistor run from its own lock point
     cpu = spice.cpu_seconds()
-    # The first decision that moves R is on the run after the reset run's idle gap, which is always late,
-    # so we start one above the lock length and that decision brings R down onto it.
-    print(f"transistor_start_length = {lock + 1}")
-    transistor, stop = start_transistor_run(band, lock + 1)
+    transistor, stop = start_transistor_run(band, lock)
     spice.finish(transistor)
     cpu = spice.cpu_seconds() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
@@ -487,6 +382,7 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # settling run
+    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
     locked, lock_cycles = lock_figures(data, vdd)
     print(f"settle_start_length = {start_length}")
     print(f"settle_end_code = {trace[-1][4]}")

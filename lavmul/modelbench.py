@@ -35,11 +35,6 @@ TAP_CYCLES = 2
 TAP_KEPT = 1
 TAP_START_CYCLES = 5
 
-# At band 0 and 1, code 0, the period alternates by 20 to 90 ps over the first cycles after the ring starts
-# (ss, recovery-phase code latches) and settles by about half every two cycles, so the first code of each
-# nominal deck runs longer before its periods are kept.
-NOMINAL_START_CYCLES = 14
-
 COLD_START_M = 12
 REFERENCE_PERIOD = 20e-9
 
@@ -183,8 +178,7 @@ def measure():
     second_nominal = Future()
 
     def table_lane():
-        first = blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS,
-                                   start_cycles=NOMINAL_START_CYCLES)
+        first = blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS)
         second = second_nominal.result()
         nominal = first[0] + second[0]
         reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
@@ -199,8 +193,7 @@ def measure():
 
     def other_lane():
         try:
-            second_nominal.set_result(blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS,
-                                                         start_cycles=NOMINAL_START_CYCLES))
+            second_nominal.set_result(blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS))
         except BaseException as error:
             second_nominal.set_exception(error)
             raise

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from lavmul.codechange import bad_instants, change_errors, delays, edges_per_cycle, margin, worst
+from lavmul.codechange import bad_instants, delays, edges_per_cycle, margin
 from lavmul.oscdeck import Setting, code_source, segments
 
 NS = 1e-9
@@ -100,43 +100,6 @@ def test_bad_instants_in_either_order_of_the_failures():
 def test_bad_instants_bad_inputs(phases, failing, used):
     with pytest.raises(ValueError):
         bad_instants(phases, failing, used)
-
-
-# Delay error at a code change
-
-def test_change_errors_against_the_steady_cycle():
-    delays = [800.0, 800.0, 610.0, 798.0, 800.0, 1030.0, 1001.0, 1000.0]
-    errors = change_errors(delays, [(2, 4), (5, 7)])
-    assert errors == pytest.approx([-190.0, 30.0])
-
-
-def test_change_errors_sign_follows_the_first_cycle():
-    assert change_errors([500.0, 530.0, 500.0], [(1, 2)]) == pytest.approx([30.0])
-    assert change_errors([500.0, 470.0, 500.0], [(1, 2)]) == pytest.approx([-30.0])
-
-
-@pytest.mark.parametrize("delays, changes", [([500.0, math.nan, 500.0], [(1, 2)]),
-                                             ([500.0, 510.0, math.nan], [(1, 2)]),
-                                             ([500.0, 510.0, 500.0], [(1, 3)]),
-                                             ([500.0, 510.0, 500.0], [(2, 1)]),
-                                             ([500.0, 510.0, 500.0], []),
-                                             ([[500.0, 510.0]], [(0, 1)])])
-def test_change_errors_bad_inputs(delays, changes):
-    with pytest.raises(ValueError):
-        change_errors(delays, changes)
-
-
-def test_worst_keeps_the_sign_in_either_order():
-    assert worst([-20.0, 5.0]) == -20.0
-    assert worst([5.0, -20.0]) == -20.0
-    assert worst([20.0, -5.0]) == 20.0
-    assert worst([-5.0, 20.0]) == 20.0
-
-
-@pytest.mark.parametrize("errors", [[], [math.nan, 3.0], [[1.0, 2.0]]])
-def test_worst_bad_inputs(errors):
-    with pytest.raises(ValueError):
-        worst(errors)
 
 
 # Code sources of the oscillator deck
