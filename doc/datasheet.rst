@@ -16,10 +16,8 @@ band, lengthen the tap delay by about 1.4 times a band. The fine code is C = 16 
 adds one unit to the late side for some cycles of a run, so a run can be lengthened by one period step at a time
 while no cycle differs from another by more than two steps. The chain carries a pulse of its own, about 200 ps
 long, and each line precharges its selector nodes after its output has risen, so no edge is left in a line when
-the next one enters. The code latches of each line open in its recovery phase, from a little after its output
-has risen until the precharge ends, while ld is high. A tap chosen then cannot make a second edge, since the
-output pulse is still high and the precharge holds the selector nodes, and the select lines have some 850 ps at ss
-to settle before the next edge enters. The eps latch stays open only in the idle window.
+the next one enters. The code latches of each line are open only in its idle window, between the fall of its
+output and the next rise of its input, so a new code never reaches a tap while an edge is near it.
 
 Ports
 -----
@@ -512,24 +510,16 @@ specification's two-run form at every corner:
 
 1. The fit. The whole core runs on transistors with the code held at its pins, at two codes eight apart around
    the code that two short runs of the bare oscillator (codes 51 and C_HI of the band that reaches 500 MHz)
-   give for 500 MHz, so the oscillator carries every load that it has in the loop. Its steady cycles give the
-   period against code and the reference-to-A and J-to-A delays, and the event-driven model's lock point
-   follows from them.
-2. The lock fit. The same deck runs again at the loop's own 20 ns reference, at code b = L / m of that lock
-   point and at b + 1 (codes b, b, b, b+1, b+1, b after a 26 ns reset run). The last four runs have lengths
-   mb, mb+2, mb+m-2 and mb+m, and the run length at which J of the mth edge crosses the reference edge is
-   interpolated between the two runs that bracket it. A straight line through codes eight apart misses the
-   local step of the interpolator by up to a quarter, which put the first fit's start 1 to 4 R off.
-3. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts one R
-   above the lock fit's length with both lines' code latches set. The second reference edge comes 26 ns after
-   the first, because the run after reset has long first cycles (3.2 ns at tt in band 1) and an edge inside
-   it overruns. The first decision that moves R follows an idle gap and is always late, which is why the
-   start sits one above. Two warm-up reference cycles then precede the ten measured ones. This run gives
-   ``period_pp_ps``, ``power_mw``, ``count_errors`` and ``sign_errors``.
-4. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
+   give for 500 MHz, so the oscillator carries every load that it has in the
+   loop. Its steady cycles give the period against code and the reference-to-A and J-to-A delays, and the
+   event-driven model's lock point follows from them.
+2. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at that lock
+   point with both lines' code latches set, runs two warm-up reference cycles (the first run after reset
+   overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``, ``power_mw``,
+   ``count_errors`` and ``sign_errors``.
+3. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
    controller's RTL close the loop at 500 MHz, started one fine code and its phase error away, for 36 reference
-   cycles. It needs only the first fit, so it runs beside the lock fit. This run gives ``locked`` and
-   ``lock_cycles``.
+   cycles. This run gives ``locked`` and ``lock_cycles``.
 
 The whole 40-cycle run on transistors is not built as a make target yet, and has not been run.
 

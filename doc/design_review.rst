@@ -288,9 +288,9 @@ bench's fit deck at ss, where a code step of eight crossed a coarse tap.
        window and the column lines took about 0.8 ns to switch, so the edge met the old column. A lock point
        next to a tap boundary would cross it every other reference cycle.
      - Serious
-     - The code latches open in the recovery phase, their outputs are driven, and the row and column lines have
-       drivers of their own. What is left is 9 to 13 ps a cycle at a column crossing and up to 48 ps (ss) at a
-       row crossing (128 to 127).
-     - ``codechange`` bench figures ``crossing_up_ps``, ``crossing_down_ps`` and ``crossing_error_ps`` (step
-       255 to 256 and back). No row yet, because the bench does not step a row crossing, which is the worst
-       case (``code_crossing`` in ``signoff/pending``).
+     - Built and measured in design runs, not yet in the line: the code latches open in the recovery phase,
+       their outputs are driven, and the row and column lines get drivers of their own. That leaves 9 to 13 ps
+       a cycle at a column crossing and up to 48 ps (ss) at a row crossing, but it makes the period at band 0,
+       code 0 alternate by up to 90 ps over the first cycles after a start at ss, which the model bench's
+       table cannot take yet, and its CI run has not been completed.
+     - Not covered yet (``code_crossing`` in ``signoff/pending``).

@@ -351,14 +351,17 @@ The first fix drove each latch output from an inverter (the latch writes nq) and
 two-inverter drivers onto new select lines. It left -61 ps (159 to 160) and -147 ps (160 to 159) at ss, and
 -252 ps at the row crossing 128 to 127. The second fix opens the code latches in the recovery phase (rec low and
 ld high), some 850 ps before the precharge ends at ss, and keeps the eps latch on the idle window. That left
--11 ps at 159/160 and -35 ps at 128 to 127. The third (committed) makes gld a NOR of rec and !ld, one stage from
+-11 ps at 159/160 and -35 ps at 128 to 127. The third makes gld a NOR of rec and !ld, one stage from
 rec, and widens the line drivers. At ss it gives -12.6 and -13.2 ps at 159/160, -48 ps at 128 to 127 and -16 ps
 at 127 to 128; at tt -9.5, -8.6, -29.7 and -11.3 ps; at ff (band 1, 255/256 and 287/288) -0.9 to -2.1 ps. What
 is left comes from the parity node of the new tap, which gets too little precharge time because selg0 and the row
 lines switch late. A pmos precharge on the parity nodes with faster selg0 gates (tried at ss, not kept) brought
 128 to 127 to -30 ps but made every line about 30 ps slower. The fix costs 58 devices a line, and at ss it cut
-the tuning bench's shortest idle time from 158 to 103 ps. The code-change bench now steps 255 to 256 and back
-with the line busy (crossing_error_ps -8.0 ps at ss), which is not yet the worst case.
+the tuning bench's shortest idle time from 158 to 103 ps at ss and from 78 to 48 ps at ff. In a CI run of that
+line the model bench stopped at ss, because the period at band 0, code 0 alternated after the start (1220, 1308,
+1260, 1292 and 1271 ps, and 10 ps swings still at tt and ff), and the loop bench's lock fit made the run far too
+long, so that run was stopped and neither change is in the design yet. A code-change bench step of 255 to 256 and
+back with the line busy (crossing_error_ps -8.0 ps at ss on the fixed line) was written for it. Not fixed.
 
 **The code-change bench took 15 minutes of CPU against 10.** Its ``tran 5p`` set a 5 ps maximum step over 129 ns.
 At a 20 ps step the bench took 5 min 5 s of CPU at tt, 9 min at ss and 4 min 23 s at ff and found no failing
@@ -704,7 +707,10 @@ idle gap and is late. A first try of this bench died in the lock fit when an edg
 in open loop, which the 26 ns reset run also cures. At tt (schematic, cells of 611a55c) the lock fit crossed at
 2326.76, the loop settled on 2328 and 2329 from its second run, never made more than two identical decisions, and
 gave period_pp 14.23 ps, count_errors 0, sign_errors 0 (9 close decisions) and 3.29 mW. The lock fit costs 900 to
-1,140 s of CPU a corner, so the settling run now runs beside it.
+1,140 s of CPU a corner on a lightly loaded machine, but in a CI run with every bench side by side one lock-fit
+deck took 36 minutes at tt, a second deck was needed there, and the loop bench alone would have run about
+two hours. That run was stopped, and the lock fit is not in the bench yet. The row stays in ``signoff/pending``
+with the figures of the last complete CI run.
 
 **The loop bench takes about twice its 30 minutes at tt.** loop_tt took 3,869 s of CPU and 1 h 05 min of wall time
 at a machine load of about 8, even with one warm-up cycle. Not fixed.
