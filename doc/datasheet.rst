@@ -264,7 +264,9 @@ Bench times
 
 Every CI run's time is recorded here. The clean-clone run of commit 115f72e took 1 h 22 min 18 s of wall time
 from set-up to the pending list (4,716 s for the spec check, 175 s for the two faults) and 36,257 s of user
-CPU. The minutes are wall time from each run folder's creation
+CPU. The planted fault on the tap selector rows came into the configuration after that run. Its model bench
+runs took 558, 571 and 547 s of wall time at tt, ss and ff side by side on a lightly loaded machine (851, 1,054
+and 892 s of CPU), so the fault check should now take about ten minutes. The minutes are wall time from each run folder's creation
 to its last file, with all eight cores busy. That is about ten hours of CPU, so a two-core machine would need about
 five hours; the loop, relock, overlap and model benches hold two thirds of it.
 
