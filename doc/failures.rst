@@ -356,8 +356,8 @@ rec, and widens the line drivers. At ss it gives -12.6 and -13.2 ps at 159/160, 
 at 127 to 128; at tt -9.5, -8.6, -29.7 and -11.3 ps; at ff (band 1, 255/256 and 287/288) -0.9 to -2.1 ps. What
 is left comes from the parity node of the new tap, which gets too little precharge time because selg0 and the row
 lines switch late. A pmos precharge on the parity nodes with faster selg0 gates (tried at ss, not kept) brought
-128 to 127 to -30 ps but made every line about 30 ps slower. The fix costs 58 devices a line, and at ss it cut
-the tuning bench's shortest idle time from 158 to 103 ps at ss and from 78 to 48 ps at ff. In a CI run of that
+128 to 127 to -30 ps but made every line about 30 ps slower. The fix costs 58 devices a line, and it cut the
+tuning bench's shortest idle time from 158 to 103 ps at ss and from 78 to 48 ps at ff. In a CI run of that
 line the model bench stopped at ss, because the period at band 0, code 0 alternated after the start (1220, 1308,
 1260, 1292 and 1271 ps, and 10 ps swings still at tt and ff), and the loop bench's lock fit made the run far too
 long, so that run was stopped and neither change is in the design yet. A code-change bench step of 255 to 256 and
