@@ -169,9 +169,8 @@ bench and the CI budget.
      - The line register and its decode settled 350 to 690 ps after the line's output rose, outside the window in
        which a code change is safe at small selg.
      - Serious
-     - The code is held in latches that open in the line's recovery phase (after its output has risen, until the
-       precharge ends), and line 2 copies line 1's driven latch output in its own recovery phase. The eps latch
-       opens only while the line is idle.
+     - The code is held in latches that are open only while the line is idle (output and input low), and line 2
+       copies line 1 in its own idle window.
      - ``dline`` bench (row ``code_change``): the load instant swept across a whole cycle in 20 ps steps at every
        corner.
    * - F3
