@@ -710,7 +710,7 @@ gave period_pp 14.23 ps, count_errors 0, sign_errors 0 (9 close decisions) and 3
 1,140 s of CPU a corner on a lightly loaded machine, but in a CI run with every bench side by side one lock-fit
 deck took 36 minutes at tt, a second deck was needed there, and the loop bench alone would have run about
 two hours. That run was stopped, and the lock fit is not in the bench yet. Its loop bench at ss, on the line with
-the crossing fix below, had finished by then: lock fit 1590 against the first fit's 1592, period_pp 10.92 ps,
+the crossing fix of the delay-line section, had finished by then: lock fit 1590 against the first fit's 1592, period_pp 10.92 ps,
 count_errors and sign_errors 0, locked in 15 cycles. The row stays in ``signoff/pending``
 with the figures of the last complete CI run.
 
