@@ -21,9 +21,10 @@ RESET_NS = 10.0
 # a grid of whole steps from the last event, and an Icarus event lands on whole femtoseconds, so with round
 # steps the two can meet within rounding and stop the run with a time step too small. The core's time points
 # sit on this step nearly everywhere, so it sets the runs' CPU: the fit and the transistor run share 20 ps, as
-# the relock bench does, and so share its small bias on the period.
+# the relock bench does, and so share its small bias on the period. The settling run holds only bbpd on
+# transistors, and takes 10 ps, as every core run did before.
 STEP_LOOP_PS = 19.9993
-STEP_SETTLE_PS = 4.9993
+STEP_SETTLE_PS = 9.9993
 SETTLE_CYCLES = 36
 # The first run after reset has cycles 1 to 3 up to 1.1 ns long, overruns and is restarted, so the second
 # edge starts no run. Two warm-up cycles keep that restart out of the measured runs.
