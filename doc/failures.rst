@@ -334,16 +334,17 @@ was only 3 to 8 % above the real ss period (1.83 ns against 1.774 ns at band 1, 
 gives every segment after the first one extra period of the code before it. At tt the guess is 1.55 times the real
 period, so that run was not affected.
 
-**A shorter tuning transient put band 1 at tt into the fast mode.** With the transients sized by process (CI
-time, below), the tuning bench's change from code 460 to code 51 in band 1 at tt came at 24.52 ns, 50 ps before
-a rising edge of ckout, in the clean-clone CI run of ac909d2. The ring then ran at 977 ps (1023 MHz, above band
-0's 985.7 MHz at code 51) instead of about 1119 ps, and the bench stopped on "band 1 at code 51 is not slower than
+**The tuning bench passes only because its code change falls at a safe instant.** With shorter transients (CI
+time, below), the change from code 460 to code 51 in band 1 at tt came at 24.52 ns, 50 ps before a rising edge
+of ckout, in the clean-clone CI run of commit ac909d2. The ring then ran at 977 ps (1023 MHz, above band 0's
+985.7 MHz at code 51) instead of about 1119 ps, and the bench stopped on "band 1 at code 51 is not slower than
 band 0". The jump of 409 codes on the running ring left a deep tap high when the line's input rose again, as on
-the stepped deck of the model bench. Until then the bench had passed only because its change fell at a safe
-instant. The closed loop never meets this, because its ring stops after every run. Each code of the tuning bench
-now runs in a deck of its own from a start, and the fast code drops four cycles after the start instead of two.
-A signoff sim run at tt beside that CI run gave 985.09 and 894.06 MHz at code 51 of bands 0 and 1, and 410.19
-and 319.42 MHz at code 460.
+the stepped deck of the model bench. The closed loop never meets this, because its ring stops after every run.
+Running each code in a deck of its own from a start, with four cycles dropped at the fast code, passed at tt in
+a signoff sim run (985.09 and 894.06 MHz at code 51 of bands 0 and 1, 410.19 and 319.42 MHz at code 460) and at
+every corner in the clean-clone CI run of commit 278b323 (f_code10 985.1, 679.8 and 1364.2 MHz, f_code90 186.2,
+130.2 and 251.1 MHz). That change went out again with the rest of the CI-time attempt below, so the bench still
+changes the code on the running ring at the instant that the old transient lengths give. Not fixed.
 
 **At a selg carry the next code is faster.** In the code-change bench the step from fine code 143 to 144 (w = 15
 to the next selg's w = 0) is -0.857 ps at tt, -1.177 ps at ss and -1.89 ps at ff, and w = 16 through eps is 3.531,
@@ -873,16 +874,26 @@ CI time
 
 **The landing run of the second cut took 6,815 s against the 100 minutes aimed for.** CI's run of commit 576f538,
 which added the model-row fault, passed in 1 h 53 min 35 s; the clean-clone run of 115f72e had taken 1 h 22 min
-here. About ten hours of CPU went to ngspice, two thirds of it in the loop, relock, osc_overlap and model benches,
-and the fault check, which starts once the spec check is over, ran the model bench at three corners for about
-ten minutes more. ngspice options did not help: on the first 60 ns of the relock deck at tt, four runs side by
-side on an idle machine, a 100 ps maximum step saved 23 % of the 266 s of CPU but moved A's edges by up to 320 ps
-within a run (the core's time points sit on the maximum step nearly everywhere), reltol = 2e-3 saved 4 %, and
-gear integration took 12 % longer. The fix cuts run time where no row loses accuracy that it needs: the loop
-bench's fit and transistor run take a 20 ps maximum step, as the relock bench does, and its settling run 10 ps;
-the settling run goes beside the transistor run; the osc_overlap sweep takes 20 ps; the oscillator decks of the
-tuning, duty and loop-guess runs are sized by process (0.8 of the ss-sized guess at tt, 0.6 at ff); and the model
-bench runs its supply, drift and bbpd runs side by side. In signoff sim runs of the changed loop bench, three and
-then two corners at once with other benches, the loop took 35, 32 and 40 minutes of wall time at tt, ss and ff
-(57, 55 and 61 in the CI run of 115f72e) and 2,467 to 2,801 s of CPU, and the model bench at ss took 821 s of wall
-time against 1,300 s, with every figure as before.
+here. About ten hours of CPU go to ngspice, two thirds of it in the loop, relock, osc_overlap and model benches.
+ngspice options did not help: on the first 60 ns of the relock deck at tt, four runs side by side on an idle
+machine, a 100 ps maximum step saved 23 % of the 266 s of CPU but moved A's edges by up to 320 ps within a run
+(the core's time points sit on the maximum step nearly everywhere), reltol = 2e-3 saved 4 %, and gear
+integration took 12 % longer.
+
+**Cutting each bench's CPU made the CI run longer.** The attempt (commits 9177122, ac909d2 and 278b323) gave the
+loop bench's fit and transistor run a 20 ps maximum step and its settling run 10 ps, ran the settling run beside
+the transistor run, gave the osc_overlap sweep 20 ps, sized the oscillator decks by process (0.8 of the ss-sized
+guess at tt, 0.6 at ff), ran the model bench's supply, drift and bbpd runs side by side, and ran each tuning code
+in a deck of its own. In signoff sim runs, two or three benches at once, the loop took 35, 32 and 40 minutes at
+tt, ss and ff (57, 55 and 61 in the CI run of 115f72e) and the model bench at ss 821 s against 1,300 s, with the
+model's figures unchanged; the loop's period_pp became 66.0, 20.6 and 53.4 ps. But the clean-clone CI run of
+278b323 took 5,683 s for the spec check against 4,716 s, and its faults were still running 116 minutes after the
+start. signoff hands the spec runs to eight workers in the order of the rows, the locked rows first (tuning, loop,
+duty, model, relock), so the nine long runs of loop, model and relock need more workers than there are, and the
+third relock run started only when the first loop ended, at 42.9 minutes, and ended at about 99 minutes. The extra
+ngspice runs side by side put the load at 15 on eight cores, which slowed every run: the relock runs took 48 and
+51 minutes against 35 to 38. The fault check then ran the faulted model bench at two corners at a time, 13 minutes
+each. The attempt was taken out again, and the benches are those of the landed run. The cut still to make is
+in the tail: fewer long runs than workers (or shorter relock runs) and no runs side by side inside a bench while
+the machine is full.
+

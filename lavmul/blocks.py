@@ -11,9 +11,8 @@ from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
 from .oscdeck import CODE_PINS, Setting, driven, supplies
 
-# Default maximum step, taken by the tap run and the bbpd runs. The period tables are taken at the 20 ps step of
-# the transistor loop and relock runs instead, so that the model and those runs share the step's bias on the
-# period (about 4 ps a period at tt between 10 and 2 ps steps).
+# The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
+# the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
 STEP_PS = 10
 
 # Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high

@@ -19,12 +19,9 @@ FIRST_EDGE_NS = 11.0
 RESET_NS = 10.0
 # Maximum time steps, each short of a whole number of femtoseconds. In quiet stretches the time points sit on
 # a grid of whole steps from the last event, and an Icarus event lands on whole femtoseconds, so with round
-# steps the two can meet within rounding and stop the run with a time step too small. The core's time points
-# sit on this step nearly everywhere, so it sets the runs' CPU: the fit and the transistor run share 20 ps, as
-# the relock bench does, and so share its small bias on the period. The settling run holds only bbpd on
-# transistors, and takes 10 ps, as every core run did before.
-STEP_LOOP_PS = 19.9993
-STEP_SETTLE_PS = 9.9993
+# steps the two can meet within rounding and stop the run with a time step too small.
+STEP_LOOP_PS = 9.9993
+STEP_SETTLE_PS = 4.9993
 SETTLE_CYCLES = 36
 # The first run after reset has cycles 1 to 3 up to 1.1 ns long, overruns and is restarted, so the second
 # edge starts no run. Two warm-up cycles keep that restart out of the measured runs.
@@ -373,14 +370,11 @@ def main():
         return
     print(f"fit_lock_length = {lock}")
 
-    # transistor run from its own lock point, with the settling run beside it
+    # transistor run from its own lock point
+    cpu = spice.cpu_seconds()
     transistor, stop = start_transistor_run(band, lock)
-    try:
-        data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
-    except BaseException:
-        transistor[0].kill()
-        raise
-    _, cpu = spice.finish_with_cpu(transistor)
+    spice.finish(transistor)
+    cpu = spice.cpu_seconds() - cpu
     print(f"cpu_s_per_ns = {cpu / stop:.3f}")
     print(f"devices = {cosim.device_count(spice.folder() / 'core.sp')['transistors']}")
     figures = run_figures(transistor_waves(), vdd)
@@ -388,6 +382,7 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # settling run
+    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
     locked, lock_cycles = lock_figures(data, vdd)
     print(f"settle_start_length = {start_length}")
     print(f"settle_end_code = {trace[-1][4]}")

@@ -24,14 +24,10 @@ DRIFT_SETTINGS = (Setting(0, 256),)
 # Drift decks hold one code, and four cycles after the start move D by less than 0.1 % against six.
 DRIFT_CYCLES = 4
 
-# The tables take a 20 ps step, as the tuning bench and the loop and relock runs do; their periods come out about
-# 0.6 % longer than at a 10 ps step. The cold start moves by a reference cycle for 0.1 ps at code 256 of the band it settles
+# The tables take a 20 ps step, as the tuning bench does, and their periods come out about 0.6 % longer than at
+# the loop runs' 10 ps. The cold start moves by a reference cycle for 0.1 ps at code 256 of the band it settles
 # in, so its figure belongs to exactly these decks, and a change to their step, order or cycles moves it.
 TABLE_STEP_PS = 20
-
-# The supply, drift and bbpd runs need no table and go side by side once the nominal decks are done, so that a
-# bench whose tap run is skipped (no lock point at m = 10) is not left running them one after the other.
-OTHER_RUNS_AT_ONCE = 3
 
 # The interpolator's weights are four codes apart and the ring keeps running, so the period has settled one
 # cycle after each step and one kept period a weight does. The first weight follows the start and needs five.
@@ -175,8 +171,7 @@ def nominal_settings(bands):
 
 def measure():
     """Two lanes of runs. The interpolator's steps are taken at the tap of the m = 10 lock point, so the tap
-    run waits for both nominal decks, and the other lane fills the time with the runs that need no table, up to
-    OTHER_RUNS_AT_ONCE of them side by side."""
+    run waits for both nominal decks, and the other lane fills the time with the runs that need no table."""
     vdd = spice.corner()["vdd"]
     supply_settings = sorted(SUPPLY_SETTINGS, key=blocks.guess_ns)
     drift_settings = sorted(DRIFT_SETTINGS, key=blocks.guess_ns)
@@ -202,16 +197,12 @@ def measure():
         except BaseException as error:
             second_nominal.set_exception(error)
             raise
-        supply = [lambda volts=volts, name=name: blocks.run_stepped(f"supply_{name}", supply_settings, volts,
-                                                                     step_ps=TABLE_STEP_PS)[0]
-                  for name, volts in (("low", vdd - SUPPLY_STEP), ("high", vdd + SUPPLY_STEP))]
-        drift = [lambda name=name: blocks.run_stepped(f"drift_{name}", drift_settings, *EXTREMES[name],
-                                                      step_ps=TABLE_STEP_PS, cycles=DRIFT_CYCLES,
-                                                      start_cycles=DRIFT_CYCLES)[0]
-                 for name in ("slow", "fast")]
-        with ThreadPoolExecutor(max_workers=OTHER_RUNS_AT_ONCE) as others:
-            futures = [others.submit(job) for job in [*supply, *drift, blocks.run_bbpd_offset]]
-            return tuple(future.result() for future in futures)
+        low = blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
+        high = blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
+        slow, fast = [blocks.run_stepped(f"drift_{name}", drift_settings, *EXTREMES[name], step_ps=TABLE_STEP_PS,
+                                         cycles=DRIFT_CYCLES, start_cycles=DRIFT_CYCLES)[0]
+                      for name in ("slow", "fast")]
+        return low, high, slow, fast, blocks.run_bbpd_offset()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         tables, others = pool.submit(table_lane), pool.submit(other_lane)

@@ -73,14 +73,6 @@ def finish(started):
     return output
 
 
-def finish_with_cpu(started):
-    """finish() for a run started beside others: its log and the CPU seconds of that run alone."""
-    process = started[0]
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    return finish(started), usage.ru_utime + usage.ru_stime
-
-
 def cpu_seconds(own=False):
     """CPU time of the finished simulator runs of this process, and of the process itself when own is set."""
     usage = [resource.getrusage(resource.RUSAGE_CHILDREN)]

@@ -2,7 +2,7 @@
 
 from . import spice
 from .code import CODE_MAX
-from .oscdeck import Setting, guess_period_ns, measure
+from .oscdeck import Setting, guess_period_ns, sweep
 
 LOW = round(0.1 * CODE_MAX)
 HIGH = round(0.9 * CODE_MAX)
@@ -10,10 +10,6 @@ HIGH = round(0.9 * CODE_MAX)
 # 80 or more time steps a cycle, more than the 50 that a frequency needs
 STEPS_PER_CYCLE = 80
 STEP_PS = 20
-
-# cycles dropped after the start at the fast code (at band 0, code 0 the first periods after a start ran 1043,
-# 1028, 962, 932 and 935 ps at tt)
-FAST_SETTLE = 4
 
 
 def band_overlap_pct(frequencies):
@@ -35,12 +31,11 @@ def band_overlap_pct(frequencies):
 def main():
     frequencies, idle, pulses = [], [], []
     for band in range(4):
-        # Each code runs in a deck of its own from a start. A jump of hundreds of codes on the running ring can
-        # leave both lines in a fast mode (doc/failures.rst), which the closed loop never meets, because its
-        # ring stops after every run. The first periods after a start run long, so the fast code drops four.
-        step = round(min(STEP_PS, guess_period_ns(Setting(band, LOW)) * 1e3 / STEPS_PER_CYCLE))
-        slow = measure(Setting(band, HIGH), f"tuning_b{band}_c{HIGH}", cycles=2, settle=2, step_ps=step)
-        fast = measure(Setting(band, LOW), f"tuning_b{band}_c{LOW}", cycles=2, settle=FAST_SETTLE, step_ps=step)
+        # The slow code goes first, so the change within the run is a step down, which never selects a tap
+        # that the previous pulse still holds high.
+        settings = [Setting(band, HIGH), Setting(band, LOW)]
+        step = min(STEP_PS, guess_period_ns(settings[1]) * 1e3 / STEPS_PER_CYCLE)
+        slow, fast = sweep(settings, f"tuning_b{band}", cycles=2, step_ps=round(step))
         pair = (1e-6 / fast.period, 1e-6 / slow.period)
         if not pair[0] > pair[1]:
             raise spice.SimulationError(f"band {band}: code {LOW} gives {pair[0]:.1f} MHz, not above code {HIGH} "

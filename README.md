@@ -61,7 +61,8 @@ The project's own rows from the design review (code changes swept over a cycle, 
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
 bbpd decisions, reset state, bias start) are met at every corner where they run; the datasheet gives their
 figures. The run took 1 h 22 min on eight cores (4,716 s of it the spec check); the datasheet lists every
-bench's time.
+bench's time. CI's landing run of 576f538, which adds the model-row fault, took 6,815 s, over the 100 minutes
+aimed for; doc/failures.rst (CI time) records the attempt to cut it.
 
 The period spread misses because the loop bench's fit starts the transistor run a few steps from its own lock
 point, so the ten measured cycles still walk towards it. The supply-ramp stretch row misses because the period
