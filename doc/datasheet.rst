@@ -273,7 +273,7 @@ five hours; the loop, relock, overlap and model benches hold two thirds of it.
 CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in
 6,815 s (1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt
 to cut bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the
-spec check alone and about two hours in all, so that attempt was taken out again; doc/failures.rst (CI time) gives
+spec check and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst (CI time) gives
 its figures and the cause.
 
 .. list-table::

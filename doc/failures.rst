@@ -887,8 +887,8 @@ guess at tt, 0.6 at ff), ran the model bench's supply, drift and bbpd runs side 
 in a deck of its own. In signoff sim runs, two or three benches at once, the loop took 35, 32 and 40 minutes at
 tt, ss and ff (57, 55 and 61 in the CI run of 115f72e) and the model bench at ss 821 s against 1,300 s, with the
 model's figures unchanged; the loop's period_pp became 66.0, 20.6 and 53.4 ps. But the clean-clone CI run of
-278b323 took 5,683 s for the spec check against 4,716 s, and its faults were still running 116 minutes after the
-start. signoff hands the spec runs to eight workers in the order of the rows, the locked rows first (tuning, loop,
+278b323 took 7,023 s in all (SIGNOFF OPEN, exit 0): 5,683 s for the spec check against 4,716 s, 1,273 s for the
+faults, and 45,214 s of user CPU against 36,257 s. signoff hands the spec runs to eight workers in the order of the rows, the locked rows first (tuning, loop,
 duty, model, relock), so the nine long runs of loop, model and relock need more workers than there are, and the
 third relock run started only when the first loop ended, at 42.9 minutes, and ended at about 99 minutes. The extra
 ngspice runs side by side put the load at 15 on eight cores, which slowed every run: the relock runs took 48 and
