@@ -884,16 +884,16 @@ integration took 12 % longer.
 loop bench's fit and transistor run a 20 ps maximum step and its settling run 10 ps, ran the settling run beside
 the transistor run, gave the osc_overlap sweep 20 ps, sized the oscillator decks by process (0.8 of the ss-sized
 guess at tt, 0.6 at ff), ran the model bench's supply, drift and bbpd runs side by side, and ran each tuning code
-in a deck of its own. In signoff sim runs, two or three benches at once, the loop took 35, 32 and 40 minutes at
+in a deck of its own. In signoff sim runs, three to five benches at once, the loop took 35, 32 and 40 minutes at
 tt, ss and ff (57, 55 and 61 in the CI run of 115f72e) and the model bench at ss 821 s against 1,300 s, with the
 model's figures unchanged; the loop's period_pp became 66.0, 20.6 and 53.4 ps. But the clean-clone CI run of
 278b323 took 7,023 s in all (SIGNOFF OPEN, exit 0): 5,683 s for the spec check against 4,716 s, 1,273 s for the
-faults, and 45,214 s of user CPU against 36,257 s. signoff hands the spec runs to eight workers in the order of the rows, the locked rows first (tuning, loop,
-duty, model, relock), so the nine long runs of loop, model and relock need more workers than there are, and the
-third relock run started only when the first loop ended, at 42.9 minutes, and ended at about 99 minutes. The extra
-ngspice runs side by side put the load at 15 on eight cores, which slowed every run: the relock runs took 48 and
-51 minutes against 35 to 38. The fault check then ran the faulted model bench at two corners at a time, 13 minutes
-each. The attempt was taken out again, and the benches are those of the landed run. The cut still to make is
-in the tail: fewer long runs than workers (or shorter relock runs) and no runs side by side inside a bench while
-the machine is full.
+faults, and 45,214 s of user CPU against 36,257 s. signoff hands the spec runs to eight workers in the order of
+the rows, the locked rows first (tuning, loop, duty, model, relock), so the nine long runs of loop, model and
+relock need more workers than there are, and the third relock run started only when the first loop ended, 42.9
+minutes into the spec check, and ended with it at 94.7 minutes. The extra ngspice runs side by side put the load
+at 15 on eight cores, which slowed every run: the relock runs took 48 to 52 minutes against 35 to 38. The fault
+check then ran the faulted model bench at two corners at a time, 13 minutes each. The attempt was taken out again,
+and the benches are those of the landed run. The cut still to make is in the tail: fewer long runs than workers
+(or shorter relock runs) and no runs side by side inside a bench while the machine is full.
 
