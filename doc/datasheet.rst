@@ -266,15 +266,16 @@ Every CI run's time is recorded here. The clean-clone run of commit 115f72e took
 from set-up to the pending list (4,716 s for the spec check, 175 s for the two faults) and 36,257 s of user
 CPU. The planted fault on the tap selector rows came into the configuration after that run. Its model bench
 runs took 558, 571 and 547 s of wall time at tt, ss and ff side by side on a lightly loaded machine (851, 1,054
-and 892 s of CPU), so the fault check should now take about ten minutes. The minutes are wall time from each run folder's creation
+and 892 s of CPU) when run alone; in the clean-clone run of 278b323 below, the fault check ran it two corners at a
+time and took 1,273 s. The minutes are wall time from each run folder's creation
 to its last file, with all eight cores busy. That is about ten hours of CPU, so a two-core machine would need about
 five hours; the loop, relock, overlap and model benches hold two thirds of it.
 
-CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in
-6,815 s (1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt
-to cut bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the
-spec check and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst (CI time) gives
-its figures and the cause.
+CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in 6,815 s
+(1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt to cut
+bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the spec check
+and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst
+(CI time) gives its figures and the cause.
 
 .. list-table::
    :header-rows: 1

@@ -64,8 +64,9 @@ figures. The run took 1 h 22 min on eight cores (4,716 s of it the spec check); 
 bench's time. CI's landing run of 576f538, which adds the model-row fault, took 6,815 s, over the 100 minutes
 aimed for; doc/failures.rst (CI time) records the attempt to cut it.
 
-The period spread misses because the loop bench's fit starts the transistor run a few steps from its own lock
-point, so the ten measured cycles still walk towards it. The supply-ramp stretch row misses because the period
+The period spread misses because three identical decisions make a whole-code step inside the ten measured
+cycles: at tt the run after reset overruns the second reference edge and restarts the oscillator, and at ss the
+fit starts the transistor run 3 R from its own lock point (doc/failures.rst, loop fit and transistor run). The supply-ramp stretch row misses because the period
 moves about 10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
 
 ## Setting up and running
