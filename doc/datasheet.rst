@@ -271,12 +271,6 @@ time and took 1,273 s. The minutes are wall time from each run folder's creation
 to its last file, with all eight cores busy. That is about ten hours of CPU, so a two-core machine would need about
 five hours; the loop, relock, overlap and model benches hold two thirds of it.
 
-CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in 6,815 s
-(1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt to cut
-bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the spec check
-and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst
-(CI time) gives its figures and the cause.
-
 .. list-table::
    :header-rows: 1
 
@@ -355,6 +349,12 @@ and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was 
      - under 1
      - under 1
      - 
+
+CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in 6,815 s
+(1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt to cut
+bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the spec check
+and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst
+(CI time) gives its figures and the cause.
 
 An earlier clean-clone CI run (of the first merge of this cut) failed after 3,624 s, because the tuning bench
 stopped at band 2 on a line that kept a long pulse, and the loop and reset benches lacked refdet (which the core
