@@ -19,9 +19,11 @@ FIRST_EDGE_NS = 11.0
 RESET_NS = 10.0
 # Maximum time steps, each short of a whole number of femtoseconds. In quiet stretches the time points sit on
 # a grid of whole steps from the last event, and an Icarus event lands on whole femtoseconds, so with round
-# steps the two can meet within rounding and stop the run with a time step too small.
-STEP_LOOP_PS = 9.9993
-STEP_SETTLE_PS = 4.9993
+# steps the two can meet within rounding and stop the run with a time step too small. The core's time points
+# sit on this step nearly everywhere, so it sets the runs' CPU. The fit and the transistor run share 20 ps, as
+# the relock bench does, and so share its small bias on the period.
+STEP_LOOP_PS = 19.9993
+STEP_SETTLE_PS = 9.9993
 SETTLE_CYCLES = 36
 # The first run after reset has cycles 1 to 3 up to 1.1 ns long, overruns and is restarted, so the second
 # edge starts no run. Two warm-up cycles keep that restart out of the measured runs.
@@ -35,7 +37,10 @@ TAIL_NS = 2.0
 BBPD_OFFSET_S = 5e-12
 
 # Only the steady cycles of the fit are used, so its reference is slow enough for any code near the guess.
+# The first run after reset has its first three cycles up to 1.2 ns long and is dropped; it gets a longer
+# reference period, so that its last J edge never meets the next reference edge.
 FIT_PERIOD_NS = 22.0
+FIT_FIRST_NS = 30.0
 FIT_SPAN = 8
 
 
@@ -72,7 +77,7 @@ def code_levels(band, code, n=0):
 
 def fit_deck(band, codes):
     """The core in open loop, one run a reference edge, the code of run k set before its cycle 2."""
-    starts = [FIRST_EDGE_NS + k * FIT_PERIOD_NS for k in range(len(codes))]
+    starts = [FIRST_EDGE_NS] + [FIRST_EDGE_NS + FIT_FIRST_NS + k * FIT_PERIOD_NS for k in range(len(codes) - 1)]
     stop = starts[-1] + FIT_PERIOD_NS
     lines = [spice.deck_head("loop fit: the core in open loop at fixed codes", ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0", *cosim.reference(starts, 10.0)]
@@ -119,7 +124,8 @@ def fit_runs(data, vdd, codes, m=M, reference_s=REFERENCE_S, period_s=FIT_PERIOD
 
     runs = []
     for k, (start, code) in enumerate(zip(refs, codes)):
-        cycle = rises_a[(rises_a >= start) & (rises_a < start + period_s)]
+        stop = refs[k + 1] if k + 1 < refs.size else start + period_s
+        cycle = rises_a[(rises_a >= start) & (rises_a < stop)]
         if cycle.size != m:
             raise ValueError(f"run {k} from {start:.6g} s has {cycle.size} cycles, not {m}")
         j_steady = np.array([_only(rises_j, cycle[i - 1], cycle[i], f"run {k} cycle {i}") for i in range(4, m)])

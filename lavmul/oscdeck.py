@@ -94,6 +94,18 @@ def guess_period_ns(setting):
     return 1.5 * (0.95 + setting.fine * 0.0037 * 1.42 ** setting.band)
 
 
+# The guess is sized for ss. At tt and ff the ring runs about 1.4 and 1.9 times as fast (tuning bench, f_code10
+# and f_code90 of the three corners), so a run of one code there is cut to these shares of it, leaving 15 % or
+# more to spare. A run that still holds too few cycles is lengthened. A run of several codes keeps the whole
+# guess, because its code changes must stay at the instants of the cycle that they were checked at.
+SIZING = {"ss": 1.0, "tt": 0.8, "ff": 0.6}
+
+
+def sizing():
+    """Share of the guessed period that sizes a one-code transient at this corner's process."""
+    return SIZING.get(spice.corner()["process"], 1.0)
+
+
 def segments(settings, cycles, settle, scale=1.0):
     """Start time of each setting and the stop time, in ns.
 
@@ -117,7 +129,7 @@ def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
     window, so the first `settle` output cycles after a change are dropped; for the first code they also hold
     the power-up state of the latches.
     """
-    scale = 1.0
+    scale = sizing() if len(settings) == 1 else 1.0
     for _ in range(tries):
         starts, stop = segments(settings, cycles, settle, scale)
         schedule = list(zip(starts, settings))

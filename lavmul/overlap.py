@@ -7,14 +7,15 @@ import numpy as np
 from . import cosim, spice, waves
 from .measure import edges
 from .loop import code_levels
-from .oscdeck import Setting, guess_period_ns
+from .oscdeck import Setting, guess_period_ns, sizing
 
 M = 8
 BAND = 0
 CODE = 0
 FIRST_EDGE_NS = 11.0
 RESET_NS = 10.0
-STEP_PS = 9.9993
+# maximum time step, short of a whole number of femtoseconds and as long as the loop bench's core runs
+STEP_PS = 19.9993
 
 # Offsets of the reference edge from the fall of A in cycle m. Every tested edge is followed by a spare
 # edge 600 ps after the fall, past J_m, which starts a run whether or not the tested edge did. Edges up to
@@ -122,7 +123,7 @@ def main():
 
     # Calibration on the second run. The first run after reset is several hundred ps longer than the
     # later ones, which follow each other as in the sweep.
-    length = (M + 1) * guess_period_ns(Setting(BAND, CODE))
+    length = (M + 1) * guess_period_ns(Setting(BAND, CODE)) * sizing()
     for _ in range(3):
         second = FIRST_EDGE_NS + length + 1.0
         text = deck(vvp, [FIRST_EDGE_NS, second], HIGH_NS, second + length, "osc_overlap calibration: two runs")

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from lavmul.oscdeck import Edges, idle_times, pulse_widths
+from lavmul import oscdeck
+from lavmul.oscdeck import Edges, Setting, idle_times, pulse_widths
 from lavmul.tuning import band_overlap_pct
 from waveforms import square
 
@@ -125,3 +126,39 @@ def test_duty_near_target():
     from lavmul.duty import near_target
     assert near_target(2.0e-9) and near_target(2.09e-9)
     assert not near_target(2.6e-9) and not near_target(1.0e-9)
+
+
+# Transient sizing of open-loop runs
+
+class Stop(Exception):
+    pass
+
+
+def stop_of_sweep(monkeypatch, process, settings):
+    """The stop time (ns) of the first run that sweep() would make at a corner of this process."""
+    seen = []
+    monkeypatch.setattr(oscdeck.spice, "corner", lambda: {"process": process, "vdd": 1.2})
+
+    def deck(schedule, stop, *rest):
+        seen.append(stop)
+        raise Stop
+
+    monkeypatch.setattr(oscdeck, "oscillator", deck)
+    with pytest.raises(Stop):
+        oscdeck.sweep(settings, "sized", step_ps=20)
+    return seen[0]
+
+
+def test_one_code_runs_are_cut_at_the_faster_processes(monkeypatch):
+    one = [Setting(0, 340)]
+    slow = stop_of_sweep(monkeypatch, "ss", one)
+    # 2.3 ns of start, then 6.5 guessed periods of 3.30 ns at ss
+    assert slow == pytest.approx(2.3 + 6.5 * 1.5 * (0.95 + 340 * 0.0037), rel=1e-9)
+    assert stop_of_sweep(monkeypatch, "ff", one) - 2.3 == pytest.approx(0.6 * (slow - 2.3), rel=1e-9)
+    assert stop_of_sweep(monkeypatch, "tt", one) - 2.3 == pytest.approx(0.8 * (slow - 2.3), rel=1e-9)
+    assert stop_of_sweep(monkeypatch, "nokit", one) == pytest.approx(slow, rel=1e-9)
+
+
+def test_runs_of_several_codes_keep_their_change_instants(monkeypatch):
+    two = [Setting(0, 460), Setting(0, 51)]
+    assert stop_of_sweep(monkeypatch, "ff", two) == pytest.approx(stop_of_sweep(monkeypatch, "ss", two), rel=1e-9)

@@ -18,17 +18,22 @@ def period_of(code):
     return 1900 * PS + 3.5 * PS * code
 
 
-def fit_waves(codes, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M, first_code=None, start=11 * NS, third=0.0):
+def fit_waves(codes, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M, first_code=None, start=11 * NS, third=0.0,
+              first_gap=None, first_slow=0.0):
     """Runs of m cycles, one a fit reference period, cycles 1 and 2 on the previous run's code.
 
-    `third` is added to cycle 3 of every run.
+    `third` is added to cycle 3 of every run, `first_slow` to cycles 1 to 3 of the first run, whose reference
+    period is `first_gap` (default: the fit's period).
     """
     period_s = loop.FIT_PERIOD_NS * NS
-    refs = start + period_s * np.arange(len(codes))
+    first_gap = period_s if first_gap is None else first_gap
+    refs = start + np.concatenate(([0.0], first_gap + period_s * np.arange(len(codes) - 1)))
     rises_a, rises_j = [], []
     for k, (ref, code) in enumerate(zip(refs, codes)):
         previous = codes[k - 1] if k else (code if first_code is None else first_code)
         cycles = [period_of(previous)] * 2 + [period_of(code) + third] + [period_of(code)] * (m - 3)
+        if k == 0:
+            cycles = [cycle + first_slow for cycle in cycles[:3]] + cycles[3:]
         run = ref + ref_to_a + np.concatenate(([0], np.cumsum(cycles)))
         rises_a += list(run[:-1])
         rises_j += list(run[1:] - j_to_a)
@@ -62,6 +67,21 @@ def test_fit_runs_first_run_keeps_the_initial_code():
     codes = [30, 30, 38]
     runs = loop.fit_runs(fit_waves(codes), VDD, codes)
     assert runs[0].j_error == pytest.approx(runs[1].j_error, abs=0.05 * PS)
+
+
+def test_fit_runs_slow_first_run_in_its_longer_period():
+    # cycles 1 to 3 of the first run 1.2 ns long each: that run lasts 23.3 ns, past the 22 ns of the others
+    codes = [30, 30, 38]
+    runs = loop.fit_runs(fit_waves(codes, first_gap=loop.FIT_FIRST_NS * NS, first_slow=1.2 * NS), VDD, codes)
+    assert [run.length for run in runs] == [300, 300, 364]
+    assert runs[2].periods == pytest.approx([period_of(38)] * 6, abs=0.05 * PS)
+    assert runs[1].j_error == pytest.approx(runs[0].j_error - 3.6 * NS, abs=0.05 * PS)
+
+
+def test_fit_runs_slow_first_run_in_a_short_period_fails():
+    codes = [30, 30, 38]
+    with pytest.raises(ValueError, match="cycles"):
+        loop.fit_runs(fit_waves(codes, first_slow=1.2 * NS), VDD, codes)
 
 
 def test_fit_runs_wrong_cycle_count_fails():
