@@ -126,7 +126,7 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures below come from the same run, ``.ci/run`` in a
-clean clone of commit 115f72e on an eight-core machine, all from the schematic with estimated wire loads; the
+clean clone of commit e9ae8ea on an eight-core machine, all from the schematic with estimated wire loads; the
 model bench's figures come from the model fitted to that corner's schematic runs, and the jitter figures are
 estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pending`` lists what is not met.
 
@@ -239,15 +239,15 @@ estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pe
      - 0.97 and 0.18 V
      - ``ibias`` (row ``ibias_start``)
    * - Power at 500 MHz into 100 fF
-     - 3.28 mW
+     - 3.29 mW
      - 2.49 mW
-     - 4.51 mW
+     - 4.53 mW
      - ``loop``, transistor run
-   * - CPU a simulated ns, whole core (1,942 transistors)
-     - 7.11 s (10 ps), 4.31 s (20 ps)
-     - 6.92 s, 3.86 s
-     - 7.52 s, 4.53 s
-     - ``loop`` and ``relock``
+   * - CPU a simulated ns, whole core (1,942 transistors), 20 ps step
+     - 3.36 s, 3.51 s
+     - 3.14 s, 3.22 s
+     - 3.92 s, 3.64 s
+     - ``loop`` transistor run and ``relock`` deck
 
 The step at a selg carry through the code is slightly negative at every corner (the first edge after the carry
 comes up to 1.9 ps early). No edge is lost, and the model takes the steps as measured. The lock flag is up on only
@@ -262,14 +262,12 @@ attempts.
 Bench times
 ^^^^^^^^^^^
 
-Every CI run's time is recorded here. The clean-clone run of commit 115f72e took 1 h 22 min 18 s of wall time
-from set-up to the pending list (4,716 s for the spec check, 175 s for the two faults) and 36,257 s of user
-CPU. The planted fault on the tap selector rows came into the configuration after that run. Its model bench
-runs took 558, 571 and 547 s of wall time at tt, ss and ff side by side on a lightly loaded machine (851, 1,054
-and 892 s of CPU) when run alone; in the clean-clone run of 278b323 below, the fault check ran it two corners at a
-time and took 1,273 s. The minutes are wall time from each run folder's creation
-to its last file, with all eight cores busy. That is about ten hours of CPU, so a two-core machine would need about
-five hours; the loop, relock, overlap and model benches hold two thirds of it.
+Every CI run's time is recorded here. The clean-clone run of commit e9ae8ea took 1 h 08 min 41 s of wall time
+from set-up to the pending list (4,121 s: 36 s of set-up and tests, 3,307 s for the spec check and 778 s for the
+three faults). The minutes below are wall time from each run folder's creation to its last file, with all eight
+cores busy for most of the spec check, and the CPU is what the command benches printed. The whole run's user CPU
+was not measured. The four long benches alone printed 15,741 s of CPU (about 4.4 hours), so a two-core machine
+would need well over two hours for the spec check.
 
 .. list-table::
    :header-rows: 1
@@ -280,81 +278,87 @@ five hours; the loop, relock, overlap and model benches hold two thirds of it.
      - ff (min)
      - CPU that the bench printed (tt, ss, ff)
    * - ``loop``
-     - 57.2
-     - 54.9
-     - 60.8
-     - 3010, 2865, 3235 s
+     - 30.3
+     - 28.6
+     - 33.7
+     - 1508, 1395, 1672 s
    * - ``relock``
-     - 38.3
-     - 35.4
-     - 37.0
-     - 2391, 2298, 2617 s
-   * - ``osc_overlap``
-     - 23.9
-     - 27.2
-     - 19.7
-     - 1429, 1624, 1178 s
+     - 30.5
+     - 29.2
+     - 29.8
+     - 1912, 1864, 2128 s
    * - ``model``
-     - 21.1
-     - 22.3
-     - 20.6
-     - 1491, 1610, 1407 s
-   * - ``tuning``
-     - 12.1
-     - 10.7
+     - 14.2
+     - 14.2
      - 13.4
-     - 
-   * - ``duty``, ten samples in all
-     - 15.0
-     - 9.3
-     - 20.7
-     - 
-   * - ``codechange``
-     - 5.3
-     - 8.4
-     - 3.5
-     - 
-   * - ``epsilon``
-     - 6.8
-     - 6.7
-     - 6.8
-     - 
+     - 1025, 1084, 975 s
+   * - ``osc_overlap``
+     - 13.0
+     - 14.0
+     - 11.4
+     - 732, 794, 652 s
+   * - ``tuning``
+     - 10.0
+     - 9.1
+     - 11.1
+     -
+   * - ``duty``, ten samples (one sample)
+     - 10.6 (0.9 to 1.1)
+     - 7.5 (0.7 to 0.8)
+     - 11.0 (1.0 to 1.4)
+     -
    * - ``startup_bypass``
      - not run
-     - 8.5
-     - 7.9
-     - 
+     - 7.5
+     - 6.9
+     -
+   * - ``codechange``
+     - 3.5
+     - 6.2
+     - 2.7
+     -
+   * - ``epsilon``
+     - 4.9
+     - 4.6
+     - 5.2
+     -
    * - ``startup``
-     - 5.6
-     - 4.7
-     - 5.6
-     - 
+     - 4.5
+     - 3.8
+     - 4.5
+     -
    * - ``bbpd``
-     - 4.4
-     - 4.4
-     - 4.7
-     - 
-   * - ``refdet``
-     - 3.4
      - 3.3
-     - 3.2
-     - 
+     - 3.5
+     - 3.3
+     -
+   * - ``refdet``
+     - 2.7
+     - 2.5
+     - 2.8
+     -
    * - ``divider``
-     - 1.2
-     - 1.2
-     - 1.2
-     - 
+     - 1.0
+     - 1.1
+     - 1.0
+     -
    * - ``reset``, ibias, logic
      - under 1
      - under 1
      - under 1
-     - 
+     -
 
-CI's landing run of commit 576f538, which has the model-row fault and the benches of this table, passed in 6,815 s
-(1 h 53 min 35 s), over the 100 minutes aimed for. A clean-clone run here of commit 278b323, an attempt to cut
-bench CPU (20 ps loop runs, runs side by side inside the loop and model benches), took 5,683 s for the spec check
-and 7,023 s in all (45,214 s of user CPU against 36,257 s), so that attempt was taken out again; doc/failures.rst
-(CI time) gives its figures and the cause.
+signoff starts the runs in the order of the rows, the locked rows first (tuning, loop, duty, model, relock), so
+the third relock run (ff) found no free worker until the first model runs ended. It started at 25.3 minutes and
+ended the spec check at 55 minutes; every other run had ended by 51 minutes. The fault check ran the faulted
+model bench at tt and ss side by side (8.2 minutes) and then at ff (4.8 minutes), with refdet's fault beside it.
+
+Earlier runs, for comparison: the clean-clone run of 115f72e took 1 h 22 min 18 s here (4,716 s for the spec
+check, 175 s for two faults, 36,257 s of user CPU, loop runs of 55 to 61 minutes at a 10 ps step). CI's landing
+run of 576f538, which added the model-row fault, passed in 6,815 s, and CI's run of the same benches at e7fb009
+timed out after 7,200 s with 6,200 s in the spec check. A clean-clone run here of 278b323, an earlier attempt at
+the CI time, took 7,023 s. doc/failures.rst (CI time) gives the causes and what e9ae8ea changed: the loop and
+osc_overlap benches at a 20 ps step, the settling run at 10 ps, and one-code oscillator runs sized by process.
 
 An earlier clean-clone CI run (of the first merge of this cut) failed after 3,624 s, because the tuning bench
 stopped at band 2 on a line that kept a long pulse, and the loop and reset benches lacked refdet (which the core
@@ -384,8 +388,8 @@ Band window
 
 Tracking never changes band, so the search puts the lock point where the delay can drift by the ratio D either way
 before C reaches 0 or 511. D is the delay ratio between -40 and 125 C together with the supply's 5 %, at one
-process corner. The model bench measured it at band 0, code 256 in the clean-clone CI run of commit 115f72e
-(schematic): 1.291 at tt, 1.342 at ss and 1.268 at ff. On band 0's end points from the same runs (872 and
+process corner. The model bench measured it at band 0, code 256 in the clean-clone CI runs of commits 115f72e
+and e9ae8ea (schematic, the same figures in both): 1.291 at tt, 1.342 at ss and 1.268 at ff. On band 0's end points from the same runs (872 and
 2606 ps at tt, 1269 and 3781 ps at ss), a lock point must lie between about code 88 and code 315 at both
 corners, taking the period as straight between the end points. The controller's window of C_LO = 100 to
 C_HI = 300 lies inside that, with about 12 codes to spare at the low end and 15 at the high end. The logic bench's
@@ -514,14 +518,16 @@ were busy.
      - not run in design
      - not run in design
 
-At that rate the whole 40-cycle loop would take about two hours a corner, so the loop bench uses the
-specification's two-run form at every corner:
+The benches in CI now run the whole core at a 19.9993 ps maximum step, which takes 3.1 to 3.9 s a simulated ns
+in the clean-clone CI run of e9ae8ea (the table of results above). At 10 ps the whole 40-cycle loop would take
+about two hours a corner, so the loop bench uses the specification's two-run form at every corner:
 
 1. The fit. The whole core runs on transistors with the code held at its pins, at two codes eight apart around
    the code that two short runs of the bare oscillator (codes 51 and C_HI of the band that reaches 500 MHz)
    give for 500 MHz, so the oscillator carries every load that it has in the
-   loop. Its steady cycles give the period against code and the reference-to-A and J-to-A delays, and the
-   event-driven model's lock point follows from them.
+   loop. The first run after reset is dropped and gets a 30 ns reference period, because its first cycles run
+   long. The steady cycles of the other runs give the period against code and the reference-to-A and J-to-A
+   delays, and the event-driven model's lock point follows from them.
 2. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at that lock
    point with both lines' code latches set, runs two warm-up reference cycles (the first run after reset
    overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``, ``power_mw``,
@@ -529,6 +535,9 @@ specification's two-run form at every corner:
 3. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
    controller's RTL close the loop at 500 MHz, started one fine code and its phase error away, for 36 reference
    cycles. This run gives ``locked`` and ``lock_cycles``.
+
+The fit and the transistor run use a 19.9993 ps maximum step, as the relock deck does, and the settling run
+9.9993 ps.
 
 The whole 40-cycle run on transistors is not built as a make target yet, and has not been run.
 

@@ -726,6 +726,22 @@ the crossing fix of the delay-line section, had finished by then: lock fit 1590 
 count_errors and sign_errors 0, locked in 15 cycles. The row stays in ``signoff/pending``
 with the figures of the last complete CI run.
 
+**At a 20 ps step the fit's first run ran into the second reference edge.** In a signoff sim run of the loop bench
+at tt with the fit at a 19.9993 ps step (codes 229, 229 and 237), the run after reset had cycles of 3.2, 3.2 and
+2.4 ns and its J_m came 0.82 ns after the second reference edge, which fell at A's fall in cycle m. The fit deck has
+no controller to restart the ring, so the ring stopped and the bench ended on "run 1 from 33.08 ns has 1 cycles,
+not 10". At 10 ps the same run had ended 341 ps before that edge. The first run, which the fit drops, now gets a
+30 ns reference period, and each run's cycles are counted up to the next reference edge.
+
+**period_pp is met at every corner with the 20 ps transistor run and the longer first fit run.** This is the
+fifth recorded attempt at the row. With the fit and the transistor run at a 19.9993 ps step, the fit's first run
+in a 30 ns reference period, and the settling run at 9.9993 ps, the clean-clone CI run of commit e9ae8ea gave
+period_pp 59.38 ps at tt, 20.61 ps at ss and 54.31 ps at ff (limit 60), with count_errors and sign_errors 0 and
+4, 9 and 3 decision changes in the ten measured cycles. The fit's lock length moved from 2326 to 2287 at tt, so the
+start no longer sits where the reset run's overrun turns into a whole-code step. The margin at tt is 0.6 ps, so
+the row is met but not with room; the lock fit of the fourth attempt (14.23 ps at tt) is the fix that would give
+room, at about 1,000 s of CPU a corner.
+
 **The loop bench takes about twice its 30 minutes at tt.** loop_tt took 3,869 s of CPU and 1 h 05 min of wall time
 at a machine load of about 8, even with one warm-up cycle. Not fixed.
 
@@ -897,3 +913,38 @@ check then ran the faulted model bench at two corners at a time, 13 minutes each
 and the benches are those of the landed run. The cut still to make is in the tail: fewer long runs than workers
 (or shorter relock runs) and no runs side by side inside a bench while the machine is full.
 
+**CI timed out on the landed benches.** CI's run of commit e7fb009, whose benches are those of 576f538, did not
+finish within its 7,200 s: the spec check alone took 6,200 s there, against 4,716 s in the clean-clone run of
+115f72e here, and the fault check did not end in time. The same benches had passed in 6,815 s in CI's landing run
+of 576f538, so CI's machine varies by more than the margin that those benches left.
+
+**Which cuts hold, bench by bench.** Each was run with signoff sim at one corner, one to seven runs at once on
+the eight-core machine (design runs), against a run of every bench at tt (e9ae8ea's parent) as the reference.
+
+- The loop bench's fit and transistor run at 19.9993 ps and its settling run at 9.9993 ps: 1,456 s of CPU at tt
+  against 1,748 s, with the first fit run lengthened as above. Kept.
+- The osc_overlap sweep at 19.9993 ps and its calibration sized by process: 560 s at tt against 817 s, 0 failures,
+  ten offsets from -155 to +139 ps. Kept.
+- One-code oscillator runs (duty, the loop's guesses) sized by process (0.8 of the ss-sized guess at tt, 0.6 at
+  ff): the duty run at ff stops at 18.8 ns against 31.3 ns with the same edges kept, so its figures do not move.
+  Runs of several codes keep the whole guess, so that the tuning bench's code change stays at the instant it was
+  checked at. Kept.
+- An edge counter in d_cosim that stopped one-code runs at their last needed edge. The bridge on ckout cut the
+  time step at every edge: the duty run at tt took 1,329 time points for 14.7 ns against 1,248 for 23.8 ns, took
+  longer, and read 500.86 MHz against 495.82 MHz, because the finer steps remove part of the 20 ps step's bias
+  on the period. Taken out.
+- The stepped decks' sequencer timed by delays inside it instead of a bench tick every 0.5 ns. The tick's edges
+  cost a third of the time points (nominal_a at tt: 3,305 points for 63.4 ns against 4,697 for 62.6 ns), but the
+  longer steps took more Newton iterations each, so the deck ran 177 s against 147 s, and the periods moved by up
+  to 0.25 % (band 0, code 256: 1730.9 against 1726.7 ps), enough to change the relock bench's dense codes. Taken
+  out.
+- Each tuning code in a deck of its own from a start: 546 s at tt against 401 s. Taken out, so the code change on
+  the running ring above stays not fixed.
+- Default trtol with a 10 ps step and a 20 ps maximum step in the startup bench instead of trtol = 1 and 50 ps:
+  280 s against 339 s at tt with the same verdicts (first A edge 174.01 against 173.55 ps). Not applied, because it
+  was checked at tt only.
+
+The clean-clone CI run of e9ae8ea took 3,307 s for the spec check against 4,716 s for 115f72e; the datasheet's
+bench-time section gives the whole run. The spec check is now bound by its tail: signoff starts the runs in row
+order, so the third relock run waits for a free worker behind the three loop and three model runs, started at
+25.3 minutes and ended the spec check at 55 minutes, with every other run done by 51 minutes.

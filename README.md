@@ -34,10 +34,10 @@ devices, the controller is SystemVerilog, and the closed loop runs in ngspice wi
 d_cosim. Nothing is drawn yet. The whole loop on transistors is too slow to simulate for 40 reference cycles in
 CI, so the loop bench uses the specification's two-run form (see `doc/datasheet.rst`).
 
-The figures below come from `.ci/run` in a clean clone of commit 115f72e on the eight-core machine, all from the
+The figures below come from `.ci/run` in a clean clone of commit e9ae8ea on the eight-core machine, all from the
 schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. That
-run ended with SIGNOFF OPEN: every row is met except period_pp and the three rows of the controller's flow, which
-stand in `signoff/pending`.
+run ended with SIGNOFF OPEN: every row is met except the three rows of the controller's flow, which stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,10 +46,10 @@ stand in `signoff/pending`.
 | band overlap | at least 0 % | 117.6 % | 118.1 % | 115.1 % | tuning bench, schematic |
 | duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.75 to 50.43 % | 49.63 to 50.36 % | 49.82 to 50.27 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
-| lock time from one fine code away | at most 30 cycles | 15 | 16 | 15 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 79.1 ps (missed) | 76.8 ps (missed) | 62.7 ps (missed) | loop bench, transistor run |
+| lock time from one fine code away | at most 30 cycles | 16 | 16 | 15 | loop bench, settling run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 59.4 ps | 20.6 ps | 54.3 ps | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
-| power at 500 MHz into 100 fF | at most 10 mW | 3.28 mW | | | loop bench, transistor run |
+| power at 500 MHz into 100 fF | at most 10 mW | 3.29 mW | | | loop bench, transistor run |
 | cold start at m = 12 | at most 20 us | 0.68 us | 0.62 us | 1.56 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.28 ps | 1.88 ps | 0.73 ps | model bench, estimate from .noise and impulse sensitivity |
 | relock agreement, model against transistors | at most 20 % | 0 % (15 and 15 cycles) | 7.1 % (14 and 15) | 11.8 % (17 and 15) | relock bench, schematic against the model |
@@ -60,14 +60,12 @@ stand in `signoff/pending`.
 The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
 bbpd decisions, reset state, bias start) are met at every corner where they run; the datasheet gives their
-figures. The run took 1 h 22 min on eight cores (4,716 s of it the spec check); the datasheet lists every
-bench's time. CI's landing run of 576f538, which adds the model-row fault, took 6,815 s, over the 100 minutes
-aimed for; doc/failures.rst (CI time) records the attempt to cut it.
+figures. The run took 1 h 08 min 41 s on eight cores (3,307 s of it the spec check); the datasheet lists every bench's
+time. CI's run of the previous benches timed out after 7,200 s, and doc/failures.rst (CI time) records what was
+cut and what was tried and taken out.
 
-The period spread misses because three identical decisions make a whole-code step inside the ten measured
-cycles: at tt the run after reset overruns the second reference edge and restarts the oscillator, and at ss the
-fit starts the transistor run 3 R from its own lock point (doc/failures.rst, loop fit and transistor run). The supply-ramp stretch row misses because the period
-moves about 10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
+The period spread (period_pp) is met with 0.6 ps to spare at tt. The supply-ramp stretch row misses because the period moves about
+10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
 
 ## Setting up and running
 
