@@ -11,8 +11,8 @@ from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
 from .oscdeck import CODE_PINS, Setting, driven, supplies
 
-# The transistor loop runs use a 10 ps step, and the open-loop periods are taken at the same step so that
-# the model and those runs share the step's small bias (about 4 ps a period at tt against a 2 ps step).
+# Default maximum step of the stepped decks, which the model bench's interpolator tap keeps. Against a 2 ps step
+# it reads a period about 4 ps long at tt. The tables, the relock deck and the loop runs take 20 ps.
 STEP_PS = 10
 
 # Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high

@@ -24,9 +24,10 @@ DRIFT_SETTINGS = (Setting(0, 256),)
 # Drift decks hold one code, and four cycles after the start move D by less than 0.1 % against six.
 DRIFT_CYCLES = 4
 
-# The tables take a 20 ps step, as the tuning bench does, and their periods come out about 0.6 % longer than at
-# the loop runs' 10 ps. The cold start moves by a reference cycle for 0.1 ps at code 256 of the band it settles
-# in, so its figure belongs to exactly these decks, and a change to their step, order or cycles moves it.
+# The tables take a 20 ps step, as the tuning bench and the loop and relock runs do, so they share its bias on
+# the period (about 0.6 % against 10 ps). The cold start moves by a reference cycle for 0.1 ps at code 256 of the
+# band it settles in, so its figure belongs to exactly these decks, and a change to their step, order or cycles
+# moves it.
 TABLE_STEP_PS = 20
 
 # The interpolator's weights are four codes apart and the ring keeps running, so the period has settled one
