@@ -924,7 +924,7 @@ the eight-core machine (design runs), against a run of every bench at tt (e9ae8e
 - The loop bench's fit and transistor run at 19.9993 ps and its settling run at 9.9993 ps: 1,456 s of CPU at tt
   against 1,748 s, with the first fit run lengthened as above. Kept.
 - The osc_overlap sweep at 19.9993 ps and its calibration sized by process: 560 s at tt against 817 s, 0 failures,
-  ten offsets from -155 to +139 ps. Kept.
+  ten offsets from -155 to +142 ps. Kept.
 - One-code oscillator runs (duty, the loop's guesses) sized by process (0.8 of the ss-sized guess at tt, 0.6 at
   ff): the duty run at ff stops at 18.8 ns against 31.3 ns with the same edges kept, so its figures do not move.
   Runs of several codes keep the whole guess, so that the tuning bench's code change stays at the instant it was
