@@ -926,7 +926,7 @@ the eight-core machine (design runs), against a run of every bench at tt (e9ae8e
 - The osc_overlap sweep at 19.9993 ps and its calibration sized by process: 560 s at tt against 817 s, 0 failures,
   ten offsets from -155 to +142 ps. Kept.
 - One-code oscillator runs (duty, the loop's guesses) sized by process (0.8 of the ss-sized guess at tt, 0.6 at
-  ff): the duty run at ff stops at 18.8 ns against 31.3 ns with the same edges kept, so its figures do not move.
+  ff): the duty run at ff stops at 19.7 ns against 31.3 ns with the same edges kept, so its figures do not move.
   Runs of several codes keep the whole guess, so that the tuning bench's code change stays at the instant it was
   checked at. Kept.
 - An edge counter in d_cosim that stopped one-code runs at their last needed edge. The bridge on ckout cut the
