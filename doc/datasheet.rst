@@ -144,9 +144,9 @@ estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pe
      - 629 ps
      - ``model``
    * - Interpolator step, smallest and largest at the m = 10 lock tap
-     - 0.77 and 1.24 LSB
-     - 0.85 and 1.19 LSB
-     - 0.69 and 1.27 LSB
+     - 0.78 and 1.25 LSB
+     - 0.86 and 1.19 LSB
+     - 0.73 and 1.25 LSB
      - ``model``
    * - Step at a selg carry through the code, and through eps
      - -0.86 and +2.67 ps
@@ -194,8 +194,8 @@ estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pe
      - -117.6, -126.4, -131.3 dBc/Hz
      - ``model`` (estimate)
    * - J_m jitter estimate, and the share of reference cycles with the lock flag up
-     - 2.48 ps, 0.52
-     - 3.56 ps, 0.46
+     - 2.48 ps, 0.53
+     - 3.56 ps, 0.42
      - 1.44 ps, 1.00
      - ``model`` (estimate)
    * - Reference edges across A's fall that start no run within one reference cycle

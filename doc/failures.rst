@@ -938,7 +938,7 @@ the eight-core machine (design runs), against a run of every bench at tt (e9ae8e
   longer steps took more Newton iterations each, so the deck ran 177 s against 147 s, and the periods moved by up
   to 0.25 % (band 0, code 256: 1730.9 against 1726.7 ps), enough to change the relock bench's dense codes. Taken
   out.
-- Each tuning code in a deck of its own from a start: 546 s at tt against 401 s. Taken out, so the code change on
+- Each tuning code in a deck of its own from a start: 550 s of wall time at tt against 401 s. Taken out, so the code change on
   the running ring above stays not fixed.
 - Default trtol with a 10 ps step and a 20 ps maximum step in the startup bench instead of trtol = 1 and 50 ps:
   280 s against 339 s at tt with the same verdicts (first A edge 174.01 against 173.55 ps). Not applied, because it

@@ -37,7 +37,7 @@ TAIL_NS = 2.0
 BBPD_OFFSET_S = 5e-12
 
 # Only the steady cycles of the fit are used, so its reference is slow enough for any code near the guess.
-# The first run after reset has its first three cycles up to 1.2 ns long and is dropped; it gets a longer
+# The first run after reset has its first three cycles up to 1.2 ns longer and is dropped; it gets a longer
 # reference period, so that its last J edge never meets the next reference edge.
 FIT_PERIOD_NS = 22.0
 FIT_FIRST_NS = 30.0

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import cosim, spice, waves
 from .measure import edges
-from .loop import code_levels
+from .loop import STEP_LOOP_PS, code_levels
 from .oscdeck import Setting, guess_period_ns, sizing
 
 M = 8
@@ -14,8 +14,7 @@ BAND = 0
 CODE = 0
 FIRST_EDGE_NS = 11.0
 RESET_NS = 10.0
-# maximum time step, short of a whole number of femtoseconds and as long as the loop bench's core runs
-STEP_PS = 19.9993
+STEP_PS = STEP_LOOP_PS
 
 # Offsets of the reference edge from the fall of A in cycle m. Every tested edge is followed by a spare
 # edge 600 ps after the fall, past J_m, which starts a run whether or not the tested edge did. Edges up to

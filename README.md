@@ -60,12 +60,12 @@ run ended with SIGNOFF OPEN: every row is met except the three rows of the contr
 The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
 bbpd decisions, reset state, bias start) are met at every corner where they run; the datasheet gives their
-figures. The run took 1 h 08 min 41 s on eight cores (3,307 s of it the spec check); the datasheet lists every bench's
-time. CI's run of the previous benches timed out after 7,200 s, and doc/failures.rst (CI time) records what was
-cut and what was tried and taken out.
+figures. The run took 1 h 08 min 41 s on eight cores (3,307 s of it the spec check); the datasheet lists every
+bench's time. CI's run of the previous benches timed out after 7,200 s, and doc/failures.rst (CI time) records
+what was cut and what was tried and taken out.
 
-The period spread (period_pp) is met with 0.6 ps to spare at tt. The supply-ramp stretch row misses because the period moves about
-10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
+The period spread (period_pp) is met with 0.6 ps to spare at tt. The supply-ramp stretch row misses because the
+period moves about 10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
 
 ## Setting up and running
 
