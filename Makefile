@@ -4,7 +4,7 @@ CONFIG := signoff/lavmul.toml
 CORNER ?= tt_1p20V_25C
 BENCH ?= tuning
 
-.PHONY: all setup test pytest logic signoff bench crossings lock clean FORCE
+.PHONY: all setup test pytest logic signoff bench plots crossings lock clean FORCE
 
 all: setup signoff
 
@@ -33,6 +33,13 @@ signoff:
 # One bench at one corner while designing: make bench BENCH=duty CORNER=ss_1p14V_125C
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Datasheet plots from the spec folder of a finished signoff run: make plots RUN=build/signoff/lavmul/spec
+RUN ?= build/signoff/lavmul/spec
+
+plots:
+	@test -d $(RUN) || { echo "no finished signoff run in $(RUN)"; exit 1; }
+	$(PYTHON) doc/plots/plots.py $(RUN)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI: make -j2 crossings
 CROSSINGS := benches/crossings.toml

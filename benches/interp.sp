@@ -51,31 +51,31 @@ vwin swin 0 pwl(
 + 59880p {vdd} 60250p {vdd} 60280p 0)
 xbwin win swin vdd 0 sg13g2_buf_1
 
-* code lines
-vselg0 sselg0 0 pwl(
+* code lines, selg 4, 5 and 6: row 0, column 2 then 3, parity from selg0
+vpar spar 0 pwl(
 + 0 0 30000p 0 30030p {vdd} 58500p {vdd} 58530p 0)
-xbselg0 selg0 sselg0 vdd 0 sg13g2_buf_1
-vnselg0 snselg0 0 pwl(
+xbpar par spar vdd 0 sg13g2_buf_1
+vnpar snpar 0 pwl(
 + 0 {vdd} 30000p {vdd} 30030p 0 58500p 0 58530p {vdd})
-xbnselg0 nselg0 snselg0 vdd 0 sg13g2_buf_1
-vselg1 sselg1 0 pwl(
+xbnpar npar snpar vdd 0 sg13g2_buf_1
+vcol3 scol3 0 pwl(
 + 0 0 58500p 0 58530p {vdd})
-xbselg1 selg1 sselg1 vdd 0 sg13g2_buf_1
-vnselg1 snselg1 0 pwl(
+xbcol3 col3 scol3 vdd 0 sg13g2_buf_1
+vcol2 scol2 0 pwl(
 + 0 {vdd} 58500p {vdd} 58530p 0)
-xbnselg1 nselg1 snselg1 vdd 0 sg13g2_buf_1
-vselg2 sselg2 0 {vdd}
-xbselg2 selg2 sselg2 vdd 0 sg13g2_buf_1
-vnselg2 snselg2 0 0
-xbnselg2 nselg2 snselg2 vdd 0 sg13g2_buf_1
-vselg3 sselg3 0 0
-xbselg3 selg3 sselg3 vdd 0 sg13g2_buf_1
-vnselg3 snselg3 0 {vdd}
-xbnselg3 nselg3 snselg3 vdd 0 sg13g2_buf_1
-vselg4 sselg4 0 0
-xbselg4 selg4 sselg4 vdd 0 sg13g2_buf_1
-vnselg4 snselg4 0 {vdd}
-xbnselg4 nselg4 snselg4 vdd 0 sg13g2_buf_1
+xbcol2 col2 scol2 vdd 0 sg13g2_buf_1
+vcol1 scol1 0 0
+xbcol1 col1 scol1 vdd 0 sg13g2_buf_1
+vcol0 scol0 0 0
+xbcol0 col0 scol0 vdd 0 sg13g2_buf_1
+vrow0 srow0 0 {vdd}
+xbrow0 row0 srow0 vdd 0 sg13g2_buf_1
+vrow1 srow1 0 0
+xbrow1 row1 srow1 vdd 0 sg13g2_buf_1
+vrow2 srow2 0 0
+xbrow2 row2 srow2 vdd 0 sg13g2_buf_1
+vrow3 srow3 0 0
+xbrow3 row3 srow3 vdd 0 sg13g2_buf_1
 vz0 sz0 0 pwl(
 + 0 0 4500p 0 4530p {vdd} 6000p {vdd} 6030p 0 7500p 0 7530p {vdd} 9000p {vdd} 9030p 0 10500p 0
 + 10530p {vdd} 12000p {vdd} 12030p 0 13500p 0 13530p {vdd} 15000p {vdd} 15030p 0 16500p 0
@@ -136,8 +136,9 @@ xbnze nze snze vdd 0 sg13g2_buf_1
 vband1 band1 0 {vdd*floor(band/2)}
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 
-* real taps, the block under test, and the flop's reset input as its load
-xc in out band1 band0 selg4 selg3 selg2 selg1 selg0 nselg4 nselg3 nselg2 nselg1 nselg0 win e o lb1 lb2 lb3 rec vdd 0 coarse
+* bias, real taps, the block under test, and the flop's reset input as its load
+xbias vbp vbn vdd 0 ibias
+xc in out band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar win e o lb1 lb2 lb3 rec vdd 0 vbp vbn coarse
 xdut rec e o z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze lb1 lb2 lb3 out vdd 0 interp
 xwe e 0 cparasitic c={kwire*4f}
 xwo o 0 cparasitic c={kwire*4f}

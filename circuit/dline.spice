@@ -1,32 +1,22 @@
-* dline: one delay line, tap chain and selectors, interpolator and code latches
+* dline: one delay line, tap chain and selectors, interpolator and decoded select latches
 
-.subckt dline in ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps vbp vbn out
-+ band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps vdd vss
+.subckt dline in ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
++ d_eps vbp vbn out band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par z3 z2 z1 z0 eps vdd vss
 
-xcoarse in out band1 band0 selg4 selg3 selg2 selg1 selg0 nselg4 nselg3 nselg2 nselg1 nselg0 win e o lb1 lb2 lb3 rec vdd vss coarse
+xcoarse in out band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar win e o lb1 lb2 lb3 rec vdd vss vbp vbn coarse
 xinterp rec e o z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze lb1 lb2 lb3 out vdd vss interp
-xreg rec out ld d_band1 d_band0 d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_eps
-+ band1 band0 selg4 selg3 selg2 selg1 selg0 seln3 seln2 seln1 seln0 eps
-+ nselg4 nselg3 nselg2 nselg1 nselg0 win z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze vdd vss codereg
+xreg rec out in ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
++ d_eps band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar z3 z2 z1 z0 eps win ze nz3 nz2 nz1 nz0 nze
++ vdd vss codereg
 
 * selector outputs to the interpolator and the window gate
 xwe e vss cparasitic c={kwire*4f}
 xwo o vss cparasitic c={kwire*4f}
 xwin win vss cparasitic c={kwire*3f}
 
-* code bus from the latches to the decoders
+* latch outputs to the band gates and the interpolator
 xwband1 band1 vss cparasitic c={kwire*3f}
 xwband0 band0 vss cparasitic c={kwire*3f}
-xwselg4 selg4 vss cparasitic c={kwire*3f}
-xwselg3 selg3 vss cparasitic c={kwire*3f}
-xwselg2 selg2 vss cparasitic c={kwire*3f}
-xwselg1 selg1 vss cparasitic c={kwire*3f}
-xwselg0 selg0 vss cparasitic c={kwire*3f}
-xwnselg4 nselg4 vss cparasitic c={kwire*3f}
-xwnselg3 nselg3 vss cparasitic c={kwire*3f}
-xwnselg2 nselg2 vss cparasitic c={kwire*3f}
-xwnselg1 nselg1 vss cparasitic c={kwire*3f}
-xwnselg0 nselg0 vss cparasitic c={kwire*3f}
 xwz3 z3 vss cparasitic c={kwire*3f}
 xwz2 z2 vss cparasitic c={kwire*3f}
 xwz1 z1 vss cparasitic c={kwire*3f}

@@ -528,16 +528,32 @@ about two hours a corner, so the loop bench uses the specification's two-run for
    loop. The first run after reset is dropped and gets a 30 ns reference period, because its first cycles run
    long. The steady cycles of the other runs give the period against code and the reference-to-A and J-to-A
    delays, and the event-driven model's lock point follows from them.
-2. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at that lock
-   point with both lines' code latches set, runs two warm-up reference cycles (the first run after reset
-   overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``, ``power_mw``,
-   ``count_errors`` and ``sign_errors``.
-3. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
+2. The lock fit. The same open-loop core runs at the loop's own 20 ns reference, its pins set as the controller
+   sets them in tracking, at two neighbouring run lengths from the model's lock point (the shorter after the
+   longer, as in the dither, after two warm-up runs). When the J_m errors of the two runs do not straddle the
+   reference edge, the crossing is extrapolated with the fit's step and a second deck runs at the pair found.
+   The last early run length is the start of the transistor run. In the design run at tt (run folder
+   ``loop_tt_1``, schematic) the model's lock point was 2287 and the lock fit's 2293, found in two decks and
+   559 s of CPU.
+3. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at the lock
+   fit's run length with both lines' code latches set, runs two warm-up reference cycles (the first run after
+   reset overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``,
+   ``power_mw``, ``count_errors``, ``sign_errors`` and ``first_turn``, the index of the first measured decision
+   that differs from the one before it. A start in lock gives 1.
+4. The settling run. A behavioural oscillator fitted in step 1 (Verilog in d_cosim), the transistor bbpd and the
    controller's RTL close the loop at 500 MHz, started one fine code and its phase error away, for 36 reference
    cycles. This run gives ``locked`` and ``lock_cycles``.
 
 The fit and the transistor run use a 19.9993 ps maximum step, as the relock deck does, and the settling run
 9.9993 ps.
+
+The ``carry`` bench repeats the fit, the lock fit and the transistor run at tt on a selg carry. It takes the carry
+a = 16 selg + 15 nearest the bare oscillator's guess, fits the steady periods at a and a + 1, and sets the
+reference period so that J_m of the run lengths 10a + 9 and 10a + 10 falls evenly on both sides of the edge. If
+its lock fit shows both on one side, the reference moves once by their mean error. The transistor run starts at
+10a + 9 and prints ``identical_max`` (the longest stretch of identical decisions) and ``period_pp_ps``. A carry
+whose longer run ends earlier than the shorter one can't hold the dither, and its decisions then run in long
+stretches while the loop walks off the carry.
 
 The whole 40-cycle run on transistors is not built as a make target yet, and has not been run.
 

@@ -295,3 +295,73 @@ bench's fit deck at ss, where a code step of eight crossed a coarse tap.
        code 0 alternate by up to 90 ps over the first cycles after a start at ss, which the model bench's
        table cannot take yet, and its CI run has not been completed.
      - Not covered yet (``code_crossing`` in ``signoff/pending``).
+
+Review of the second cut's netlists and waveforms
+-------------------------------------------------
+
+The second cut's netlists, waveforms and pending list were read again as at a design review, and the plan's
+Code, Code crossings, Controller, Budgets and Verification sections were revised. The findings below that bear on
+the delay line, the bias and the loop bench are built in the third cut. The rest of that review (whole-code steps
+in noise, the jitter estimate with the loop, the lock share) belongs to the controller and the model and is
+listed in ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 32 28
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - ``ibias`` biased nothing. The line had no starving devices since its redesign, so the bias lines reached
+       only wire loads, and the ``ibias`` bench loaded the reference with a header and footer pair that the
+       design did not contain. The period moved about 10 % over 60 mV.
+     - Every stage of both tap chains gets a shared header (24 um) and footer (12 um) rail, gated by ``vbp``
+       and ``vbn``. ``ibias`` is sized for that load and the benches hold reset for 30 ns, until it has
+       settled. The light starving leaves the supply sensitivity near 2 %/% (``doc/failures.rst``), so the
+       plan's 0.3 %/% is not met.
+     - ``ibias_start`` with the lines' own rail devices as load, ``model.supply_sensitivity_pct``, the
+       stretch row ``supply_ramp``.
+   * - G2, V1, V6
+     - A one-code step across a coarse tap made the cycle in which it took effect 168 ps short at tt and
+       246 ps at ss (214 and 286 ps long the other way), because ``codereg`` latched binary selg and ``coarse``
+       decoded it after the latch. An error against the step's sense stops the lock where the lock point
+       straddles a carry.
+     - The code is decoded before the register (``codedec``), ``codereg`` holds the row, column, parity and
+       interpolator enables with strong drivers, and ``coarse`` takes the decoded lines.
+     - Rows ``crossing_against`` and ``crossing_with`` (model bench, crossing decks on the whole core at the
+       loop's load timing), ``period_pp_points`` and the model's count of lock points that never hold lock,
+       ``carry_lock`` on transistors at tt.
+   * - G9
+     - The steady period fell at every carry (224 ran 4.8 ps faster than 223 on the whole core at tt,
+       band 1), because the row and column lines' weak NOR drivers were pulled by the odd stack that shares
+       them.
+     - Decoded select lines driven from the register's output stages, so coupling no longer moves them.
+     - Row ``carry_step``. The model's oscillator takes the measured steps through the code and through eps
+       separately.
+   * - Carry continuity
+     - Steps at a carry each within 0.5 LSB of the mean do not keep every lock point in lock. With the step
+       through the code 0.5 LSB short and through eps 0.5 LSB long, the run just below a carry outlasts the run
+       at the carry (the run length is m times the code step less m - 1 times the eps step), and a lock point
+       that drifts there drops lock. Continuity between w = 16 through eps and the next selg must be within
+       about one step over m - 1.
+     - Not fixed in the controller yet (a controller that keeps C where it can would help, see the plan).
+     - Logic bench drift cases ``drift_*_eps_long`` and ``drift_*_eps_short``, the failing ones listed in
+       ``signoff/pending``; model tests of the lock-point sweep.
+   * - Power-up
+     - One-hot select latches can power up with no row or column on, and the line then never fires. A binary
+       register could not. No bench shows it, because every bench starts from zero volts and the load gate
+       opens at once.
+     - Not fixed yet: the load gate should be held open while the oscillator is in reset.
+     - ``register_power_up`` in ``signoff/pending``.
+   * - G6
+     - period_pp at tt was met by 0.6 ps because the transistor run started a few steps off the transistors'
+       own lock point and walked in during the measured cycles.
+     - The loop bench brackets the lock point on the core between two neighbouring codes before the
+       transistor run.
+     - Row ``first_turn`` (decisions turn from the first measured cycle), ``period_pp``.
+   * - G8
+     - ``doc/plots/plots.py`` imported matplotlib, which ``requirements.txt`` did not list.
+     - matplotlib listed, and ``make plots RUN=<spec folder>`` draws the plots.
+     - CI's set-up installs it.

@@ -885,6 +885,90 @@ m = 10) is 1.31 ps rms at the output and 2.56 ps for J_m against a run-length st
 (band 0, code 126) 2.00 ps and 3.82 ps. With that J_m jitter the model has the flag up 43 % of the reference
 cycles at tt and 46 % at ss, against 99 % at ff (0.81 ps and 1.61 ps). Not fixed.
 
+Delay line, third cut
+---------------------
+
+The entries below come from design runs of the third cut on the schematic with estimated wire loads, one bench
+at one corner. The first four come from runs whose folders were not kept; their figures are as the runs printed
+them.
+
+**The steady period fell at every carry.** On one line at tt the period at w = 16 through eps ran 3.5 ps slower
+than the next selg at w = 0, and on the whole core in band 1 code 224 ran 4.8 ps faster than 223. Cause: the row
+and column lines came from NOR gates with 0.8 um series pmos, and the gate of the even stack's parity device sat
+on a latch storage node. When the odd stack that shares a row or column line fired, the coupling pulled those
+weak lines, which slowed the even path at odd selg only. With NAND and inverter decoders and buffered latch
+outputs the single-line continuity (next selg less w = 16 through eps, 223/224) read -0.11 ps at tt, -0.06 ps at
+ss and -0.10 ps at ff, and +0.32 ps at tt and +0.44 ps at ss across 127/128 (-7.0 ps at tt before). Fix: stiff
+select-line drivers, which the decoded register provides.
+
+**Loading the code in the recovery phase left a late precharge.** The first attempt at the crossings opened the
+once-a-run latches at the start of the recovery phase (gate NOR of rec and the inverted ld), gave the latches
+output inverters and the decoders NAND gates, still after the latch. On the whole core at tt, band 1, 10 ps
+maximum step, the first cycle after 223 to 224 read 1.6 ps against the step's sense, 224 to 223 1.2 ps with it,
+127 to 128 4.5 ps against and 128 to 127 1.7 ps with it. Cause: the latch gate rose 114 ps after rec fell and
+the column line switched 355 ps after the gate, so the new path was precharged late. Fix: decode before the
+register (``codedec``).
+
+**Opening the latch on the output's rise raced line 2.** A variant that opened the once-a-run latches when the
+line's output rose let line 1's new code reach line 2's latch while line 2 was still busy, and cycle 2 ran
+28 ps long at tt. Taken out.
+
+**A starving device on each timed transistor broke the chain.** The first bias attempt put a footer under every
+timed nmos and a header over every timed pmos. The untimed devices of a stage, left unstarved, fought the
+starved ones, and the swing degraded until the chain stopped. Fix: one shared header rail and one footer rail a
+stage for all its devices.
+
+**Cycle 3 ran 2 ps long in every run with the decoded register (crossing_against, attempt 1).** With the
+selects decoded before the register and the once-a-run latches gated by NOR3(rec, nld, in), the model bench at
+tt (design run ``model_tt_1``, before the rails) read 2.71 ps against the step's sense, 4.00 ps with it and a
+carry step of 0.154 LSB, against 259 ps, 298 ps and a broken map on the second cut. But cycles 2 and 3 of every
+run were 1.6 to 2.3 ps longer than cycles 4 to 7 even with no code change (floor 2.26 ps against 0.12 ps on the
+second cut). Cause: the NOR3 hung 6 um of gate on the line's input, and only in cycle 3, with ld high, did the
+gate swing as the input rose, so that edge alone saw the Miller charge. Fix: a two-inverter buffer between the
+input and the NOR3. On the carry group at tt (own deck, 10 ps step) the floor fell to 0.11 ps and 223 to 224
+read 0.73 ps against the sense, 224 to 223 0.43 ps with it (attempt 2), and the row group 127 to 128 read
+1.76 ps against. The waveforms show line 1's new column line settled 370 ps before A3 and line 2's copy 590 ps
+before its input rose, so the residue is not late selects. Its cause is open. At ss the model bench on this
+design (``model_ss_3``, before the rails) read 6.06 ps against (15 to 16 down, where the idle window is
+shortest), 12.96 ps with it, carry step 0.166 LSB, floor 0.79 ps, and six lock points of its sweep never held
+lock. The row stays in ``signoff/pending`` after two attempts.
+
+**The shorter splitter timer killed the chain pulse in band 3 at ss.** Shortening both xd2n (l 0.5 to 0.13 um)
+and xd3p (l 0.4 to 0.13 um), so that nind recovers before line 2's next input edge, also took gate load off the
+pulse-length inverters, and the chain's own pulse came out shorter. At ss in band 3 it died after tap 6, the
+ring never ran at codes 51 and 460, and the model bench read two alternating periods at band 3, code 0 (1504.22
+and 1515.58 ps). With the landed sizes the model bench at ss stopped on the alternation at band 0, code 0 instead
+(1293.03 and 1279.21 ps). Fix: only xd3p short (l = 0.13 um), so nind recovers fast while the pulse edges stay as
+before. Band 0, code 0 at ss then settles from cycle 3 at 1195.4 ps, and band 3, code 460 runs at 7707 ps.
+
+**The chain pulse was lost in band 3 with narrow stage rails.** With one 6 um footer and one 12 um header a
+stage, the chain pulse shrank at every stage in band 3 at ss (536 ps at tap 4, 448 ps at tap 12) and was gone by
+tap 20, so line 2 never gave J at code 460 and the tuning bench stopped. The timed edges draw the band load's
+charge through the rail, while the untimed edges that end the pulse draw little, so the rail slows the front of
+the pulse more than its back. Fix: 12 um footers and 24 um headers. The pulse then holds (561 ps at tap 4,
+500 ps at tap 27), and the line runs 6 % slower than unstarved in band 3 at ss (122.6 against 130.2 MHz at code
+460, tuning bench at ss).
+
+**The rails and the short timer together lost the pulse in band 3 at tt.** The short xd3p and the stage rails
+were each checked alone. Together, the model bench at tt stopped at band 3, code 256 and the tuning bench at ss
+at band 3: line 1's chain pulse shrank from 340 ps at tap 0 to 200 ps at tap 12 and died at tap 14 (own deck
+at tt, band 3, code 256). The short xd3p had also taken gate load off d2, so the pulse cut came earlier. Fix:
+xd3n at l = 0.8 um, which delays only the cut. With it band 3, code 460 runs at 5704 to 5726 ps at tt, 8128 to
+8148 ps at ss and 4251 to 4261 ps at ff (own oscillator decks, 20 ps step), and band 0, code 0 at ss at 1206 to
+1228 ps, the same pattern as without the change (1206 to 1230 ps).
+
+**The starved lines still follow the supply.** The resized ibias holds vbn near 0.92 V and vbp near 0.16 V, but
+at tt vbn moves 0.72 V and the header drive 0.78 V a volt of supply, because the two diode voltages add up to
+more than vdd and both mirrors sit in triode. The lines' supply sensitivity at tt (band 0, code 256, vdd ±30 mV)
+is 2.13 %/%, against 1.99 %/% unstarved. The same decks with the bias held by ideal sources give 2.03 %/%, so
+light starving of the stage rails cannot reach the plan's 0.3 %/% whatever the bias does. Not fixed: a
+supply-independent bias and a deeper starving (which costs f_code10 at ss) are left open.
+
+**The bias settled slower than the benches' reset.** ibias loaded by the two lines' 66 rail pairs settles within
+2 mV in 12.9 ns at ff, 17.3 ns at tt and 25.0 ns at ss (ibias bench), and the line moves about 0.3 ps per mV.
+The oscillator decks released reset at 2 ns and the loop decks at 10 ns. Fix: every bench that starts the
+oscillator from reset holds it for 30 ns.
+
 CI time
 -------
 

@@ -16,11 +16,12 @@ from .oscdeck import CODE_PINS, Setting, driven, supplies
 STEP_PS = 10
 
 # Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high
-# reference when the first j edge comes. sel_ref turns to j as the pulse ends.
+# reference when the first j edge comes. sel_ref turns to j as the pulse ends. The first start waits 60 ticks
+# for ibias to settle (25 ns at ss).
 TICK = 0.5
 TICK_FIRST = 0.2
 TICK_HIGH = 0.12
-FIRST_HOLD = 4
+FIRST_HOLD = 60
 
 # code stepping: cycles a code and periods kept at its end
 CYCLES_A_CODE = 6

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice, waves
 from .measure import edges
-from .oscdeck import CODE_PINS, Setting, code_source
+from .oscdeck import CODE_PINS, SELECT_PINS, Setting, code_source, decoded_line
 
 PHASE_STEP_PS = 20
 
@@ -28,6 +28,9 @@ SPARE_PS = 50
 CALIBRATION_PERIOD_NS = 3.0
 STEP_PS = 20
 
+# The first set pulse waits for ibias to settle within 2 mV (25 ns at ss with both lines), as in the oscillator decks.
+START_NS = 30.0
+
 
 def deck(schedule, set_times_ns, stop_ns, title):
     """One line fed by an srflop: s pulses at `set_times_ns`, the line's output resets the flop."""
@@ -38,13 +41,13 @@ def deck(schedule, set_times_ns, stop_ns, title):
                    f"{time + 0.18:.4f}n 0"]
     lines += [f"vset set_src 0 pwl({' '.join(points)})", "xbset s set_src vdd vss sg13g2_buf_4",
               "vrst rst_n 0 {vdd}", "xflop s out rst_n in vdd vss srflop", "xwin in vss cparasitic c={kwire*8f}",
-              "vld ld_src 0 {vdd}", "xbld ld ld_src vdd vss sg13g2_buf_1", "vbp vbp 0 0", "vbn vbn 0 {vdd}"]
+              "vld ld_src 0 {vdd}", "xbld ld ld_src vdd vss sg13g2_buf_1", "xbias vbp vbn vdd vss ibias",
+              "xwvbp vbp vss cparasitic c={kwire*5f}", "xwvbn vbn vss cparasitic c={kwire*5f}"]
     for pin in CODE_PINS:
         levels = [(start, setting.bits[pin]) for start, setting in schedule]
         lines += [f"vd_{pin} d_{pin}_src 0 {code_source(levels)}", f"xbd_{pin} d_{pin} d_{pin}_src vdd vss sg13g2_buf_1"]
-    lines += ["xline in ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " vbp vbn out "
-              + " ".join(f"q_{pin}" for pin in CODE_PINS) + " vdd vss dline",
-              "xwout out vss cparasitic c={kwire*6f}"]
+    lines += decoded_line("in", "out", [f"q_{pin}" for pin in SELECT_PINS])
+    lines += ["xwout out vss cparasitic c={kwire*6f}"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save in out",
               f"tran {STEP_PS}p {stop_ns:.3f}n uic", "wrdata line.data in out", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -116,9 +119,10 @@ def bad_instants(phases, failing, used, spare=SPARE_PS):
 
 def main():
     # cycle length from the line delay at the sweep codes
-    calibration = [(0.0, setting) for setting in SWEEP_CODES[:1]] + [(8.0, CARRY[0])]
-    sets = [1.0 + CALIBRATION_PERIOD_NS * k for k in range(2)] + [9.0 + CALIBRATION_PERIOD_NS * k for k in range(2)]
-    rises_in, rises_out = run("calibrate", calibration, sets, 15.0)
+    calibration = [(0.0, setting) for setting in SWEEP_CODES[:1]] + [(START_NS + 8.0, CARRY[0])]
+    sets = ([START_NS + 1.0 + CALIBRATION_PERIOD_NS * k for k in range(2)]
+            + [START_NS + 9.0 + CALIBRATION_PERIOD_NS * k for k in range(2)])
+    rises_in, rises_out = run("calibrate", calibration, sets, START_NS + 15.0)
     delay = delays(rises_in, rises_out)
     short, long = delay[1], delay[3]
     if not (np.isfinite(short) and np.isfinite(long)):
@@ -128,7 +132,7 @@ def main():
 
     # schedule: carry codes, then the code sweep, then the eps sweep
     phases_ps = np.arange(0, period_ns * 1e3, PHASE_STEP_PS)
-    schedule, sets, time = [], [], 1.0
+    schedule, sets, time = [], [], START_NS + 1.0
     for setting in CARRY:
         schedule.append((time - 0.5, setting))
         for _ in range(CARRY_CYCLES):

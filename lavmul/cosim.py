@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .oscdeck import Setting
+from .oscdeck import SELECT_PINS, Setting, decoded
 
 CODE_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0",
              "n3", "n2", "n1", "n0"]
@@ -90,25 +90,30 @@ def core_instance():
     return ["xcore " + " ".join(core_pins()) + " core", "xload ckout vss cap_cmim w=8.1u l=8.1u"]
 
 
-REGISTER_BITS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0"]
+COMPLEMENTED = ("par", "z3", "z2", "z1", "z0")
 
 
 def register_start(band, code):
-    """Initial conditions that put (band, code) into both lines' code latches, with eps and eps12 clear.
+    """Initial conditions that put (band, code) into both lines' select latches, with eps and eps12 clear.
 
     The latches have no reset and load in the lines' idle window only, so the first run would otherwise start on
-    their power-up state. Each latch has its output and its complement set.
+    their power-up state. Each latch has its storage node, its inverse and its outputs set, and line 1's load
+    gate is set shut so that it cannot open on the decoder's power-up levels.
     """
-    bits = Setting(band, code).bits
-    word = [bits[name] for name in REGISTER_BITS]
+    levels = {**decoded(Setting(band, code)), "eps": 0}
+    high, low = "{vdd}", "{0}"
     nodes = []
     for line, prefix in (("xline1", ""), ("xline2", "copy_")):
-        for name, bit in zip(REGISTER_BITS, word):
-            nodes.append(f"v(xcore.xosc.{prefix}{name})={{{'vdd' if bit else '0'}}}")
-            complement = f"xcore.xosc.{line}.n{name}" if name.startswith("selg") else f"xcore.xosc.{line}.xreg.n{name}"
-            nodes.append(f"v({complement})={{{'0' if bit else 'vdd'}}}")
-        nodes.append(f"v(xcore.xosc.{prefix}eps)=0")
-        nodes.append(f"v(xcore.xosc.{line}.xreg.neps)={{vdd}}")
+        register = f"xcore.xosc.{line}.xreg"
+        for name in SELECT_PINS:
+            bit = levels[name]
+            nodes += [f"v({register}.x{name}.s)={high if bit else low}", f"v({register}.x{name}.ns)={low if bit else high}",
+                      f"v(xcore.xosc.{prefix}{name})={high if bit else low}"]
+            if name in COMPLEMENTED:
+                nodes.append(f"v(xcore.xosc.{line}.n{name})={low if bit else high}")
+        nodes.append(f"v({register}.neps)={high}")
+    nodes += [f"v(xcore.xosc.xline1.xreg.nld)={high}", f"v(xcore.xosc.xline1.xreg.gld)={low}",
+              f"v(xcore.xosc.xline1.xreg.ngld)={high}"]
     nodes.append("v(xcore.xeps.e12)=0")
     return ".ic " + " ".join(nodes)
 

@@ -37,7 +37,7 @@ from scipy.integrate import trapezoid
 from . import spice, waves
 from .code import SELN_STEPS, selector_weights, split_fine
 from .measure import edges
-from .oscdeck import CODE_PINS, Setting, driven
+from .oscdeck import SELECT_PINS, Setting, decoded, decoded_line, driven
 
 F_LOW = 10e3
 F_HIGH = 25e6
@@ -321,8 +321,7 @@ def bench_circuit(setting, stimulus):
 
     # line and its load
     lines += ["xbias vbp vbn vdd vss ibias",
-              "xline lin ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " vbp vbn lout "
-              + " ".join(CODE_PINS) + " vdd vss dline",
+              *decoded_line("lin", "lout", SELECT_PINS),
               "xlgate lout lbg vdd vss gate",
               "xlreset lout vss cap_cmim w=2u l=2u",
               "xwlout lout vss cparasitic c={kwire*6f}",
@@ -345,12 +344,12 @@ def bench_circuit(setting, stimulus):
 
 
 def code_levels(setting, vdd):
-    return {pin: vdd * bit for pin, bit in setting.bits.items()}
+    return {pin: vdd * bit for pin, bit in decoded(setting).items()}
 
 
 def code_holds(setting, vdd):
-    """The line's register is bistable at a DC point, so its outputs are held at the code."""
-    return [f"vcode_{pin} {pin} 0 dc {level:.4f}" for pin, level in code_levels(setting, vdd).items()]
+    """The line's register is bistable at a DC point, so each latch's storage node is held at the code."""
+    return [f"vcode_{pin} xline.xreg.x{pin}.s 0 dc {level:.4f}" for pin, level in code_levels(setting, vdd).items()]
 
 
 def square(first, period, high, count, delay=0.0):

@@ -15,6 +15,12 @@ TOP = "lavmul_ctrl"
 CASES = ROOT / "tests" / "cocotb" / "test_ctrl_loop.py"
 RESET_BENCH = ROOT / "tests" / "logic" / "ctrl_reset_tb.sv"
 RESET_TOP = "ctrl_reset_tb"
+PENDING = ROOT / "signoff" / "pending"
+
+# A case that fails and is known to fail stands in signoff/pending under logic_<case>, with its reason. It
+# prints as a listed miss and does not count in failures; a listed case that passes does, so the list
+# cannot go stale.
+LISTED_PREFIX = "logic_"
 
 
 class BenchError(RuntimeError):
@@ -74,6 +80,30 @@ def read_reset(text):
     return figures["failures"], figures["cases"]
 
 
+def listed_misses(text):
+    """Case names that signoff/pending lists as known misses of the logic bench."""
+    names = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key = line.split()[0]
+        if key.startswith(LISTED_PREFIX) and ":" not in key:
+            names.append(key[len(LISTED_PREFIX):])
+    return names
+
+
+def tally(results, listed):
+    """(failures, misses, stale): unlisted failed cases, listed failed cases, listed cases that passed."""
+    passed = dict(results)
+    unknown = [name for name in listed if name not in passed]
+    if unknown:
+        raise BenchError(f"signoff/pending lists cases that the bench does not have: {', '.join(unknown)}")
+    failures = [name for name, ok in results if not ok and name not in listed]
+    misses = [name for name, ok in results if not ok and name in listed]
+    stale = [name for name, ok in results if ok and name in listed]
+    return failures, misses, stale
+
+
 def check_tools():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -130,9 +160,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         check_tools()
+        listed = listed_misses(PENDING.read_text())
         reset_failures, reset_cases = run_reset(folder)
         results = run_cases(folder)
+        failed, misses, stale = tally(results, listed)
     except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
     except (RuntimeError, subprocess.CalledProcessError) as error:
@@ -144,9 +179,14 @@ def main():
         print(line)
     print(f"case ctrl_reset_tb: {'pass' if reset_failures == 0 else 'FAIL'} "
           f"({reset_cases} parts, {reset_failures} failed checks)")
-    failures = sum(not passed for _, passed in results) + (reset_failures > 0)
+    for name in misses:
+        print(f"case {name}: listed miss (signoff/pending, {LISTED_PREFIX}{name})")
+    for name in stale:
+        print(f"case {name}: passes but signoff/pending still lists it, so it counts as a failure")
+    failures = len(failed) + len(stale) + (reset_failures > 0)
     print(f"logic bench took {time.monotonic() - started:.0f} s")
     print(f"failures = {failures}")
+    print(f"listed_misses = {len(misses)}")
     print(f"cases = {len(results) + 1}")
     return 0
 

@@ -1,13 +1,18 @@
 """Event-driven model of the lavmul loop: the oscillator plant and the controller, one reference edge a step."""
 
+import math
+import numbers
+import operator
 from collections import deque
 from dataclasses import dataclass
 from enum import IntEnum
+from itertools import accumulate
 
 import numpy as np
 
 from .code import (BANDS, CODE_MAX, SELG_HIGH, SELG_LOW, SELG_MAX, SELN_STEPS, Code, length_range, msel_for,
                    next_code)
+from .measure import period_pp
 
 LOCK_ALTERNATIONS = 8
 UNLOCK_REPEATS = 3
@@ -18,6 +23,10 @@ C_HI = 300
 
 CLOCK_DELAY = 300e-12
 
+# plant's reference to A and J to A delays when none are given
+REF_TO_A = 200e-12
+J_TO_A = 200e-12
+
 
 class Decision(IntEnum):
     LATE = -1
@@ -27,24 +36,67 @@ class Decision(IntEnum):
 
 # Oscillator
 
-def _table(values, name):
+# A selector row is selg // 8 (selg bits 4 and 3), so a carry from selg s is a row boundary when s + 1 is a
+# multiple of 8.
+ROW_SELG = 8
+
+
+@dataclass(frozen=True)
+class Crossings:
+    first_carry_up: float = 0.0     # s, first cycle minus steady at the new code, register stepped up
+    first_carry_down: float = 0.0   # across a selg carry inside a selector row, and down
+    first_row_up: float = 0.0       # the same across a selector row boundary (selg 7/8, 15/16, 23/24)
+    first_row_down: float = 0.0
+    carry_code_step: float | None = None   # s, steady P(a+1) - P(a) at a selg carry; None keeps the table's
+    carry_eps_step: float | None = None    # s, steady P(a with eps) - P(a)
+    row_code_step: float | None = None     # the same at a row boundary
+    row_eps_step: float | None = None
+
+    def __post_init__(self):
+        for name, value in vars(self).items():
+            if value is None and name.endswith("_step"):
+                continue
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ValueError(f"crossing {name} = {value!r} is not a number of seconds")
+
+    def first_cycle(self, before, after):
+        """Error of the first cycle at register `after` when the run before ran on register `before`."""
+        if before.band != after.band or before.selg == after.selg:
+            return 0.0
+        up = after.fine > before.fine
+        if before.selg // ROW_SELG != after.selg // ROW_SELG:
+            return self.first_row_up if up else self.first_row_down
+        return self.first_carry_up if up else self.first_carry_down
+
+    def steps(self, selg):
+        """Steady code step and eps step at the carry from selg to selg + 1 (None where the table's stays)."""
+        if (selg + 1) % ROW_SELG == 0:
+            return self.row_code_step, self.row_eps_step
+        return self.carry_code_step, self.carry_eps_step
+
+
+def _table(values, name, columns=CODE_MAX + 2):
     table = np.atleast_2d(np.asarray(values, dtype=float))
-    if table.ndim != 2 or not 1 <= table.shape[0] <= BANDS or table.shape[1] != CODE_MAX + 2:
-        raise ValueError(f"{name} table is {table.shape}, not (bands, {CODE_MAX + 2}) with 1 to {BANDS} bands")
+    if table.ndim != 2 or not 1 <= table.shape[0] <= BANDS or table.shape[1] != columns:
+        raise ValueError(f"{name} table is {table.shape}, not (bands, {columns}) with 1 to {BANDS} bands")
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise ValueError(f"{name} table holds a period that is not a positive number")
     return table
 
 
 class Oscillator:
-    """Oscillator period in seconds against band, fine code and supply.
+    """Oscillator period in seconds against band, fine code, eps and supply.
 
-    `table` has a row a band and a column for each code 0 to 512, where 512 is code 511 with eps. `low` and
-    `high` are the same tables at `supply_step` volts below and above the corner's supply, and the period is
-    the parabola through the three. A is high for `high_fraction` of a cycle.
+    `table` has a row a band and a column for each code 0 to 512, where 512 is code 511 with eps. `eps` holds
+    the period at codes 0 to 511 with eps raised. It defaults to the table shifted by one code, and differs from
+    it at a selg carry, where w = 16 on one tap is not exactly w = 0 on the next. `low` and `high` are the
+    period tables at `supply_step` volts below and above the corner's supply, and the period is the parabola
+    through the three. `eps_low` and `eps_high` default to the eps table moved by the next code's supply
+    ratio. A is high for `high_fraction` of a cycle.
     """
 
-    def __init__(self, table, low=None, high=None, supply_step=0.03, high_fraction=0.5):
+    def __init__(self, table, low=None, high=None, supply_step=0.03, high_fraction=0.5, eps=None, eps_low=None,
+                 eps_high=None):
         self.table = _table(table, "period")
         if (low is None) != (high is None):
             raise ValueError("give the tables at both supplies or at neither")
@@ -60,6 +112,27 @@ class Oscillator:
         self.supply_step = supply_step
         self.high_fraction = high_fraction
 
+        # eps tables
+        shifted = self.table[:, 1:]
+        self.eps = shifted.copy() if eps is None else _table(eps, "eps", CODE_MAX + 1)
+        if self.eps.shape[0] != self.bands:
+            raise ValueError(f"the eps table has {self.eps.shape[0]} bands and the period table {self.bands}")
+        if (eps_low is None) != (eps_high is None):
+            raise ValueError("give the eps tables at both supplies or at neither")
+        if eps_low is not None and self.low is None:
+            raise ValueError("eps tables at other supplies need the period tables there")
+        self.eps_low = self.eps_high = None
+        if eps_low is not None:
+            self.eps_low, self.eps_high = (_table(eps_low, "low-supply eps", CODE_MAX + 1),
+                                           _table(eps_high, "high-supply eps", CODE_MAX + 1))
+            if self.eps_low.shape != self.eps.shape or self.eps_high.shape != self.eps.shape:
+                raise ValueError("the eps supply tables do not match the eps table")
+        elif self.low is not None and eps is None:
+            self.eps_low, self.eps_high = self.low[:, 1:].copy(), self.high[:, 1:].copy()
+        elif self.low is not None:
+            self.eps_low = self.eps * (self.low[:, 1:] / shifted)
+            self.eps_high = self.eps * (self.high[:, 1:] / shifted)
+
     @property
     def bands(self):
         return self.table.shape[0]
@@ -72,14 +145,29 @@ class Oscillator:
         return cls(t0[:, None] + step[:, None] * np.arange(CODE_MAX + 2), **options)
 
     @classmethod
-    def banded(cls, fixed, step, band_ratio=1.4, bands=BANDS, spread=0.0, seed=None, **options):
-        """Fixed period plus code steps of step * band_ratio**band, each drawn within +-spread of a step."""
+    def banded(cls, fixed, step, band_ratio=1.4, bands=BANDS, spread=0.0, seed=None, carry_code_lsb=None,
+               carry_eps_lsb=None, **options):
+        """Fixed period plus code steps of step * band_ratio**band, each drawn within +-spread of a step.
+
+        `carry_code_lsb` and `carry_eps_lsb` set the steady step at every selg carry, through the code and through
+        eps, that many of the band's mean steps (step * band_ratio**band) off the mean step.
+        """
         rng = np.random.default_rng(seed)
         rows = []
         for band in range(bands):
             steps = step * band_ratio ** band * (1 + rng.uniform(-spread, spread, CODE_MAX + 1))
             rows.append(fixed + np.concatenate([[0.0], np.cumsum(steps)]))
-        return cls(np.array(rows), **options)
+        oscillator = cls(np.array(rows), **options)
+        if carry_code_lsb is None and carry_eps_lsb is None:
+            return oscillator
+
+        carries = []
+        for band in range(bands):
+            mean = step * band_ratio ** band
+            code = None if carry_code_lsb is None else mean * (1 + carry_code_lsb)
+            eps = None if carry_eps_lsb is None else mean * (1 + carry_eps_lsb)
+            carries.append([(code, eps)] * SELG_MAX)
+        return oscillator._with_carry_steps(carries)
 
     @classmethod
     def from_points(cls, points, low=None, high=None, **options):
@@ -98,19 +186,68 @@ class Oscillator:
 
     def scaled(self, ratio):
         """The same oscillator with every period multiplied by ratio."""
-        return Oscillator(self.table * ratio,
-                          None if self.low is None else self.low * ratio,
-                          None if self.high is None else self.high * ratio,
-                          self.supply_step, self.high_fraction)
+        def times(table):
+            return None if table is None else table * ratio
 
-    def period(self, band, code, supply=0.0, ratio=1.0):
-        """Period at a band and code (or an array of codes), `supply` volts off the nominal."""
-        nominal = self.table[band, code]
+        return Oscillator(self.table * ratio, times(self.low), times(self.high), self.supply_step,
+                          self.high_fraction, self.eps * ratio, times(self.eps_low), times(self.eps_high))
+
+    def with_crossings(self, crossings):
+        """The same oscillator with the steady steps of `crossings` at every selg carry of every band.
+
+        The period at each selg's w = 0 code stays. The code below a carry moves to give the code step, the
+        fifteen steps inside its selg share the change evenly, and its eps period is its period plus the eps
+        step. The supply tables keep their ratio to the nominal one at every code.
+        """
+        if not isinstance(crossings, Crossings):
+            raise TypeError(f"{crossings!r} is not a Crossings")
+        carries = [crossings.steps(selg) for selg in range(SELG_MAX)]
+        return self._with_carry_steps([carries] * self.bands)
+
+    def _with_carry_steps(self, carries):
+        table, eps = self.table.copy(), self.eps.copy()
+        for band, steps in enumerate(carries):
+            for selg, (code_step, eps_step) in enumerate(steps):
+                _carry(table[band], eps[band], selg, code_step, eps_step)
+
+        def moved(supply, new, old):
+            return None if supply is None else supply * (new / old)
+
+        return Oscillator(table, moved(self.low, table, self.table), moved(self.high, table, self.table),
+                          self.supply_step, self.high_fraction, eps, moved(self.eps_low, eps, self.eps),
+                          moved(self.eps_high, eps, self.eps))
+
+    def period(self, band, code, supply=0.0, ratio=1.0, eps=False):
+        """Period at a band and code (or an array of codes), with eps raised where `eps` is set (a flag or an
+        array of flags), `supply` volts off the nominal."""
+        nominal = _pick(self.table, self.eps, band, code, eps)
         if self.low is None or supply == 0:
             return nominal * ratio
         x = supply / self.supply_step
-        low, high = self.low[band, code], self.high[band, code]
+        low = _pick(self.low, self.eps_low, band, code, eps)
+        high = _pick(self.high, self.eps_high, band, code, eps)
         return (nominal + x * (high - low) / 2 + x * x * (high + low - 2 * nominal) / 2) * ratio
+
+
+def _pick(table, eps_table, band, code, eps):
+    if np.ndim(eps) == 0:
+        return (eps_table if eps else table)[band, code]
+    return np.where(eps, eps_table[band, np.minimum(code, CODE_MAX)], table[band, code])
+
+
+def _carry(periods, eps, selg, code_step, eps_step):
+    """Set the steady steps at the carry from selg to selg + 1 in one band's rows, in place."""
+    first = SELN_STEPS * selg
+    last = first + SELN_STEPS - 1
+    if eps_step is None:
+        eps_step = eps[last] - periods[last]
+    if code_step is not None:
+        # eps inside the selg keeps its offset from the next code
+        inner = eps[first:last] - periods[first + 1:last + 1]
+        shift = periods[last + 1] - code_step - periods[last]
+        periods[first + 1:last + 1] += shift * np.arange(1, SELN_STEPS) / (SELN_STEPS - 1)
+        eps[first:last] = periods[first + 1:last + 1] + inner
+    eps[last] = periods[last] + eps_step
 
 
 def _interpolate(pairs):
@@ -128,9 +265,9 @@ def _interpolate(pairs):
 
 
 def steady_time(oscillator, m, band, length, supply=0.0, ratio=1.0):
-    """Length in seconds of a run at R = mC + r held by the eps12 rule: r cycles at C+1, m-r at C."""
+    """Length in seconds of a run at R = mC + r held by the eps12 rule: r cycles at C with eps, m-r at C."""
     code, remainder = divmod(length, m)
-    periods = oscillator.period(band, np.array([code, code + 1]), supply, ratio)
+    periods = oscillator.period(band, np.array([code, code]), supply, ratio, np.array([False, True]))
     return (m - remainder) * periods[0] + remainder * periods[1]
 
 
@@ -139,7 +276,7 @@ def lock_run_length(oscillator, m, t_ref, band=0, offset=0.0):
     low, high = length_range(m)
     lengths = np.arange(low, high + 1)
     codes, remainders = np.divmod(lengths, m)
-    times = (m - remainders) * oscillator.table[band, codes] + remainders * oscillator.table[band, codes + 1]
+    times = (m - remainders) * oscillator.table[band, codes] + remainders * oscillator.eps[band, codes]
     early = times + offset < t_ref
     if not early[0]:
         raise ValueError(f"the shortest run in band {band} is longer than {t_ref:.6g} s")
@@ -167,16 +304,21 @@ class Plant:
     """refmux, srflop, both lines, divider, epsilon, bbpd and refdet around the controller.
 
     The lines and epsilon take the controller's code once a run, at `load_time` in cycle 2, and cycles 1 and 2
-    of the next run use that code plus its eps12. `supply` and `ratio` are numbers or functions of time (s)
-    giving the supply offset in volts and a scale on every period (temperature drift). bbpd compares the
-    blocked mth J edge, plus `offset` and a Gaussian `jitter` (rms, s), with the reference edge.
+    of the next run use that code with eps raised when its eps12 is set. `supply` and `ratio` are numbers or
+    functions of time (s) giving the supply offset in volts and a scale on every period (temperature drift).
+    bbpd compares the blocked mth J edge, plus `offset` and a Gaussian `jitter` (rms, s), with the reference
+    edge. `crossings` adds its first-cycle error to cycle 3 of a run whose register moved to another selg.
+    `rises` collects the rising edges of A, which are the output clock's.
     """
 
-    def __init__(self, oscillator, m, ref_to_a=200e-12, j_to_a=200e-12, offset=0.0, jitter=0.0, seed=None,
-                 supply=0.0, ratio=1.0, refdet=200e-9, refdet_release=1e-9, count_hold=100e-9):
+    def __init__(self, oscillator, m, ref_to_a=REF_TO_A, j_to_a=J_TO_A, offset=0.0, jitter=0.0, seed=None,
+                 supply=0.0, ratio=1.0, refdet=200e-9, refdet_release=1e-9, count_hold=100e-9, crossings=None):
         msel_for(m)
         if jitter < 0:
             raise ValueError(f"jitter {jitter} s is negative")
+        if crossings is not None and not isinstance(crossings, Crossings):
+            raise TypeError(f"{crossings!r} is not a Crossings")
+        self.crossings = crossings or Crossings()
         self.oscillator = oscillator
         self.m = m
         self.ref_to_a, self.j_to_a, self.offset, self.jitter = ref_to_a, j_to_a, offset, jitter
@@ -194,6 +336,7 @@ class Plant:
         self.last_edge = None
         self.load_time = None
         self.error = np.nan
+        self.rises = []
 
     @property
     def supply(self):
@@ -216,11 +359,18 @@ class Plant:
         """True while the run that started at the last edge still waits for its code."""
         return self.run is not None and not self.run.loaded
 
-    def periods(self, band, codes, time):
-        codes = np.asarray(codes)
-        if band >= self.oscillator.bands or codes.min() < 0 or codes.max() > CODE_MAX + 1:
-            raise ValueError(f"band {band}, codes {codes.min()} to {codes.max()} are outside the period table")
-        return self.oscillator.period(band, codes, self.supply(time), self.ratio(time))
+    @property
+    def output_edges(self):
+        """Rising edges of A so far (s), those of the run that started at the last edge included."""
+        return np.array(self.rises)
+
+    def periods(self, band, fine, time):
+        """Period at a register without and with eps, at the supply and scale of `time`."""
+        if not (0 <= band < self.oscillator.bands and 0 <= fine <= CODE_MAX):
+            raise ValueError(f"band {band}, code {fine} is outside the period table")
+        supply, ratio = self.supply(time), self.ratio(time)
+        return (self.oscillator.period(band, fine, supply, ratio),
+                self.oscillator.period(band, fine, supply, ratio, eps=True))
 
     def no_ref(self, time):
         """refdet output at `time`."""
@@ -279,11 +429,11 @@ class Plant:
 
     def _start(self, time):
         before = self.loaded
-        c12 = before.fine + before.eps12
-        first = self.periods(before.band, [c12, c12], time)
+        first = self.periods(before.band, before.fine, time)[before.eps12]
         a_one = time + self.ref_to_a
-        self.load_time = a_one + first[0] + first[1] / 2
-        self.run = _Run(time, self.m, first, self.load_time, before)
+        self.load_time = a_one + first + first / 2
+        self.run = _Run(time, self.m, np.array([first, first]), self.load_time, before)
+        self.rises += [a_one, a_one + first]
         self.j_latch = None
 
     def load(self, code):
@@ -293,10 +443,14 @@ class Plant:
             raise RuntimeError("no run is waiting for its code")
         if code.n > run.m - 2:
             raise ValueError(f"n = {code.n} beyond m-2 for m = {run.m}")
-        codes = [code.fine] * (run.m - 2 - code.n) + [code.fine + 1] * code.n
-        rest = self.periods(code.band, codes, run.start) if codes else np.empty(0)
-        run.periods = np.concatenate([run.periods[:2], rest])
-        starts = run.start + self.ref_to_a + np.concatenate([[0.0], np.cumsum(run.periods[:-1])])
+        plain, raised = self.periods(code.band, code.fine, run.start)
+        cycles = [plain] * (run.m - 2 - code.n) + [raised] * code.n
+        cycles[0] += self.crossings.first_cycle(run.before, code)
+        periods = [*run.periods[:2], *cycles]
+        run.periods = np.array(periods)
+        a_one = run.start + self.ref_to_a
+        starts = [a_one + offset for offset in accumulate(periods[:-1], initial=0.0)]
+        self.rises += starts[2:]
         run.cycle_m = starts[-1]
         run.fall_m = starts[-1] + self.oscillator.high_fraction * run.periods[-1]
         run.j_m = starts[-1] + run.periods[-1] - self.j_to_a
@@ -318,6 +472,8 @@ class Plant:
             if run.load_time > time:
                 self.loaded = run.before
             self.j_latch = run.j_m if run.loaded and run.j_m < time else None
+            while self.rises and self.rises[-1] > time:
+                self.rises.pop()
         self.run, self.dead = None, False
 
 
@@ -712,6 +868,13 @@ def _timing(options):
             {name: options[name] for name in controller_names if name in options})
 
 
+def _run_offset(plant_options):
+    """What a run's length must add to reach the reference edge at bbpd: reference to A less J to A, and bbpd's
+    offset."""
+    return (plant_options.get("ref_to_a", REF_TO_A) - plant_options.get("j_to_a", J_TO_A)
+            + plant_options.get("offset", 0.0))
+
+
 def cold_start(oscillator, m=12, t_ref=20e-9, cycles=1000, supply=0.0, ratio=1.0, jitter=0.0, seed=None,
                **timing):
     """Trace from reset (band 0, C = 0) over `cycles` reference edges."""
@@ -744,9 +907,7 @@ def relock_cycles(oscillator, m=8, codes=4, t_ref=20e-9, band=None, cycles=200, 
     plant_options, controller_options = _timing(timing)
     if band is None:
         band = int(cold_start(oscillator, m, t_ref, **timing).bands[-1])
-    offset = plant_options.get("ref_to_a", 200e-12) - plant_options.get("j_to_a", 200e-12)
-    offset += plant_options.get("offset", 0.0)
-    length = lock_run_length(oscillator, m, t_ref, band, offset) - codes * m
+    length = lock_run_length(oscillator, m, t_ref, band, _run_offset(plant_options)) - codes * m
     controller = Controller.tracking(m, band, length, **controller_options)
     plant = Plant(oscillator, m, **plant_options)
     plant.loaded = controller.code
@@ -799,3 +960,83 @@ def lock_fraction(oscillator, m=10, jitter=1e-12, cycles=5000, seed=1, t_ref=20e
 
 def _held(trace, settle):
     return bool(trace.lock[settle - 1:].all() and not trace.cal_error.any())
+
+
+# Lock-point sweep
+
+# A start at the lock point raises the flag about ten edges later, so 30 edges settle it, and the last 24 hold
+# a repeating pattern of up to twelve decisions twice.
+SWEEP_SETTLE = 30
+SWEEP_HOLD = 24
+SPREAD_CYCLES = 10
+
+_SYMBOLS = {Decision.EARLY: "+", Decision.LATE: "-", Decision.OVERRUN: "o"}
+
+
+@dataclass(frozen=True)
+class LockPoint:
+    m: int
+    length: int
+    position: float     # where the reference lies in the step from the run at R to the run at R+1, 0 to 1
+    pattern: str = ""   # repeating decisions of a point that never holds lock: + early, - late, o overrun
+
+
+@dataclass
+class Sweep:
+    points: int
+    spread: float       # s, worst period_pp over every point
+    worst: LockPoint
+    unlocked: list
+
+
+def lock_point_sweep(oscillator, band, codes, ms=(8, 10, 12), positions=4, crossings=None, settle=SWEEP_SETTLE,
+                     hold=SWEEP_HOLD, **timing):
+    """Every lock point at each m whose run length R has its code in `codes`, without noise.
+
+    The reference sits at `positions` places spread evenly inside the step from the steady run at R to the one
+    at R+1, moved by the run offset as in lock_run_length. Each point starts tracking at R with the plant
+    holding the same code and runs `settle` + `hold` reference edges. It holds lock when the flag is up at every
+    one of the last `hold` edges. Its spread is period_pp of the output over the last ten reference cycles,
+    counting the cycle across each reference edge, as the loop bench does.
+    """
+    plant_options, controller_options = _timing(timing)
+    codes = sorted({operator.index(code) for code in codes})
+    if not codes or codes[0] < 0 or codes[-1] >= CODE_MAX:
+        raise ValueError(f"sweep codes {codes[:1]} to {codes[-1:]} are not inside 0 to {CODE_MAX - 1}")
+    if positions < 1 or hold < 1 or settle + hold < SPREAD_CYCLES + 1:
+        raise ValueError(f"{positions} positions, {settle} + {hold} edges")
+    offset = _run_offset(plant_options)
+
+    points, spread, worst, unlocked = 0, -np.inf, None, []
+    for m in ms:
+        for length in (m * code + remainder for code in codes for remainder in range(m)):
+            low, high = steady_time(oscillator, m, band, length), steady_time(oscillator, m, band, length + 1)
+            for index in range(positions):
+                position = (index + 0.5) / positions
+                t_ref = offset + low + position * (high - low)
+                controller = Controller.tracking(m, band, length, **controller_options)
+                plant = Plant(oscillator, m, crossings=crossings, **plant_options)
+                plant.loaded = controller.code
+                trace = simulate(plant, controller, reference_edges(settle + hold, t_ref))
+
+                edges = trace.times[-SPREAD_CYCLES - 1:]
+                figure = period_pp(plant.output_edges, edges[0], edges[-1] + 0.5 * t_ref / m)
+                points += 1
+                if figure > spread:
+                    spread, worst = figure, LockPoint(m, length, position)
+                if not (trace.lock[-hold:].all() and not trace.cal_error[-hold:].any()):
+                    unlocked.append(LockPoint(m, length, position, decision_pattern(trace.decisions[-hold:])))
+    return Sweep(points, float(spread), worst, unlocked)
+
+
+def decision_pattern(decisions):
+    """The shortest run of decisions that repeats over the whole sequence, in the rotation that sorts first
+    (+++--- rather than -+++--), or the whole sequence when nothing repeats twice."""
+    symbols = "".join(_SYMBOLS[Decision(decision)] for decision in decisions)
+    if not symbols:
+        raise ValueError("no decisions")
+    for size in range(1, len(symbols) // 2 + 1):
+        if all(symbols[index] == symbols[index + size] for index in range(len(symbols) - size)):
+            unit = symbols[:size]
+            return min(unit[shift:] + unit[:shift] for shift in range(size))
+    return symbols

@@ -1,14 +1,15 @@
 """Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
 
 import time
-from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import blocks, jitter, model, spice
+from . import blocks, crossing, jitter, model, spice
 from .blocks import EXTREMES, MeasurementError, Setting
 from .code import BANDS, CODE_MAX, SELG_MAX, SELN_STEPS
+from .model import ROW_SELG
 
 # The line's period is close to straight in the code, so two codes a band carry the table, and band 0, where
 # the cold start at m = 12 settles, gets a third. The upper bands stop at code 256 because a search moves up a
@@ -36,6 +37,10 @@ TAP_CYCLES = 2
 TAP_KEPT = 1
 TAP_START_CYCLES = 5
 
+# The crossing decks and the supply sensitivity wait for the lock code, so the bench runs at most three decks
+# at once and starts the long crossing decks first.
+RUNS_AT_ONCE = 3
+
 COLD_START_M = 12
 REFERENCE_PERIOD = 20e-9
 
@@ -43,6 +48,9 @@ REFERENCE_PERIOD = 20e-9
 COLD_START_CYCLES = 2000
 RAMP_M = 10
 SHARE_M = 10
+
+# lock points without lock that the sweep lists by name
+UNLOCKED_SHOWN = 8
 
 
 @dataclass
@@ -57,6 +65,8 @@ class Blocks:
     tap: list
     reference: dict
     offset: float
+    crossings: list = field(default_factory=list)   # GroupResult, or CountError for a deck that lost an edge
+    sensitivity: tuple = ()                         # cycles at the lock code, vdd - SUPPLY_STEP and + SUPPLY_STEP
 
 
 # Fit
@@ -171,45 +181,52 @@ def nominal_settings(bands):
 
 
 def measure():
-    """Two lanes of runs. The interpolator's steps are taken at the tap of the m = 10 lock point, so the tap
-    run waits for both nominal decks, and the other lane fills the time with the runs that need no table."""
+    """Every block run of the bench in one pool. The runs that need no table start with the nominal tables. The
+    interpolator tap, the crossing decks and the supply sensitivity sit at the m = 10 lock code of the straight
+    table, so they go in once both nominal decks are done."""
     vdd = spice.corner()["vdd"]
-    supply_settings = sorted(SUPPLY_SETTINGS, key=blocks.guess_ns)
-    drift_settings = sorted(DRIFT_SETTINGS, key=blocks.guess_ns)
-    second_nominal = Future()
 
-    def table_lane():
-        first = blocks.run_stepped("nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS)
-        second = second_nominal.result()
-        nominal = first[0] + second[0]
-        reference = {name: (first[1][name] + second[1][name]) / 2 for name in first[1]}
+    def stepped(name, settings, *options, **keywords):
+        return blocks.run_stepped(name, sorted(settings, key=blocks.guess_ns), *options, **keywords)[0]
+
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        first = pool.submit(blocks.run_stepped, "nominal_a", nominal_settings((0, 3)), step_ps=TABLE_STEP_PS)
+        second = pool.submit(blocks.run_stepped, "nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS)
+        supply = [pool.submit(stepped, f"supply_{name}", SUPPLY_SETTINGS, vdd + sign * SUPPLY_STEP,
+                              step_ps=TABLE_STEP_PS) for name, sign in (("low", -1), ("high", 1))]
+        drift = [pool.submit(stepped, f"drift_{name}", DRIFT_SETTINGS, *EXTREMES[name], step_ps=TABLE_STEP_PS,
+                             cycles=DRIFT_CYCLES, start_cycles=DRIFT_CYCLES) for name in ("slow", "fast")]
+        offset = pool.submit(blocks.run_bbpd_offset)
+
+        nominal = first.result()[0] + second.result()[0]
+        reference = {name: (first.result()[1][name] + second.result()[1][name]) / 2 for name in first.result()[1]}
         settled = lock_code(nominal, reference, RAMP_M)
+        crossings, sensitivity, tap = [], [], None
         if settled is None:
-            print(f"note: no lock at m = {RAMP_M} on the straight table, so the interpolator tap is not measured")
-            return nominal, reference, []
-        band, code = settled
-        settings = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
-        tap = blocks.run_stepped("tap", settings, cycles=TAP_CYCLES, kept=TAP_KEPT, start_cycles=TAP_START_CYCLES)[0]
-        return nominal, reference, tap
+            print(f"note: no lock at m = {RAMP_M} on the straight table, so the interpolator tap, the crossings and "
+                  f"the supply sensitivity are not measured")
+        else:
+            band, code = settled
+            row = period_row(band_points(nominal, band))
+            crossings = [pool.submit(run_crossing, group, row, reference["ref_to_a"])
+                         for group in crossing.groups(band, code)]
+            settings = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
+            tap = pool.submit(stepped, "tap", settings, cycles=TAP_CYCLES, kept=TAP_KEPT, start_cycles=TAP_START_CYCLES)
+            sensitivity = [pool.submit(stepped, f"sensitivity_{name}", [Setting(band, code)], vdd + sign * SUPPLY_STEP,
+                                       step_ps=TABLE_STEP_PS) for name, sign in (("low", -1), ("high", 1))]
 
-    def other_lane():
-        try:
-            second_nominal.set_result(blocks.run_stepped("nominal_b", nominal_settings((1, 2)), step_ps=TABLE_STEP_PS))
-        except BaseException as error:
-            second_nominal.set_exception(error)
-            raise
-        low = blocks.run_stepped("supply_low", supply_settings, vdd - SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
-        high = blocks.run_stepped("supply_high", supply_settings, vdd + SUPPLY_STEP, step_ps=TABLE_STEP_PS)[0]
-        slow, fast = [blocks.run_stepped(f"drift_{name}", drift_settings, *EXTREMES[name], step_ps=TABLE_STEP_PS,
-                                         cycles=DRIFT_CYCLES, start_cycles=DRIFT_CYCLES)[0]
-                      for name in ("slow", "fast")]
-        return low, high, slow, fast, blocks.run_bbpd_offset()
+        low, high = (future.result() for future in supply)
+        slow, fast = (future.result() for future in drift)
+        return Blocks(nominal, low, high, slow, fast, tap.result() if tap else [], reference, offset.result(),
+                      [future.result() for future in crossings], tuple(future.result() for future in sensitivity))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tables, others = pool.submit(table_lane), pool.submit(other_lane)
-        nominal, reference, tap = tables.result()
-        low, high, slow, fast, offset = others.result()
-    return Blocks(nominal, low, high, slow, fast, tap, reference, offset)
+
+def run_crossing(group, row, reference_to_a):
+    """One crossing deck, or its CountError when a run lost or gained an output edge."""
+    try:
+        return crossing.run_group(group, row, reference_to_a, step_ps=crossing.STEP_PS)
+    except crossing.CountError as error:
+        return error
 
 
 def lock_code(nominal, reference, m):
@@ -280,7 +297,111 @@ def report_blocks(measured):
     print(f"bbpd_offset_ps = {measured.offset * 1e12:.3f}")
 
 
+# Crossings and supply sensitivity
+
+def crossing_figures(results):
+    """Figures of the crossing decks, {name: value} in the units of their names, and the model's Crossings.
+
+    The model takes the carry group's errors and steps at every selg carry and the row group's at every row
+    boundary. A deck whose run lost or gained an output edge counts in crossing_count_errors, and then neither
+    the worst figures nor the Crossings are given.
+    """
+    if not results:
+        raise MeasurementError("no crossing deck ran")
+    figures = {"crossing_count_errors": sum(len(item.wrong) for item in results
+                                            if isinstance(item, crossing.CountError))}
+    measured = {item.group.name: item for item in results if not isinstance(item, crossing.CountError)}
+    figures["crossing_cpu_s"] = sum(item.cpu for item in results)
+    for item in results:
+        figures[f"crossing_{item.group.name}_cpu_s"] = item.cpu
+    for name, item in measured.items():
+        figures[f"crossing_{name}_code"] = item.group.carry
+        for sense in (crossing.UP, crossing.DOWN):
+            figures[f"crossing_{name}_{sense}_ps"] = item.error(sense) * 1e12
+        figures[f"{name}_mean_step_ps"] = item.steps.mean * 1e12
+        figures[f"{name}_code_step_lsb"] = item.steps.code_lsb
+        figures[f"{name}_eps_step_lsb"] = item.steps.eps_lsb
+    if figures["crossing_count_errors"] or set(measured) != set(crossing.GROUP_NAMES):
+        return figures, None
+
+    against, with_, floor = crossing.sense_figures([change for item in measured.values() for change in item.transitions])
+    figures["crossing_against_ps"] = against * 1e12
+    figures["crossing_with_ps"] = with_ * 1e12
+    figures["carry_step_lsb"] = crossing.carry_step_figure(item.steps for item in measured.values())
+    figures["crossing_floor_ps"] = floor * 1e12
+    carry, row = measured["carry"], measured["row"]
+    crossings = model.Crossings(first_carry_up=carry.error(crossing.UP), first_carry_down=carry.error(crossing.DOWN),
+                                first_row_up=row.error(crossing.UP), first_row_down=row.error(crossing.DOWN),
+                                carry_code_step=carry.steps.code_step, carry_eps_step=carry.steps.eps_step,
+                                row_code_step=row.steps.code_step, row_eps_step=row.steps.eps_step)
+    return figures, crossings
+
+
+def sweep_codes(carry, lock):
+    """Codes of the lock-point sweep: from the carry group's code a to the row boundary nearest the lock code,
+    reaching one selg further from the row when only one plain carry lies between them, and the code above the
+    last carry."""
+    row = min((ROW_SELG * SELN_STEPS * k - 1 for k in range(1, SELG_MAX // ROW_SELG + 1)),
+              key=lambda code: abs(code + 0.5 - lock))
+    low, high = sorted((carry, row))
+    plain = [code for code in range(low, high + 1)
+             if code % SELN_STEPS == SELN_STEPS - 1 and (code + 1) % (ROW_SELG * SELN_STEPS)]
+    if len(plain) < 2:
+        low, high = (low, high + SELN_STEPS) if carry > row else (low - SELN_STEPS, high)
+    return range(low, high + 2)
+
+
+def supply_sensitivity(low, high, vdd, step=SUPPLY_STEP):
+    """Fall of the period in percent for a rise of the supply by one percent, from the periods at vdd - step
+    and vdd + step."""
+    if not (low > 0 and high > 0 and vdd > 0 and step > 0):
+        raise MeasurementError(f"periods {low!r} and {high!r} s at {vdd!r} V +- {step!r} V are not all positive")
+    return (low - high) / ((low + high) / 2) / (2 * step / vdd)
+
+
 # Figures
+
+def report_crossings(measured, oscillator, timing, corner):
+    """Crossing figures, supply sensitivity, and the lock-point sweep with the measured crossings."""
+    if measured.sensitivity:
+        low, high = (cycles[0].period for cycles in measured.sensitivity)
+        setting = measured.sensitivity[0][0].setting
+        print(f"note: supply sensitivity from the bare oscillator (schematic) at band {setting.band} code "
+              f"{setting.fine}, {corner['vdd'] - SUPPLY_STEP:.3f} and {corner['vdd'] + SUPPLY_STEP:.3f} V")
+        print(f"supply_sensitivity_pct = {supply_sensitivity(low, high, corner['vdd']):.4f}")
+    if not measured.crossings:
+        return
+
+    band = measured.crossings[0].group.band
+    print(f"note: crossing figures from the schematic core in open loop at {corner['name']}, m = {crossing.M}, "
+          f"band {band}, {crossing.STEP_PS:.4g} ps maximum step")
+    for item in measured.crossings:
+        if isinstance(item, crossing.CountError):
+            print(f"note: the crossing deck of the {item.group.name} group (codes {item.group.carry} and "
+                  f"{item.group.carry + 1}) lost or gained an output edge: {item}")
+    figures, crossings = crossing_figures(measured.crossings)
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    if crossings is None:
+        print("note: a crossing deck lost or gained an edge, so the worst crossing figures and the lock-point "
+              "sweep are not given")
+        return
+
+    lock = settled_code(model.cold_start(oscillator, SHARE_M, **timing))
+    codes = sweep_codes(figures["crossing_carry_code"], lock[1] if lock else figures["crossing_carry_code"])
+    started = time.time()
+    swept = model.lock_point_sweep(oscillator.with_crossings(crossings), band, codes, crossings=crossings, **timing)
+    print(f"note: lock-point sweep on the model fitted to the schematic with the measured crossings, band {band}, "
+          f"codes {codes.start} to {codes.stop - 1}, m = 8, 10 and 12, {swept.points} points, "
+          f"{time.time() - started:.0f} s")
+    print(f"period_pp_worst_ps = {swept.spread * 1e12:.3f}")
+    print(f"period_pp_worst_m = {swept.worst.m}")
+    print(f"period_pp_worst_length = {swept.worst.length}")
+    print(f"never_locked = {len(swept.unlocked)}")
+    for point in swept.unlocked[:UNLOCKED_SHOWN]:
+        print(f"note: no lock at m = {point.m}, R = {point.length}, reference at {point.position:.3f} of the step: "
+              f"decisions {point.pattern}")
+
 
 def main():
     started, cpu_before = time.time(), spice.cpu_seconds(own=True)
@@ -298,6 +419,8 @@ def main():
     for setting, ratio in sorted(ratios.items(), key=lambda item: (item[0].band, item[0].fine)):
         print(f"drift_band{setting.band}_code{setting.fine} = {ratio:.4f}")
     print(f"drift_ratio = {drift:.4f}")
+
+    report_crossings(measured, oscillator, timing, corner)
 
     cold, causes = model.cold_start_causes(oscillator, COLD_START_M, REFERENCE_PERIOD, COLD_START_CYCLES, **timing)
     cold_us, note = cold_start_figure(cold, causes)

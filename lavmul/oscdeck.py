@@ -12,15 +12,21 @@ NODES = ["ckref", "a", "b", "j", "ckout"]
 
 CODE_PINS = ["band1", "band0", "selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0", "eps"]
 
+# the decoder's inputs, and the select lines that a line's register takes and hands to the next line
+DECODER_INPUTS = ["selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2", "seln1", "seln0"]
+DECODED_PINS = ["row0", "row1", "row2", "row3", "col0", "col1", "col2", "col3", "par", "z3", "z2", "z1", "z0"]
+SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
+
 # start sequence, ns. The supplies ramp up from zero, because the DC operating point of the whole
-# oscillator with its latches does not converge. The lines take no bias, so reset is released after 2 ns.
+# oscillator with its latches does not converge. Reset is held until ibias has settled within 2 mV (25 ns
+# at ss from a 100 ps ramp), because the line delay moves about 0.3 ps a mV of bias.
 # The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1
-RESET_END = 2.0
-START_EDGE = 2.2
-START_END = 2.35
-SELECT_LOOP = 2.3
+RESET_END = 30.0
+START_EDGE = 30.2
+START_END = 30.35
+SELECT_LOOP = 30.3
 
 
 @dataclass(frozen=True)
@@ -37,6 +43,29 @@ class Setting:
         word = [(code.band >> 1) & 1, code.band & 1, *[(code.selg >> bit) & 1 for bit in range(4, -1, -1)],
                 *[(code.seln >> bit) & 1 for bit in range(3, -1, -1)], self.eps]
         return dict(zip(CODE_PINS, word))
+
+
+def decoded(setting):
+    """Levels of the select lines at a setting: one-hot row (selg4, selg3) and column (selg2, selg1), the parity
+    selg0, and z = seln xor selg0."""
+    bits = setting.bits
+    row, column = 2 * bits["selg4"] + bits["selg3"], 2 * bits["selg2"] + bits["selg1"]
+    levels = {"band1": bits["band1"], "band0": bits["band0"]}
+    levels.update({f"row{k}": int(k == row) for k in range(4)})
+    levels.update({f"col{k}": int(k == column) for k in range(4)})
+    levels["par"] = bits["selg0"]
+    levels.update({f"z{k}": bits[f"seln{k}"] ^ bits["selg0"] for k in range(3, -1, -1)})
+    levels["eps"] = bits["eps"]
+    return {pin: levels[pin] for pin in SELECT_PINS}
+
+
+def decoded_line(line_in, line_out, outputs, name="xline"):
+    """A decoder on the binary code pins d_* and one delay line behind it, loading in its window while ld is
+    high. The line's register outputs go on `outputs`, one node a select pin."""
+    return ["xdec " + " ".join(f"d_{pin}" for pin in DECODER_INPUTS) + " "
+            + " ".join(f"e_{pin}" for pin in DECODED_PINS) + " vdd vss codedec",
+            f"{name} {line_in} ld d_band1 d_band0 " + " ".join(f"e_{pin}" for pin in DECODED_PINS) + " d_eps vbp vbn "
+            + f"{line_out} " + " ".join(outputs) + " vdd vss dline"]
 
 
 def supplies():

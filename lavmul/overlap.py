@@ -12,8 +12,9 @@ from .oscdeck import Setting, guess_period_ns, sizing
 M = 8
 BAND = 0
 CODE = 0
-FIRST_EDGE_NS = 11.0
-RESET_NS = 10.0
+# reset held until ibias has settled (25 ns at ss)
+FIRST_EDGE_NS = 31.0
+RESET_NS = 30.0
 STEP_PS = STEP_LOOP_PS
 
 # Offsets of the reference edge from the fall of A in cycle m. Every tested edge is followed by a spare

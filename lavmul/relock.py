@@ -13,9 +13,10 @@ from .measure import edges
 M = 8
 CODES_BELOW = 4
 REFERENCE_S = 20e-9
-FIRST_EDGE_NS = 11.0
+FIRST_EDGE_NS = 31.0
 MAX_CYCLES = 40
-RESET_PS = 10000
+# reset held until ibias has settled (25 ns at ss)
+RESET_PS = 30000
 
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.

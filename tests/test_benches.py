@@ -152,10 +152,11 @@ def stop_of_sweep(monkeypatch, process, settings):
 def test_one_code_runs_are_cut_at_the_faster_processes(monkeypatch):
     one = [Setting(0, 340)]
     slow = stop_of_sweep(monkeypatch, "ss", one)
-    # 2.3 ns of start, then 6.5 guessed periods of 3.30 ns at ss
-    assert slow == pytest.approx(2.3 + 6.5 * 1.5 * (0.95 + 340 * 0.0037), rel=1e-9)
-    assert stop_of_sweep(monkeypatch, "ff", one) - 2.3 == pytest.approx(0.6 * (slow - 2.3), rel=1e-9)
-    assert stop_of_sweep(monkeypatch, "tt", one) - 2.3 == pytest.approx(0.8 * (slow - 2.3), rel=1e-9)
+    start = oscdeck.SELECT_LOOP
+    # the start sequence, then 6.5 guessed periods of 3.30 ns at ss
+    assert slow == pytest.approx(start + 6.5 * 1.5 * (0.95 + 340 * 0.0037), rel=1e-9)
+    assert stop_of_sweep(monkeypatch, "ff", one) - start == pytest.approx(0.6 * (slow - start), rel=1e-9)
+    assert stop_of_sweep(monkeypatch, "tt", one) - start == pytest.approx(0.8 * (slow - start), rel=1e-9)
     assert stop_of_sweep(monkeypatch, "nokit", one) == pytest.approx(slow, rel=1e-9)
 
 

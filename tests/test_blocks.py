@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from lavmul import blocks
+from lavmul import blocks, oscdeck
 from lavmul.blocks import Cycle, MeasurementError, Setting
 from waveforms import square
 
@@ -43,6 +43,36 @@ def oscillator_waves(periods, changes, line1=300 * PS, gate=40 * PS, line2=310 *
 def test_code_bits_known_word():
     bits = Setting(2, 16 * 5 + 9, eps=1).bits
     assert [bits[pin] for pin in blocks.CODE_PINS] == [1, 0, 0, 0, 1, 0, 1, 1, 0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("fine, row, column, parity, z", [
+    (16 * 5 + 9, 0, 2, 1, [0, 1, 1, 0]),     # selg 00101, seln 1001
+    (16 * 26 + 3, 3, 1, 0, [0, 0, 1, 1]),    # selg 11010, seln 0011
+    (16 * 31 + 15, 3, 3, 1, [0, 0, 0, 0]),
+    (0, 0, 0, 0, [0, 0, 0, 0]),
+])
+def test_decoded_select_lines(fine, row, column, parity, z):
+    levels = oscdeck.decoded(Setting(1, fine, eps=1))
+    assert list(levels) == oscdeck.SELECT_PINS
+    assert [levels[f"row{k}"] for k in range(4)] == [int(k == row) for k in range(4)]
+    assert [levels[f"col{k}"] for k in range(4)] == [int(k == column) for k in range(4)]
+    assert (levels["par"], [levels[f"z{k}"] for k in range(3, -1, -1)]) == (parity, z)
+    assert (levels["band1"], levels["band0"], levels["eps"]) == (0, 1, 1)
+
+
+def test_decoded_select_lines_reject_a_bad_setting():
+    with pytest.raises(ValueError):
+        oscdeck.decoded(Setting(1, 16, eps=2))
+    with pytest.raises(ValueError):
+        oscdeck.decoded(Setting(4, 16))
+
+
+def test_decoded_line_names_each_pin_once():
+    decoder, line = oscdeck.decoded_line("lin", "lout", [f"q_{pin}" for pin in oscdeck.SELECT_PINS])
+    assert decoder.split()[-1] == "codedec" and line.split()[-1] == "dline"
+    assert len(decoder.split()) == 1 + len(oscdeck.DECODER_INPUTS) + len(oscdeck.DECODED_PINS) + 3
+    assert line.split()[1:3] == ["lin", "ld"] and "d_selg0" not in line and "e_par" in line
+    assert len(line.split()) == 3 + 2 * len(oscdeck.SELECT_PINS) + 6
 
 
 def test_code_bits_out_of_range():
@@ -139,7 +169,9 @@ def test_sequencer_gives_a_last_step_on_the_running_ring_one_more_cycle():
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
-def test_sequencer_restarts_the_ring_on_a_jump(tmp_path):
+def test_sequencer_restarts_the_ring_on_a_jump(tmp_path, monkeypatch):
+    # a short first hold keeps the bench short; the hold itself is checked below
+    monkeypatch.setattr(blocks, "FIRST_HOLD", 4)
     settings = [Setting(0, 3), Setting(0, 4), Setting(3, 511, 1)]
     (tmp_path / "stepper.sv").write_text(blocks.sequencer(settings, cycles=6))
     (tmp_path / "bench.sv").write_text("""
@@ -376,7 +408,8 @@ def test_run_stepped_gives_up_after_its_reruns(monkeypatch, tmp_path):
 
 
 @pytest.mark.skipif(not shutil.which("iverilog"), reason="needs Icarus")
-def test_sequencer_ends_a_run_whose_ring_stopped(tmp_path):
+def test_sequencer_ends_a_run_whose_ring_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_HOLD", 4)
     # a 1.3125 ns guess gives a stall limit of 11 ticks; ckout stops after its rise at 4600 ps
     settings = [Setting(0, 3), Setting(0, 4)]
     assert blocks.stall_ticks(settings) == [11, 11]
@@ -415,3 +448,9 @@ endmodule
     events = [line.split() for line in lines if line.strip()]
     assert [int(time) for time, mark, done in events if done == "1"][0] == 9700
     assert all(mark == "0" for _, mark, _ in events)
+
+
+def test_first_start_waits_for_the_bias():
+    # ibias settles within 2 mV in 25.0 ns at ss, so the first start edge comes later than that
+    settings = [Setting(0, 3), Setting(0, 4)]
+    assert blocks.hold_ticks(settings)[0] * blocks.TICK + blocks.TICK_FIRST > 25.0

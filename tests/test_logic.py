@@ -96,7 +96,8 @@ def test_case_module_lists_the_required_cases():
     for name in ("lock_points_m8", "lock_points_m10", "lock_points_m12", "cold_start_m8", "cold_start_m10",
                  "cold_start_m12", "reference_too_fast", "reference_too_slow", "stopped_reference",
                  "release_from_long_code_set", "long_bypass", "m_change_while_locked", "reset_during_search",
-                 "drift_hot_to_cold", "drift_cold_to_hot", "relock_from_four_codes"):
+                 "drift_hot_to_cold", "drift_cold_to_hot", "drift_hot_to_cold_eps_long", "drift_cold_to_hot_eps_long",
+                 "drift_hot_to_cold_eps_short", "drift_cold_to_hot_eps_short", "relock_from_four_codes"):
         assert name in names
     assert len(names) == len(set(names))
 
@@ -160,3 +161,29 @@ def test_missing_sources_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "ROOT", tmp_path)
     with pytest.raises(BenchError, match="no SystemVerilog"):
         logic.sources()
+
+
+PENDING = """# comment line
+lavmul:spec:slack_slow        not built yet
+logic_drift_hot_to_cold_eps_long   lock drops at carries
+logic:odd   a signoff key, not a case
+code_crossing                 not a logic case
+  logic_indented   an indented continuation is still a key
+"""
+
+
+def test_listed_misses():
+    assert logic.listed_misses(PENDING) == ["drift_hot_to_cold_eps_long", "indented"]
+    assert logic.listed_misses("") == []
+
+
+def test_tally_splits_failures_misses_and_stale():
+    results = [("a", True), ("b", False), ("c", False), ("d", True)]
+    assert logic.tally(results, ["c", "d"]) == (["b"], ["c"], ["d"])
+    assert logic.tally(results, ["b"]) == (["c"], ["b"], [])
+    assert logic.tally(results, []) == (["b", "c"], [], [])
+
+
+def test_tally_rejects_an_unknown_listed_case():
+    with pytest.raises(BenchError):
+        logic.tally([("a", True)], ["nokit_case"])

@@ -1,4 +1,4 @@
-"""Known-answer cases for the loop bench's fit, start point and transistor-run figures."""
+"""Known-answer cases for the loop bench's fit, lock fit, start point and transistor-run figures."""
 
 import numpy as np
 import pytest
@@ -123,6 +123,197 @@ def test_oscillator_is_the_line_through_the_rows():
     assert model.table[1, 512] == pytest.approx(period_of(512))
 
 
+
+# Lock fit
+
+def linear_period(code, eps=0, base_ps=1890.11, step_ps=3.5):
+    return (base_ps + step_ps * (code + eps)) * PS
+
+
+def pin_waves(pins, starts, start_code, period=linear_period, ref_to_a=180 * PS, j_to_a=150 * PS, m=loop.M,
+              tail=1 * NS):
+    """Runs from reference edges at `starts` (s), as the lines take the pins: cycles 1 and 2 at the previous
+    run's code plus its eps12, the rest at the run's code with eps in the last n of them."""
+    rises_a, rises_j = [], []
+    previous = loop.Pins(start_code)
+    for start, pins_now in zip(starts, pins):
+        cycles = [period(previous.code, previous.eps12)] * 2
+        cycles += [period(pins_now.code, int(k >= m - 2 - pins_now.n)) for k in range(m - 2)]
+        run = start + ref_to_a + np.concatenate(([0], np.cumsum(cycles)))
+        rises_a += list(run[:-1])
+        rises_j += list(run[1:] - j_to_a)
+        previous = pins_now
+    time = np.arange(0, starts[-1] + loop.REFERENCE_S + tail, 2 * PS)
+    starts, rises_a, rises_j = np.array(starts), np.array(rises_a), np.array(rises_j)
+    return {"time": time, "ckref": square(time, starts, starts + 10 * NS),
+            "a": square(time, rises_a, rises_a + 0.9 * NS), "j": square(time, rises_j, rises_j + 0.9 * NS)}
+
+
+def fake_lock_fit(monkeypatch, tmp_path, period=linear_period):
+    """lock_fit_runs with its decks replaced by known waveforms. Returns each deck's pins, edges and name."""
+    decks = []
+
+    def deck(title, band, pins, starts_ns, stop_ns, change_ns, start_code, data):
+        decks.append({"pins": pins, "starts": np.array(starts_ns) * NS, "start_code": start_code, "data": data,
+                      "change_ns": change_ns, "stop_ns": stop_ns})
+        return ""
+
+    def read(path, names):
+        last = decks[-1]
+        assert path.name == last["data"]
+        return pin_waves(last["pins"], last["starts"], last["start_code"], period)
+
+    monkeypatch.setattr(loop, "open_loop_deck", deck)
+    monkeypatch.setattr(loop.spice, "run", lambda name, text: "")
+    monkeypatch.setattr(loop.spice, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(loop.spice, "folder", lambda: tmp_path)
+    monkeypatch.setattr(loop.waves, "read_wrdata", read)
+    return decks
+
+
+def j_error_ps(length):
+    # 180 ps to A, ten cycles of 1890.11 ps plus 3.5 ps a step of run length, 150 ps back to J, against 20 ns
+    return 180 + loop.M * 1890.11 + 3.5 * length - 150 - 20000
+
+
+def test_realise_follows_the_controller_across_eps12():
+    # 2305 has r = 5: cycles 1 and 2 at 231 through eps12; after it 2304 needs n = 4 - 2 = 2, and 2305 after
+    # 2304 (eps12 clear) needs n = 5
+    pins = loop.realise([2305, 2305, 2304, 2305], 231)
+    assert pins == [loop.Pins(230, 3, 1), loop.Pins(230, 3, 1), loop.Pins(230, 2, 0), loop.Pins(230, 5, 1)]
+    assert loop.run_lengths(pins, 231) == [2305, 2305, 2304, 2305]
+
+
+def test_realise_across_a_code():
+    pins = loop.realise([2300, 2300, 2299, 2300], 230)
+    assert pins == [loop.Pins(230), loop.Pins(230), loop.Pins(229, 7, 1), loop.Pins(230)]
+    assert loop.run_lengths(pins, 230) == [2300, 2300, 2299, 2300]
+
+
+@pytest.mark.parametrize("lengths, start", [([2309], 230), ([2300, 2290], 230), ([-1], 0), ([2300.0], 230),
+                                            ([True], 0)])
+def test_realise_unreachable_lengths_fail(lengths, start):
+    with pytest.raises(ValueError):
+        loop.realise(lengths, start)
+
+
+def test_fit_runs_take_n_and_eps12():
+    pins = loop.realise([306, 306, 305, 306], 31)
+    starts = 11 * NS + NS * np.array([0.0, 30.0, 50.0, 70.0])
+    runs = loop.fit_runs(pin_waves(pins, starts, 31), VDD, pins, period_s=21 * NS, start_code=31)
+    assert [run.length for run in runs] == [306, 306, 305, 306]
+    for run in runs:
+        assert run.j_error == pytest.approx(j_error_ps(run.length) * PS, abs=0.05 * PS)
+
+
+def test_fit_runs_garbled_pins_fail():
+    with pytest.raises(ValueError):
+        loop.fit_runs(fit_waves([30, 30, 38]), VDD, [30, "30", 38])
+    with pytest.raises(ValueError):
+        loop.fit_runs(fit_waves([30, 30, 38]), VDD, [])
+
+
+def test_lock_bracket_between_neighbours_in_both_orders():
+    pair = [(305, -1.4 * PS), (306, 2.1 * PS)]
+    for points in (pair, pair[::-1]):
+        assert loop.lock_bracket(points, 3.5 * PS) == (305, True)
+
+
+def test_lock_bracket_zero_error_is_late():
+    assert loop.lock_bracket([(305, -3.5 * PS), (306, 0.0)], 3.5 * PS) == (305, True)
+    # 305 on the edge is not early, so the crossing is 305.0 and 304 the last early length
+    assert loop.lock_bracket([(305, 0.0), (306, 3.5 * PS)], 3.5 * PS) == (304, False)
+
+
+@pytest.mark.parametrize("points, expected", [
+    ([(300, -18.9 * PS), (301, -15.4 * PS)], 305),
+    ([(311, 19.6 * PS), (310, 16.1 * PS)], 305),
+    ([(305, 2.0 * PS), (306, -3.0 * PS)], 304),
+])
+def test_lock_bracket_pair_that_does_not_bracket(points, expected):
+    assert loop.lock_bracket(points, 3.5 * PS) == (expected, False)
+
+
+def test_lock_bracket_takes_the_pair_nearest_the_edge():
+    points = [(300, -1.0 * PS), (301, 9.0 * PS), (306, -2.0 * PS), (307, 1.0 * PS)]
+    for order in (points, points[::-1]):
+        assert loop.lock_bracket(order, 3.5 * PS) == (306, True)
+
+
+def test_lock_bracket_averages_runs_of_one_length():
+    assert loop.lock_bracket([(305, -4 * PS), (305, 2 * PS), (306, 3 * PS)], 3.5 * PS) == (305, True)
+
+
+@pytest.mark.parametrize("points, slope", [
+    ([], 3.5 * PS),
+    ([(305, float("nan")), (306, 2 * PS)], 3.5 * PS),
+    ([(305.5, -1 * PS), (306, 2 * PS)], 3.5 * PS),
+    ([(True, -1 * PS), (306, 2 * PS)], 3.5 * PS),
+    ([(305, -1 * PS), (306, 2 * PS)], 0.0),
+    ([(305, -1 * PS), (306, 2 * PS)], -3.5 * PS),
+    ([(305, -1 * PS), (306, 2 * PS)], float("nan")),
+])
+def test_lock_bracket_garbled_points_fail(points, slope):
+    with pytest.raises(ValueError):
+        loop.lock_bracket(points, slope)
+
+
+def test_lock_fit_brackets_in_one_deck(monkeypatch, tmp_path, capsys):
+    decks = fake_lock_fit(monkeypatch, tmp_path)
+    assert loop.lock_fit(1, 305, 3.5 * PS) == (305, True)
+    assert len(decks) == 1
+    assert loop.run_lengths(decks[0]["pins"], decks[0]["start_code"]) == [306, 306, 305, 306]
+    first = loop.FIRST_EDGE_NS
+    assert decks[0]["starts"] / NS == pytest.approx([first, first + 30, first + 50, first + 70])
+    assert decks[0]["change_ns"] == loop.LOCK_FIT_CHANGE_NS
+    assert decks[0]["stop_ns"] == pytest.approx(first + 91)
+    out = capsys.readouterr().out
+    assert "lockfit0_run0_j_error_ps = -1.400" in out
+    assert "lockfit0_run1_j_error_ps = 2.100" in out
+    assert "lockfit_decks = 1" in out
+
+
+@pytest.mark.parametrize("estimate", [300, 311])
+def test_lock_fit_second_deck_at_the_extrapolated_pair(monkeypatch, tmp_path, capsys, estimate):
+    decks = fake_lock_fit(monkeypatch, tmp_path)
+    assert loop.lock_fit(1, estimate, 3.5 * PS) == (305, True)
+    assert [loop.run_lengths(deck["pins"], deck["start_code"])[2] for deck in decks] == [estimate, 305]
+    assert [deck["data"] for deck in decks] == ["lockfit0.data", "lockfit1.data"]
+    out = capsys.readouterr().out
+    assert "does not bracket" in out
+    assert "lockfit_decks = 2" in out
+
+
+def test_lock_fit_stops_after_its_last_deck(monkeypatch, tmp_path, capsys):
+    # a slope twice the real one leaves both decks early: 281 + 85.4 / 7 puts the second at 293, and
+    # 294 + 39.9 / 7 = 299.7 is the extrapolation that remains
+    decks = fake_lock_fit(monkeypatch, tmp_path)
+    assert loop.lock_fit(1, 280, 7.0 * PS) == (299, False)
+    assert len(decks) == loop.LOCK_FIT_DECKS
+    assert "lockfit_bracketed = 0" in capsys.readouterr().out
+
+
+def test_open_loop_deck_sets_the_pins_after_each_edge(monkeypatch):
+    monkeypatch.setattr(loop.spice, "deck_head", lambda title, parents=(): f"* {title}\n")
+    monkeypatch.setattr(loop.cosim, "core_instance", lambda: [])
+    pins = loop.realise([305, 305, 304, 305], 31)
+    text = loop.open_loop_deck("lock fit", 1, pins, [11.0, 41.0, 61.0, 81.0], 102.0, 0.5, 31, "lockfit0.data")
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
+    # eps12 set for 305 (r = 5) and clear for 304; n = 3, 3, 4 - 2 and then 5 after 304
+    assert sources["veps12_src"] == ("veps12_src eps12_src 0 pwl(0 {vdd} 41.470n {vdd} 41.500n {vdd} "
+                                     "61.470n {vdd} 61.500n 0 81.470n 0 81.500n {vdd})")
+    assert sources["vn0_src"] == sources["veps12_src"].replace("eps12", "n0")
+    assert sources["vn1_src"].endswith("61.470n {vdd} 61.500n {vdd} 81.470n {vdd} 81.500n 0)")
+    assert sources["vn2_src"].endswith("61.470n 0 61.500n 0 81.470n 0 81.500n {vdd})")
+    assert "tran 19.9993p 102.000n uic" in text
+    assert "wrdata lockfit0.data " in text
+    fit_text, _ = loop.fit_deck(1, [30, 30, 38])
+    assert "veps12_src eps12_src 0 0" in fit_text
+    first = loop.FIRST_EDGE_NS
+    assert (f"pwl(0 0 {first + 24.97:.3f}n 0 {first + 25:.3f}n 0 {first + 46.97:.3f}n 0 {first + 47:.3f}n {{vdd}})"
+            in fit_text)
+
+
 # Start point
 
 @pytest.mark.parametrize("length, state", [(340, (34, 0, 34)), (344, (34, 0, 34)), (345, (34, 1, 35)),
@@ -184,6 +375,15 @@ def test_run_figures_swapped_sign_is_counted():
     assert figures["decision_changes"] == 2
 
 
+def test_run_figures_turns_and_stretches():
+    figures = loop.run_figures(core_waves(OFFSETS, [1, 0, 1, 0]), VDD, measured=4)
+    assert (figures["first_turn"], figures["identical_max"]) == (1, 1)
+    assert [figures[f"run{k}_j_error_ps"] for k in range(4)] == pytest.approx([-8, 9, -7, 10], abs=0.05)
+    assert [figures[f"run{k}_early"] for k in range(4)] == [1, 0, 1, 0]
+    held = loop.run_figures(core_waves(OFFSETS, [1, 1, 1, 0]), VDD, measured=4)
+    assert (held["first_turn"], held["identical_max"]) == (3, 3)
+
+
 def test_run_figures_close_decisions_are_not_judged():
     # J 3 ps early read late, and 4 ps late read early: both inside bbpd's offset budget
     offsets = [-3 * PS, 4 * PS, -8 * PS, 9 * PS]
@@ -239,6 +439,43 @@ def test_run_figures_missing_j_is_a_sign_error():
     assert figures["sign_errors"] == 1
     assert figures["decisions"] == 4
     assert figures["decision_changes"] == 3
+
+
+EARLY, LATE = True, False
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([EARLY, LATE] * 5, 1),
+    ([LATE, LATE, LATE, EARLY, LATE, EARLY, LATE, EARLY, LATE, EARLY], 3),
+    ([EARLY] * 10, 10),
+    ([LATE] * 10, 10),
+    ([None, EARLY, LATE], 2),
+    ([EARLY, None, LATE, LATE], 4),
+    ([np.bool_(True), np.bool_(False)], 1),
+])
+def test_first_turn_known_lists(decisions, expected):
+    assert loop.first_turn(decisions) == expected
+
+
+@pytest.mark.parametrize("decisions, expected", [
+    ([EARLY, EARLY, LATE, LATE, LATE], 3),
+    ([EARLY, EARLY, EARLY, LATE, LATE], 3),
+    ([LATE, LATE, EARLY, EARLY, EARLY, EARLY], 4),
+    ([LATE, LATE, LATE, LATE, EARLY, EARLY], 4),
+    ([EARLY, LATE] * 5, 1),
+    ([EARLY, EARLY, None, EARLY, EARLY], 2),
+    ([None, None], 0),
+])
+def test_identical_max_known_lists(decisions, expected):
+    assert loop.identical_max(decisions) == expected
+
+
+@pytest.mark.parametrize("decisions", [[], [1, 0], [EARLY, "late"], [EARLY, 0.0]])
+def test_turns_and_stretches_of_garbled_decisions_fail(decisions):
+    with pytest.raises(ValueError):
+        loop.first_turn(decisions)
+    with pytest.raises(ValueError):
+        loop.identical_max(decisions)
 
 
 def test_lock_figures_known_cycle():
@@ -323,8 +560,25 @@ def test_bridge_latencies_without_j_fail():
         loop.bridge_latencies(data, VDD, 160 * PS, 1830 * PS)
 
 
+def test_transistor_deck_at_a_given_reference(monkeypatch):
+    captured = {}
+
+    def deck(title, vvp, arguments, band, code, edges_ns, *rest):
+        captured.update(edges=edges_ns, arguments=arguments, code=code)
+        return ""
+
+    monkeypatch.setattr(loop.cosim, "core_deck", deck)
+    loop.transistor_deck("core_top.vvp", 1, 2240, 20.0734e-9)
+    assert len(captured["edges"]) == loop.WARM_CYCLES + loop.MEASURED_CYCLES + 1
+    assert captured["edges"][1] - captured["edges"][0] == pytest.approx(loop.FIT_FIRST_NS)
+    assert np.diff(captured["edges"][1:]) == pytest.approx(20.0734)
+    assert "+preset_r=2240" in captured["arguments"] and "+preset_c_prev=224" in captured["arguments"]
+    assert captured["code"] == 224
+
+
 def test_transistor_deck_outlasts_the_last_decision(monkeypatch):
     monkeypatch.setattr(loop.cosim, "core_deck", lambda *arguments: "")
     _, stop = loop.transistor_deck("core_top.vvp", 1, 2129)
-    last_edge = loop.FIRST_EDGE_NS + (loop.WARM_CYCLES + loop.MEASURED_CYCLES) * loop.REFERENCE_S * 1e9
+    last_edge = (loop.FIRST_EDGE_NS + loop.FIT_FIRST_NS
+                 + (loop.WARM_CYCLES + loop.MEASURED_CYCLES - 1) * loop.REFERENCE_S * 1e9)
     assert stop - last_edge >= 0.15 + 0.5 + 0.4

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from lavmul.code import CODE_MAX, SELG_HIGH, SELG_LOW, Code, cycle_codes
-from lavmul.model import (Controller, Decision, Oscillator, Plant, Trace, cold_start, cold_start_us,
-                          drift_lock_held, lock_fraction, lock_run_length, ramp_lock_held, reference_edges,
-                          relock_cycles, simulate, steady_time)
+from lavmul.code import CODE_MAX, SELG_HIGH, SELG_LOW, SELG_MAX, Code, cycle_codes
+from lavmul.model import (Controller, Crossings, Decision, LockPoint, Oscillator, Plant, Trace, cold_start,
+                          cold_start_us, decision_pattern, drift_lock_held, lock_fraction, lock_point_sweep,
+                          lock_run_length, ramp_lock_held, reference_edges, relock_cycles, simulate, steady_time)
 
 PS = 1e-12
 NS = 1e-9
@@ -118,6 +118,132 @@ def test_bad_supply_tables():
         Oscillator(table, low=table[:1], high=table[:1])
     with pytest.raises(ValueError):
         Oscillator(table, high_fraction=1.0)
+
+
+# eps table and carry steps
+
+def test_eps_table_defaults_to_the_next_code():
+    codes = np.arange(CODE_MAX + 2)
+    table = np.array([1000 + 4 * codes, 1400 + 5.6 * codes]) * PS
+    oscillator = Oscillator(table, low=table * 1.03, high=table * 0.98)
+    assert np.array_equal(oscillator.eps, table[:, 1:])
+    assert oscillator.period(1, 100, eps=True) == oscillator.period(1, 101)
+    assert oscillator.period(0, CODE_MAX, eps=True) == pytest.approx((1000 + 512 * 4) * PS)
+    assert oscillator.period(0, 10, supply=0.015, eps=True) == oscillator.period(0, 11, supply=0.015)
+    both = oscillator.period(0, np.array([10, 10, 11]), eps=np.array([False, True, False]))
+    assert both == pytest.approx(np.array([1040, 1044, 1044]) * PS)
+    hot = oscillator.scaled(1.4)
+    assert hot.period(0, 10, eps=True) == pytest.approx(1044 * 1.4 * PS)
+    assert hot.period(0, 10, supply=-0.03, eps=True) == pytest.approx(1044 * 1.4 * 1.03 * PS)
+
+
+def test_given_eps_table_and_its_supply_ratio():
+    codes = np.arange(CODE_MAX + 2)
+    table = (1000 + 4 * codes) * PS
+    eps = table[1:] - 1 * PS
+    oscillator = Oscillator(table, low=table * 1.03, high=table * 0.98, eps=eps)
+    assert oscillator.period(0, 100, eps=True) == pytest.approx(1403 * PS)
+    assert oscillator.period(0, 101) == pytest.approx(1404 * PS)
+    assert oscillator.period(0, 100, supply=0.03, eps=True) == pytest.approx(1403 * 0.98 * PS)
+    # a run at R = 8C + 3 has three cycles with eps
+    assert steady_time(oscillator, 8, 0, 803) == pytest.approx((8 * 1400 + 3 * 3) * PS)
+
+
+CARRY = Crossings(carry_code_step=2 * STEP, carry_eps_step=-1 * STEP)
+
+
+def test_carry_steps_land_where_asked():
+    linear = Oscillator.linear([FIXED, 2 * FIXED], [STEP, 1.4 * STEP])
+    oscillator = linear.with_crossings(CARRY)
+    for band, step in ((0, STEP), (1, 1.4 * STEP)):
+        table, eps = oscillator.table[band], oscillator.eps[band]
+        assert table[16 * np.arange(SELG_MAX + 1)] == pytest.approx(linear.table[band, 16 * np.arange(32)],
+                                                                  rel=1e-12)
+        for selg in range(SELG_MAX):
+            last = 16 * selg + 15
+            steps = np.diff(table[16 * selg:last + 2])
+            if (selg + 1) % 8:
+                # the fifteen steps inside share what the carry step leaves of the selg's sixteen
+                inner = (16 * step - 2 * STEP) / 15
+                assert steps[:15] == pytest.approx([inner] * 15, abs=1e-6 * PS), (band, selg)
+                assert steps[15] == pytest.approx(2 * STEP, abs=1e-6 * PS), (band, selg)
+                assert eps[last] - table[last] == pytest.approx(-STEP, abs=1e-6 * PS)
+            else:
+                # rows keep the table's steps when no row step is given
+                assert steps == pytest.approx([step] * 16, abs=1e-6 * PS), (band, selg)
+                assert eps[last] == pytest.approx(table[last + 1], abs=1e-6 * PS)
+            assert eps[16 * selg:last] == pytest.approx(table[16 * selg + 1:last + 1], abs=1e-6 * PS)
+        # the last selg has no carry above it
+        assert table[496:] == pytest.approx(linear.table[band, 496:], rel=1e-12)
+        assert eps[CODE_MAX] == pytest.approx(linear.table[band, 512], rel=1e-12)
+
+
+def test_row_steps_apart_from_carry_steps():
+    crossings = Crossings(carry_code_step=2 * STEP, row_code_step=0.5 * STEP, row_eps_step=3 * STEP)
+    oscillator = Oscillator.linear(FIXED, STEP).with_crossings(crossings)
+    table, eps = oscillator.table[0], oscillator.eps[0]
+    for last in (127, 255, 383):
+        assert table[last + 1] - table[last] == pytest.approx(0.5 * STEP, abs=1e-6 * PS)
+        assert eps[last] - table[last] == pytest.approx(3 * STEP, abs=1e-6 * PS)
+    # the eps step at a plain carry stays the table's, one mean step
+    assert table[160] - table[159] == pytest.approx(2 * STEP, abs=1e-6 * PS)
+    assert eps[159] - table[159] == pytest.approx(STEP, abs=1e-6 * PS)
+    assert oscillator.period(0, 383, eps=True) == pytest.approx(eps[383])
+
+
+def test_carry_steps_keep_the_supply_ratio():
+    base = Oscillator.linear(FIXED, STEP)
+    oscillator = Oscillator(base.table, low=base.table * 1.05, high=base.table * 0.96).with_crossings(CARRY)
+    assert oscillator.low == pytest.approx(oscillator.table * 1.05, rel=1e-12)
+    assert oscillator.period(0, 159, supply=0.03, eps=True) == pytest.approx(oscillator.eps[0, 159] * 0.96,
+                                                                            rel=1e-12)
+
+
+def test_banded_carry_steps_off_the_mean_step():
+    plain = Oscillator.banded(FIXED, STEP, band_ratio=1.5, spread=0.5, seed=7)
+    oscillator = Oscillator.banded(FIXED, STEP, band_ratio=1.5, spread=0.5, seed=7, carry_code_lsb=-0.5,
+                                   carry_eps_lsb=0.25)
+    for band in range(4):
+        mean = STEP * 1.5 ** band
+        table, eps = oscillator.table[band], oscillator.eps[band]
+        lasts = 16 * np.arange(SELG_MAX) + 15
+        assert table[lasts + 1] - table[lasts] == pytest.approx(np.full(SELG_MAX, 0.5 * mean), abs=1e-6 * PS)
+        assert eps[lasts] - table[lasts] == pytest.approx(np.full(SELG_MAX, 1.25 * mean), abs=1e-6 * PS)
+        assert table[lasts + 1] == pytest.approx(plain.table[band, lasts + 1], rel=1e-12)
+
+
+@pytest.mark.parametrize("options", [
+    {"eps": np.ones((1, CODE_MAX + 2))},
+    {"eps": np.ones((1, CODE_MAX))},
+    {"eps": np.ones((2, CODE_MAX + 1))},
+    {"eps": np.full((1, CODE_MAX + 1), np.nan)},
+    {"eps": np.ones(CODE_MAX + 1), "eps_low": np.ones(CODE_MAX + 1)},
+    {"eps": np.ones(CODE_MAX + 1), "eps_low": np.ones(CODE_MAX + 1), "eps_high": np.ones(CODE_MAX + 1)},
+])
+def test_bad_eps_table(options):
+    with pytest.raises(ValueError):
+        Oscillator(np.ones(CODE_MAX + 2), **options)
+
+
+@pytest.mark.parametrize("fields", [
+    {"carry_code_step": "2e-12"},
+    {"carry_eps_step": float("nan")},
+    {"row_code_step": True},
+    {"first_carry_up": None},
+    {"first_row_down": float("inf")},
+    {"first_carry_down": [1e-12]},
+])
+def test_bad_crossings(fields):
+    with pytest.raises(ValueError):
+        Crossings(**fields)
+
+
+def test_crossings_must_be_crossings():
+    oscillator = Oscillator.linear(FIXED, STEP)
+    with pytest.raises(TypeError):
+        oscillator.with_crossings({"carry_code_step": STEP})
+    with pytest.raises(TypeError):
+        Plant(oscillator, 8, crossings={"first_carry_up": 3 * PS})
 
 
 # run length at lock
@@ -261,6 +387,97 @@ def test_plant_bad_use():
     plant.loaded = Code(1, 0, 0)
     with pytest.raises(ValueError):
         plant.edge(0.0)
+
+
+# plant: eps table and first cycles after a crossing
+
+def next_run(plant, code):
+    """Load `code` into the waiting run, then start the next run after its J."""
+    plant.load(code)
+    run = plant.run
+    plant.edge(run.j_m + 1 * NS)
+    return run
+
+
+def first_cycle_errors(plant, fines, band=0):
+    """Cycle 3 of each run less the steady period at its code, for runs loaded with `fines` in turn."""
+    plant.loaded = Code.from_fine(band, fines[0])
+    plant.edge(0.0)
+    errors = []
+    for fine in fines[1:]:
+        run = next_run(plant, Code.from_fine(band, fine))
+        steady = plant.oscillator.period(band, fine)
+        errors.append((run.periods[2] - steady) / PS)
+        assert run.periods[3:] == pytest.approx([steady] * (plant.m - 3), abs=1e-9 * PS)
+        assert run.periods[:2] == pytest.approx(np.full(2, plant.oscillator.period(band, run.before.fine)),
+                                                abs=1e-9 * PS)
+    return errors
+
+
+CROSSED = Crossings(first_carry_up=3 * PS, first_carry_down=-5 * PS, first_row_up=11 * PS, first_row_down=-13 * PS)
+
+
+@pytest.mark.parametrize("fines, errors", [
+    ([175, 176, 175], [3, -5]),
+    ([176, 175, 176], [-5, 3]),
+    ([127, 128, 127], [11, -13]),
+    ([128, 127, 128], [-13, 11]),
+    ([176, 177, 176, 176], [0, 0, 0]),
+    ([175, 176, 176, 177], [3, 0, 0]),
+    ([130, 127, 144, 143], [-13, 11, -5]),
+])
+def test_first_cycle_after_a_selg_change(fines, errors):
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, crossings=CROSSED)
+    assert first_cycle_errors(plant, fines) == pytest.approx(errors, abs=1e-6)
+
+
+def test_no_first_cycle_error_without_crossings_or_across_bands():
+    assert first_cycle_errors(Plant(Oscillator.linear(1000 * PS, 4 * PS), 8), [175, 176, 175]) == \
+        pytest.approx([0, 0], abs=1e-6)
+    plant = Plant(Oscillator.linear([1000 * PS, 1400 * PS], 4 * PS), 8, crossings=CROSSED)
+    plant.loaded = Code.from_fine(0, 175)
+    plant.edge(0.0)
+    run = next_run(plant, Code.from_fine(1, 176))
+    assert run.periods[2] == pytest.approx((1400 + 176 * 4) * PS)
+    assert plant.run.periods[:2] == pytest.approx(np.full(2, (1400 + 176 * 4) * PS))
+
+
+def test_eps_cycles_take_the_eps_table():
+    # eps at code 159 is 1 LSB long against code 160, which is 1 LSB short of a step above 159
+    crossings = Crossings(carry_code_step=0 * PS, carry_eps_step=8 * PS, first_carry_up=3 * PS)
+    oscillator = Oscillator.linear(1000 * PS, 4 * PS).with_crossings(crossings)
+    p159, eps159, p160 = oscillator.table[0, 159], oscillator.eps[0, 159], oscillator.table[0, 160]
+    assert (p160 - p159, eps159 - p159) == pytest.approx((0, 8 * PS), abs=1e-9 * PS)
+    plant = Plant(oscillator, 8, crossings=crossings)
+    plant.loaded = Code.from_fine(0, 159, eps12=1)
+    plant.edge(0.0)
+    run = next_run(plant, Code.from_fine(0, 160, n=2))
+    expected = [eps159] * 2 + [p160 + 3 * PS] + [p160] * 3 + [oscillator.eps[0, 160]] * 2
+    assert run.periods == pytest.approx(np.array(expected), abs=1e-9 * PS)
+    run = next_run(plant, Code.from_fine(0, 159, n=6))
+    assert run.periods == pytest.approx(np.array([p160] * 2 + [eps159] * 6), abs=1e-9 * PS)
+
+
+def test_output_edges_of_a_run_and_a_stop():
+    plant = Plant(Oscillator.linear(1000 * PS, 4 * PS), 8, ref_to_a=150 * PS)
+    plant.loaded = Code.from_fine(0, 100, eps12=1)
+    plant.edge(0.0)
+    assert plant.output_edges == pytest.approx(np.array([150, 1554]) * PS)
+    plant.load(Code.from_fine(0, 100, n=3))
+    periods = np.array([1404] * 2 + [1400] * 3 + [1404] * 2) * PS
+    starts = 150 * PS + np.concatenate([[0.0], np.cumsum(periods)])
+    assert plant.output_edges == pytest.approx(starts)
+    edge = plant.run.j_m + 1 * NS
+    plant.edge(edge)
+    assert plant.output_edges.size == 10
+    assert plant.output_edges[-2:] == pytest.approx(edge + np.array([150, 1550]) * PS)
+
+    # a clear inside cycle 5 of the next run keeps only the edges before it
+    plant.load(Code.from_fine(0, 100))
+    start = plant.output_edges[8]
+    plant.clear(start + 4.5 * 1400 * PS)
+    assert plant.output_edges.size == 8 + 5
+    assert plant.output_edges[-1] == pytest.approx(start + 4 * 1400 * PS)
 
 
 # controller: lock rule
@@ -705,6 +922,23 @@ def test_drift_holds_lock(m):
     assert drift_lock_held(cold, m, 1.0, 1.4)
 
 
+EPS_LONG = {"carry_code_lsb": -0.5, "carry_eps_lsb": 0.5}
+EPS_SHORT = {"carry_code_lsb": 0.5, "carry_eps_lsb": -0.5}
+
+
+@pytest.mark.parametrize("carries", [
+    EPS_SHORT,
+    pytest.param(EPS_LONG, marks=pytest.mark.xfail(strict=True, reason=(
+        "with eps half a step long and the code half a step short at every carry, the run just below a carry "
+        "outlasts the run at it by m - 1.5 steps, and the flag drops for 10 to 141 edges at every carry "
+        "crossed (four identical decisions, a whole-code step and four back at each)"))),
+])
+def test_drift_holds_lock_with_carry_steps_at_the_limit(carries):
+    base = Oscillator.banded(FIXED, 3.5 * PS, band_ratio=1.4, spread=0.5, seed=5, **carries)
+    assert drift_lock_held(base.scaled(1.4 ** 0.5), 12, 1.0, 1 / 1.4)
+    assert drift_lock_held(base.scaled(1.4 ** -0.5), 12, 1.0, 1.4)
+
+
 def test_drift_past_the_window_is_caught():
     # a drift ratio of 2 takes a hot lock point past code 511
     hot = nominal(5).scaled(1.4 ** 0.5)
@@ -821,3 +1055,88 @@ def test_bench_calls_reject_unknown_arguments():
         ramp_lock_held(nominal(), 10, rate=0)
     with pytest.raises(ValueError):
         drift_lock_held(nominal(), 10, stop=0)
+
+
+# lock-point sweep
+
+@pytest.mark.parametrize("sequence, pattern", [
+    ([EARLY, LATE] * 6, "+-"),
+    ([LATE, EARLY] * 6, "+-"),
+    ([LATE, EARLY, EARLY, EARLY, LATE, LATE] * 3, "+++---"),
+    ([EARLY, EARLY, LATE, LATE] * 3 + [EARLY], "++--"),
+    ([EARLY, EARLY, LATE, OVERRUN] * 2, "++-o"),
+    ([EARLY, EARLY, LATE, EARLY, LATE], "++-+-"),
+    ([LATE] * 5, "-"),
+])
+def test_decision_pattern(sequence, pattern):
+    assert decision_pattern(sequence) == pattern
+
+
+def test_decision_pattern_bad_input():
+    with pytest.raises(ValueError):
+        decision_pattern([])
+    with pytest.raises(ValueError):
+        decision_pattern([EARLY, 0, LATE])
+
+
+@pytest.mark.parametrize("positions, share", [(4, 1.875), (1, 1.5)])
+def test_sweep_of_a_linear_table_locks_everywhere(positions, share):
+    # A run at R holds cycles at C and at C with eps, one step apart. The cycle across a reference edge is
+    # the reference's position in the step longer than the last cycle, or a step less that much after a
+    # run at R+1, and the last cycle of a run at R is long wherever R's n is above zero.
+    oscillator = Oscillator.linear(FIXED, STEP)
+    sweep = lock_point_sweep(oscillator, 0, [126, 127, 128], positions=positions)
+    assert sweep.points == 3 * (8 + 10 + 12) * positions
+    assert sweep.unlocked == []
+    assert sweep.spread == pytest.approx(share * STEP, abs=1e-3 * PS)
+
+
+def test_sweep_spread_takes_the_bbpd_offset():
+    # the reference moves by the offset, so the cycle across its edge grows by it
+    sweep = lock_point_sweep(Oscillator.linear(FIXED, STEP), 0, [175], ms=(10,), offset=2 * STEP)
+    assert sweep.unlocked == []
+    assert sweep.spread == pytest.approx(3.875 * STEP, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("error, held", [(6 * PS, False), (-6 * PS, True)])
+def test_crossing_against_the_sense_never_locks(error, held):
+    # review finding V1: m = 10, steps of 4 ps, the dither at R = 1759 crosses the carry 175 to 176
+    crossings = Crossings(first_carry_up=-error, first_carry_down=error)
+    sweep = lock_point_sweep(Oscillator.linear(FIXED, STEP), 0, range(174, 178), ms=(10,), crossings=crossings)
+    if held:
+        assert sweep.unlocked == []
+    else:
+        assert sweep.unlocked == [LockPoint(10, 1759, position, "+++---") for position in (0.125, 0.375, 0.625,
+                                                                                           0.875)]
+
+
+def test_small_crossing_error_against_the_sense():
+    # 2 ps gives ++-- at every position, 0.5 ps only where the reference lies within 0.5 ps of a run length
+    oscillator = Oscillator.linear(FIXED, STEP)
+    for error, positions in ((2 * PS, [0.0625 + k / 8 for k in range(8)]), (0.5 * PS, [0.0625, 0.9375])):
+        crossings = Crossings(first_carry_up=-error, first_carry_down=error)
+        sweep = lock_point_sweep(oscillator, 0, [175, 176], ms=(10,), positions=8, crossings=crossings)
+        assert sweep.unlocked == [LockPoint(10, 1759, position, "++--") for position in positions]
+
+
+def test_row_crossing_against_the_sense_never_locks():
+    crossings = Crossings(first_row_up=-6 * PS, first_row_down=6 * PS, first_carry_up=6 * PS,
+                          first_carry_down=-6 * PS)
+    sweep = lock_point_sweep(Oscillator.linear(FIXED, STEP), 0, [127, 143], positions=1, crossings=crossings)
+    assert sweep.unlocked == [LockPoint(m, 128 * m - 1, 0.5, "+++---") for m in (8, 10, 12)]
+
+
+def test_sweep_bad_input():
+    oscillator = Oscillator.linear(FIXED, STEP)
+    for codes in ([], [CODE_MAX], [-1, 5]):
+        with pytest.raises(ValueError):
+            lock_point_sweep(oscillator, 0, codes)
+    with pytest.raises(TypeError):
+        lock_point_sweep(oscillator, 0, [100.5])
+    with pytest.raises(ValueError):
+        lock_point_sweep(oscillator, 0, [100], positions=0)
+    with pytest.raises(TypeError):
+        lock_point_sweep(oscillator, 0, [100], jitter=1 * PS)
+    with pytest.raises(ValueError):
+        lock_point_sweep(oscillator, 0, [100], ms=(9,))
+

@@ -3,9 +3,10 @@ import dataclasses
 import numpy as np
 import pytest
 
-from lavmul import model, modelbench
+from lavmul import crossing, model, modelbench
 from lavmul.blocks import Cycle, MeasurementError, Setting, tap_settings
 from lavmul.code import CODE_MAX
+from lavmul.crossing import Transition
 
 PS = 1e-12
 
@@ -228,3 +229,91 @@ def test_cold_start_of_a_good_line_matches_the_model():
     assert note is None and not causes
     assert figure == pytest.approx(model.cold_start_us(good, 12, **timing))
     assert 0 < figure < 20
+
+
+# Crossings
+
+def group_result(name, selg, up, down, still, mean=4 * PS, code_step=4 * PS, eps_step=4 * PS, cpu=100.0):
+    group = crossing.Group(name, 1, selg)
+    found = [Transition(1, "none", still), Transition(2, "other", 0.0), Transition(3, "none", 0.0),
+             Transition(4, f"{'row' if name == 'row' else 'carry'}_up", up), Transition(5, "none", -still / 2),
+             Transition(6, f"{'row' if name == 'row' else 'carry'}_down", down), Transition(7, "none", 0.0)]
+    return crossing.GroupResult(group, group.runs(), np.zeros((8, 7)), found,
+                                crossing.CarrySteps(mean, code_step, eps_step), cpu)
+
+
+def three_groups(carry_up=-3 * PS, row_down=1 * PS):
+    return [group_result("carry", 13, carry_up, 5 * PS, 0.2 * PS, code_step=-2 * PS, eps_step=6 * PS),
+            group_result("row", 7, -8 * PS, row_down, -0.4 * PS, mean=5 * PS, code_step=4 * PS, eps_step=5 * PS),
+            group_result("low", 0, 2 * PS, -1 * PS, 0.1 * PS, mean=3 * PS, code_step=3 * PS, eps_step=3 * PS)]
+
+
+def test_crossing_figures_of_three_groups():
+    figures, crossings = modelbench.crossing_figures(three_groups())
+    assert figures["crossing_count_errors"] == 0
+    assert figures["crossing_carry_code"] == 223 and figures["crossing_row_code"] == 127
+    assert figures["crossing_carry_up_ps"] == pytest.approx(-3)
+    assert figures["crossing_row_down_ps"] == pytest.approx(1)
+    # against: 3 ps short after the carry's step up, 8 after the row's; with: the carry's 5 ps long going down
+    assert figures["crossing_against_ps"] == pytest.approx(8)
+    assert figures["crossing_with_ps"] == pytest.approx(2)
+    assert figures["crossing_floor_ps"] == pytest.approx(0.4)
+    # -0.5 LSB through the code at the carry is 1.5 LSB off the mean step
+    assert figures["carry_code_step_lsb"] == pytest.approx(-0.5)
+    assert figures["carry_eps_step_lsb"] == pytest.approx(1.5)
+    assert figures["carry_step_lsb"] == pytest.approx(1.5)
+    assert figures["crossing_cpu_s"] == pytest.approx(300)
+    assert figures["crossing_low_cpu_s"] == pytest.approx(100)
+    assert crossings == model.Crossings(first_carry_up=-3 * PS, first_carry_down=5 * PS, first_row_up=-8 * PS,
+                                        first_row_down=1 * PS, carry_code_step=-2 * PS, carry_eps_step=6 * PS,
+                                        row_code_step=4 * PS, row_eps_step=5 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossing_figures_take_the_worst_group_in_either_order(order):
+    results = three_groups(carry_up=-9 * PS, row_down=12 * PS)[::order]
+    figures, _ = modelbench.crossing_figures(results)
+    assert figures["crossing_against_ps"] == pytest.approx(12)
+    assert figures["crossing_with_ps"] == pytest.approx(2)
+
+
+def test_a_deck_that_lost_an_edge_is_counted_and_stops_the_worst_figures():
+    results = three_groups()
+    lost = crossing.CountError({4: 7, 5: 7}, 8, crossing.Group("row", 1, 7), 50.0)
+    results[1] = lost
+    figures, crossings = modelbench.crossing_figures(results)
+    assert figures["crossing_count_errors"] == 2
+    assert figures["crossing_cpu_s"] == pytest.approx(250)
+    assert figures["crossing_row_cpu_s"] == pytest.approx(50)
+    assert "crossing_carry_up_ps" in figures and "crossing_row_up_ps" not in figures
+    assert "crossing_against_ps" not in figures and crossings is None
+
+
+def test_crossing_figures_need_every_group():
+    figures, crossings = modelbench.crossing_figures(three_groups()[:2])
+    assert "crossing_against_ps" not in figures and crossings is None
+    with pytest.raises(MeasurementError):
+        modelbench.crossing_figures([])
+
+
+@pytest.mark.parametrize("carry, lock, codes", [
+    (223, 229, (223, 256)),    # carries 223 and 239 and the row boundary 255
+    (143, 130, (127, 160)),    # only 143 between the row 127 and the carry, so 159 too
+    (95, 100, (95, 128)),
+    (367, 370, (351, 384)),
+    (31, 20, (31, 128)),
+    (495, 505, (383, 496)),
+])
+def test_sweep_codes_cross_two_carries_and_the_nearest_row(carry, lock, codes):
+    found = modelbench.sweep_codes(carry, lock)
+    assert (found.start, found.stop - 1) == codes
+
+
+def test_supply_sensitivity_known_answer():
+    # 10 % of the period over 5 % of the supply
+    assert modelbench.supply_sensitivity(1.05e-9, 0.95e-9, 1.2, 0.03) == pytest.approx(2.0)
+    assert modelbench.supply_sensitivity(0.95e-9, 1.05e-9, 1.2, 0.03) == pytest.approx(-2.0)
+    with pytest.raises(MeasurementError):
+        modelbench.supply_sensitivity(0.0, 1.05e-9, 1.2)
+    with pytest.raises(MeasurementError):
+        modelbench.supply_sensitivity(float("nan"), 1.05e-9, 1.2)

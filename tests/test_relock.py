@@ -62,12 +62,15 @@ def test_transistor_deck_starts_at_the_preset(monkeypatch):
     assert "stop when v(lock_flag) > 0.6" in text
     assert "xcore " + " ".join(cosim.core_pins()) + " core" in text
     assert text.count("d_cosim") == 1
-    # the latches start on code 217 (selg 13, seln 9) in band 2, in both lines
-    assert "v(xcore.xosc.band1)={vdd} v(xcore.xosc.xline1.xreg.nband1)={0}" in text
-    assert "v(xcore.xosc.copy_band0)={0} v(xcore.xosc.xline2.xreg.nband0)={vdd}" in text
-    assert "v(xcore.xosc.selg3)={vdd} v(xcore.xosc.xline1.nselg3)={0}" in text
-    assert "v(xcore.xosc.copy_selg1)={0} v(xcore.xosc.xline2.nselg1)={vdd}" in text
-    assert "v(xcore.xosc.seln0)={vdd} v(xcore.xosc.xline1.xreg.nseln0)={0}" in text
+    # the latches start on code 217 (selg 13, seln 9) in band 2, in both lines: row 1, column 2, odd, z = 0110
+    assert "v(xcore.xosc.xline1.xreg.xband1.s)={vdd} v(xcore.xosc.xline1.xreg.xband1.ns)={0} v(xcore.xosc.band1)={vdd}" in text
+    assert "v(xcore.xosc.xline2.xreg.xband0.s)={0} v(xcore.xosc.xline2.xreg.xband0.ns)={vdd} v(xcore.xosc.copy_band0)={0}" in text
+    assert "v(xcore.xosc.row1)={vdd}" in text and "v(xcore.xosc.copy_row0)={0}" in text
+    assert "v(xcore.xosc.col2)={vdd}" in text and "v(xcore.xosc.copy_col3)={0}" in text
+    assert "v(xcore.xosc.par)={vdd} v(xcore.xosc.xline1.npar)={0}" in text
+    assert "v(xcore.xosc.copy_z3)={0} v(xcore.xosc.xline2.nz3)={vdd}" in text
+    assert "v(xcore.xosc.z2)={vdd} v(xcore.xosc.xline1.nz2)={0}" in text
+    assert "v(xcore.xosc.xline1.xreg.gld)={0}" in text
 
 
 def cycle(band, fine, period):

@@ -14,9 +14,16 @@ T_REF = 20 * NS
 DRIFT = 1.4
 DRIFT_EDGES = 20000
 
+# Steady steps at every selg carry half a mean step off it, through the code and through eps in opposite senses.
+# With eps long the run just below a carry outlasts the run at the carry.
+EPS_LONG = {"carry_code_lsb": -0.5, "carry_eps_lsb": 0.5}
+EPS_SHORT = {"carry_code_lsb": 0.5, "carry_eps_lsb": -0.5}
 
-def nominal(seed=6):
-    return Oscillator.banded(0.7 * NS, 3.5 * PS, band_ratio=1.4, spread=0.5, seed=seed)
+SYMBOLS = {"EARLY": "+", "LATE": "-", "OVERRUN": "o"}
+
+
+def nominal(seed=6, **carries):
+    return Oscillator.banded(0.7 * NS, 3.5 * PS, band_ratio=1.4, spread=0.5, seed=seed, **carries)
 
 
 async def locked(bench, m, limit=500, hold=20):
@@ -246,7 +253,14 @@ async def drift(dut, name, oscillator, stop):
 
         bench.plant.ratio = ratio
         await bench.run(DRIFT_EDGES + 50)
-        bench.require(all(bench.lock_edges(start)), "lock dropped during the drift")
+        drops = [start + index for index, flag in enumerate(bench.lock_edges(start)) if not flag]
+        if drops:
+            stretches = [edge for edge in drops if edge - 1 not in drops]
+            first = stretches[0]
+            decisions = "".join(SYMBOLS[row["decision"]] for row in bench.rows[first - 8:first + 16])
+            codes = ", ".join(str(bench.rows[edge]["rtl"].fine) for edge in stretches[:12])
+            bench.fail(f"lock down on {len(drops)} edges of the drift in {len(stretches)} stretches, starting at "
+                       f"codes {codes}; decisions from 8 edges before the first: {decisions}")
         bench.require(not any(row["cal_error"] for row in bench.rows[start:]), "cal_error during the drift")
         codes = [row["rtl"].fine for row in bench.rows[start:]]
         note = f", code {codes[0]} to {codes[-1]}"
@@ -263,6 +277,26 @@ async def drift_hot_to_cold(dut):
 @cocotb.test()
 async def drift_cold_to_hot(dut):
     await drift(dut, "drift_cold_to_hot", nominal(5).scaled(DRIFT ** -0.5), DRIFT)
+
+
+@cocotb.test()
+async def drift_hot_to_cold_eps_long(dut):
+    await drift(dut, "drift_hot_to_cold_eps_long", nominal(5, **EPS_LONG).scaled(DRIFT ** 0.5), 1 / DRIFT)
+
+
+@cocotb.test()
+async def drift_cold_to_hot_eps_long(dut):
+    await drift(dut, "drift_cold_to_hot_eps_long", nominal(5, **EPS_LONG).scaled(DRIFT ** -0.5), DRIFT)
+
+
+@cocotb.test()
+async def drift_hot_to_cold_eps_short(dut):
+    await drift(dut, "drift_hot_to_cold_eps_short", nominal(5, **EPS_SHORT).scaled(DRIFT ** 0.5), 1 / DRIFT)
+
+
+@cocotb.test()
+async def drift_cold_to_hot_eps_short(dut):
+    await drift(dut, "drift_cold_to_hot_eps_short", nominal(5, **EPS_SHORT).scaled(DRIFT ** -0.5), DRIFT)
 
 
 @cocotb.test()
