@@ -4,7 +4,7 @@ CONFIG := signoff/lavmul.toml
 CORNER ?= tt_1p20V_25C
 BENCH ?= tuning
 
-.PHONY: all setup test pytest logic signoff bench plots crossings lock clean FORCE
+.PHONY: all setup test pytest logic signoff bench plots carry crossings lock clean FORCE
 
 all: setup signoff
 
@@ -40,6 +40,10 @@ RUN ?= build/signoff/lavmul/spec
 plots:
 	@test -d $(RUN) || { echo "no finished signoff run in $(RUN)"; exit 1; }
 	$(PYTHON) doc/plots/plots.py $(RUN)
+
+# The loop on transistors started in lock on a selg carry at tt, outside CI (about 25 minutes)
+carry:
+	signoff sim benches/carry.toml carry --corner tt_1p20V_25C --out build/carry
 
 # Each block's shortest bench at the crossings of the ranges, outside CI: make -j2 crossings
 CROSSINGS := benches/crossings.toml

@@ -16,8 +16,12 @@ band, lengthen the tap delay by about 1.4 times a band. The fine code is C = 16 
 adds one unit to the late side for some cycles of a run, so a run can be lengthened by one period step at a time
 while no cycle differs from another by more than two steps. The chain carries a pulse of its own, about 200 ps
 long, and each line precharges its selector nodes after its output has risen, so no edge is left in a line when
-the next one enters. The code latches of each line are open only in its idle window, between the fall of its
-output and the next rise of its input, so a new code never reaches a tap while an edge is near it.
+the next one enters. The controller's code is decoded ahead of the lines (codedec) into row, column, parity and
+interpolator enable lines, and each line latches those decoded lines once a run. The latches open at the start of
+the line's recovery phase in cycle 2 and close as its input rises, so the select lines settle with nothing to
+decode after the latch and no edge near the taps that they switch. Line 2 copies line 1's latched lines every
+cycle. Every stage of both chains draws its current through a header and a footer rail gated from ibias, which
+slows the line by about 6 % at ss.
 
 Ports
 -----
@@ -125,10 +129,12 @@ after three identical ones.
 Results
 -------
 
-The specification's rows are tabulated in ``README.md``. The figures below come from the same run, ``.ci/run`` in a
-clean clone of commit e9ae8ea on an eight-core machine, all from the schematic with estimated wire loads; the
-model bench's figures come from the model fitted to that corner's schematic runs, and the jitter figures are
-estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pending`` lists what is not met.
+The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
+below come from the same run, ``.ci/run`` in a clean clone of commit 395a1e3 on an eight-core machine, all from
+the schematic with estimated wire loads; the model bench's figures come from the model fitted to that corner's
+schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse sensitivity.
+The rows whose Bench column names e9ae8ea were not read again from that run, and give the clean-clone run of
+e9ae8ea on the second cut's cells. ``signoff/pending`` lists what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -139,65 +145,85 @@ estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pe
      - ff
      - Bench
    * - Oscillator period at band 0, C = 0 (P0)
-     - 872 ps
-     - 1269 ps
-     - 629 ps
+     - 833 ps
+     - 1213 ps
+     - 605 ps
      - ``model``
    * - Interpolator step, smallest and largest at the m = 10 lock tap
-     - 0.78 and 1.25 LSB
-     - 0.86 and 1.19 LSB
-     - 0.73 and 1.25 LSB
+     - 0.74 and 1.20 LSB
+     - 0.83 and 1.19 LSB
+     - 0.64 and 1.25 LSB
      - ``model``
-   * - Step at a selg carry through the code, and through eps
-     - -0.86 and +2.67 ps
-     - -1.18 and +3.27 ps
-     - -1.89 and +0.34 ps
-     - ``codechange``
-   * - Code and eps changes giving a missing or extra edge, any instant of the cycle
-     - 0
-     - 0
-     - 0
-     - ``codechange`` (row ``code_change``)
-   * - Matching gate, reset pulse, set path (in the oscillator)
-     - 57.8, 117.2, 164.5 ps
-     - 82.2, 170.9, 236.5 ps
-     - 41.4, 84.8, 119.9 ps
+   * - First-cycle error after a step across a selg carry, up and down (positive is long)
+     - +6.23 and +3.84 ps (207/208)
+     - +10.44 and +8.87 ps (143/144)
+     - +2.92 and +2.09 ps (239/240)
+     - ``model``, crossing decks on the core
+   * - The same across the row boundary 127/128, and across 15/16
+     - -0.93 and -4.72 ps, -1.79 and -0.88 ps
+     - -2.37 and -10.28 ps, +4.29 and +6.16 ps
+     - +0.35 and -1.92 ps, +4.23 and +1.24 ps
+     - ``model``, crossing decks
+   * - Floor of the crossing decks (runs that change nothing)
+     - 0.19 ps
+     - 1.77 ps
+     - 1.21 ps
+     - ``model``, crossing decks
+   * - Steady step at the lock band's carry through the code and through eps, in mean steps
+     - 1.08 and 1.10
+     - 1.23 and 1.08
+     - 1.04 and 1.16
+     - ``model``, crossing decks
+   * - Lines' supply sensitivity at the lock code
+     - 2.05 %/%
+     - 2.24 %/%
+     - 1.83 %/%
+     - ``model``
+   * - Matching gate and set path (in the oscillator)
+     - 58.6 and 165.2 ps
+     - 83.3 and 237.3 ps
+     - 42.0 and 120.4 ps
      - ``model``
    * - refmux, reference path minus loop path (in the oscillator)
-     - -0.75 ps
-     - -0.73 ps
-     - 0.44 ps
+     - -0.37 ps
+     - -0.97 ps
+     - 1.33 ps
      - ``model``
-   * - bbpd wrong decisions, and offset at the pins
-     - 0, -1.13 ps
-     - 0, -1.55 ps
-     - 0, -0.90 ps
-     - ``bbpd`` (row ``bbpd_decisions``)
-   * - clk_ctl delay from ckref
-     - 367 ps
-     - 526 ps
-     - 262 ps
-     - ``bbpd``
+   * - bbpd offset at the pins
+     - 0.96 ps
+     - 1.58 ps
+     - 0.67 ps
+     - ``model``
    * - Drift ratio D (band 0, code 256)
-     - 1.291
+     - 1.289
      - 1.342
-     - 1.268
+     - 1.267
      - ``model``
    * - Jitter estimate by source: chain, selector, interpolator, flop and mux, clkbuf
-     - 0.70, 0.52, 0.33, 0.86, 0.13 ps
-     - 0.81, 0.58, 0.61, 1.46, 0.22 ps
-     - 0.47, 0.18, 0.25, 0.46, 0.08 ps
+     - 0.68, 0.48, 0.32, 0.87, 0.13 ps
+     - 0.81, 0.74, 0.52, 1.46, 0.22 ps
+     - 0.47, 0.32, 0.22, 0.46, 0.08 ps
      - ``model`` (estimate)
    * - Phase noise estimate at 100 kHz, 1 MHz, 10 MHz
-     - -113.2, -121.7, -126.3 dBc/Hz
-     - -109.9, -118.4, -122.9 dBc/Hz
-     - -117.6, -126.4, -131.3 dBc/Hz
+     - -113.2, -121.8, -126.5 dBc/Hz
+     - -109.6, -118.2, -122.8 dBc/Hz
+     - -117.1, -125.9, -130.9 dBc/Hz
      - ``model`` (estimate)
    * - J_m jitter estimate, and the share of reference cycles with the lock flag up
-     - 2.48 ps, 0.53
-     - 3.56 ps, 0.42
-     - 1.44 ps, 1.00
+     - 2.43 ps, 0.50
+     - 3.63 ps, 0.63
+     - 1.52 ps, 0.96
      - ``model`` (estimate)
+   * - Loop transistor run: lock fit's start, decisions, period_pp
+     - 2120, ELELELELEL, 6.5 ps
+     - 1412, ELELELELEL, 10.4 ps
+     - 2431, ELEELELELE, 14.1 ps
+     - ``loop``
+   * - Lock fit: decks, CPU
+     - 2, 681 s
+     - 2, 639 s
+     - 2, 768 s
+     - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
      - 0 of 22
@@ -207,60 +233,73 @@ estimates from ``.noise`` and the delay cells' impulse sensitivity. ``signoff/pe
      - 99.3 ns, 0
      - 122.1 ns, 0
      - 78.2 ns, 0
-     - ``refdet`` (rows ``refdet_flag``, ``refdet_quiet``)
+     - ``refdet`` (rows ``refdet_flag``, ``refdet_quiet``), e9ae8ea
    * - divider wrong runs and flags (A at 1500, 1000, 1923 MHz)
      - 0
      - 0
      - 0
-     - ``divider`` (rows ``divider_counts``, ``divider_flags``)
+     - ``divider`` (rows ``divider_counts``, ``divider_flags``), e9ae8ea
    * - epsilon wrong and early eps, and eps settled after A (same A)
      - 0, 166.7 ps
      - 0, 230 ps
      - 0, 124.8 ps
-     - ``epsilon`` (rows ``epsilon_errors``, ``epsilon_early``)
+     - ``epsilon`` (rows ``epsilon_errors``, ``epsilon_early``), e9ae8ea
    * - Start-up errors from zero supply, both srflop states, and first A edge
      - 0, 173.6 ps
      - 0, 248.7 ps
      - 0, 126.8 ps
-     - ``startup`` (row ``startup_state``)
+     - ``startup`` (row ``startup_state``), e9ae8ea
    * - Bypass and release errors
      - not run
      - 0
      - 0
-     - ``startup_bypass`` (rows ``bypass_hold``, ``bypass_release``)
+     - ``startup_bypass`` (rows ``bypass_hold``, ``bypass_release``), e9ae8ea
    * - srflop and divider outputs wrong after reset
      - 0
      - 0
      - 0
-     - ``reset`` (row ``reset_state``)
-   * - ibias started from a 100 ps supply ramp, vbn and vbp
-     - 0.95 and 0.17 V
-     - 0.93 and 0.18 V
-     - 0.97 and 0.18 V
-     - ``ibias`` (row ``ibias_start``)
+     - ``reset`` (row ``reset_state``), e9ae8ea
+   * - ibias started from a 100 ps supply ramp with both lines' rails as load, vbn and vbp, settled within 2 mV
+     - 0.918 and 0.155 V, 17.3 ns
+     - 0.908 and 0.161 V, 25.0 ns
+     - 0.926 and 0.160 V, 12.9 ns
+     - ``ibias`` (row ``ibias_start``), design runs on this cut
    * - Power at 500 MHz into 100 fF
-     - 3.29 mW
-     - 2.49 mW
-     - 4.53 mW
+     - 3.89 mW
+     - 2.87 mW
+     - 5.43 mW
      - ``loop``, transistor run
    * - CPU a simulated ns, whole core (1,942 transistors), 20 ps step
      - 3.36 s, 3.51 s
      - 3.14 s, 3.22 s
      - 3.92 s, 3.64 s
-     - ``loop`` transistor run and ``relock`` deck
+     - ``loop`` transistor run and ``relock`` deck, e9ae8ea
 
-The step at a selg carry through the code is slightly negative at every corner (the first edge after the carry
-comes up to 1.9 ps early). No edge is lost, and the model takes the steps as measured. The lock flag is up on only
-about half of the reference cycles at tt and ss, because the J_m jitter estimate is about half a run-length step
-there (model figure). Three identical decisions that the jitter causes drop the flag, and eight alternating
-ones raise it again.
+With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
+the first cycle after a crossing is within 10.5 ps of the steady period. But a step down across a selg carry
+runs its first cycle 2 to 9 ps long, which is the sense that stops the lock, so the model's sweep finds lock
+points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on half of the
+reference cycles at tt and 63 % at ss, because the J_m jitter estimate is about half a run-length step there
+(model figure).
 
-P0 at tt is 872 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at every
-corner all the same (680 MHz at code 51 at ss), so the line was not pushed further; doc/failures.rst records the
-attempts.
+P0 at tt is 833 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
+every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
+
+The relock bench of the same run gave 15 model and 14 transistor cycles at tt (7.1 %) and 15 and 18 at ss
+(16.7 %), and the osc_overlap bench 0 failures of 22 edges at every corner.
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit 395a1e3 (the third cut with the carry bench still inside CI) started its spec
+check 1 minute after set-up and tests. The loop runs took 49.2, 40.3 and 59.1 minutes (tt, ss, ff; 2389, 2167
+and 2669 s of CPU, of which the lock fit 681, 639 and 768 s), the model runs 45.4, 47.2 and 45.0 minutes (their
+crossing decks 2074, 2236 and 1992 s of CPU), the relock runs 48.9, 48.5 and 29.9 minutes, osc_overlap 22.1,
+20.1 and 10.2 minutes, tuning 13.3, 12.1 and 14.5 minutes, and each duty sample 4.3 to 7.3 minutes (1.4 to
+1.6 at ss when a worker was free), against about one minute before the 30 ns reset hold. The model bench runs
+three crossing decks side by side, so the load stood near 15 on eight cores while it ran. The carry run started
+84 minutes into the spec check, so the spec check alone ran past 100 minutes; the carry bench was then moved
+out of CI into ``make carry``. The end of that run and its fault check were not read before this was written.
 
 Every CI run's time is recorded here. The clean-clone run of commit e9ae8ea took 1 h 08 min 41 s of wall time
 from set-up to the pending list (4,121 s: 36 s of set-up and tests, 3,307 s for the spec check and 778 s for the

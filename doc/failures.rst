@@ -1032,3 +1032,14 @@ The clean-clone CI run of e9ae8ea took 3,307 s for the spec check against 4,716 
 bench-time section gives the whole run. The spec check is now bound by its tail: signoff starts the runs in row
 order, so the third relock run waits for a free worker behind the three loop and three model runs, started at
 25.3 minutes and ended the spec check at 55 minutes, with every other run done by 51 minutes.
+
+**The third cut's benches did not fit 100 minutes.** The clean-clone CI run of 395a1e3 reached 84 minutes of its
+spec check before the carry run started, and that run takes about 25 minutes on its own. The new work added the
+crossing decks (about 2,100 s of CPU a corner, three decks side by side inside the model bench), the lock fit
+(640 to 770 s a corner) and the carry run, and the 30 ns reset hold that the bias needs made each duty sample
+take 4.3 to 7.3 minutes against about one. The carry bench was moved out of CI (``make carry``). An attempt to
+give the row-decoder fault a cheaper bench (the tuning bench, row f_code90) was dropped: the faulted tuning run
+at tt had not finished band 3 after 40 minutes on the loaded machine (bands 0 to 2 ran 1228, 962 and 722 MHz at
+code 51 and 898, 785 and 675 MHz at code 460). Open: a faster bias start (so the hold can shrink) and fewer
+decks side by side.
+

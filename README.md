@@ -29,43 +29,46 @@ Digital CMOS Standard Cells" (IEEE JSSC, 1996), sections III and IV.
 
 ## Status and results
 
-The second cut is built at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
+The third cut is built at schematic level: every analog block is a hand-written SPICE subcircuit on the kit's
 devices, the controller is SystemVerilog, and the closed loop runs in ngspice with the controller inside
-d_cosim. Nothing is drawn yet. The whole loop on transistors is too slow to simulate for 40 reference cycles in
-CI, so the loop bench uses the specification's two-run form (see `doc/datasheet.rst`).
+d_cosim. Nothing is drawn yet. It decodes the code ahead of the line registers, starves every chain stage from
+ibias, measures the code crossings on the whole core and sweeps every lock point in the model, and starts the
+loop bench's transistor run at the lock point that a lock fit brackets.
 
-The figures below come from `.ci/run` in a clean clone of commit e9ae8ea on the eight-core machine, all from the
-schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. That
-run ended with SIGNOFF OPEN: every row is met except the three rows of the controller's flow, which stand in
-`signoff/pending`.
+The figures below come from `.ci/run` in a clean clone of commit 395a1e3 on the eight-core machine, all from the
+schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. The
+rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
+sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against 0.5 ps), the lock points of the
+model's sweep that never hold lock because of it, the loop run on a carry (outside CI) and the controller's flow.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| f at code 51, fastest band (f_code10) | at least 600 MHz | 985.6 MHz | 680.2 MHz | 1363.8 MHz | tuning bench, schematic |
-| f at code 460, slowest band (f_code90) | at most 400 MHz | 186.2 MHz | 130.2 MHz | 251.1 MHz | tuning bench, schematic |
-| band overlap | at least 0 % | 117.6 % | 118.1 % | 115.1 % | tuning bench, schematic |
-| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.75 to 50.43 % | 49.63 to 50.36 % | 49.82 to 50.27 % | duty bench, schematic with mismatch |
+| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.4 MHz | 676.6 MHz | 1358.8 MHz | tuning bench, schematic |
+| f at code 460, slowest band (f_code90) | at most 400 MHz | 175.1 MHz | 122.9 MHz | 234.7 MHz | tuning bench, schematic |
+| band overlap | at least 0 % | 128.4 % | 129.0 % | 124.3 % | tuning bench, schematic |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.58 to 50.29 % | 49.45 to 50.15 % | 49.72 to 50.17 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
-| lock time from one fine code away | at most 30 cycles | 16 | 16 | 15 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 59.4 ps | 20.6 ps | 54.3 ps | loop bench, transistor run |
+| lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 6.5 ps | 10.4 ps | 14.1 ps | loop bench, transistor run started by the lock fit |
+| first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
-| power at 500 MHz into 100 fF | at most 10 mW | 3.29 mW | | | loop bench, transistor run |
-| cold start at m = 12 | at most 20 us | 0.68 us | 0.62 us | 1.56 us | model bench (model fitted to the schematic) |
-| random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.28 ps | 1.88 ps | 0.73 ps | model bench, estimate from .noise and impulse sensitivity |
-| relock agreement, model against transistors | at most 20 % | 0 % (15 and 15 cycles) | 7.1 % (14 and 15) | 11.8 % (17 and 15) | relock bench, schematic against the model |
+| power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
+| cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.26 us | model bench (model fitted to the schematic) |
+| random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
+| first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.84 ps (missed) | 8.87 ps (missed) | 2.09 ps (missed) | model bench, crossing decks on the schematic core |
+| first-cycle error after a crossing, in the step's sense | at most 15 ps | 6.23 ps | 10.44 ps | 4.23 ps | model bench, same decks |
+| steady step at a carry, off the mean step | at most 0.5 LSB | 0.18 | 0.23 | 0.16 | model bench, same decks |
+| worst period_pp over every lock point | at most 60 ps | 25.8 ps | 39.6 ps | 18.9 ps | model bench, sweep with the measured crossings |
+| lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 6 (missed) | model bench, same sweep |
 | lock through a 10 mV/us supply ramp (stretch) | 1 | 0 (missed) | | | model bench |
-| controller bench failures and cases | 0 and at least 7 | 0 and 17 | | | logic bench (cocotb on Icarus, controller around the model) |
+| controller bench failures and cases | 0 and at least 7 | 0 and 21 (2 listed misses) | | | logic bench (cocotb on Icarus, controller around the model) |
 | routing and slack of the controller | 0 and no negative slack | not built | | | pending |
 
 The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
-bbpd decisions, reset state, bias start) are met at every corner where they run; the datasheet gives their
-figures. The run took 1 h 08 min 41 s on eight cores (3,307 s of it the spec check); the datasheet lists every
-bench's time. CI's run of the previous benches timed out after 7,200 s, and doc/failures.rst (CI time) records
-what was cut and what was tried and taken out.
-
-The period spread (period_pp) is met with 0.6 ps to spare at tt. The supply-ramp stretch row misses because the
-period moves about 10 % over 60 mV, which at 10 mV/us asks for more than one step a reference cycle.
+bbpd decisions, reset state, bias start) are listed with their figures in the datasheet. The relock agreement
+and the CI run's time are given there too. The lines' supply sensitivity is 2.05 %/% at tt (model bench), so the
+supply-ramp stretch row still misses.
 
 ## Setting up and running
 
@@ -97,4 +100,5 @@ While designing, `make bench BENCH=duty CORNER=ss_1p14V_125C` runs one bench at 
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures |
 
-The Python packages are numpy, scipy, pytest and cocotb (the controller's bench around the model).
+The Python packages are numpy, scipy, pytest, cocotb (the controller's bench around the model) and matplotlib
+(the datasheet's plots, `make plots RUN=build/signoff/lavmul/spec` after a finished sign-off run).
