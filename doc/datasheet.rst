@@ -282,6 +282,12 @@ points just below a carry whose decisions run ++-- (``signoff/pending``). The lo
 reference cycles at tt and 63 % at ss, because the J_m jitter estimate is about half a run-length step there
 (model figure).
 
+The carry bench ran inside that CI run (it is now ``make carry``, outside CI). At tt it took carry 207/208 in
+band 1, a steady step of 13.0 ps across the carry's run lengths and a reference period of 19812.7 ps, and started
+the transistor loop at run length 2079. Its decisions alternated from the first measured cycle
+(ELELELELEL), so ``carry_lock`` read 1 (at most 2) and ``carry_period_pp`` 17.5 ps (at most 60 ps), both met,
+with 1683 s of CPU.
+
 P0 at tt is 833 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 

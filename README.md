@@ -39,7 +39,9 @@ The figures below come from `.ci/run` in a clean clone of commit 395a1e3 on the 
 schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. The
 rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
 sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against 0.5 ps), the lock points of the
-model's sweep that never hold lock because of it, the loop run on a carry (outside CI) and the controller's flow.
+model's sweep that never hold lock because of it, and the controller's flow. The loop on transistors started in
+lock on a selg carry at tt (carry bench, now `make carry` outside CI, run inside that CI run) alternated its
+decisions from the first cycle, with period_pp 17.5 ps.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
