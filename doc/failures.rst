@@ -1043,3 +1043,13 @@ at tt had not finished band 3 after 40 minutes on the loaded machine (bands 0 to
 code 51 and 898, 785 and 675 MHz at code 460). Open: a faster bias start (so the hold can shrink) and fewer
 decks side by side.
 
+**The start-up benches broke on the starved lines.** In the clean-clone CI run of 395a1e3 the start-up bench at
+tt found no whole first run (its measure of sel_ref's rise found nothing), and the bypass bench at ff counted 2
+bypass edges without exactly one cycle of A and 3 releases without a whole run. Both decks ramp the supply in 2 ns
+and let reset go at 12 ns, and the bias of the starved lines settles in 17.3 ns at tt and 12.9 ns at ff, so the
+first runs start on a bias that is still moving (at ff the release races are the ones that review finding R5
+named). Not fixed: the decks must hold reset until the bias has settled, and the design needs either a faster
+bias start or a reset that waits for it, since a part released earlier runs the same way.
+
+The same run's spec check took 6,822 s, over CI's limit with the fault check added.
+
