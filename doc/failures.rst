@@ -1048,7 +1048,9 @@ tt found no whole first run (its measure of sel_ref's rise found nothing), and t
 bypass edges without exactly one cycle of A and 3 releases without a whole run. Both decks ramp the supply in 2 ns
 and let reset go at 12 ns, and the bias of the starved lines settles in 17.3 ns at tt and 12.9 ns at ff, so the
 first runs start on a bias that is still moving (at ff the release races are the ones that review finding R5
-named). Not fixed: the decks must hold reset until the bias has settled, and the design needs either a faster
+named). But a design run of the start-up deck with every time moved 24 ns later (reset let go at 36 ns) also gave
+no whole first run at tt, ss and ff, so the bias is not the whole cause, and the one-hot select latches that can
+power up with nothing selected are the first suspect. Not fixed: the decks must hold reset until the bias has settled, and the design needs either a faster
 bias start or a reset that waits for it, since a part released earlier runs the same way.
 
 The same run's spec check took 6,822 s, over CI's limit with the fault check added.
