@@ -9,7 +9,7 @@ import numpy as np
 from . import cosim, spice, waves
 from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
-from .oscdeck import CODE_PINS, Setting, driven, supplies
+from .oscdeck import BIAS_SETTLE, CODE_PINS, Setting, driven, supplies
 
 # Default maximum step of the stepped decks, which the model bench's interpolator tap keeps. Against a 2 ps step
 # it reads a period about 4 ps long at tt. The tables, the relock deck and the loop runs take 20 ps.
@@ -21,7 +21,7 @@ STEP_PS = 10
 TICK = 0.5
 TICK_FIRST = 0.2
 TICK_HIGH = 0.12
-FIRST_HOLD = 60
+FIRST_HOLD = round(BIAS_SETTLE / TICK)
 
 # code stepping: cycles a code and periods kept at its end
 CYCLES_A_CODE = 6

@@ -11,14 +11,14 @@ from . import cosim, spice, waves
 from .code import CODE_MAX
 from .measure import average_power, cycle_counts, edges, lock_flag, period_pp
 from .model import C_HI, Oscillator, lock_run_length
-from .oscdeck import Setting, measure, supplies
+from .oscdeck import BIAS_SETTLE, Setting, measure, supplies
 from .tuning import LOW, STEP_PS
 
 M = 10
 REFERENCE_S = 20e-9
 # Reset is held until ibias has settled within 2 mV (25 ns at ss), since the line delay moves about 0.3 ps a mV.
-FIRST_EDGE_NS = 31.0
-RESET_NS = 30.0
+RESET_NS = BIAS_SETTLE
+FIRST_EDGE_NS = RESET_NS + 1.0
 # Maximum time steps, each short of a whole number of femtoseconds. In quiet stretches the time points sit on
 # a grid of whole steps from the last event, and an Icarus event lands on whole femtoseconds, so with round
 # steps the two can meet within rounding and stop the run with a time step too small. The core's time points

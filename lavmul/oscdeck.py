@@ -23,10 +23,11 @@ SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
 # The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1
-RESET_END = 30.0
-START_EDGE = 30.2
-START_END = 30.35
-SELECT_LOOP = 30.3
+BIAS_SETTLE = 30.0
+RESET_END = BIAS_SETTLE
+START_EDGE = RESET_END + 0.2
+START_END = RESET_END + 0.35
+SELECT_LOOP = RESET_END + 0.3
 
 
 @dataclass(frozen=True)

@@ -7,14 +7,14 @@ import numpy as np
 from . import cosim, spice, waves
 from .measure import edges
 from .loop import STEP_LOOP_PS, code_levels
-from .oscdeck import Setting, guess_period_ns, sizing
+from .oscdeck import BIAS_SETTLE, Setting, guess_period_ns, sizing
 
 M = 8
 BAND = 0
 CODE = 0
 # reset held until ibias has settled (25 ns at ss)
-FIRST_EDGE_NS = 31.0
-RESET_NS = 30.0
+RESET_NS = BIAS_SETTLE
+FIRST_EDGE_NS = RESET_NS + 1.0
 STEP_PS = STEP_LOOP_PS
 
 # Offsets of the reference edge from the fall of A in cycle m. Every tested edge is followed by a spare

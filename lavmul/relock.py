@@ -9,14 +9,15 @@ from . import blocks, cosim, model, spice, waves
 from .blocks import MeasurementError, Setting
 from .code import CODE_MAX
 from .measure import edges
+from .oscdeck import BIAS_SETTLE
 
 M = 8
 CODES_BELOW = 4
 REFERENCE_S = 20e-9
-FIRST_EDGE_NS = 31.0
+FIRST_EDGE_NS = BIAS_SETTLE + 1.0
 MAX_CYCLES = 40
 # reset held until ibias has settled (25 ns at ss)
-RESET_PS = 30000
+RESET_PS = round(BIAS_SETTLE * 1e3)
 
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.
