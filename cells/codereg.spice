@@ -42,7 +42,7 @@ xcn nz z vss vss sg13_lv_nmos w=0.4u l=0.13u
 xcp nz z vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends
 
-.subckt codereg rec out in ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par
+.subckt codereg rec out in ld rst_n d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par
 + d_z3 d_z2 d_z1 d_z0 d_eps band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar z3 z2 z1 z0 eps
 + win ze nz3 nz2 nz1 nz0 nze vdd vss
 
@@ -62,8 +62,15 @@ xiwp nwin win vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * and the new path's stack is charged with ne and no. in closes it through its own buffer, not through rec,
 * because the second line copies the first and must close before the first line's outputs move. With in
 * on the nor3 directly, gld swinging against a's edge in cycle 3 alone made that cycle 2 ps long.
+* nld = nor(ld, nrst): the window is also open while the oscillator is held in reset, so the latches take
+* the code before the first run. They power up holding anything (band 1 with the odd stack where the code
+* was band 0, code 0), and a first run on that code changed band and stack at its first load and stopped.
+xrsn nrst rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u $ rst_n is static, minimum inverter
+xrsp nrst rst_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xnld nld ld vss vss sg13_lv_nmos w=0.3u l=0.13u $ ld is slow and static around the window
-xpld nld ld vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xnlr nld nrst vss vss sg13_lv_nmos w=0.3u l=0.13u $ holds the window open in reset
+xpld nl1 ld vdd vdd sg13_lv_pmos w=1.2u l=0.13u $ two in series, twice the inverter's 0.6u
+xplr nld nrst nl1 vdd sg13_lv_pmos w=1.2u l=0.13u
 xbn inn in vss vss sg13_lv_nmos w=0.3u l=0.13u $ keeps the gate's swing off in, a fixed small load
 xbp inn in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xcn inq inn vss vss sg13_lv_nmos w=1u l=0.13u $ drives the nor3 input pair

@@ -1,11 +1,11 @@
 * dline: one delay line, tap chain and selectors, interpolator and decoded select latches
 
-.subckt dline in ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
+.subckt dline in ld rst_n d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
 + d_eps vbp vbn out band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par z3 z2 z1 z0 eps vdd vss
 
 xcoarse in out band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar win e o lb1 lb2 lb3 rec vdd vss vbp vbn coarse
 xinterp rec e o z3 z2 z1 z0 ze nz3 nz2 nz1 nz0 nze lb1 lb2 lb3 out vdd vss interp
-xreg rec out in ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
+xreg rec out in ld rst_n d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0
 + d_eps band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par npar z3 z2 z1 z0 eps win ze nz3 nz2 nz1 nz0 nze
 + vdd vss codereg
 

@@ -10,10 +10,10 @@ xdec d_selg4 d_selg3 d_selg2 d_selg1 d_selg0 d_seln3 d_seln2 d_seln1 d_seln0 d_r
 + d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0 vdd vss codedec
 
 * first line takes the decoded code, the second copies the first every cycle
-xline1 a ld d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0 d_eps
+xline1 a ld rst_n d_band1 d_band0 d_row0 d_row1 d_row2 d_row3 d_col0 d_col1 d_col2 d_col3 d_par d_z3 d_z2 d_z1 d_z0 d_eps
 + vbp vbn b band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par z3 z2 z1 z0 eps vdd vss dline
 xgate b bg vdd vss gate
-xline2 bg vdd band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par z3 z2 z1 z0 eps vbp vbn j
+xline2 bg vdd vdd band1 band0 row0 row1 row2 row3 col0 col1 col2 col3 par z3 z2 z1 z0 eps vbp vbn j
 + copy_band1 copy_band0 copy_row0 copy_row1 copy_row2 copy_row3 copy_col0 copy_col1 copy_col2 copy_col3 copy_par
 + copy_z3 copy_z2 copy_z1 copy_z0 copy_eps vdd vss dline
 xout a ckout vdd vss clkbuf

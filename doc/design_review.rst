@@ -319,7 +319,7 @@ listed in ``signoff/pending`` until it is built.
        design did not contain. The period moved about 10 % over 60 mV.
      - Every stage of both tap chains gets a shared header (24 um) and footer (12 um) rail, gated by ``vbp``
        and ``vbn``. ``ibias`` is sized for that load and the benches hold reset for 30 ns, until it has
-       settled. The light starving leaves the supply sensitivity near 2 %/% (``doc/failures.rst``), so the
+       settled (the duty bench 12 ns, see ``lavmul/duty.py``). The light starving leaves the supply sensitivity near 2 %/% (``doc/failures.rst``), so the
        plan's 0.3 %/% is not met.
      - ``ibias_start`` with the lines' own rail devices as load, ``model.supply_sensitivity_pct``, the
        stretch row ``supply_ramp``.
@@ -350,11 +350,14 @@ listed in ``signoff/pending`` until it is built.
      - Logic bench drift cases ``drift_*_eps_long`` and ``drift_*_eps_short``, the failing ones listed in
        ``signoff/pending``; model tests of the lock-point sweep.
    * - Power-up
-     - One-hot select latches can power up with no row or column on, and the line then never fires. A binary
-       register could not. No bench shows it, because every bench starts from zero volts and the load gate
-       opens at once.
-     - Not fixed yet: the load gate should be held open while the oscillator is in reset.
-     - ``register_power_up`` in ``signoff/pending``.
+     - The select latches power up holding any code, and line 1's load gate stayed shut through reset, since
+       ld is low there. In the start-up deck at tt they held band 1 and the odd stack where the code was
+       band 0, C = 0; the first run went out on that code, changed band and stack at its first load and
+       stopped (rows ``startup_state`` at tt and ``bypass_hold``, ``bypass_release`` at ff missed in the
+       clean-clone CI run of 395a1e3).
+     - The load window is also open while rst_n is low, so reset loads the code before the first run.
+     - Rows ``startup_state`` (three corners), ``bypass_hold`` and ``bypass_release`` (ss and ff), all
+       from zero supply.
    * - G6
      - period_pp at tt was met by 0.6 ps because the transistor run started a few steps off the transistors'
        own lock point and walked in during the measured cycles.

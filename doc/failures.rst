@@ -1055,3 +1055,23 @@ bias start or a reset that waits for it, since a part released earlier runs the 
 
 The same run's spec check took 6,822 s, over CI's limit with the fault check added.
 
+
+**The start-up failure was the register's power-up, not the bias.** A design run of the start-up deck at tt
+(schematic, reset let go at 12 ns as in the bench) with the select lines written out showed line 1's latches
+powered up holding band0 = 1 and par = 1 where the code was band 0, C = 0, and its load gate shut for the
+whole reset, because the gate opens only on ld, which the divider holds low in reset. The first run went out on
+band 1 and the odd stack; at the load in cycle 2 both changed inside the run and the ring stopped after three
+edges. Fix: the window is also open while rst_n is low (nld = nor(ld, not rst_n) in codereg, no stage added on
+ld), so the latches take the code before the first run, and line 2 copies them while idle as before. Design runs
+of the benches after the fix (signoff sim, schematic): startup_errors 0 at tt, ss and ff; bypass_errors 0 and
+release_errors 0 at ss and ff; codechange at tt still bad_instants 0 (carry_continuity 0.075 ps). This also
+settles the register power-up item that stood in signoff/pending: no bench starts with the latches on an
+arbitrary code now, since reset loads them.
+
+**The planted row-decoder fault stopped in the supply table at ff.** The fault check of the clean-clone CI run
+of 471483c failed: the faulted model bench at ff stopped in its vdd + 30 mV table (band 0, code 256 unmeasured
+after two reruns), so cold_start had no figure there. The runs had finished: the deck stops at the first time
+point with done above 0.6 V, and the measurement read done against vdd / 2, 0.645 V at 1.29 V, so a run that
+stopped with done at 0.602 V read as unfinished, three times over. The unfaulted design happened to step past
+0.645 V. Fix: the measurement reads done at the deck's own stop level (blocks.DONE_STOP_V), with a test at 1.29 V.
+The faulted model bench at ff then read coldstart_us 40 (its horizon; design run, schematic, 6.5 minutes).

@@ -43,6 +43,11 @@ RUNS_AT_ONCE = 2
 # sequencer ends the run once no ckout edge has come for this many guessed periods of the running code.
 STALL_GUESSES = 4
 
+# The deck stops at the first time point with done above this level, so a finished run is read at the same level.
+# At vdd / 2 a run at 1.29 V (ff, supply table) that stopped with done at 0.602 V read as unfinished three times.
+DONE_STOP_V = 0.6
+
+
 # Reruns of the codes that a stepped run left unmeasured, each sized from the periods it did measure
 RERUNS = 2
 
@@ -190,7 +195,7 @@ def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_C
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
               "xload ckout vss cap_cmim w=8.1u l=8.1u"]
     saved = ["ckref", "a", "b", "j", "ckout", "xosc.s", "xosc.bg", "mark", "done"]
-    lines += control(saved, stop, "osc.data", "v(done) > 0.6", step_ps)
+    lines += control(saved, stop, "osc.data", f"v(done) > {DONE_STOP_V}", step_ps)
     return "\n".join(lines) + "\n"
 
 
@@ -357,8 +362,8 @@ def finished_codes(data, settings, vdd, cycles=CYCLES_A_CODE, start_cycles=CYCLE
         raise MeasurementError(f"{changes.size} code changes seen where {len(settings) - 1} were put out")
     closed = changes.size
     start = changes[-1] if changes.size else -1.0
-    if closed == len(settings) - 1 and data["done"][-1] > vdd / 2:
-        finish = data["time"][np.argmax(data["done"] > vdd / 2)]
+    if closed == len(settings) - 1 and data["done"][-1] > DONE_STOP_V:
+        finish = data["time"][np.argmax(data["done"] > DONE_STOP_V)]
         if np.count_nonzero((rises > start) & (rises <= finish)) >= code_cycles(settings, cycles, start_cycles)[-1]:
             return len(settings)
     return closed

@@ -62,10 +62,10 @@ def decoded(setting):
 
 def decoded_line(line_in, line_out, outputs, name="xline"):
     """A decoder on the binary code pins d_* and one delay line behind it, loading in its window while ld is
-    high. The line's register outputs go on `outputs`, one node a select pin."""
+    high or rst_n low. The line's register outputs go on `outputs`, one node a select pin."""
     return ["xdec " + " ".join(f"d_{pin}" for pin in DECODER_INPUTS) + " "
             + " ".join(f"e_{pin}" for pin in DECODED_PINS) + " vdd vss codedec",
-            f"{name} {line_in} ld d_band1 d_band0 " + " ".join(f"e_{pin}" for pin in DECODED_PINS) + " d_eps vbp vbn "
+            f"{name} {line_in} ld rst_n d_band1 d_band0 " + " ".join(f"e_{pin}" for pin in DECODED_PINS) + " d_eps vbp vbn "
             + f"{line_out} " + " ".join(outputs) + " vdd vss dline"]
 
 
@@ -79,18 +79,24 @@ def driven(name, level_volts_expression, buffer="sg13g2_buf_1"):
     return [f"v{name}_src {name}_src 0 {level_volts_expression}", f"x{name}_buf {name} {name}_src vddb 0 {buffer}"]
 
 
-def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10):
+def start_times(hold=RESET_END):
+    """End of reset, rise and fall of the start edge, and the turn of refmux to j (ns) for a reset of `hold` ns."""
+    return hold, hold + START_EDGE - RESET_END, hold + START_END - RESET_END, hold + SELECT_LOOP - RESET_END
+
+
+def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10, hold=RESET_END):
     """The deck text for one code, or for a list of (start_ns, Setting) that switches the code input at each
-    start time. Nodes ckref, a, b, j and ckout are written to osc.data."""
+    start time, with reset held for `hold` ns. Nodes ckref, a, b, j and ckout are written to osc.data."""
     schedule = setting if isinstance(setting, list) else [(0.0, setting)]
     lines = [spice.deck_head(title, ["dline", "osc"]).rstrip()]
     lines += supplies()
 
     # start sequence
-    lines += driven("rst_n", f"pwl(0 0 {RESET_END}n 0 {RESET_END + 0.03}n {{vdd}})")
-    lines += driven("ckref", f"pwl(0 0 {START_EDGE}n 0 {START_EDGE + 0.03}n {{vdd}} {START_END}n {{vdd}} "
-                             f"{START_END + 0.03}n 0)", "sg13g2_buf_4")
-    lines += driven("sel_ref", f"pwl(0 {{vdd}} {SELECT_LOOP}n {{vdd}} {SELECT_LOOP + 0.03}n 0)")
+    reset_end, start_edge, start_end, select_loop = start_times(hold)
+    lines += driven("rst_n", f"pwl(0 0 {reset_end}n 0 {reset_end + 0.03}n {{vdd}})")
+    lines += driven("ckref", f"pwl(0 0 {start_edge}n 0 {start_edge + 0.03}n {{vdd}} {start_end}n {{vdd}} "
+                             f"{start_end + 0.03}n 0)", "sg13g2_buf_4")
+    lines += driven("sel_ref", f"pwl(0 {{vdd}} {select_loop}n {{vdd}} {select_loop + 0.03}n 0)")
     lines += driven("ld", "dc {vdd}")
 
     # code
@@ -136,13 +142,13 @@ def sizing():
     return SIZING.get(spice.corner()["process"], 1.0)
 
 
-def segments(settings, cycles, settle, scale=1.0):
+def segments(settings, cycles, settle, scale=1.0, hold=RESET_END):
     """Start time of each setting and the stop time, in ns.
 
     A new code acts only after the cycle in progress, so every segment after the first also holds one period
     of the code before it. The guess is only a few percent above the period at ss.
     """
-    starts, time, previous = [], SELECT_LOOP, None
+    starts, time, previous = [], start_times(hold)[3], None
     for setting in settings:
         starts.append(time)
         time += scale * (settle + cycles + 1.5) * guess_period_ns(setting)
@@ -152,7 +158,7 @@ def segments(settings, cycles, settle, scale=1.0):
     return starts, time
 
 
-def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
+def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10, hold=RESET_END):
     """Run the oscillator once through several codes and return the edges of each after settling.
 
     Each code holds for `settle` + `cycles` periods and a margin. The lines take a new code in their next idle
@@ -161,10 +167,10 @@ def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
     """
     scale = sizing() if len(settings) == 1 else 1.0
     for _ in range(tries):
-        starts, stop = segments(settings, cycles, settle, scale)
+        starts, stop = segments(settings, cycles, settle, scale, hold)
         schedule = list(zip(starts, settings))
         title = f"{name}: " + ", ".join(f"band {s.band} code {s.fine}" for s in settings)
-        spice.run(name, oscillator(schedule, stop, title, step_ps))
+        spice.run(name, oscillator(schedule, stop, title, step_ps, hold))
         data = waves.read_wrdata(spice.folder() / "osc.data", NODES)
         vdd = spice.corner()["vdd"]
         rises = measure_edges(data, "ckout", vdd, "rise")
@@ -183,9 +189,9 @@ def sweep(settings, name, cycles=3, settle=2, tries=3, step_ps=10):
                                 f"rising edges")
 
 
-def measure(setting, name, cycles=3, settle=2, tries=3, step_ps=10):
+def measure(setting, name, cycles=3, settle=2, tries=3, step_ps=10, hold=RESET_END):
     """Run the oscillator on one code and return its edges after settling."""
-    return sweep([setting], name, cycles, settle, tries, step_ps)[0]
+    return sweep([setting], name, cycles, settle, tries, step_ps, hold)[0]
 
 
 @dataclass

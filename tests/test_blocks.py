@@ -71,8 +71,8 @@ def test_decoded_line_names_each_pin_once():
     decoder, line = oscdeck.decoded_line("lin", "lout", [f"q_{pin}" for pin in oscdeck.SELECT_PINS])
     assert decoder.split()[-1] == "codedec" and line.split()[-1] == "dline"
     assert len(decoder.split()) == 1 + len(oscdeck.DECODER_INPUTS) + len(oscdeck.DECODED_PINS) + 3
-    assert line.split()[1:3] == ["lin", "ld"] and "d_selg0" not in line and "e_par" in line
-    assert len(line.split()) == 3 + 2 * len(oscdeck.SELECT_PINS) + 6
+    assert line.split()[1:4] == ["lin", "ld", "rst_n"] and "d_selg0" not in line and "e_par" in line
+    assert len(line.split()) == 4 + 2 * len(oscdeck.SELECT_PINS) + 6
 
 
 def test_code_bits_out_of_range():
@@ -454,3 +454,14 @@ def test_first_start_waits_for_the_bias():
     # ibias settles within 2 mV in 25.0 ns at ss, so the first start edge comes later than that
     settings = [Setting(0, 3), Setting(0, 4)]
     assert blocks.hold_ticks(settings)[0] * blocks.TICK + blocks.TICK_FIRST > 25.0
+
+
+def test_finished_codes_at_the_stop_level_of_a_high_supply():
+    # the deck stops at the first point with done above 0.6 V; at 1.29 V that is below vdd / 2 and still finished
+    data, _ = stepped_run([1000 * PS] * 14, changes_after=(5, 8), done_after=12)
+    stop = np.argmax(data["done"] > 0.5 * VDD) + 1
+    data = {name: wave[:stop] for name, wave in data.items()}
+    data["done"][-1] = 0.602
+    assert blocks.finished_codes(data, RING, 1.29, cycles=3) == 3
+    data["done"][-1] = 0.598
+    assert blocks.finished_codes(data, RING, 1.29, cycles=3) == 2
