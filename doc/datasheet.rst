@@ -130,11 +130,10 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
-below come from the same run, ``.ci/run`` in a clean clone of commit 395a1e3 on an eight-core machine, all from
+below come from the same run, ``.ci/run`` in a clean clone of commit a38786b on an eight-core machine, all from
 the schematic with estimated wire loads; the model bench's figures come from the model fitted to that corner's
 schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse sensitivity.
-The rows whose Bench column names e9ae8ea were not read again from that run, and give the clean-clone run of
-e9ae8ea on the second cut's cells. ``signoff/pending`` lists what is not met.
+``signoff/pending`` lists what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -210,19 +209,19 @@ e9ae8ea on the second cut's cells. ``signoff/pending`` lists what is not met.
      - -117.1, -125.9, -130.9 dBc/Hz
      - ``model`` (estimate)
    * - J_m jitter estimate, and the share of reference cycles with the lock flag up
-     - 2.43 ps, 0.50
-     - 3.63 ps, 0.63
-     - 1.52 ps, 0.96
+     - 2.43 ps, 0.51
+     - 3.63 ps, 0.57
+     - 1.52 ps, 0.98
      - ``model`` (estimate)
    * - Loop transistor run: lock fit's start, decisions, period_pp
-     - 2120, ELELELELEL, 6.5 ps
+     - 2121, ELLELELELE, 7.3 ps
      - 1412, ELELELELEL, 10.4 ps
-     - 2431, ELEELELELE, 14.1 ps
+     - 2431, EELLEELELL, 14.3 ps
      - ``loop``
    * - Lock fit: decks, CPU
-     - 2, 681 s
-     - 2, 639 s
-     - 2, 768 s
+     - 2, 682 s
+     - 2, 646 s
+     - 2, 715 s
      - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
@@ -233,56 +232,57 @@ e9ae8ea on the second cut's cells. ``signoff/pending`` lists what is not met.
      - 99.3 ns, 0
      - 122.1 ns, 0
      - 78.2 ns, 0
-     - ``refdet`` (rows ``refdet_flag``, ``refdet_quiet``), e9ae8ea
+     - ``refdet`` (rows ``refdet_flag``, ``refdet_quiet``)
    * - divider wrong runs and flags (A at 1500, 1000, 1923 MHz)
      - 0
      - 0
      - 0
-     - ``divider`` (rows ``divider_counts``, ``divider_flags``), e9ae8ea
+     - ``divider`` (rows ``divider_counts``, ``divider_flags``)
    * - epsilon wrong and early eps, and eps settled after A (same A)
      - 0, 166.7 ps
      - 0, 230 ps
      - 0, 124.8 ps
-     - ``epsilon`` (rows ``epsilon_errors``, ``epsilon_early``), e9ae8ea
+     - ``epsilon`` (rows ``epsilon_errors``, ``epsilon_early``)
    * - Start-up errors from zero supply, both srflop states, and first A edge
-     - 0, 173.6 ps
-     - 0, 248.7 ps
-     - 0, 126.8 ps
-     - ``startup`` (row ``startup_state``), e9ae8ea
+     - 0, 174.4 ps
+     - 0, 249.9 ps
+     - 0, 127.0 ps
+     - ``startup`` (row ``startup_state``)
    * - Bypass and release errors
      - not run
      - 0
      - 0
-     - ``startup_bypass`` (rows ``bypass_hold``, ``bypass_release``), e9ae8ea
+     - ``startup_bypass`` (rows ``bypass_hold``, ``bypass_release``)
    * - srflop and divider outputs wrong after reset
      - 0
      - 0
      - 0
-     - ``reset`` (row ``reset_state``), e9ae8ea
+     - ``reset`` (row ``reset_state``)
    * - ibias started from a 100 ps supply ramp with both lines' rails as load, vbn and vbp, settled within 2 mV
      - 0.918 and 0.155 V, 17.3 ns
      - 0.908 and 0.161 V, 25.0 ns
      - 0.926 and 0.160 V, 12.9 ns
-     - ``ibias`` (row ``ibias_start``), design runs on this cut
+     - ``ibias`` (row ``ibias_start``)
    * - Power at 500 MHz into 100 fF
      - 3.89 mW
      - 2.87 mW
      - 5.43 mW
      - ``loop``, transistor run
-   * - CPU a simulated ns, whole core (1,942 transistors), 20 ps step
-     - 3.36 s, 3.51 s
-     - 3.14 s, 3.22 s
-     - 3.92 s, 3.64 s
-     - ``loop`` transistor run and ``relock`` deck, e9ae8ea
+   * - CPU a simulated ns, whole core (2,232 transistors), 20 ps step
+     - 2.88 s, 3.30 s
+     - 2.64 s, 2.99 s
+     - 3.36 s, 3.59 s
+     - ``loop`` transistor run and ``relock`` deck
 
 With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
 the first cycle after a crossing is within 10.5 ps of the steady period. But a step down across a selg carry
 runs its first cycle 2 to 9 ps long, which is the sense that stops the lock, so the model's sweep finds lock
-points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on half of the
-reference cycles at tt and 63 % at ss, because the J_m jitter estimate is about half a run-length step there
+points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on 51 % of the
+reference cycles at tt and 57 % at ss, because the J_m jitter estimate is about half a run-length step there
 (model figure).
 
-The carry bench ran inside that CI run (it is now ``make carry``, outside CI). At tt it took carry 207/208 in
+The carry bench ran inside the clean-clone CI run of 395a1e3, on the cells before the registers loaded in reset
+(it is now ``make carry``, outside CI, and was not run again on a38786b). At tt it took carry 207/208 in
 band 1, a steady step of 13.0 ps across the carry's run lengths and a reference period of 19812.7 ps, and started
 the transistor loop at run length 2079. Its decisions alternated from the first measured cycle
 (ELELELELEL), so ``carry_lock`` read 1 (at most 2) and ``carry_period_pp`` 17.5 ps (at most 60 ps), both met,
@@ -291,11 +291,35 @@ with 1683 s of CPU.
 P0 at tt is 833 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 
-The relock bench of the same run gave 15 model and 14 transistor cycles at tt (7.1 %) and 15 and 18 at ss
-(16.7 %), and the osc_overlap bench 0 failures of 22 edges at every corner.
+The relock bench of the same run gave 15 model and 14 transistor cycles at tt (7.1 %), 15 and 18 at ss
+(16.7 %) and 15 and 12 at ff (25.0 %, missed; ``signoff/pending``), and the osc_overlap bench 0 failures of 22
+edges at every corner. The loop's transistor run at ff started at 2431, below the last early length 2432 that
+its own lock fit had read, and its decisions ran EELLEELELL (first_turn 2, missed); the lock fit's rule was
+mended after that run (``doc/failures.rst``).
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit a38786b took 5,982 s (99.7 minutes) from set-up to the pending list: 5,152 s for
+the spec check and 800 s for the three faults, with 43,414 s of user CPU and 115 s of system CPU for the whole
+run (``/usr/bin/time``), that is 726 core-minutes, against 442 at 95623b0. A two-core machine would need about
+six hours, so CI does not fit two cores. A design run of the loop bench at ff shared the machine for the
+last 45 minutes of it. Minutes from the start of the spec check at which each run started, its wall time and
+the CPU that it printed:
+
+- tuning: started at 0; 14.3, 13.2 and 15.4 minutes (tt, ss, ff);
+- loop: started at 0; 49.8, 42.2 and 59.2 minutes, 2279, 2048 and 2560 s of CPU (lock fit 682, 646 and 715 s);
+- duty: 30 samples from 0 to about 28 minutes, 3.5 to 4.5 minutes each under load with the 12 ns hold;
+- model: started at 23 to 26 minutes, 43.2, 44.7 and 43.0 minutes, 3839, 4126 and 3821 s of CPU (crossing decks
+  2051, 2257 and 2002 s);
+- relock: started at 26, 26 and 40 minutes, 48.8, 49.1 and 40.0 minutes, 2238, 2299 and 2110 s of CPU;
+- osc_overlap: started at 49, 57 and 66 minutes, 19.5, 18.2 and 12.1 minutes, 698, 799 and 617 s of CPU;
+- the deck benches (startup_bypass, startup, epsilon, codechange, refdet, divider, bbpd) from 68 to 84 minutes,
+  0.7 to 7.1 minutes each.
+
+The spec check is bound by its tail: the locked rows' runs (tuning, loop, 30 duty samples, model, relock) take
+the workers first, so the third relock run found a worker only at 40 minutes, and the project's benches ran
+after it.
 
 The clean-clone run of commit 395a1e3 (the third cut with the carry bench still inside CI) started its spec
 check 1 minute after set-up and tests. The loop runs took 49.2, 40.3 and 59.1 minutes (tt, ss, ff; 2389, 2167

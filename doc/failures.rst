@@ -1075,3 +1075,25 @@ point with done above 0.6 V, and the measurement read done against vdd / 2, 0.64
 stopped with done at 0.602 V read as unfinished, three times over. The unfaulted design happened to step past
 0.645 V. Fix: the measurement reads done at the deck's own stop level (blocks.DONE_STOP_V), with a test at 1.29 V.
 The faulted model bench at ff then read coldstart_us 40 (its horizon; design run, schematic, 6.5 minutes).
+
+**The clean-clone CI run of a38786b.** It ended SIGNOFF FAIL in 5,982 s (99.7 minutes: 5,152 s for the spec check
+and 800 s for the faults, which passed 3 of 3; 43,414 s of user CPU), with every start-up row met at every corner,
+and two rows missed that CI's run of 57764ea had met:
+
+- ``first_turn`` at ff read 2 (decisions EE at the start). The lock fit's two decks read J errors of -26.6 and
+  -12.1 ps at run lengths 2428 and 2429 and -1.8 and -2.4 ps at 2431 and 2432, so no pair brackets the crossing,
+  and the extrapolation from the run nearest the edge (2431) gave 2431 as the last early length, though 2432 had
+  read early itself. Fix: the extrapolation is kept at or above an early length that lies below every late one
+  (and below a late length above every early one), so the transistor run starts at 2432. The readings step by
+  +14.5 ps and -0.6 ps within the decks and by about +5 ps a length between them, against 4.8 ps from the fit,
+  so the shorter run of each lock-fit deck reads 5 to 10 ps off, with either sign; that cause is open. A design
+  run of the loop bench at ff with the mended rule (signoff sim, schematic) started at 2432 and read first_turn 1
+  (decisions ELELELLELE) and period_pp 14.6 ps.
+- ``model_agreement`` at ff read 25 % (12 relock cycles on transistors against the model's 15; tt and ss gave
+  7.1 and 16.7 %, as before). The one circuit change since 57764ea is the registers' load in reset. The row
+  stands in signoff/pending with review finding V4 (the model's relock should start from the transistor run's
+  own offset), which belongs to the controller's noise work.
+
+The duty samples ran 3.5 to 4.5 minutes each under load with the 12 ns hold, against 4.3 to 7.3 minutes, and the
+model and relock runs started 23 to 26 minutes into the spec check (the third relock run at 40 minutes). A design
+run of the loop bench at ff shared the machine for the last 45 minutes of that CI run.

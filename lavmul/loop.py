@@ -296,7 +296,10 @@ def lock_bracket(points, slope):
     points are (run length, J error) pairs, and runs of one length are averaged. A J error of zero counts as
     late. Two neighbouring lengths bracket the crossing when the shorter is early and the longer late; among
     several such pairs the one nearest the edge is taken. Without one the crossing is extrapolated from the
-    run nearest the edge with `slope`, the J error a step of run length (s).
+    run nearest the edge with `slope`, the J error a step of run length (s), and then kept at or above an early
+    length that lies below every late one, and below a late length that lies above every early one. At ff a
+    lock-fit pair read -1.8 ps at 2431 and -2.4 ps at 2432, and the extrapolation from 2431 alone gave 2431,
+    which 2432's own reading contradicts.
     """
     if not np.isfinite(slope) or slope <= 0:
         raise ValueError(f"slope {slope} is not a positive step")
@@ -316,7 +319,16 @@ def lock_bracket(points, slope):
         return min(pairs, key=lambda length: abs(errors[length]) + abs(errors[length + 1])), True
     nearest = min(errors, key=lambda length: (abs(errors[length]), length))
     crossing = nearest - errors[nearest] / slope
-    return math.ceil(crossing) - 1, False
+    lock = math.ceil(crossing) - 1
+    early = [length for length, error in errors.items() if error < 0]
+    late = [length for length, error in errors.items() if error >= 0]
+    below = [length for length in early if all(length < other for other in late)]
+    above = [length for length in late if all(length > other for other in early)]
+    if below:
+        lock = max(lock, max(below))
+    if above:
+        lock = min(lock, min(above) - 1)
+    return lock, False
 
 
 def lock_fit(band, estimate, slope):

@@ -234,6 +234,16 @@ def test_lock_bracket_pair_that_does_not_bracket(points, expected):
     assert loop.lock_bracket(points, 3.5 * PS) == (expected, False)
 
 
+def test_lock_bracket_extrapolation_keeps_to_the_measured_sides():
+    # the lock fit at ff: every run early, the longest not the nearest the edge
+    early = [(2428, -26.6 * PS), (2429, -12.05 * PS), (2431, -1.78 * PS), (2432, -2.37 * PS)]
+    late = [(2431, 2.37 * PS), (2432, 1.78 * PS)]
+    for order in (early, early[::-1]):
+        assert loop.lock_bracket(order, 4.8 * PS) == (2432, False)
+    for order in (late, late[::-1]):
+        assert loop.lock_bracket(order, 4.8 * PS) == (2430, False)
+
+
 def test_lock_bracket_takes_the_pair_nearest_the_edge():
     points = [(300, -1.0 * PS), (301, 9.0 * PS), (306, -2.0 * PS), (307, 1.0 * PS)]
     for order in (points, points[::-1]):

@@ -35,41 +35,44 @@ d_cosim. Nothing is drawn yet. It decodes the code ahead of the line registers, 
 ibias, measures the code crossings on the whole core and sweeps every lock point in the model, and starts the
 loop bench's transistor run at the lock point that a lock fit brackets.
 
-The figures below come from `.ci/run` in a clean clone of commit 395a1e3 on the eight-core machine, all from the
-schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. The
-rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
-sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against 0.5 ps), the lock points of the
-model's sweep that never hold lock because of it, and the controller's flow. The loop on transistors started in
-lock on a selg carry at tt (carry bench, now `make carry` outside CI, run inside that CI run) alternated its
-decisions from the first cycle, with period_pp 17.5 ps.
+The figures below come from `.ci/run` in a clean clone of commit a38786b on the eight-core machine (99.7 minutes),
+all from the schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column
+says. The rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against
+the step's sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against 0.5 ps), the lock points
+of the model's sweep that never hold lock because of it, the model's agreement with the transistors' relock at
+ff (25 % against 20 %), and the controller's flow. That run also missed first_turn at ff (2); the lock fit's rule
+was mended after it (doc/failures.rst). The loop on transistors started in lock on a selg carry at tt (carry
+bench, `make carry` outside CI) ran on the cells of 395a1e3, before the registers loaded in reset: it alternated
+its decisions from the first cycle, with period_pp 17.5 ps.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | f at code 51, fastest band (f_code10) | at least 600 MHz | 980.4 MHz | 676.6 MHz | 1358.8 MHz | tuning bench, schematic |
 | f at code 460, slowest band (f_code90) | at most 400 MHz | 175.1 MHz | 122.9 MHz | 234.7 MHz | tuning bench, schematic |
 | band overlap | at least 0 % | 128.4 % | 129.0 % | 124.3 % | tuning bench, schematic |
-| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.58 to 50.29 % | 49.45 to 50.15 % | 49.72 to 50.17 % | duty bench, schematic with mismatch |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.80 to 50.35 % | 49.71 to 50.49 % | 49.82 to 50.26 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
 | lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 6.5 ps | 10.4 ps | 14.1 ps | loop bench, transistor run started by the lock fit |
-| first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 7.3 ps | 10.4 ps | 14.3 ps | loop bench, transistor run started by the lock fit |
+| first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 2 (missed) | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
+| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (15, 14) | 16.7 % (15, 18) | 25.0 % (15, 12, missed) | relock bench: model fitted to the schematic, and the whole schematic core |
 | cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.26 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
 | first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.84 ps (missed) | 8.87 ps (missed) | 2.09 ps (missed) | model bench, crossing decks on the schematic core |
 | first-cycle error after a crossing, in the step's sense | at most 15 ps | 6.23 ps | 10.44 ps | 4.23 ps | model bench, same decks |
 | steady step at a carry, off the mean step | at most 0.5 LSB | 0.18 | 0.23 | 0.16 | model bench, same decks |
 | worst period_pp over every lock point | at most 60 ps | 25.8 ps | 39.6 ps | 18.9 ps | model bench, sweep with the measured crossings |
-| lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 6 (missed) | model bench, same sweep |
+| lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 14 (missed) | model bench, same sweep |
 | lock through a 10 mV/us supply ramp (stretch) | 1 | 0 (missed) | | | model bench |
 | controller bench failures and cases | 0 and at least 7 | 0 and 21 (2 listed misses) | | | logic bench (cocotb on Icarus, controller around the model) |
 | routing and slack of the controller | 0 and no negative slack | not built | | | pending |
 
 The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
-bbpd decisions, reset state, bias start) are listed with their figures in the datasheet. The relock agreement
-and the CI run's time are given there too. The lines' supply sensitivity is 2.05 %/% at tt (model bench), so the
+bbpd decisions, reset state, bias start) are listed with their figures in the datasheet. The CI run's time is given
+there too. The lines' supply sensitivity is 2.05 %/% at tt (model bench), so the
 supply-ramp stretch row still misses.
 
 ## Setting up and running
