@@ -362,7 +362,9 @@ listed in ``signoff/pending`` until it is built.
      - period_pp at tt was met by 0.6 ps because the transistor run started a few steps off the transistors'
        own lock point and walked in during the measured cycles.
      - The loop bench brackets the lock point on the core between two neighbouring codes before the
-       transistor run.
+       transistor run. Where its decks do not bracket it, the extrapolated start stays at or above the longest
+       length that read early (at ff the extrapolation from the run nearest the edge had started one length
+       below a run that read early, and first_turn read 2 in the clean-clone CI run of a38786b).
      - Row ``first_turn`` (decisions turn from the first measured cycle), ``period_pp``.
    * - G8
      - ``doc/plots/plots.py`` imported matplotlib, which ``requirements.txt`` did not list.

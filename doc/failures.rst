@@ -1086,7 +1086,11 @@ and two rows missed that CI's run of 57764ea had met:
   read early itself. Fix: the extrapolation is kept at or above an early length that lies below every late one
   (and below a late length above every early one), so the transistor run starts at 2432. The readings step by
   +14.5 ps and -0.6 ps within the decks and by about +5 ps a length between them, against 4.8 ps from the fit,
-  so the shorter run of each lock-fit deck reads 5 to 10 ps off, with either sign; that cause is open. A design
+  so the shorter run of each lock-fit deck reads 5 to 10 ps off, with either sign. The single cycles of those
+  decks (read from the CI run's lockfit0 and lockfit1 waveforms, A's rising edges) scatter by 2 to 3 ps about
+  their mean at the decks' 20 ps maximum step, where the crossing decks measured a floor of 2.6 ps, so over ten
+  cycles a J error carries a few ps of the step's own error, about one run-length step at ff. A 10 ps step would
+  resolve it at about twice the lock fit's CPU (700 s a corner now), which CI's time does not leave. A design
   run of the loop bench at ff with the mended rule (signoff sim, schematic) started at 2432 and read first_turn 1
   (decisions ELELELLELE) and period_pp 14.6 ps.
 - ``model_agreement`` at ff read 25 % (12 relock cycles on transistors against the model's 15; tt and ss gave
@@ -1097,3 +1101,9 @@ and two rows missed that CI's run of 57764ea had met:
 The duty samples ran 3.5 to 4.5 minutes each under load with the 12 ns hold, against 4.3 to 7.3 minutes, and the
 model and relock runs started 23 to 26 minutes into the spec check (the third relock run at 40 minutes). A design
 run of the loop bench at ff shared the machine for the last 45 minutes of that CI run.
+
+**The clean-clone CI run of 2252a34.** With the lock fit's rule mended it ended SIGNOFF OPEN (exit 0) in 6,395 s
+(106.6 minutes: 5,476 s spec check, 890 s faults, 47,452 s of user CPU): first_turn met at every corner (1 at ff,
+start 2432, period_pp 14.6 ps), model_agreement at ff still 25 % (pending), every other figure equal to the run
+of a38786b. The same benches took 7 minutes longer than in that run, so CI's 100 minutes are not held; the cut
+still to make is in the locked rows' runs that take the workers first (doc/datasheet.rst, bench times).
