@@ -213,7 +213,7 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - 3.63 ps, 0.57
      - 1.52 ps, 0.98
      - ``model`` (estimate)
-   * - Loop transistor run: lock fit's start, decisions, period_pp
+   * - Loop transistor run (one lock point, no noise): lock fit's start, decisions, period_pp
      - 2121, ELLELELELE, 7.3 ps
      - 1412, ELELELELEL, 10.4 ps
      - 2432, ELELELLELE, 14.6 ps (2252a34)
@@ -297,7 +297,9 @@ edges at every corner. The loop's transistor run at ff started at 2431 in that r
 2432 that its own lock fit had read, and its decisions ran EELLEELELL (first_turn 2, missed); with the lock fit's
 rule mended (``doc/failures.rst``), the clean-clone CI run of 2252a34 started it at 2432, and its decisions ran
 ELELELLELE (first_turn 1, period_pp 14.6 ps, power 5.43 mW). The ff figures of the loop's transistor run in the
-table above come from that run; it changed nothing else that the table shows.
+table above come from that run; it changed nothing else that the table shows. Every loop figure here is from one
+lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is without noise
+too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in ``signoff/pending``).
 
 Bench times
 ^^^^^^^^^^^

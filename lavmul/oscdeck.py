@@ -24,10 +24,14 @@ SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1
 BIAS_SETTLE = 30.0
-RESET_END = BIAS_SETTLE
-START_EDGE = RESET_END + 0.2
-START_END = RESET_END + 0.35
-SELECT_LOOP = RESET_END + 0.3
+
+
+def start_times(hold=BIAS_SETTLE):
+    """End of reset, rise and fall of the start edge, and the turn of refmux to j (ns) for a reset of `hold` ns."""
+    return hold, hold + 0.2, hold + 0.35, hold + 0.3
+
+
+RESET_END, START_EDGE, START_END, SELECT_LOOP = start_times()
 
 
 @dataclass(frozen=True)
@@ -77,11 +81,6 @@ def supplies():
 def driven(name, level_volts_expression, buffer="sg13g2_buf_1"):
     """A bench source through a kit buffer, on the bench supply."""
     return [f"v{name}_src {name}_src 0 {level_volts_expression}", f"x{name}_buf {name} {name}_src vddb 0 {buffer}"]
-
-
-def start_times(hold=RESET_END):
-    """End of reset, rise and fall of the start edge, and the turn of refmux to j (ns) for a reset of `hold` ns."""
-    return hold, hold + START_EDGE - RESET_END, hold + START_END - RESET_END, hold + SELECT_LOOP - RESET_END
 
 
 def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10, hold=RESET_END):

@@ -55,7 +55,7 @@ its decisions from the first cycle, with period_pp 17.5 ps.
 | duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.80 to 50.35 % | 49.71 to 50.49 % | 49.82 to 50.26 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
 | lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 7.3 ps | 10.4 ps | 14.6 ps (2252a34) | loop bench, transistor run started by the lock fit |
+| period spread over ten cycles (period_pp) | at most 60 ps | 7.3 ps | 10.4 ps | 14.6 ps (2252a34) | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
 | first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 (2252a34; 2 in the run of a38786b) | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
@@ -65,7 +65,7 @@ its decisions from the first cycle, with period_pp 17.5 ps.
 | first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.84 ps (missed) | 8.87 ps (missed) | 2.09 ps (missed) | model bench, crossing decks on the schematic core |
 | first-cycle error after a crossing, in the step's sense | at most 15 ps | 6.23 ps | 10.43 ps | 4.24 ps | model bench, same decks |
 | steady step at a carry, off the mean step | at most 0.5 LSB | 0.18 | 0.23 | 0.16 | model bench, same decks |
-| worst period_pp over every lock point | at most 60 ps | 25.8 ps | 39.7 ps | 19.1 ps | model bench, sweep with the measured crossings |
+| worst period_pp over every lock point | at most 60 ps | 25.8 ps | 39.7 ps | 19.1 ps | model bench, sweep of every lock point with the measured crossings, no noise |
 | lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 14 (missed) | model bench, same sweep |
 | lock through a 10 mV/us supply ramp (stretch) | 1 | 0 (missed) | | | model bench |
 | controller bench failures and cases | 0 and at least 7 | 0 and 21 (2 listed misses) | | | logic bench (cocotb on Icarus, controller around the model) |
