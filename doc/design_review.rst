@@ -370,3 +370,12 @@ listed in ``signoff/pending`` until it is built.
      - ``doc/plots/plots.py`` imported matplotlib, which ``requirements.txt`` did not list.
      - matplotlib listed, and ``make plots RUN=<spec folder>`` draws the plots.
      - CI's set-up installs it.
+   * - V4
+     - With whole-code steps the relock count is a sawtooth in the start's offset from lock, and the model
+       started from its own lock point, 3 to 16 steps from where the transistor run started against its own
+       (25 % at ff in the clean-clone CI runs of a38786b and 2252a34).
+     - The model's relock keeps the transistor run's start length, its controller is preset as the deck's RTL
+       is, and its reference period moves so that its run 1 ends where the transistor run's did. The
+       transistor run's stop at 1.2 times the model's count plus one is not built (it stops when the flag
+       rises).
+     - Row ``model_agreement`` (relock bench, every corner); ``tests/test_relock.py``.

@@ -1107,3 +1107,22 @@ run of the loop bench at ff shared the machine for the last 45 minutes of that C
 start 2432, period_pp 14.6 ps), model_agreement at ff still 25 % (pending), every other figure equal to the run
 of a38786b. The same benches took 7 minutes longer than in that run, so CI's 100 minutes are not held; the cut
 still to make is in the locked rows' runs that take the workers first (doc/datasheet.rst, bench times).
+
+**The relock model started from its own lock point and missed model_agreement at ff.** From the lock length that
+the model gives, the transistor run starts 32 steps below it, but the model's lock point is not the
+transistors': the transistor runs of 2252a34 (CI, schematic) read run 1's J_m error as -124, +12 and -103 ps at
+tt, ss and ff, where the model at the same length reads -283, -169 and -226 ps, so the transistor runs start
+16, 3 above and 16 steps from their own lock, and the model 32 from its own. With whole-code steps the count is
+a sawtooth in that offset, so the model gave 15 cycles at every corner against 14, 18 and 12 (25 % at ff).
+First attempt: the model starts at the length whose J_m error matches the transistor run's. That gave 16 against
+12 at ff (33 %, design run of the bench, schematic), because it moves the model about two codes up, where its
+table's interpolator steps differ (7.3, 7.3 and 11.5 ps against 6.4 and 5.6 ps on the codes that the transistor
+run walks), and the first decision was still taken, where the deck's start preset ignores it and holds run 1 at
+the start length. Fix: the model keeps the transistor run's start length and codes, its controller is preset as
+the deck's RTL is (relock.Preset), and its reference period moves by the difference of the two J_m errors of
+run 1, which the preset holds at the start length (run 0, the first after reset, reads 14, 26 and 0 ps long at
+tt, ss and ff). On the transistor runs and tables of the CI run of 2252a34 that gives 13, 16 and 11 model cycles
+against 14, 18 and 12 (7.1, 11.1 and 8.3 %), and the model's decisions follow the transistors' (ff: -103E -103E
+-97E -48E 6L -1E in the model, -103E -103E -97E -49E 3L -7E on transistors); a design run of the mended bench
+at ff (signoff sim, schematic) printed 11 against 12 cycles, 8.3 %. Still open: why the model's runs end
+123 to 181 ps earlier than the transistors' at the same length (0.6 to 0.9 % of the reference period).

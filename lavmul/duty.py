@@ -7,9 +7,10 @@ from .oscdeck import Setting, measure
 TARGET_HZ = 500e6
 TOLERANCE = 0.05
 
-# codes nearest 500 MHz on the tuning curves (schematic); ff needs band 1, because band 0 at code 511 is still
-# above 500 MHz there
-CODES = {"tt": Setting(0, 340), "ss": Setting(0, 160), "ff": Setting(1, 386)}
+# Codes nearest 500 MHz: the median of the codes that the ten mismatch samples of each corner settled on in the
+# clean-clone CI run of 2252a34 (schematic; tt 306 to 310, ss 141 to 143 where 160 missed, ff 348 to 351), so
+# that most samples need one run. ff needs band 1, because band 0 at code 511 is still above 500 MHz there.
+CODES = {"tt": Setting(0, 307), "ss": Setting(0, 142), "ff": Setting(1, 349)}
 
 # a second code this far from the first gives the slope when the corner's code misses 500 MHz
 PROBE_SPAN = 128

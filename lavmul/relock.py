@@ -1,4 +1,10 @@
-"""Relock bench: the whole transistor deck at m = 8 started four fine codes below lock, against the model."""
+"""Relock bench: the whole transistor deck at m = 8 started four fine codes below lock, against the model.
+
+With whole-code steps the relock count is a sawtooth in the start's offset from lock, so the model starts from
+the offset that the transistor run had (architecture.md, Budgets): at the same start length, with its reference
+period moved by the difference between its own J_m error and the transistor run's, so that both runs start the
+same number of steps from lock and walk through the same codes.
+"""
 
 import os
 import time
@@ -22,6 +28,11 @@ RESET_PS = round(BIAS_SETTLE * 1e3)
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.
 STEP_PS = 20
+
+# The run whose J_m error places the model's start. The preset holds runs 0 and 1 at the start length, and run 0,
+# the first after reset, reads long on transistors (14, 26 and 0 ps at tt, ss and ff in the CI run of 2252a34,
+# the bias's last settling), so run 1 gives the offset of the start length itself.
+HELD_RUN = 1
 
 # The coarse codes are the ends of the search's lock window, which is all the band choice needs, and a straight
 # line between them places the lock code within a few codes.
@@ -51,6 +62,21 @@ def lock_cycles(refs, lock_time):
     if lock_time <= refs[0]:
         raise MeasurementError("the lock flag was up before the first reference edge")
     return int(np.searchsorted(refs, lock_time, side="left")) - 1
+
+
+def run_j_error(refs, rises_j, run=1, reference_s=REFERENCE_S):
+    """J_m of run `run` (the run that starts at reference edge `run`) against the next reference edge (s,
+    negative when early): the rising edge of j nearest that edge among those from half a reference period after
+    the run's start to half a period after its end."""
+    refs = np.asarray(refs, dtype=float)
+    rises_j = np.asarray(rises_j, dtype=float)
+    if refs.ndim != 1 or refs.size < run + 2 or np.any(np.diff(refs[:run + 2]) <= 0):
+        raise MeasurementError(f"reference edges {run} and {run + 1} are missing or out of order")
+    start, stop = refs[run], refs[run + 1]
+    near = rises_j[(rises_j > start + 0.5 * reference_s) & (rises_j < stop + 0.5 * reference_s)]
+    if not near.size:
+        raise MeasurementError(f"j never rose in run {run}")
+    return float(near[np.argmin(abs(near - stop))] - stop)
 
 
 def agreement_pct(transistor, modelled):
@@ -179,29 +205,67 @@ def run_transistors(band, length):
 
 
 def finish_transistors(started):
-    """Wait for the deck; returns the reference edges, the lock flag's rise (None if it never rose), the
-    simulated ns, the CPU seconds and the wall seconds."""
+    """Wait for the deck; returns the reference edges, the rising edges of j, the lock flag's rise (None if it
+    never rose), the simulated ns, the CPU seconds and the wall seconds."""
     (process, deck, log), wall_start = started
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     wall = time.time() - wall_start
     spice.finish((process, deck, log))
-    data = waves.read_wrdata(deck.parent / "core.data", ["ckref", "lock_flag"])
+    data = waves.read_wrdata(deck.parent / "core.data", ["ckref", "j", "lock_flag"])
     vdd = spice.corner()["vdd"]
     refs = edges(data["time"], data["ckref"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    rises_j = edges(data["time"], data["j"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     up = np.flatnonzero(data["lock_flag"] > vdd / 2)
     lock_time = float(data["time"][up[0]]) if up.size else None
-    return refs, lock_time, float(data["time"][-1]) * 1e9, usage.ru_utime + usage.ru_stime, wall
+    return refs, rises_j, lock_time, float(data["time"][-1]) * 1e9, usage.ru_utime + usage.ru_stime, wall
 
 
 # Model run on the same case
 
-def model_cycles(osc, timing, band, length, cycles=MAX_CYCLES + 1):
-    controller = model.Controller.tracking(M, band, length)
+class Preset(model.Controller):
+    """The controller as the transistor deck's start preset leaves it (benches/verilog/start_preset.svh):
+    tracking at R with its first decision ignored and both candidates of the next edge at R, so that the first
+    decision it takes is counted and steps nothing, and runs 0 and 1 have the same length."""
+
+    def __init__(self, *args, **options):
+        super().__init__(*args, **options)
+        self.held = True
+
+    def _step(self, early, locked):
+        if self.held:
+            self.held = False
+            return
+        super()._step(early, locked)
+
+
+def model_trace(osc, timing, band, length, cycles=MAX_CYCLES + 1, reference_s=REFERENCE_S):
+    controller = Preset.tracking(M, band, length)
     plant = model.Plant(osc, M, **timing)
     plant.loaded = controller.code
-    trace = model.simulate(plant, controller, model.reference_edges(cycles, REFERENCE_S))
-    return trace.lock_cycle
+    return model.simulate(plant, controller, model.reference_edges(cycles, reference_s))
+
+
+def model_j_error(osc, timing, band, length, run=HELD_RUN):
+    """The model's J_m error of run `run` from a start at `length` (s)."""
+    return float(model_trace(osc, timing, band, length, run + 2).errors[run + 1])
+
+
+def model_cycles(osc, timing, band, length, reference_s=REFERENCE_S):
+    return model_trace(osc, timing, band, length, reference_s=reference_s).lock_cycle
+
+
+def matched_reference(model_error, transistor_error, reference_s=REFERENCE_S):
+    """The model's reference period that puts its J_m error where the transistor run's was: a longer period
+    makes every run end earlier against its reference edge by the same amount."""
+    for value in (model_error, transistor_error):
+        if not np.isfinite(value):
+            raise MeasurementError(f"J_m error {value} cannot place the model's start")
+    shifted = reference_s + model_error - transistor_error
+    if abs(shifted - reference_s) > 0.05 * reference_s:
+        raise MeasurementError(f"the model's run ends {(model_error - transistor_error) * 1e12:.0f} ps from the "
+                               "transistor run's, beyond 5 % of the reference period")
+    return shifted
 
 
 def main():
@@ -222,10 +286,7 @@ def main():
     deck, devices = run_transistors(band, length)
     for kind, count in sorted(devices.items()):
         print(f"deck_{kind} = {count}")
-    modelled = model_cycles(osc, timing, band, length)
-    if modelled is not None:
-        print(f"cycles_model = {modelled}")
-    refs, lock_time, simulated_ns, cpu, wall = finish_transistors(deck)
+    refs, rises_j, lock_time, simulated_ns, cpu, wall = finish_transistors(deck)
     print(f"simulated_ns = {simulated_ns:.3f}")
     print(f"deck_cpu_s = {cpu:.1f}")
     print(f"deck_wall_s = {wall:.1f}")
@@ -233,9 +294,23 @@ def main():
     print(f"relock_wall_s = {time.time() - started:.1f}")
     print(f"relock_cpu_s = {spice.cpu_seconds(own=True):.1f}")
 
+    # the model starts from the transistor run's own offset, read from its held run
+    j_error = run_j_error(refs, rises_j, HELD_RUN)
+    own_error = model_j_error(osc, timing, band, length)
+    step = model_j_error(osc, timing, band, length + 1) - own_error
+    reference = matched_reference(own_error, j_error)
+    print(f"transistor_j_error_ps = {j_error * 1e12:.3f}")
+    print(f"model_j_error_ps = {own_error * 1e12:.3f}")
+    print(f"model_step_ps = {step * 1e12:.3f}")
+    print(f"start_offset_steps = {j_error / step:.2f}")
+    print(f"model_reference_shift_ps = {(reference - REFERENCE_S) * 1e12:.3f}")
+    modelled = model_cycles(osc, timing, band, length, reference)
+    if modelled is not None:
+        print(f"cycles_model = {modelled}")
+
     transistor = lock_cycles(refs, lock_time)
     print("note: cycles_transistor from the whole schematic deck, cycles_model from the model fitted to this "
-          "corner's block benches")
+          "corner's block benches, started at the same length with the transistor run's J_m error")
     print(f"cycles_transistor = {transistor}")
     print(f"agreement_pct = {agreement_pct(transistor, modelled):.3f}")
 

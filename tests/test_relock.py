@@ -104,3 +104,94 @@ def test_missing_codes_around_the_lock_code():
     assert relock.missing_codes(8 * 138 + 5, range(130, 140)) == [140, 141]
     assert relock.missing_codes(8 * 138, range(120, 150)) == []
     assert relock.missing_codes(8 * 3, range(0, 4)) == [4, 5, 6]
+
+
+def run_edges(refs, lengths, m=8):
+    """j rises of runs from each reference edge: m cycles of length/m each, the mth ending at start + length."""
+    rises = []
+    for start, length in zip(refs, lengths):
+        rises += list(start + np.arange(1, m + 1) * length / m)
+    return np.array(rises)
+
+
+def test_run_j_error_early_and_late():
+    refs = 11 * NS + np.arange(4) * 20 * NS
+    # run 1 is 3 ps short of the reference period: early by 3 ps
+    rises = run_edges(refs, [20 * NS + 9 * PS, 20 * NS - 3 * PS, 20 * NS])
+    assert relock.run_j_error(refs, rises) == pytest.approx(-3 * PS, abs=1e-15)
+    # 7 ps long: late by 7 ps, though the next run's own J edges follow it
+    rises = run_edges(refs, [20 * NS, 20 * NS + 7 * PS, 20 * NS + 7 * PS])
+    assert relock.run_j_error(refs, rises) == pytest.approx(7 * PS, abs=1e-15)
+
+
+def test_run_j_error_reads_its_own_run():
+    refs = 11 * NS + np.arange(4) * 20 * NS
+    # run 0 is 26 ps long and run 1 5 ps short: each is read by its index
+    rises = run_edges(refs, [20 * NS + 26 * PS, 20 * NS - 5 * PS, 20 * NS - 40 * PS])
+    assert relock.run_j_error(refs, rises, run=0) == pytest.approx(26 * PS, abs=1e-15)
+    assert relock.run_j_error(refs, rises, run=1) == pytest.approx(-5 * PS, abs=1e-15)
+    assert relock.run_j_error(refs, rises, run=2) == pytest.approx(-40 * PS, abs=1e-15)
+
+
+def test_run_j_error_without_edges_fails():
+    refs = 11 * NS + np.arange(4) * 20 * NS
+    with pytest.raises(MeasurementError):
+        relock.run_j_error(refs, [])
+    with pytest.raises(MeasurementError):
+        relock.run_j_error(refs[:2], run_edges(refs, [20 * NS] * 4))
+    with pytest.raises(MeasurementError):
+        relock.run_j_error(refs[::-1], run_edges(refs, [20 * NS] * 4))
+    # j only early in run 1: nothing near its end
+    with pytest.raises(MeasurementError):
+        relock.run_j_error(refs, [refs[1] + 1 * NS])
+
+
+def test_matched_reference_moves_the_period_by_the_difference():
+    # the model's run ends 150 ps earlier than the transistors' against the same reference edge: its reference
+    # comes 150 ps earlier, so that its run reads as late as theirs
+    assert relock.matched_reference(-250 * PS, -100 * PS) == pytest.approx(20 * NS - 150 * PS)
+    assert relock.matched_reference(-100 * PS, -250 * PS) == pytest.approx(20 * NS + 150 * PS)
+    with pytest.raises(MeasurementError):
+        relock.matched_reference(np.nan, -100 * PS)
+    with pytest.raises(MeasurementError):
+        relock.matched_reference(-100 * PS, 2 * NS)
+
+
+def model_case():
+    osc = model.Oscillator.linear(2500 * PS - 216.3 * 4 * PS, 4 * PS)
+    timing = {"ref_to_a": 200 * PS, "j_to_a": 200 * PS, "offset": 0.0}
+    return osc, timing, relock.lock_point(osc, timing, 0)
+
+
+def test_preset_holds_the_first_decision():
+    osc, timing, lock = model_case()
+    trace = relock.model_trace(osc, timing, 0, lock - 32, cycles=6)
+    # runs 0 and 1 at the start length, then one step, then whole codes after the third early decision
+    assert list(trace.lengths[:5]) == [lock - 32, lock - 32, lock - 31, lock - 23, lock - 15]
+    assert trace.errors[2] == pytest.approx(trace.errors[1], abs=1e-15)
+    plain = model.Controller.tracking(8, 0, lock - 32)
+    plant = model.Plant(osc, 8, **timing)
+    plant.loaded = plain.code
+    untouched = model.simulate(plant, plain, model.reference_edges(3, relock.REFERENCE_S))
+    assert list(untouched.lengths[:3]) == [lock - 32, lock - 31, lock - 30]
+
+
+def test_model_j_error_grows_a_step_a_length():
+    osc, timing, lock = model_case()
+    below = relock.model_j_error(osc, timing, 0, lock - 32)
+    above = relock.model_j_error(osc, timing, 0, lock - 31)
+    # one run-length step is one 4 ps step of the line, later with the longer run
+    assert above - below == pytest.approx(4 * PS, rel=0.2)
+    assert -140 * PS < below < -110 * PS
+
+
+def test_model_cycles_follow_the_matched_reference():
+    osc, timing, lock = model_case()
+    # a transistor run that ended 48 ps (twelve 4 ps steps) later than the model's from the same start: the
+    # model's reference is 48 ps shorter, and it relocks as it would from twelve steps nearer its own lock
+    start = lock - 32
+    own = relock.model_j_error(osc, timing, 0, start)
+    near = relock.matched_reference(own, own + 48 * PS)
+    assert near == pytest.approx(relock.REFERENCE_S - 48 * PS)
+    assert relock.model_cycles(osc, timing, 0, start, near) != relock.model_cycles(osc, timing, 0, start)
+    assert relock.model_cycles(osc, timing, 0, start, near) == relock.model_cycles(osc, timing, 0, start + 12)
