@@ -130,8 +130,9 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
-below come from the same run, ``.ci/run`` in a clean clone of commit a38786b on an eight-core machine, all from
-the schematic with estimated wire loads; the model bench's figures come from the model fitted to that corner's
+below come from the same run, ``.ci/run`` in a clean clone of commit 62de6d3 on an eight-core machine, all from
+the schematic with estimated wire loads (equal to those of the runs of a38786b and 2252a34 but for the relock
+bench, the duty samples, which now start at other codes, and the lock fit's CPU); the model bench's figures come from the model fitted to that corner's
 schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse sensitivity.
 ``signoff/pending`` lists what is not met.
 
@@ -216,12 +217,12 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
    * - Loop transistor run (one lock point, no noise): lock fit's start, decisions, period_pp
      - 2121, ELLELELELE, 7.3 ps
      - 1412, ELELELELEL, 10.4 ps
-     - 2432, ELELELLELE, 14.6 ps (2252a34)
+     - 2432, ELELELLELE, 14.6 ps
      - ``loop``
    * - Lock fit: decks, CPU
-     - 2, 682 s
-     - 2, 646 s
-     - 2, 788 s (2252a34)
+     - 2, 770 s
+     - 2, 755 s
+     - 2, 814 s
      - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
@@ -269,9 +270,9 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - 5.43 mW
      - ``loop``, transistor run
    * - CPU a simulated ns, whole core (2,232 transistors), 20 ps step
-     - 2.88 s, 3.30 s
-     - 2.64 s, 2.99 s
-     - 3.36 s, 3.59 s
+     - 3.09 s, 3.38 s
+     - 2.81 s, 3.02 s
+     - 3.60 s, 3.30 s
      - ``loop`` transistor run and ``relock`` deck
 
 With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
@@ -291,18 +292,43 @@ with 1683 s of CPU.
 P0 at tt is 833 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 
-The relock bench of the same run gave 15 model and 14 transistor cycles at tt (7.1 %), 15 and 18 at ss
-(16.7 %) and 15 and 12 at ff (25.0 %, missed; ``signoff/pending``), and the osc_overlap bench 0 failures of 22
-edges at every corner. The loop's transistor run at ff started at 2431 in that run, below the last early length
-2432 that its own lock fit had read, and its decisions ran EELLEELELL (first_turn 2, missed); with the lock fit's
-rule mended (``doc/failures.rst``), the clean-clone CI run of 2252a34 started it at 2432, and its decisions ran
-ELELELLELE (first_turn 1, period_pp 14.6 ps, power 5.43 mW). The ff figures of the loop's transistor run in the
-table above come from that run; it changed nothing else that the table shows. Every loop figure here is from one
-lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is without noise
-too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in ``signoff/pending``).
+The relock bench of the same run gave 13 model and 14 transistor cycles at tt (7.1 %), 16 and 18 at ss
+(11.1 %) and 11 and 12 at ff (8.3 %). Its model now starts from the transistor run's own offset: the transistor
+runs' J_m error in run 1 was -124.1, +12.4 and -103.2 ps (-15.0, +2.8 and -16.2 of the model's steps) where the
+model at the same start length read -283.3, -168.7 and -225.8 ps, so the model's runs end 159, 181 and 123 ps
+earlier than the transistors' at the same length, and at ss the transistor run started above its own lock point
+although the start is 32 steps below the model's (``doc/failures.rst``). The osc_overlap bench gave 0 failures of
+22 edges at every corner. The loop's transistor run at ff started at 2432 (the lock fit's rule mended after the
+run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELELLELE. Every loop figure
+here is from one lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is
+without noise too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in
+``signoff/pending``).
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit 62de6d3 (the relock model's start from the transistor run's offset, the duty
+samples' start codes) ended SIGNOFF OPEN, exit 0, in 5,914 s (98.6 minutes): 4,972 s for the spec check and
+905 s for the faults (3 of 3 passed), with 42,613 s of user and 121 s of system CPU, 712 core-minutes (793 in the
+run of 2252a34, 442 at 95623b0). A two-core machine would need about six hours, so CI does not fit two cores. The
+machine was otherwise idle. Minutes from the start of the spec check at which each run started and ended, and the
+CPU that it printed:
+
+- tuning: 0 to 14.1, 15.6 and 17.0 (ss, tt, ff);
+- duty: 30 samples from 0 to 19 minutes, 1.1 to 2.2 minutes each, each on one run now that its start code lies
+  within 5 % of 500 MHz (against three runs of 3.5 to 4.5 minutes);
+- loop: 0 to 61.3, 55.0 and 65.9 (tt, ss, ff), 2498, 2273 and 2755 s of CPU (lock fit 770, 755 and 814 s);
+- model: 17.0, 17.1 and 19.0 to 60.0, 62.0 and 61.6, 4010, 4248 and 3892 s of CPU (crossing decks 1997, 2153
+  and 1926 s);
+- relock: 19.0, 19.1 and 55.0 to 67.2, 68.1 and 82.9, 2311, 2374 and 2090 s of CPU;
+- osc_overlap: from 61 to 73 to 76, 686, 812 and 630 s of CPU;
+- the deck benches (startup_bypass, startup, epsilon, codechange, refdet, divider, bbpd, reset, ibias) from 62 to
+  80 minutes, 0.2 to 7.3 minutes each.
+
+The duty samples left the workers earlier, so the model and relock runs started 6 to 8 minutes sooner than in the
+runs below, but the loop runs then shared the machine with them and took 55 to 66 minutes. The third relock run
+found a worker only when the first loop run ended, at 55 minutes, and ended the spec check at 82.9; it is the tail
+that CI's time hangs on, 1.4 minutes inside the 100 that CI is held to.
 
 The clean-clone run of commit 2252a34 (the lock fit's rule mended, nothing else in the benches changed) ended
 SIGNOFF OPEN, exit 0, in 6,395 s (106.6 minutes): 5,476 s for the spec check and 890 s for the faults (3 of 3

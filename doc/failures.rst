@@ -1126,3 +1126,5 @@ against 14, 18 and 12 (7.1, 11.1 and 8.3 %), and the model's decisions follow th
 -97E -48E 6L -1E in the model, -103E -103E -97E -49E 3L -7E on transistors); a design run of the mended bench
 at ff (signoff sim, schematic) printed 11 against 12 cycles, 8.3 %. Still open: why the model's runs end
 123 to 181 ps earlier than the transistors' at the same length (0.6 to 0.9 % of the reference period).
+The clean-clone CI run of 62de6d3 (SIGNOFF OPEN, 98.6 minutes) gave the same figures on the same transistor
+runs: 13, 16 and 11 model cycles against 14, 18 and 12, model_agreement met at every corner.

@@ -35,31 +35,29 @@ d_cosim. Nothing is drawn yet. It decodes the code ahead of the line registers, 
 ibias, measures the code crossings on the whole core and sweeps every lock point in the model, and starts the
 loop bench's transistor run at the lock point that a lock fit brackets.
 
-The figures below come from `.ci/run` in a clean clone of commit a38786b on the eight-core machine (99.7 minutes;
-the run of 2252a34 ended SIGNOFF OPEN in 106.6 minutes with the same figures but the loop's transistor run at ff),
-all from the schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column
-says. The rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against
-the step's sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against 0.5 ps), the lock points
-of the model's sweep that never hold lock because of it, the model's agreement with the transistors' relock at
-ff (25 % against 20 %), and the controller's flow. That run also missed first_turn at ff (2); the lock fit's rule
-was mended after it (doc/failures.rst), and the clean-clone run of 2252a34 met it (1, period_pp 14.6 ps), as the
-table's ff entries for the transistor run say. The loop on transistors started in lock on a selg carry at tt (carry
-bench, `make carry` outside CI) ran on the cells of 395a1e3, before the registers loaded in reset: it alternated
-its decisions from the first cycle, with period_pp 17.5 ps.
+The figures below come from `.ci/run` in a clean clone of commit 62de6d3 on the eight-core machine (SIGNOFF OPEN,
+exit 0, 98.6 minutes), all from the schematic (transistors with estimated wire loads) or from the model fitted to
+it, as the last column says. The rows that the run missed stand in `signoff/pending` with their figures: the
+first-cycle error against the step's sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against
+0.5 ps), the lock points of the model's sweep that never hold lock because of it, and the controller's flow. The
+relock model now starts from the transistor run's own offset (doc/failures.rst), which brought model_agreement at
+ff from 25 % (runs of a38786b and 2252a34) to 8.3 %. The loop on transistors started in lock on a selg carry at tt
+(carry bench, `make carry` outside CI) ran on the cells of 395a1e3, before the registers loaded in reset: it
+alternated its decisions from the first cycle, with period_pp 17.5 ps.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.4 MHz | 676.6 MHz | 1358.8 MHz | tuning bench, schematic |
+| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.5 MHz | 676.6 MHz | 1359.5 MHz | tuning bench, schematic |
 | f at code 460, slowest band (f_code90) | at most 400 MHz | 175.1 MHz | 122.9 MHz | 234.7 MHz | tuning bench, schematic |
 | band overlap | at least 0 % | 128.4 % | 129.0 % | 124.3 % | tuning bench, schematic |
-| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.80 to 50.35 % | 49.71 to 50.49 % | 49.82 to 50.26 % | duty bench, schematic with mismatch |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.82 to 50.35 % | 49.71 to 50.49 % | 49.81 to 50.25 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
 | lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 7.3 ps | 10.4 ps | 14.6 ps (2252a34) | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
-| first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 (2252a34; 2 in the run of a38786b) | loop bench, transistor run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 7.3 ps | 10.4 ps | 14.6 ps | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
+| first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
-| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (15, 14) | 16.7 % (15, 18) | 25.0 % (15, 12, missed) | relock bench: model fitted to the schematic, and the whole schematic core |
+| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (13, 14) | 11.1 % (16, 18) | 8.3 % (11, 12) | relock bench: the whole schematic core, and the model fitted to the schematic started from the transistor run's own offset |
 | cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.26 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
 | first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.84 ps (missed) | 8.87 ps (missed) | 2.09 ps (missed) | model bench, crossing decks on the schematic core |
