@@ -371,9 +371,9 @@ listed in ``signoff/pending`` until it is built.
      - matplotlib listed, and ``make plots RUN=<spec folder>`` draws the plots.
      - CI's set-up installs it.
    * - V4
-     - With whole-code steps the relock count is a sawtooth in the start's offset from lock, and the model
-       started from its own lock point, 3 to 16 steps from where the transistor run started against its own
-       (25 % at ff in the clean-clone CI runs of a38786b and 2252a34).
+     - With whole-code steps the relock count is a sawtooth in the start's offset from lock. The model started
+       32 steps below its own lock point, where the transistor runs started 15 below, 3 above and 16 below
+       theirs at tt, ss and ff (25 % at ff in the clean-clone CI runs of a38786b and 2252a34).
      - The model's relock keeps the transistor run's start length, its controller is preset as the deck's RTL
        is, and its reference period moves so that its run 1 ends where the transistor run's did. The
        transistor run's stop at 1.2 times the model's count plus one is not built (it stops when the flag

@@ -1112,7 +1112,7 @@ still to make is in the locked rows' runs that take the workers first (doc/datas
 the model gives, the transistor run starts 32 steps below it, but the model's lock point is not the
 transistors': the transistor runs of 2252a34 (CI, schematic) read run 1's J_m error as -124, +12 and -103 ps at
 tt, ss and ff, where the model at the same length reads -283, -169 and -226 ps, so the transistor runs start
-16, 3 above and 16 steps from their own lock, and the model 32 from its own. With whole-code steps the count is
+15 below, 3 above and 16 below their own lock, and the model 32 below its own. With whole-code steps the count is
 a sawtooth in that offset, so the model gave 15 cycles at every corner against 14, 18 and 12 (25 % at ff).
 First attempt: the model starts at the length whose J_m error matches the transistor run's. That gave 16 against
 12 at ff (33 %, design run of the bench, schematic), because it moves the model about two codes up, where its

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import cosim, spice, waves
 from .code import CODE_MAX
-from .measure import average_power, cycle_counts, edges, lock_flag, period_pp
+from .measure import average_power, cycle_counts, edges, lock_flag, period_pp, run_end
 from .model import C_HI, Oscillator, lock_run_length
 from .oscdeck import BIAS_SETTLE, Setting, measure, supplies
 from .tuning import LOW, STEP_PS
@@ -493,14 +493,13 @@ def run_figures(data, vdd, measured=MEASURED_CYCLES, m=M, reference_s=REFERENCE_
     # decision captured after it, cannot show the right sign and counts as a sign error.
     sign_errors, close, decisions, j_errors = 0, 0, [], []
     for start, stop in zip(refs[:-1], refs[1:]):
-        last = rises_j[(rises_j > start + 0.5 * reference_s) & (rises_j < stop + 0.5 * reference_s)]
+        j_edge = run_end(rises_j, start, stop, reference_s)
         clock = clocks[(clocks > stop) & (clocks < stop + 0.5 * reference_s)]
-        if not last.size or not clock.size:
+        if j_edge is None or not clock.size:
             sign_errors += 1
             decisions.append(None)
             j_errors.append(None)
             continue
-        j_edge = last[np.argmin(abs(last - stop))]
         sample = np.searchsorted(time, clock[0] + 0.4e-9)
         if sample >= time.size:
             raise ValueError("the waveforms end before the last decision is captured")

@@ -96,6 +96,15 @@ def cycle_counts(rises, markers):
     return np.diff(np.searchsorted(rises, markers, side="left"))
 
 
+def run_end(rises_j, start, stop, reference_s):
+    """The J edge that ends the run from the reference edge at `start` to the one at `stop`: the rising edge of J
+    nearest `stop` among those from half a reference period after `start` to half a period after `stop`, or None
+    when there is none."""
+    rises_j = np.asarray(rises_j, dtype=float)
+    near = rises_j[(rises_j > start + 0.5 * reference_s) & (rises_j < stop + 0.5 * reference_s)]
+    return float(near[np.argmin(abs(near - stop))]) if near.size else None
+
+
 def edges_before(rises, moment):
     """Edges strictly before `moment`, for instance reference cycles before the lock flag rose."""
     rises = _edge_times(rises, "edges")

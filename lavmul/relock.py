@@ -1,4 +1,5 @@
-"""Relock bench: the whole transistor deck at m = 8 started four fine codes below lock, against the model.
+"""Relock bench: the whole transistor deck at m = 8 started four fine codes below the model's lock point, against
+the model.
 
 With whole-code steps the relock count is a sawtooth in the start's offset from lock, so the model starts from
 the offset that the transistor run had (architecture.md, Budgets): at the same start length, with its reference
@@ -14,7 +15,7 @@ import numpy as np
 from . import blocks, cosim, model, spice, waves
 from .blocks import MeasurementError, Setting
 from .code import CODE_MAX
-from .measure import edges
+from .measure import edges, run_end
 from .oscdeck import BIAS_SETTLE
 
 M = 8
@@ -66,17 +67,14 @@ def lock_cycles(refs, lock_time):
 
 def run_j_error(refs, rises_j, run=1, reference_s=REFERENCE_S):
     """J_m of run `run` (the run that starts at reference edge `run`) against the next reference edge (s,
-    negative when early): the rising edge of j nearest that edge among those from half a reference period after
-    the run's start to half a period after its end."""
+    negative when early), J_m being measure.run_end's edge."""
     refs = np.asarray(refs, dtype=float)
-    rises_j = np.asarray(rises_j, dtype=float)
     if refs.ndim != 1 or refs.size < run + 2 or np.any(np.diff(refs[:run + 2]) <= 0):
         raise MeasurementError(f"reference edges {run} and {run + 1} are missing or out of order")
-    start, stop = refs[run], refs[run + 1]
-    near = rises_j[(rises_j > start + 0.5 * reference_s) & (rises_j < stop + 0.5 * reference_s)]
-    if not near.size:
-        raise MeasurementError(f"j never rose in run {run}")
-    return float(near[np.argmin(abs(near - stop))] - stop)
+    j_m = run_end(rises_j, refs[run], refs[run + 1], reference_s)
+    if j_m is None:
+        raise MeasurementError(f"j never rose near the end of run {run}")
+    return j_m - refs[run + 1]
 
 
 def agreement_pct(transistor, modelled):

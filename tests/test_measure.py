@@ -345,3 +345,18 @@ def test_power_garbled_input():
         measure.average_power(time, current, 1.2, 0, 100 * NS)
     with pytest.raises(ValueError):
         measure.average_power(time, np.full_like(time, -1e-3), np.full(50, 1.2), 0, 100 * NS)
+
+
+def test_run_end_picks_the_j_edge_nearest_the_next_reference_edge():
+    run_end = measure.run_end
+    ns, ps = 1e-9, 1e-12
+    # a run from 10 ns to 30 ns: J edges every 2.5 ns, the mth 4 ps early, then the next run's first J
+    rises = list(10 * ns + np.arange(1, 8) * 2.5 * ns) + [30 * ns - 4 * ps, 32.5 * ns]
+    assert run_end(rises, 10 * ns, 30 * ns, 20 * ns) == pytest.approx(30 * ns - 4 * ps, abs=1e-16)
+    # the same run 6 ps late: the late edge is nearer than the next run's first
+    rises = list(10 * ns + np.arange(1, 8) * 2.5 * ns) + [30 * ns + 6 * ps, 32.5 * ns + 6 * ps]
+    assert run_end(rises, 10 * ns, 30 * ns, 20 * ns) == pytest.approx(30 * ns + 6 * ps, abs=1e-16)
+    # J edges only in the run's first half, or after its window: none ends it
+    assert run_end([11 * ns, 19 * ns], 10 * ns, 30 * ns, 20 * ns) is None
+    assert run_end([41 * ns], 10 * ns, 30 * ns, 20 * ns) is None
+    assert run_end([], 10 * ns, 30 * ns, 20 * ns) is None
