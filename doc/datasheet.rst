@@ -307,6 +307,14 @@ without noise too; the sweep in the corner's own noise is not built yet (``loop_
 Bench times
 ^^^^^^^^^^^
 
+The clean-clone run of commit 69a005d (one J-edge search shared by the loop and relock benches, the same
+figures) ended SIGNOFF OPEN, exit 0, in 6,294 s (104.9 minutes): 5,411 s for the spec check and 851 s for the
+faults (3 of 3 passed), with 46,231 s of user and 128 s of system CPU, 773 core-minutes, on the same work as the
+run of 62de6d3 below. The loop runs ended at 58.3, 64.8 and 70.0 minutes (ss, tt, ff; 2382, 2626 and 2882 s of
+CPU), the model runs at 64.5 to 66.7 (4289, 4664 and 4160 s), the relock runs at 71.8 and 72.9 (tt, ss) and, started
+at 58.3 when the first loop run ended, at 90.2 (ff; 2518, 2601 and 2324 s). Every run took about 8 % more CPU
+than in the run of 62de6d3, so the same benches took 6.3 minutes longer, past the 100 minutes that CI is held to.
+
 The clean-clone run of commit 62de6d3 (the relock model's start from the transistor run's offset, the duty
 samples' start codes) ended SIGNOFF OPEN, exit 0, in 5,914 s (98.6 minutes): 4,972 s for the spec check and
 905 s for the faults (3 of 3 passed), with 42,613 s of user and 121 s of system CPU, 712 core-minutes (793 in the

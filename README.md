@@ -36,7 +36,7 @@ ibias, measures the code crossings on the whole core and sweeps every lock point
 loop bench's transistor run at the lock point that a lock fit brackets.
 
 The figures below come from `.ci/run` in a clean clone of commit 62de6d3 on the eight-core machine (SIGNOFF OPEN,
-exit 0, 98.6 minutes), all from the schematic (transistors with estimated wire loads) or from the model fitted to
+exit 0, 98.6 minutes; the run of 69a005d gave the same figures in 104.9 minutes), all from the schematic (transistors with estimated wire loads) or from the model fitted to
 it, as the last column says. The rows that the run missed stand in `signoff/pending` with their figures: the
 first-cycle error against the step's sense after a code crossing (3.84, 8.87 and 2.09 ps at tt, ss and ff against
 0.5 ps), the lock points of the model's sweep that never hold lock because of it, and the controller's flow. The
