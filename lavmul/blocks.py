@@ -9,19 +9,21 @@ import numpy as np
 from . import cosim, spice, waves
 from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
-from .oscdeck import BIAS_SETTLE, CODE_PINS, Setting, driven, supplies
+from .oscdeck import BIAS_SETTLE, CODE_PINS, LONGEST_SETTLE, Setting, driven, supplies
 
 # Default maximum step of the stepped decks, which the model bench's interpolator tap keeps. Against a 2 ps step
 # it reads a period about 4 ps long at tt. The tables, the relock deck and the loop runs take 20 ps.
 STEP_PS = 10
 
 # Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high
-# reference when the first j edge comes. sel_ref turns to j as the pulse ends. The first start waits 60 ticks
-# for ibias to settle (25 ns at ss).
+# reference when the first j edge comes. sel_ref turns to j as the pulse ends. The first start waits for ibias
+# to settle at the corner (oscdeck.BIAS_SETTLE), and a deck away from the corner's supply or temperature waits
+# as long as the slow corner does, since its bias settles at another rate.
 TICK = 0.5
 TICK_FIRST = 0.2
 TICK_HIGH = 0.12
 FIRST_HOLD = round(BIAS_SETTLE / TICK)
+LONGEST_HOLD = round(LONGEST_SETTLE / TICK)
 
 # code stepping: cycles a code and periods kept at its end
 CYCLES_A_CODE = 6
@@ -96,9 +98,9 @@ def restarts(settings):
                       for old, new in zip(settings, settings[1:])]
 
 
-def hold_ticks(settings, guesses=None):
+def hold_ticks(settings, guesses=None, first_hold=None):
     """Start ticks to wait before a restart: long enough for an edge still in a line to leave it."""
-    holds = [FIRST_HOLD]
+    holds = [FIRST_HOLD if first_hold is None else first_hold]
     for guess in guesses_for(settings, guesses)[:-1]:
         holds.append(max(2, int(np.ceil(guess / 2 / TICK)) + 1))
     return holds
@@ -120,7 +122,7 @@ def code_cycles(settings, cycles=CYCLES_A_CODE, start_cycles=CYCLES_A_CODE):
     return counts
 
 
-def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE):
+def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE, first_hold=None):
     """Verilog that runs each setting for `cycles` rising ckout edges and toggles `mark` at every change.
 
     The ring starts from reset on the first setting. A change that restarts it holds rst_n low and sel_ref high,
@@ -129,7 +131,8 @@ def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_
     cycles, since the first periods after a start run long. `done` rises once the last setting has run, or
     once the ring has stopped for stall_ticks ticks.
     """
-    restart, holds, stalls = restarts(settings), hold_ticks(settings, guesses), stall_ticks(settings, guesses)
+    restart, holds = restarts(settings), hold_ticks(settings, guesses, first_hold)
+    stalls = stall_ticks(settings, guesses)
     counts = code_cycles(settings, cycles, start_cycles)
     lines = ["`timescale 1ps/1fs", "", "module stepper (", "  input logic clk,", "  input logic tick,",
              *[f"  output logic {pin}," for pin in CODE_PINS],
@@ -174,8 +177,9 @@ def sequencer(settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_
 
 
 def stepped_deck(settings, vvp, title, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS,
-                 guesses=None, start_cycles=CYCLES_A_CODE):
-    holds = sum(hold for hold, flag in zip(hold_ticks(settings, guesses), restarts(settings)) if flag) + FIRST_HOLD
+                 guesses=None, start_cycles=CYCLES_A_CODE, first_hold=None):
+    ticks = hold_ticks(settings, guesses, first_hold)
+    holds = sum(hold for hold, flag in zip(ticks, restarts(settings)) if flag) + ticks[0]
     stop = 2 * (holds * TICK + (max(cycles, start_cycles) + 1) * sum(guesses_for(settings, guesses)))
     lines = [deck_head(title, ["dline", "osc"], supply, temp).rstrip(), *supplies(), "vss vss 0 0"]
     lines += driven("ld", "dc {vdd}")
@@ -337,9 +341,9 @@ def _mean(values):
 _compile_lock = threading.Lock()
 
 
-def compile_stepper(name, settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE):
+def compile_stepper(name, settings, cycles=CYCLES_A_CODE, guesses=None, start_cycles=CYCLES_A_CODE, first_hold=None):
     source = spice.folder() / f"{name}_stepper.sv"
-    source.write_text(sequencer(settings, cycles, guesses, start_cycles))
+    source.write_text(sequencer(settings, cycles, guesses, start_cycles, first_hold))
     with _compile_lock:
         vvp = cosim.compile_top("stepper", [str(source)])
         target = vvp.with_name(f"{name.lower()}_stepper.vvp")
@@ -398,17 +402,18 @@ def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, st
     a deck of their own, at most RERUNS times, with guesses sized from the periods measured so far.
     """
     vdd = spice.corner()["vdd"] if supply is None else supply
+    first_hold = FIRST_HOLD if supply is None and temp is None else LONGEST_HOLD
     agreement = AGREEMENT * step_ps * 1e-12
     found, reference, remaining, guesses = [], None, list(settings), None
     for attempt in range(RERUNS + 1):
         label = name if attempt == 0 else f"{name}_rerun{attempt}"
         where = spice.folder() / label
         where.mkdir(exist_ok=True)
-        vvp = compile_stepper(label, remaining, cycles, guesses, start_cycles)
+        vvp = compile_stepper(label, remaining, cycles, guesses, start_cycles, first_hold=first_hold)
         local = where / vvp.name
         vvp.replace(local)
         title = f"{label}: open-loop oscillator, code stepped every {cycles} cycles"
-        deck = stepped_deck(remaining, local, title, supply, temp, cycles, step_ps, guesses, start_cycles)
+        deck = stepped_deck(remaining, local, title, supply, temp, cycles, step_ps, guesses, start_cycles, first_hold)
         spice.run(label, deck, where)
         data = waves.read_wrdata(where / "osc.data", ["ckref", "a", "b", "j", "xosc.s", "xosc.bg", "mark", "done"])
 

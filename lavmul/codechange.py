@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice, waves
 from .measure import edges
-from .oscdeck import CODE_PINS, SELECT_PINS, Setting, code_source, decoded_line
+from .oscdeck import BIAS_SETTLE, CODE_PINS, SELECT_PINS, Setting, code_source, decoded_line
 
 PHASE_STEP_PS = 20
 
@@ -28,8 +28,8 @@ SPARE_PS = 50
 CALIBRATION_PERIOD_NS = 3.0
 STEP_PS = 20
 
-# The first set pulse waits for ibias to settle within 2 mV (25 ns at ss with both lines), as in the oscillator decks.
-START_NS = 30.0
+# The first set pulse waits for ibias to settle at the corner, as in the oscillator decks.
+START_NS = BIAS_SETTLE
 
 
 def deck(schedule, set_times_ns, stop_ns, title):

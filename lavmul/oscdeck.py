@@ -1,5 +1,6 @@
 """Decks for the open-loop oscillator: refmux held on J after one reference edge starts it."""
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -18,12 +19,27 @@ DECODED_PINS = ["row0", "row1", "row2", "row3", "col0", "col1", "col2", "col3", 
 SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
 
 # start sequence, ns. The supplies ramp up from zero, because the DC operating point of the whole
-# oscillator with its latches does not converge. Reset is held until ibias has settled within 2 mV (25 ns
-# at ss from a 100 ps ramp), because the line delay moves about 0.3 ps a mV of bias.
+# oscillator with its latches does not converge. Reset is held until ibias has settled within 2 mV, and 2.5 ns
+# more, because the line delay moves about 0.3 ps a mV of bias. The ibias bench, loaded by both lines' tap
+# chains from a 100 ps ramp, settled within 2 mV in 17.3, 25.0 and 12.9 ns at tt, ss and ff (clean-clone CI
+# run of 69a005d, schematic). The 30 ns hold that every corner took before was 10 to 80 % of each deck's
+# simulated time in that run (a 311 ns relock deck, a 37 ns drift deck), so each corner now holds only as long
+# as its own bias needs. A process without a figure here, a run without a corner (the unit tests) and a deck
+# away from the corner's supply or temperature take the slow corner's hold, the longest.
 # The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1
-BIAS_SETTLE = 30.0
+BIAS_SETTLE_NS = {"tt": 20.0, "ss": 27.5, "ff": 15.5}
+LONGEST_SETTLE = max(BIAS_SETTLE_NS.values())
+
+
+def bias_settle(process=None):
+    """Reset hold (ns) for the process in hand, or the longest one where no figure is known."""
+    process = os.environ.get("SIGNOFF_PROCESS") if process is None else process
+    return BIAS_SETTLE_NS.get(process, LONGEST_SETTLE)
+
+
+BIAS_SETTLE = bias_settle()
 
 
 def start_times(hold=BIAS_SETTLE):

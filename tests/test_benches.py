@@ -163,3 +163,14 @@ def test_one_code_runs_are_cut_at_the_faster_processes(monkeypatch):
 def test_runs_of_several_codes_keep_their_change_instants(monkeypatch):
     two = [Setting(0, 460), Setting(0, 51)]
     assert stop_of_sweep(monkeypatch, "ff", two) == pytest.approx(stop_of_sweep(monkeypatch, "ss", two), rel=1e-9)
+
+
+def test_bias_settle_per_process_and_the_longest_elsewhere(monkeypatch):
+    assert oscdeck.bias_settle("tt") == 20.0
+    assert oscdeck.bias_settle("ss") == 27.5
+    assert oscdeck.bias_settle("ff") == 15.5
+    assert oscdeck.bias_settle("nokit") == 27.5
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert oscdeck.bias_settle() == 27.5
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    assert oscdeck.bias_settle() == 15.5

@@ -374,7 +374,7 @@ def fake_runs(monkeypatch, tmp_path, decks):
     monkeypatch.setattr(blocks.spice, "corner", lambda: {"vdd": VDD})
     monkeypatch.setattr(blocks, "deck_head", lambda title, *rest: f"* {title}\n")
 
-    def compile_stepper(name, settings, cycles, guesses, start_cycles):
+    def compile_stepper(name, settings, cycles, guesses, start_cycles, first_hold=None):
         built.append((list(settings), guesses))
         target = tmp_path / f"{name}.vvp"
         target.write_text("")
@@ -465,3 +465,31 @@ def test_finished_codes_at_the_stop_level_of_a_high_supply():
     assert blocks.finished_codes(data, RING, 1.29, cycles=3) == 3
     data["done"][-1] = 0.598
     assert blocks.finished_codes(data, RING, 1.29, cycles=3) == 2
+
+
+def test_run_stepped_holds_the_slow_corners_time_away_from_the_corner(monkeypatch, tmp_path):
+    seen = []
+
+    class Built(Exception):
+        pass
+
+    def compile_stepper(name, settings, cycles, guesses, start_cycles, first_hold=None):
+        seen.append(first_hold)
+        raise Built
+
+    monkeypatch.setattr(blocks.spice, "folder", lambda: tmp_path)
+    monkeypatch.setattr(blocks.spice, "corner", lambda: {"vdd": VDD})
+    monkeypatch.setattr(blocks, "compile_stepper", compile_stepper)
+    monkeypatch.setattr(blocks, "FIRST_HOLD", 36)
+    for supply, temp in ((None, None), (1.17, None), (None, 125.0), (1.14, 125.0)):
+        with pytest.raises(Built):
+            blocks.run_stepped("steps", RING, supply, temp, cycles=3)
+    assert blocks.LONGEST_HOLD == 55
+    assert seen == [36, 55, 55, 55]
+
+
+def test_first_hold_is_the_one_given():
+    settings = [Setting(0, 3), Setting(0, 300)]
+    assert blocks.hold_ticks(settings, first_hold=36)[0] == 36
+    assert blocks.hold_ticks(settings)[0] == blocks.FIRST_HOLD
+    assert blocks.hold_ticks(settings, first_hold=36)[1:] == blocks.hold_ticks(settings)[1:]
