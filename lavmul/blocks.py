@@ -395,14 +395,16 @@ def rerun_guesses(data, settings, vdd, later):
 
 
 def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, step_ps=STEP_PS, kept=KEPT,
-                start_cycles=CYCLES_A_CODE):
+                start_cycles=CYCLES_A_CODE, first_hold=None):
     """Run one stepped oscillator deck and return its cycles and the reference path delays.
 
     Codes that a run leaves unmeasured, because it reached its stop time or the ring stopped, are run again in
-    a deck of their own, at most RERUNS times, with guesses sized from the periods measured so far.
+    a deck of their own, at most RERUNS times, with guesses sized from the periods measured so far. The first
+    start waits first_hold ticks where given, else the corner's own hold (the slow corner's away from it).
     """
     vdd = spice.corner()["vdd"] if supply is None else supply
-    first_hold = FIRST_HOLD if supply is None and temp is None else LONGEST_HOLD
+    if first_hold is None:
+        first_hold = FIRST_HOLD if supply is None and temp is None else LONGEST_HOLD
     agreement = AGREEMENT * step_ps * 1e-12
     found, reference, remaining, guesses = [], None, list(settings), None
     for attempt in range(RERUNS + 1):

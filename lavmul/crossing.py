@@ -1,6 +1,5 @@
 """Crossing decks of the model bench: one-code steps across a selg carry and a selector row on the whole core."""
 
-import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -355,15 +354,5 @@ def run_group(group, row, reference_to_a, m=M, step_ps=STEP_PS, name=None):
 
 
 def _run_timed(name, text, where):
-    """Run a deck and return the CPU of its own ngspice process.
-
-    The process is reaped here with wait4, because the bench runs other decks at the same time and the
-    children's total would mix them. The exit status is handed back to the Popen, so that spice.finish
-    still judges it.
-    """
-    started = spice.start(name, text, where)
-    process = started[0]
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    spice.finish(started)
-    return usage.ru_utime + usage.ru_stime
+    """Run a deck and return the CPU of its own ngspice process, apart from the decks that run beside it."""
+    return spice.finish_timed(spice.start(name, text, where))[1]

@@ -3,6 +3,7 @@
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -394,14 +395,12 @@ def settle(band, rows, d_ref_a, d_j_a, lock):
     stop = FIRST_EDGE_NS + (d_ref_a + gap) * 1e9 + 1.0
     spice.run("bridges", settle_deck(vvp, table, band, start_length, start_code, d_ref_a, d_j_a, 0, stop))
     first = waves.read_wrdata(folder / "settle.data", ["ckref", "a", "j"])
-    latency, j_latency = bridge_latencies(first, spice.corner()["vdd"], d_ref_a, gap)
-    print(f"settle_bridge_latency_ps = {latency * 1e12:.3f}")
-    print(f"settle_j_latency_ps = {j_latency * 1e12:.3f}")
-    d_ref_a, d_j_a = d_ref_a - latency, d_j_a + j_latency
+    latencies = bridge_latencies(first, spice.corner()["vdd"], d_ref_a, gap)
+    d_ref_a, d_j_a = d_ref_a - latencies[0], d_j_a + latencies[1]
 
     log = spice.run("settle", settle_deck(vvp, table, band, start_length, start_code, d_ref_a, d_j_a))
     data = waves.read_wrdata(folder / "settle.data", ["ckref", "lock"])
-    return data, read_trace(log), start_length
+    return data, read_trace(log), start_length, latencies
 
 
 def bridge_latencies(data, vdd, d_ref_a, gap):
@@ -597,16 +596,19 @@ def main():
     # so the first measured run is at the start length after a run one above it, as in the lock fit.
     start = lock_fitted
     print(f"transistor_start_length = {start}")
-    cpu = spice.cpu_seconds()
-    transistor, stop = start_transistor_run(band, start)
-    spice.finish(transistor)
-    cpu = spice.cpu_seconds() - cpu
-    print(f"cpu_s_per_ns = {cpu / stop:.3f}")
-    print(f"devices = {cosim.device_count(spice.folder() / 'core.sp')['transistors']}")
-    print_figures(run_figures(transistor_waves(), vdd))
 
-    # settling run, on the fitted model from its own lock point
-    data, trace, start_length = settle(band, rows, d_ref_a, d_j_a, lock)
+    # The settling run, on the fitted model from its own lock point, needs only the fit, so it runs beside the
+    # transistor run, whose CPU is read from its own process.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        settling = pool.submit(settle, band, rows, d_ref_a, d_j_a, lock)
+        transistor, stop = start_transistor_run(band, start)
+        _, cpu = spice.finish_timed(transistor)
+        print(f"cpu_s_per_ns = {cpu / stop:.3f}")
+        print(f"devices = {cosim.device_count(spice.folder() / 'core.sp')['transistors']}")
+        print_figures(run_figures(transistor_waves(), vdd))
+        data, trace, start_length, (latency, j_latency) = settling.result()
+    print(f"settle_bridge_latency_ps = {latency * 1e12:.3f}")
+    print(f"settle_j_latency_ps = {j_latency * 1e12:.3f}")
     locked, lock_cycles = lock_figures(data, vdd)
     print(f"settle_start_length = {start_length}")
     print(f"settle_end_code = {trace[-1][4]}")

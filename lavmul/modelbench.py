@@ -1,5 +1,6 @@
 """Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
 
+import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -38,8 +39,11 @@ TAP_KEPT = 1
 TAP_START_CYCLES = 5
 
 # The crossing decks and the supply sensitivity wait for the lock code, so the bench runs at most three decks
-# at once and starts the long crossing decks first.
+# at once and starts the long crossing decks first. It runs at a lower priority than the other benches, whose
+# long single decks (the loop and relock runs) set CI's tail: its parallel decks then take the cores that those
+# leave idle (doc/datasheet.rst, bench times).
 RUNS_AT_ONCE = 3
+NICENESS = 5
 
 COLD_START_M = 12
 REFERENCE_PERIOD = 20e-9
@@ -404,6 +408,7 @@ def report_crossings(measured, oscillator, timing, corner):
 
 
 def main():
+    os.nice(NICENESS)
     started, cpu_before = time.time(), spice.cpu_seconds(own=True)
     corner = spice.corner()
     measured = measure()

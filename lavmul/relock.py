@@ -7,7 +7,6 @@ period moved by the difference between its own J_m error and the transistor run'
 same number of steps from lock and walk through the same codes.
 """
 
-import os
 import time
 
 import numpy as np
@@ -16,15 +15,21 @@ from . import blocks, cosim, model, spice, waves
 from .blocks import MeasurementError, Setting
 from .code import CODE_MAX
 from .measure import edges, run_end
-from .oscdeck import BIAS_SETTLE
-
 M = 8
 CODES_BELOW = 4
 REFERENCE_S = 20e-9
-FIRST_EDGE_NS = BIAS_SETTLE + 1.0
+
+# Reset is held 30 ns at every corner, in the transistor deck and in the block decks of the model's table, longer
+# than the corner's own 2 mV hold (oscdeck.BIAS_SETTLE). The count is a sawtooth in the start's offset, and the
+# transistor run starts right at release: with the 20 ns hold at tt, run 1's J_m error read -129.7 ps against
+# -124.1 ps with 30 ns, and the transistor count went from 14 to 22 cycles against the model's 11 (design run,
+# schematic; doc/failures.rst). In the ibias bench run to 120 ns (design runs, schematic), vbn is 0.68 mV from its
+# final value at 20 ns and 0.014 mV at 30 ns at tt, 0.54 mV at 30 ns at ss, and under 0.001 mV at 30 ns at ff.
+SETTLE_NS = 30.0
+FIRST_EDGE_NS = SETTLE_NS + 1.0
 MAX_CYCLES = 40
-# reset held until ibias has settled (25 ns at ss)
-RESET_PS = round(BIAS_SETTLE * 1e3)
+RESET_PS = round(SETTLE_NS * 1e3)
+FIRST_HOLD = round(SETTLE_NS / blocks.TICK)
 
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.
@@ -123,8 +128,8 @@ def missing_codes(length, codes):
 def measure():
     """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
     first, second, offset = blocks.in_parallel([
-        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=STEP_PS),
-        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=STEP_PS),
+        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=STEP_PS, first_hold=FIRST_HOLD),
+        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=STEP_PS, first_hold=FIRST_HOLD),
         blocks.run_bbpd_offset])
     coarse = first[0] + second[0]
     rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
@@ -138,8 +143,10 @@ def measure():
     settings = dense_settings(band, guess)
     half = len(settings) // 2
     parts = blocks.in_parallel([
-        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES, step_ps=STEP_PS),
-        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES, step_ps=STEP_PS)])
+        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES, step_ps=STEP_PS,
+                                   first_hold=FIRST_HOLD),
+        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES, step_ps=STEP_PS,
+                                   first_hold=FIRST_HOLD)])
     dense = parts[0][0] + parts[1][0]
     references = [part[1] for part in parts]
     others = [cycle for cycle in coarse if cycle.setting.band != band]
@@ -154,7 +161,8 @@ def measure():
         if attempt == 2:
             break
         extra = [Setting(band, code) for code in missing]
-        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES, step_ps=STEP_PS)
+        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES,
+                                              step_ps=STEP_PS, first_hold=FIRST_HOLD)
         dense += found
         references.append(reference)
     raise MeasurementError(f"codes {missing} near the lock code {length // M} are still unmeasured")
@@ -206,17 +214,15 @@ def finish_transistors(started):
     """Wait for the deck; returns the reference edges, the rising edges of j, the lock flag's rise (None if it
     never rose), the simulated ns, the CPU seconds and the wall seconds."""
     (process, deck, log), wall_start = started
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    _, cpu = spice.finish_timed((process, deck, log))
     wall = time.time() - wall_start
-    spice.finish((process, deck, log))
     data = waves.read_wrdata(deck.parent / "core.data", ["ckref", "j", "lock_flag"])
     vdd = spice.corner()["vdd"]
     refs = edges(data["time"], data["ckref"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     rises_j = edges(data["time"], data["j"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     up = np.flatnonzero(data["lock_flag"] > vdd / 2)
     lock_time = float(data["time"][up[0]]) if up.size else None
-    return refs, rises_j, lock_time, float(data["time"][-1]) * 1e9, usage.ru_utime + usage.ru_stime, wall
+    return refs, rises_j, lock_time, float(data["time"][-1]) * 1e9, cpu, wall
 
 
 # Model run on the same case

@@ -81,6 +81,19 @@ def cpu_seconds(own=False):
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
+def finish_timed(started):
+    """finish() for one started run, with the CPU seconds of its own ngspice process.
+
+    The process is reaped here with wait4, because a bench may run other decks at the same time and the
+    children's total would mix them. The exit status is handed back to the Popen, so that finish() still
+    judges it.
+    """
+    process = started[0]
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return finish(started), usage.ru_utime + usage.ru_stime
+
+
 def run(name, text, where=None):
     """Write NAME.sp, run it in batch mode and return the log. Any error in the log raises."""
     return finish(start(name, text, where))

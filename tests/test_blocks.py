@@ -487,6 +487,13 @@ def test_run_stepped_holds_the_slow_corners_time_away_from_the_corner(monkeypatc
     assert blocks.LONGEST_HOLD == 55
     assert seen == [36, 55, 55, 55]
 
+    # a hold given by the bench wins at the corner and away from it
+    seen.clear()
+    for supply, temp in ((None, None), (1.17, 125.0)):
+        with pytest.raises(Built):
+            blocks.run_stepped("steps", RING, supply, temp, cycles=3, first_hold=60)
+    assert seen == [60, 60]
+
 
 def test_first_hold_is_the_one_given():
     settings = [Setting(0, 3), Setting(0, 300)]

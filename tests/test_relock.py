@@ -195,3 +195,9 @@ def test_model_cycles_follow_the_matched_reference():
     assert near == pytest.approx(relock.REFERENCE_S - 48 * PS)
     assert relock.model_cycles(osc, timing, 0, start, near) != relock.model_cycles(osc, timing, 0, start)
     assert relock.model_cycles(osc, timing, 0, start, near) == relock.model_cycles(osc, timing, 0, start + 12)
+
+
+def test_relock_holds_reset_30_ns_at_every_corner():
+    assert relock.RESET_PS == 30000
+    assert relock.FIRST_EDGE_NS == pytest.approx(31.0)
+    assert relock.FIRST_HOLD == 60
