@@ -130,9 +130,10 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
-below come from the same run, ``.ci/run`` in a clean clone of commit 62de6d3 on an eight-core machine, all from
-the schematic with estimated wire loads (equal to those of the runs of a38786b and 2252a34 but for the relock
-bench, the duty samples, which now start at other codes, and the lock fit's CPU); the model bench's figures come from the model fitted to that corner's
+below come from the same run, ``.ci/run`` in a clean clone of commit 4a3648f on an eight-core machine, all from
+the schematic with estimated wire loads. Its decks hold reset 20, 27.5 and 15.5 ns at tt, ss and ff (the relock
+bench 30 ns), against 30 ns in the runs of a38786b to 69a005d, so figures taken right after reset moved by up to
+2.6 ps (the loop's period_pp at ff, refmux, the crossing floor); the model bench's figures come from the model fitted to that corner's
 schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse sensitivity.
 ``signoff/pending`` lists what is not met.
 
@@ -145,9 +146,9 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - ff
      - Bench
    * - Oscillator period at band 0, C = 0 (P0)
-     - 833 ps
+     - 834 ps
      - 1213 ps
-     - 605 ps
+     - 607 ps
      - ``model``
    * - Interpolator step, smallest and largest at the m = 10 lock tap
      - 0.74 and 1.20 LSB
@@ -155,24 +156,24 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - 0.64 and 1.25 LSB
      - ``model``
    * - First-cycle error after a step across a selg carry, up and down (positive is long)
-     - +6.23 and +3.84 ps (207/208)
-     - +10.43 and +8.87 ps (143/144)
-     - +2.89 and +2.09 ps (239/240)
+     - +6.25 and +3.84 ps (207/208)
+     - +10.43 and +8.88 ps (143/144)
+     - +2.90 and +2.11 ps (239/240)
      - ``model``, crossing decks on the core
    * - The same across the row boundary 127/128, and across 15/16
-     - -0.93 and -4.72 ps, -1.78 and -0.88 ps
-     - -2.38 and -10.28 ps, +4.30 and +6.16 ps
-     - +0.55 and -1.92 ps, +4.24 and +1.31 ps
+     - -0.92 and -4.75 ps, -1.78 and -0.87 ps
+     - -2.35 and -10.26 ps, +4.30 and +6.16 ps
+     - +0.33 and -1.93 ps, +4.25 and +1.24 ps
      - ``model``, crossing decks
    * - Floor of the crossing decks (runs that change nothing)
-     - 0.19 ps
+     - 0.22 ps
      - 1.77 ps
-     - 1.21 ps
+     - 1.16 ps
      - ``model``, crossing decks
    * - Steady step at the lock band's carry through the code and through eps, in mean steps
      - 1.08 and 1.10
      - 1.23 and 1.08
-     - 1.05 and 1.16
+     - 1.05 and 1.17
      - ``model``, crossing decks
    * - Lines' supply sensitivity at the lock code
      - 2.05 %/%
@@ -181,13 +182,13 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - ``model``
    * - Matching gate and set path (in the oscillator)
      - 58.6 and 165.2 ps
-     - 83.3 and 237.3 ps
-     - 42.0 and 120.4 ps
+     - 83.3 and 237.2 ps
+     - 41.9 and 120.4 ps
      - ``model``
    * - refmux, reference path minus loop path (in the oscillator)
-     - -0.37 ps
-     - -0.98 ps
-     - 1.33 ps
+     - 0.14 ps
+     - -2.09 ps
+     - 0.06 ps
      - ``model``
    * - bbpd offset at the pins
      - 0.96 ps
@@ -210,25 +211,30 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - -117.1, -125.9, -130.9 dBc/Hz
      - ``model`` (estimate)
    * - J_m jitter estimate, and the share of reference cycles with the lock flag up
-     - 2.43 ps, 0.51
-     - 3.63 ps, 0.57
-     - 1.52 ps, 0.98
+     - 2.43 ps, 0.50
+     - 3.63 ps, 0.58
+     - 1.52 ps, 0.97
      - ``model`` (estimate)
    * - Loop transistor run (one lock point, no noise): lock fit's start, decisions, period_pp
-     - 2121, ELLELELELE, 7.3 ps
+     - 2120, ELELELELEL, 6.5 ps
      - 1412, ELELELELEL, 10.4 ps
-     - 2432, ELELELLELE, 14.6 ps
+     - 2432, ELELLELEEL, 17.2 ps
      - ``loop``
    * - Lock fit: decks, CPU
-     - 2, 770 s
-     - 2, 755 s
-     - 2, 814 s
+     - 2, 515 s
+     - 2, 494 s
+     - 2, 551 s
      - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
      - 0 of 22
      - 0 of 22
      - ``osc_overlap`` (row ``osc_overlap``)
+   * - codedec select lines away from the code format over 32 codes, loaded by the open codereg
+     - 0 of 32 codes
+     - 0
+     - 0
+     - ``codedec`` (row ``codedec_truth``)
    * - refdet flag after the last reference edge, false flags
      - 99.3 ns, 0
      - 122.1 ns, 0
@@ -270,16 +276,16 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - 5.43 mW
      - ``loop``, transistor run
    * - CPU a simulated ns, whole core (2,232 transistors), 20 ps step
-     - 3.09 s, 3.38 s
-     - 2.81 s, 3.02 s
-     - 3.60 s, 3.30 s
+     - 2.46 s, 2.44 s
+     - 2.20 s, 2.25 s
+     - 2.73 s, 2.76 s
      - ``loop`` transistor run and ``relock`` deck
 
 With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
 the first cycle after a crossing is within 10.5 ps of the steady period. But a step down across a selg carry
 runs its first cycle 2 to 9 ps long, which is the sense that stops the lock, so the model's sweep finds lock
-points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on 51 % of the
-reference cycles at tt and 57 % at ss, because the J_m jitter estimate is about half a run-length step there
+points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on 50 % of the
+reference cycles at tt and 58 % at ss, because the J_m jitter estimate is about half a run-length step there
 (model figure).
 
 The carry bench ran inside the clean-clone CI run of 395a1e3, on the cells before the registers loaded in reset
@@ -299,13 +305,34 @@ model at the same start length read -283.3, -168.7 and -225.8 ps, so the model's
 earlier than the transistors' at the same length, and at ss the transistor run started above its own lock point
 although the start is 32 steps below the model's (``doc/failures.rst``). The osc_overlap bench gave 0 failures of
 22 edges at every corner. The loop's transistor run at ff started at 2432 (the lock fit's rule mended after the
-run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELELLELE. Every loop figure
+run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELLELEEL in the run of 4a3648f (ELELELLELE with the 30 ns hold). Every loop figure
 here is from one lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is
 without noise too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in
 ``signoff/pending``).
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit 4a3648f ended SIGNOFF OPEN, exit 0, in 3,823 s (63.7 minutes): 3,609 s for the
+spec check and 185 s for the faults (3 of 3 caught; the row-decoder fault now on the codedec bench, 0.5 minutes,
+against about 4,000 s of CPU on the faulted model bench before), with 28,024 s of user and 73 s of system CPU,
+468 core-minutes (773 in the run of 69a005d, 442 at 95623b0). A two-core machine would need about four hours, so
+CI does not fit two cores yet. The decks held reset for the corner's own bias settling (20, 27.5 and 15.5 ns;
+the relock bench 30 ns), the loop ran its settling run beside its transistor run, and the model bench ran at
+nice 5. The machine was otherwise idle. Minutes from the first run's start at which each run started and ended
+(the last file it wrote), and the CPU that it printed:
+
+- tuning: 0 to 9.1, 8.8 and 9.7 (tt, ss, ff);
+- duty: 30 samples from 0 to 11.5 minutes, 0.8 to 1.1 minutes each;
+- loop: 0 to 29.1, 26.7 and 31.3, 1711, 1601 and 1852 s of CPU (lock fit 515, 494 and 551 s);
+- model: 10.7 to 56.7, 56.7 and 56.4, 3044, 3312 and 2924 s of CPU (crossing decks 1652, 1832 and 1579 s);
+- relock: 11.0, 11.5 and 26.7 to 36.0, 37.2 and 47.2, 1707, 1753 and 1581 s of CPU;
+- osc_overlap: 29.8, 31.3 and 36.0 to 38.5, 41.4 and 43.6, 495, 590 and 450 s of CPU;
+- the deck benches (startup_bypass, startup, epsilon, codechange, codedec, refdet, divider, bbpd, reset, ibias)
+  from 37.2 to 53.0 minutes, 0.1 to 5.0 minutes each (codedec 0.2 to 0.3).
+
+The third relock run now finds a worker when the first loop run ends, at 26.7 minutes, and the niced model runs,
+which took the cores that the single long decks left, end the spec check at about 57 minutes.
 
 The clean-clone run of commit 69a005d (one J-edge search shared by the loop and relock benches, the same
 figures) ended SIGNOFF OPEN, exit 0, in 6,294 s (104.9 minutes): 5,411 s for the spec check and 851 s for the

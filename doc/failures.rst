@@ -1128,3 +1128,44 @@ at ff (signoff sim, schematic) printed 11 against 12 cycles, 8.3 %. Still open: 
 123 to 181 ps earlier than the transistors' at the same length (0.6 to 0.9 % of the reference period).
 The clean-clone CI run of 62de6d3 (SIGNOFF OPEN, 98.6 minutes) gave the same figures on the same transistor
 runs: 13, 16 and 11 model cycles against 14, 18 and 12, model_agreement met at every corner.
+
+**CI's time passed 100 minutes on unchanged benches.** The clean-clone CI run of 69a005d took 104.9 minutes
+(5,411 s spec check, 851 s faults) on the benches that took 98.6 in the run of 62de6d3. Cause: the spec check is
+bound by CPU, not by its order (46,231 s of CPU is 96 minutes of eight cores), and three things in it cost more
+than they judged. Every deck held reset 30 ns at every corner, 10 to 80 % of a deck's simulated time (a 311 ns
+relock deck, a 37 ns drift deck), where the ibias bench settles within 2 mV in 17.3, 25.0 and 12.9 ns at tt, ss
+and ff. The planted row-decoder fault was caught by the faulted model bench running to its 40 us cold-start
+horizon at three corners, about 4,000 s of CPU for one fault. The loop bench ran its settling run after its
+transistor run, so its wall time was the sum of both.
+
+Attempt not kept: start ibias from its settled voltages with .ic (vbn 0.917, 0.908, 0.926 V and vbp 0.155,
+0.161, 0.160 V at tt, ss, ff), so that no deck waits for it. In scratch decks of ibias alone with the lines' rails
+as load, vbp jumped to 0.87 to 0.99 V and vbn fell to 0.78 to 0.84 V within the first nanosecond, with the 100 ps
+ramp and with a DC supply alike, because under uic the lines' rails and gates start at zero and pull the bias
+nodes through their gate capacitance; at 15 ns the bias was still 4.4, 27.3 and 0.6 mV off at tt, ss and ff,
+no better than a start from zero.
+
+Fix: each corner holds reset for its own 2 mV settling time and 2.5 ns (20, 27.5 and 15.5 ns; a deck away from
+the corner's supply or temperature takes the slow corner's 27.5 ns); the row-decoder fault is caught by a bench of
+the decoder itself (codedec: 32 codes through codedec into an open codereg, every select line against the code
+format, row codedec_truth), which reads 64 errors at every corner on the faulted copy and 0 on the design (the
+fault check and the spec check of the CI run of 4a3648f below, schematic); the loop's settling run runs beside its transistor run; and the model bench, whose parallel
+decks fill the cores that the long single decks leave, runs at a lower priority (nice 5).
+
+**The shorter reset hold moved the relock count at tt.** With the 20 ns hold, a design run of the relock bench at
+tt (signoff sim, schematic) read run 1's J_m error as -129.7 ps against -124.1 ps with the 30 ns hold, and the
+transistor run walked -129.7, -120.9, -66.7, -0.7 and then +61.4 ps: run 4 read early by 0.7 ps, so a whole-code
+step overshot and the fine steps took eight more runs, 22 cycles against the model's 11 (model_agreement 50 %).
+The count is a sawtooth in the start's offset (review finding V4), and the ibias bench run to 120 ns shows what
+moved it: vbn is 0.68 mV from its final value at 20 ns and 0.014 mV at 30 ns at tt (0.54 mV at 30 ns at ss,
+under 0.001 mV at ff). The loop and model benches at ff with the 15.5 ns hold met every row that they met before
+(design runs, schematic; the model's never_locked moved from 14 to 6 there). Fix: the relock bench, transistor
+deck and tables alike, holds reset 30 ns at every corner.
+
+The clean-clone CI run of 4a3648f, with all four fixes and the relock bench at 30 ns, ended SIGNOFF OPEN (exit 0)
+in 3,823 s (63.7 minutes: 3,609 s spec check, 185 s faults, 3 of 3 caught) with 28,024 s of user and 73 s of
+system CPU, 468 core-minutes against 773. The loop runs took 26.7 to 31.3 minutes against 58 to 70, and the
+relock bench gave 13, 16 and 11 model cycles against 14, 18 and 12, as before. Figures that moved with the hold
+(schematic, same run): the loop's period_pp 6.5, 10.4 and 17.2 ps (7.3, 10.4 and 14.6 before), lock_time 16 at
+tt (15), cold start 0.74 us at tt and 1.32 us at ff (0.72, 1.26), never_locked 6 at ff (14); every row that was
+met before is met.
