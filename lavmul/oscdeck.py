@@ -25,7 +25,8 @@ SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
 # run of 69a005d, schematic). The 30 ns hold that every corner took before was 10 to 80 % of each deck's
 # simulated time in that run (a 311 ns relock deck, a 37 ns drift deck), so each corner now holds only as long
 # as its own bias needs. A process without a figure here, a run without a corner (the unit tests) and a deck
-# away from the corner's supply or temperature take the slow corner's hold, the longest.
+# away from the corner's supply or temperature take the slow corner's hold, the longest. The relock bench, whose
+# count turns on a few ps right after release, holds 30 ns at every corner (relock.SETTLE_NS).
 # The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
 SUPPLY_RAMP = 0.1

@@ -8,6 +8,7 @@ same number of steps from lock and walk through the same codes.
 """
 
 import time
+from functools import partial
 
 import numpy as np
 
@@ -34,6 +35,9 @@ FIRST_HOLD = round(SETTLE_NS / blocks.TICK)
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.
 STEP_PS = 20
+
+# The block decks of the model's table, with the deck's step and hold
+stepped = partial(blocks.run_stepped, step_ps=STEP_PS, first_hold=FIRST_HOLD)
 
 # The run whose J_m error places the model's start. The preset holds runs 0 and 1 at the start length, and run 0,
 # the first after reset, reads long on transistors (14, 26 and 0 ps at tt, ss and ff in the CI run of 2252a34,
@@ -128,8 +132,8 @@ def missing_codes(length, codes):
 def measure():
     """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
     first, second, offset = blocks.in_parallel([
-        lambda: blocks.run_stepped("coarse_a", coarse_settings((0, 3)), step_ps=STEP_PS, first_hold=FIRST_HOLD),
-        lambda: blocks.run_stepped("coarse_b", coarse_settings((1, 2)), step_ps=STEP_PS, first_hold=FIRST_HOLD),
+        lambda: stepped("coarse_a", coarse_settings((0, 3))),
+        lambda: stepped("coarse_b", coarse_settings((1, 2))),
         blocks.run_bbpd_offset])
     coarse = first[0] + second[0]
     rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
@@ -143,10 +147,8 @@ def measure():
     settings = dense_settings(band, guess)
     half = len(settings) // 2
     parts = blocks.in_parallel([
-        lambda: blocks.run_stepped("dense_a", settings[:half], cycles=DENSE_CYCLES, step_ps=STEP_PS,
-                                   first_hold=FIRST_HOLD),
-        lambda: blocks.run_stepped("dense_b", settings[half:], cycles=DENSE_CYCLES, step_ps=STEP_PS,
-                                   first_hold=FIRST_HOLD)])
+        lambda: stepped("dense_a", settings[:half], cycles=DENSE_CYCLES),
+        lambda: stepped("dense_b", settings[half:], cycles=DENSE_CYCLES)])
     dense = parts[0][0] + parts[1][0]
     references = [part[1] for part in parts]
     others = [cycle for cycle in coarse if cycle.setting.band != band]
@@ -161,8 +163,7 @@ def measure():
         if attempt == 2:
             break
         extra = [Setting(band, code) for code in missing]
-        found, reference = blocks.run_stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES,
-                                              step_ps=STEP_PS, first_hold=FIRST_HOLD)
+        found, reference = stepped(f"dense_{'cde'[attempt]}", extra, cycles=DENSE_CYCLES)
         dense += found
         references.append(reference)
     raise MeasurementError(f"codes {missing} near the lock code {length // M} are still unmeasured")

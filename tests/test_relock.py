@@ -201,3 +201,25 @@ def test_relock_holds_reset_30_ns_at_every_corner():
     assert relock.RESET_PS == 30000
     assert relock.FIRST_EDGE_NS == pytest.approx(31.0)
     assert relock.FIRST_HOLD == 60
+
+
+def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch):
+    assert relock.stepped.func is relock.blocks.run_stepped
+    assert relock.stepped.keywords == {"step_ps": 20, "first_hold": 60}
+
+    # measure() runs its block decks through stepped, not through blocks.run_stepped with its own options
+    names = []
+
+    class Stop(Exception):
+        pass
+
+    def recorder(name, settings, **options):
+        names.append(name)
+        raise Stop
+
+    monkeypatch.setattr(relock, "stepped", recorder)
+    monkeypatch.setattr(relock.blocks, "run_stepped", lambda *args, **options: pytest.fail("run_stepped called"))
+    monkeypatch.setattr(relock.blocks, "run_bbpd_offset", lambda: 0.0)
+    with pytest.raises(Stop):
+        relock.measure()
+    assert sorted(names) == ["coarse_a", "coarse_b"]
