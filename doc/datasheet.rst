@@ -130,12 +130,13 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
-below come from the same run, ``.ci/run`` in a clean clone of commit 4a3648f on an eight-core machine, all from
-the schematic with estimated wire loads. Its decks hold reset 20, 27.5 and 15.5 ns at tt, ss and ff (the relock
-bench 30 ns), against 30 ns in the runs of a38786b to 69a005d, so figures taken right after reset moved by up to
-2.6 ps (the loop's period_pp at ff, refmux, the crossing floor); the model bench's figures come from the model fitted to that corner's
-schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse sensitivity.
-``signoff/pending`` lists what is not met.
+below come from the same run, ``.ci/run`` in a clean clone of commit 2c82e2e on an eight-core machine, all from
+the schematic with estimated wire loads. Every deck of that run started from its DC operating point with reset
+held 2 ns; in the run of 4a3648f before it the decks held reset 20, 27.5 and 15.5 ns at tt, ss and ff (the
+relock bench 30 ns), and the figures that the two runs share moved by at most 0.1 ps in the crossing decks and
+0.7 ps in the lock-point sweep's worst period_pp. The model bench's figures come from the model fitted to that
+corner's schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse
+sensitivity. ``signoff/pending`` lists what is not met.
 
 .. list-table::
    :header-rows: 1
@@ -148,47 +149,47 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
    * - Oscillator period at band 0, C = 0 (P0)
      - 834 ps
      - 1213 ps
-     - 607 ps
+     - 606 ps
      - ``model``
    * - Interpolator step, smallest and largest at the m = 10 lock tap
      - 0.74 and 1.20 LSB
-     - 0.83 and 1.19 LSB
+     - 0.81 and 1.21 LSB
      - 0.64 and 1.25 LSB
      - ``model``
    * - First-cycle error after a step across a selg carry, up and down (positive is long)
-     - +6.25 and +3.84 ps (207/208)
-     - +10.43 and +8.88 ps (143/144)
-     - +2.90 and +2.11 ps (239/240)
+     - +6.19 and +3.86 ps (207/208)
+     - +10.43 and +8.87 ps (143/144)
+     - +2.94 and +2.02 ps (239/240)
      - ``model``, crossing decks on the core
    * - The same across the row boundary 127/128, and across 15/16
-     - -0.92 and -4.75 ps, -1.78 and -0.87 ps
-     - -2.35 and -10.26 ps, +4.30 and +6.16 ps
-     - +0.33 and -1.93 ps, +4.25 and +1.24 ps
+     - -0.88 and -4.71 ps, -1.78 and -0.87 ps
+     - -2.39 and -10.28 ps, +4.30 and +6.14 ps
+     - +0.34 and -1.90 ps, +4.20 and +1.24 ps
      - ``model``, crossing decks
    * - Floor of the crossing decks (runs that change nothing)
-     - 0.22 ps
+     - 0.24 ps
      - 1.77 ps
-     - 1.16 ps
+     - 1.22 ps
      - ``model``, crossing decks
    * - Steady step at the lock band's carry through the code and through eps, in mean steps
-     - 1.08 and 1.10
+     - 1.10 and 1.11
      - 1.23 and 1.08
-     - 1.05 and 1.17
+     - 1.03 and 1.15
      - ``model``, crossing decks
-   * - Lines' supply sensitivity at the lock code
-     - 2.05 %/%
-     - 2.24 %/%
-     - 1.83 %/%
+   * - Lines' supply sensitivity at band 0, code 256
+     - 2.12 %/%
+     - 2.21 %/%
+     - 1.95 %/%
      - ``model``
    * - Matching gate and set path (in the oscillator)
-     - 58.6 and 165.2 ps
-     - 83.3 and 237.2 ps
-     - 41.9 and 120.4 ps
+     - 58.4 and 164.9 ps
+     - 83.1 and 237.3 ps
+     - 41.6 and 120.8 ps
      - ``model``
    * - refmux, reference path minus loop path (in the oscillator)
-     - 0.14 ps
-     - -2.09 ps
-     - 0.06 ps
+     - -0.03 ps
+     - -1.42 ps
+     - 1.39 ps
      - ``model``
    * - bbpd offset at the pins
      - 0.96 ps
@@ -197,8 +198,8 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - ``model``
    * - Drift ratio D (band 0, code 256)
      - 1.289
-     - 1.342
-     - 1.267
+     - 1.341
+     - 1.263
      - ``model``
    * - Jitter estimate by source: chain, selector, interpolator, flop and mux, clkbuf
      - 0.68, 0.48, 0.32, 0.87, 0.13 ps
@@ -211,19 +212,19 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - -117.1, -125.9, -130.9 dBc/Hz
      - ``model`` (estimate)
    * - J_m jitter estimate, and the share of reference cycles with the lock flag up
-     - 2.43 ps, 0.50
-     - 3.63 ps, 0.58
+     - 2.43 ps, 0.48
+     - 3.63 ps, 0.66
      - 1.52 ps, 0.97
      - ``model`` (estimate)
    * - Loop transistor run (one lock point, no noise): lock fit's start, decisions, period_pp
-     - 2120, ELELELELEL, 6.5 ps
-     - 1412, ELELELELEL, 10.4 ps
-     - 2432, ELELLELEEL, 17.2 ps
+     - 2120, ELELELELEL, 6.9 ps
+     - 1412, ELELELELEL, 10.7 ps
+     - 2432, ELELLEELLE, 12.0 ps
      - ``loop``
    * - Lock fit: decks, CPU
-     - 2, 515 s
-     - 2, 494 s
-     - 2, 551 s
+     - 2, 1381 s
+     - 2, 1290 s
+     - 2, 1495 s
      - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
@@ -276,9 +277,9 @@ schematic runs, and the jitter figures are estimates from ``.noise`` and the del
      - 5.43 mW
      - ``loop``, transistor run
    * - CPU a simulated ns, whole core (2,232 transistors), 20 ps step
-     - 2.46 s, 2.44 s
-     - 2.20 s, 2.25 s
-     - 2.73 s, 2.76 s
+     - 6.05 s, 6.36 s
+     - 5.76 s, 5.48 s
+     - 6.88 s, 7.07 s
      - ``loop`` transistor run and ``relock`` deck
 
 With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
@@ -295,23 +296,43 @@ the transistor loop at run length 2079. Its decisions alternated from the first 
 (ELELELELEL), so ``carry_lock`` read 1 (at most 2) and ``carry_period_pp`` 17.5 ps (at most 60 ps), both met,
 with 1683 s of CPU.
 
-P0 at tt is 833 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
+P0 at tt is 834 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 
-The relock bench of the same run gave 13 model and 14 transistor cycles at tt (7.1 %), 16 and 18 at ss
-(11.1 %) and 11 and 12 at ff (8.3 %). Its model now starts from the transistor run's own offset: the transistor
-runs' J_m error in run 1 was -124.1, +12.4 and -103.2 ps (-15.0, +2.8 and -16.2 of the model's steps) where the
-model at the same start length read -283.3, -168.7 and -225.8 ps, so the model's runs end 159, 181 and 123 ps
-earlier than the transistors' at the same length, and at ss the transistor run started above its own lock point
-although the start is 32 steps below the model's (``doc/failures.rst``). The osc_overlap bench gave 0 failures of
+The relock bench of the same run gave 11 model and 22 transistor cycles at tt (50.0 %, missed), 16 and 17 at ss
+(5.9 %) and 18 and 20 at ff (10.0 %). Its model starts from the transistor run's own offset: the transistor
+runs' J_m error in run 1 was -133.1, +15.6 and -126.2 ps where the model at the same start length read -291.1,
+-160.9 and -232.5 ps. At tt the transistor run's whole-code steps left run 4 2.2 ps early, one more whole code
+made run 5 65.7 ps late, and the walk back one step a cycle raised the flag only at cycle 22
+(``signoff/pending``). The osc_overlap bench gave 0 failures of
 22 edges at every corner. The loop's transistor run at ff started at 2432 (the lock fit's rule mended after the
-run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELLELEEL in the run of 4a3648f (ELELELLELE with the 30 ns hold). Every loop figure
+run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELLEELLE. Every loop figure
 here is from one lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is
 without noise too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in
 ``signoff/pending``).
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit 2c82e2e (decks from their operating point, one ngspice run a core) ended SIGNOFF
+FAIL, exit 1, in 8,668 s (144.5 minutes): 7,960 s for the spec check and 635 s for the faults (3 of 3 caught),
+with 62,682 s of user and 187 s of system CPU (1,048 core-minutes), the load at 8.0 to 8.3 throughout. The spec
+check failed on one duty sample at ff whose operating point failed under KLU (``doc/failures.rst``). Minutes from
+its start at which each run started and wrote its last figure: tuning 0 to 21, 19 and 24 (tt, ss, ff); duty
+samples 0 to 27; loop 0 to 103, 65 and 83 (3,897, 3,746 and 4,231 s of CPU; lock fit 1,381, 1,290 and 1,495 s);
+model 26 to 85, 88 and 89 (5,477, 6,026 and 5,129 s; crossing decks 3,235, 3,654 and 3,121 s); relock 26, 26
+and 65 to 127, 119 and 130 (4,491, 3,511 and 4,431 s); osc_overlap 85 to 103, 105 and 104; the deck benches
+after that. The one-run-a-core bound was taken out again, since it gained no CPU (``ci_time``).
+
+The clean-clone run of commit 7c0fd5d ended SIGNOFF OPEN, exit 0, in 8,217 s (137.0 minutes), past the 100
+minutes that CI is held to and the 120 that it must finish in: 7,784 s for the spec check and 372 s for the faults
+(3 of 3 caught), with 60,622 s of user and 159 s of system CPU (1,013 core-minutes). It ran on a machine where
+every run took about twice the CPU of the run of 4a3648f: the loop's lock fit 1007, 957 and 1089 s at tt, ss and
+ff against 515, 494 and 551 s; the model runs 6,217, 6,352 and 6,143 s of wall time (6,201, 6,700 and 5,915 s of
+CPU), their niced crossing decks near a third of a core while the other benches ran. The rows that README gives
+read the figures of the run of 4a3648f. On that machine the run of 37c99c5 had ended SIGNOFF FAIL in 6,905 s,
+because the model bench at tt ran out of its 70 minutes; its time-out is now 150 minutes. CI needs its benches'
+CPU cut, as for two cores (``ci_time`` in ``signoff/pending``).
 
 The clean-clone run of commit 4a3648f ended SIGNOFF OPEN, exit 0, in 3,823 s (63.7 minutes): 3,609 s for the
 spec check and 185 s for the faults (3 of 3 caught; the row-decoder fault now on the codedec bench, 0.5 minutes,

@@ -380,3 +380,8 @@ listed in ``signoff/pending`` until it is built.
        rises). The bench holds reset 30 ns at every corner, since the 20 ns hold at tt moved run 1's J_m error
        by 5.6 ps and the transistor count from 14 to 22 (``doc/failures.rst``).
      - Row ``model_agreement`` (relock bench, every corner); ``tests/test_relock.py``.
+   * - Lock in noise
+     - A closed schematic-core loop at tt outside the benches (m = 10, C = 214) never raised the flag: J_m lay
+       1.5 to 2.6 ps from the reference, across bbpd's threshold.
+     - Not built (``loop_in_noise``).
+     - ``model.lock_share``.

@@ -12,8 +12,10 @@ Oscillator
 
 **The whole-oscillator operating point did not converge.** The DC operating point of refmux, srflop, both lines
 and their code registers failed in gmin and source stepping after seven minutes, because the latches and the
-cross-coupled tap chains have several solutions. The oscillator, tuning, duty and loop decks now start with
-every node at zero and ramp the supplies up in 100 ps (``uic``), much as the chip powers up.
+cross-coupled tap chains have several solutions. The decks then started with every node at zero and ramped the
+supplies up in 100 ps (``uic``), much as the chip powers up. Since 40d2c76 they start from the operating point
+again, which KLU finds with a 1 Gohm shunt on every node (CI time, below); only the row decoder's deck keeps
+``uic``.
 
 **The first output cycles are not settled.** Cycle 1 runs on whatever the line registers held at power-up, and
 cycle 2 still differed from cycle 3 by 155 ps at tt. The oscillator measurements drop two cycles.
@@ -1169,3 +1171,37 @@ relock bench gave 13, 16 and 11 model cycles against 14, 18 and 12, as before. F
 (schematic, same run): the loop's period_pp 6.5, 10.4 and 17.2 ps (7.3, 10.4 and 14.6 before), lock_time 16 at
 tt (15), cold start 0.74 us at tt and 1.32 us at ff (0.72, 1.26), never_locked 6 at ff (14); every row that was
 met before is met.
+
+**CI ran out of its 120 minutes on a slower machine.** The clean-clone run of 7c0fd5d took 137.0 minutes, and
+the landing run of bdc2068 was stopped at 7,200 s. Cause: every run took about twice the CPU of the machine of
+4a3648f, and a quarter of the simulated time was reset held while ibias settled from a supply ramp (15.5 to
+30 ns a deck). Fix (40d2c76, 8b921d4): every deck built by the benches starts from its DC operating point with
+reset held 2 ns. Under KLU two of 45 bare oscillator decks
+at ff still failed every stepping until each node got a 1 Gohm shunt, and a singular matrix reported inside gmin
+stepping no longer ends a run. No whole clean-clone run of the fix has been made yet (``ci_time``).
+
+**The code-change bench found no edge at ss once its deck started from the operating point.** The operating
+point at ss put the flop's output high and the line's output low, a state that the line's latches hold, so the
+line never reset the flop and no set pulse raised it again ("no rise edge", design run of 8b921d4, schematic).
+Fix: the deck holds rst_n of the flop and the line low for the first 2 ns, as the oscillator decks do, so the
+operating point has the line idle; the same bench at ss then gave bad_instants 0 (design run, schematic).
+
+**CI still ran past its 120 minutes with the decks started from their operating point.** Attempt (2c82e2e): since
+the first 12 ns of the loop's lock-fit deck took 73 s of CPU with about five runs on the machine and 121 to
+131 s with about eleven (design runs, schematic), every ngspice run took one of as many slots as there are
+cores, a lock file under build/; ten times looser vntol, abstol and reltol left the Newton iterations at 3.9 a
+time point and the CPU within 10 %, so tolerances were not changed. The clean-clone run of 2c82e2e held the
+load at 8.0 to 8.3 and still took 8,668 s (144.5 minutes, 7,960 s for the spec check) with 1,048 core-minutes
+of CPU, against 1,013 for 7c0fd5d, so the bound gained no CPU in a whole run; and it made the tail longer: the
+relock runs of tt and ss found no free slot for their dense tables from 26 to about 80 minutes while the model
+benches' crossing decks held them, relock at ff found no signoff worker until the loop at ss ended at 65
+minutes, and the relock decks ended at 119 to 130 minutes. The slots were taken out again. Not fixed: the
+benches need about 1,000 core-minutes on this machine, and 100 minutes on 8 cores give 800, so their CPU must
+come down by a quarter or more (``ci_time`` in ``signoff/pending``).
+
+**One duty sample at ff found no operating point under KLU.** In the clean-clone run of 2c82e2e, mismatch
+sample 5 at ff failed dynamic gmin, true gmin and source stepping, and its transient stopped with a time step
+too small at the first time point. The same deck with the default solver found the operating point by source
+stepping and ran to its end (design run, schematic). Fix: a deck with ``.option klu`` whose operating point
+fails every stepping runs once more without it (``spice.run``); no whole run has used it yet.
+

@@ -9,21 +9,19 @@ import numpy as np
 from . import cosim, spice, waves
 from .code import SELG_MAX, SELN_STEPS
 from .measure import edges
-from .oscdeck import BIAS_SETTLE, CODE_PINS, LONGEST_SETTLE, Setting, driven, supplies
+from .oscdeck import CODE_PINS, RESET_HOLD, Setting, driven, supplies
 
 # Default maximum step of the stepped decks, which the model bench's interpolator tap keeps. Against a 2 ps step
 # it reads a period about 4 ps long at tt. The tables, the relock deck and the loop runs take 20 ps.
 STEP_PS = 10
 
 # Start ticks, ns. A start edge is the high phase of a tick, a short pulse, so that refmux never holds a high
-# reference when the first j edge comes. sel_ref turns to j as the pulse ends. The first start waits for ibias
-# to settle at the corner (oscdeck.BIAS_SETTLE), and a deck away from the corner's supply or temperature waits
-# as long as the slow corner does, since its bias settles at another rate.
+# reference when the first j edge comes. sel_ref turns to j as the pulse ends. The deck starts from its operating
+# point at its own supply and temperature, so the first start waits only oscdeck.RESET_HOLD.
 TICK = 0.5
 TICK_FIRST = 0.2
 TICK_HIGH = 0.12
-FIRST_HOLD = round(BIAS_SETTLE / TICK)
-LONGEST_HOLD = round(LONGEST_SETTLE / TICK)
+FIRST_HOLD = round(RESET_HOLD / TICK)
 
 # code stepping: cycles a code and periods kept at its end
 CYCLES_A_CODE = 6
@@ -73,11 +71,11 @@ def deck_head(title, parents=(), supply=None, temp=None):
 
 
 def control(saved, stop_ns, data, stop_when=None, step_ps=STEP_PS):
-    lines = [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-             "save " + " ".join(saved)]
+    lines = [spice.OP_OPTIONS, ".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale",
+             "set wr_vecnames", "save " + " ".join(saved)]
     if stop_when:
         lines.append(f"stop when {stop_when}")
-    lines += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p uic", f"wrdata {data} " + " ".join(saved),
+    lines += [f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p", f"wrdata {data} " + " ".join(saved),
               ".endc", ".end"]
     return lines
 
@@ -400,11 +398,11 @@ def run_stepped(name, settings, supply=None, temp=None, cycles=CYCLES_A_CODE, st
 
     Codes that a run leaves unmeasured, because it reached its stop time or the ring stopped, are run again in
     a deck of their own, at most RERUNS times, with guesses sized from the periods measured so far. The first
-    start waits first_hold ticks where given, else the corner's own hold (the slow corner's away from it).
+    start waits first_hold ticks where given, else FIRST_HOLD.
     """
     vdd = spice.corner()["vdd"] if supply is None else supply
     if first_hold is None:
-        first_hold = FIRST_HOLD if supply is None and temp is None else LONGEST_HOLD
+        first_hold = FIRST_HOLD
     agreement = AGREEMENT * step_ps * 1e-12
     found, reference, remaining, guesses = [], None, list(settings), None
     for attempt in range(RERUNS + 1):

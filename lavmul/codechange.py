@@ -9,7 +9,7 @@ import numpy as np
 
 from . import spice, waves
 from .measure import edges
-from .oscdeck import BIAS_SETTLE, CODE_PINS, SELECT_PINS, Setting, code_source, decoded_line
+from .oscdeck import CODE_PINS, RESET_HOLD, SELECT_PINS, Setting, code_source, decoded_line
 
 PHASE_STEP_PS = 20
 
@@ -28,19 +28,23 @@ SPARE_PS = 50
 CALIBRATION_PERIOD_NS = 3.0
 STEP_PS = 20
 
-# The first set pulse waits for ibias to settle at the corner, as in the oscillator decks.
-START_NS = BIAS_SETTLE
+START_NS = RESET_HOLD
 
 
 def deck(schedule, set_times_ns, stop_ns, title):
-    """One line fed by an srflop: s pulses at `set_times_ns`, the line's output resets the flop."""
+    """One line fed by an srflop: s pulses at `set_times_ns`, the line's output resets the flop.
+
+    rst_n holds the flop and the line in reset until START_NS, so that the operating point has the line idle.
+    Without it the operating point at ss put the flop's output high and the line's low, and no set ever rose.
+    """
     lines = [spice.deck_head(title, ["dline"]).rstrip(), "vdd vdd 0 {vdd}", "vss vss 0 0"]
     points = ["0 0"]
     for time in set_times_ns:
         points += [f"{time:.4f}n 0", f"{time + 0.03:.4f}n {{vdd}}", f"{time + 0.15:.4f}n {{vdd}}",
                    f"{time + 0.18:.4f}n 0"]
     lines += [f"vset set_src 0 pwl({' '.join(points)})", "xbset s set_src vdd vss sg13g2_buf_4",
-              "vrst rst_n 0 {vdd}", "xflop s out rst_n in vdd vss srflop", "xwin in vss cparasitic c={kwire*8f}",
+              f"vrst rst_n 0 pwl(0 0 {START_NS}n 0 {START_NS + 0.03}n {{vdd}})", "xflop s out rst_n in vdd vss srflop",
+              "xwin in vss cparasitic c={kwire*8f}",
               "vld ld_src 0 {vdd}", "xbld ld ld_src vdd vss sg13g2_buf_1", "xbias vbp vbn vdd vss ibias",
               "xwvbp vbp vss cparasitic c={kwire*5f}", "xwvbn vbn vss cparasitic c={kwire*5f}"]
     for pin in CODE_PINS:
@@ -48,8 +52,8 @@ def deck(schedule, set_times_ns, stop_ns, title):
         lines += [f"vd_{pin} d_{pin}_src 0 {code_source(levels)}", f"xbd_{pin} d_{pin} d_{pin}_src vdd vss sg13g2_buf_1"]
     lines += decoded_line("in", "out", [f"q_{pin}" for pin in SELECT_PINS])
     lines += ["xwout out vss cparasitic c={kwire*6f}"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save in out",
-              f"tran {STEP_PS}p {stop_ns:.3f}n uic", "wrdata line.data in out", ".endc", ".end"]
+    lines += [spice.OP_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save in out", f"tran {STEP_PS}p {stop_ns:.3f}n", "wrdata line.data in out", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -123,7 +123,7 @@ def register_start(band, code):
 def core_deck(title, vvp, arguments, band, code, edges_ns, high_ns, stop_ns, saves, data, step_ps=10, fixed=None):
     """The core from a preset code, its controller in d_cosim, the reference rising at the given times.
 
-    The supplies are up from the start, so that the registers' initial conditions hold. Controller outputs
+    The transient starts from the operating point with the registers' initial conditions held. Controller outputs
     named in `fixed` (name: level) end in a resistor, and the bench holds those core pins instead.
     """
     fixed = fixed or {}
@@ -138,9 +138,9 @@ def core_deck(title, vvp, arguments, band, code, edges_ns, high_ns, stop_ns, sav
         lines.append(f"aopen [{' '.join(f'{n}_d' for n in fixed)}] [{' '.join(f'open_{n}' for n in fixed)}] to_analog")
     for name, level in fixed.items():
         lines += [f"ropen_{name} open_{name} 0 1meg", *held(name, level)]
-    lines += [*core_instance(), ".option klu",
+    lines += [*core_instance(), ".option klu", spice.OP_OPTIONS,
               ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(saves)}", f"tran {step_ps}p {stop_ns:.3f}n uic", "rusage time",
+              f"save {' '.join(saves)}", f"tran {step_ps}p {stop_ns:.3f}n", "rusage time",
               f"wrdata {data} {' '.join(saves)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -301,7 +301,7 @@ def deck(group, row, reference_to_a, m=M, step_ps=STEP_PS, data="crossing.data")
         source = f"pwl({' '.join(points)})" if len(points) > 1 else points[0].split()[1]
         lines += [f"v{name}_src {name}_src 0 {source}", f"xb{name} {name} {name}_src vddb 0 sg13g2_buf_1"]
 
-    # divider at m, oscillator held until the bias has settled
+    # divider at m, oscillator held in reset
     msel = msel_for(m)
     for name, level in (("msel1", msel >> 1), ("msel0", msel & 1)):
         lines += cosim.held(name, level)
@@ -312,8 +312,9 @@ def deck(group, row, reference_to_a, m=M, step_ps=STEP_PS, data="crossing.data")
     # the controller's input buffers as load
     lines += [f"xbin_{name} {name}_in {name} vddb 0 sg13g2_buf_1" for name in cosim.CONTROL_INPUTS]
     lines += [*cosim.core_instance(), cosim.register_start(group.band, runs[0].code),
-              ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"save {' '.join(SAVED)}", f"tran {step_ps}p {stop:.3f}n uic", f"wrdata {data} {' '.join(SAVED)}",
+              ".option klu", spice.OP_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames",
+              f"save {' '.join(SAVED)}", f"tran {step_ps}p {stop:.3f}n", f"wrdata {data} {' '.join(SAVED)}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n", starts
 

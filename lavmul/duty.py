@@ -15,12 +15,6 @@ CODES = {"tt": Setting(0, 307), "ss": Setting(0, 142), "ff": Setting(1, 349)}
 # a second code this far from the first gives the slope when the corner's code misses 500 MHz
 PROBE_SPAN = 128
 
-# Reset is held 12 ns, not until ibias has settled within 2 mV (oscdeck.BIAS_SETTLE): both halves of the period
-# run on the same bias, so its last millivolts move the period and not the duty. Two mismatch samples at ss, where
-# the bias settles slowest, gave 49.958 and 49.942 % with a 12 ns hold and 49.953 and 49.944 % with 30 ns (design
-# runs, schematic), for 231 s of CPU against 319 s.
-HOLD_NS = 12.0
-
 
 def near_target(period):
     return abs(period * TARGET_HZ - 1) <= TOLERANCE
@@ -50,12 +44,12 @@ def main():
     if process not in CODES:
         raise spice.SimulationError(f"no code near 500 MHz is known for process {process}")
     setting = CODES[process]
-    edges = measure(setting, "duty", cycles=3, step_ps=20, hold=HOLD_NS)
+    edges = measure(setting, "duty", cycles=3, step_ps=20)
 
     # supply and temperature away from the process's own corner
     if not near_target(edges.period):
         probe_code = setting.fine - PROBE_SPAN if edges.period > 1 / TARGET_HZ else setting.fine + PROBE_SPAN
-        probe = measure(Setting(setting.band, probe_code), "duty_probe", cycles=3, step_ps=20, hold=HOLD_NS)
+        probe = measure(Setting(setting.band, probe_code), "duty_probe", cycles=3, step_ps=20)
         try:
             code = code_for_target((setting.fine, edges.period), (probe_code, probe.period))
         except ValueError as error:
@@ -63,7 +57,7 @@ def main():
         print(f"note: band {setting.band} code {setting.fine} gives {1e-6 / edges.period:.1f} MHz here, so the "
               f"code was taken from a second run at code {probe_code}")
         setting = Setting(setting.band, code)
-        edges = measure(setting, "duty_found", cycles=3, step_ps=20, hold=HOLD_NS)
+        edges = measure(setting, "duty_found", cycles=3, step_ps=20)
     if not near_target(edges.period):
         raise spice.SimulationError(f"500 MHz is out of reach: band {setting.band} code {setting.fine} gives "
                                     f"{1e-6 / edges.period:.1f} MHz and duty {100 * edges.duty:.2f} %")

@@ -12,13 +12,12 @@ from . import cosim, spice, waves
 from .code import CODE_MAX
 from .measure import average_power, cycle_counts, edges, lock_flag, period_pp, run_end
 from .model import C_HI, Oscillator, lock_run_length
-from .oscdeck import BIAS_SETTLE, Setting, measure, supplies
+from .oscdeck import RESET_HOLD, Setting, measure, supplies
 from .tuning import LOW, STEP_PS
 
 M = 10
 REFERENCE_S = 20e-9
-# Reset is held until ibias has settled within 2 mV (25 ns at ss), since the line delay moves about 0.3 ps a mV.
-RESET_NS = BIAS_SETTLE
+RESET_NS = RESET_HOLD
 FIRST_EDGE_NS = RESET_NS + 1.0
 # Maximum time steps, each short of a whole number of femtoseconds. In quiet stretches the time points sit on
 # a grid of whole steps from the last event, and an Icarus event lands on whole femtoseconds, so with round
@@ -59,6 +58,23 @@ LOCK_FIT_TAIL_NS = 1.0
 
 
 # Band and first guess
+
+# Band and code near 500 MHz that first_guess gave on this tree's schematic (design runs of the loop bench, tt,
+# ss and ff). They only place the fit's two codes, whose straight line and the lock fit then find the lock point
+# on the core itself, so a few codes off cost nothing but a wider extrapolation. A process not listed is measured.
+GUESSES = {"tt": (1, 212), "ss": (0, 145), "ff": (2, 243)}
+
+
+def start_guess():
+    """Band and first code of the fit: the listed guess of this corner's process, or first_guess's."""
+    process = spice.corner()["process"]
+    if process in GUESSES:
+        band, code = GUESSES[process]
+        print(f"note: band {band} and code {code} are the listed first guess for process {process}, not measured here")
+        return band, code
+    band, guess, _, _ = first_guess()
+    return band, guess
+
 
 def first_guess():
     """Band that the search would settle in and a code near 500 MHz, from the bare oscillator."""
@@ -143,7 +159,7 @@ def open_loop_deck(title, band, pins, starts_ns, stop_ns, change_ns, start_code,
             points += [f"{change - 0.03:.3f}n {points[-1].split()[-1]}", f"{change:.3f}n {value}"]
         lines += [f"v{name}_src {name}_src 0 pwl({' '.join(points)})", f"xb{name} {name} {name}_src vddb 0 sg13g2_buf_1"]
 
-    # divider at m = 10, oscillator held until the bias has settled
+    # divider at m = 10, oscillator held in reset
     held = [("msel1", 0), ("msel0", 1)]
     if "eps12" not in names:
         held.insert(0, ("eps12", levels[0]["eps12"]))
@@ -156,8 +172,9 @@ def open_loop_deck(title, band, pins, starts_ns, stop_ns, change_ns, start_code,
     # the controller's input buffers as load
     lines += [f"xbin_{name} {name}_in {name} vddb 0 sg13g2_buf_1" for name in cosim.CONTROL_INPUTS]
     lines += [*cosim.core_instance(), cosim.register_start(band, start_code),
-              ".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save ckref a j sel_ref ckout", f"tran {STEP_LOOP_PS}p {stop_ns:.3f}n uic", "rusage time",
+              ".option klu", spice.OP_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames",
+              "save ckref a j sel_ref ckout", f"tran {STEP_LOOP_PS}p {stop_ns:.3f}n", "rusage time",
               f"wrdata {data} ckref a j sel_ref ckout", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -370,10 +387,10 @@ def settle_deck(vvp, table, band, start_length, start_code, d_ref_a, d_j_a, cycl
                  + " ".join(f"{bit}_d" for bit in SETTLE_BITS) + "] settle")
     # j gets the reference's buffer, so that bbpd compares edges of one shape
     lines += cosim.to_analog(outputs, strong=["j"])
-    lines += ["xpd ckref j a sel_ref clr rst_n early overrun clk_ctl vdd vss bbpd",
+    lines += ["xpd ckref j a sel_ref clr rst_n early overrun clk_ctl vdd vss bbpd", spice.OP_OPTIONS,
               ".control", "set num_threads=1", "set xtrtol=7", "set wr_singlescale", "set wr_vecnames",
               "save ckref a j sel_ref early clk_ctl lock cal_error",
-              f"tran {STEP_SETTLE_PS}p {stop:.3f}n uic", "wrdata settle.data ckref a j sel_ref early clk_ctl lock cal_error",
+              f"tran {STEP_SETTLE_PS}p {stop:.3f}n", "wrdata settle.data ckref a j sel_ref early clk_ctl lock cal_error",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -570,7 +587,7 @@ def main():
     vdd = spice.corner()["vdd"]
 
     # fit
-    band, guess, fast, slow = first_guess()
+    band, guess = start_guess()
     print(f"guess_band = {band}")
     print(f"guess_code = {guess}")
     runs = fit(band, max(guess - FIT_SPAN // 2, 0))

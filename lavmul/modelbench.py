@@ -1,6 +1,5 @@
 """Model bench: block benches at the corner, the event-driven model fitted to them, and its figures."""
 
-import os
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -38,12 +37,9 @@ TAP_CYCLES = 2
 TAP_KEPT = 1
 TAP_START_CYCLES = 5
 
-# The crossing decks and the supply sensitivity wait for the lock code, so the bench runs at most three decks
-# at once and starts the long crossing decks first. It runs at a lower priority than the other benches, whose
-# long single decks (the loop and relock runs) set CI's tail: its parallel decks then take the cores that those
-# leave idle (doc/datasheet.rst, bench times).
+# The crossing decks wait for the lock code, so the bench runs at most three decks at once and starts the long
+# crossing decks first.
 RUNS_AT_ONCE = 3
-NICENESS = 5
 
 COLD_START_M = 12
 REFERENCE_PERIOD = 20e-9
@@ -70,7 +66,6 @@ class Blocks:
     reference: dict
     offset: float
     crossings: list = field(default_factory=list)   # GroupResult, or CountError for a deck that lost an edge
-    sensitivity: tuple = ()                         # cycles at the lock code, vdd - SUPPLY_STEP and + SUPPLY_STEP
 
 
 # Fit
@@ -186,8 +181,8 @@ def nominal_settings(bands):
 
 def measure():
     """Every block run of the bench in one pool. The runs that need no table start with the nominal tables. The
-    interpolator tap, the crossing decks and the supply sensitivity sit at the m = 10 lock code of the straight
-    table, so they go in once both nominal decks are done."""
+    interpolator tap and the crossing decks sit at the m = 10 lock code of the straight table, so they go in once
+    both nominal decks are done."""
     vdd = spice.corner()["vdd"]
 
     def stepped(name, settings, *options, **keywords):
@@ -205,10 +200,10 @@ def measure():
         nominal = first.result()[0] + second.result()[0]
         reference = {name: (first.result()[1][name] + second.result()[1][name]) / 2 for name in first.result()[1]}
         settled = lock_code(nominal, reference, RAMP_M)
-        crossings, sensitivity, tap = [], [], None
+        crossings, tap = [], None
         if settled is None:
-            print(f"note: no lock at m = {RAMP_M} on the straight table, so the interpolator tap, the crossings and "
-                  f"the supply sensitivity are not measured")
+            print(f"note: no lock at m = {RAMP_M} on the straight table, so the interpolator tap and the crossings "
+                  f"are not measured")
         else:
             band, code = settled
             row = period_row(band_points(nominal, band))
@@ -216,13 +211,11 @@ def measure():
                          for group in crossing.groups(band, code)]
             settings = blocks.tap_settings(band, min(code // SELN_STEPS, SELG_MAX))
             tap = pool.submit(stepped, "tap", settings, cycles=TAP_CYCLES, kept=TAP_KEPT, start_cycles=TAP_START_CYCLES)
-            sensitivity = [pool.submit(stepped, f"sensitivity_{name}", [Setting(band, code)], vdd + sign * SUPPLY_STEP,
-                                       step_ps=TABLE_STEP_PS) for name, sign in (("low", -1), ("high", 1))]
 
         low, high = (future.result() for future in supply)
         slow, fast = (future.result() for future in drift)
         return Blocks(nominal, low, high, slow, fast, tap.result() if tap else [], reference, offset.result(),
-                      [future.result() for future in crossings], tuple(future.result() for future in sensitivity))
+                      [future.result() for future in crossings])
 
 
 def run_crossing(group, row, reference_to_a):
@@ -365,14 +358,18 @@ def supply_sensitivity(low, high, vdd, step=SUPPLY_STEP):
 
 # Figures
 
+def report_supply_sensitivity(measured, vdd):
+    """The lines' supply sensitivity from the supply table's own runs; the share is nearly the same at every code."""
+    low, high = measured.low[0], measured.high[0]
+    if low.setting != high.setting:
+        raise MeasurementError(f"the supply runs hold {low.setting} and {high.setting}, not one setting")
+    print(f"note: supply sensitivity from the bare oscillator (schematic) at band {low.setting.band} code "
+          f"{low.setting.fine}, {vdd - SUPPLY_STEP:.3f} and {vdd + SUPPLY_STEP:.3f} V")
+    print(f"supply_sensitivity_pct = {supply_sensitivity(low.period, high.period, vdd):.4f}")
+
+
 def report_crossings(measured, oscillator, timing, corner):
-    """Crossing figures, supply sensitivity, and the lock-point sweep with the measured crossings."""
-    if measured.sensitivity:
-        low, high = (cycles[0].period for cycles in measured.sensitivity)
-        setting = measured.sensitivity[0][0].setting
-        print(f"note: supply sensitivity from the bare oscillator (schematic) at band {setting.band} code "
-              f"{setting.fine}, {corner['vdd'] - SUPPLY_STEP:.3f} and {corner['vdd'] + SUPPLY_STEP:.3f} V")
-        print(f"supply_sensitivity_pct = {supply_sensitivity(low, high, corner['vdd']):.4f}")
+    """Crossing figures and the lock-point sweep with the measured crossings."""
     if not measured.crossings:
         return
 
@@ -408,7 +405,6 @@ def report_crossings(measured, oscillator, timing, corner):
 
 
 def main():
-    os.nice(NICENESS)
     started, cpu_before = time.time(), spice.cpu_seconds(own=True)
     corner = spice.corner()
     measured = measure()
@@ -425,6 +421,7 @@ def main():
         print(f"drift_band{setting.band}_code{setting.fine} = {ratio:.4f}")
     print(f"drift_ratio = {drift:.4f}")
 
+    report_supply_sensitivity(measured, corner["vdd"])
     report_crossings(measured, oscillator, timing, corner)
 
     cold, causes = model.cold_start_causes(oscillator, COLD_START_M, REFERENCE_PERIOD, COLD_START_CYCLES, **timing)

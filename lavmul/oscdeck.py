@@ -1,6 +1,5 @@
 """Decks for the open-loop oscillator: refmux held on J after one reference edge starts it."""
 
-import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -18,32 +17,16 @@ DECODER_INPUTS = ["selg4", "selg3", "selg2", "selg1", "selg0", "seln3", "seln2",
 DECODED_PINS = ["row0", "row1", "row2", "row3", "col0", "col1", "col2", "col3", "par", "z3", "z2", "z1", "z0"]
 SELECT_PINS = ["band1", "band0", *DECODED_PINS, "eps"]
 
-# start sequence, ns. The supplies ramp up from zero, because the DC operating point of the whole
-# oscillator with its latches does not converge. Reset is held until ibias has settled within 2 mV, and 2.5 ns
-# more, because the line delay moves about 0.3 ps a mV of bias. The ibias bench, loaded by both lines' tap
-# chains from a 100 ps ramp, settled within 2 mV in 17.3, 25.0 and 12.9 ns at tt, ss and ff (clean-clone CI
-# run of 69a005d, schematic). The 30 ns hold that every corner took before was 10 to 80 % of each deck's
-# simulated time in that run (a 311 ns relock deck, a 37 ns drift deck), so each corner now holds only as long
-# as its own bias needs. A process without a figure here, a run without a corner (the unit tests) and a deck
-# away from the corner's supply or temperature take the slow corner's hold, the longest. The relock bench, whose
-# count turns on a few ps right after release, holds 30 ns at every corner (relock.SETTLE_NS).
+# start sequence, ns. The supplies are up from the start and every transient starts from the DC operating point
+# with reset held, so ibias starts settled. In a duty deck at tt (design run, schematic) vbn started at 0.9179 V,
+# where a supply ramp and a 12 ns hold had left it at 0.9013 V and 28 ns at 0.9180 V. Reset is let go 2 ns in,
+# once the bench buffers have settled. Only the start-up benches start from zero supply.
 # The start edge is a short pulse and refmux turns to j before it ends, because at ff the first j edge comes
 # 0.55 ns after the start edge, before a slow switch-over would have let go of a held-high reference.
-SUPPLY_RAMP = 0.1
-BIAS_SETTLE_NS = {"tt": 20.0, "ss": 27.5, "ff": 15.5}
-LONGEST_SETTLE = max(BIAS_SETTLE_NS.values())
+RESET_HOLD = 2.0
 
 
-def bias_settle(process=None):
-    """Reset hold (ns) for the process in hand, or the longest one where no figure is known."""
-    process = os.environ.get("SIGNOFF_PROCESS") if process is None else process
-    return BIAS_SETTLE_NS.get(process, LONGEST_SETTLE)
-
-
-BIAS_SETTLE = bias_settle()
-
-
-def start_times(hold=BIAS_SETTLE):
+def start_times(hold=RESET_HOLD):
     """End of reset, rise and fall of the start edge, and the turn of refmux to j (ns) for a reset of `hold` ns."""
     return hold, hold + 0.2, hold + 0.35, hold + 0.3
 
@@ -91,8 +74,7 @@ def decoded_line(line_in, line_out, outputs, name="xline"):
 
 
 def supplies():
-    ramp = f"pwl(0 0 {SUPPLY_RAMP}n {{vdd}})"
-    return [f"vdd vdd 0 {ramp}", f"vddb vddb 0 {ramp}"]
+    return ["vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}"]
 
 
 def driven(name, level_volts_expression, buffer="sg13g2_buf_1"):
@@ -123,8 +105,9 @@ def oscillator(setting, stop_ns, title="open-loop oscillator", step_ps=10, hold=
     lines += ["xosc ckref sel_ref rst_n ld " + " ".join(f"d_{pin}" for pin in CODE_PINS) + " a b j ckout vdd vss osc",
               "vss vss 0 0",
               "xload ckout vss cap_cmim w=8.1u l=8.1u"]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save ckref a b j ckout",
-              f"tran {step_ps}p {stop_ns:.3f}n uic", "wrdata osc.data ckref a b j ckout", ".endc", ".end"]
+    lines += [".option klu", spice.OP_OPTIONS, ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save ckref a b j ckout", f"tran {step_ps}p {stop_ns:.3f}n", "wrdata osc.data ckref a b j ckout",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -7,13 +7,12 @@ import numpy as np
 from . import cosim, spice, waves
 from .measure import edges
 from .loop import STEP_LOOP_PS, code_levels
-from .oscdeck import BIAS_SETTLE, Setting, guess_period_ns, sizing
+from .oscdeck import RESET_HOLD, Setting, guess_period_ns, sizing
 
 M = 8
 BAND = 0
 CODE = 0
-# reset held until ibias has settled (25 ns at ss)
-RESET_NS = BIAS_SETTLE
+RESET_NS = RESET_HOLD
 FIRST_EDGE_NS = RESET_NS + 1.0
 STEP_PS = STEP_LOOP_PS
 

@@ -12,7 +12,7 @@ from functools import partial
 
 import numpy as np
 
-from . import blocks, cosim, model, spice, waves
+from . import blocks, cosim, model, oscdeck, spice, waves
 from .blocks import MeasurementError, Setting
 from .code import CODE_MAX
 from .measure import edges, run_end
@@ -20,17 +20,15 @@ M = 8
 CODES_BELOW = 4
 REFERENCE_S = 20e-9
 
-# Reset is held 30 ns at every corner, in the transistor deck and in the block decks of the model's table, longer
-# than the corner's own 2 mV hold (oscdeck.BIAS_SETTLE). The count is a sawtooth in the start's offset, and the
-# transistor run starts right at release: with the 20 ns hold at tt, run 1's J_m error read -129.7 ps against
-# -124.1 ps with 30 ns, and the transistor count went from 14 to 22 cycles against the model's 11 (design run,
-# schematic; doc/failures.rst). In the ibias bench run to 120 ns (design runs, schematic), vbn is 0.68 mV from its
-# final value at 20 ns and 0.014 mV at 30 ns at tt, 0.54 mV at 30 ns at ss, and under 0.001 mV at 30 ns at ff.
-SETTLE_NS = 30.0
-FIRST_EDGE_NS = SETTLE_NS + 1.0
+# The deck and the block decks of the model's table start from their operating points and let reset go after
+# the same hold. The count is a sawtooth in the start's offset and the run starts right at release, so both
+# start with ibias settled: a 20 ns hold from a supply ramp at tt had moved run 1's J_m error by 5.6 ps against
+# a 30 ns hold, and the count from 14 to 22 cycles (design run, schematic; doc/failures.rst).
+HOLD_NS = oscdeck.RESET_HOLD
+FIRST_EDGE_NS = HOLD_NS + 1.0
 MAX_CYCLES = 40
-RESET_PS = round(SETTLE_NS * 1e3)
-FIRST_HOLD = round(SETTLE_NS / blocks.TICK)
+RESET_PS = round(HOLD_NS * 1e3)
+FIRST_HOLD = round(HOLD_NS / blocks.TICK)
 
 # The whole deck costs about twice the oscillator's CPU a simulated ns, so everything here runs at a 20 ps step,
 # the measured codes included, so that the model and the deck share the step's bias on the period.
@@ -179,7 +177,7 @@ def transistor_deck(vvp, band, length):
     arguments = [f"+preset_r={length}", f"+preset_c_prev={c12}", f"+preset_band={band}", f"+preset_m={M}",
                  f"+reset_ps={RESET_PS}"]
 
-    # The supplies are up from the start, so that the registers' initial conditions hold.
+    # The transient starts from the operating point with the registers' initial conditions held.
     lines = [spice.deck_head(f"relock: whole transistor deck at m = {M}, {CODES_BELOW} fine codes below lock",
                              ["dline", "osc", "core"]).rstrip(),
              "vdd vdd 0 {vdd}", "vddb vddb 0 {vdd}", "vss vss 0 0",
@@ -193,9 +191,9 @@ def transistor_deck(vvp, band, length):
     # The flag for the stop and the count skips the kit buffer, whose output jumps at the start.
     lines += ["aflag [lock_d] [lock_flag] to_analog", *cosim.core_instance()]
     saved = ["ckref", "a", "j", "early", "clk_ctl", "lock_flag"]
-    lines += [".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale",
+    lines += [spice.OP_OPTIONS, ".control", "set num_threads=1", "option klu", "set xtrtol=7", "set wr_singlescale",
               "set wr_vecnames", "save " + " ".join(saved), "stop when v(lock_flag) > 0.6",
-              f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic", "wrdata core.data " + " ".join(saved),
+              f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p", "wrdata core.data " + " ".join(saved),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

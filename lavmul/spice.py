@@ -13,8 +13,39 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|time reversal|timestep too small|simu
                    r"unable to open|could not find a valid modelname|singular matrix", re.I | re.M)
 
 
+# A singular matrix met while gmin or source stepping searches for the operating point is part of the search,
+# whose own failure ends in an error line.
+STEPPING = re.compile(r"^\s*note: starting .*stepping", re.I)
+STEPPING_DONE = re.compile(r"stepping (completed|failed)", re.I)
+
+# Decks that start from their operating point shunt every node with 1 Gohm (1.2 nA at the supply). The kit's
+# noise-only device nodes float in DC, and under KLU bare oscillator decks at ff failed every stepping without a
+# shunt, and two of 45 with 1 Tohm (design runs over four bands, three codes and the duty codes, schematic).
+OP_OPTIONS = ".option rshunt=1e9"
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def fatal(output):
+    """The first part of a log that makes the run worthless, or None."""
+    lines = output.splitlines()
+    stepping = False
+    for index, line in enumerate(lines):
+        if STEPPING.search(line):
+            stepping = True
+        elif STEPPING_DONE.search(line):
+            stepping = False
+        bad = FATAL.search(line)
+        if not bad:
+            continue
+        if "singular matrix" in bad.group(0).lower():
+            following = next((later for later in lines[index + 1:] if later.strip()), "")
+            if stepping or STEPPING.search(following):
+                continue
+        return bad.group(0).strip()
+    return None
 
 
 def setting(name):
@@ -67,8 +98,8 @@ def finish(started):
     process, deck, log = started
     code = process.wait()
     output = log.read_text(errors="replace")
-    if code != 0 or (bad := FATAL.search(output)):
-        reason = bad.group(0).strip() if code == 0 else f"exit code {code}"
+    if code != 0 or (bad := fatal(output)):
+        reason = bad if code == 0 else f"exit code {code}"
         raise SimulationError(f"ngspice failed on {deck} ({reason}); see {log}")
     return output
 
@@ -94,9 +125,25 @@ def finish_timed(started):
     return finish(started), usage.ru_utime + usage.ru_stime
 
 
+# Under KLU the operating point of one duty sample at ff (mismatch sample 5 of the clean-clone CI run of 2c82e2e)
+# failed gmin and source stepping alike, and the same deck with the default solver found it by source stepping.
+OP_FAILED = re.compile(r"source stepping failed", re.I)
+KLU_OPTION = re.compile(r"^\.option klu[ \t]*\n", re.I | re.M)
+
+
 def run(name, text, where=None):
-    """Write NAME.sp, run it in batch mode and return the log. Any error in the log raises."""
-    return finish(start(name, text, where))
+    """Write NAME.sp, run it in batch mode and return the log. Any error in the log raises.
+
+    A deck with .option klu whose operating point fails every stepping runs once more with the default solver.
+    """
+    try:
+        return finish(start(name, text, where))
+    except SimulationError:
+        log = (Path(where) if where else folder()) / f"{name}.log"
+        if not (KLU_OPTION.search(text) and OP_FAILED.search(log.read_text(errors="replace"))):
+            raise
+    print(f"note: {name}: the operating point failed under KLU, so the deck ran again with the default solver")
+    return finish(start(name, KLU_OPTION.sub("", text), where))
 
 
 def measures(output):

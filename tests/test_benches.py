@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lavmul import oscdeck
+from lavmul import oscdeck, spice
 from lavmul.oscdeck import Edges, Setting, idle_times, pulse_widths
 from lavmul.tuning import band_overlap_pct
 from waveforms import square
@@ -165,12 +165,84 @@ def test_runs_of_several_codes_keep_their_change_instants(monkeypatch):
     assert stop_of_sweep(monkeypatch, "ff", two) == pytest.approx(stop_of_sweep(monkeypatch, "ss", two), rel=1e-9)
 
 
-def test_bias_settle_per_process_and_the_longest_elsewhere(monkeypatch):
-    assert oscdeck.bias_settle("tt") == 20.0
-    assert oscdeck.bias_settle("ss") == 27.5
-    assert oscdeck.bias_settle("ff") == 15.5
-    assert oscdeck.bias_settle("nokit") == 27.5
-    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
-    assert oscdeck.bias_settle() == 27.5
-    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
-    assert oscdeck.bias_settle() == 15.5
+def test_oscillator_deck_starts_from_its_operating_point(monkeypatch):
+    monkeypatch.setattr(oscdeck.spice, "deck_head", lambda title, parents=(): f"* {title}\n")
+    text = oscdeck.oscillator(Setting(0, 100), 10.0, step_ps=20)
+    assert "vdd vdd 0 {vdd}" in text and "vddb vddb 0 {vdd}" in text
+    assert "tran 20p 10.000n\n" in text and "uic" not in text
+    assert "vrst_n_src rst_n_src 0 pwl(0 0 2.0n 0 2.03n {vdd})" in text
+
+
+# Logs that end a run
+
+STEPPED_OP = """Warning: singular matrix:  check node n.xosc.xline2.xcoarse.xrb3.nsg13_lv_nmos#NOI
+
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+
+Circuit: * deck
+Initial Transient Solution
+"""
+
+
+def test_singular_matrix_in_the_operating_point_search_is_not_fatal():
+    assert spice.fatal(STEPPED_OP) is None
+    inside = "Note: Starting source stepping\nWarning: singular matrix:  check node a\nNote: source stepping completed\n"
+    assert spice.fatal(inside) is None
+
+
+def test_singular_matrix_outside_the_search_is_fatal():
+    assert spice.fatal(STEPPED_OP + "Warning: singular matrix:  check node b\n") == "singular matrix"
+    assert spice.fatal("Note: Dynamic gmin stepping completed\nWarning: singular matrix:  check node b\n") == \
+        "singular matrix"
+
+
+def test_a_failed_operating_point_search_is_fatal():
+    failed = ("Note: Starting source stepping\nWarning: singular matrix:  check node a\n"
+              "Warning: source stepping failed\nNote: Transient op started\n"
+              "Error: Transient op failed, timestep too small\n")
+    assert spice.fatal(failed) == "Error"
+    assert spice.fatal("doAnalyses: TRAN:  Timestep too small; time = 1e-09\n") == "Timestep too small"
+    assert spice.fatal("") is None
+
+
+class _Exited:
+    """A stand-in for an ngspice process that exited with the given status."""
+
+    def __init__(self, pid, code):
+        self.pid, self.code = pid, code
+
+    def wait(self):
+        return self.code
+
+
+def _fake_ngspice(monkeypatch, tmp_path, failing_logs):
+    """Popen stand-in: a deck with .option klu writes the next failing log and exits 1; any other exits 0."""
+    decks = []
+
+    def popen(command, cwd, stdout, **keywords):
+        text = (cwd / command[-1]).read_text()
+        decks.append(text)
+        if ".option klu" in text and failing_logs:
+            stdout.write(failing_logs.pop(0))
+            return _Exited(1000 + len(decks), 1)
+        return _Exited(1000 + len(decks), 0)
+
+    monkeypatch.setattr(spice.subprocess, "Popen", popen)
+    return decks
+
+
+def test_a_failed_operating_point_under_klu_runs_again_without_it(tmp_path, monkeypatch):
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nTimestep too small\n"
+    decks = _fake_ngspice(monkeypatch, tmp_path, [log])
+    spice.run("deck", "* title\n.option klu\n.option rshunt=1e9\n.end\n", tmp_path)
+    assert len(decks) == 2
+    assert ".option klu" in decks[0] and ".option klu" not in decks[1]
+    assert ".option rshunt=1e9" in decks[1]
+
+
+def test_other_failures_are_not_run_again(tmp_path, monkeypatch):
+    decks = _fake_ngspice(monkeypatch, tmp_path, ["Error: no such vector ckref\n"])
+    with pytest.raises(spice.SimulationError):
+        spice.run("deck", "* title\n.option klu\n.end\n", tmp_path)
+    assert len(decks) == 1

@@ -450,10 +450,10 @@ endmodule
     assert all(mark == "0" for _, mark, _ in events)
 
 
-def test_first_start_waits_for_the_bias():
-    # ibias settles within 2 mV in 25.0 ns at ss, so the first start edge comes later than that
+def test_first_start_waits_the_reset_hold():
     settings = [Setting(0, 3), Setting(0, 4)]
-    assert blocks.hold_ticks(settings)[0] * blocks.TICK + blocks.TICK_FIRST > 25.0
+    assert blocks.hold_ticks(settings)[0] == 4
+    assert blocks.hold_ticks(settings)[0] * blocks.TICK == pytest.approx(blocks.RESET_HOLD)
 
 
 def test_finished_codes_at_the_stop_level_of_a_high_supply():
@@ -467,7 +467,7 @@ def test_finished_codes_at_the_stop_level_of_a_high_supply():
     assert blocks.finished_codes(data, RING, 1.29, cycles=3) == 2
 
 
-def test_run_stepped_holds_the_slow_corners_time_away_from_the_corner(monkeypatch, tmp_path):
+def test_run_stepped_takes_one_hold_at_every_supply_and_temperature(monkeypatch, tmp_path):
     seen = []
 
     class Built(Exception):
@@ -484,8 +484,7 @@ def test_run_stepped_holds_the_slow_corners_time_away_from_the_corner(monkeypatc
     for supply, temp in ((None, None), (1.17, None), (None, 125.0), (1.14, 125.0)):
         with pytest.raises(Built):
             blocks.run_stepped("steps", RING, supply, temp, cycles=3)
-    assert blocks.LONGEST_HOLD == 55
-    assert seen == [36, 55, 55, 55]
+    assert seen == [36, 36, 36, 36]
 
     # a hold given by the bench wins at the corner and away from it
     seen.clear()

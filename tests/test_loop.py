@@ -315,7 +315,7 @@ def test_open_loop_deck_sets_the_pins_after_each_edge(monkeypatch):
     assert sources["vn0_src"] == sources["veps12_src"].replace("eps12", "n0")
     assert sources["vn1_src"].endswith("61.470n {vdd} 61.500n {vdd} 81.470n {vdd} 81.500n 0)")
     assert sources["vn2_src"].endswith("61.470n 0 61.500n 0 81.470n 0 81.500n {vdd})")
-    assert "tran 19.9993p 102.000n uic" in text
+    assert "tran 19.9993p 102.000n\n" in text and "uic" not in text
     assert "wrdata lockfit0.data " in text
     fit_text, _ = loop.fit_deck(1, [30, 30, 38])
     assert "veps12_src eps12_src 0 0" in fit_text
@@ -592,3 +592,20 @@ def test_transistor_deck_outlasts_the_last_decision(monkeypatch):
     last_edge = (loop.FIRST_EDGE_NS + loop.FIT_FIRST_NS
                  + (loop.WARM_CYCLES + loop.MEASURED_CYCLES - 1) * loop.REFERENCE_S * 1e9)
     assert stop - last_edge >= 0.15 + 0.5 + 0.4
+
+
+def test_start_guess_takes_the_listed_guess_of_the_process(monkeypatch, capsys):
+    for name, value in (("SIGNOFF_CORNER", "ff_1p26V_m40C"), ("SIGNOFF_PROCESS", "ff"), ("SIGNOFF_VDD", "1.26"),
+                        ("SIGNOFF_TEMP", "-40")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(loop, "first_guess", lambda: pytest.fail("a listed process must not be measured"))
+    assert loop.start_guess() == loop.GUESSES["ff"]
+    assert "not measured here" in capsys.readouterr().out
+
+
+def test_start_guess_measures_a_process_that_is_not_listed(monkeypatch):
+    for name, value in (("SIGNOFF_CORNER", "sf_1p20V_25C"), ("SIGNOFF_PROCESS", "sf"), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(loop, "first_guess", lambda: (3, 101, (51, 1e-9), (300, 3e-9)))
+    assert loop.start_guess() == (3, 101)

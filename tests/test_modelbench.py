@@ -317,3 +317,19 @@ def test_supply_sensitivity_known_answer():
         modelbench.supply_sensitivity(0.0, 1.05e-9, 1.2)
     with pytest.raises(MeasurementError):
         modelbench.supply_sensitivity(float("nan"), 1.05e-9, 1.2)
+
+
+def test_supply_sensitivity_is_read_from_the_supply_table(capsys):
+    # periods 0.8 % long and short at 30 mV either side of 1.2 V: 1.6 % over 5 % of the supply, 0.32 %/%
+    modelbench.report_supply_sensitivity(made_up_blocks(), 1.2)
+    printed = capsys.readouterr().out
+    value = float(printed.split("supply_sensitivity_pct = ")[1].split()[0])
+    assert value == pytest.approx(0.32, abs=1e-4)
+    assert "band 0 code 256" in printed
+
+
+def test_supply_sensitivity_refuses_two_settings():
+    measured = made_up_blocks()
+    measured.high = [cycle(3, 256, 3000 * PS)]
+    with pytest.raises(MeasurementError):
+        modelbench.report_supply_sensitivity(measured, 1.2)

@@ -197,15 +197,15 @@ def test_model_cycles_follow_the_matched_reference():
     assert relock.model_cycles(osc, timing, 0, start, near) == relock.model_cycles(osc, timing, 0, start + 12)
 
 
-def test_relock_holds_reset_30_ns_at_every_corner():
-    assert relock.RESET_PS == 30000
-    assert relock.FIRST_EDGE_NS == pytest.approx(31.0)
-    assert relock.FIRST_HOLD == 60
+def test_relock_holds_reset_as_long_as_its_block_decks():
+    assert relock.RESET_PS == 2000
+    assert relock.FIRST_EDGE_NS == pytest.approx(3.0)
+    assert relock.FIRST_HOLD == 4 == relock.blocks.FIRST_HOLD
 
 
 def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch):
     assert relock.stepped.func is relock.blocks.run_stepped
-    assert relock.stepped.keywords == {"step_ps": 20, "first_hold": 60}
+    assert relock.stepped.keywords == {"step_ps": 20, "first_hold": 4}
 
     # measure() runs its block decks through stepped, not through blocks.run_stepped with its own options
     names = []

@@ -35,38 +35,39 @@ d_cosim. Nothing is drawn yet. It decodes the code ahead of the line registers, 
 ibias, measures the code crossings on the whole core and sweeps every lock point in the model, and starts the
 loop bench's transistor run at the lock point that a lock fit brackets.
 
-The figures below come from `.ci/run` in a clean clone of commit 4a3648f on the eight-core machine (SIGNOFF OPEN,
-exit 0, 63.7 minutes, 468 core-minutes of CPU), all from the schematic (transistors with estimated wire loads) or
-from the model fitted to it, as the last column says. Its decks hold reset for each corner's own bias settling,
-so the figures taken right after reset moved by up to 2.6 ps against the runs of 62de6d3 and 69a005d
-(doc/failures.rst). The rows that the run missed stand in `signoff/pending` with their figures: the
-first-cycle error against the step's sense after a code crossing (3.84, 8.88 and 2.11 ps at tt, ss and ff against
-0.5 ps), the lock points of the model's sweep that never hold lock because of it, and the controller's flow. The
-relock model now starts from the transistor run's own offset (doc/failures.rst), which brought model_agreement at
-ff from 25 % (runs of a38786b and 2252a34) to 8.3 %. The loop on transistors started in lock on a selg carry at tt
+The figures below come from `.ci/run` in a clean clone of commit 2c82e2e on the eight-core machine, all from the
+schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. Every
+deck started from its DC operating point with a 2 ns reset. That run ended SIGNOFF FAIL after 144.5 minutes
+(1,048 core-minutes of CPU), past the 120 that CI must finish in (`ci_time` in `signoff/pending`), and one duty
+sample at ff gave no figure because its operating point failed under KLU; such a deck now runs again with the
+default solver, which no whole run has used yet (doc/failures.rst). The rows that the run missed stand in
+`signoff/pending` with their figures: the first-cycle error against the step's sense after a code crossing
+(3.86, 8.87 and 2.02 ps at tt, ss and ff against 0.5 ps), the lock points of the model's sweep that never hold
+lock because of it, the relock count against the model at tt (22 transistor against 11 model cycles), and the
+controller's flow. The loop on transistors started in lock on a selg carry at tt
 (carry bench, `make carry` outside CI) ran on the cells of 395a1e3, before the registers loaded in reset: it
 alternated its decisions from the first cycle, with period_pp 17.5 ps.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.5 MHz | 676.6 MHz | 1359.2 MHz | tuning bench, schematic |
+| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.6 MHz | 676.6 MHz | 1359.2 MHz | tuning bench, schematic |
 | f at code 460, slowest band (f_code90) | at most 400 MHz | 175.1 MHz | 122.9 MHz | 234.7 MHz | tuning bench, schematic |
-| band overlap | at least 0 % | 128.5 % | 129.0 % | 124.3 % | tuning bench, schematic |
-| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.82 to 50.35 % | 49.71 to 50.49 % | 49.81 to 50.25 % | duty bench, schematic with mismatch |
-| lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL) |
-| lock time from one fine code away | at most 30 cycles | 16 | 15 | 16 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 6.5 ps | 10.4 ps | 17.2 ps | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
+| band overlap | at least 0 % | 128.4 % | 129.1 % | 124.4 % | tuning bench, schematic |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.82 to 50.35 % | 49.70 to 50.49 % | 49.84 to 50.28 % (nine samples; sample 5 gave no figure) | duty bench, schematic with mismatch |
+| lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL), without noise, at one lock point; in the model's noise estimate (model bench of the same run, m = 10) the flag is up on 48, 66 and 97 % of reference cycles at tt, ss and ff, and it is not raised where the m-th J edge of one run length spreads across bbpd's threshold (`signoff/pending`) |
+| lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
+| period spread over ten cycles (period_pp) | at most 60 ps | 6.9 ps | 10.7 ps | 12.0 ps | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
 | first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
-| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (13, 14) | 11.1 % (16, 18) | 8.3 % (11, 12) | relock bench: the whole schematic core, and the model fitted to the schematic started from the transistor run's own offset |
-| cold start at m = 12 | at most 20 us | 0.74 us | 0.50 us | 1.32 us | model bench (model fitted to the schematic) |
+| relock cycles, model against transistors (model_agreement) | at most 20 % | 50.0 % (11, 22; missed) | 5.9 % (16, 17) | 10.0 % (18, 20) | relock bench: the whole schematic core, and the model fitted to the schematic started from the transistor run's own offset |
+| cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.34 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
-| first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.84 ps (missed) | 8.88 ps (missed) | 2.11 ps (missed) | model bench, crossing decks on the schematic core |
-| first-cycle error after a crossing, in the step's sense | at most 15 ps | 6.25 ps | 10.43 ps | 4.25 ps | model bench, same decks |
-| steady step at a carry, off the mean step | at most 0.5 LSB | 0.18 | 0.23 | 0.17 | model bench, same decks |
-| worst period_pp over every lock point | at most 60 ps | 26.8 ps | 39.9 ps | 19.2 ps | model bench, sweep of every lock point with the measured crossings, no noise |
-| lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 6 (missed) | model bench, same sweep |
+| first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.86 ps (missed) | 8.87 ps (missed) | 2.02 ps (missed) | model bench, crossing decks on the schematic core |
+| first-cycle error after a crossing, in the step's sense | at most 15 ps | 6.19 ps | 10.43 ps | 4.20 ps | model bench, same decks |
+| steady step at a carry, off the mean step | at most 0.5 LSB | 0.18 | 0.23 | 0.15 | model bench, same decks |
+| worst period_pp over every lock point | at most 60 ps | 26.1 ps | 39.5 ps | 18.9 ps | model bench, sweep of every lock point with the measured crossings, no noise |
+| lock points that never hold lock | 0 | 30 (missed) | 23 (missed) | 8 (missed) | model bench, same sweep |
 | codedec select lines away from the code format, 32 codes (codedec_truth) | 0 | 0 | 0 | 0 | codedec bench, schematic |
 | lock through a 10 mV/us supply ramp (stretch) | 1 | 0 (missed) | | | model bench |
 | controller bench failures and cases | 0 and at least 7 | 0 and 21 (2 listed misses) | | | logic bench (cocotb on Icarus, controller around the model) |
@@ -75,7 +76,7 @@ alternated its decisions from the first cycle, with period_pp 17.5 ps.
 The project's own rows from the design review (code changes swept over a cycle, the reference swept across A's
 fall, refdet, divider and epsilon at 1.2 times the fastest frequency, start-up from zero supply, bypass release,
 bbpd decisions, reset state, bias start) are listed with their figures in the datasheet. The CI run's time is given
-there too. The lines' supply sensitivity is 2.05 %/% at tt (model bench), so the
+there too. The lines' supply sensitivity is 2.12 %/% at tt (model bench, band 0, code 256), so the
 supply-ramp stretch row still misses.
 
 ## Setting up and running
