@@ -56,6 +56,11 @@ LOCK_FIT_DECKS = 2
 LOCK_FIT_CHANGE_NS = 0.5
 LOCK_FIT_TAIL_NS = 1.0
 
+# The fit's lock point lies a few lengths below the lock fit's (2116 against 2120 at tt, 1411 against 1412 at ss
+# and 2428 against 2432 at ff in the clean-clone CI run of 2c82e2e, schematic), so the first lock-fit deck starts
+# that far up and brackets the crossing on its own. A process not listed starts at the fit's own lock point.
+LOCK_FIT_LEAD = {"tt": 4, "ss": 1, "ff": 4}
+
 
 # Band and first guess
 
@@ -349,6 +354,13 @@ def lock_bracket(points, slope):
     return lock, False
 
 
+def lock_fit_start(lock):
+    """Lower length of the first lock-fit deck: the fit's lock point with this process's listed lead."""
+    lead = LOCK_FIT_LEAD.get(spice.corner()["process"], 0)
+    print(f"lockfit_lead = {lead}")
+    return lock + lead
+
+
 def lock_fit(band, estimate, slope):
     """Last early run length at the loop's reference, from lock-fit decks around the estimate."""
     points, lower = [], estimate
@@ -605,7 +617,7 @@ def main():
     # lock fit
     cpu = spice.cpu_seconds()
     step = (rows[-1][1] - rows[0][1]) / (rows[-1][0] - rows[0][0])
-    lock_fitted, _ = lock_fit(band, lock, step)
+    lock_fitted, _ = lock_fit(band, lock_fit_start(lock), step)
     print(f"lockfit_lock_length = {lock_fitted}")
     print(f"lockfit_cpu_s = {spice.cpu_seconds() - cpu:.0f}")
 

@@ -42,6 +42,13 @@ stepped = partial(blocks.run_stepped, step_ps=STEP_PS, first_hold=FIRST_HOLD)
 # the bias's last settling), so run 1 gives the offset of the start length itself.
 HELD_RUN = 1
 
+# Band and lock code at m = 8 of the processes of the corners: lock lengths 1741, 1879 and 1861 in bands 2, 0 and
+# 3 at tt, ss and ff (design runs of this bench from the coarse table, schematic). They only place the dense
+# codes, which give the lock point themselves, and codes missing near it are still measured. The model holds
+# the lock band alone, as its band MODEL_BAND.
+STARTS = {"tt": (2, 217), "ss": (0, 234), "ff": (3, 232)}
+MODEL_BAND = 0
+
 # The coarse codes are the ends of the search's lock window, which is all the band choice needs, and a straight
 # line between them places the lock code within a few codes.
 COARSE_CODES = (model.C_LO, model.C_HI)
@@ -104,19 +111,19 @@ def dense_settings(band, code):
 
 
 def oscillator(cycles):
-    """The model's oscillator through every measured code, straight between them. Where a code was measured
-    twice the later cycle counts, and a band measured anew replaces its earlier codes."""
-    by_band = {}
-    for cycle in cycles:
-        by_band.setdefault(cycle.setting.band, {})[cycle.setting.fine] = cycle.period
-    rows = {band: sorted(codes.items()) for band, codes in by_band.items()}
+    """The model's oscillator through the measured codes of one band, as its band MODEL_BAND, straight between
+    them. Where a code was measured twice the later cycle counts."""
+    bands = {cycle.setting.band for cycle in cycles}
+    if len(bands) != 1:
+        raise MeasurementError(f"the relock model takes the codes of one band, not of bands {sorted(bands)}")
+    codes = {cycle.setting.fine: cycle.period for cycle in cycles}
     high_fraction = float(np.mean([cycle.high_fraction for cycle in cycles]))
-    return model.Oscillator.from_points(rows, high_fraction=high_fraction)
+    return model.Oscillator.from_points({MODEL_BAND: sorted(codes.items())}, high_fraction=high_fraction)
 
 
-def lock_point(osc, timing, band):
+def lock_point(osc, timing):
     offset = timing["ref_to_a"] - timing["j_to_a"] + timing["offset"]
-    return model.lock_run_length(osc, M, REFERENCE_S, band, offset)
+    return model.lock_run_length(osc, M, REFERENCE_S, MODEL_BAND, offset)
 
 
 def missing_codes(length, codes):
@@ -127,8 +134,18 @@ def missing_codes(length, codes):
     return [code for code in wanted if code not in set(codes)]
 
 
-def measure():
-    """Coarse table and bbpd offset, then every code near the m = 8 lock point of the band the search picks."""
+def start_band():
+    """Band and lock code of the listed start of this corner's process, or None where none is listed."""
+    process = spice.corner()["process"]
+    if process not in STARTS:
+        return None
+    band, code = STARTS[process]
+    print(f"note: band {band} and lock code {code} are the listed start for process {process}, not measured here")
+    return band, code
+
+
+def coarse_start():
+    """Coarse table over every band and the bbpd offset: the band that the search picks and its lock code."""
     first, second, offset = blocks.in_parallel([
         lambda: stepped("coarse_a", coarse_settings((0, 3))),
         lambda: stepped("coarse_b", coarse_settings((1, 2))),
@@ -136,25 +153,44 @@ def measure():
     coarse = first[0] + second[0]
     rough = {"ref_to_a": (first[1]["ref_to_a"] + second[1]["ref_to_a"]) / 2,
              "j_to_a": float(np.mean([cycle.set_path for cycle in coarse])), "offset": offset}
-    osc = oscillator(coarse)
+    rows = {band: sorted((cycle.setting.fine, cycle.period) for cycle in coarse if cycle.setting.band == band)
+            for band in {cycle.setting.band for cycle in coarse}}
+    osc = model.Oscillator.from_points(rows)
     band = int(model.cold_start(osc, M, REFERENCE_S, **rough).bands[-1])
-    guess = lock_point(osc, rough, band) // M
+    offset_s = rough["ref_to_a"] - rough["j_to_a"] + offset
+    return band, model.lock_run_length(osc, M, REFERENCE_S, band, offset_s) // M, offset, coarse
 
-    # The dense codes replace the coarse ones of their band. Where the lock code they give lies near their
-    # edge, the missing codes are measured too, at most twice.
+
+def measure():
+    """bbpd offset and every code near the m = 8 lock point of the band that the search picks.
+
+    The band and a first lock code are listed for the processes of the corners, and a coarse table over every
+    band gives them elsewhere. The model holds the lock band alone (MODEL_BAND), because a relock from four
+    codes below stays in tracking in that band.
+    """
+    listed = start_band()
+    if listed is None:
+        band, guess, offset, coarse = coarse_start()
+        jobs = []
+    else:
+        (band, guess), coarse = listed, []
+        jobs = [blocks.run_bbpd_offset]
+
+    # Where the lock code lies near the edge of the dense codes, the missing codes are measured too, at most twice.
     settings = dense_settings(band, guess)
     half = len(settings) // 2
     parts = blocks.in_parallel([
         lambda: stepped("dense_a", settings[:half], cycles=DENSE_CYCLES),
-        lambda: stepped("dense_b", settings[half:], cycles=DENSE_CYCLES)])
+        lambda: stepped("dense_b", settings[half:], cycles=DENSE_CYCLES), *jobs])
+    if jobs:
+        offset = parts.pop()
     dense = parts[0][0] + parts[1][0]
     references = [part[1] for part in parts]
-    others = [cycle for cycle in coarse if cycle.setting.band != band]
     for attempt in range(3):
         timing = {"ref_to_a": float(np.mean([found["ref_to_a"] for found in references])),
                   "j_to_a": float(np.mean([cycle.set_path for cycle in dense])), "offset": offset}
-        osc = oscillator(others + dense)
-        length = lock_point(osc, timing, band)
+        osc = oscillator(dense)
+        length = lock_point(osc, timing)
         missing = missing_codes(length, [cycle.setting.fine for cycle in dense])
         if not missing:
             return osc, timing, band, length, coarse, dense
@@ -242,20 +278,20 @@ class Preset(model.Controller):
         super()._step(early, locked)
 
 
-def model_trace(osc, timing, band, length, cycles=MAX_CYCLES + 1, reference_s=REFERENCE_S):
-    controller = Preset.tracking(M, band, length)
+def model_trace(osc, timing, length, cycles=MAX_CYCLES + 1, reference_s=REFERENCE_S):
+    controller = Preset.tracking(M, MODEL_BAND, length)
     plant = model.Plant(osc, M, **timing)
     plant.loaded = controller.code
     return model.simulate(plant, controller, model.reference_edges(cycles, reference_s))
 
 
-def model_j_error(osc, timing, band, length, run=HELD_RUN):
+def model_j_error(osc, timing, length, run=HELD_RUN):
     """The model's J_m error of run `run` from a start at `length` (s)."""
-    return float(model_trace(osc, timing, band, length, run + 2).errors[run + 1])
+    return float(model_trace(osc, timing, length, run + 2).errors[run + 1])
 
 
-def model_cycles(osc, timing, band, length, reference_s=REFERENCE_S):
-    return model_trace(osc, timing, band, length, reference_s=reference_s).lock_cycle
+def model_cycles(osc, timing, length, reference_s=REFERENCE_S):
+    return model_trace(osc, timing, length, reference_s=reference_s).lock_cycle
 
 
 def matched_reference(model_error, transistor_error, reference_s=REFERENCE_S):
@@ -299,15 +335,15 @@ def main():
 
     # the model starts from the transistor run's own offset, read from its held run
     j_error = run_j_error(refs, rises_j, HELD_RUN)
-    own_error = model_j_error(osc, timing, band, length)
-    step = model_j_error(osc, timing, band, length + 1) - own_error
+    own_error = model_j_error(osc, timing, length)
+    step = model_j_error(osc, timing, length + 1) - own_error
     reference = matched_reference(own_error, j_error)
     print(f"transistor_j_error_ps = {j_error * 1e12:.3f}")
     print(f"model_j_error_ps = {own_error * 1e12:.3f}")
     print(f"model_step_ps = {step * 1e12:.3f}")
     print(f"start_offset_steps = {j_error / step:.2f}")
     print(f"model_reference_shift_ps = {(reference - REFERENCE_S) * 1e12:.3f}")
-    modelled = model_cycles(osc, timing, band, length, reference)
+    modelled = model_cycles(osc, timing, length, reference)
     if modelled is not None:
         print(f"cycles_model = {modelled}")
 

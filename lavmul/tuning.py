@@ -2,7 +2,7 @@
 
 from . import spice
 from .code import CODE_MAX
-from .oscdeck import Setting, guess_period_ns, sweep
+from .oscdeck import Setting, guess_period_ns, measure
 
 LOW = round(0.1 * CODE_MAX)
 HIGH = round(0.9 * CODE_MAX)
@@ -31,14 +31,13 @@ def band_overlap_pct(frequencies):
 def main():
     frequencies, idle, pulses = [], [], []
     for band in range(4):
-        # The slow code goes first, so the change within the run is a step down, which never selects a tap
-        # that the previous pulse still holds high.
-        settings = [Setting(band, HIGH), Setting(band, LOW)]
-        # The step stays short of whole femtoseconds, as in the loop decks. With a round step the last time
-        # point of a quiet stretch can fall within rounding of the stop time (band 3 at ss stopped there with
-        # a time step too small).
-        step = min(STEP_PS, guess_period_ns(settings[1]) * 1e3 / STEPS_PER_CYCLE)
-        slow, fast = sweep(settings, f"tuning_b{band}", cycles=2, step_ps=round(step) - 0.0007)
+        # Each code runs on its own, so that its transient is cut to this corner's share of the guess. The step
+        # stays short of whole femtoseconds, as in the loop decks. With a round step the last time point of a
+        # quiet stretch can fall within rounding of the stop time (band 3 at ss stopped there with a time step
+        # too small).
+        step = min(STEP_PS, guess_period_ns(Setting(band, LOW)) * 1e3 / STEPS_PER_CYCLE)
+        slow, fast = (measure(Setting(band, code), f"tuning_b{band}_c{code}", cycles=2, step_ps=round(step) - 0.0007)
+                      for code in (HIGH, LOW))
         pair = (1e-6 / fast.period, 1e-6 / slow.period)
         if not pair[0] > pair[1]:
             raise spice.SimulationError(f"band {band}: code {LOW} gives {pair[0]:.1f} MHz, not above code {HIGH} "

@@ -609,3 +609,13 @@ def test_start_guess_measures_a_process_that_is_not_listed(monkeypatch):
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(loop, "first_guess", lambda: (3, 101, (51, 1e-9), (300, 3e-9)))
     assert loop.start_guess() == (3, 101)
+
+
+@pytest.mark.parametrize("process, corner, start", [("tt", "tt_1p20V_25C", 2120), ("ss", "ss_1p14V_125C", 2117),
+                                                    ("sf", "sf_1p20V_25C", 2116)])
+def test_lock_fit_starts_at_the_listed_lead(monkeypatch, capsys, process, corner, start):
+    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_PROCESS", process), ("SIGNOFF_VDD", "1.2"),
+                        ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(name, value)
+    assert loop.lock_fit_start(2116) == start
+    assert f"lockfit_lead = {start - 2116}" in capsys.readouterr().out

@@ -78,23 +78,23 @@ def cycle(band, fine, period):
 
 
 def test_oscillator_through_measured_codes():
-    cycles = [cycle(band, code, (800 + code * 4 * 1.4 ** band) * PS) for band in range(4) for code in (0, 511)]
+    cycles = [cycle(1, code, (800 + code * 5.6) * PS) for code in (0, 300, 511)]
     cycles.append(cycle(1, 300, (800 + 300 * 5.6 + 2) * PS))
     osc = relock.oscillator(cycles)
-    assert osc.period(0, 100) == pytest.approx(1200 * PS)
-    assert osc.period(1, 300) == pytest.approx((800 + 300 * 5.6 + 2) * PS)
+    assert osc.period(relock.MODEL_BAND, 100) == pytest.approx(1360 * PS)
+    assert osc.period(relock.MODEL_BAND, 300) == pytest.approx((800 + 300 * 5.6 + 2) * PS)
     assert osc.high_fraction == pytest.approx(0.5)
     with pytest.raises(ValueError):
-        relock.oscillator(cycles[:3])
+        relock.oscillator(cycles[:1])
 
 
 def test_model_cycles_from_four_codes_below():
     # the run at R = 8 * 216 + 2 is the last that ends before the reference period
     osc = model.Oscillator.linear(2500 * PS - 216.3 * 4 * PS, 4 * PS)
     timing = {"ref_to_a": 200 * PS, "j_to_a": 200 * PS, "offset": 0.0}
-    lock = relock.lock_point(osc, timing, 0)
+    lock = relock.lock_point(osc, timing)
     assert lock // 8 == 216
-    cycles = relock.model_cycles(osc, timing, 0, lock - 4 * 8)
+    cycles = relock.model_cycles(osc, timing, lock - 4 * 8)
     assert 10 <= cycles <= 30
 
 
@@ -160,12 +160,12 @@ def test_matched_reference_moves_the_period_by_the_difference():
 def model_case():
     osc = model.Oscillator.linear(2500 * PS - 216.3 * 4 * PS, 4 * PS)
     timing = {"ref_to_a": 200 * PS, "j_to_a": 200 * PS, "offset": 0.0}
-    return osc, timing, relock.lock_point(osc, timing, 0)
+    return osc, timing, relock.lock_point(osc, timing)
 
 
 def test_preset_holds_the_first_decision():
     osc, timing, lock = model_case()
-    trace = relock.model_trace(osc, timing, 0, lock - 32, cycles=6)
+    trace = relock.model_trace(osc, timing, lock - 32, cycles=6)
     # runs 0 and 1 at the start length, then one step, then whole codes after the third early decision
     assert list(trace.lengths[:5]) == [lock - 32, lock - 32, lock - 31, lock - 23, lock - 15]
     assert trace.errors[2] == pytest.approx(trace.errors[1], abs=1e-15)
@@ -178,8 +178,8 @@ def test_preset_holds_the_first_decision():
 
 def test_model_j_error_grows_a_step_a_length():
     osc, timing, lock = model_case()
-    below = relock.model_j_error(osc, timing, 0, lock - 32)
-    above = relock.model_j_error(osc, timing, 0, lock - 31)
+    below = relock.model_j_error(osc, timing, lock - 32)
+    above = relock.model_j_error(osc, timing, lock - 31)
     # one run-length step is one 4 ps step of the line, later with the longer run
     assert above - below == pytest.approx(4 * PS, rel=0.2)
     assert -140 * PS < below < -110 * PS
@@ -190,11 +190,11 @@ def test_model_cycles_follow_the_matched_reference():
     # a transistor run that ended 48 ps (twelve 4 ps steps) later than the model's from the same start: the
     # model's reference is 48 ps shorter, and it relocks as it would from twelve steps nearer its own lock
     start = lock - 32
-    own = relock.model_j_error(osc, timing, 0, start)
+    own = relock.model_j_error(osc, timing, start)
     near = relock.matched_reference(own, own + 48 * PS)
     assert near == pytest.approx(relock.REFERENCE_S - 48 * PS)
-    assert relock.model_cycles(osc, timing, 0, start, near) != relock.model_cycles(osc, timing, 0, start)
-    assert relock.model_cycles(osc, timing, 0, start, near) == relock.model_cycles(osc, timing, 0, start + 12)
+    assert relock.model_cycles(osc, timing, start, near) != relock.model_cycles(osc, timing, start)
+    assert relock.model_cycles(osc, timing, start, near) == relock.model_cycles(osc, timing, start + 12)
 
 
 def test_relock_holds_reset_as_long_as_its_block_decks():
@@ -203,18 +203,28 @@ def test_relock_holds_reset_as_long_as_its_block_decks():
     assert relock.FIRST_HOLD == 4 == relock.blocks.FIRST_HOLD
 
 
-def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch):
+def corner(monkeypatch, process):
+    for name, value in (("SIGNOFF_CORNER", f"{process}_1p20V_25C"), ("SIGNOFF_PROCESS", process),
+                        ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_TEMP", "25")):
+        monkeypatch.setenv(name, value)
+
+
+@pytest.mark.parametrize("process, decks", [("sf", ["coarse_a", "coarse_b"]), ("tt", ["dense_a", "dense_b"])])
+def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch, capsys, process, decks):
     assert relock.stepped.func is relock.blocks.run_stepped
     assert relock.stepped.keywords == {"step_ps": 20, "first_hold": 4}
 
-    # measure() runs its block decks through stepped, not through blocks.run_stepped with its own options
-    names = []
+    # measure() runs its block decks through stepped, not through blocks.run_stepped with its own options. A
+    # listed process starts at its listed band and code, any other from the coarse table.
+    corner(monkeypatch, process)
+    names, settings_seen = [], []
 
     class Stop(Exception):
         pass
 
     def recorder(name, settings, **options):
         names.append(name)
+        settings_seen.extend(settings)
         raise Stop
 
     monkeypatch.setattr(relock, "stepped", recorder)
@@ -222,4 +232,40 @@ def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch):
     monkeypatch.setattr(relock.blocks, "run_bbpd_offset", lambda: 0.0)
     with pytest.raises(Stop):
         relock.measure()
-    assert sorted(names) == ["coarse_a", "coarse_b"]
+    assert sorted(names) == decks
+    if process in relock.STARTS:
+        band, code = relock.STARTS[process]
+        assert {setting.band for setting in settings_seen} == {band}
+        assert min(setting.fine for setting in settings_seen) == code - relock.DENSE_BELOW
+        assert max(setting.fine for setting in settings_seen) == code + relock.DENSE_ABOVE
+        assert "not measured here" in capsys.readouterr().out
+
+
+def test_the_model_takes_one_band():
+    cycles = [cycle(2, code, (800 + code * 8) * PS) for code in (200, 201, 202)]
+    osc = relock.oscillator(cycles)
+    assert osc.period(relock.MODEL_BAND, 201) == pytest.approx((800 + 201 * 8) * PS)
+    with pytest.raises(MeasurementError):
+        relock.oscillator(cycles + [cycle(1, 200, 2000 * PS)])
+
+
+def test_measure_from_the_listed_start(monkeypatch, capsys):
+    # dense codes on a straight table whose m = 8 lock point lies at the listed code
+    corner(monkeypatch, "tt")
+    band, code = relock.STARTS["tt"]
+    period = 2500 * PS
+    names = []
+
+    def fake(name, settings, **options):
+        names.append(name)
+        return [cycle(setting.band, setting.fine, period + (setting.fine - code - 0.5) * 7 * PS)
+                for setting in settings], {"ref_to_a": 150 * PS}
+
+    monkeypatch.setattr(relock, "stepped", fake)
+    monkeypatch.setattr(relock.blocks, "run_bbpd_offset", lambda: 1.5 * PS)
+    osc, timing, found_band, length, coarse, dense = relock.measure()
+    assert sorted(names) == ["dense_a", "dense_b"]
+    assert found_band == band and coarse == []
+    assert timing["offset"] == pytest.approx(1.5 * PS)
+    assert abs(length // relock.M - code) <= 1
+    assert {cycle.setting.fine for cycle in dense} == set(range(code - relock.DENSE_BELOW, code + relock.DENSE_ABOVE + 1))
