@@ -42,11 +42,12 @@ stepped = partial(blocks.run_stepped, step_ps=STEP_PS, first_hold=FIRST_HOLD)
 # the bias's last settling), so run 1 gives the offset of the start length itself.
 HELD_RUN = 1
 
-# Band and lock code at m = 8 of the processes of the corners: lock lengths 1741, 1879 and 1861 in bands 2, 0 and
-# 3 at tt, ss and ff (design runs of this bench from the coarse table, schematic). They only place the dense
-# codes, which give the lock point themselves, and codes missing near it are still measured. The model holds
-# the lock band alone, as its band MODEL_BAND.
-STARTS = {"tt": (2, 217), "ss": (0, 234), "ff": (3, 232)}
+# Band and lock length at m = 8 of the processes of the corners, as the dense codes gave them in the clean-clone
+# CI run of c7f07ef (schematic). The transistor deck starts four codes below the listed length at once, beside
+# the tables, since the relock at ff had ended CI's time by itself. The dense codes are placed around it and
+# give the model's own lock point, which the bench prints. The model holds the lock band alone, as its band
+# MODEL_BAND.
+STARTS = {"tt": (2, 1742), "ss": (0, 1879), "ff": (3, 1862)}
 MODEL_BAND = 0
 
 # The coarse codes are the ends of the search's lock window, which is all the band choice needs, and a straight
@@ -135,13 +136,14 @@ def missing_codes(length, codes):
 
 
 def start_band():
-    """Band and lock code of the listed start of this corner's process, or None where none is listed."""
+    """Band and lock length of the listed start of this corner's process, or None where none is listed."""
     process = spice.corner()["process"]
     if process not in STARTS:
         return None
-    band, code = STARTS[process]
-    print(f"note: band {band} and lock code {code} are the listed start for process {process}, not measured here")
-    return band, code
+    band, length = STARTS[process]
+    print(f"note: band {band} and lock length {length} are the listed start for process {process}, not measured "
+          f"here")
+    return band, length
 
 
 def coarse_start():
@@ -161,19 +163,18 @@ def coarse_start():
     return band, model.lock_run_length(osc, M, REFERENCE_S, band, offset_s) // M, offset, coarse
 
 
-def measure():
+def measure(listed=None):
     """bbpd offset and every code near the m = 8 lock point of the band that the search picks.
 
-    The band and a first lock code are listed for the processes of the corners, and a coarse table over every
-    band gives them elsewhere. The model holds the lock band alone (MODEL_BAND), because a relock from four
-    codes below stays in tracking in that band.
+    `listed` is the listed band and lock length of the corner's process; without it a coarse table over every
+    band gives them. The model holds the lock band alone (MODEL_BAND), because a relock from four codes below
+    stays in tracking in that band.
     """
-    listed = start_band()
     if listed is None:
         band, guess, offset, coarse = coarse_start()
         jobs = []
     else:
-        (band, guess), coarse = listed, []
+        band, guess, coarse = listed[0], listed[1] // M, []
         jobs = [blocks.run_bbpd_offset]
 
     # Where the lock code lies near the edge of the dense codes, the missing codes are measured too, at most twice.
@@ -309,7 +310,11 @@ def matched_reference(model_error, transistor_error, reference_s=REFERENCE_S):
 
 def main():
     started = time.time()
-    osc, timing, band, lock_length, cycles, dense = measure()
+    listed = start_band()
+    if listed is not None:
+        length = listed[1] - CODES_BELOW * M
+        deck, devices = run_transistors(listed[0], length)
+    osc, timing, band, lock_length, cycles, dense = measure(listed)
     for cycle in sorted(cycles + dense, key=lambda cycle: (cycle.setting.band, cycle.setting.fine)):
         print(f"period_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
     print(f"fit_ref_to_a_ps = {timing['ref_to_a'] * 1e12:.3f}")
@@ -317,12 +322,13 @@ def main():
     print(f"fit_offset_ps = {timing['offset'] * 1e12:.3f}")
     print(f"band = {band}")
     print(f"lock_length = {lock_length}")
-    length = lock_length - CODES_BELOW * M
+    if listed is None:
+        length = lock_length - CODES_BELOW * M
+        deck, devices = run_transistors(band, length)
     code, remainder, c12 = start_point(length)
     print(f"start_length = {length}")
     print(f"start_code = {code}")
-
-    deck, devices = run_transistors(band, length)
+    print(f"start_below_lock = {lock_length - length}")
     for kind, count in sorted(devices.items()):
         print(f"deck_{kind} = {count}")
     refs, rises_j, lock_time, simulated_ns, cpu, wall = finish_transistors(deck)

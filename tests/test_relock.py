@@ -231,10 +231,10 @@ def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch, capsy
     monkeypatch.setattr(relock.blocks, "run_stepped", lambda *args, **options: pytest.fail("run_stepped called"))
     monkeypatch.setattr(relock.blocks, "run_bbpd_offset", lambda: 0.0)
     with pytest.raises(Stop):
-        relock.measure()
+        relock.measure(relock.start_band())
     assert sorted(names) == decks
     if process in relock.STARTS:
-        band, code = relock.STARTS[process]
+        band, code = relock.STARTS[process][0], relock.STARTS[process][1] // relock.M
         assert {setting.band for setting in settings_seen} == {band}
         assert min(setting.fine for setting in settings_seen) == code - relock.DENSE_BELOW
         assert max(setting.fine for setting in settings_seen) == code + relock.DENSE_ABOVE
@@ -252,7 +252,7 @@ def test_the_model_takes_one_band():
 def test_measure_from_the_listed_start(monkeypatch, capsys):
     # dense codes on a straight table whose m = 8 lock point lies at the listed code
     corner(monkeypatch, "tt")
-    band, code = relock.STARTS["tt"]
+    band, code = relock.STARTS["tt"][0], relock.STARTS["tt"][1] // relock.M
     period = 2500 * PS
     names = []
 
@@ -263,9 +263,32 @@ def test_measure_from_the_listed_start(monkeypatch, capsys):
 
     monkeypatch.setattr(relock, "stepped", fake)
     monkeypatch.setattr(relock.blocks, "run_bbpd_offset", lambda: 1.5 * PS)
-    osc, timing, found_band, length, coarse, dense = relock.measure()
+    osc, timing, found_band, length, coarse, dense = relock.measure(relock.start_band())
     assert sorted(names) == ["dense_a", "dense_b"]
     assert found_band == band and coarse == []
     assert timing["offset"] == pytest.approx(1.5 * PS)
     assert abs(length // relock.M - code) <= 1
     assert {cycle.setting.fine for cycle in dense} == set(range(code - relock.DENSE_BELOW, code + relock.DENSE_ABOVE + 1))
+
+
+def test_the_listed_start_runs_the_deck_beside_the_tables(monkeypatch, capsys):
+    corner(monkeypatch, "ff")
+    order = []
+
+    class Stop(Exception):
+        pass
+
+    def deck(band, length):
+        order.append(("deck", band, length))
+        return None, {}
+
+    def tables(listed):
+        order.append(("tables", listed))
+        raise Stop
+
+    monkeypatch.setattr(relock, "run_transistors", deck)
+    monkeypatch.setattr(relock, "measure", tables)
+    with pytest.raises(Stop):
+        relock.main()
+    band, length = relock.STARTS["ff"]
+    assert order == [("deck", band, length - 4 * 8), ("tables", (band, length))]
