@@ -130,11 +130,11 @@ Results
 -------
 
 The specification's rows are tabulated in ``README.md``. The figures of the model, loop, tuning and duty benches
-below come from the same run, ``.ci/run`` in a clean clone of commit 2c82e2e on an eight-core machine, all from
+below come from the same run, ``.ci/run`` in a clean clone of commit c7f07ef on an eight-core machine, all from
 the schematic with estimated wire loads. Every deck of that run started from its DC operating point with reset
-held 2 ns; in the run of 4a3648f before it the decks held reset 20, 27.5 and 15.5 ns at tt, ss and ff (the
-relock bench 30 ns), and the figures that the two runs share moved by at most 0.1 ps in the crossing decks and
-0.7 ps in the lock-point sweep's worst period_pp. The model bench's figures come from the model fitted to that
+held 2 ns. Its model bench gave the figures of the run of 2c82e2e, and in the run of 4a3648f, whose decks held
+reset 20, 27.5 and 15.5 ns at tt, ss and ff (the relock bench 30 ns), the figures that the runs share were within
+0.1 ps in the crossing decks and 0.7 ps in the lock-point sweep's worst period_pp. The model bench's figures come from the model fitted to that
 corner's schematic runs, and the jitter figures are estimates from ``.noise`` and the delay cells' impulse
 sensitivity. ``signoff/pending`` lists what is not met.
 
@@ -219,12 +219,12 @@ sensitivity. ``signoff/pending`` lists what is not met.
    * - Loop transistor run (one lock point, no noise): lock fit's start, decisions, period_pp
      - 2120, ELELELELEL, 6.9 ps
      - 1412, ELELELELEL, 10.7 ps
-     - 2432, ELELLEELLE, 12.0 ps
+     - 2431, ELELEELELE, 17.0 ps
      - ``loop``
    * - Lock fit: decks, CPU
-     - 2, 1381 s
-     - 2, 1290 s
-     - 2, 1495 s
+     - 1, 500 s
+     - 1, 482 s
+     - 2, 1194 s
      - ``loop``
    * - Reference edges across A's fall that start no run within one reference cycle
      - 0 of 22 edges
@@ -277,16 +277,16 @@ sensitivity. ``signoff/pending`` lists what is not met.
      - 5.43 mW
      - ``loop``, transistor run
    * - CPU a simulated ns, whole core (2,232 transistors), 20 ps step
-     - 6.05 s, 6.36 s
-     - 5.76 s, 5.48 s
-     - 6.88 s, 7.07 s
+     - 5.75 s, 5.78 s
+     - 5.40 s, 5.37 s
+     - 6.50 s, 6.44 s
      - ``loop`` transistor run and ``relock`` deck
 
 With the decoded register the steady steps at a carry lie within 0.25 of the mean step at every corner, and
 the first cycle after a crossing is within 10.5 ps of the steady period. But a step down across a selg carry
 runs its first cycle 2 to 9 ps long, which is the sense that stops the lock, so the model's sweep finds lock
-points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on 50 % of the
-reference cycles at tt and 58 % at ss, because the J_m jitter estimate is about half a run-length step there
+points just below a carry whose decisions run ++-- (``signoff/pending``). The lock flag is up on 48 % of the
+reference cycles at tt and 66 % at ss, because the J_m jitter estimate is about half a run-length step there
 (model figure).
 
 The carry bench ran inside the clean-clone CI run of 395a1e3, on the cells before the registers loaded in reset
@@ -299,20 +299,31 @@ with 1683 s of CPU.
 P0 at tt is 834 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 
-The relock bench of the same run gave 11 model and 22 transistor cycles at tt (50.0 %, missed), 16 and 17 at ss
-(5.9 %) and 18 and 20 at ff (10.0 %). Its model starts from the transistor run's own offset: the transistor
-runs' J_m error in run 1 was -133.1, +15.6 and -126.2 ps where the model at the same start length read -291.1,
--160.9 and -232.5 ps. At tt the transistor run's whole-code steps left run 4 2.2 ps early, one more whole code
-made run 5 65.7 ps late, and the walk back one step a cycle raised the flag only at cycle 22
+The relock bench of the same run gave 13 model and 14 transistor cycles at tt (7.1 %), 16 and 17 at ss
+(5.9 %) and 14 and 21 at ff (33.3 %, missed). Its model starts from the transistor run's own offset: the
+transistor runs' J_m error in run 1 was -124.3, +15.6 and -111.4 ps where the model at the same start length
+read -285.9, -160.9 and -246.4 ps. At ff the start sat at 1830, one length above that of the run of 2c82e2e
+(20 against 18), and the two counts part by several cycles wherever a whole-code step lands near the edge
 (``signoff/pending``). The osc_overlap bench gave 0 failures of
-22 edges at every corner. The loop's transistor run at ff started at 2432 (the lock fit's rule mended after the
-run of a38786b, where it started at 2431 with first_turn 2), and its decisions ran ELELLEELLE. Every loop figure
+22 edges at every corner. The loop's lock fit at ff needed its second deck and started the transistor run at
+2431, where the run of 2c82e2e had started at 2432; its decisions ran ELELEELELE, with first_turn 1. Every loop figure
 here is from one lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is
 without noise too; the sweep in the corner's own noise is not built yet (``loop_in_noise`` in
 ``signoff/pending``).
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit c7f07ef (relock from a listed band and lock code, one lock-fit deck where the
+listed lead brackets the crossing, tuning one code a deck) ended SIGNOFF OPEN, exit 0, in 7,508 s (125.1
+minutes): 6,851 s for the spec check and 602 s for the faults (3 of 3 caught), with 51,388 s of user and 139 s of
+system CPU (859 core-minutes). Its last 17 minutes shared the machine with the next clean-clone run. Minutes from
+the start of the spec check at which each run started and wrote its last figure: tuning 0 to 12, 13 and 13 (tt,
+ss, ff); duty samples 0 to 20; loop 0 to 59, 55 and 78 (2,735, 2,615 and 3,669 s of CPU; lock fit 500, 482 and
+1,194 s); model 17 to 76, 18 to 76 and 18 to 77 (5,112, 5,418 and 4,921 s; crossing decks 3,163, 3,370 and
+3,093 s); relock 19 to 75, 20 to 79 and 55 to 114 (2,399, 2,531 and 3,486 s; transistor decks 1,640, 1,845 and
+2,726 s); osc_overlap 61 to 83, 75 to 98 and 76 to 93 (1,107, 1,378 and 1,033 s); the deck benches from 76 to
+106. The relock deck at ff ran alone after 106 minutes.
 
 The clean-clone run of commit 2c82e2e (decks from their operating point, one ngspice run a core) ended SIGNOFF
 FAIL, exit 1, in 8,668 s (144.5 minutes): 7,960 s for the spec check and 635 s for the faults (3 of 3 caught),
@@ -685,18 +696,18 @@ in the clean-clone CI run of e9ae8ea (the table of results above). At 10 ps the 
 about two hours a corner, so the loop bench uses the specification's two-run form at every corner:
 
 1. The fit. The whole core runs on transistors with the code held at its pins, at two codes eight apart around
-   the code that two short runs of the bare oscillator (codes 51 and C_HI of the band that reaches 500 MHz)
-   give for 500 MHz, so the oscillator carries every load that it has in the
-   loop. The first run after reset is dropped and gets a 30 ns reference period, because its first cycles run
-   long. The steady cycles of the other runs give the period against code and the reference-to-A and J-to-A
-   delays, and the event-driven model's lock point follows from them.
+   a band and code near 500 MHz listed for each process of the corners (two short runs of the bare oscillator
+   find them for any other process), so the oscillator carries every load that it has in the loop. The first
+   run after reset is dropped and gets a 30 ns reference period, because its first cycles run long. The steady
+   cycles of the other runs give the period against code and the reference-to-A and J-to-A delays, and the
+   event-driven model's lock point follows from them.
 2. The lock fit. The same open-loop core runs at the loop's own 20 ns reference, its pins set as the controller
    sets them in tracking, at two neighbouring run lengths from the model's lock point (the shorter after the
-   longer, as in the dither, after two warm-up runs). When the J_m errors of the two runs do not straddle the
-   reference edge, the crossing is extrapolated with the fit's step and a second deck runs at the pair found.
-   The last early run length is the start of the transistor run. In the design run at tt (run folder
-   ``loop_tt_1``, schematic) the model's lock point was 2287 and the lock fit's 2293, found in two decks and
-   559 s of CPU.
+   longer, as in the dither, after two warm-up runs). The fit's lock point lies one to four lengths below the
+   lock fit's, so the first deck starts a listed number of lengths above it for each process of the corners.
+   When the J_m errors of the two runs do not straddle the reference edge, the crossing is extrapolated with the
+   fit's step and a second deck runs at the pair found. The last early run length is the start of the
+   transistor run.
 3. The transistor run. The whole core on transistors, with the controller's RTL in d_cosim, starts at the lock
    fit's run length with both lines' code latches set, runs two warm-up reference cycles (the first run after
    reset overruns and is restarted) and then the ten measured ones. This run gives ``period_pp_ps``,

@@ -377,8 +377,9 @@ listed in ``signoff/pending`` until it is built.
      - The model's relock keeps the transistor run's start length, its controller is preset as the deck's RTL
        is, and its reference period moves so that its run 1 ends where the transistor run's did. The
        transistor run's stop at 1.2 times the model's count plus one is not built (it stops when the flag
-       rises). The bench holds reset 30 ns at every corner, since the 20 ns hold at tt moved run 1's J_m error
-       by 5.6 ps and the transistor count from 14 to 22 (``doc/failures.rst``).
+       rises). The deck and its tables start from their operating points with ibias settled, since a 20 ns
+       hold from a supply ramp at tt had moved run 1's J_m error by 5.6 ps and the transistor count from 14
+       to 22 (``doc/failures.rst``).
      - Row ``model_agreement`` (relock bench, every corner); ``tests/test_relock.py``.
    * - Lock in noise
      - A closed schematic-core loop at tt outside the benches (m = 10, C = 214) never raised the flag: J_m lay

@@ -1178,7 +1178,7 @@ the landing run of bdc2068 was stopped at 7,200 s. Cause: every run took about t
 30 ns a deck). Fix (40d2c76, 8b921d4): every deck built by the benches starts from its DC operating point with
 reset held 2 ns. Under KLU two of 45 bare oscillator decks
 at ff still failed every stepping until each node got a 1 Gohm shunt, and a singular matrix reported inside gmin
-stepping no longer ends a run. No whole clean-clone run of the fix has been made yet (``ci_time``).
+stepping no longer ends a run. The runs of 2c82e2e and c7f07ef below still took over 120 minutes (``ci_time``).
 
 **The code-change bench found no edge at ss once its deck started from the operating point.** The operating
 point at ss put the flop's output high and the line's output low, a state that the line's latches hold, so the
@@ -1203,5 +1203,27 @@ come down by a quarter or more (``ci_time`` in ``signoff/pending``).
 sample 5 at ff failed dynamic gmin, true gmin and source stepping, and its transient stopped with a time step
 too small at the first time point. The same deck with the default solver found the operating point by source
 stepping and ran to its end (design run, schematic). Fix: a deck with ``.option klu`` whose operating point
-fails every stepping runs once more without it (``spice.run``); no whole run has used it yet.
+fails every stepping runs once more without it (``spice.run``). In the clean-clone run of c7f07ef the same
+sample failed under KLU again, ran once more and gave a duty of 49.81 %.
 
+
+**CI ran past 120 minutes after the benches' CPU was cut by a fifth.** Attempt (c7f07ef): the relock bench's
+coarse table over every band, which only picked its band and dense codes, gave way to a band and lock code listed
+for each process of the corners; the loop's first lock-fit deck starts a listed number of lengths above the fit's
+lock point, where the second deck had always bracketed the crossing; and the tuning bench runs each code in its own
+deck cut to the corner's share of the guessed period. The clean-clone run of c7f07ef ended SIGNOFF OPEN in
+7,508 s (125.1 minutes: 6,851 s for the spec check, 602 s for the faults) with 51,388 s of user and 139 s of
+system CPU, 859 core-minutes against 1,048 for 2c82e2e (relock 2,399, 2,531 and 3,486 s of CPU against 4,491,
+3,511 and 4,431; loop 2,735, 2,615 and 3,669 s against 3,897, 3,746 and 4,231). Its last 17 minutes shared the
+machine with the next run. Cause of the time still missed: the relock run at ff found a worker only at 55
+minutes, measured its tables until 66, and its transistor deck then ran to 114 minutes, alone after 106. Fix
+(471a740): the listed start is a lock length, and the transistor deck starts four codes below it at once, beside
+the tables.
+
+**The relock count at ff moved from met to missed with the start one length up.** In the same run the relock
+model's lock point at ff was 1862, against 1861 with the coarse table in the run of 2c82e2e, so the deck started
+at 1830 and took 21 cycles against the model's 14 (33.3 %), where it had taken 20 against 18 from 1829. At tt the
+count went from 22 against 11 to 14 against 13. The model of this run started at 1829 with that run's J_m error
+(-126.2 ps) gives 11 (a calculation on the printed tables, not a bench figure), so the counts part by several
+cycles wherever a whole-code step lands near the edge (review finding V4). Not fixed; ``model_agreement`` in
+``signoff/pending``.

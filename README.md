@@ -35,32 +35,30 @@ d_cosim. Nothing is drawn yet. It decodes the code ahead of the line registers, 
 ibias, measures the code crossings on the whole core and sweeps every lock point in the model, and starts the
 loop bench's transistor run at the lock point that a lock fit brackets.
 
-The figures below come from `.ci/run` in a clean clone of commit 2c82e2e on the eight-core machine, all from the
+The figures below come from `.ci/run` in a clean clone of commit c7f07ef on the eight-core machine, all from the
 schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. Every
-deck started from its DC operating point with a 2 ns reset. That run ended SIGNOFF FAIL after 144.5 minutes
-(1,048 core-minutes of CPU), past the 120 that CI must finish in (`ci_time` in `signoff/pending`), and one duty
-sample at ff gave no figure because its operating point failed under KLU; such a deck now runs again with the
-default solver, which no whole run has used yet (doc/failures.rst). The rows that the run missed stand in
-`signoff/pending` with their figures: the first-cycle error against the step's sense after a code crossing
-(3.86, 8.87 and 2.02 ps at tt, ss and ff against 0.5 ps), the lock points of the model's sweep that never hold
-lock because of it, the relock count against the model at tt (22 transistor against 11 model cycles), and the
-controller's flow. The loop on transistors started in lock on a selg carry at tt
+deck started from its DC operating point with a 2 ns reset. That run ended SIGNOFF OPEN, exit 0, after 125.1
+minutes (859 core-minutes of CPU), past the 120 that CI must finish in (`ci_time` in `signoff/pending`). The
+rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
+sense after a code crossing (3.86, 8.87 and 2.02 ps at tt, ss and ff against 0.5 ps), the lock points of the
+model's sweep that never hold lock because of it, the relock count against the model at ff (21 transistor
+against 14 model cycles), and the controller's flow. The loop on transistors started in lock on a selg carry at tt
 (carry bench, `make carry` outside CI) ran on the cells of 395a1e3, before the registers loaded in reset: it
 alternated its decisions from the first cycle, with period_pp 17.5 ps.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.6 MHz | 676.6 MHz | 1359.2 MHz | tuning bench, schematic |
+| f at code 51, fastest band (f_code10) | at least 600 MHz | 980.6 MHz | 676.5 MHz | 1359.5 MHz | tuning bench, schematic |
 | f at code 460, slowest band (f_code90) | at most 400 MHz | 175.1 MHz | 122.9 MHz | 234.7 MHz | tuning bench, schematic |
-| band overlap | at least 0 % | 128.4 % | 129.1 % | 124.4 % | tuning bench, schematic |
-| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.82 to 50.35 % | 49.70 to 50.49 % | 49.84 to 50.28 % (nine samples; sample 5 gave no figure) | duty bench, schematic with mismatch |
+| band overlap | at least 0 % | 128.3 % | 129.0 % | 124.2 % | tuning bench, schematic |
+| duty into 100 fF near 500 MHz, ten samples | 47 to 53 % | 49.82 to 50.35 % | 49.70 to 50.49 % | 49.81 to 50.28 % | duty bench, schematic with mismatch |
 | lock at 500 MHz (lock, lock_typical) | 1 | 1 | 1 | 1 | loop bench, settling run (oscillator fitted to the core on transistors, transistor bbpd, controller RTL), without noise, at one lock point; in the model's noise estimate (model bench of the same run, m = 10) the flag is up on 48, 66 and 97 % of reference cycles at tt, ss and ff, and it is not raised where the m-th J edge of one run length spreads across bbpd's threshold (`signoff/pending`) |
 | lock time from one fine code away | at most 30 cycles | 15 | 15 | 16 | loop bench, settling run |
-| period spread over ten cycles (period_pp) | at most 60 ps | 6.9 ps | 10.7 ps | 12.0 ps | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
+| period spread over ten cycles (period_pp) | at most 60 ps | 6.9 ps | 10.7 ps | 17.0 ps | loop bench, transistor run started by the lock fit, at one lock point, no noise (the model's sweep of lock points in noise is not built yet) |
 | first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
-| relock cycles, model against transistors (model_agreement) | at most 20 % | 50.0 % (11, 22; missed) | 5.9 % (16, 17) | 10.0 % (18, 20) | relock bench: the whole schematic core, and the model fitted to the schematic started from the transistor run's own offset |
+| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (13, 14) | 5.9 % (16, 17) | 33.3 % (14, 21; missed) | relock bench: the whole schematic core, and the model fitted to the schematic started from the transistor run's own offset |
 | cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.34 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
 | first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.86 ps (missed) | 8.87 ps (missed) | 2.02 ps (missed) | model bench, crossing decks on the schematic core |
