@@ -314,6 +314,14 @@ without noise too; the sweep in the corner's own noise is not built yet (``loop_
 Bench times
 ^^^^^^^^^^^
 
+The clean-clone run of commit 471a740 (the relock deck started at once from a listed lock length, beside its
+tables) ended SIGNOFF OPEN, exit 0, in 6,613 s (110.2 minutes): 6,216 s for the spec check and 337 s for the
+faults (3 of 3 caught), with 48,042 s of user and 129 s of system CPU (803 core-minutes), and every figure equal to
+those of c7f07ef. Its first 17 minutes shared the machine with the end of that run. Minutes from the start of the
+spec check: tuning 0 to 15, 16 and 14 (tt, ss, ff); loop 0 to 65, 58 and 80 (2,780, 2,555 and 3,473 s of CPU);
+model 20 to 79, 20 to 79 and 21 to 80 (4,904, 5,212 and 4,770 s); relock 22 to 71, 23 to 74 and 58 to 103
+(2,387, 2,450 and 3,092 s); osc_overlap 68 to 86, 71 to 91 and 74 to 89; the deck benches to 103.
+
 The clean-clone run of commit c7f07ef (relock from a listed band and lock code, one lock-fit deck where the
 listed lead brackets the crossing, tuning one code a deck) ended SIGNOFF OPEN, exit 0, in 7,508 s (125.1
 minutes): 6,851 s for the spec check and 602 s for the faults (3 of 3 caught), with 51,388 s of user and 139 s of

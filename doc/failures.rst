@@ -1218,7 +1218,11 @@ system CPU, 859 core-minutes against 1,048 for 2c82e2e (relock 2,399, 2,531 and 
 machine with the next run. Cause of the time still missed: the relock run at ff found a worker only at 55
 minutes, measured its tables until 66, and its transistor deck then ran to 114 minutes, alone after 106. Fix
 (471a740): the listed start is a lock length, and the transistor deck starts four codes below it at once, beside
-the tables.
+the tables. The clean-clone run of 471a740, whose first 17 minutes shared the machine with the run of c7f07ef,
+gave every figure the same and ended SIGNOFF OPEN in 6,613 s (110.2 minutes: 6,216 s for the spec check, 337 s
+for the faults) with 48,042 s of user and 129 s of system CPU (803 core-minutes). That is within the 120
+minutes and past the 100 that CI is held to: the relock run at ff still starts only when the first loop run ends
+(58 minutes) and ends the spec check at 103 (``ci_time``).
 
 **The relock count at ff moved from met to missed with the start one length up.** In the same run the relock
 model's lock point at ff was 1862, against 1861 with the coarse table in the run of 2c82e2e, so the deck started

@@ -38,7 +38,9 @@ loop bench's transistor run at the lock point that a lock fit brackets.
 The figures below come from `.ci/run` in a clean clone of commit c7f07ef on the eight-core machine, all from the
 schematic (transistors with estimated wire loads) or from the model fitted to it, as the last column says. Every
 deck started from its DC operating point with a 2 ns reset. That run ended SIGNOFF OPEN, exit 0, after 125.1
-minutes (859 core-minutes of CPU), past the 120 that CI must finish in (`ci_time` in `signoff/pending`). The
+minutes (859 core-minutes of CPU). The clean-clone run of 471a740, whose relock deck starts beside its tables,
+gave every figure the same in 110.2 minutes (803 core-minutes), past the 100 that CI is held to (`ci_time` in
+`signoff/pending`). The
 rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
 sense after a code crossing (3.86, 8.87 and 2.02 ps at tt, ss and ff against 0.5 ps), the lock points of the
 model's sweep that never hold lock because of it, the relock count against the model at ff (21 transistor
