@@ -122,9 +122,9 @@ def oscillator(cycles):
     return model.Oscillator.from_points({MODEL_BAND: sorted(codes.items())}, high_fraction=high_fraction)
 
 
-def lock_point(osc, timing):
+def lock_point(osc, timing, band=MODEL_BAND):
     offset = timing["ref_to_a"] - timing["j_to_a"] + timing["offset"]
-    return model.lock_run_length(osc, M, REFERENCE_S, MODEL_BAND, offset)
+    return model.lock_run_length(osc, M, REFERENCE_S, band, offset)
 
 
 def missing_codes(length, codes):
@@ -159,8 +159,7 @@ def coarse_start():
             for band in {cycle.setting.band for cycle in coarse}}
     osc = model.Oscillator.from_points(rows)
     band = int(model.cold_start(osc, M, REFERENCE_S, **rough).bands[-1])
-    offset_s = rough["ref_to_a"] - rough["j_to_a"] + offset
-    return band, model.lock_run_length(osc, M, REFERENCE_S, band, offset_s) // M, offset, coarse
+    return band, lock_point(osc, rough, band) // M, offset, coarse
 
 
 def measure(listed=None):

@@ -594,19 +594,21 @@ def test_transistor_deck_outlasts_the_last_decision(monkeypatch):
     assert stop - last_edge >= 0.15 + 0.5 + 0.4
 
 
+def set_corner(monkeypatch, name, process, vdd, temp):
+    for key, value in (("SIGNOFF_CORNER", name), ("SIGNOFF_PROCESS", process), ("SIGNOFF_VDD", vdd),
+                       ("SIGNOFF_TEMP", temp)):
+        monkeypatch.setenv(key, value)
+
+
 def test_start_guess_takes_the_listed_guess_of_the_process(monkeypatch, capsys):
-    for name, value in (("SIGNOFF_CORNER", "ff_1p26V_m40C"), ("SIGNOFF_PROCESS", "ff"), ("SIGNOFF_VDD", "1.26"),
-                        ("SIGNOFF_TEMP", "-40")):
-        monkeypatch.setenv(name, value)
+    set_corner(monkeypatch, "ff_1p26V_m40C", "ff", "1.26", "-40")
     monkeypatch.setattr(loop, "first_guess", lambda: pytest.fail("a listed process must not be measured"))
     assert loop.start_guess() == loop.GUESSES["ff"]
     assert "not measured here" in capsys.readouterr().out
 
 
 def test_start_guess_measures_a_process_that_is_not_listed(monkeypatch):
-    for name, value in (("SIGNOFF_CORNER", "sf_1p20V_25C"), ("SIGNOFF_PROCESS", "sf"), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_TEMP", "25")):
-        monkeypatch.setenv(name, value)
+    set_corner(monkeypatch, "sf_1p20V_25C", "sf", "1.2", "25")
     monkeypatch.setattr(loop, "first_guess", lambda: (3, 101, (51, 1e-9), (300, 3e-9)))
     assert loop.start_guess() == (3, 101)
 
@@ -614,8 +616,6 @@ def test_start_guess_measures_a_process_that_is_not_listed(monkeypatch):
 @pytest.mark.parametrize("process, corner, start", [("tt", "tt_1p20V_25C", 2120), ("ss", "ss_1p14V_125C", 2117),
                                                     ("sf", "sf_1p20V_25C", 2116)])
 def test_lock_fit_starts_at_the_listed_lead(monkeypatch, capsys, process, corner, start):
-    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_PROCESS", process), ("SIGNOFF_VDD", "1.2"),
-                        ("SIGNOFF_TEMP", "25")):
-        monkeypatch.setenv(name, value)
+    set_corner(monkeypatch, corner, process, "1.2", "25")
     assert loop.lock_fit_start(2116) == start
     assert f"lockfit_lead = {start - 2116}" in capsys.readouterr().out
