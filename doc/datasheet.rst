@@ -299,12 +299,13 @@ with 1683 s of CPU.
 P0 at tt is 834 ps in this run against the plan's budget of 0.80 ns. The tuning rows are met with margin at
 every corner all the same (677 MHz at code 51 at ss), so the line was not pushed further.
 
-The relock bench of the same run gave 13 model and 14 transistor cycles at tt (7.1 %), 16 and 17 at ss
-(5.9 %) and 14 and 21 at ff (33.3 %, missed). Its model starts from the transistor run's own offset: the
-transistor runs' J_m error in run 1 was -124.3, +15.6 and -111.4 ps where the model at the same start length
-read -285.9, -160.9 and -246.4 ps. At ff the start sat at 1830, one length above that of the run of 2c82e2e
-(20 against 18), and the two counts part by several cycles wherever a whole-code step lands near the edge
-(``signoff/pending``). The osc_overlap bench gave 0 failures of
+The relock bench measures 13 codes of the lock band, three cycles each at the 20 ps step, and the model takes a
+quadratic fitted through them, because single codes scatter by about 1.5 ps and a whole-code step is eight code
+steps. The model starts from the transistor run's own offset (the transistor runs' J_m error in run 1 was
+-124.3, +15.6 and -111.4 ps), and the bench prints both runs' J_m errors run by run. Design runs of the relock
+bench on the schematic, one corner at a time, gave 13 model and 14 transistor cycles at tt (7.1 %, the J_m
+errors at most 15.0 ps apart), 16 and 17 at ss (5.9 %, 4.6 ps) and 21 and 21 at ff (0 %, 10.0 ps). The fit's
+residual was 0.75, 0.62 and 0.81 ps rms. The osc_overlap bench gave 0 failures of
 22 edges at every corner. The loop's lock fit at ff needed its second deck and started the transistor run at
 2431, where the run of 2c82e2e had started at 2432; its decisions ran ELELEELELE, with first_turn 1. Every loop figure
 here is from one lock point without noise, and the model's lock-point sweep (period_pp_points, never_locked) is

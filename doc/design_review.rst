@@ -381,6 +381,11 @@ listed in ``signoff/pending`` until it is built.
        hold from a supply ramp at tt had moved run 1's J_m error by 5.6 ps and the transistor count from 14
        to 22 (``doc/failures.rst``).
      - Row ``model_agreement`` (relock bench, every corner); ``tests/test_relock.py``.
+   * - Relock table
+     - The relock model went straight through codes scattered by 1.5 ps, so at ff it counted 14 cycles against
+       21.
+     - A quadratic through the measured codes.
+     - Row ``model_agreement``; ``tests/test_relock.py`` (ff case).
    * - Lock in noise
      - A closed schematic-core loop at tt outside the benches (m = 10, C = 214) never raised the flag: J_m lay
        1.5 to 2.6 ps from the reference, across bbpd's threshold.

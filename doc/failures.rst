@@ -1224,10 +1224,20 @@ for the faults) with 48,042 s of user and 129 s of system CPU (803 core-minutes)
 minutes and past the 100 that CI is held to: the relock run at ff still starts only when the first loop run ends
 (58 minutes) and ends the spec check at 103 (``ci_time``).
 
-**The relock count at ff moved from met to missed with the start one length up.** In the same run the relock
-model's lock point at ff was 1862, against 1861 with the coarse table in the run of 2c82e2e, so the deck started
-at 1830 and took 21 cycles against the model's 14 (33.3 %), where it had taken 20 against 18 from 1829. At tt the
-count went from 22 against 11 to 14 against 13. The model of this run started at 1829 with that run's J_m error
-(-126.2 ps) gives 11 (a calculation on the printed tables, not a bench figure), so the counts part by several
-cycles wherever a whole-code step lands near the edge (review finding V4). Not fixed; ``model_agreement`` in
-``signoff/pending``.
+**The relock model stepped through the scatter of its table and missed model_agreement at ff.** In the
+clean-clone runs of c7f07ef and 471a740 the relock deck at ff started at 1830 (four codes below 1862) and took
+21 cycles against the model's 14 (33.3 %), and in the run of 2c82e2e tt had missed with 22 against 11. Printing
+the J_m error of every run showed where the two part: both take whole-code steps at runs 3 and 4, after which
+the transistors were still 3.4 ps early and took a third whole step, while the model landed 12.5 ps late and
+turned at once. Cause: the model went straight between the measured codes, three cycles each at the 20 ps step,
+which scatter by about 1.5 ps around the band's curve. Code 229 read 1.2 ps low and 230 read 1.5 ps high, so the
+table stepped 9.2, 6.7 and 5.5 ps a code from 229 to 232, and a whole-code step is eight such steps, where the
+transistor run stepped 5.8, 6.3 and 7.0 ps. Matching the start offset (review finding V4) took out the offset but
+not the error in the step. Fix: the model takes a quadratic fitted through the band's measured codes
+(``relock.fitted_periods``; residual 0.75, 0.62 and 0.81 ps rms at tt, ss and ff), and the bench prints both
+runs' J_m errors run by run with their largest gap. A straight line through the same codes still gave 14 at ff,
+since the step rises by about 0.7 ps a code there. Design runs of the relock bench on the schematic, each corner
+alone: 13 model against 14 transistor cycles at tt (7.1 %, largest gap 15.0 ps at run 3), 16 against 17 at ss
+(5.9 %, 4.6 ps at run 6) and 21 against 21 at ff (0 %, 10.0 ps at run 17). The ff run is kept as
+``tests/cases/relock_ff_1p26V_m40C.log``, where the table straight through the codes gives 14 cycles and parts by
+47 ps at run 6.

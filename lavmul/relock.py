@@ -57,6 +57,10 @@ DENSE_BELOW = 7
 DENSE_ABOVE = 5
 DENSE_CYCLES = 3
 
+# Three cycles a code at the 20 ps step scatter by about 1.5 ps around the band's curve, and a whole-code step
+# moves J_m by m code steps, so the model goes through a quadratic fitted to the band's measured codes.
+FIT_DEGREE = 2
+
 # Start point
 
 def start_point(length, m=M):
@@ -92,6 +96,24 @@ def run_j_error(refs, rises_j, run=1, reference_s=REFERENCE_S):
     return j_m - refs[run + 1]
 
 
+def run_j_errors(refs, rises_j, last, reference_s=REFERENCE_S):
+    """J_m errors of runs 1 to `last` (s)."""
+    return [run_j_error(refs, rises_j, run, reference_s) for run in range(1, last + 1)]
+
+
+def largest_gap(transistor, modelled):
+    """(run, gap) of the run whose model J_m error lies furthest from the transistor run's, runs counted from 1
+    and compared as far as both go."""
+    count = min(len(transistor), len(modelled))
+    if count == 0:
+        raise MeasurementError("no run to compare")
+    gaps = np.abs(np.asarray(modelled[:count], dtype=float) - np.asarray(transistor[:count], dtype=float))
+    if not np.all(np.isfinite(gaps)):
+        raise MeasurementError("a J_m error is not a number")
+    worst = int(np.argmax(gaps))
+    return worst + 1, float(gaps[worst])
+
+
 def agreement_pct(transistor, modelled):
     if not transistor > 0:
         raise MeasurementError(f"{transistor} transistor cycles cannot be compared")
@@ -111,15 +133,30 @@ def dense_settings(band, code):
     return [Setting(band, fine) for fine in range(low, high + 1)]
 
 
-def oscillator(cycles):
-    """The model's oscillator through the measured codes of one band, as its band MODEL_BAND, straight between
-    them. Where a code was measured twice the later cycle counts."""
+def fitted_periods(cycles, degree=FIT_DEGREE):
+    """{code: period} of the least-squares polynomial through the measured codes of one band. Where a code was
+    measured twice the later cycle counts."""
     bands = {cycle.setting.band for cycle in cycles}
     if len(bands) != 1:
         raise MeasurementError(f"the relock model takes the codes of one band, not of bands {sorted(bands)}")
-    codes = {cycle.setting.fine: cycle.period for cycle in cycles}
+    measured = {cycle.setting.fine: cycle.period for cycle in cycles}
+    if len(measured) < degree + 2:
+        raise MeasurementError(f"{len(measured)} codes cannot place a polynomial of degree {degree} with a residual")
+    codes = np.array(sorted(measured), dtype=float)
+    periods = np.array([measured[code] for code in sorted(measured)])
+    if not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise MeasurementError("a measured period is not a positive number")
+    centre = codes.mean()
+    curve = np.polynomial.Polynomial.fit(codes - centre, periods, degree)
+    return {int(code): float(curve(code - centre)) for code in codes}
+
+
+def oscillator(cycles, degree=FIT_DEGREE):
+    """The model's oscillator through the fitted periods of one band's measured codes, as its band MODEL_BAND,
+    straight between them."""
+    fitted = fitted_periods(cycles, degree)
     high_fraction = float(np.mean([cycle.high_fraction for cycle in cycles]))
-    return model.Oscillator.from_points({MODEL_BAND: sorted(codes.items())}, high_fraction=high_fraction)
+    return model.Oscillator.from_points({MODEL_BAND: sorted(fitted.items())}, high_fraction=high_fraction)
 
 
 def lock_point(osc, timing, band=MODEL_BAND):
@@ -294,6 +331,11 @@ def model_cycles(osc, timing, length, reference_s=REFERENCE_S):
     return model_trace(osc, timing, length, reference_s=reference_s).lock_cycle
 
 
+def model_j_errors(osc, timing, length, last, reference_s=REFERENCE_S):
+    """The model's J_m errors of runs 1 to `last` from a start at `length` (s)."""
+    return [float(error) for error in model_trace(osc, timing, length, last + 2, reference_s).errors[2:last + 2]]
+
+
 def matched_reference(model_error, transistor_error, reference_s=REFERENCE_S):
     """The model's reference period that puts its J_m error where the transistor run's was: a longer period
     makes every run end earlier against its reference edge by the same amount."""
@@ -316,6 +358,13 @@ def main():
     osc, timing, band, lock_length, cycles, dense = measure(listed)
     for cycle in sorted(cycles + dense, key=lambda cycle: (cycle.setting.band, cycle.setting.fine)):
         print(f"period_band{cycle.setting.band}_code{cycle.setting.fine}_ps = {cycle.period * 1e12:.3f}")
+    measured = {cycle.setting.fine: cycle.period for cycle in dense}
+    residuals = []
+    for code, period in sorted(fitted_periods(dense).items()):
+        print(f"period_fit_code{code}_ps = {period * 1e12:.3f}")
+        residuals.append(measured[code] - period)
+    print(f"period_fit_residual_rms_ps = {np.sqrt(np.mean(np.square(residuals))) * 1e12:.3f}")
+    print(f"period_fit_residual_max_ps = {np.max(np.abs(residuals)) * 1e12:.3f}")
     print(f"fit_ref_to_a_ps = {timing['ref_to_a'] * 1e12:.3f}")
     print(f"fit_j_to_a_ps = {timing['j_to_a'] * 1e12:.3f}")
     print(f"fit_offset_ps = {timing['offset'] * 1e12:.3f}")
@@ -353,6 +402,15 @@ def main():
         print(f"cycles_model = {modelled}")
 
     transistor = lock_cycles(refs, lock_time)
+    runs = transistor - 1
+    transistor_errors = run_j_errors(refs, rises_j, runs)
+    model_errors = model_j_errors(osc, timing, length, runs, reference)
+    for run, (ours, theirs) in enumerate(zip(transistor_errors, model_errors), start=1):
+        print(f"run{run}_j_error_transistor_ps = {ours * 1e12:.1f}")
+        print(f"run{run}_j_error_model_ps = {theirs * 1e12:.1f}")
+    worst, gap = largest_gap(transistor_errors, model_errors)
+    print(f"j_error_gap_max_ps = {gap * 1e12:.1f}")
+    print(f"j_error_gap_run = {worst}")
     print("note: cycles_transistor from the whole schematic deck, cycles_model from the model fitted to this "
           "corner's block benches, started at the same length with the transistor run's J_m error")
     print(f"cycles_transistor = {transistor}")

@@ -77,15 +77,49 @@ def cycle(band, fine, period):
     return Cycle(Setting(band, fine), period, 0.0, 0.4 * period, 0.4 * period, 40 * PS, 150 * PS, 200 * PS, 0.5)
 
 
-def test_oscillator_through_measured_codes():
-    cycles = [cycle(1, code, (800 + code * 5.6) * PS) for code in (0, 300, 511)]
-    cycles.append(cycle(1, 300, (800 + 300 * 5.6 + 2) * PS))
+def curve_ps(code):
+    """A band's period near code 226, its step rising by 0.6 ps a code as at ff."""
+    return 2400 + 6.3 * (code - 226) + 0.3 * (code - 226) ** 2
+
+
+def test_oscillator_through_the_fitted_codes():
+    cycles = [cycle(1, code, curve_ps(code) * PS) for code in range(220, 233)]
     osc = relock.oscillator(cycles)
-    assert osc.period(relock.MODEL_BAND, 100) == pytest.approx(1360 * PS)
-    assert osc.period(relock.MODEL_BAND, 300) == pytest.approx((800 + 300 * 5.6 + 2) * PS)
+    assert osc.period(relock.MODEL_BAND, 229) == pytest.approx(curve_ps(229) * PS)
+    assert osc.period(relock.MODEL_BAND, 230) - osc.period(relock.MODEL_BAND, 229) == pytest.approx(8.4 * PS)
     assert osc.high_fraction == pytest.approx(0.5)
-    with pytest.raises(ValueError):
-        relock.oscillator(cycles[:1])
+
+    # a later measurement of the middle code replaces the first and moves the fit there by its leverage, 1/13
+    # plus 196/2002 for a quadratic through 13 codes
+    osc = relock.oscillator(cycles + [cycle(1, 226, (curve_ps(226) + 13) * PS)])
+    assert osc.period(relock.MODEL_BAND, 226) == pytest.approx((curve_ps(226) + 13 * 0.1748) * PS, abs=0.01 * PS)
+
+
+def test_fit_takes_the_scatter_out_of_the_steps():
+    # code 229 reads 1.2 ps low and 230 1.5 ps high, as at ff: the table would step 9.3 ps from 229 to 230
+    scatter = {229: -1.2, 230: 1.5}
+    cycles = [cycle(3, code, (curve_ps(code) + scatter.get(code, 0.0)) * PS) for code in range(225, 238)]
+    fitted = relock.fitted_periods(cycles)
+    assert sorted(fitted) == list(range(225, 238))
+    steps = {code: (fitted[code + 1] - fitted[code]) / PS for code in range(228, 232)}
+    for code, step in steps.items():
+        assert step == pytest.approx(curve_ps(code + 1) - curve_ps(code), abs=0.5)
+    assert fitted[230] / PS == pytest.approx(curve_ps(230), abs=0.7)
+    # a straight line leaves the curve's own rise out of the steps
+    straight = relock.fitted_periods(cycles, degree=1)
+    assert (straight[232] - straight[231]) - (straight[229] - straight[228]) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_fit_needs_enough_good_codes():
+    with pytest.raises(MeasurementError):
+        relock.fitted_periods([cycle(1, code, curve_ps(code) * PS) for code in (225, 226, 227)])
+    cycles = [cycle(1, code, curve_ps(code) * PS) for code in range(225, 230)]
+    cycles[2] = cycle(1, 227, np.nan)
+    with pytest.raises(MeasurementError):
+        relock.fitted_periods(cycles)
+    cycles[2] = cycle(1, 227, -1 * PS)
+    with pytest.raises(MeasurementError):
+        relock.fitted_periods(cycles)
 
 
 def test_model_cycles_from_four_codes_below():
@@ -146,6 +180,30 @@ def test_run_j_error_without_edges_fails():
         relock.run_j_error(refs, [refs[1] + 1 * NS])
 
 
+def test_run_j_errors_of_every_run():
+    refs = 11 * NS + np.arange(5) * 20 * NS
+    rises = run_edges(refs, [20 * NS + 26 * PS, 20 * NS - 5 * PS, 20 * NS + 12 * PS, 20 * NS - 40 * PS])
+    errors = relock.run_j_errors(refs, rises, 3)
+    assert np.array(errors) / PS == pytest.approx([-5, 12, -40], abs=1e-3)
+    with pytest.raises(MeasurementError):
+        relock.run_j_errors(refs, rises, 4)
+
+
+def test_largest_gap_picks_the_worst_run():
+    transistor = [-111 * PS, -106 * PS, -56 * PS, -3 * PS, 54 * PS]
+    modelled = [-111 * PS, -106 * PS, -46 * PS, 12 * PS, 12 * PS]
+    assert relock.largest_gap(transistor, modelled) == (5, pytest.approx(42 * PS))
+    assert relock.largest_gap(modelled, transistor) == (5, pytest.approx(42 * PS))
+    # compared as far as both go, a late gap on one side alone is not read
+    assert relock.largest_gap(transistor[:4], modelled) == (4, pytest.approx(15 * PS))
+    assert relock.largest_gap([0.0, 30 * PS], [20 * PS, 0.0]) == (2, pytest.approx(30 * PS))
+    assert relock.largest_gap([30 * PS, 0.0], [0.0, 20 * PS]) == (1, pytest.approx(30 * PS))
+    with pytest.raises(MeasurementError):
+        relock.largest_gap([], modelled)
+    with pytest.raises(MeasurementError):
+        relock.largest_gap([np.nan], [0.0])
+
+
 def test_matched_reference_moves_the_period_by_the_difference():
     # the model's run ends 150 ps earlier than the transistors' against the same reference edge: its reference
     # comes 150 ps earlier, so that its run reads as late as theirs
@@ -174,6 +232,16 @@ def test_preset_holds_the_first_decision():
     plant.loaded = plain.code
     untouched = model.simulate(plant, plain, model.reference_edges(3, relock.REFERENCE_S))
     assert list(untouched.lengths[:3]) == [lock - 32, lock - 31, lock - 30]
+
+
+def test_model_j_errors_run_by_run():
+    osc, timing, lock = model_case()
+    errors = relock.model_j_errors(osc, timing, lock - 32, 5)
+    assert len(errors) == 5
+    assert errors[0] == pytest.approx(relock.model_j_error(osc, timing, lock - 32), abs=1e-15)
+    assert errors[1] == pytest.approx(relock.model_j_error(osc, timing, lock - 32, run=2), abs=1e-15)
+    # run 2 is the first that moves, one length, later by one 4 ps step
+    assert errors[1] - errors[0] == pytest.approx(4 * PS, rel=0.2)
 
 
 def test_model_j_error_grows_a_step_a_length():
@@ -242,7 +310,7 @@ def test_the_tables_block_decks_take_the_relock_hold_and_step(monkeypatch, capsy
 
 
 def test_the_model_takes_one_band():
-    cycles = [cycle(2, code, (800 + code * 8) * PS) for code in (200, 201, 202)]
+    cycles = [cycle(2, code, (800 + code * 8) * PS) for code in (200, 201, 202, 203)]
     osc = relock.oscillator(cycles)
     assert osc.period(relock.MODEL_BAND, 201) == pytest.approx((800 + 201 * 8) * PS)
     with pytest.raises(MeasurementError):
@@ -292,3 +360,70 @@ def test_the_listed_start_runs_the_deck_beside_the_tables(monkeypatch, capsys):
         relock.main()
     band, length = relock.STARTS["ff"]
     assert order == [("deck", band, length - 4 * 8), ("tables", (band, length))]
+
+
+# The ff relock case as the bench ran it
+
+FF_CASE = Path(__file__).parent / "cases" / "relock_ff_1p26V_m40C.log"
+
+
+def bench_output(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line or line.startswith(("#", "note:")):
+            continue
+        key, equals, value = line.partition(" = ")
+        if not equals:
+            raise ValueError(f"unparsed line {line!r} in {path}")
+        values[key] = value
+    return values
+
+
+def ff_case(table=relock.oscillator):
+    """Model J_m errors of runs 1 to the transistor count less one from the case's start, the transistor run's,
+    and both counts."""
+    values = bench_output(FF_CASE)
+    band = int(values["band"])
+    prefix = f"period_band{band}_code"
+    cycles = [cycle(band, int(key[len(prefix):-3]), float(value) * PS)
+              for key, value in values.items() if key.startswith(prefix)]
+    osc = table(cycles)
+    timing = {name: float(values[f"fit_{name}_ps"]) * PS for name in ("ref_to_a", "j_to_a", "offset")}
+    start, transistor = int(values["start_length"]), int(values["cycles_transistor"])
+    theirs = [float(values[f"run{run}_j_error_transistor_ps"]) * PS for run in range(1, transistor)]
+    reference = relock.matched_reference(relock.model_j_error(osc, timing, start), theirs[0])
+    ours = relock.model_j_errors(osc, timing, start, transistor - 1, reference)
+    return values, ours, theirs, relock.model_cycles(osc, timing, start, reference), transistor
+
+
+def straight_through(cycles):
+    return model.Oscillator.from_points({relock.MODEL_BAND: sorted((one.setting.fine, one.period) for one in cycles)})
+
+
+def test_ff_case_is_the_run_that_missed():
+    values, _, theirs, _, transistor = ff_case()
+    assert (int(values["start_length"]), int(values["lock_length"]), values["band"]) == (1830, 1862, "3")
+    assert transistor == 21
+    assert np.array(theirs[:5]) / PS == pytest.approx([-111.3, -106.3, -55.7, -3.4, 53.7])
+
+
+def test_ff_case_model_follows_the_transistor_run():
+    values, ours, theirs, modelled, transistor = ff_case()
+    run, gap = relock.largest_gap(theirs, ours)
+    assert gap < 12 * PS
+    assert modelled == 21
+    assert relock.agreement_pct(transistor, modelled) <= 20
+    # the bench printed the same
+    assert int(values["cycles_model"]) == modelled
+    printed = [float(values[f"run{run}_j_error_model_ps"]) * PS for run in range(1, transistor)]
+    assert np.array(ours) == pytest.approx(printed, abs=0.2 * PS)
+
+
+def test_ff_case_table_straight_through_the_scatter_parts_at_the_second_step():
+    _, ours, theirs, modelled, transistor = ff_case(straight_through)
+    # lands 12.5 ps late after two whole steps where the transistors were still 3.4 ps early
+    assert ours[3] / PS == pytest.approx(12.5, abs=0.2)
+    run, gap = relock.largest_gap(theirs, ours)
+    assert (run, round(gap / PS)) == (6, 47)
+    assert modelled == 14
+    assert relock.agreement_pct(transistor, modelled) > 20
