@@ -302,9 +302,9 @@ every corner all the same (677 MHz at code 51 at ss), so the line was not pushed
 The relock bench measures 13 codes of the lock band, three cycles each at the 20 ps step, and the model takes a
 quadratic fitted through them, because single codes scatter by about 1.5 ps and a whole-code step is eight code
 steps. The model starts from the transistor run's own offset (the transistor runs' J_m error in run 1 was
--124.3, +15.6 and -111.4 ps), and the bench prints both runs' J_m errors run by run. Design runs of the relock
-bench on the schematic, one corner at a time, gave 13 model and 14 transistor cycles at tt (7.1 %, the J_m
-errors at most 15.0 ps apart), 16 and 17 at ss (5.9 %, 4.6 ps) and 21 and 21 at ff (0 %, 10.0 ps). The fit's
+-124.3, +15.6 and -111.4 ps), and the bench prints both runs' J_m errors run by run. In the clean-clone CI run of
+db897d0 (schematic) it gave 13 model and 14 transistor cycles at tt (7.1 %, the J_m errors at most 15.0 ps
+apart), 16 and 17 at ss (5.9 %, 4.6 ps) and 21 and 21 at ff (0 %, 10.0 ps), as the design runs had. The fit's
 residual was 0.75, 0.62 and 0.81 ps rms. The osc_overlap bench gave 0 failures of
 22 edges at every corner. The loop's lock fit at ff needed its second deck and started the transistor run at
 2431, where the run of 2c82e2e had started at 2432; its decisions ran ELELEELELE, with first_turn 1. Every loop figure
@@ -314,6 +314,13 @@ without noise too; the sweep in the corner's own noise is not built yet (``loop_
 
 Bench times
 ^^^^^^^^^^^
+
+The clean-clone run of commit db897d0 (the relock model through a fitted quadratic) ran on another eight-core
+machine, where each deck took about half the CPU: 3,932 s in all (65.5 minutes: 3,683 s for the spec check,
+217 s for the faults, 3 of 3 caught) with 28,369 s of user and 81 s of system CPU (474 core-minutes). Its
+values equal those of c7f07ef except the relock row. Minutes from the spec check's start: tuning to 7; loop to
+36, 33 and 47 at tt, ss and ff; model to 45; relock to 41, 42 and 61 (1,463, 1,487 and 1,954 s of CPU; transistor
+decks 994, 1,061 and 1,497 s); osc_overlap to 49, 53 and 52. The relock run at ff still ends the spec check.
 
 The clean-clone run of commit 471a740 (the relock deck started at once from a listed lock length, beside its
 tables) ended SIGNOFF OPEN, exit 0, in 6,613 s (110.2 minutes): 6,216 s for the spec check and 337 s for the

@@ -1240,4 +1240,4 @@ since the step rises by about 0.7 ps a code there. Design runs of the relock ben
 alone: 13 model against 14 transistor cycles at tt (7.1 %, largest gap 15.0 ps at run 3), 16 against 17 at ss
 (5.9 %, 4.6 ps at run 6) and 21 against 21 at ff (0 %, 10.0 ps at run 17). The ff run is kept as
 ``tests/cases/relock_ff_1p26V_m40C.log``, where the table straight through the codes gives 14 cycles and parts by
-47 ps at run 6.
+47 ps at run 6. The clean-clone CI run of db897d0 gave the same counts and gaps at every corner.

@@ -405,9 +405,9 @@ def main():
     runs = transistor - 1
     transistor_errors = run_j_errors(refs, rises_j, runs)
     model_errors = model_j_errors(osc, timing, length, runs, reference)
-    for run, (ours, theirs) in enumerate(zip(transistor_errors, model_errors), start=1):
-        print(f"run{run}_j_error_transistor_ps = {ours * 1e12:.1f}")
-        print(f"run{run}_j_error_model_ps = {theirs * 1e12:.1f}")
+    for run, (on_transistors, in_model) in enumerate(zip(transistor_errors, model_errors), start=1):
+        print(f"run{run}_j_error_transistor_ps = {on_transistors * 1e12:.1f}")
+        print(f"run{run}_j_error_model_ps = {in_model * 1e12:.1f}")
     worst, gap = largest_gap(transistor_errors, model_errors)
     print(f"j_error_gap_max_ps = {gap * 1e12:.1f}")
     print(f"j_error_gap_run = {worst}")

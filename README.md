@@ -40,8 +40,9 @@ schematic (transistors with estimated wire loads) or from the model fitted to it
 deck started from its DC operating point with a 2 ns reset. That run ended SIGNOFF OPEN, exit 0, after 125.1
 minutes (859 core-minutes of CPU). The clean-clone run of 471a740, whose relock deck starts beside its tables,
 gave every figure the same in 110.2 minutes (803 core-minutes), past the 100 that CI is held to (`ci_time` in
-`signoff/pending`). The relock row comes from design runs of the relock bench with the model's fitted period
-table, one corner at a time. The
+`signoff/pending`). The clean-clone run of db897d0, whose relock model goes through a quadratic fitted to its
+measured codes, gave every figure the same except the relock row, which it met at every corner. It took 65.5
+minutes (474 core-minutes) on an eight-core machine that ran each deck about twice as fast as the one above. The
 rows that the run missed stand in `signoff/pending` with their figures: the first-cycle error against the step's
 sense after a code crossing (3.86, 8.87 and 2.02 ps at tt, ss and ff against 0.5 ps), the lock points of the
 model's sweep that never hold lock because of it, and the controller's flow. The loop on transistors started in lock on a selg carry at tt
@@ -60,7 +61,7 @@ alternated its decisions from the first cycle, with period_pp 17.5 ps.
 | first decision change in the ten cycles (first_turn) | at most 1 | 1 | 1 | 1 | loop bench, transistor run |
 | cycle count errors, decision sign errors | 0 | 0, 0 | 0, 0 | 0, 0 | loop bench, transistor run |
 | power at 500 MHz into 100 fF | at most 10 mW | 3.89 mW | | | loop bench, transistor run |
-| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (13, 14) | 5.9 % (16, 17) | 0 % (21, 21) | relock bench, design runs: the whole schematic core, and the model through a quadratic fitted to the schematic's codes, started from the transistor run's own offset |
+| relock cycles, model against transistors (model_agreement) | at most 20 % | 7.1 % (13, 14) | 5.9 % (16, 17) | 0 % (21, 21) | relock bench of the run of db897d0: the whole schematic core, and the model through a quadratic fitted to the schematic's codes, started from the transistor run's own offset |
 | cold start at m = 12 | at most 20 us | 0.72 us | 0.50 us | 1.34 us | model bench (model fitted to the schematic) |
 | random jitter, 10 kHz to 25 MHz (estimate) | at most 8 ps (stretch 6 ps) | 1.25 ps | 1.91 ps | 0.77 ps | model bench, estimate from .noise and impulse sensitivity |
 | first-cycle error after a crossing, against the step's sense | at most 0.5 ps | 3.86 ps (missed) | 8.87 ps (missed) | 2.02 ps (missed) | model bench, crossing decks on the schematic core |
