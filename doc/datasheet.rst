@@ -318,9 +318,13 @@ Bench times
 The clean-clone run of commit db897d0 (the relock model through a fitted quadratic) ran on another eight-core
 machine, where each deck took about half the CPU: 3,932 s in all (65.5 minutes: 3,683 s for the spec check,
 217 s for the faults, 3 of 3 caught) with 28,369 s of user and 81 s of system CPU (474 core-minutes). Its
-values equal those of c7f07ef except the relock row. Minutes from the spec check's start: tuning to 7; loop to
-36, 33 and 47 at tt, ss and ff; model to 45; relock to 41, 42 and 61 (1,463, 1,487 and 1,954 s of CPU; transistor
-decks 994, 1,061 and 1,497 s); osc_overlap to 49, 53 and 52. The relock run at ff still ends the spec check.
+values equal those of c7f07ef except the relock row. Minutes from the run's start: tuning to 7; loop to 36, 33
+and 47 at tt, ss and ff; model to 45; relock to 41, 42 and 61 (1,463, 1,487 and 1,954 s of CPU; transistor decks
+994, 1,061 and 1,497 s); osc_overlap to 49, 53 and 52. The relock run at ff still ends the spec check. The
+clean-clone run of b460d17 on the same machine took 3,881 s (64.7 minutes: 3,588 s for the spec check, 264 s for
+the faults) with 27,309 s of user and 76 s of system CPU (456 core-minutes), with the same values. Minutes from
+its start: tuning to 7; loop to 34, 30 and 44; model to 43; relock to 38, 40 and 60 (1,352, 1,374 and 2,014 s of
+CPU; transistor decks 932, 1,000 and 1,539 s); osc_overlap to 47, 51 and 49.
 
 The clean-clone run of commit 471a740 (the relock deck started at once from a listed lock length, beside its
 tables) ended SIGNOFF OPEN, exit 0, in 6,613 s (110.2 minutes): 6,216 s for the spec check and 337 s for the

@@ -151,10 +151,10 @@ def fitted_periods(cycles, degree=FIT_DEGREE):
     return {int(code): float(curve(code - centre)) for code in codes}
 
 
-def oscillator(cycles, degree=FIT_DEGREE):
+def oscillator(cycles):
     """The model's oscillator through the fitted periods of one band's measured codes, as its band MODEL_BAND,
     straight between them."""
-    fitted = fitted_periods(cycles, degree)
+    fitted = fitted_periods(cycles)
     high_fraction = float(np.mean([cycle.high_fraction for cycle in cycles]))
     return model.Oscillator.from_points({MODEL_BAND: sorted(fitted.items())}, high_fraction=high_fraction)
 
@@ -324,7 +324,7 @@ def model_trace(osc, timing, length, cycles=MAX_CYCLES + 1, reference_s=REFERENC
 
 def model_j_error(osc, timing, length, run=HELD_RUN):
     """The model's J_m error of run `run` from a start at `length` (s)."""
-    return float(model_trace(osc, timing, length, run + 2).errors[run + 1])
+    return model_j_errors(osc, timing, length, run)[-1]
 
 
 def model_cycles(osc, timing, length, reference_s=REFERENCE_S):

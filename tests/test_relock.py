@@ -409,7 +409,7 @@ def test_ff_case_is_the_run_that_missed():
 
 def test_ff_case_model_follows_the_transistor_run():
     values, ours, theirs, modelled, transistor = ff_case()
-    run, gap = relock.largest_gap(theirs, ours)
+    _, gap = relock.largest_gap(theirs, ours)
     assert gap < 12 * PS
     assert modelled == 21
     assert relock.agreement_pct(transistor, modelled) <= 20
