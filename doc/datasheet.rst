@@ -325,6 +325,11 @@ clean-clone run of b460d17 on the same machine took 3,881 s (64.7 minutes: 3,588
 the faults) with 27,309 s of user and 76 s of system CPU (456 core-minutes), with the same values. Minutes from
 its start: tuning to 7; loop to 34, 30 and 44; model to 43; relock to 38, 40 and 60 (1,352, 1,374 and 2,014 s of
 CPU; transistor decks 932, 1,000 and 1,539 s); osc_overlap to 47, 51 and 49.
+The clean-clone run of 1f64cb6 on the same machine took 4,842 s (80.7 minutes: 4,535 s for the spec check,
+271 s for the faults) with 34,661 s of user and 103 s of system CPU (579 core-minutes), with the same values. Each
+deck took about a quarter more CPU than in the run before, on the same code. Minutes from its start: tuning to
+9; loop to 42, 38 and 57; model to 56; relock to 48, 51 and 76 (1,729, 1,778 and 2,594 s of CPU; transistor
+decks 1,203, 1,303 and 1,941 s); osc_overlap to 60, 65 and 63.
 
 The clean-clone run of commit 471a740 (the relock deck started at once from a listed lock length, beside its
 tables) ended SIGNOFF OPEN, exit 0, in 6,613 s (110.2 minutes): 6,216 s for the spec check and 337 s for the
